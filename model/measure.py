@@ -1,0 +1,273 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.waves import check_waveform, interpolate
+
+MIN_TRANSITIONS = 4
+RULES = ("signed", "absolute")
+
+
+def crossings(t, v, level, direction):
+    """Every time v crosses `level`, by linear interpolation.
+
+    direction is "rise", "fall" or "either". A crossing is a change of
+    v > level between two samples, so a waveform that touches the level
+    and turns back does not cross it.
+    """
+    if direction not in ("rise", "fall", "either"):
+        raise ValueError(f"direction must be rise, fall or either, not {direction!r}")
+    t, v = check_waveform(t, v)
+    above = v > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    if direction == "rise":
+        change = change[above[change + 1]]
+    elif direction == "fall":
+        change = change[~above[change + 1]]
+    start, stop = v[change], v[change + 1]
+    fraction = (level - start) / (stop - start)
+    return t[change] + fraction * (t[change + 1] - t[change])
+
+
+def next_crossing(t, v, level, direction, after=None):
+    """The first crossing at or after `after` (or the start); raises if none."""
+    times = crossings(t, v, level, direction)
+    if after is not None:
+        times = times[times >= after]
+    if times.size == 0:
+        where = "" if after is None else f" after {after:.6e} s"
+        raise ValueError(f"no {direction} crossing of {level} V{where}")
+    return float(times[0])
+
+
+def check_bits(bits):
+    """Return bits as an int array of 0 and 1, or raise."""
+    array = np.asarray(bits)
+    if array.ndim != 1:
+        raise ValueError("bits must be a 1-D sequence")
+    if array.dtype == bool:
+        return array.astype(int)
+    if not np.issubdtype(array.dtype, np.number):
+        raise ValueError(f"bits must be numbers 0 or 1, got dtype {array.dtype}")
+    if not np.all((array == 0) | (array == 1)):
+        bad = array[(array != 0) & (array != 1)][0]
+        raise ValueError(f"bits must be 0 or 1, found {bad}")
+    return array.astype(int)
+
+
+def sample_bits(t, v, times, threshold):
+    """The bit at each sample time: 1 where v > threshold."""
+    return (interpolate(t, v, times) > threshold).astype(int)
+
+
+def compare_bits(sent, received):
+    """Position-by-position bit errors, with no search for alignment.
+
+    Returns (errors, compared).
+    """
+    sent = check_bits(sent)
+    received = check_bits(received)
+    if sent.size != received.size:
+        raise ValueError(f"{sent.size} bits sent but {received.size} received")
+    if sent.size == 0:
+        raise ValueError("no bits to compare")
+    return int(np.count_nonzero(sent != received)), int(sent.size)
+
+
+def open_span(openings):
+    """Best index and the edges of the open run around it, in phase steps.
+
+    The best index is the largest opening (the earliest on a tie). The
+    edges are where the opening, interpolated linearly between phases,
+    falls to zero on either side of it. A run still open at the first or
+    last phase has no edge to find, so it raises.
+    """
+    openings = np.asarray(openings, dtype=float)
+    if openings.ndim != 1 or openings.size < 3 or not np.all(np.isfinite(openings)):
+        raise ValueError("openings must be a finite 1-D array of at least 3 phases")
+    best = int(np.argmax(openings))
+    if openings[best] <= 0:
+        return best, float(best), float(best)
+
+    left = best
+    while left > 0 and openings[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < openings.size - 1 and openings[right + 1] > 0:
+        right += 1
+    if left == 0 or right == openings.size - 1:
+        raise ValueError("eye is still open at the end of the phases searched")
+
+    left_edge = left - openings[left] / (openings[left] - openings[left - 1])
+    right_edge = right + openings[right] / (openings[right] - openings[right + 1])
+    return best, float(left_edge), float(right_edge)
+
+
+@dataclass
+class Eye:
+    height: float
+    phase: float
+    width: float
+    left: float
+    right: float
+    midpoint: float
+    offset: float
+    phases: np.ndarray
+    openings: np.ndarray
+
+
+def eye(t, v, ui, t0, bits, threshold, phases=64, settle=0):
+    """Pattern eye of a waveform that carries the known `bits` from t0.
+
+    Bit k occupies [t0 + k ui, t0 + (k + 1) ui), and the first `settle`
+    bits are left out. At each of `phases` phases a UI, the opening is the
+    lowest value of the ones less the highest value of the zeros. Height
+    (V) is the largest opening and phase (UI from the start of the bit) is
+    where it occurs. Width (UI) is the span around that phase over which
+    the opening stays positive, from edge to edge (left, right), with the
+    edges interpolated between phases. An eye that never opens has a
+    height of zero or less (a negative height is the overlap) and no width.
+    midpoint is halfway between the ones and the zeros at the best phase,
+    and offset is midpoint less threshold.
+
+    The phases run from half a UI before the bit to half a UI after it, so
+    an eye that straddles a bit boundary is still measured whole, and the
+    waveform must reach that far beyond the measured bits.
+    """
+    t, v = check_waveform(t, v)
+    bits = check_bits(bits)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    if phases < 4:
+        raise ValueError(f"phases must be at least 4, got {phases}")
+    if not 0 <= settle < bits.size:
+        raise ValueError(f"settle of {settle} bits leaves nothing of {bits.size}")
+
+    index = np.arange(settle, bits.size)
+    measured = bits[index]
+    transitions = int(np.count_nonzero(np.diff(measured)))
+    if transitions < MIN_TRANSITIONS:
+        raise ValueError(f"{transitions} transitions in the measured bits, "
+                         f"at least {MIN_TRANSITIONS} are needed")
+
+    margin = phases // 2
+    fractions = np.arange(-margin, phases + margin) / phases
+    times = t0 + (index[None, :] + fractions[:, None]) * ui
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError(
+            f"waveform ({t[0]:.6e} to {t[-1]:.6e} s) does not cover bits "
+            f"{settle} to {bits.size - 1} with half a UI either side "
+            f"({times.min():.6e} to {times.max():.6e} s)")
+    values = np.interp(times, t, v)
+
+    ones = measured == 1
+    lowest_one = values[:, ones].min(axis=1)
+    highest_zero = values[:, ~ones].max(axis=1)
+    openings = lowest_one - highest_zero
+
+    try:
+        best, left, right = open_span(openings)
+    except ValueError:
+        raise ValueError("eye is open half a UI beyond the bit window, "
+                         "so t0 is too far from the eye") from None
+    midpoint = 0.5 * (lowest_one[best] + highest_zero[best])
+    return Eye(
+        height=float(openings[best]),
+        phase=float(fractions[best]),
+        width=(right - left) / phases,
+        left=(left - margin) / phases,
+        right=(right - margin) / phases,
+        midpoint=float(midpoint),
+        offset=float(midpoint - threshold),
+        phases=fractions,
+        openings=openings,
+    )
+
+
+def drawn_current(ngspice_current):
+    """Current drawn from a supply, from ngspice's i(vsource).
+
+    ngspice counts a source's current positive into its + terminal, so a
+    supply that delivers power reads negative. This flips the sign.
+    """
+    return -np.asarray(ngspice_current, dtype=float)
+
+
+def supply_energy(t, voltage, current, rule, start=None, stop=None):
+    """Energy (J) a supply delivers between start and stop (the whole t by default).
+
+    current is the current drawn, positive out of the + terminal (see
+    drawn_current for ngspice). rule "signed" integrates V I; rule
+    "absolute" integrates V |I| at every time step, which is what a
+    regulator fed from the supply above would draw for a rail that both
+    sources and sinks (VTT). The integral is trapezoidal on the samples.
+    """
+    if rule not in RULES:
+        raise ValueError(f"rule must be one of {RULES}, not {rule!r}")
+    t, current = check_waveform(t, current)
+    voltage = np.asarray(voltage, dtype=float)
+    if voltage.ndim == 0:
+        voltage = np.full_like(t, float(voltage))
+    t, voltage = check_waveform(t, voltage)
+
+    if rule == "absolute":
+        current = np.abs(current)
+    power = voltage * current
+
+    start = t[0] if start is None else float(start)
+    stop = t[-1] if stop is None else float(stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.6e} to {stop:.6e} s is empty or outside "
+                         f"the waveform ({t[0]:.6e} to {t[-1]:.6e} s)")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, t, power), grid))
+
+
+def energy_per_bit(t, supplies, bits, start=None, stop=None):
+    """Sum of the supplies' energies over the window, divided by the bit count (J).
+
+    supplies is a list (or dict values) of (voltage, current, rule), with
+    voltage an array or a constant and current and rule as for
+    supply_energy. bits is the number of bits carried in the window.
+    """
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits <= 0:
+        raise ValueError(f"bits must be a positive bit count, got {bits!r}")
+    if isinstance(supplies, dict):
+        supplies = list(supplies.values())
+    if not supplies:
+        raise ValueError("no supplies given")
+    total = 0.0
+    for voltage, current, rule in supplies:
+        total += supply_energy(t, voltage, current, rule, start, stop)
+    return total / bits
+
+
+@dataclass
+class DelaySteps:
+    max_step: float
+    min_step: float
+    range: float
+    monotonic: bool
+    steps: np.ndarray
+
+
+def delay_steps(delays):
+    """Steps of a delay line from its delay at each code, in order of code.
+
+    range is the last delay less the first. monotonic means the delay
+    rises at every code.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2:
+        raise ValueError("delay_steps needs the delays of at least 2 codes")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("a delay is NaN or infinite")
+    steps = np.diff(delays)
+    return DelaySteps(
+        max_step=float(steps.max()),
+        min_step=float(steps.min()),
+        range=float(delays[-1] - delays[0]),
+        monotonic=bool(np.all(steps > 0)),
+        steps=steps,
+    )
