@@ -231,12 +231,17 @@ def read_timing(env, counts, codes):
         data = finish(env, name, process, names)
         t = data["time"]
         half_q, half = float(env["SIGNOFF_VDDQ"]) / 2, float(env["SIGNOFF_VDD"]) / 2
-        # the path is longer than the burst, so the k-th edge out belongs to the k-th edge in
-        pin_dq = measure.crossings(t, data["dram_dq"], half_q, "rise")
-        pin_dqs = measure.crossings(t, data["dram_dqs"] - data["dram_dqsb"], 0.0, "rise")
-        sample = measure.crossings(t, data["dqd"], half, "rise")
-        strobe = measure.crossings(t, data["st"], half, "rise")
-        delayed = measure.crossings(t, data["dqsd"], half, "rise")
+        # the path is longer than the burst, so the k-th edge out belongs to the k-th edge in;
+        # before the dram drives, the parked pins can cross anywhere
+        def rising(wave, level):
+            times = measure.crossings(t, wave, level, "rise")
+            return times[times > first - UI]
+
+        pin_dq = rising(data["dram_dq"], half_q)
+        pin_dqs = rising(data["dram_dqs"] - data["dram_dqsb"], 0.0)
+        sample = rising(data["dqd"], half)
+        strobe = rising(data["st"], half)
+        delayed = rising(data["dqsd"], half)
         if not len(pin_dq) == len(pin_dqs) == len(sample) == len(strobe) == len(delayed) == edges // 2:
             raise BenchError(f"{name}: expected {edges // 2} rising edges on every probe")
         delays = np.column_stack([(strobe - pin_dqs) - (sample - pin_dq), delayed - pin_dqs])
