@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist channel plots lane zcal test signoff clean
+.PHONY: all setup netlist channel plots eye lane zcal test clean
 
 all: netlist channel
 
@@ -42,3 +42,9 @@ test: setup all
 
 clean:
 	rm -rf build
+
+# write eye plot from the typical lane of the last signoff run
+EYE_RUN ?= build/signoff/ginzq/spec/lane/tt_025C_1v80
+eye:
+	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --vddq 1.8 \
+	  --title "write eye at the DRAM pin, schematic, tt_025C_1v80" --out doc/plots/write_eye_tt.png

@@ -37,7 +37,9 @@ TAIL = [0, 1, 0, 1, 0, 1, 0, 1]
 # read: isolated bursts of 2 UI preamble, 8 bits, 1 UI postamble and 1 UI undriven
 BURST = 8
 BURST_SLOT = 11 * UI
-READ_DECKS = 4
+# each read deck holds about 1.9 GB with the kit's per-instance models, so two of them
+# and the write deck are what a corner runs at once
+READ_DECKS = 2
 READ_START = 3e-9
 CHANNEL_DELAY = 8.2e-9
 
@@ -320,6 +322,11 @@ def read_deck(env, counts, codes, code, strobe_delay, prbs, part):
     return deck.text(f"read{part}", stop, vectors), names, firsts
 
 
+def prbs_start(t, wave, vddq):
+    """The marker's first rise gives the path delay, so the PRBS starts one word later."""
+    return measure.next_crossing(t, wave, vddq / 2, "rise", DATA_CHANGE + IDLE_WORDS * WORD) + len(MARKER) * UI
+
+
 def captured(t, data, vdd, bursts):
     """One word from each des4 at each ck4 rise; the rise sampler holds the even bits."""
     words = {}
@@ -357,19 +364,18 @@ def main():
     print(f"dq_code = {DQ_CODE}")
     print(f"window_start_ps = {relative0 * 1e12:.1f}")
     print(f"window_step_ps = {step * 1e12:.2f}")
-    # the read runs as parts side by side, each a few isolated bursts from an idle start
+    # the read runs as parts side by side, each a run of isolated bursts from an idle start
     share = len(prbs) // READ_DECKS
     reading = []
     for part in range(READ_DECKS):
         text, read_names, firsts = read_deck(env, counts, codes, code, strobe_delay, prbs[part * share:(part + 1) * share], part)
         reading.append((f"read{part}", start(env, f"read{part}", text), firsts))
 
-    # write: the marker's first rise at the pad and at the pin gives the path delay
     data = finish(env, "write", writing, write_names)
     t = data["time"]
     begin = DATA_CHANGE + IDLE_WORDS * WORD
-    pin0 = measure.next_crossing(t, data["dram_dq"], vddq / 2, "rise", begin) + len(MARKER) * UI
-    pad0 = measure.next_crossing(t, data["pad_dq"], vddq / 2, "rise", begin) + len(MARKER) * UI
+    pin0 = prbs_start(t, data["dram_dq"], vddq)
+    pad0 = prbs_start(t, data["pad_dq"], vddq)
     centres = pin0 + (np.arange(PRBS_BITS) + 0.5) * UI
     write_errors, write_bits = measure.compare_bits(sent, measure.sample_bits(t, data["dram_dq"], centres, vddq / 2))
     eye = measure.eye(t, data["dram_dq"], UI, pin0, sent, vddq / 2)
