@@ -131,3 +131,6 @@ Waveform reader read time as data
 
 Lane CPU time
    One deck carrying the write and the read took about 30 CPU seconds a nanosecond with both directions' transistors and three channel copies, so a 127-bit run each way would take hours. The lane runs a write deck and a read deck side by side, each with the transistors of its own direction.
+
+Lane read timing at the slow and fast corners
+   The lane measures the strobe and DQ path delays with a 4-edge burst at codes 0 and 31 and pairs the k-th edge out with the k-th edge in. At the fast corner the DQ pin, undriven after the burst, rings across VDDQ/2 and adds crossings at the pin and at the receiver, so the pairing fails. At the slow corner the first strobe pulse after the preamble does not appear at the delay line's output at code 31 (the second does), so only one edge is seen. Either way the bench stops before the write and read decks, and the lane has no figures at those corners yet. The measurement has to take its edges inside the burst window and pair them by time, and the lost first pulse at code 31 has to be traced through dqs_rx and dly.

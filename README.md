@@ -17,9 +17,25 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors, with estimated wire loads) unless a row says otherwise. No layout is extracted yet. Each names the run that made it.
+The figures come from the schematic (transistors, with junction areas and estimated wire loads). No layout is extracted yet, and no figure comes from the model, which is not built yet. All were made by `signoff run signoff/ginzq.toml` on commit 5c5deb2 (run folder build/signoff/ginzq/spec).
 
-RESULTS_TABLE
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|
+| PRBS7 write errors / bits compared | 0 / 127 | 0 / 127 | not measured | not measured |
+| PRBS7 read errors / bits compared | 0 / 127 | 0 / 127 (16 words from each des4) | not measured | not measured |
+| Write eye at the DRAM pin, height / width | 350 mV / 0.55 UI at ss | 427 mV / 0.78 UI | not measured | not measured |
+| Write energy | 45 pJ/bit at tt | 14.06 pJ/bit | | |
+| Pull-up / pull-down, 34 Ohm code (Ohm) | 30.6 to 37.4 | 34.02 / 33.78 | 34.31 / 34.15 | 33.82 / 33.73 |
+| Pull-up / pull-down, 48 Ohm code (Ohm) | 43.2 to 52.8 | 48.47 / 47.38 | 48.23 / 48.07 | 47.84 / 47.48 |
+| Counts pull-up / pull-down | | 73 / 74 | 82 / 99 | 68 / 58 |
+| Shorted ZQ: current, counts, flag | | 187 uA, 127 / 127, flagged | 172 uA, 127 / 127, flagged | 226 uA, 127 / 127, flagged |
+| Sampler resolution, 25 mV | 300 ps at ss | 182 ps | 242 ps | 131 ps |
+| Sampler offset, mean +- 3 sigma (30 samples) | 40 mV | -13.4 to 13.6 mV | -13.5 to 13.7 mV | -13.4 to 13.6 mV |
+| DQS delay, largest / smallest step | 50 ps / 0 ps | 38.6 / 34.0 ps | 42.9 / 35.5 ps | not measured in this run |
+| DQS delay range, code 31 less code 0 | 560 ps | 1122 ps (1.80 UI) | 1223 ps (1.96 UI) | not measured in this run |
+| Rise-fall difference at code 31 (design target) | 20 ps | 28.2 ps | 65.3 ps | not measured in this run |
+
+The impedance rows with 10 mismatch samples at tt and the sampler resolution (worst of the mismatch samples) are in the same run. The lane has no figures at the slow and fast corners yet, because its read-timing measurement stops there (doc/failures.rst), and those rows stand in signoff/pending. The dqs_delay bench at the fast corner exceeded its 30-minute limit under the load of the whole run, so it was not measured there; the limit is now 90 minutes. The write eye is plotted in doc/plots/write_eye_tt.png and the channel's loss in doc/plots/channel_loss.png.
 
 Bit error counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient.
 
