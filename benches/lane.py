@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import zcal  # noqa: E402
-from model import measure, sources, table, waves  # noqa: E402
+import measure, sources, waves  # noqa: E402
+from model import table  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = 625e-12
@@ -87,7 +88,7 @@ class Deck:
         self.vddq = float(env["SIGNOFF_VDDQ"])
         self.vdd = float(env["SIGNOFF_VDD"])
         self.lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-        for part in ("channel_8db", "dram", "zcal", "ser8", "dq_path"):
+        for part in ("channel_8db", "dram", "zcal", "ser8", "dq_tx", "term_pad", "dq_rx_path", "dqs_path"):
             self.lines.append(f".include {ROOT / 'spice' / (part + '.spice')}")
 
     def add(self, *lines):

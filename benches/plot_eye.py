@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
-from model import measure, waves  # noqa: E402
+import measure, waves  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 

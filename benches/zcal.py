@@ -7,9 +7,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from model import table  # noqa: E402
-from model.waves import read_wrdata  # noqa: E402
+import measure  # noqa: E402
+from waves import read_wrdata  # noqa: E402
 
 BENCH_OHM = 15e3
 SHORT_OHM = 1.0
@@ -135,7 +137,7 @@ def startup(env):
     deck = loop_deck(env, BENCH_OHM, 64, stop, [], stop, 2 * stop, control, 10e-9)
     simulate(env, "startup", deck)
     wave = read_wrdata(Path(env["SIGNOFF_DIR"]) / "zcal_startup.txt", lines)
-    settle = {line: table.settling_time(wave["time"], wave[line], EN_AT) for line in lines}
+    settle = {line: measure.settling_time(wave["time"], wave[line], EN_AT) for line in lines}
     return settle["zq"], max(settle[line] for line in lines[1:])
 
 

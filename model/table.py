@@ -1,7 +1,6 @@
 import argparse
 import math
 
-from model.waves import check_waveform
 
 BENCH_OHM = 15e3
 MIRROR_RATIO = 280
@@ -85,29 +84,6 @@ def failed(count):
     """True for a count that no correct 15 kOhm resistor gives."""
     check_count(count)
     return count in (0, COUNT_MAX) or not COUNT_LOW <= count <= COUNT_HIGH
-
-
-def settling_time(t, v, t_start, band=0.01):
-    """Time from t_start until v last leaves its final value +-band.
-
-    The final value is the mean of the last tenth of the record after
-    t_start, which must itself lie within a fifth of the band.
-    """
-    t, v = check_waveform(t, v)
-    if not t[0] <= t_start < t[-1]:
-        raise ValueError(f"start {t_start} s is outside the record")
-    tail = v[t >= t[-1] - 0.1 * (t[-1] - t_start)]
-    final = tail.mean()
-    if final == 0 or len(tail) < 2:
-        raise ValueError("no final value to settle to")
-    limit = band * abs(final)
-    if abs(tail - final).max() > 0.2 * limit:
-        raise ValueError("the record ends before the waveform settles")
-    outside = (abs(v - final) > limit) & (t >= t_start)
-    if not outside.any():
-        raise ValueError("the waveform never leaves its final value after t_start")
-    last = outside.nonzero()[0][-1]
-    return t[last + 1] - t_start
 
 
 def main(argv=None):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (compare_bits, crossings, delay_steps, drawn_current,
+import measure
+from measure import (compare_bits, crossings, delay_steps, drawn_current,
                            energy_per_bit, eye, next_crossing, open_span,
                            sample_bits, supply_energy)
 from model.prbs import prbs7
@@ -311,3 +312,47 @@ def test_delay_steps_raises():
         delay_steps([])
     with pytest.raises(ValueError):
         delay_steps([0.0, np.nan, 70.0])
+
+
+def _step(t, t_start, tau):
+    return np.where(t < t_start, 0.0, 0.9 * (1 - np.exp(-(t - t_start) / tau)))
+
+
+def test_settling_of_a_first_order_step():
+    t = np.linspace(0, 5e-6, 50001)
+    # within 1 % after tau * ln(100) = 460.5 ns
+    assert measure.settling_time(t, _step(t, 10e-9, 100e-9), 10e-9) == pytest.approx(460.5e-9, abs=0.3e-9)
+
+
+def test_settling_takes_the_last_excursion():
+    t = np.linspace(0, 5e-6, 50001)
+    v = _step(t, 10e-9, 100e-9)
+    early = v.copy()
+    early[(t > 200e-9) & (t < 210e-9)] += 0.1
+    late = v.copy()
+    late[(t > 1.0e-6) & (t < 1.01e-6)] += 0.1
+    assert measure.settling_time(t, early, 10e-9) == pytest.approx(460.5e-9, abs=0.3e-9)
+    assert measure.settling_time(t, late, 10e-9) == pytest.approx(1.0e-6, abs=0.3e-9)
+
+
+def test_settling_from_above():
+    t = np.linspace(0, 5e-6, 50001)
+    v = 1.8 - _step(t, 10e-9, 100e-9)
+    # final 0.9 V, 1 % is 9 mV, reached after tau * ln(0.9 / 0.009)
+    assert measure.settling_time(t, v, 10e-9) == pytest.approx(460.5e-9, abs=0.3e-9)
+
+
+def test_unsettled_or_garbled_records_raise():
+    t = np.linspace(0, 5e-6, 50001)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, _step(t, 10e-9, 3e-6), 10e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, _step(t, 10e-9, 100e-9), 6e-6)
+    with pytest.raises(ValueError):
+        measure.settling_time(t, np.full_like(t, 0.9), 10e-9)
+    garbled = _step(t, 10e-9, 100e-9)
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.settling_time(t, garbled, 10e-9)
+    with pytest.raises(ValueError):
+        measure.settling_time(t[:-1], _step(t, 10e-9, 100e-9), 10e-9)

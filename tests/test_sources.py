@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import sources
+import sources
 
 UI = 625e-12
 RAMP = 250e-12

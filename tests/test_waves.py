@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import drawn_current
-from model.waves import check_waveform, interpolate, read_wrdata
+from measure import drawn_current
+from waves import check_waveform, interpolate, read_wrdata
 
 # both case files were written by hand in ngspice's wrdata format: the
 # default layout with a time column per vector, and the single-scale

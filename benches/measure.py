@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.waves import check_waveform, interpolate
+from waves import check_waveform, interpolate
 
 MIN_TRANSITIONS = 4
 RULES = ("signed", "absolute")
@@ -271,3 +271,26 @@ def delay_steps(delays):
         monotonic=bool(np.all(steps > 0)),
         steps=steps,
     )
+
+
+def settling_time(t, v, t_start, band=0.01):
+    """Time from t_start until v last leaves its final value +-band.
+
+    The final value is the mean of the last tenth of the record after
+    t_start, which must itself lie within a fifth of the band.
+    """
+    t, v = check_waveform(t, v)
+    if not t[0] <= t_start < t[-1]:
+        raise ValueError(f"start {t_start} s is outside the record")
+    tail = v[t >= t[-1] - 0.1 * (t[-1] - t_start)]
+    final = tail.mean()
+    if final == 0 or len(tail) < 2:
+        raise ValueError("no final value to settle to")
+    limit = band * abs(final)
+    if abs(tail - final).max() > 0.2 * limit:
+        raise ValueError("the record ends before the waveform settles")
+    outside = (abs(v - final) > limit) & (t >= t_start)
+    if not outside.any():
+        raise ValueError("the waveform never leaves its final value after t_start")
+    last = outside.nonzero()[0][-1]
+    return t[last + 1] - t_start
