@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist channel plots eye lane zcal test clean
+.PHONY: all setup netlist channel plots eye lane zcal test crossed clean
 
 all: netlist channel
 
@@ -48,3 +48,18 @@ EYE_RUN ?= build/signoff/ginzq/spec/lane/tt_025C_1v80
 eye:
 	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --vddq 1.8 \
 	  --title "write eye at the DRAM pin, schematic, tt_025C_1v80" --out doc/plots/write_eye_tt.png
+
+# each block's shortest bench once at the crossed corners, outside CI;
+# a bench that fails is listed and the others go on
+CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
+CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx capture dqs_delay
+crossed: all
+	@mkdir -p build/crossed
+	@rm -f build/crossed/failed
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	  echo "crossed: $$bench at $$corner"; \
+	  signoff sim crossed/ginzq.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
+	    || echo "$$bench $$corner" >> build/crossed/failed; \
+	done; done
+	@grep -h ": " build/crossed/*.log | grep -E "^[a-z_0-9]+ [a-z0-9_]+: " > build/crossed/figures.txt || true
+	@if [ -s build/crossed/failed ]; then echo "benches that did not run:"; cat build/crossed/failed; exit 1; fi
