@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import table  # noqa: E402
+
+BENCH = ROOT / "tests" / "logic"
+TOPLEVEL = "ginzq_tb"
+MODULE = "cases"
+CASES = [
+    "good_tt", "good_ss", "good_ff", "zq_open", "zq_short", "recal_fails_while_trained",
+    "dqs_missing", "dq_stuck_0", "dq_stuck_1", "eye_cut_at_code_31",
+    "timeout_zcal", "timeout_gate", "timeout_centre", "timeout_final", "reset_in_every_state",
+]
+TRAIN_KEYS = ("count_pu", "count_pd", "flagged", "pu34", "pd34", "pu_odt", "pd_odt",
+              "dqs_code", "gate_ui", "dq_code", "trace")
+
+
+class BenchError(Exception):
+    pass
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise BenchError("no SystemVerilog under rtl/")
+    return files + [BENCH / "ginzq_tb.sv"]
+
+
+def simulate(workdir, testcases, params=None):
+    """Build the byte in Icarus and run the named cocotb cases; returns their results."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    build = workdir / "sim_build"
+    results_path = workdir / "logic_results.json"
+    results_path.unlink(missing_ok=True)
+    drive, odt = table.reset_codes()
+    parameters = {"DRIVE_RESET": drive, "ODT_RESET": odt,
+                  "COUNT_LOW": table.COUNT_LOW, "COUNT_HIGH": table.COUNT_HIGH}
+
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build, parameters=parameters,
+                     timescale=("1ps", "1ps"), always=True, log_file=workdir / "build.log")
+    except Exception as error:
+        raise BenchError(f"Icarus build failed ({error}); see {workdir / 'build.log'}") from error
+
+    # the runner hands this interpreter's path to the simulator
+    for folder in (str(ROOT), str(BENCH)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    env = {"LOGIC_RESULTS": str(results_path), "COCOTB_LOG_LEVEL": "WARNING"}
+    if params is not None:
+        params_path = workdir / "plant_params.json"
+        params_path.write_text(json.dumps(params))
+        env["LOGIC_PARAMS"] = str(params_path)
+    xml = workdir / "results.xml"
+    xml.unlink(missing_ok=True)
+    try:
+        runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, testcase=testcases, build_dir=build,
+                    test_dir=workdir, extra_env=env, results_xml=str(xml), log_file=workdir / "sim.log")
+    except Exception as error:
+        raise BenchError(f"cocotb run failed ({error}); see {workdir / 'sim.log'}") from error
+    if not xml.is_file() or not results_path.is_file():
+        raise BenchError(f"the simulation wrote no results; see {workdir / 'sim.log'}")
+    tests, failed = get_results(xml)
+    if tests != len(testcases):
+        raise BenchError(f"{tests} cases ran of {len(testcases)}; see {workdir / 'sim.log'}")
+    results = json.loads(results_path.read_text())
+    results["errored_cases"] = failed
+    return results
+
+
+def figures(results):
+    """The bench's three figures from the cases' results."""
+    failures = len(results["failures"])
+    # a case that stopped on an exception has checks that never ran
+    failures += results["errored_cases"]
+    cases = results["cases"]
+    flagged = all(cases.get(name, {}).get("flagged_and_held") == 1 for name in ("zq_open", "zq_short"))
+    return {"failures": failures, "cal_fault_flagged": int(flagged),
+            "reset_unknowns": results["reset_unknowns"]}
+
+
+def train(params, workdir):
+    """Training sequence in Icarus around Plant(params); the codes and the trace."""
+    results = simulate(workdir, ["train"], params=dict(params))
+    if results["errored_cases"] or results["failures"]:
+        raise BenchError("training failed: " + "; ".join(results["failures"] or ["the case stopped on an exception"]))
+    outcome = results.get("train")
+    if not outcome or any(key not in outcome for key in TRAIN_KEYS):
+        raise BenchError("the training case returned no codes")
+    if len(outcome["trace"]) != 32:
+        raise BenchError("the trace does not hold 32 codes")
+    return {key: outcome[key] for key in TRAIN_KEYS}
+
+
+def print_trace(results):
+    for corner in ("tt", "ss", "ff"):
+        outcome = results["cases"].get(f"good_{corner}", {}).get("outcome")
+        if not outcome:
+            print(f"trace {corner}: none")
+            continue
+        marks = "".join("P" if passed else "." for passed in outcome["passes"])
+        print(f"trace {corner}: dqs_code {outcome['dqs_code']} gate_ui {outcome['gate_ui']} "
+              f"counts {outcome['count_pu']}/{outcome['count_pd']} passing {marks}")
+        print(f"trace {corner} errors: " + " ".join(str(e) for e in outcome["trace"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench: cocotb on Icarus around the model")
+    parser.add_argument("--workdir", help="folder for the build and results (default $SIGNOFF_DIR or build/logic)")
+    args = parser.parse_args(argv)
+    workdir = args.workdir or os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic")
+    try:
+        results = simulate(workdir, CASES)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    for failure in results["failures"]:
+        print(f"failed: {failure}")
+    print_trace(results)
+    for name, value in figures(results).items():
+        print(f"logic.{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,178 @@
+import math
+
+UI_PS = 625.0
+PREAMBLE_UI = 6
+FIRST_EDGE_UI = 8
+BURST = 8
+GATE_UI = 10
+
+# the gate must open this long before a strobe edge to pass it whole
+GATE_SETUP_PS = 100.0
+
+# a shorted ZQ is held at the reference's current limit, 2.8 to 3.8 times 60 uA
+SHORT_CURRENT_RATIO = 3.3
+
+KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", "dq_code",
+        "read_eye_ui", "gate_ps")
+
+# Stand-ins until the model bench supplies these dicts from block simulations.
+# Counts are the schematic calibration runs of the first lane and of the
+# architecture (about 73/74 at tt, 82/99 at ss, 68/58 at ff), put half a unit
+# above the count found. DQS steps are 39, 43 and 35 ps, inside the 35 to 43 ps
+# of the delay line runs. Strobe less DQ at code 0 is the first lane's -277 ps
+# at tt and -287 ps at ss, and an assumed -270 ps at ff, which puts the eye
+# near code 15 of 32 at typical. The eye widths lie in the 0.55 to 0.8 UI of
+# the read timing budget. Gate delays are assumed.
+NOMINAL = {
+    "tt": {
+        "corner": "tt_025C_1v80",
+        "count_pu": 73.5, "count_pd": 74.5,
+        "strobe_code0_ps": 900.0, "strobe_code31_ps": 900.0 + 31 * 39.0,
+        "dq_ps": 1177.0, "dq_code": 9,
+        "read_eye_ui": 0.70,
+        "gate_ps": 900.0,
+    },
+    "ss": {
+        "corner": "ss_125C_1v71",
+        "count_pu": 82.5, "count_pd": 99.5,
+        "strobe_code0_ps": 1150.0, "strobe_code31_ps": 1150.0 + 31 * 43.0,
+        "dq_ps": 1437.0, "dq_code": 9,
+        "read_eye_ui": 0.60,
+        "gate_ps": 1100.0,
+    },
+    "ff": {
+        "corner": "ff_n40C_1v89",
+        "count_pu": 68.5, "count_pd": 58.5,
+        "strobe_code0_ps": 700.0, "strobe_code31_ps": 700.0 + 31 * 35.0,
+        "dq_ps": 970.0, "dq_code": 9,
+        "read_eye_ui": 0.75,
+        "gate_ps": 750.0,
+    },
+}
+
+
+class PlantError(ValueError):
+    pass
+
+
+def _number(params, key):
+    if key not in params:
+        raise PlantError(f"plant parameters lack {key}")
+    value = params[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PlantError(f"plant parameter {key} is not a finite number: {value!r}")
+    return float(value)
+
+
+class Plant:
+    """The analog slice as the logic sees it, from a corner's parameters.
+
+    Flags set by a testbench: zq ('open', 'short' or None), dqs_missing,
+    dq_stuck (0, 1 or None) and bias_on, which follows en_ref because the
+    delay lines are biased from the ZQ reference.
+    """
+
+    def __init__(self, params):
+        self.params = dict(params)
+        for key in KEYS:
+            _number(self.params, key)
+        if not 0 < self.params["read_eye_ui"] <= 1:
+            raise PlantError(f"read eye of {self.params['read_eye_ui']} UI is outside (0, 1]")
+        if self.params["strobe_code31_ps"] <= self.params["strobe_code0_ps"]:
+            raise PlantError("strobe delay must rise from code 0 to code 31")
+        dq_code = self.params["dq_code"]
+        if isinstance(dq_code, float) and dq_code.is_integer():
+            dq_code = int(dq_code)
+        if not isinstance(dq_code, int) or not 0 <= dq_code <= 31:
+            raise PlantError(f"DQ code {dq_code!r} is not a code of 0 to 31")
+        self.params["dq_code"] = dq_code
+        self.zq = None
+        self.dqs_missing = False
+        self.dq_stuck = None
+        self.bias_on = True
+
+    def step_ps(self):
+        return (self.params["strobe_code31_ps"] - self.params["strobe_code0_ps"]) / 31
+
+    def strobe_ps(self, code):
+        return self.params["strobe_code0_ps"] + _code(code) * self.step_ps()
+
+    def dq_ps(self, dq_code=None):
+        if dq_code is None:
+            return self.params["dq_ps"]
+        # the DQ path carries a copy of the strobe's delay line
+        return self.params["dq_ps"] + (_code(dq_code) - self.params["dq_code"]) * self.step_ps()
+
+    def compare(self, side, count):
+        """Comparator decision for a search count: 1 asks for more units."""
+        if side not in ("pu", "pd"):
+            raise PlantError(f"side must be 'pu' or 'pd', not {side!r}")
+        if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= 127:
+            raise PlantError(f"count {count!r} is not a 7-bit count")
+        balance = self.params[f"count_{side}"]
+        if self.zq == "open":
+            balance = 0.0
+        elif self.zq == "short":
+            balance *= SHORT_CURRENT_RATIO
+        elif self.zq is not None:
+            raise PlantError(f"unknown ZQ state {self.zq!r}")
+        return int(count < balance)
+
+    def read_burst(self, bits, dqs_code, gate_ui, dq_code=None):
+        """Bits that the two des4 capture from one burst, None where no word is captured.
+
+        Entries 0, 2, 4 and 6 are the rising des4's word, 1, 3, 5 and 7 the
+        falling one's. A sample in a closed eye between two unequal bits, or
+        outside the burst, is taken as wrong, the worst case.
+        """
+        bits = [int(b) for b in bits]
+        if len(bits) != BURST or any(b not in (0, 1) for b in bits):
+            raise PlantError(f"a burst is {BURST} bits of 0 or 1, not {bits!r}")
+        gate_ui = _code(gate_ui)
+        sent = bits if self.dq_stuck is None else [int(self.dq_stuck)] * BURST
+        if self.dqs_missing or not self.bias_on:
+            return [None] * BURST
+
+        strobe = self.strobe_ps(dqs_code)
+        dq = self.dq_ps(dq_code)
+        edges = [(FIRST_EDGE_UI + k) * UI_PS + strobe for k in range(BURST)]
+        opened = gate_ui * UI_PS + self.params["gate_ps"]
+        closed = (gate_ui + GATE_UI) * UI_PS + self.params["gate_ps"]
+        stray = opened < PREAMBLE_UI * UI_PS + strobe
+        passed = [opened + GATE_SETUP_PS <= t < closed for t in edges]
+
+        def sample(k):
+            position = (edges[k] - FIRST_EDGE_UI * UI_PS - dq) / UI_PS
+            index = math.floor(position)
+            fraction = position - index
+            if abs(fraction - 0.5) <= self.params["read_eye_ui"] / 2:
+                neighbours = [index]
+            elif fraction < 0.5:
+                neighbours = [index - 1, index]
+            else:
+                neighbours = [index, index + 1]
+            values = {sent[j] if 0 <= j < BURST else None for j in neighbours}
+            if len(values) == 1 and None not in values:
+                return values.pop()
+            return 1 - bits[k]
+
+        out = [None] * BURST
+        for parity in (0, 1):
+            seen = [k for k in range(parity, BURST, 2) if passed[k]]
+            if stray:
+                # an open gate on the undriven pair lets in one stray edge of each sense
+                word = [1 - bits[parity]] + [sample(k) for k in seen[:3]]
+            elif len(seen) == BURST // 2:
+                word = [sample(k) for k in seen]
+            else:
+                continue
+            if len(word) == BURST // 2:
+                for j, value in enumerate(word):
+                    out[parity + 2 * j] = value
+        return out
+
+
+def _code(code):
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise PlantError(f"{code!r} is not a code of 0 to 31")
+    return code

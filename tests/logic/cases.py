@@ -1,0 +1,549 @@
+import json
+import os
+import re
+from collections import deque
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotbext.apb import ApbBus, ApbMaster
+
+from model import table
+from model.plant import NOMINAL, UI_PS, GATE_SETUP_PS, PREAMBLE_UI, FIRST_EDGE_UI, Plant
+
+ROOT = Path(__file__).resolve().parents[2]
+RESULTS = Path(os.environ["LOGIC_RESULTS"])
+
+CTRL, STATUS, COUNTS, CODES, DQ_CODE, DQS = 0x000, 0x004, 0x008, 0x00C, 0x010, 0x014
+TIMEOUTS = {"zcal": 0x020, "gate": 0x024, "centre": 0x028, "final": 0x02C}
+TRAFFIC_BITS, TRAFFIC_ERRORS = 0x030, 0x034
+TRACE, TABLE = 0x080, 0x200
+STATES = {"idle": 0, "zcal": 1, "gate": 2, "centre": 3, "final": 4, "traffic": 5, "fail": 6}
+LANES = 8
+TRAINING_CLOCKS = 20000
+
+# reset values of the outputs, from the register reset values
+RESET_OUTPUTS = {
+    "prdata": None, "pready": 1, "pslverr": 0, "ser_d": 0, "cmd_write": 0, "oe": 0,
+    "cmd_read": 0, "gate_d": 0, "odt": 0, "en_rx": 0, "pu_sel": 0, "pd_sel": 0,
+    "dq_code": 9, "dqs_code": 16, "en_ref": 0, "en_cal": 0, "zq_pre": 0, "cmp_clk": 0,
+    "cnt_pu": 0, "cnt_pd": 0, "trained": 0, "fault": 0,
+}
+
+results = {"failures": [], "cases": {}, "reset_checks": 0, "reset_unknowns": 0}
+
+
+def output_ports():
+    text = (ROOT / "rtl" / "ginzq_logic.sv").read_text()
+    ports = re.findall(r"^\s*output\s+logic\s*(?:\[[^\]]*\])?\s*(\w+)", text, re.M)
+    if not ports:
+        raise RuntimeError("no output ports found in the top level")
+    return ports
+
+
+def known(handle):
+    value = handle.value
+    if not value.is_resolvable:
+        return None
+    return int(value)
+
+
+def save():
+    RESULTS.write_text(json.dumps(results, indent=1))
+
+
+class Harness:
+    def __init__(self, dut, name, params):
+        self.dut = dut
+        self.name = name
+        self.plant = Plant(params)
+        self.queues = [deque() for _ in range(LANES)]
+        self.compares = 0
+        self.reads = 0
+        self.failures = []
+        self.tasks = []
+        results["cases"][name] = {"failures": self.failures}
+
+    def check(self, ok, what):
+        if not ok:
+            self.failures.append(what)
+            results["failures"].append(f"{self.name}: {what}")
+            self.dut._log.warning("%s: %s", self.name, what)
+        return ok
+
+    async def begin(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.cmp_pu.value = 0
+        dut.cmp_pd.value = 0
+        dut.ck4r.value = 0xFF
+        dut.ck4f.value = 0xFF
+        dut.qr.value = 0
+        dut.qf.value = 0
+        self.apb = ApbMaster(ApbBus.from_entity(dut), dut.clk)
+        self.apb.log.setLevel("WARNING")
+        self.apb.return_int = True
+        self.tasks = [cocotb.start_soon(self.comparator()), cocotb.start_soon(self.dram())]
+        await self.reset()
+
+    def end(self):
+        for task in self.tasks:
+            task.cancel()
+        save()
+
+    async def reset(self, cycles=4):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.psel.value = 0
+        dut.penable.value = 0
+        for _ in range(cycles):
+            await FallingEdge(dut.clk)
+        self.check_reset_outputs("in reset")
+        dut.rst_n.value = 1
+        for _ in range(4):
+            await FallingEdge(dut.clk)
+
+    def check_reset_outputs(self, when, values=True):
+        for port in output_ports():
+            value = known(getattr(self.dut, port))
+            results["reset_checks"] += 1
+            if value is None:
+                results["reset_unknowns"] += 1
+                self.check(False, f"{port} unknown {when}")
+                continue
+            expected = RESET_OUTPUTS.get(port)
+            if values and expected is not None:
+                self.check(value == expected, f"{port} is {value} {when}, not {expected}")
+
+    # comparator: decides on each rising edge of its clock, output low while disabled
+    async def comparator(self):
+        dut = self.dut
+        last = 0
+        while True:
+            await FallingEdge(dut.clk)
+            clock = known(dut.cmp_clk)
+            enabled = known(dut.en_cal)
+            if clock and not last:
+                self.check(enabled == 1 and known(dut.zq_pre) == 0 and known(dut.en_ref) == 1,
+                           "comparators clocked while disabled or precharging")
+                dut.cmp_pu.value = self.plant.compare("pu", known(dut.cnt_pu))
+                dut.cmp_pd.value = self.plant.compare("pd", known(dut.cnt_pd))
+                self.compares += 1
+            if enabled != 1:
+                dut.cmp_pu.value = 0
+                dut.cmp_pd.value = 0
+            last = clock
+
+    # the DRAM stores each written burst and returns them in order
+    async def dram(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.clk_ser)
+            if known(dut.cmd_write) == 1:
+                data = known(dut.ser_d)
+                self.check(data is not None, "unknown write data")
+                self.check(known(dut.oe) == 1, "write without oe")
+                for lane in range(LANES):
+                    self.queues[lane].append([(data or 0) >> (8 * lane + i) & 1 for i in range(8)])
+            if known(dut.cmd_read) == 1:
+                cocotb.start_soon(self.read())
+
+    async def read(self):
+        dut = self.dut
+        dqs_code = known(dut.dqs_code)
+        dq_code = known(dut.dq_code)
+        receivers = known(dut.en_rx) == 1 and known(dut.en_ref) == 1
+        words = []
+        for index in range(6):
+            if index:
+                await FallingEdge(dut.clk_ser)
+            words.append(known(dut.gate_d) or 0)
+        gate = [(words[i // 8] >> (i % 8)) & 1 for i in range(48)]
+        ones = [i for i, bit in enumerate(gate) if bit]
+        if not self.check(ones and ones == list(range(ones[0], ones[0] + 10)),
+                          f"gate word is not one run of 10 UI: {ones}"):
+            return
+        gate_ui = ones[0]
+        self.reads += 1
+        bursts = []
+        for lane in range(LANES):
+            if not self.check(self.queues[lane], "read with no burst written"):
+                return
+            bursts.append(self.queues[lane].popleft())
+        self.plant.bias_on = receivers
+        rise_low = fall_low = rise_bits = fall_bits = 0
+        for lane, burst in enumerate(bursts):
+            captured = self.plant.read_burst(burst, dqs_code, gate_ui, dq_code)
+            if captured[0] is not None:
+                rise_low |= 1 << lane
+                for j in range(4):
+                    rise_bits |= captured[2 * j] << (4 * lane + j)
+            if captured[1] is not None:
+                fall_low |= 1 << lane
+                for j in range(4):
+                    fall_bits |= captured[2 * j + 1] << (4 * lane + j)
+        dut.qr.value = rise_bits
+        dut.qf.value = fall_bits
+        dut.ck4r.value = 0xFF & ~rise_low
+        dut.ck4f.value = 0xFF & ~fall_low
+        await Timer(2500, "ps")
+        dut.ck4r.value = 0xFF
+        await Timer(300, "ps")
+        dut.ck4f.value = 0xFF
+
+    async def load_table(self):
+        for count in range(table.COUNT_LOW, table.COUNT_HIGH + 1):
+            drive = table.code(count, table.DRIVE_OHM)
+            odt = table.code(count, table.ODT_SIDE_OHM)
+            await self.apb.write(TABLE + 4 * count, drive | odt << 8)
+
+    async def status(self):
+        value = await self.apb.read(STATUS)
+        return {
+            "state": value & 7, "trained": value >> 3 & 1, "zcal_flag": value >> 4 & 1,
+            "gate_flag": value >> 5 & 1, "centre_flag": value >> 6 & 1, "cut_run": value >> 7 & 1,
+            "timeout": value >> 8 & 1, "timeout_step": value >> 9 & 7, "overflow": value >> 12 & 1,
+            "zcal_busy": value >> 13 & 1,
+        }
+
+    async def codes(self):
+        value = await self.apb.read(CODES)
+        return {"pu34": value & 0xFF, "pd34": value >> 8 & 0xFF,
+                "pu_odt": value >> 16 & 0xFF, "pd_odt": value >> 24 & 0xFF}
+
+    async def counts(self):
+        value = await self.apb.read(COUNTS)
+        return value & 0x7F, value >> 8 & 0x7F
+
+    async def position(self):
+        value = await self.apb.read(DQS)
+        return value & 0x1F, value >> 8 & 0x1F
+
+    async def trace(self):
+        entries = []
+        for code in range(32):
+            value = await self.apb.read(TRACE + 4 * code)
+            entries.append({"errors": value & 0xFFFF, "pass": value >> 16 & 1, "gate": value >> 24 & 0x1F})
+        return entries
+
+    async def start(self):
+        await self.apb.write(CTRL, 1)
+
+    async def wait_done(self, clocks=TRAINING_CLOCKS):
+        for _ in range(clocks // 100):
+            for _ in range(100):
+                await RisingEdge(self.dut.clk)
+            status = await self.status()
+            if status["state"] in (STATES["traffic"], STATES["fail"]):
+                return status
+        self.check(False, f"training still running after {clocks} word clocks")
+        return await self.status()
+
+    async def wait_state(self, state, clocks=TRAINING_CLOCKS):
+        for _ in range(clocks):
+            await FallingEdge(self.dut.clk)
+            if known(self.dut.u_logic.u_seq.state) == state:
+                return True
+        return self.check(False, f"state {state} never reached")
+
+    async def traffic(self, clocks=400):
+        bits = await self.apb.read(TRAFFIC_BITS)
+        errors = await self.apb.read(TRAFFIC_ERRORS)
+        for _ in range(clocks):
+            await RisingEdge(self.dut.clk)
+        more_bits = await self.apb.read(TRAFFIC_BITS)
+        more_errors = await self.apb.read(TRAFFIC_ERRORS)
+        # one 16-bit word each lane every 8 word clocks
+        expected = LANES * 16 * clocks // 8
+        self.check(more_bits - bits >= expected * 0.9, f"traffic compared {more_bits - bits} bits in {clocks} word clocks, expected about {expected}")
+        self.check(more_errors == errors, f"traffic errors rose from {errors} to {more_errors}")
+        return more_bits - bits, more_errors - errors
+
+    def expected_count(self, side):
+        balance = self.plant.params[f"count_{side}"]
+        return min(127, max(0, -int(-balance // 1) - 1))
+
+    def in_preamble(self, code, gate_ui):
+        strobe = self.plant.strobe_ps(code)
+        opened = gate_ui * UI_PS + self.plant.params["gate_ps"]
+        return PREAMBLE_UI * UI_PS + strobe <= opened <= FIRST_EDGE_UI * UI_PS + strobe - GATE_SETUP_PS
+
+
+def centre_of(passes):
+    """Reference rule: centre of the longest passing run that touches neither end."""
+    best = None
+    code = 0
+    while code < 32:
+        if passes[code]:
+            start = code
+            while code < 32 and passes[code]:
+                code += 1
+            if start > 0 and code < 32 and (best is None or code - start > best[1] - best[0]):
+                best = (start, code)
+        code += 1
+    if best is None:
+        return None
+    return best[0] + (best[1] - best[0] - 1) // 2
+
+
+async def good_training(h, corner):
+    await h.load_table()
+    await h.start()
+    status = await h.wait_done()
+    h.check(status["state"] == STATES["traffic"] and status["trained"] == 1, f"training ended in state {status['state']}")
+    for flag in ("zcal_flag", "gate_flag", "centre_flag", "timeout", "overflow"):
+        h.check(status[flag] == 0, f"{flag} set after a good training")
+    count_pu, count_pd = await h.counts()
+    h.check(count_pu == h.expected_count("pu"), f"pull-up count {count_pu}, expected {h.expected_count('pu')}")
+    h.check(count_pd == h.expected_count("pd"), f"pull-down count {count_pd}, expected {h.expected_count('pd')}")
+    codes = await h.codes()
+    expected = {
+        "pu34": table.code(count_pu, table.DRIVE_OHM), "pd34": table.code(count_pd, table.DRIVE_OHM),
+        "pu_odt": table.code(count_pu, table.ODT_SIDE_OHM), "pd_odt": table.code(count_pd, table.ODT_SIDE_OHM),
+    }
+    h.check(codes == expected, f"codes {codes}, expected {expected} from the table")
+    h.check(known(h.dut.en_cal) == 0 and known(h.dut.cmp_clk) == 0, "mirrors or comparators left on after calibration")
+    h.check(known(h.dut.en_ref) == 1, "reference off after calibration")
+    h.check(h.compares == 7, f"{h.compares} comparator decisions, expected 7")
+    trace = await h.trace()
+    dqs_code, gate_ui = await h.position()
+    passes = [entry["pass"] for entry in trace]
+    reference = centre_of(passes)
+    h.check(reference is not None and dqs_code == reference, f"DQS code {dqs_code}, the rule gives {reference}")
+    h.check(all(entry["errors"] == 0 for entry in trace if entry["pass"]), "a passing code has errors")
+    h.check(sum(passes) >= 5, f"only {sum(passes)} passing codes")
+    h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the preamble at code {dqs_code}")
+    burst = [1, 0, 1, 1, 0, 0, 1, 0]
+    h.check(h.plant.read_burst(burst, dqs_code, gate_ui, known(h.dut.dq_code)) == burst, "the chosen code does not read the model's burst")
+    h.check(known(h.dut.trained) == 1 and known(h.dut.fault) == 0, "trained or fault pin wrong")
+    bits, _ = await h.traffic()
+    return {"count_pu": count_pu, "count_pd": count_pd, "flagged": 0, **codes,
+            "dqs_code": dqs_code, "gate_ui": gate_ui, "dq_code": known(h.dut.dq_code),
+            "trace": [entry["errors"] for entry in trace], "passes": passes, "traffic_bits": bits}
+
+
+async def failed_training(h, flag, state="fail"):
+    """Training that must stop flagged with every code held at its reset value."""
+    reset_codes = {"pu34": table.reset_codes()[0], "pd34": table.reset_codes()[0],
+                   "pu_odt": table.reset_codes()[1], "pd_odt": table.reset_codes()[1]}
+    await h.load_table()
+    await h.start()
+    status = await h.wait_done()
+    h.check(status["state"] == STATES[state], f"ended in state {status['state']}, expected {state}")
+    h.check(status[flag] == 1, f"{flag} not set")
+    h.check(status["trained"] == 0 and known(h.dut.trained) == 0, "trained after a failed training")
+    h.check(known(h.dut.fault) == 1, "fault pin low after a failed training")
+    h.check(known(h.dut.en_cal) == 0, "mirrors left on after a failed training")
+    h.check(known(h.dut.en_ref) == 1, "reference dropped after a failed training")
+    codes = await h.codes()
+    return status, codes, reset_codes
+
+
+def plant_params(corner):
+    path = os.environ.get("LOGIC_PARAMS")
+    if path:
+        return json.loads(Path(path).read_text())
+    return NOMINAL[corner]
+
+
+@cocotb.test()
+async def train(dut):
+    """Training around the parameters given to the bench, for the lane."""
+    h = Harness(dut, "train", plant_params("tt"))
+    await h.begin()
+    outcome = await good_training(h, "given")
+    results["train"] = outcome
+    h.end()
+
+
+async def good_case(dut, corner):
+    h = Harness(dut, f"good_{corner}", NOMINAL[corner])
+    await h.begin()
+    outcome = await good_training(h, corner)
+    results["cases"][h.name]["outcome"] = outcome
+    await h.apb.write(0xFF0, 0, error_expected=True)
+    h.end()
+
+
+@cocotb.test()
+async def good_tt(dut):
+    await good_case(dut, "tt")
+
+
+@cocotb.test()
+async def good_ss(dut):
+    await good_case(dut, "ss")
+
+
+@cocotb.test()
+async def good_ff(dut):
+    await good_case(dut, "ff")
+
+
+async def zq_case(dut, state):
+    h = Harness(dut, f"zq_{state}", NOMINAL["tt"])
+    h.plant.zq = state
+    await h.begin()
+    status, codes, reset_codes = await failed_training(h, "zcal_flag")
+    count_pu, count_pd = await h.counts()
+    extreme = 0 if state == "open" else 127
+    h.check((count_pu, count_pd) == (extreme, extreme), f"counts {count_pu}, {count_pd} with ZQ {state}")
+    held = h.check(codes == reset_codes, f"codes {codes} not held at {reset_codes}")
+    results["cases"][h.name]["flagged_and_held"] = int(status["zcal_flag"] == 1 and held and known(dut.en_ref) == 1)
+    h.end()
+
+
+@cocotb.test()
+async def zq_open(dut):
+    await zq_case(dut, "open")
+
+
+@cocotb.test()
+async def zq_short(dut):
+    await zq_case(dut, "short")
+
+
+@cocotb.test()
+async def recal_fails_while_trained(dut):
+    h = Harness(dut, "recal_fail", NOMINAL["tt"])
+    await h.begin()
+    outcome = await good_training(h, "tt")
+    codes = await h.codes()
+    h.plant.zq = "open"
+    h.compares = 0
+    await h.apb.write(CTRL, 2)
+    for _ in range(40):
+        await RisingEdge(dut.clk)
+    h.check((await h.status())["zcal_busy"] == 1, "recalibration did not start")
+    for _ in range(2000):
+        await RisingEdge(dut.clk)
+    status = await h.status()
+    h.check(status["zcal_busy"] == 0 and status["zcal_flag"] == 1, "failed recalibration not flagged")
+    h.check(status["state"] == STATES["traffic"] and status["trained"] == 1, "traffic stopped by a failed recalibration")
+    h.check(await h.codes() == codes, "codes changed by a failed recalibration")
+    h.check(known(dut.en_ref) == 1 and known(dut.en_cal) == 0, "reference dropped or mirrors left on")
+    await h.traffic()
+    h.plant.zq = None
+    await h.apb.write(CTRL, 2)
+    for _ in range(2000):
+        await RisingEdge(dut.clk)
+    status = await h.status()
+    h.check(status["zcal_flag"] == 0 and await h.codes() == codes, "a good recalibration after a failed one did not clear the flag")
+    h.check(outcome["trace"] is not None, "no trace")
+    h.end()
+
+
+@cocotb.test()
+async def dqs_missing(dut):
+    h = Harness(dut, "dqs_missing", NOMINAL["tt"])
+    h.plant.dqs_missing = True
+    await h.begin()
+    await failed_training(h, "gate_flag")
+    dqs_code, gate_ui = await h.position()
+    h.check((dqs_code, gate_ui) == (16, 7), f"DQS code {dqs_code} and gate {gate_ui} not held")
+    h.end()
+
+
+async def stuck_case(dut, level):
+    h = Harness(dut, f"dq_stuck_{level}", NOMINAL["tt"])
+    h.plant.dq_stuck = level
+    await h.begin()
+    await failed_training(h, "centre_flag")
+    trace = await h.trace()
+    h.check(not any(entry["pass"] for entry in trace), "a code passed with DQ stuck")
+    dqs_code, gate_ui = await h.position()
+    h.check((dqs_code, gate_ui) == (16, 7), f"DQS code {dqs_code} and gate {gate_ui} not held")
+    results["cases"][h.name]["trace"] = [entry["errors"] for entry in trace]
+    h.end()
+
+
+@cocotb.test()
+async def dq_stuck_0(dut):
+    await stuck_case(dut, 0)
+
+
+@cocotb.test()
+async def dq_stuck_1(dut):
+    await stuck_case(dut, 1)
+
+
+@cocotb.test()
+async def eye_cut_at_code_31(dut):
+    # DQ 500 ps later against the strobe, so the passing run reaches code 31 and must not be used
+    params = dict(NOMINAL["tt"], dq_ps=NOMINAL["tt"]["dq_ps"] + 500.0)
+    h = Harness(dut, "eye_cut", params)
+    await h.begin()
+    status, _, _ = await failed_training(h, "centre_flag")
+    h.check(status["cut_run"] == 1, "the run cut at code 31 is not flagged")
+    trace = await h.trace()
+    h.check(trace[31]["pass"] == 1, "code 31 does not pass, so the case tests nothing")
+    h.end()
+
+
+async def timeout_case(dut, step, clocks):
+    h = Harness(dut, f"timeout_{step}", NOMINAL["tt"])
+    await h.begin()
+    await h.apb.write(TIMEOUTS[step], clocks)
+    await h.load_table()
+    await h.start()
+    status = await h.wait_done()
+    h.check(status["state"] == STATES["fail"] and status["timeout"] == 1, f"no time-out in the {step} step")
+    h.check(status["timeout_step"] == STATES[step], f"time-out in step {status['timeout_step']}, not {step}")
+    h.check(known(dut.en_cal) == 0 and known(dut.en_ref) == 1, "mirrors on or reference off after a time-out")
+    dqs_code, gate_ui = await h.position()
+    h.check((dqs_code, gate_ui) == (16, 7), f"DQS code {dqs_code} and gate {gate_ui} not held")
+    codes = await h.codes()
+    if step == "zcal":
+        expected = table.reset_codes()
+        h.check(codes == {"pu34": expected[0], "pd34": expected[0], "pu_odt": expected[1], "pd_odt": expected[1]},
+                f"codes {codes} not held after a calibration time-out")
+    else:
+        h.check(codes["pu34"] == table.code(h.expected_count("pu"), table.DRIVE_OHM),
+                "calibrated codes lost after a later time-out")
+    h.end()
+
+
+@cocotb.test()
+async def timeout_zcal(dut):
+    await timeout_case(dut, "zcal", 300)
+
+
+@cocotb.test()
+async def timeout_gate(dut):
+    await timeout_case(dut, "gate", 60)
+
+
+@cocotb.test()
+async def timeout_centre(dut):
+    await timeout_case(dut, "centre", 1000)
+
+
+@cocotb.test()
+async def timeout_final(dut):
+    await timeout_case(dut, "final", 20)
+
+
+@cocotb.test()
+async def reset_in_every_state(dut):
+    h = Harness(dut, "reset_every_state", NOMINAL["tt"])
+    await h.begin()
+    for name in ("idle", "zcal", "gate", "centre", "final", "traffic", "fail"):
+        h.plant.zq = "open" if name == "fail" else None
+        h.queues = [deque() for _ in range(LANES)]
+        if name != "idle":
+            await h.start()
+            if not await h.wait_state(STATES[name]):
+                continue
+        for _ in range(3):
+            await FallingEdge(dut.clk)
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        h.check_reset_outputs(f"after reset in {name}")
+        await h.reset()
+        h.check_reset_outputs(f"after release in {name}", values=False)
+        h.check(known(dut.u_logic.u_seq.state) == STATES["idle"], f"not idle after reset in {name}")
+    h.plant.zq = None
+    h.queues = [deque() for _ in range(LANES)]
+    h.compares = 0
+    await good_training(h, "tt")
+    h.end()
