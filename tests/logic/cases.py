@@ -5,7 +5,8 @@ from collections import deque
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 from cocotbext.apb import ApbBus, ApbMaster
 
 from model import table
@@ -83,12 +84,11 @@ class Harness:
         self.apb = ApbMaster(ApbBus.from_entity(dut), dut.clk)
         self.apb.log.setLevel("WARNING")
         self.apb.return_int = True
-        self.tasks = [cocotb.start_soon(self.comparator()), cocotb.start_soon(self.dram())]
+        self.tasks = [cocotb.start_soon(self.comparator()), cocotb.start_soon(self.dram()),
+                      cocotb.start_soon(self.commands())]
         await self.reset()
 
     def end(self):
-        for task in self.tasks:
-            task.cancel()
         save()
 
     async def reset(self, cycles=4):
@@ -118,35 +118,40 @@ class Harness:
     # comparator: decides on each rising edge of its clock, output low while disabled
     async def comparator(self):
         dut = self.dut
-        last = 0
         while True:
-            await FallingEdge(dut.clk)
-            clock = known(dut.cmp_clk)
-            enabled = known(dut.en_cal)
-            if clock and not last:
-                self.check(enabled == 1 and known(dut.zq_pre) == 0 and known(dut.en_ref) == 1,
+            await First(RisingEdge(dut.cmp_clk), FallingEdge(dut.en_cal))
+            if known(dut.en_cal) != 1:
+                dut.cmp_pu.value = 0
+                dut.cmp_pd.value = 0
+            if known(dut.cmp_clk) == 1:
+                self.check(known(dut.en_cal) == 1 and known(dut.zq_pre) == 0 and known(dut.en_ref) == 1,
                            "comparators clocked while disabled or precharging")
                 dut.cmp_pu.value = self.plant.compare("pu", known(dut.cnt_pu))
                 dut.cmp_pd.value = self.plant.compare("pd", known(dut.cnt_pd))
                 self.compares += 1
-            if enabled != 1:
-                dut.cmp_pu.value = 0
-                dut.cmp_pd.value = 0
-            last = clock
 
     # the DRAM stores each written burst and returns them in order
     async def dram(self):
         dut = self.dut
         while True:
+            await RisingEdge(dut.cmd_write)
             await FallingEdge(dut.clk_ser)
-            if known(dut.cmd_write) == 1:
+            while known(dut.cmd_write) == 1:
                 data = known(dut.ser_d)
                 self.check(data is not None, "unknown write data")
                 self.check(known(dut.oe) == 1, "write without oe")
+                self.check(known(dut.pu_sel) == known(dut.u_logic.pu_drive)
+                           and known(dut.pd_sel) == known(dut.u_logic.pd_drive), "write without the drive codes")
                 for lane in range(LANES):
                     self.queues[lane].append([(data or 0) >> (8 * lane + i) & 1 for i in range(8)])
-            if known(dut.cmd_read) == 1:
-                cocotb.start_soon(self.read())
+                await FallingEdge(dut.clk_ser)
+
+    async def commands(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cmd_read)
+            await FallingEdge(dut.clk_ser)
+            cocotb.start_soon(self.read())
 
     async def read(self):
         dut = self.dut
@@ -231,8 +236,7 @@ class Harness:
 
     async def wait_done(self, clocks=TRAINING_CLOCKS):
         for _ in range(clocks // 100):
-            for _ in range(100):
-                await RisingEdge(self.dut.clk)
+            await ClockCycles(self.dut.clk, 100)
             status = await self.status()
             if status["state"] in (STATES["traffic"], STATES["fail"]):
                 return status
@@ -240,17 +244,19 @@ class Harness:
         return await self.status()
 
     async def wait_state(self, state, clocks=TRAINING_CLOCKS):
-        for _ in range(clocks):
-            await FallingEdge(self.dut.clk)
-            if known(self.dut.u_logic.u_seq.state) == state:
-                return True
-        return self.check(False, f"state {state} never reached")
+        signal = self.dut.u_logic.u_seq.state
+        deadline = get_sim_time("ns") + 10 * clocks
+        while known(signal) != state:
+            left = deadline - get_sim_time("ns")
+            if left <= 0:
+                return self.check(False, f"state {state} never reached")
+            await First(signal.value_change, Timer(left, "ns"))
+        return True
 
     async def traffic(self, clocks=400):
         bits = await self.apb.read(TRAFFIC_BITS)
         errors = await self.apb.read(TRAFFIC_ERRORS)
-        for _ in range(clocks):
-            await RisingEdge(self.dut.clk)
+        await ClockCycles(self.dut.clk, clocks)
         more_bits = await self.apb.read(TRAFFIC_BITS)
         more_errors = await self.apb.read(TRAFFIC_ERRORS)
         # one 16-bit word each lane every 8 word clocks
@@ -412,11 +418,9 @@ async def recal_fails_while_trained(dut):
     h.plant.zq = "open"
     h.compares = 0
     await h.apb.write(CTRL, 2)
-    for _ in range(40):
-        await RisingEdge(dut.clk)
+    await ClockCycles(dut.clk, 40)
     h.check((await h.status())["zcal_busy"] == 1, "recalibration did not start")
-    for _ in range(2000):
-        await RisingEdge(dut.clk)
+    await ClockCycles(dut.clk, 2000)
     status = await h.status()
     h.check(status["zcal_busy"] == 0 and status["zcal_flag"] == 1, "failed recalibration not flagged")
     h.check(status["state"] == STATES["traffic"] and status["trained"] == 1, "traffic stopped by a failed recalibration")
@@ -425,8 +429,7 @@ async def recal_fails_while_trained(dut):
     await h.traffic()
     h.plant.zq = None
     await h.apb.write(CTRL, 2)
-    for _ in range(2000):
-        await RisingEdge(dut.clk)
+    await ClockCycles(dut.clk, 2000)
     status = await h.status()
     h.check(status["zcal_flag"] == 0 and await h.codes() == codes, "a good recalibration after a failed one did not clear the flag")
     h.check(outcome["trace"] is not None, "no trace")
