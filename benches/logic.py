@@ -131,7 +131,7 @@ def main(argv=None):
         print(f"failed: {failure}")
     print_trace(results)
     for name, value in figures(results).items():
-        print(f"logic.{name} = {value}")
+        print(f"{name} = {value}")
     return 0
 
 
