@@ -48,3 +48,21 @@ EYE_RUN ?= build/signoff/ginzq/spec/lane/tt_025C_1v80
 eye:
 	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --vddq 1.8 \
 	  --title "write eye at the DRAM pin, schematic, tt_025C_1v80" --out doc/plots/write_eye_tt.png
+
+# logic: cocotb bench on Icarus around the model, its training trace, a quick synthesis
+LOGIC_DIR ?= build/logic
+HD_LIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: logic logic-trace logic-synth
+
+logic:
+	$(PYTHON) benches/logic.py --workdir $(LOGIC_DIR)
+
+logic-trace: logic
+	$(PYTHON) benches/plot_training.py $(LOGIC_DIR)/logic_results.json --out doc/plots/training_trace.png
+
+logic-synth:
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p 'read_slang rtl/*.sv --top ginzq_logic; \
+	  synth -top ginzq_logic -flatten; dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); \
+	  opt_clean; stat -liberty $(HD_LIB)'

@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
 
 from model import table  # noqa: E402
 
+BENCHES = ROOT / "benches"
 BENCH = ROOT / "tests" / "logic"
 TOPLEVEL = "ginzq_tb"
 MODULE = "cases"
@@ -56,7 +57,7 @@ def simulate(workdir, testcases, params=None):
         raise BenchError(f"Icarus build failed ({error}); see {workdir / 'build.log'}") from error
 
     # the runner hands this interpreter's path to the simulator
-    for folder in (str(ROOT), str(BENCH)):
+    for folder in (str(ROOT), str(BENCHES), str(BENCH)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     env = {"LOGIC_RESULTS": str(results_path), "COCOTB_LOG_LEVEL": "WARNING"}
@@ -79,6 +80,30 @@ def simulate(workdir, testcases, params=None):
     results = json.loads(results_path.read_text())
     results["errored_cases"] = failed
     return results
+
+
+def centre_of(passes):
+    """Centre of the longest passing run that touches neither code 0 nor code 31.
+
+    Of two such runs of one length the lower is taken. None when no run qualifies.
+    """
+    passes = [bool(p) for p in passes]
+    if len(passes) != 32:
+        raise ValueError(f"a sweep has 32 codes, not {len(passes)}")
+    best = None
+    code = 0
+    while code < 32:
+        if passes[code]:
+            start = code
+            while code < 32 and passes[code]:
+                code += 1
+            interior = start > 0 and code < 32
+            if interior and (best is None or code - start > best[1] - best[0]):
+                best = (start, code)
+        code += 1
+    if best is None:
+        return None
+    return best[0] + (best[1] - best[0] - 1) // 2
 
 
 def figures(results):

@@ -9,11 +9,11 @@ from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 from cocotbext.apb import ApbBus, ApbMaster
 
+from logic import centre_of
 from model import table
 from model.plant import NOMINAL, UI_PS, GATE_SETUP_PS, PREAMBLE_UI, FIRST_EDGE_UI, Plant
 
 ROOT = Path(__file__).resolve().parents[2]
-RESULTS = Path(os.environ["LOGIC_RESULTS"])
 
 CTRL, STATUS, COUNTS, CODES, DQ_CODE, DQS = 0x000, 0x004, 0x008, 0x00C, 0x010, 0x014
 TIMEOUTS = {"zcal": 0x020, "gate": 0x024, "centre": 0x028, "final": 0x02C}
@@ -50,7 +50,7 @@ def known(handle):
 
 
 def save():
-    RESULTS.write_text(json.dumps(results, indent=1))
+    Path(os.environ["LOGIC_RESULTS"]).write_text(json.dumps(results, indent=1))
 
 
 class Harness:
@@ -273,23 +273,6 @@ class Harness:
         strobe = self.plant.strobe_ps(code)
         opened = gate_ui * UI_PS + self.plant.params["gate_ps"]
         return PREAMBLE_UI * UI_PS + strobe <= opened <= FIRST_EDGE_UI * UI_PS + strobe - GATE_SETUP_PS
-
-
-def centre_of(passes):
-    """Reference rule: centre of the longest passing run that touches neither end."""
-    best = None
-    code = 0
-    while code < 32:
-        if passes[code]:
-            start = code
-            while code < 32 and passes[code]:
-                code += 1
-            if start > 0 and code < 32 and (best is None or code - start > best[1] - best[0]):
-                best = (start, code)
-        code += 1
-    if best is None:
-        return None
-    return best[0] + (best[1] - best[0] - 1) // 2
 
 
 async def good_training(h, corner):

@@ -1,0 +1,126 @@
+import pytest
+
+from model.plant import NOMINAL, Plant, PlantError
+
+BURST = [1, 0, 1, 1, 0, 0, 1, 0]
+
+
+def typical(**changes):
+    return Plant(dict(NOMINAL["tt"], **changes))
+
+
+def test_comparator_asks_for_units_below_the_balance():
+    plant = typical(count_pu=73.5, count_pd=74.5)
+    assert plant.compare("pu", 73) == 1
+    assert plant.compare("pu", 74) == 0
+    assert plant.compare("pd", 74) == 1
+    assert plant.compare("pd", 75) == 0
+
+
+def test_open_and_shorted_zq_drive_the_search_to_its_ends():
+    plant = typical()
+    plant.zq = "open"
+    assert plant.compare("pu", 0) == 0
+    plant.zq = "short"
+    assert plant.compare("pu", 127) == 1
+    assert plant.compare("pd", 127) == 1
+
+
+def test_bad_comparator_inputs_raise():
+    plant = typical()
+    for side, count in (("up", 3), ("pu", 128), ("pu", -1), ("pu", 3.0), ("pu", True)):
+        with pytest.raises(PlantError):
+            plant.compare(side, count)
+    plant.zq = "floating"
+    with pytest.raises(PlantError):
+        plant.compare("pu", 3)
+
+
+def test_strobe_delay_is_linear_between_its_end_codes():
+    plant = typical(strobe_code0_ps=900.0, strobe_code31_ps=900.0 + 31 * 40.0)
+    assert plant.strobe_ps(0) == pytest.approx(900.0)
+    assert plant.strobe_ps(10) == pytest.approx(1300.0)
+    assert plant.strobe_ps(31) == pytest.approx(2140.0)
+    assert plant.dq_ps(11) == pytest.approx(NOMINAL["tt"]["dq_ps"] + 80.0)
+
+
+def test_centre_of_the_eye_reads_the_burst():
+    # strobe less DQ is -277 ps at code 0 and 39 ps a code, so code 15 samples 308 ps into each bit
+    plant = typical()
+    assert plant.read_burst(BURST, 15, 8) == BURST
+
+
+def test_codes_outside_the_eye_read_wrong_bits():
+    plant = typical()
+    for code in (0, 5, 25, 31):
+        assert plant.read_burst(BURST, code, 8) != BURST
+    # both edges of the eye: 0.35 UI either side of the bit centre at code 15.1
+    assert plant.read_burst(BURST, 10, 7) == BURST
+    assert plant.read_burst(BURST, 20, 8) == BURST
+    assert plant.read_burst(BURST, 9, 7) != BURST
+    assert plant.read_burst(BURST, 21, 8) != BURST
+
+
+def test_late_gate_loses_the_rising_word_first():
+    plant = typical()
+    # code 15: first edge at 8 UI + 1485 ps, so a gate that opens at 9 UI + 900 ps misses it
+    captured = plant.read_burst(BURST, 15, 9)
+    assert captured[0::2] == [None] * 4
+    assert captured[1::2] == BURST[1::2]
+    assert plant.read_burst(BURST, 15, 11) == [None] * 8
+
+
+def test_gate_before_the_preamble_shifts_the_words():
+    # code 15: the preamble starts at 6 UI + 1485 ps, after a gate at 6 UI + 900 ps and before one at 7 UI + 900 ps
+    plant = typical()
+    assert plant.read_burst(BURST, 15, 7) == BURST
+    captured = plant.read_burst(BURST, 15, 6)
+    assert captured[2::2] == BURST[0:6:2]
+    assert captured[0] == 1 - BURST[0]
+
+
+def test_missing_strobe_or_bias_captures_nothing():
+    plant = typical()
+    plant.dqs_missing = True
+    assert plant.read_burst(BURST, 15, 8) == [None] * 8
+    plant = typical()
+    plant.bias_on = False
+    assert plant.read_burst(BURST, 15, 8) == [None] * 8
+
+
+def test_stuck_dq_is_what_is_captured():
+    plant = typical()
+    plant.dq_stuck = 0
+    assert plant.read_burst(BURST, 15, 8) == [0] * 8
+    plant.dq_stuck = 1
+    assert plant.read_burst(BURST, 15, 8) == [1] * 8
+
+
+def test_garbled_bursts_and_codes_raise():
+    plant = typical()
+    for bits in (BURST[:7], BURST + [0], [2] + BURST[1:]):
+        with pytest.raises(PlantError):
+            plant.read_burst(bits, 15, 8)
+    for code in (32, -1, 3.5, None):
+        with pytest.raises(PlantError):
+            plant.read_burst(BURST, code, 8)
+    with pytest.raises(PlantError):
+        plant.read_burst(BURST, 15, 40)
+
+
+def test_incomplete_or_bad_parameters_raise():
+    params = dict(NOMINAL["tt"])
+    del params["gate_ps"]
+    with pytest.raises(PlantError):
+        Plant(params)
+    for key, value in (("dq_ps", float("nan")), ("read_eye_ui", 1.5), ("dq_code", 40),
+                       ("strobe_code31_ps", 100.0), ("count_pu", "73")):
+        with pytest.raises(PlantError):
+            Plant(dict(NOMINAL["tt"], **{key: value}))
+
+
+def test_every_nominal_corner_has_an_interior_eye():
+    for corner in NOMINAL:
+        plant = Plant(NOMINAL[corner])
+        passing = [code for code in range(32) if plant.read_burst(BURST, code, 8) == BURST]
+        assert passing and 0 < min(passing) and max(passing) < 31
