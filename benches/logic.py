@@ -33,52 +33,66 @@ def sources():
     files = sorted((ROOT / "rtl").glob("*.sv"))
     if not files:
         raise BenchError("no SystemVerilog under rtl/")
-    return files + [BENCH / "ginzq_tb.sv"]
+    return files
 
 
-def simulate(workdir, testcases, params=None):
-    """Build the byte in Icarus and run the named cocotb cases; returns their results."""
+def run_cocotb(workdir, toplevel, module, sources, testcases, parameters=None, env=None):
+    """Build one toplevel in Icarus, run its cocotb cases and return what they wrote."""
     from cocotb_tools.runner import get_results, get_runner
 
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    build = workdir / "sim_build"
-    results_path = workdir / "logic_results.json"
+    build = workdir / f"build_{toplevel}"
+    results_path = workdir / f"{toplevel}_results.json"
     results_path.unlink(missing_ok=True)
-    drive, odt = table.reset_codes()
-    parameters = {"DRIVE_RESET": drive, "ODT_RESET": odt,
-                  "COUNT_LOW": table.COUNT_LOW, "COUNT_HIGH": table.COUNT_HIGH}
-
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build, parameters=parameters,
-                     timescale=("1ps", "1ps"), always=True, log_file=workdir / "build.log")
+        runner.build(sources=sources, hdl_toplevel=toplevel, build_dir=build, parameters=parameters or {},
+                     timescale=("1ps", "1ps"), always=True, log_file=workdir / f"{toplevel}_build.log")
     except Exception as error:
-        raise BenchError(f"Icarus build failed ({error}); see {workdir / 'build.log'}") from error
+        raise BenchError(f"Icarus build of {toplevel} failed ({error})") from error
 
     # the runner hands this interpreter's path to the simulator
     for folder in (str(ROOT), str(BENCHES), str(BENCH)):
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    env = {"LOGIC_RESULTS": str(results_path), "COCOTB_LOG_LEVEL": "WARNING"}
+    xml = workdir / f"{toplevel}_results.xml"
+    xml.unlink(missing_ok=True)
+    log = workdir / f"{toplevel}_sim.log"
+    try:
+        runner.test(test_module=module, hdl_toplevel=toplevel, testcase=testcases, build_dir=build,
+                    test_dir=workdir, extra_env={"LOGIC_RESULTS": str(results_path), **(env or {})},
+                    results_xml=str(xml), log_file=log)
+    except Exception as error:
+        raise BenchError(f"cocotb run of {toplevel} failed ({error}); see {log}") from error
+    if not xml.is_file() or not results_path.is_file():
+        raise BenchError(f"the simulation of {toplevel} wrote no results; see {log}")
+    tests, failed = get_results(xml)
+    if tests != len(testcases):
+        raise BenchError(f"{tests} cases of {toplevel} ran, not {len(testcases)}; see {log}")
+    results = json.loads(results_path.read_text())
+    results["errored_cases"] = failed
+    return results
+
+
+def simulate(workdir, testcases, params=None):
+    """The byte's cases, and with all of them the centring rule's own cases; their results."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    drive, odt = table.reset_codes()
+    parameters = {"DRIVE_RESET": drive, "ODT_RESET": odt,
+                  "COUNT_LOW": table.COUNT_LOW, "COUNT_HIGH": table.COUNT_HIGH}
+    env = {"COCOTB_LOG_LEVEL": "WARNING"}
     if params is not None:
         params_path = workdir / "plant_params.json"
         params_path.write_text(json.dumps(params))
         env["LOGIC_PARAMS"] = str(params_path)
-    xml = workdir / "results.xml"
-    xml.unlink(missing_ok=True)
-    try:
-        runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, testcase=testcases, build_dir=build,
-                    test_dir=workdir, extra_env=env, results_xml=str(xml), log_file=workdir / "sim.log")
-    except Exception as error:
-        raise BenchError(f"cocotb run failed ({error}); see {workdir / 'sim.log'}") from error
-    if not xml.is_file() or not results_path.is_file():
-        raise BenchError(f"the simulation wrote no results; see {workdir / 'sim.log'}")
-    tests, failed = get_results(xml)
-    if tests != len(testcases):
-        raise BenchError(f"{tests} cases ran of {len(testcases)}; see {workdir / 'sim.log'}")
-    results = json.loads(results_path.read_text())
-    results["errored_cases"] = failed
+    results = run_cocotb(workdir, TOPLEVEL, MODULE, sources() + [BENCH / "ginzq_tb.sv"], testcases,
+                         parameters, env)
+    if testcases == CASES:
+        centre = run_cocotb(workdir, "centre_tb", "centre_cases",
+                            [ROOT / "rtl" / "dqs_centre.sv", BENCH / "centre_tb.sv"], ["centre_choice"])
+        results["failures"] += centre["failures"]
+        results["errored_cases"] += centre["errored_cases"]
+    (workdir / "logic_results.json").write_text(json.dumps(results, indent=1))
     return results
 
 

@@ -279,6 +279,10 @@ async def good_training(h, corner):
     await h.load_table()
     await h.start()
     status = await h.wait_done()
+    return await verify_good(h, status)
+
+
+async def verify_good(h, status):
     h.check(status["state"] == STATES["traffic"] and status["trained"] == 1, f"training ended in state {status['state']}")
     for flag in ("zcal_flag", "gate_flag", "centre_flag", "timeout", "overflow"):
         h.check(status[flag] == 0, f"{flag} set after a good training")
@@ -340,7 +344,23 @@ async def train(dut):
     """Training around the parameters given to the bench, for the lane."""
     h = Harness(dut, "train", plant_params("tt"))
     await h.begin()
-    outcome = await good_training(h, "given")
+    await h.load_table()
+    await h.start()
+    status = await h.wait_done()
+    if status["zcal_flag"]:
+        # a flagged calibration stops the training with every code held
+        drive, odt = table.reset_codes()
+        held = {"pu34": drive, "pd34": drive, "pu_odt": odt, "pd_odt": odt}
+        codes = await h.codes()
+        h.check(status["state"] == STATES["fail"] and codes == held, f"codes {codes} not held after a flagged calibration")
+        h.check(known(dut.en_ref) == 1 and known(dut.en_cal) == 0, "reference dropped or mirrors left on")
+        count_pu, count_pd = await h.counts()
+        dqs_code, gate_ui = await h.position()
+        outcome = {"count_pu": count_pu, "count_pd": count_pd, "flagged": 1, **codes,
+                   "dqs_code": dqs_code, "gate_ui": gate_ui, "dq_code": known(dut.dq_code),
+                   "trace": [0xFFFF] * 32}
+    else:
+        outcome = await verify_good(h, status)
     results["train"] = outcome
     h.end()
 
