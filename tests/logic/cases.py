@@ -275,7 +275,7 @@ class Harness:
         return PREAMBLE_UI * UI_PS + strobe <= opened <= FIRST_EDGE_UI * UI_PS + strobe - GATE_SETUP_PS
 
 
-async def good_training(h, corner):
+async def good_training(h):
     await h.load_table()
     await h.start()
     status = await h.wait_done()
@@ -309,6 +309,8 @@ async def verify_good(h, status):
     burst = [1, 0, 1, 1, 0, 0, 1, 0]
     h.check(h.plant.read_burst(burst, dqs_code, gate_ui, known(h.dut.dq_code)) == burst, "the chosen code does not read the model's burst")
     h.check(known(h.dut.trained) == 1 and known(h.dut.fault) == 0, "trained or fault pin wrong")
+    dq_code = await h.apb.read(DQ_CODE)
+    h.check(dq_code == known(h.dut.dq_code) == 9, f"DQ code register {dq_code} is not its reset value 9")
     bits, _ = await h.traffic()
     return {"count_pu": count_pu, "count_pd": count_pd, "flagged": 0, **codes,
             "dqs_code": dqs_code, "gate_ui": gate_ui, "dq_code": known(h.dut.dq_code),
@@ -368,7 +370,7 @@ async def train(dut):
 async def good_case(dut, corner):
     h = Harness(dut, f"good_{corner}", NOMINAL[corner])
     await h.begin()
-    outcome = await good_training(h, corner)
+    outcome = await good_training(h)
     results["cases"][h.name]["outcome"] = outcome
     await h.apb.write(0xFF0, 0, error_expected=True)
     h.end()
@@ -416,7 +418,7 @@ async def zq_short(dut):
 async def recal_fails_while_trained(dut):
     h = Harness(dut, "recal_fail", NOMINAL["tt"])
     await h.begin()
-    outcome = await good_training(h, "tt")
+    outcome = await good_training(h)
     codes = await h.codes()
     h.plant.zq = "open"
     h.compares = 0
@@ -551,5 +553,5 @@ async def reset_in_every_state(dut):
     h.plant.zq = None
     h.queues = [deque() for _ in range(LANES)]
     h.compares = 0
-    await good_training(h, "tt")
+    await good_training(h)
     h.end()
