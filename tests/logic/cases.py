@@ -163,6 +163,9 @@ class Harness:
             if index:
                 await FallingEdge(dut.clk_ser)
             words.append(known(dut.gate_d) or 0)
+            if index == 2:
+                self.check(known(dut.odt) == 1 and known(dut.pu_sel) == known(dut.u_logic.pu_odt)
+                           and known(dut.pd_sel) == known(dut.u_logic.pd_odt), "read without the ODT codes")
         gate = [(words[i // 8] >> (i % 8)) & 1 for i in range(48)]
         ones = [i for i, bit in enumerate(gate) if bit]
         if not self.check(ones and ones == list(range(ones[0], ones[0] + 10)),
@@ -243,13 +246,12 @@ class Harness:
         self.check(False, f"training still running after {clocks} word clocks")
         return await self.status()
 
-    async def wait_state(self, state, clocks=TRAINING_CLOCKS):
-        signal = self.dut.u_logic.u_seq.state
+    async def wait_state(self, signal, state, clocks=TRAINING_CLOCKS):
         deadline = get_sim_time("ns") + 10 * clocks
         while known(signal) != state:
             left = deadline - get_sim_time("ns")
             if left <= 0:
-                return self.check(False, f"state {state} never reached")
+                return self.check(False, f"state {state} of {signal._path} never reached")
             await First(signal.value_change, Timer(left, "ns"))
         return True
 
@@ -535,12 +537,17 @@ async def timeout_final(dut):
 async def reset_in_every_state(dut):
     h = Harness(dut, "reset_every_state", NOMINAL["tt"])
     await h.begin()
-    for name in ("idle", "zcal", "gate", "centre", "final", "traffic", "fail"):
+    sequencer = dut.u_logic.u_seq.state
+    search = dut.u_logic.u_zcal.state
+    # the sequencer's states, and the calibration's precharge, compare and decide steps
+    targets = [(name, sequencer, STATES[name]) for name in STATES]
+    targets[2:2] = [("zcal precharge", search, 2), ("zcal compare", search, 4), ("zcal decide", search, 5)]
+    for name, signal, value in targets:
         h.plant.zq = "open" if name == "fail" else None
         h.queues = [deque() for _ in range(LANES)]
         if name != "idle":
             await h.start()
-            if not await h.wait_state(STATES[name]):
+            if not await h.wait_state(signal, value):
                 continue
         for _ in range(3):
             await FallingEdge(dut.clk)
