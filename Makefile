@@ -61,8 +61,9 @@ logic:
 logic-trace: logic
 	$(PYTHON) benches/plot_training.py $(LOGIC_DIR)/logic_results.json --out doc/plots/training_trace.png
 
+SYNTH_SCRIPT = read_slang rtl/*.sv --top ginzq_logic; synth -top ginzq_logic -flatten; \
+  dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); opt_clean; stat -liberty $(HD_LIB)
+
 logic-synth:
 	@mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p 'read_slang rtl/*.sv --top ginzq_logic; \
-	  synth -top ginzq_logic -flatten; dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); \
-	  opt_clean; stat -liberty $(HD_LIB)'
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
