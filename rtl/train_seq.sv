@@ -74,11 +74,11 @@ module train_seq #(
   logic       trace_pass_mem [32];
   logic [4:0] trace_gate_mem [32];
 
-  logic       centre_valid, centre_found;
+  logic       centre_clear, centre_valid, centre_found;
   logic [4:0] centre_code;
 
   dqs_centre u_centre (
-    .clk, .rst_n, .clear(start), .valid(centre_valid), .code(dqs_code),
+    .clk, .rst_n, .clear(centre_clear), .valid(centre_valid), .code(dqs_code),
     .pass(all_pass && measuring), .found(centre_found), .centre(centre_code), .cut_run
   );
 
@@ -178,6 +178,7 @@ module train_seq #(
       zcal_start <= 1'b0;
       zcal_abort <= 1'b0;
       cal_load <= 1'b0;
+      centre_clear <= 1'b0;
       flush <= 1'b0;
       check_clear <= 1'b0;
       engine_go <= 1'b0;
@@ -200,6 +201,7 @@ module train_seq #(
       zcal_start <= 1'b0;
       zcal_abort <= 1'b0;
       cal_load <= 1'b0;
+      centre_clear <= 1'b0;
       engine_go <= 1'b0;
       check_clear <= 1'b0;
       step_timer <= step_timer + 16'd1;
@@ -273,6 +275,7 @@ module train_seq #(
               if (whole) begin
                 state <= CENTRE;
                 step_timer <= '0;
+                centre_clear <= 1'b1;
                 gate_last <= gate_try;
                 gate_try <= gate_try == 5'd31 ? 5'd31 : gate_try + 5'd1;
                 gate_ui <= gate_try == 5'd31 ? 5'd31 : gate_try + 5'd1;
