@@ -277,9 +277,14 @@ class Harness:
         return PREAMBLE_UI * UI_PS + strobe <= opened <= FIRST_EDGE_UI * UI_PS + strobe - GATE_SETUP_PS
 
 
-async def good_training(h):
+async def good_training(h, start_again_in="none"):
     await h.load_table()
     await h.start()
+    if start_again_in != "none":
+        # a start request inside the passing run of the sweep is ignored
+        await h.wait_state(h.dut.u_logic.u_seq.state, STATES[start_again_in])
+        await h.wait_state(h.dut.u_logic.u_seq.dqs_code, 12)
+        await h.start()
     status = await h.wait_done()
     return await verify_good(h, status)
 
@@ -372,7 +377,7 @@ async def train(dut):
 async def good_case(dut, corner):
     h = Harness(dut, f"good_{corner}", NOMINAL[corner])
     await h.begin()
-    outcome = await good_training(h)
+    outcome = await good_training(h, "centre" if corner == "ff" else "none")
     results["cases"][h.name]["outcome"] = outcome
     await h.apb.write(0xFF0, 0, error_expected=True)
     h.end()
