@@ -63,3 +63,22 @@ crossed: all
 	done; done
 	@grep -h ": " build/crossed/*.log | grep -E "^[a-z_0-9]+ [a-z0-9_]+: " > build/crossed/figures.txt || true
 	@if [ -s build/crossed/failed ]; then echo "benches that did not run:"; cat build/crossed/failed; exit 1; fi
+
+# logic: cocotb bench on Icarus around the model, its training trace, a quick synthesis
+LOGIC_DIR ?= build/logic
+HD_LIB ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: logic logic-trace logic-synth
+
+logic:
+	$(PYTHON) benches/logic.py --workdir $(LOGIC_DIR)
+
+logic-trace: logic
+	$(PYTHON) benches/plot_training.py $(LOGIC_DIR)/logic_results.json --out doc/plots/training_trace.png
+
+SYNTH_SCRIPT = read_slang rtl/*.sv --top ginzq_logic; synth -top ginzq_logic -flatten; \
+  dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); opt_clean; stat -liberty $(HD_LIB)
+
+logic-synth:
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
