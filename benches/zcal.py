@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -237,6 +238,53 @@ def impedances(env, codes):
     return result
 
 
+def levels_deck(env, code_pu, code_pd):
+    vddq = float(env["SIGNOFF_VDDQ"])
+    sel_pu = " ".join("hi" if (code_pu >> bit) & 1 else "0" for bit in range(7, -1, -1))
+    sel_pd = " ".join("hi" if (code_pd >> bit) & 1 else "0" for bit in range(7, -1, -1))
+    lines = [
+        "zcal driver levels into the dram termination",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'spice' / 'channel_8db.spice'}",
+        "vq vddq 0 {vddq}",
+        "vhi hi 0 {vddq}",
+        f"vtt vtt 0 {vddq / 2:g}",
+    ]
+    for level, data in (("high", "hi"), ("low", "0")):
+        gates = " ".join(f"{level}_pu{i}" for i in range(7, -1, -1))
+        gates += " " + " ".join(f"{level}_pd{i}" for i in range(7, -1, -1))
+        lines += [
+            f"xpre_{level} vddq 0 {data} hi 0 {sel_pu} {sel_pd} {gates} predrv",
+            f"xdrv_{level} vddq 0 {gates} pad_{level} drv",
+            f"xesd_{level} vddq 0 pad_{level} core_{level} pad_esd",
+            f"xch_{level} pad_{level} pin_{level} channel_8db",
+            f"rodt_{level} pin_{level} vtt 60",
+        ]
+    lines += [".control", "set num_threads=1", "op"]
+    for level in ("high", "low"):
+        lines += [f"let v_{level} = v(pin_{level})", f'echo "@@ v_{level} $&v_{level}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def midpoint_mv(high_v, low_v, vddq):
+    """Midpoint of the DC high and low levels less VTT = vddq/2, in mV."""
+    high_v, low_v, vddq = float(high_v), float(low_v), float(vddq)
+    if not all(math.isfinite(value) for value in (high_v, low_v, vddq)) or vddq <= 0:
+        raise ValueError(f"levels {high_v}, {low_v} V at vddq {vddq} V are not numbers")
+    vtt = vddq / 2
+    if not 0 <= low_v < vtt < high_v <= vddq:
+        raise ValueError(f"levels {high_v}, {low_v} V do not straddle vtt {vtt} V")
+    return ((high_v + low_v) / 2 - vtt) * 1e3
+
+
+def levels(env, code_pu, code_pd):
+    values = simulate(env, "levels", levels_deck(env, code_pu, code_pd))
+    high_v, low_v = need(values, "v_high", "v_low")
+    return high_v, low_v, midpoint_mv(high_v, low_v, float(env["SIGNOFF_VDDQ"]))
+
+
 def calibrate(env):
     """Start-up, then the search with the 15 kOhm on ZQ."""
     startup_s, bias_s = startup(env)
@@ -275,6 +323,11 @@ def main():
     z = impedances(env, codes)
     for name in codes:
         print(f"z{name}_ohm = {z[name]:.3f}")
+
+    high_v, low_v, midpoint = levels(env, codes["pu34"][1], codes["pd34"][1])
+    print(f"high_mv = {high_v * 1e3:.1f}")
+    print(f"low_mv = {low_v * 1e3:.1f}")
+    print(f"midpoint_mv = {midpoint:.2f}")
 
     # a failed pin must end flagged at every corner
     for case, load in (("short", SHORT_OHM), ("open", None)):

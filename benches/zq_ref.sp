@@ -1,5 +1,5 @@
 zq_ref: reference current, start-up, shorted ZQ, loop margin and array mirrors
-.param k=280
+.param k=400
 .param tstep=100n
 
 .subckt punit d g c vq
@@ -63,7 +63,7 @@ print pm_deg ugf_mhz
 
 * start-up and balance
 tran 1n 3u
-let k = 280
+let k = 400
 let zf = v(zqx)[length(v(zqx))-1]
 let outside = abs(v(zqx) - zf) gt 0.01*zf
 let tlast = vecmax(time*outside)

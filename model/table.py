@@ -3,19 +3,20 @@ import math
 
 
 BENCH_OHM = 15e3
-MIRROR_RATIO = 280
+MIRROR_RATIO = 400
 UNITS_PER_SLICE = 2
 WIRING_OHM = 0.23
 COUNT_MAX = 127
 CODE_MAX = 255
 DRIVE_OHM = 34.0
 ODT_SIDE_OHM = 120.0
-TYPICAL_COUNT = 74
+TYPICAL_COUNT = 75
 BITS = 7
 
-# Correct 15 kOhm counts run from about 58 (fast, pull-down) to 100 (slow,
-# pull-down) on the schematic. A count more than 15 % outside that span is a
-# failed calibration, as is either end of the range.
+# Correct 15 kOhm counts run from about 63 (fast) to 97 (slow, pull-down) on
+# the schematic. A count more than 15 % outside that span is a failed
+# calibration, as is either end of the range. The mirror ratio is set so that
+# 18 ohm still fits in the 8-bit code at the highest unflagged count.
 COUNT_LOW = 50
 COUNT_HIGH = 115
 
@@ -38,8 +39,8 @@ def slice_ohm(count):
     return (count + 0.5) * BENCH_OHM / (MIRROR_RATIO * UNITS_PER_SLICE)
 
 
-def code(count, z_ohm, wiring_ohm=WIRING_OHM):
-    """8-bit code in half-slices for target impedance z_ohm, clamped at 255.
+def unclamped_code(count, z_ohm, wiring_ohm=WIRING_OHM):
+    """Code in half-slices for target impedance z_ohm, before the clamp.
 
     The pad wiring is in series with every group, so it is taken off the
     target before the slices are shared out.
@@ -49,8 +50,12 @@ def code(count, z_ohm, wiring_ohm=WIRING_OHM):
         raise ValueError(f"impedance must be positive, not {z_ohm}")
     if z_ohm <= wiring_ohm:
         raise ValueError(f"impedance {z_ohm} ohm is not above the wiring {wiring_ohm} ohm")
-    exact = 2 * slice_ohm(count) / (z_ohm - wiring_ohm)
-    return min(CODE_MAX, math.floor(exact + 0.5))
+    return math.floor(2 * slice_ohm(count) / (z_ohm - wiring_ohm) + 0.5)
+
+
+def code(count, z_ohm, wiring_ohm=WIRING_OHM):
+    """8-bit code in half-slices for target impedance z_ohm, clamped at 255."""
+    return min(CODE_MAX, unclamped_code(count, z_ohm, wiring_ohm))
 
 
 def table(z_ohm=DRIVE_OHM, odt_side_ohm=ODT_SIDE_OHM):

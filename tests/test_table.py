@@ -5,32 +5,47 @@ from model import table
 
 
 def test_known_codes_at_typical():
-    # 73.5 * 15000 / 560 = 1968.75 ohm a slice
-    assert table.slice_ohm(73) == pytest.approx(1968.75)
-    assert table.code(73, 34) == 117
-    assert table.code(73, 48) == 82
-    assert table.code(73, 120) == 33
+    # 75.5 * 15000 / 800 = 1415.625 ohm a slice
+    assert table.slice_ohm(75) == pytest.approx(1415.625)
+    assert table.code(75, 34) == 84
+    assert table.code(75, 48) == 59
+    assert table.code(75, 120) == 24
 
 
 def test_known_codes_at_the_ends():
-    # count 0 stands for half a unit, 13.39 ohm a slice
+    # count 0 stands for half a unit, 9.375 ohm a slice
     assert table.code(0, 34) == 1
     assert table.code(0, 120) == 0
-    assert table.code(56, 34) == 90
-    assert table.code(99, 48) == 112
+    assert table.code(56, 34) == 63
+    assert table.code(99, 48) == 78
 
 
 def test_wiring_is_taken_off_the_target():
-    assert table.code(73, 34, wiring_ohm=0) == 116
-    assert table.code(73, 34, wiring_ohm=2) == 123
+    assert table.code(75, 34, wiring_ohm=0) == 83
+    assert table.code(75, 34, wiring_ohm=2) == 88
 
 
 def test_highest_count_clamps_without_wrapping():
+    assert table.unclamped_code(127, 18) == 269
     assert table.code(127, 18) == 255
-    assert table.code(127, 50) == 137
+    assert table.code(127, 50) == 96
     codes = [table.code(n, 18) for n in range(128)]
     assert max(codes) == 255
     assert codes[-1] == 255
+
+
+def test_every_target_fits_over_the_unflagged_counts():
+    targets = [18 + 0.5 * step for step in range(65)]
+    assert targets[0] == 18 and targets[-1] == 50
+    for count in range(table.COUNT_LOW, table.COUNT_HIGH + 1):
+        for z in targets:
+            assert table.unclamped_code(count, z) <= table.CODE_MAX, (count, z)
+
+
+def test_eighteen_ohm_at_the_highest_unflagged_count():
+    # 115.5 * 15000 / 800 = 2165.625 ohm a slice, 2 * 2165.625 / 17.77 = 243.7
+    assert table.code(table.COUNT_HIGH, 18) == 244
+    assert table.failed(table.COUNT_HIGH + 1)
 
 
 @pytest.mark.parametrize("z", [18, 34, 48, 50, 120])
@@ -48,12 +63,12 @@ def test_lower_impedance_asks_for_more_slices():
 def test_table_has_every_count():
     rows = table.table()
     assert len(rows) == 128
-    assert rows[73] == (117, 33)
+    assert rows[75] == (84, 24)
 
 
 def test_reset_codes_are_the_typical_entries():
-    # count 74: 1995.5 ohm a slice, 2 * 1995.5 / 33.77 = 118.2
-    assert table.reset_codes() == (118, 33)
+    # count 75: 2 * 1415.625 / 33.77 = 83.8 and 2 * 1415.625 / 119.77 = 23.6
+    assert table.reset_codes() == (84, 24)
 
 
 @pytest.mark.parametrize("count", [-1, 128, 1000])
@@ -71,14 +86,14 @@ def test_count_of_wrong_type_raises(count):
 @pytest.mark.parametrize("z", [0, -34, 0.1, float("nan"), float("inf")])
 def test_bad_impedance_raises(z):
     with pytest.raises(ValueError):
-        table.code(73, z)
+        table.code(75, z)
 
 
 def test_cli_prints_one_entry(capsys):
-    table.main(["--count", "73", "--z", "48"])
+    table.main(["--count", "75", "--z", "48"])
     out = capsys.readouterr().out
-    assert "drive_code = 82" in out
-    assert "odt_code = 33" in out
+    assert "drive_code = 59" in out
+    assert "odt_code = 24" in out
 
 
 def test_decisions_make_the_count_msb_first():

@@ -17,7 +17,7 @@ C {ipin.sym} -600 -220 0 0 {name=p10 lab=cnt1}
 C {ipin.sym} -600 -200 0 0 {name=p11 lab=cnt0}
 C {ipin.sym} -600 -180 0 0 {name=p12 lab=bias}
 C {ipin.sym} -600 -160 0 0 {name=p13 lab=cas}
-T {unit: a copy of drv's pull-down half-slice (s = 2), heads included} -400 -620 0 0 0.2 0.2 {}
+T {unit: exactly drv's pull-down half-slice, resistor at the slice's length (S = 1)} -400 -620 0 0 0.2 0.2 {}
 T {group j: 2^j units, gate at vddq while cnt is high} -400 -590 0 0 0.2 0.2 {}
 T {static gate drive, minimum inverters} -400 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -260 0 0 {name=MIP_cb0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -40,16 +40,16 @@ C {lab_pin.sym} -320 -140 0 0 {name=l13 lab=cb0}
 C {lab_pin.sym} -280 -170 0 1 {name=l14 lab=g0}
 C {lab_pin.sym} -280 -110 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -280 -140 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -30 0 1 {name=l17 lab=node}
 C {lab_pin.sym} -380 30 0 1 {name=l18 lab=ud0}
 C {lab_pin.sym} -400 0 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 140 0 0 {name=MU0 W=0.75 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 140 0 0 {name=MU0 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 140 0 0 {name=l20 lab=g0}
 C {lab_pin.sym} -380 110 0 1 {name=l21 lab=ud0}
 C {lab_pin.sym} -380 170 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} -380 140 0 1 {name=l23 lab=vss}
-C {devices/capa.sym} -280 80 0 0 {name=CU0 m=1 value=0.3f}
+C {devices/capa.sym} -280 80 0 0 {name=CU0 m=1 value=0.4f}
 C {lab_pin.sym} -280 50 0 1 {name=l24 lab=ud0}
 C {lab_pin.sym} -280 110 0 1 {name=l25 lab=vss}
 T {wire} -260 70 0 0 0.2 0.2 {}
@@ -73,16 +73,16 @@ C {lab_pin.sym} -60 -140 0 0 {name=l38 lab=cb1}
 C {lab_pin.sym} -20 -170 0 1 {name=l39 lab=g1}
 C {lab_pin.sym} -20 -110 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} -20 -140 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} -120 -30 0 1 {name=l42 lab=node}
 C {lab_pin.sym} -120 30 0 1 {name=l43 lab=ud1}
 C {lab_pin.sym} -140 0 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -140 140 0 0 {name=MU1 W=0.75 L=0.15 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -140 140 0 0 {name=MU1 W=1.5 L=0.15 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -160 140 0 0 {name=l45 lab=g1}
 C {lab_pin.sym} -120 110 0 1 {name=l46 lab=ud1}
 C {lab_pin.sym} -120 170 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} -120 140 0 1 {name=l48 lab=vss}
-C {devices/capa.sym} -20 80 0 0 {name=CU1 m=1 value=0.6f}
+C {devices/capa.sym} -20 80 0 0 {name=CU1 m=1 value=0.8f}
 C {lab_pin.sym} -20 50 0 1 {name=l49 lab=ud1}
 C {lab_pin.sym} -20 110 0 1 {name=l50 lab=vss}
 T {wire} 0 70 0 0 0.2 0.2 {}
@@ -106,16 +106,16 @@ C {lab_pin.sym} 200 -140 0 0 {name=l63 lab=cb2}
 C {lab_pin.sym} 240 -170 0 1 {name=l64 lab=g2}
 C {lab_pin.sym} 240 -110 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 240 -140 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 140 -30 0 1 {name=l67 lab=node}
 C {lab_pin.sym} 140 30 0 1 {name=l68 lab=ud2}
 C {lab_pin.sym} 120 0 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 120 140 0 0 {name=MU2 W=0.75 L=0.15 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 140 0 0 {name=MU2 W=1.5 L=0.15 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 140 0 0 {name=l70 lab=g2}
 C {lab_pin.sym} 140 110 0 1 {name=l71 lab=ud2}
 C {lab_pin.sym} 140 170 0 1 {name=l72 lab=vss}
 C {lab_pin.sym} 140 140 0 1 {name=l73 lab=vss}
-C {devices/capa.sym} 240 80 0 0 {name=CU2 m=1 value=1.2f}
+C {devices/capa.sym} 240 80 0 0 {name=CU2 m=1 value=1.6f}
 C {lab_pin.sym} 240 50 0 1 {name=l74 lab=ud2}
 C {lab_pin.sym} 240 110 0 1 {name=l75 lab=vss}
 T {wire} 260 70 0 0 0.2 0.2 {}
@@ -139,16 +139,16 @@ C {lab_pin.sym} 460 -140 0 0 {name=l88 lab=cb3}
 C {lab_pin.sym} 500 -170 0 1 {name=l89 lab=g3}
 C {lab_pin.sym} 500 -110 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 500 -140 0 1 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 400 -30 0 1 {name=l92 lab=node}
 C {lab_pin.sym} 400 30 0 1 {name=l93 lab=ud3}
 C {lab_pin.sym} 380 0 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 140 0 0 {name=MU3 W=0.75 L=0.15 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 140 0 0 {name=MU3 W=1.5 L=0.15 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 140 0 0 {name=l95 lab=g3}
 C {lab_pin.sym} 400 110 0 1 {name=l96 lab=ud3}
 C {lab_pin.sym} 400 170 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 400 140 0 1 {name=l98 lab=vss}
-C {devices/capa.sym} 500 80 0 0 {name=CU3 m=1 value=2.4f}
+C {devices/capa.sym} 500 80 0 0 {name=CU3 m=1 value=3.2f}
 C {lab_pin.sym} 500 50 0 1 {name=l99 lab=ud3}
 C {lab_pin.sym} 500 110 0 1 {name=l100 lab=vss}
 T {wire} 520 70 0 0 0.2 0.2 {}
@@ -172,16 +172,16 @@ C {lab_pin.sym} 720 -140 0 0 {name=l113 lab=cb4}
 C {lab_pin.sym} 760 -170 0 1 {name=l114 lab=g4}
 C {lab_pin.sym} 760 -110 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 760 -140 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=16}
 C {lab_pin.sym} 660 -30 0 1 {name=l117 lab=node}
 C {lab_pin.sym} 660 30 0 1 {name=l118 lab=ud4}
 C {lab_pin.sym} 640 0 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MU4 W=0.75 L=0.15 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MU4 W=1.5 L=0.15 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 140 0 0 {name=l120 lab=g4}
 C {lab_pin.sym} 660 110 0 1 {name=l121 lab=ud4}
 C {lab_pin.sym} 660 170 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 660 140 0 1 {name=l123 lab=vss}
-C {devices/capa.sym} 760 80 0 0 {name=CU4 m=1 value=4.8f}
+C {devices/capa.sym} 760 80 0 0 {name=CU4 m=1 value=6.4f}
 C {lab_pin.sym} 760 50 0 1 {name=l124 lab=ud4}
 C {lab_pin.sym} 760 110 0 1 {name=l125 lab=vss}
 T {wire} 780 70 0 0 0.2 0.2 {}
@@ -205,16 +205,16 @@ C {lab_pin.sym} 980 -140 0 0 {name=l138 lab=cb5}
 C {lab_pin.sym} 1020 -170 0 1 {name=l139 lab=g5}
 C {lab_pin.sym} 1020 -110 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 1020 -140 0 1 {name=l141 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=32}
+C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=32}
 C {lab_pin.sym} 920 -30 0 1 {name=l142 lab=node}
 C {lab_pin.sym} 920 30 0 1 {name=l143 lab=ud5}
 C {lab_pin.sym} 900 0 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MU5 W=0.75 L=0.15 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=MU5 W=1.5 L=0.15 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 140 0 0 {name=l145 lab=g5}
 C {lab_pin.sym} 920 110 0 1 {name=l146 lab=ud5}
 C {lab_pin.sym} 920 170 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 920 140 0 1 {name=l148 lab=vss}
-C {devices/capa.sym} 1020 80 0 0 {name=CU5 m=1 value=9.6f}
+C {devices/capa.sym} 1020 80 0 0 {name=CU5 m=1 value=12.8f}
 C {lab_pin.sym} 1020 50 0 1 {name=l149 lab=ud5}
 C {lab_pin.sym} 1020 110 0 1 {name=l150 lab=vss}
 T {wire} 1040 70 0 0 0.2 0.2 {}
@@ -238,26 +238,26 @@ C {lab_pin.sym} 1240 -140 0 0 {name=l163 lab=cb6}
 C {lab_pin.sym} 1280 -170 0 1 {name=l164 lab=g6}
 C {lab_pin.sym} 1280 -110 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 1280 -140 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=64}
+C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=64}
 C {lab_pin.sym} 1180 -30 0 1 {name=l167 lab=node}
 C {lab_pin.sym} 1180 30 0 1 {name=l168 lab=ud6}
 C {lab_pin.sym} 1160 0 0 0 {name=l169 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 140 0 0 {name=MU6 W=0.75 L=0.15 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 140 0 0 {name=MU6 W=1.5 L=0.15 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 140 0 0 {name=l170 lab=g6}
 C {lab_pin.sym} 1180 110 0 1 {name=l171 lab=ud6}
 C {lab_pin.sym} 1180 170 0 1 {name=l172 lab=vss}
 C {lab_pin.sym} 1180 140 0 1 {name=l173 lab=vss}
-C {devices/capa.sym} 1280 80 0 0 {name=CU6 m=1 value=19.2f}
+C {devices/capa.sym} 1280 80 0 0 {name=CU6 m=1 value=25.6f}
 C {lab_pin.sym} 1280 50 0 1 {name=l174 lab=ud6}
 C {lab_pin.sym} 1280 110 0 1 {name=l175 lab=vss}
 T {wire} 1300 70 0 0 0.2 0.2 {}
-T {mirror, k = 280: zq_ref's p unit and cascode} 1600 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=MM W=32 L=2 nf=1 mult=280 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror, k = 400: zq_ref's p unit and cascode} 1600 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=MM W=32 L=2 nf=1 mult=400 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -250 0 0 {name=l176 lab=bias}
 C {lab_pin.sym} 1620 -220 0 1 {name=l177 lab=mc}
 C {lab_pin.sym} 1620 -280 0 1 {name=l178 lab=vddq}
 C {lab_pin.sym} 1620 -250 0 1 {name=l179 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -130 0 0 {name=MC W=32 L=0.5 nf=1 mult=280 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -130 0 0 {name=MC W=32 L=0.5 nf=1 mult=400 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -130 0 0 {name=l180 lab=cas}
 C {lab_pin.sym} 1620 -100 0 1 {name=l181 lab=node}
 C {lab_pin.sym} 1620 -160 0 1 {name=l182 lab=mc}

@@ -17,7 +17,7 @@ C {ipin.sym} -600 -220 0 0 {name=p10 lab=cnt1}
 C {ipin.sym} -600 -200 0 0 {name=p11 lab=cnt0}
 C {ipin.sym} -600 -180 0 0 {name=p12 lab=bias}
 C {ipin.sym} -600 -160 0 0 {name=p13 lab=cas}
-T {unit: a copy of drv's pull-up half-slice (s = 2), heads included} -400 -620 0 0 0.2 0.2 {}
+T {unit: exactly drv's pull-up half-slice, resistor at the slice's length (S = 1)} -400 -620 0 0 0.2 0.2 {}
 T {group j: 2^j units, gate at vss while cnt is high} -400 -590 0 0 0.2 0.2 {}
 T {static gate drive, minimum inverters} -400 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 140 0 0 {name=MIP_gb0 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -30,16 +30,16 @@ C {lab_pin.sym} -320 260 0 0 {name=l5 lab=cnt0}
 C {lab_pin.sym} -280 230 0 1 {name=l6 lab=gb0}
 C {lab_pin.sym} -280 290 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -280 260 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -140 0 0 {name=MU0 W=2 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -140 0 0 {name=MU0 W=5 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -420 -140 0 0 {name=l9 lab=gb0}
 C {lab_pin.sym} -380 -110 0 1 {name=l10 lab=ud0}
 C {lab_pin.sym} -380 -170 0 1 {name=l11 lab=vddq}
 C {lab_pin.sym} -380 -140 0 1 {name=l12 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.69 L=1.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -30 0 1 {name=l13 lab=ud0}
 C {lab_pin.sym} -380 30 0 1 {name=l14 lab=node}
 C {lab_pin.sym} -400 0 0 0 {name=l15 lab=vss}
-C {devices/capa.sym} -280 -80 0 0 {name=CU0 m=1 value=0.3f}
+C {devices/capa.sym} -280 -80 0 0 {name=CU0 m=1 value=0.6f}
 C {lab_pin.sym} -280 -110 0 1 {name=l16 lab=ud0}
 C {lab_pin.sym} -280 -50 0 1 {name=l17 lab=vss}
 T {wire} -260 -90 0 0 0.2 0.2 {}
@@ -53,16 +53,16 @@ C {lab_pin.sym} -60 260 0 0 {name=l22 lab=cnt1}
 C {lab_pin.sym} -20 230 0 1 {name=l23 lab=gb1}
 C {lab_pin.sym} -20 290 0 1 {name=l24 lab=vss}
 C {lab_pin.sym} -20 260 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -140 -140 0 0 {name=MU1 W=2 L=0.15 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -140 0 0 {name=MU1 W=5 L=0.15 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -160 -140 0 0 {name=l26 lab=gb1}
 C {lab_pin.sym} -120 -110 0 1 {name=l27 lab=ud1}
 C {lab_pin.sym} -120 -170 0 1 {name=l28 lab=vddq}
 C {lab_pin.sym} -120 -140 0 1 {name=l29 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.69 L=1.0 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} -120 -30 0 1 {name=l30 lab=ud1}
 C {lab_pin.sym} -120 30 0 1 {name=l31 lab=node}
 C {lab_pin.sym} -140 0 0 0 {name=l32 lab=vss}
-C {devices/capa.sym} -20 -80 0 0 {name=CU1 m=1 value=0.6f}
+C {devices/capa.sym} -20 -80 0 0 {name=CU1 m=1 value=1.2f}
 C {lab_pin.sym} -20 -110 0 1 {name=l33 lab=ud1}
 C {lab_pin.sym} -20 -50 0 1 {name=l34 lab=vss}
 T {wire} 0 -90 0 0 0.2 0.2 {}
@@ -76,16 +76,16 @@ C {lab_pin.sym} 200 260 0 0 {name=l39 lab=cnt2}
 C {lab_pin.sym} 240 230 0 1 {name=l40 lab=gb2}
 C {lab_pin.sym} 240 290 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 240 260 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 120 -140 0 0 {name=MU2 W=2 L=0.15 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -140 0 0 {name=MU2 W=5 L=0.15 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 100 -140 0 0 {name=l43 lab=gb2}
 C {lab_pin.sym} 140 -110 0 1 {name=l44 lab=ud2}
 C {lab_pin.sym} 140 -170 0 1 {name=l45 lab=vddq}
 C {lab_pin.sym} 140 -140 0 1 {name=l46 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.69 L=1.0 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 140 -30 0 1 {name=l47 lab=ud2}
 C {lab_pin.sym} 140 30 0 1 {name=l48 lab=node}
 C {lab_pin.sym} 120 0 0 0 {name=l49 lab=vss}
-C {devices/capa.sym} 240 -80 0 0 {name=CU2 m=1 value=1.2f}
+C {devices/capa.sym} 240 -80 0 0 {name=CU2 m=1 value=2.4f}
 C {lab_pin.sym} 240 -110 0 1 {name=l50 lab=ud2}
 C {lab_pin.sym} 240 -50 0 1 {name=l51 lab=vss}
 T {wire} 260 -90 0 0 0.2 0.2 {}
@@ -99,16 +99,16 @@ C {lab_pin.sym} 460 260 0 0 {name=l56 lab=cnt3}
 C {lab_pin.sym} 500 230 0 1 {name=l57 lab=gb3}
 C {lab_pin.sym} 500 290 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 500 260 0 1 {name=l59 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -140 0 0 {name=MU3 W=2 L=0.15 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -140 0 0 {name=MU3 W=5 L=0.15 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -140 0 0 {name=l60 lab=gb3}
 C {lab_pin.sym} 400 -110 0 1 {name=l61 lab=ud3}
 C {lab_pin.sym} 400 -170 0 1 {name=l62 lab=vddq}
 C {lab_pin.sym} 400 -140 0 1 {name=l63 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.69 L=1.0 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 400 -30 0 1 {name=l64 lab=ud3}
 C {lab_pin.sym} 400 30 0 1 {name=l65 lab=node}
 C {lab_pin.sym} 380 0 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} 500 -80 0 0 {name=CU3 m=1 value=2.4f}
+C {devices/capa.sym} 500 -80 0 0 {name=CU3 m=1 value=4.8f}
 C {lab_pin.sym} 500 -110 0 1 {name=l67 lab=ud3}
 C {lab_pin.sym} 500 -50 0 1 {name=l68 lab=vss}
 T {wire} 520 -90 0 0 0.2 0.2 {}
@@ -122,16 +122,16 @@ C {lab_pin.sym} 720 260 0 0 {name=l73 lab=cnt4}
 C {lab_pin.sym} 760 230 0 1 {name=l74 lab=gb4}
 C {lab_pin.sym} 760 290 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 760 260 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -140 0 0 {name=MU4 W=2 L=0.15 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -140 0 0 {name=MU4 W=5 L=0.15 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -140 0 0 {name=l77 lab=gb4}
 C {lab_pin.sym} 660 -110 0 1 {name=l78 lab=ud4}
 C {lab_pin.sym} 660 -170 0 1 {name=l79 lab=vddq}
 C {lab_pin.sym} 660 -140 0 1 {name=l80 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.69 L=1.0 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=16}
 C {lab_pin.sym} 660 -30 0 1 {name=l81 lab=ud4}
 C {lab_pin.sym} 660 30 0 1 {name=l82 lab=node}
 C {lab_pin.sym} 640 0 0 0 {name=l83 lab=vss}
-C {devices/capa.sym} 760 -80 0 0 {name=CU4 m=1 value=4.8f}
+C {devices/capa.sym} 760 -80 0 0 {name=CU4 m=1 value=9.6f}
 C {lab_pin.sym} 760 -110 0 1 {name=l84 lab=ud4}
 C {lab_pin.sym} 760 -50 0 1 {name=l85 lab=vss}
 T {wire} 780 -90 0 0 0.2 0.2 {}
@@ -145,16 +145,16 @@ C {lab_pin.sym} 980 260 0 0 {name=l90 lab=cnt5}
 C {lab_pin.sym} 1020 230 0 1 {name=l91 lab=gb5}
 C {lab_pin.sym} 1020 290 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1020 260 0 1 {name=l93 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -140 0 0 {name=MU5 W=2 L=0.15 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -140 0 0 {name=MU5 W=5 L=0.15 nf=2 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -140 0 0 {name=l94 lab=gb5}
 C {lab_pin.sym} 920 -110 0 1 {name=l95 lab=ud5}
 C {lab_pin.sym} 920 -170 0 1 {name=l96 lab=vddq}
 C {lab_pin.sym} 920 -140 0 1 {name=l97 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.69 L=1.0 model=res_high_po spiceprefix=X mult=32}
+C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=32}
 C {lab_pin.sym} 920 -30 0 1 {name=l98 lab=ud5}
 C {lab_pin.sym} 920 30 0 1 {name=l99 lab=node}
 C {lab_pin.sym} 900 0 0 0 {name=l100 lab=vss}
-C {devices/capa.sym} 1020 -80 0 0 {name=CU5 m=1 value=9.6f}
+C {devices/capa.sym} 1020 -80 0 0 {name=CU5 m=1 value=19.2f}
 C {lab_pin.sym} 1020 -110 0 1 {name=l101 lab=ud5}
 C {lab_pin.sym} 1020 -50 0 1 {name=l102 lab=vss}
 T {wire} 1040 -90 0 0 0.2 0.2 {}
@@ -168,26 +168,26 @@ C {lab_pin.sym} 1240 260 0 0 {name=l107 lab=cnt6}
 C {lab_pin.sym} 1280 230 0 1 {name=l108 lab=gb6}
 C {lab_pin.sym} 1280 290 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1280 260 0 1 {name=l110 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -140 0 0 {name=MU6 W=2 L=0.15 nf=2 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -140 0 0 {name=MU6 W=5 L=0.15 nf=2 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 -140 0 0 {name=l111 lab=gb6}
 C {lab_pin.sym} 1180 -110 0 1 {name=l112 lab=ud6}
 C {lab_pin.sym} 1180 -170 0 1 {name=l113 lab=vddq}
 C {lab_pin.sym} 1180 -140 0 1 {name=l114 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.69 L=1.0 model=res_high_po spiceprefix=X mult=64}
+C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=64}
 C {lab_pin.sym} 1180 -30 0 1 {name=l115 lab=ud6}
 C {lab_pin.sym} 1180 30 0 1 {name=l116 lab=node}
 C {lab_pin.sym} 1160 0 0 0 {name=l117 lab=vss}
-C {devices/capa.sym} 1280 -80 0 0 {name=CU6 m=1 value=19.2f}
+C {devices/capa.sym} 1280 -80 0 0 {name=CU6 m=1 value=38.4f}
 C {lab_pin.sym} 1280 -110 0 1 {name=l118 lab=ud6}
 C {lab_pin.sym} 1280 -50 0 1 {name=l119 lab=vss}
 T {wire} 1300 -90 0 0 0.2 0.2 {}
-T {mirror, k = 280: zq_ref's n unit and cascode} 1600 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MM W=16 L=2 nf=1 mult=280 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror, k = 400: zq_ref's n unit and cascode} 1600 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MM W=16 L=2 nf=1 mult=400 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 250 0 0 {name=l120 lab=bias}
 C {lab_pin.sym} 1620 220 0 1 {name=l121 lab=mc}
 C {lab_pin.sym} 1620 280 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 1620 250 0 1 {name=l123 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 130 0 0 {name=MC W=16 L=0.5 nf=1 mult=280 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 130 0 0 {name=MC W=16 L=0.5 nf=1 mult=400 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 130 0 0 {name=l124 lab=cas}
 C {lab_pin.sym} 1620 100 0 1 {name=l125 lab=node}
 C {lab_pin.sym} 1620 160 0 1 {name=l126 lab=mc}

@@ -337,13 +337,13 @@ C {lab_pin.sym} 700 2640 0 0 {name=l225 lab=ncas}
 C {lab_pin.sym} 740 2610 0 1 {name=l226 lab=ncas}
 C {lab_pin.sym} 740 2670 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 740 2640 0 1 {name=l228 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2640 0 0 {name=Mn6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 2640 0 0 {name=Mn6 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2640 0 0 {name=l229 lab=calb}
 C {lab_pin.sym} 1100 2610 0 1 {name=l230 lab=nbias}
 C {lab_pin.sym} 1100 2670 0 1 {name=l231 lab=vss}
 C {lab_pin.sym} 1100 2640 0 1 {name=l232 lab=vss}
 T {park} 1120 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2640 0 0 {name=Mn7 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 2640 0 0 {name=Mn7 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 2640 0 0 {name=l233 lab=calb}
 C {lab_pin.sym} 1460 2610 0 1 {name=l234 lab=ncas}
 C {lab_pin.sym} 1460 2670 0 1 {name=l235 lab=vss}
@@ -394,13 +394,13 @@ C {lab_pin.sym} 20 3330 0 1 {name=l266 lab=pcas}
 C {lab_pin.sym} 20 3270 0 1 {name=l267 lab=vddq}
 C {lab_pin.sym} 20 3300 0 1 {name=l268 lab=vddq}
 T {l: unit vsd near 0.4 V} 40 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 3300 0 0 {name=Mp6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 3300 0 0 {name=Mp6 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 3300 0 0 {name=l269 lab=cal}
 C {lab_pin.sym} 380 3330 0 1 {name=l270 lab=pbias}
 C {lab_pin.sym} 380 3270 0 1 {name=l271 lab=vddq}
 C {lab_pin.sym} 380 3300 0 1 {name=l272 lab=vddq}
-T {park} 400 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 3300 0 0 {name=Mp7 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {park: w empties 200 pF of k = 400 gates in about 1 us} 400 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 3300 0 0 {name=Mp7 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 3300 0 0 {name=l273 lab=cal}
 C {lab_pin.sym} 740 3330 0 1 {name=l274 lab=pcas}
 C {lab_pin.sym} 740 3270 0 1 {name=l275 lab=vddq}
