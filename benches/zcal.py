@@ -301,6 +301,7 @@ def main():
     startup_s, bias_s, wait, counts, zq_a, zq_v, cal_off_a = calibrate(env)
     print(f"startup_ns = {startup_s * 1e9:.1f}")
     print(f"bias_settle_ns = {bias_s * 1e9:.1f}")
+    print(f"ready_ns = {max(startup_s, bias_s) * 1e9:.1f}")
     count_pu, count_pd = counts["pu"], counts["pd"]
     print(f"zq_ua = {microamps(zq_a):.2f}")
     print(f"zq_mv = {zq_v * 1e3:.1f}")
