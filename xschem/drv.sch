@@ -25,17 +25,17 @@ C {ipin.sym} -400 -60 0 0 {name=p18 lab=pd_g0}
 C {iopin.sym} -400 -40 0 0 {name=p19 lab=pad}
 T {group i: 2^i half-slices} -200 -560 0 0 0.2 0.2 {}
 T {drains sit behind the resistors} -200 -530 0 0 0.2 0.2 {}
-T {half-slice near 2.9 k at vddq/2, typical, about 60 % of it poly} -200 -500 0 0 0.2 0.2 {}
+T {half-slice near 2.9 k at vddq/2, typical, about 70 % of it poly} -200 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -360 0 0 {name=MP0 W=5 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -220 -360 0 0 {name=l1 lab=pu_gb0}
 C {lab_pin.sym} -180 -330 0 1 {name=l2 lab=dp0}
 C {lab_pin.sym} -180 -390 0 1 {name=l3 lab=vddq}
 C {lab_pin.sym} -180 -360 0 1 {name=l4 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} -180 -220 0 0 {name=RP0 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -180 -220 0 0 {name=RP0 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -180 -250 0 1 {name=l5 lab=dp0}
 C {lab_pin.sym} -180 -190 0 1 {name=l6 lab=out}
 C {lab_pin.sym} -200 -220 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -180 0 0 0 {name=RN0 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -180 0 0 0 {name=RN0 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -180 -30 0 1 {name=l8 lab=out}
 C {lab_pin.sym} -180 30 0 1 {name=l9 lab=dn0}
 C {lab_pin.sym} -200 0 0 0 {name=l10 lab=vss}
@@ -53,19 +53,19 @@ C {lab_pin.sym} -80 50 0 1 {name=l17 lab=dn0}
 C {lab_pin.sym} -80 110 0 1 {name=l18 lab=vss}
 T {wire} -60 70 0 0 0.2 0.2 {}
 T {w: half of the slice's 10, nf=2 halves the drain} -380 -440 0 0 0.2 0.2 {}
-T {l=3.0: poly share sets the pull-up's curvature equal to the pull-down's, so the eye centres on vtt} -150 -160 0 0 0.2 0.2 {}
-T {w=0.69 l=3.5: same width as the pull-up's for matching, slices equal at typical} -150 60 0 0 0.2 0.2 {}
+T {w=0.35 l=1.0: poly share sets the pull-up's curvature equal to the pull-down's, so the eye centres on vtt} -150 -160 0 0 0.2 0.2 {}
+T {w=0.35 l=1.2: slices equal at typical, narrow for less pad capacitance} -150 60 0 0 0.2 0.2 {}
 T {w: half of the slice's 3} -380 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -360 0 0 {name=MP1 W=5 L=0.15 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 -360 0 0 {name=l19 lab=pu_gb1}
 C {lab_pin.sym} 40 -330 0 1 {name=l20 lab=dp1}
 C {lab_pin.sym} 40 -390 0 1 {name=l21 lab=vddq}
 C {lab_pin.sym} 40 -360 0 1 {name=l22 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 40 -220 0 0 {name=RP1 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 40 -220 0 0 {name=RP1 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 40 -250 0 1 {name=l23 lab=dp1}
 C {lab_pin.sym} 40 -190 0 1 {name=l24 lab=out}
 C {lab_pin.sym} 20 -220 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 40 0 0 0 {name=RN1 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} 40 0 0 0 {name=RN1 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} 40 -30 0 1 {name=l26 lab=out}
 C {lab_pin.sym} 40 30 0 1 {name=l27 lab=dn1}
 C {lab_pin.sym} 20 0 0 0 {name=l28 lab=vss}
@@ -87,11 +87,11 @@ C {lab_pin.sym} 220 -360 0 0 {name=l37 lab=pu_gb2}
 C {lab_pin.sym} 260 -330 0 1 {name=l38 lab=dp2}
 C {lab_pin.sym} 260 -390 0 1 {name=l39 lab=vddq}
 C {lab_pin.sym} 260 -360 0 1 {name=l40 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 260 -220 0 0 {name=RP2 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 260 -220 0 0 {name=RP2 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 260 -250 0 1 {name=l41 lab=dp2}
 C {lab_pin.sym} 260 -190 0 1 {name=l42 lab=out}
 C {lab_pin.sym} 240 -220 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=RN2 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=RN2 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 260 -30 0 1 {name=l44 lab=out}
 C {lab_pin.sym} 260 30 0 1 {name=l45 lab=dn2}
 C {lab_pin.sym} 240 0 0 0 {name=l46 lab=vss}
@@ -113,11 +113,11 @@ C {lab_pin.sym} 440 -360 0 0 {name=l55 lab=pu_gb3}
 C {lab_pin.sym} 480 -330 0 1 {name=l56 lab=dp3}
 C {lab_pin.sym} 480 -390 0 1 {name=l57 lab=vddq}
 C {lab_pin.sym} 480 -360 0 1 {name=l58 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 480 -220 0 0 {name=RP3 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 480 -220 0 0 {name=RP3 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 480 -250 0 1 {name=l59 lab=dp3}
 C {lab_pin.sym} 480 -190 0 1 {name=l60 lab=out}
 C {lab_pin.sym} 460 -220 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 0 0 0 {name=RN3 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 480 0 0 0 {name=RN3 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 480 -30 0 1 {name=l62 lab=out}
 C {lab_pin.sym} 480 30 0 1 {name=l63 lab=dn3}
 C {lab_pin.sym} 460 0 0 0 {name=l64 lab=vss}
@@ -139,11 +139,11 @@ C {lab_pin.sym} 660 -360 0 0 {name=l73 lab=pu_gb4}
 C {lab_pin.sym} 700 -330 0 1 {name=l74 lab=dp4}
 C {lab_pin.sym} 700 -390 0 1 {name=l75 lab=vddq}
 C {lab_pin.sym} 700 -360 0 1 {name=l76 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 700 -220 0 0 {name=RP4 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 700 -220 0 0 {name=RP4 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=16}
 C {lab_pin.sym} 700 -250 0 1 {name=l77 lab=dp4}
 C {lab_pin.sym} 700 -190 0 1 {name=l78 lab=out}
 C {lab_pin.sym} 680 -220 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RN4 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RN4 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=16}
 C {lab_pin.sym} 700 -30 0 1 {name=l80 lab=out}
 C {lab_pin.sym} 700 30 0 1 {name=l81 lab=dn4}
 C {lab_pin.sym} 680 0 0 0 {name=l82 lab=vss}
@@ -165,11 +165,11 @@ C {lab_pin.sym} 880 -360 0 0 {name=l91 lab=pu_gb5}
 C {lab_pin.sym} 920 -330 0 1 {name=l92 lab=dp5}
 C {lab_pin.sym} 920 -390 0 1 {name=l93 lab=vddq}
 C {lab_pin.sym} 920 -360 0 1 {name=l94 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 920 -220 0 0 {name=RP5 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=32}
+C {sky130_fd_pr/res_high_po.sym} 920 -220 0 0 {name=RP5 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=32}
 C {lab_pin.sym} 920 -250 0 1 {name=l95 lab=dp5}
 C {lab_pin.sym} 920 -190 0 1 {name=l96 lab=out}
 C {lab_pin.sym} 900 -220 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RN5 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=32}
+C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RN5 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=32}
 C {lab_pin.sym} 920 -30 0 1 {name=l98 lab=out}
 C {lab_pin.sym} 920 30 0 1 {name=l99 lab=dn5}
 C {lab_pin.sym} 900 0 0 0 {name=l100 lab=vss}
@@ -191,11 +191,11 @@ C {lab_pin.sym} 1100 -360 0 0 {name=l109 lab=pu_gb6}
 C {lab_pin.sym} 1140 -330 0 1 {name=l110 lab=dp6}
 C {lab_pin.sym} 1140 -390 0 1 {name=l111 lab=vddq}
 C {lab_pin.sym} 1140 -360 0 1 {name=l112 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 1140 -220 0 0 {name=RP6 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=64}
+C {sky130_fd_pr/res_high_po.sym} 1140 -220 0 0 {name=RP6 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=64}
 C {lab_pin.sym} 1140 -250 0 1 {name=l113 lab=dp6}
 C {lab_pin.sym} 1140 -190 0 1 {name=l114 lab=out}
 C {lab_pin.sym} 1120 -220 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1140 0 0 0 {name=RN6 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=64}
+C {sky130_fd_pr/res_high_po.sym} 1140 0 0 0 {name=RN6 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=64}
 C {lab_pin.sym} 1140 -30 0 1 {name=l116 lab=out}
 C {lab_pin.sym} 1140 30 0 1 {name=l117 lab=dn6}
 C {lab_pin.sym} 1120 0 0 0 {name=l118 lab=vss}
@@ -217,11 +217,11 @@ C {lab_pin.sym} 1320 -360 0 0 {name=l127 lab=pu_gb7}
 C {lab_pin.sym} 1360 -330 0 1 {name=l128 lab=dp7}
 C {lab_pin.sym} 1360 -390 0 1 {name=l129 lab=vddq}
 C {lab_pin.sym} 1360 -360 0 1 {name=l130 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 1360 -220 0 0 {name=RP7 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=128}
+C {sky130_fd_pr/res_high_po.sym} 1360 -220 0 0 {name=RP7 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=128}
 C {lab_pin.sym} 1360 -250 0 1 {name=l131 lab=dp7}
 C {lab_pin.sym} 1360 -190 0 1 {name=l132 lab=out}
 C {lab_pin.sym} 1340 -220 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 0 0 0 {name=RN7 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=128}
+C {sky130_fd_pr/res_high_po.sym} 1360 0 0 0 {name=RN7 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=128}
 C {lab_pin.sym} 1360 -30 0 1 {name=l134 lab=out}
 C {lab_pin.sym} 1360 30 0 1 {name=l135 lab=dn7}
 C {lab_pin.sym} 1340 0 0 0 {name=l136 lab=vss}

@@ -40,7 +40,7 @@ C {lab_pin.sym} -320 -140 0 0 {name=l13 lab=cb0}
 C {lab_pin.sym} -280 -170 0 1 {name=l14 lab=g0}
 C {lab_pin.sym} -280 -110 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -280 -140 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -30 0 1 {name=l17 lab=node}
 C {lab_pin.sym} -380 30 0 1 {name=l18 lab=ud0}
 C {lab_pin.sym} -400 0 0 0 {name=l19 lab=vss}
@@ -73,7 +73,7 @@ C {lab_pin.sym} -60 -140 0 0 {name=l38 lab=cb1}
 C {lab_pin.sym} -20 -170 0 1 {name=l39 lab=g1}
 C {lab_pin.sym} -20 -110 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} -20 -140 0 1 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} -120 -30 0 1 {name=l42 lab=node}
 C {lab_pin.sym} -120 30 0 1 {name=l43 lab=ud1}
 C {lab_pin.sym} -140 0 0 0 {name=l44 lab=vss}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 200 -140 0 0 {name=l63 lab=cb2}
 C {lab_pin.sym} 240 -170 0 1 {name=l64 lab=g2}
 C {lab_pin.sym} 240 -110 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 240 -140 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 140 -30 0 1 {name=l67 lab=node}
 C {lab_pin.sym} 140 30 0 1 {name=l68 lab=ud2}
 C {lab_pin.sym} 120 0 0 0 {name=l69 lab=vss}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 460 -140 0 0 {name=l88 lab=cb3}
 C {lab_pin.sym} 500 -170 0 1 {name=l89 lab=g3}
 C {lab_pin.sym} 500 -110 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 500 -140 0 1 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 400 -30 0 1 {name=l92 lab=node}
 C {lab_pin.sym} 400 30 0 1 {name=l93 lab=ud3}
 C {lab_pin.sym} 380 0 0 0 {name=l94 lab=vss}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 720 -140 0 0 {name=l113 lab=cb4}
 C {lab_pin.sym} 760 -170 0 1 {name=l114 lab=g4}
 C {lab_pin.sym} 760 -110 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 760 -140 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=16}
 C {lab_pin.sym} 660 -30 0 1 {name=l117 lab=node}
 C {lab_pin.sym} 660 30 0 1 {name=l118 lab=ud4}
 C {lab_pin.sym} 640 0 0 0 {name=l119 lab=vss}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 980 -140 0 0 {name=l138 lab=cb5}
 C {lab_pin.sym} 1020 -170 0 1 {name=l139 lab=g5}
 C {lab_pin.sym} 1020 -110 0 1 {name=l140 lab=vss}
 C {lab_pin.sym} 1020 -140 0 1 {name=l141 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=32}
+C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=32}
 C {lab_pin.sym} 920 -30 0 1 {name=l142 lab=node}
 C {lab_pin.sym} 920 30 0 1 {name=l143 lab=ud5}
 C {lab_pin.sym} 900 0 0 0 {name=l144 lab=vss}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1240 -140 0 0 {name=l163 lab=cb6}
 C {lab_pin.sym} 1280 -170 0 1 {name=l164 lab=g6}
 C {lab_pin.sym} 1280 -110 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 1280 -140 0 1 {name=l166 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.69 L=3.5 model=res_high_po spiceprefix=X mult=64}
+C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.35 L=1.2 model=res_high_po spiceprefix=X mult=64}
 C {lab_pin.sym} 1180 -30 0 1 {name=l167 lab=node}
 C {lab_pin.sym} 1180 30 0 1 {name=l168 lab=ud6}
 C {lab_pin.sym} 1160 0 0 0 {name=l169 lab=vss}

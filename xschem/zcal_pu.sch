@@ -35,7 +35,7 @@ C {lab_pin.sym} -420 -140 0 0 {name=l9 lab=gb0}
 C {lab_pin.sym} -380 -110 0 1 {name=l10 lab=ud0}
 C {lab_pin.sym} -380 -170 0 1 {name=l11 lab=vddq}
 C {lab_pin.sym} -380 -140 0 1 {name=l12 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -380 0 0 0 {name=RU0 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -380 -30 0 1 {name=l13 lab=ud0}
 C {lab_pin.sym} -380 30 0 1 {name=l14 lab=node}
 C {lab_pin.sym} -400 0 0 0 {name=l15 lab=vss}
@@ -58,7 +58,7 @@ C {lab_pin.sym} -160 -140 0 0 {name=l26 lab=gb1}
 C {lab_pin.sym} -120 -110 0 1 {name=l27 lab=ud1}
 C {lab_pin.sym} -120 -170 0 1 {name=l28 lab=vddq}
 C {lab_pin.sym} -120 -140 0 1 {name=l29 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=2}
+C {sky130_fd_pr/res_high_po.sym} -120 0 0 0 {name=RU1 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=2}
 C {lab_pin.sym} -120 -30 0 1 {name=l30 lab=ud1}
 C {lab_pin.sym} -120 30 0 1 {name=l31 lab=node}
 C {lab_pin.sym} -140 0 0 0 {name=l32 lab=vss}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 100 -140 0 0 {name=l43 lab=gb2}
 C {lab_pin.sym} 140 -110 0 1 {name=l44 lab=ud2}
 C {lab_pin.sym} 140 -170 0 1 {name=l45 lab=vddq}
 C {lab_pin.sym} 140 -140 0 1 {name=l46 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 140 0 0 0 {name=RU2 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=4}
 C {lab_pin.sym} 140 -30 0 1 {name=l47 lab=ud2}
 C {lab_pin.sym} 140 30 0 1 {name=l48 lab=node}
 C {lab_pin.sym} 120 0 0 0 {name=l49 lab=vss}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 360 -140 0 0 {name=l60 lab=gb3}
 C {lab_pin.sym} 400 -110 0 1 {name=l61 lab=ud3}
 C {lab_pin.sym} 400 -170 0 1 {name=l62 lab=vddq}
 C {lab_pin.sym} 400 -140 0 1 {name=l63 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RU3 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 400 -30 0 1 {name=l64 lab=ud3}
 C {lab_pin.sym} 400 30 0 1 {name=l65 lab=node}
 C {lab_pin.sym} 380 0 0 0 {name=l66 lab=vss}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 620 -140 0 0 {name=l77 lab=gb4}
 C {lab_pin.sym} 660 -110 0 1 {name=l78 lab=ud4}
 C {lab_pin.sym} 660 -170 0 1 {name=l79 lab=vddq}
 C {lab_pin.sym} 660 -140 0 1 {name=l80 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=16}
+C {sky130_fd_pr/res_high_po.sym} 660 0 0 0 {name=RU4 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=16}
 C {lab_pin.sym} 660 -30 0 1 {name=l81 lab=ud4}
 C {lab_pin.sym} 660 30 0 1 {name=l82 lab=node}
 C {lab_pin.sym} 640 0 0 0 {name=l83 lab=vss}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 880 -140 0 0 {name=l94 lab=gb5}
 C {lab_pin.sym} 920 -110 0 1 {name=l95 lab=ud5}
 C {lab_pin.sym} 920 -170 0 1 {name=l96 lab=vddq}
 C {lab_pin.sym} 920 -140 0 1 {name=l97 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=32}
+C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RU5 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=32}
 C {lab_pin.sym} 920 -30 0 1 {name=l98 lab=ud5}
 C {lab_pin.sym} 920 30 0 1 {name=l99 lab=node}
 C {lab_pin.sym} 900 0 0 0 {name=l100 lab=vss}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1140 -140 0 0 {name=l111 lab=gb6}
 C {lab_pin.sym} 1180 -110 0 1 {name=l112 lab=ud6}
 C {lab_pin.sym} 1180 -170 0 1 {name=l113 lab=vddq}
 C {lab_pin.sym} 1180 -140 0 1 {name=l114 lab=vddq}
-C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.69 L=3.0 model=res_high_po spiceprefix=X mult=64}
+C {sky130_fd_pr/res_high_po.sym} 1180 0 0 0 {name=RU6 W=0.35 L=1.0 model=res_high_po spiceprefix=X mult=64}
 C {lab_pin.sym} 1180 -30 0 1 {name=l115 lab=ud6}
 C {lab_pin.sym} 1180 30 0 1 {name=l116 lab=node}
 C {lab_pin.sym} 1160 0 0 0 {name=l117 lab=vss}
