@@ -13,7 +13,7 @@ ODT_SIDE_OHM = 120.0
 TYPICAL_COUNT = 75
 BITS = 7
 
-# Correct 15 kOhm counts run from about 63 (fast) to 97 (slow, pull-down) on
+# Correct 15 kOhm counts run from about 64 (fast) to 96 (slow, pull-down) on
 # the schematic. A count more than 15 % outside that span is a failed
 # calibration, as is either end of the range. The mirror ratio is set so that
 # 18 ohm still fits in the 8-bit code at the highest unflagged count.
