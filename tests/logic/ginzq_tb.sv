@@ -1,8 +1,8 @@
 `timescale 1ps / 1ps
 
 module ginzq_tb #(
-  parameter logic [7:0] DRIVE_RESET = 8'd118,
-  parameter logic [7:0] ODT_RESET = 8'd33,
+  parameter logic [7:0] DRIVE_RESET = 8'd84,
+  parameter logic [7:0] ODT_RESET = 8'd24,
   parameter logic [4:0] DQ_CODE_RESET = 5'd9,
   parameter int COUNT_LOW = 50,
   parameter int COUNT_HIGH = 115
