@@ -16,9 +16,9 @@ KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", 
         "read_eye_ui", "gate_ps")
 
 # Stand-ins until the model bench supplies these dicts from block simulations.
-# Counts are the schematic calibration runs of the first lane and of the
-# architecture (about 73/74 at tt, 82/99 at ss, 68/58 at ff), put half a unit
-# above the count found. DQS steps are 39, 43 and 35 ps, inside the 35 to 43 ps
+# Counts are the zcal bench's schematic runs with the k = 400 mirrors
+# (75/77 at tt, 86/96 at ss, 65/64 at ff), put half a unit above the count
+# found. DQS steps are 39, 43 and 35 ps, inside the 35 to 43 ps
 # of the delay line runs. Strobe less DQ at code 0 is the first lane's -277 ps
 # at tt and -287 ps at ss, and an assumed -270 ps at ff, which puts the eye
 # near code 15 of 32 at typical. The eye widths lie in the 0.55 to 0.8 UI of
@@ -26,7 +26,7 @@ KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", 
 NOMINAL = {
     "tt": {
         "corner": "tt_025C_1v80",
-        "count_pu": 73.5, "count_pd": 74.5,
+        "count_pu": 75.5, "count_pd": 77.5,
         "strobe_code0_ps": 900.0, "strobe_code31_ps": 900.0 + 31 * 39.0,
         "dq_ps": 1177.0, "dq_code": 9,
         "read_eye_ui": 0.70,
@@ -34,7 +34,7 @@ NOMINAL = {
     },
     "ss": {
         "corner": "ss_125C_1v71",
-        "count_pu": 82.5, "count_pd": 99.5,
+        "count_pu": 86.5, "count_pd": 96.5,
         "strobe_code0_ps": 1150.0, "strobe_code31_ps": 1150.0 + 31 * 43.0,
         "dq_ps": 1437.0, "dq_code": 9,
         "read_eye_ui": 0.60,
@@ -42,7 +42,7 @@ NOMINAL = {
     },
     "ff": {
         "corner": "ff_n40C_1v89",
-        "count_pu": 68.5, "count_pd": 58.5,
+        "count_pu": 65.5, "count_pd": 64.5,
         "strobe_code0_ps": 700.0, "strobe_code31_ps": 700.0 + 31 * 35.0,
         "dq_ps": 970.0, "dq_code": 9,
         "read_eye_ui": 0.75,
