@@ -8,1276 +8,221 @@ vvtt vtt 0 {vddq/2}
 vdata data_src 0 pwl(0 0 1958.3p {0*vddq} 2041.7p {1*vddq} 3208.3p {1*vddq} 3291.7p {0*vddq} 4458.3p {0*vddq} 4541.7p {1*vddq} 5708.3p {1*vddq} 5791.7p {0*vddq} 6958.3p {0*vddq} 7041.7p {1*vddq} 8208.3p {1*vddq} 8291.7p {0*vddq})
 rdata data_src data 100
 
-* code 85
-xprea vddq 0 data vddq 0 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq puba7 puba6 puba5 puba4 puba3 puba2 puba1 puba0 pdga7 pdga6 pdga5 pdga4 pdga3 pdga2 pdga1 pdga0 predrv
+* 34 ohm codes for the slow corner's counts of 82 and 99 (pull-up 131,
+* pull-down 158) into the line stand-in, 50 ohm to vtt and 1 pF
+xprea vddq 0 data vddq 0 vddq 0 0 0 0 0 vddq vddq vddq 0 0 vddq vddq vddq vddq 0 puba7 puba6 puba5 puba4 puba3 puba2 puba1 puba0 pdga7 pdga6 pdga5 pdga4 pdga3 pdga2 pdga1 pdga0 predrv
 xdrva vddq 0 puba7 puba6 puba5 puba4 puba3 puba2 puba1 puba0 pdga7 pdga6 pdga5 pdga4 pdga3 pdga2 pdga1 pdga0 pada drv
 xesda vddq 0 pada corea pad_esd
-* line stand-in, 50 ohm to vtt and 1 pF
 rterma pada vtt 50
 clinea pada 0 1p
 
-* code 255
+* code 255 into the same load
 xpreb vddq 0 data vddq 0 vddq vddq vddq vddq vddq vddq vddq vddq vddq vddq vddq vddq vddq vddq vddq vddq pubb7 pubb6 pubb5 pubb4 pubb3 pubb2 pubb1 pubb0 pdgb7 pdgb6 pdgb5 pdgb4 pdgb3 pdgb2 pdgb1 pdgb0 predrv
 xdrvb vddq 0 pubb7 pubb6 pubb5 pubb4 pubb3 pubb2 pubb1 pubb0 pdgb7 pdgb6 pdgb5 pdgb4 pdgb3 pdgb2 pdgb1 pdgb0 padb drv
 xesdb vddq 0 padb coreb pad_esd
-* line stand-in, 50 ohm to vtt and 1 pF
 rtermb padb vtt 50
 clineb padb 0 1p
 
-* code 85
+* code 85, about 63 ohm at the slow corner, into the same load
 xprec vddq 0 data vddq 0 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq 0 vddq pubc7 pubc6 pubc5 pubc4 pubc3 pubc2 pubc1 pubc0 pdgc7 pdgc6 pdgc5 pdgc4 pdgc3 pdgc2 pdgc1 pdgc0 predrv
 xdrvc vddq 0 pubc7 pubc6 pubc5 pubc4 pubc3 pubc2 pubc1 pubc0 pdgc7 pdgc6 pdgc5 pdgc4 pdgc3 pdgc2 pdgc1 pdgc0 padc drv
 xesdc vddq 0 padc corec pad_esd
-* line alone, 50 ohm to vtt
 rtermc padc vtt 50
+clinec padc 0 1p
 
 .tran 2p 9500p
 
 .control
 set num_threads=1
 run
+rusage trantime tranpoints traniter
 meas tran vsup avg v(vddq) from=0 to=1n
 let half = vsup / 2
 let lo20 = vsup * 0.2
 let hi80 = vsup * 0.8
+
+* data edges after two settling bits, rising first
+compose edge_time values 4500p 5750p 7000p 8250p
+
+* groups in use, group 0 first
+compose usepuba values 1 1 0 0 0 0 0 1
+compose usepdga values 0 1 1 1 1 0 0 1
+compose usepubb values 1 1 1 1 1 1 1 1
+compose usepdgb values 1 1 1 1 1 1 1 1
+compose usepubc values 1 0 1 0 1 0 1 0
+compose usepdgc values 1 0 1 0 1 0 1 0
+
+* a measure that finds nothing keeps its sentinel of -1, and a run with any
+* such measure prints no figure
+let failures = 0
+
+* gate timing of every group in use
 let skew_on = 0
 let skew_off = 0
 let gap = 1e6
-let tr_max = 0
-let tf_max = 0
-let tr_max_line = 0
-let tf_max_line = 0
-* a: data rise at 4500 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(puba0)=$&half fall=1 from=4200p
-meas tran toff when v(pdga0)=$&half fall=1 from=4200p
-meas tran tmake when v(puba0)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdga0)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
+let gate_edge = 0
+foreach copy a b c
+  let edge = 0
+  while edge < 4
+    let t_edge = edge_time[edge]
+    let t_from = t_edge - 300p
+    let parity = edge - 2 * floor(edge / 2)
+    if parity < 0.5
+      set on_gate = pub
+      set off_gate = pdg
+      set dir = fall
+      let make_level = hi80
+      let break_level = lo20
+    else
+      set on_gate = pdg
+      set off_gate = pub
+      set dir = rise
+      let make_level = lo20
+      let break_level = hi80
+    end
+    let on_used = use$on_gate$copy
+    let off_used = use$off_gate$copy
+    let on_min = 1
+    let on_max = -1
+    let off_min = 1
+    let off_max = -1
+    let make_first = 1
+    let break_last = -1
+    let group = 0
+    while group < 8
+      set g = "$&group"
+      if on_used[group] > 0.5
+        let ton = -1
+        let tmake = -1
+        let ton_end = -1
+        meas tran ton when v($on_gate$copy$g)=$&half $dir=1 from=$&t_from
+        meas tran tmake when v($on_gate$copy$g)=$&make_level $dir=1 from=$&t_from
+        meas tran ton_end when v($on_gate$copy$g)=$&break_level $dir=1 from=$&t_from
+        if ton < 0 | tmake < 0 | ton_end < 0
+          let failures = failures + 1
+          echo "gate measure failed: $on_gate$copy$g at $&t_edge"
+        end
+        let on_min = min(on_min, ton)
+        let on_max = max(on_max, ton)
+        let make_first = min(make_first, tmake)
+        let gate_edge = max(gate_edge, (ton_end - tmake) * 1e12)
+      end
+      if off_used[group] > 0.5
+        let toff = -1
+        let tbreak = -1
+        let toff_start = -1
+        meas tran toff when v($off_gate$copy$g)=$&half $dir=1 from=$&t_from
+        meas tran tbreak when v($off_gate$copy$g)=$&break_level $dir=1 from=$&t_from
+        meas tran toff_start when v($off_gate$copy$g)=$&make_level $dir=1 from=$&t_from
+        if toff < 0 | tbreak < 0 | toff_start < 0
+          let failures = failures + 1
+          echo "gate measure failed: $off_gate$copy$g at $&t_edge"
+        end
+        let off_min = min(off_min, toff)
+        let off_max = max(off_max, toff)
+        let break_last = max(break_last, tbreak)
+        let gate_edge = max(gate_edge, (tbreak - toff_start) * 1e12)
+      end
+      let group = group + 1
+    end
+    let skew_on = max(skew_on, (on_max - on_min) * 1e12)
+    let skew_off = max(skew_off, (off_max - off_min) * 1e12)
+    let edge_gap = (make_first - break_last) * 1e12
+    let gap = min(gap, edge_gap)
+    echo "copy $copy, gates $dir at $&t_edge: gap $&edge_gap ps"
+    let edge = edge + 1
+  end
+end
+
+* pad edges, 20-80 % of each step between settled levels
+let rise_max = 0
+let fall_max = 0
+let rise_weak = 0
+let fall_weak = 0
+let delay_rise = 0
+let delay_fall = 0
+let copy_index = 0
+foreach copy a b c
+  let edge = 0
+  while edge < 4
+    let t_edge = edge_time[edge]
+    let t_from = t_edge - 300p
+    let t_before = t_edge - 20p
+    let t_after = t_edge + 1200p
+    let parity = edge - 2 * floor(edge / 2)
+    let rising = 0
+    if parity < 0.5
+      let rising = 1
+      set dir = rise
+    else
+      set dir = fall
+    end
+    let v_before = -1
+    let v_after = -1
+    let t20 = -1
+    let t80 = -1
+    let t50 = -1
+    meas tran v_before find v(pad$copy) at=$&t_before
+    meas tran v_after find v(pad$copy) at=$&t_after
+    let p20 = v_before + 0.2 * (v_after - v_before)
+    let p80 = v_before + 0.8 * (v_after - v_before)
+    meas tran t20 when v(pad$copy)=$&p20 $dir=1 from=$&t_from
+    meas tran t80 when v(pad$copy)=$&p80 $dir=1 from=$&t_from
+    meas tran t50 when v(pad$copy)=$&half $dir=1 from=$&t_from
+    if v_before < 0 | v_after < 0 | t20 < 0 | t80 < 0 | t50 < 0
+      let failures = failures + 1
+      echo "pad measure failed: copy $copy, edge at $&t_edge"
+    end
+    let width = (t80 - t20) * 1e12
+    let delay = (t50 - t_edge) * 1e12
+    echo "copy $copy, $dir at $&t_edge: 20-80 % in $&width ps, delay $&delay ps, from $&v_before V"
+    if copy_index > 1.5
+      if rising > 0.5
+        let rise_weak = max(rise_weak, width)
+      else
+        let fall_weak = max(fall_weak, width)
+      end
+    else
+      if rising > 0.5
+        let rise_max = max(rise_max, width)
+        let delay_rise = max(delay_rise, delay)
+      else
+        let fall_max = max(fall_max, width)
+        let delay_fall = max(delay_fall, delay)
+      end
+      if copy_index < 0.5
+        if rising > 0.5
+          let low_v = v_before
+        else
+          let high_v = v_before
+        end
+      end
+    end
+    let edge = edge + 1
+  end
+  let copy_index = copy_index + 1
+end
+
+if failures > 0
+  echo "$&failures measures found nothing, so no figure is printed"
+else
+  let edge_max = max(rise_max, fall_max)
+  let skew = max(skew_on, skew_off)
+  echo "group_skew_ps = $&skew"
+  echo "group_skew_on_ps = $&skew_on"
+  echo "group_skew_off_ps = $&skew_off"
+  echo "bbm_gap_min_ps = $&gap"
+  echo "gate_edge_2080_ps = $&gate_edge"
+  echo "pad_edge_2080_ps = $&edge_max"
+  echo "pad_rise_2080_ps = $&rise_max"
+  echo "pad_fall_2080_ps = $&fall_max"
+  echo "pad_weak_rise_2080_ps = $&rise_weak"
+  echo "pad_weak_fall_2080_ps = $&fall_weak"
+  echo "pad_delay_rise_ps = $&delay_rise"
+  echo "pad_delay_fall_ps = $&delay_fall"
+  echo "pad_low_v = $&low_v"
+  echo "pad_high_v = $&high_v"
 end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(puba2)=$&half fall=1 from=4200p
-meas tran toff when v(pdga2)=$&half fall=1 from=4200p
-meas tran tmake when v(puba2)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdga2)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(puba4)=$&half fall=1 from=4200p
-meas tran toff when v(pdga4)=$&half fall=1 from=4200p
-meas tran tmake when v(puba4)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdga4)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(puba6)=$&half fall=1 from=4200p
-meas tran toff when v(pdga6)=$&half fall=1 from=4200p
-meas tran tmake when v(puba6)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdga6)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(pada) at=4480p
-meas tran vafter find v(pada) at=5700p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(pada)=$&p20 rise=1 from=4200p
-meas tran t80 when v(pada)=$&p80 rise=1 from=4200p
-meas tran t50 when v(pada)=$&half rise=1 from=4200p
-let te = (t80 - t20) * 1e12
-if te > tr_max
-  let tr_max = te
-end
-let dl = (t50 - 4500e-12) * 1e12
-let dly_rise = dl
-let v_low = vbefore
-* a: data fall at 5750 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(pdga0)=$&half rise=1 from=5450p
-meas tran toff when v(puba0)=$&half rise=1 from=5450p
-meas tran tmake when v(pdga0)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(puba0)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdga2)=$&half rise=1 from=5450p
-meas tran toff when v(puba2)=$&half rise=1 from=5450p
-meas tran tmake when v(pdga2)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(puba2)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdga4)=$&half rise=1 from=5450p
-meas tran toff when v(puba4)=$&half rise=1 from=5450p
-meas tran tmake when v(pdga4)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(puba4)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdga6)=$&half rise=1 from=5450p
-meas tran toff when v(puba6)=$&half rise=1 from=5450p
-meas tran tmake when v(pdga6)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(puba6)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(pada) at=5730p
-meas tran vafter find v(pada) at=6950p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(pada)=$&p20 fall=1 from=5450p
-meas tran t80 when v(pada)=$&p80 fall=1 from=5450p
-meas tran t50 when v(pada)=$&half fall=1 from=5450p
-let te = (t80 - t20) * 1e12
-if te > tf_max
-  let tf_max = te
-end
-let dl = (t50 - 5750e-12) * 1e12
-let dly_fall = dl
-let v_high = vbefore
-* a: data rise at 7000 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(puba0)=$&half fall=1 from=6700p
-meas tran toff when v(pdga0)=$&half fall=1 from=6700p
-meas tran tmake when v(puba0)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdga0)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(puba2)=$&half fall=1 from=6700p
-meas tran toff when v(pdga2)=$&half fall=1 from=6700p
-meas tran tmake when v(puba2)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdga2)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(puba4)=$&half fall=1 from=6700p
-meas tran toff when v(pdga4)=$&half fall=1 from=6700p
-meas tran tmake when v(puba4)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdga4)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(puba6)=$&half fall=1 from=6700p
-meas tran toff when v(pdga6)=$&half fall=1 from=6700p
-meas tran tmake when v(puba6)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdga6)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(pada) at=6980p
-meas tran vafter find v(pada) at=8200p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(pada)=$&p20 rise=1 from=6700p
-meas tran t80 when v(pada)=$&p80 rise=1 from=6700p
-meas tran t50 when v(pada)=$&half rise=1 from=6700p
-let te = (t80 - t20) * 1e12
-if te > tr_max
-  let tr_max = te
-end
-let dl = (t50 - 7000e-12) * 1e12
-let dly_rise = dl
-let v_low = vbefore
-* a: data fall at 8250 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(pdga0)=$&half rise=1 from=7950p
-meas tran toff when v(puba0)=$&half rise=1 from=7950p
-meas tran tmake when v(pdga0)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(puba0)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdga2)=$&half rise=1 from=7950p
-meas tran toff when v(puba2)=$&half rise=1 from=7950p
-meas tran tmake when v(pdga2)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(puba2)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdga4)=$&half rise=1 from=7950p
-meas tran toff when v(puba4)=$&half rise=1 from=7950p
-meas tran tmake when v(pdga4)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(puba4)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdga6)=$&half rise=1 from=7950p
-meas tran toff when v(puba6)=$&half rise=1 from=7950p
-meas tran tmake when v(pdga6)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(puba6)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(pada) at=8230p
-meas tran vafter find v(pada) at=9450p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(pada)=$&p20 fall=1 from=7950p
-meas tran t80 when v(pada)=$&p80 fall=1 from=7950p
-meas tran t50 when v(pada)=$&half fall=1 from=7950p
-let te = (t80 - t20) * 1e12
-if te > tf_max
-  let tf_max = te
-end
-let dl = (t50 - 8250e-12) * 1e12
-let dly_fall = dl
-let v_high = vbefore
-* b: data rise at 4500 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(pubb0)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb0)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb0)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb0)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb1)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb1)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb1)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb1)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb2)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb2)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb2)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb2)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb3)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb3)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb3)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb3)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb4)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb4)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb4)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb4)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb5)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb5)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb5)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb5)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb6)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb6)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb6)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb6)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb7)=$&half fall=1 from=4200p
-meas tran toff when v(pdgb7)=$&half fall=1 from=4200p
-meas tran tmake when v(pubb7)=$&hi80 fall=1 from=4200p
-meas tran tbreak when v(pdgb7)=$&lo20 fall=1 from=4200p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-* b: data fall at 5750 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(pdgb0)=$&half rise=1 from=5450p
-meas tran toff when v(pubb0)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb0)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb0)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb1)=$&half rise=1 from=5450p
-meas tran toff when v(pubb1)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb1)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb1)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb2)=$&half rise=1 from=5450p
-meas tran toff when v(pubb2)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb2)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb2)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb3)=$&half rise=1 from=5450p
-meas tran toff when v(pubb3)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb3)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb3)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb4)=$&half rise=1 from=5450p
-meas tran toff when v(pubb4)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb4)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb4)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb5)=$&half rise=1 from=5450p
-meas tran toff when v(pubb5)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb5)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb5)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb6)=$&half rise=1 from=5450p
-meas tran toff when v(pubb6)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb6)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb6)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb7)=$&half rise=1 from=5450p
-meas tran toff when v(pubb7)=$&half rise=1 from=5450p
-meas tran tmake when v(pdgb7)=$&lo20 rise=1 from=5450p
-meas tran tbreak when v(pubb7)=$&hi80 rise=1 from=5450p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-* b: data rise at 7000 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(pubb0)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb0)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb0)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb0)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb1)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb1)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb1)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb1)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb2)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb2)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb2)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb2)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb3)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb3)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb3)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb3)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb4)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb4)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb4)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb4)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb5)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb5)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb5)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb5)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb6)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb6)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb6)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb6)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pubb7)=$&half fall=1 from=6700p
-meas tran toff when v(pdgb7)=$&half fall=1 from=6700p
-meas tran tmake when v(pubb7)=$&hi80 fall=1 from=6700p
-meas tran tbreak when v(pdgb7)=$&lo20 fall=1 from=6700p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-* b: data fall at 8250 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-meas tran ton when v(pdgb0)=$&half rise=1 from=7950p
-meas tran toff when v(pubb0)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb0)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb0)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb1)=$&half rise=1 from=7950p
-meas tran toff when v(pubb1)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb1)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb1)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb2)=$&half rise=1 from=7950p
-meas tran toff when v(pubb2)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb2)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb2)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb3)=$&half rise=1 from=7950p
-meas tran toff when v(pubb3)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb3)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb3)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb4)=$&half rise=1 from=7950p
-meas tran toff when v(pubb4)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb4)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb4)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb5)=$&half rise=1 from=7950p
-meas tran toff when v(pubb5)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb5)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb5)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb6)=$&half rise=1 from=7950p
-meas tran toff when v(pubb6)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb6)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb6)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-meas tran ton when v(pdgb7)=$&half rise=1 from=7950p
-meas tran toff when v(pubb7)=$&half rise=1 from=7950p
-meas tran tmake when v(pdgb7)=$&lo20 rise=1 from=7950p
-meas tran tbreak when v(pubb7)=$&hi80 rise=1 from=7950p
-let g1 = (tmake - tbreak) * 1e12
-if g1 < gap
-  let gap = g1
-end
-if ton < on_min
-  let on_min = ton
-end
-if ton > on_max
-  let on_max = ton
-end
-if toff < off_min
-  let off_min = toff
-end
-if toff > off_max
-  let off_max = toff
-end
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-* c: data rise at 4500 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(padc) at=4480p
-meas tran vafter find v(padc) at=5700p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(padc)=$&p20 rise=1 from=4200p
-meas tran t80 when v(padc)=$&p80 rise=1 from=4200p
-meas tran t50 when v(padc)=$&half rise=1 from=4200p
-let te = (t80 - t20) * 1e12
-if te > tr_max_line
-  let tr_max_line = te
-end
-let dl = (t50 - 4500e-12) * 1e12
-* c: data fall at 5750 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(padc) at=5730p
-meas tran vafter find v(padc) at=6950p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(padc)=$&p20 fall=1 from=5450p
-meas tran t80 when v(padc)=$&p80 fall=1 from=5450p
-meas tran t50 when v(padc)=$&half fall=1 from=5450p
-let te = (t80 - t20) * 1e12
-if te > tf_max_line
-  let tf_max_line = te
-end
-let dl = (t50 - 5750e-12) * 1e12
-* c: data rise at 7000 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(padc) at=6980p
-meas tran vafter find v(padc) at=8200p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(padc)=$&p20 rise=1 from=6700p
-meas tran t80 when v(padc)=$&p80 rise=1 from=6700p
-meas tran t50 when v(padc)=$&half rise=1 from=6700p
-let te = (t80 - t20) * 1e12
-if te > tr_max_line
-  let tr_max_line = te
-end
-let dl = (t50 - 7000e-12) * 1e12
-* c: data fall at 8250 ps
-let on_min = 1e6
-let on_max = -1e6
-let off_min = 1e6
-let off_max = -1e6
-let s1 = (on_max - on_min) * 1e12
-let s2 = (off_max - off_min) * 1e12
-if s1 > skew_on
-  let skew_on = s1
-end
-if s2 > skew_off
-  let skew_off = s2
-end
-meas tran vbefore find v(padc) at=8230p
-meas tran vafter find v(padc) at=9450p
-let p20 = vbefore + 0.2 * (vafter - vbefore)
-let p80 = vbefore + 0.8 * (vafter - vbefore)
-meas tran t20 when v(padc)=$&p20 fall=1 from=7950p
-meas tran t80 when v(padc)=$&p80 fall=1 from=7950p
-meas tran t50 when v(padc)=$&half fall=1 from=7950p
-let te = (t80 - t20) * 1e12
-if te > tf_max_line
-  let tf_max_line = te
-end
-let dl = (t50 - 8250e-12) * 1e12
-echo "group_skew_on_ps = $&skew_on"
-echo "group_skew_off_ps = $&skew_off"
-echo "bbm_gap_min_ps = $&gap"
-echo "pad_rise_2080_ps = $&tr_max"
-echo "pad_fall_2080_ps = $&tf_max"
-echo "pad_line_rise_2080_ps = $&tr_max_line"
-echo "pad_line_fall_2080_ps = $&tf_max_line"
-echo "pad_delay_rise_ps = $&dly_rise"
-echo "pad_delay_fall_ps = $&dly_fall"
-echo "pad_low_v = $&v_low"
-echo "pad_high_v = $&v_high"
 .endc
 
 .end

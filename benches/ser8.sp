@@ -43,6 +43,7 @@ xload vdd 0 q vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pub7 pub6 pub5 pub4 pub3 pub
 .control
 set num_threads=1
 run
+rusage trantime tranpoints traniter
 meas tran vsup avg v(vdd) from=0 to=1n
 let half = vsup / 2
 
@@ -77,15 +78,26 @@ let skew_rise800 = (tr800 - tf800) * 1e12
 let skew_fall800 = (tf800b - tr800b) * 1e12
 echo "ckbuf800_skew_rise_ps = $&skew_rise800"
 echo "ckbuf800_skew_fall_ps = $&skew_fall800"
+let skew200 = max(abs(skew_rise200), abs(skew_fall200))
+let skew400 = max(abs(skew_rise400), abs(skew_fall400))
+let skew800 = max(abs(skew_rise800), abs(skew_fall800))
+let ckbuf_skew = max(skew200, max(skew400, skew800))
+echo "ckbuf_skew_ps = $&ckbuf_skew"
 
 * edges at q
 compose nexp values 15 16 18 20 21 22 23 24 25 26 27 28 29 31 32 33 34 35 36 37 38 39 40 42 44 45
 let nedge = 26
 let tq = vector(nedge)
+let missing = 0
 let k = 0
 while k < nedge
   let kk = k + 1
+  let tx = -1
   meas tran tx when v(q)=$&half cross=$&kk from=10062p
+  if tx < 0
+    echo "edge $&kk of q not found"
+    let missing = missing + 1
+  end
   let tq[k] = tx
   let k = k + 1
 end
@@ -149,6 +161,7 @@ while k < nedge
 end
 let duty = abs(sum_odd / n_odd - sum_even / n_even)
 let pwd = abs(sum_down - sum_up) / (nedge / 2)
+let errors = errors + missing
 echo "pattern_errors = $&errors"
 echo "q_duty_error_ps = $&duty"
 echo "q_pulse_distortion_ps = $&pwd"
