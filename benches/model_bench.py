@@ -1,0 +1,668 @@
+#!/usr/bin/env python3
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+import sources  # noqa: E402
+from model import calibration, channel, driver, eye, line, link, table  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
+
+UI = link.UI
+SAMPLES = link.SAMPLES
+SOURCE_OHM = 100.0
+LOGIC_EDGE = 50e-12
+CLOCK_EDGE = 50e-12
+BENCH_OHM = 15e3
+ZQ_F = 5.25e-12
+
+# the read side's fixed DQ delay code, the reset value of its register field
+DQ_CODE = 9
+DQS_CODES = 32
+
+# pad sweep, wide enough for the clamps to show
+SWEEP_MARGIN = 0.3
+SWEEP_STEP = 0.02
+AC_HZ = 400e6
+
+# edge run into the line's own impedance
+EDGE_LOAD_OHM = 50.0
+EDGE_AT = (2.0e-9, 4.0e-9)
+EDGE_STOP = 6.0e-9
+
+# stated noise and jitter of the statistical eye, at the DRAM pin
+NOISE_V = 10e-3
+JITTER_S = 10e-12
+TARGET_BER = 1e-12
+
+# the receive chain's input-referred 3-sigma offset, its design target
+RX_OFFSET_V = 40e-3
+
+# read timing run: dqs driven low from the start, the burst from BURST_AT at the dram pin
+BURST_AT = 4e-9
+BURST_BITS = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0]
+STROBE_BITS = [1, 0] * 4
+PAD_SOURCE_OHM = channel.Z_LINE
+TIMING_STEP = 10e-12
+CLOCK_RISE = {800e6: 1.0e-9, 400e6: 1.625e-9, 200e6: 2.875e-9}
+DATA_CHANGE = 5.375e-9
+WORD = 8 * UI
+GATE_FIRST_WORD = [1, 1, 0, 0, 1, 1, 1, 1]
+GATE_BIT = 4
+LEAD = 2e-9
+PATH_ALLOWANCE = 3.5e-9
+
+PULSE_BITS = 64
+
+# pad_esd's 200 Ohm into its own 5 fF and an estimated 10 fF of receiver input
+CORE_TAU = 200.0 * 15e-15
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDDQ", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def start(env, name, text):
+    work = Path(env["SIGNOFF_DIR"])
+    (work / f"model_{name}.sp").write_text(text)
+    log = open(work / f"model_{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish(env, name, process):
+    code = process.wait()
+    log = (Path(env["SIGNOFF_DIR"]) / f"model_{name}.log").read_text(errors="replace")
+    errors = [text for text in log.splitlines()
+              if re.search(r"\berror\b|timestep too small|aborted|singular", text, re.IGNORECASE)
+              and "error(s)" not in text.lower()]
+    if code != 0 or errors:
+        raise BenchError(f"ngspice failed in model_{name}.sp: " + "; ".join(errors[:3] or [f"exit {code}"]))
+    return log
+
+
+def simulate(env, name, text):
+    return finish(env, name, start(env, name, text))
+
+
+def table_of(env, name, columns):
+    path = Path(env["SIGNOFF_DIR"]) / f"model_{name}.txt"
+    if not path.exists():
+        raise BenchError(f"model_{name}.sp wrote no model_{name}.txt")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != columns or not np.isfinite(data).all():
+        raise BenchError(f"model_{name}.txt holds {data.shape[1]} columns, not {columns}, or a bad value")
+    return data
+
+
+def echoed(log, names):
+    values = {}
+    for text in log.splitlines():
+        match = re.match(r"^@@ (\w+) (\S+)", text.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError("not measured: " + " ".join(missing))
+    return values
+
+
+def header(env, title):
+    return [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+            ".options klu"]
+
+
+def control(*lines):
+    return [".control", "set num_threads=1", *lines, ".endc", ".end", ""]
+
+
+def bits_of(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+# calibration: arrays against the reference, count by count
+
+def calibration_deck(env, name, pairs):
+    """DC operating points of both arrays, one for each (pull-up count, pull-down count) pair."""
+    vddq = float(env["SIGNOFF_VDDQ"])
+    lines = header(env, "model: zcal arrays, dc node voltage against count")
+    lines += [f".include {ROOT / 'spice' / 'zcal.spice'}", "vq vddq 0 {vddq}"]
+    for node, level in (("en_ref", vddq), ("en_cal", vddq), ("pre", 0), ("clk", 0)):
+        lines.append(sources.source(node, node, f"dc {level:g}", SOURCE_OHM))
+    for side in ("pu", "pd"):
+        for bit in range(table.BITS - 1, -1, -1):
+            lines.append(sources.source(f"{side}_cnt{bit}", f"{side}_cnt{bit}", "dc 0", SOURCE_OHM))
+    pins = " ".join(f"{side}_cnt{bit}" for side in ("pu", "pd") for bit in range(table.BITS - 1, -1, -1))
+    lines += [f"xloop vddq vddq 0 zq en_ref en_cal pre clk {pins} pu_node pd_node pu_out pd_out dbias zcal_loop",
+              f"rzq zq 0 {BENCH_OHM:g}", f"czq zq 0 {ZQ_F:g}"]
+    steps = []
+    for k, pair in enumerate(pairs):
+        for side, count in zip(("pu", "pd"), pair):
+            for bit, level in zip(range(table.BITS - 1, -1, -1), bits_of(count, table.BITS)):
+                steps.append(f"alter v{side}_cnt{bit} dc = {level * vddq:g}")
+        steps += ["op", f'echo "@@ pu{k} $&v(pu_node)"', f'echo "@@ pd{k} $&v(pd_node)"',
+                  f'echo "@@ ref{k} $&v(xloop.half)"', f'echo "@@ zq{k} $&v(zq)"']
+    log = simulate(env, name, "\n".join(lines + control(*steps)))
+    values = echoed(log, [f"{kind}{k}" for kind in ("pu", "pd", "ref", "zq") for k in range(len(pairs))])
+    return [{kind: values[f"{kind}{k}"] for kind in ("pu", "pd", "ref", "zq")} for k in range(len(pairs))]
+
+
+COARSE_COUNTS = list(range(0, table.COUNT_MAX, 16)) + [table.COUNT_MAX]
+FINE_REACH = (-2, 4)
+
+
+def calibrate(env):
+    """Balancing count of each array: a coarse pass over the range, then the counts around each crossing."""
+    coarse = calibration_deck(env, "zcal_coarse", [(count, count) for count in COARSE_COUNTS])
+    fine_counts = {}
+    for side in ("pu", "pd"):
+        balance = calibration.balance_count(COARSE_COUNTS, [point[side] for point in coarse],
+                                            [point["ref"] for point in coarse], side)
+        base = int(balance)
+        fine_counts[side] = [min(max(base + step, 0), table.COUNT_MAX) for step in range(*FINE_REACH)]
+    fine = calibration_deck(env, "zcal_fine", list(zip(fine_counts["pu"], fine_counts["pd"])))
+    found = {"zq_v": float(np.mean([point["zq"] for point in coarse + fine]))}
+    for side in ("pu", "pd"):
+        points = {count: point for count, point in zip(COARSE_COUNTS, coarse)}
+        points.update({count: point for count, point in zip(fine_counts[side], fine)})
+        order = sorted(points)
+        found[side] = calibration.balance_count(order, [points[c][side] for c in order],
+                                                [points[c]["ref"] for c in order], side)
+    return found
+
+
+def train_codes(params):
+    """Counts and codes as the logic's training finds them from the model's comparator.
+
+    This is the one place where the logic bench's train() replaces the plain
+    binary search below, once both are on the same branch.
+    """
+    counts = {side: calibration.binary_search(
+        lambda count, side=side: calibration.decision(count, params[f"count_{side}"])) for side in ("pu", "pd")}
+    return counts, {
+        "pu34": table.code(counts["pu"], table.DRIVE_OHM),
+        "pd34": table.code(counts["pd"], table.DRIVE_OHM),
+        "pu_odt": table.code(counts["pu"], table.ODT_SIDE_OHM),
+        "pd_odt": table.code(counts["pd"], table.ODT_SIDE_OHM),
+    }
+
+
+# driver: dc curves of each group, and the pad's capacitance
+
+def gates(side, code):
+    """Pull-up gates (active low) and pull-down gates of drv for one side's code, MSB first."""
+    bits = bits_of(code, driver.GROUPS)
+    up = " ".join("0" if (side == "pu" and bit) else "vddq" for bit in bits)
+    down = " ".join("vddq" if (side == "pd" and bit) else "0" for bit in bits)
+    return f"{up} {down}"
+
+
+def driver_deck(env, codes):
+    vddq = float(env["SIGNOFF_VDDQ"])
+    instances = {}
+    for side in ("pu", "pd"):
+        for group in range(driver.GROUPS):
+            instances[f"{side}{group}"] = gates(side, 1 << group)
+    instances["off"] = gates("pu", 0)
+    instances["pu34"] = gates("pu", codes["pu34"])
+    instances["pd34"] = gates("pd", codes["pd34"])
+    lines = header(env, "model: drv groups, dc current against pad voltage")
+    lines += ["vq vddq 0 {vddq}", "vsweep sweep 0 dc 0 ac 1"]
+    for name, gate in instances.items():
+        lines += [f"xdrv_{name} vddq 0 {gate} pad_{name} drv", f"vm_{name} sweep pad_{name} 0"]
+    lines += ["xesd vddq 0 pad_esd core_esd pad_esd", "vm_esd sweep pad_esd 0"]
+    names = list(instances) + ["esd"]
+    probes = " ".join(f"i(vm_{name})" for name in names)
+    steps = [
+        f"dc vsweep {-SWEEP_MARGIN:g} {vddq + SWEEP_MARGIN:g} {SWEEP_STEP:g}",
+        "set wr_singlescale",
+        f"wrdata model_drv.txt {probes}",
+        f"alter vsweep dc = {vddq / 2:g}",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+    ]
+    for name in ("pu34", "pd34", "esd", "off"):
+        steps += [f"let c_{name} = imag(i(vm_{name})) / (2 * pi * {AC_HZ:g})", f'echo "@@ c_{name} $&c_{name}"']
+    return "\n".join(lines + control(*steps)), names
+
+
+def characterise_driver(env, codes):
+    text, names = driver_deck(env, codes)
+    log = simulate(env, "drv", text)
+    data = table_of(env, "drv", len(names) + 1)
+    v = data[:, 0]
+    # the ammeters read current into each pad, the driver's current out of it is the reverse
+    out = {name: -data[:, k + 1] for k, name in enumerate(names)}
+    groups = driver.Groups(
+        voltage=v,
+        pull_up=np.array([out[f"pu{g}"] - out["off"] for g in range(driver.GROUPS)]),
+        pull_down=np.array([out[f"pd{g}"] - out["off"] for g in range(driver.GROUPS)]),
+        idle=out["off"] + out["esd"],
+        wiring_ohm=table.WIRING_OHM,
+    )
+    caps = echoed(log, ["c_pu34", "c_pd34", "c_esd"])
+    c_pad = 0.5 * (caps["c_pu34"] + caps["c_pd34"]) + caps["c_esd"]
+    if not 0.1e-12 < c_pad < 5e-12:
+        raise BenchError(f"pad capacitance of {c_pad * 1e12:.3f} pF is not believable")
+    full = {"pu": out["pu34"] - out["off"], "pd": out["pd34"] - out["off"]}
+    return groups, c_pad, full
+
+
+# edges: predrv and drv at the 34 Ohm codes into the line's impedance
+
+def edge_deck(env, codes):
+    vddq = float(env["SIGNOFF_VDDQ"])
+    points = sources.transitions([vddq, 0.0], list(EDGE_AT), LOGIC_EDGE, 0.0)
+    sel = " ".join(("vddq" if b else "0") for b in bits_of(codes["pu34"], 8))
+    sel += " " + " ".join(("vddq" if b else "0") for b in bits_of(codes["pd34"], 8))
+    gate_nodes = " ".join(f"pu_gb{g}" for g in range(7, -1, -1)) + " " + " ".join(f"pd_g{g}" for g in range(7, -1, -1))
+    lines = header(env, "model: predrv and drv edges into the line's impedance")
+    lines += [
+        "vq vddq 0 {vddq}",
+        "vtt vtt 0 {vddq/2}",
+        sources.source("data", "data", sources.pwl(points), SOURCE_OHM),
+        f"xpre vddq 0 data vddq 0 {sel} {gate_nodes} predrv",
+        f"xdrv vddq 0 {gate_nodes} pad drv",
+        "xesd vddq 0 pad core pad_esd",
+        f"rline pad vtt {EDGE_LOAD_OHM:g}",
+    ]
+    steps = ["tran 1p {:g}".format(EDGE_STOP), "set wr_singlescale", "wrdata model_edge.txt v(data) v(pad)"]
+    return "\n".join(lines + control(*steps))
+
+
+def characterise_edges(env, process):
+    finish(env, "edge", process)
+    data = table_of(env, "edge", 3)
+    t, data_in, pad = data[:, 0], data[:, 1], data[:, 2]
+    vddq = float(env["SIGNOFF_VDDQ"])
+    found = {}
+    for rising, at in ((True, EDGE_AT[0]), (False, EDGE_AT[1])):
+        before = pad[(t > at - 0.6e-9) & (t < at - 0.1e-9)].mean()
+        after_end = EDGE_AT[1] if rising else EDGE_STOP
+        after = pad[(t > after_end - 0.4e-9) & (t < after_end - 0.05e-9)].mean()
+        low, high = (before, after) if rising else (after, before)
+        window = (t > at - 0.1e-9) & (t < at + 1.8e-9)
+        times = driver.edge_times(t[window], pad[window], low, high, rising)
+        t_in = measure.next_crossing(t, data_in, vddq / 2, "rise" if rising else "fall", at - 0.2e-9)
+        found["rise" if rising else "fall"] = (times[2] - times[0], times[1] - t_in)
+    return found
+
+
+# read timing: pads driven from the line's open-circuit voltage, both end codes of the strobe
+
+def pad_sources(fit, termination, c_pad, vddq, t_end):
+    """Open-circuit voltages at the SoC end of the line for the DQ burst and the DQS pair.
+
+    Returns the DRAM pin waveforms too, on the model's record, which is long
+    enough that the burst has died away before it repeats.
+    """
+    bits_total = int(np.ceil(t_end / UI)) + 32
+    t, dt = link.record(np.zeros(bits_total), SAMPLES)
+    first = int(round(BURST_AT / UI))
+    dq = np.zeros(bits_total, dtype=int)
+    dq[first:first + len(BURST_BITS)] = BURST_BITS
+    strobe = np.zeros(bits_total, dtype=int)
+    strobe[first:first + len(STROBE_BITS)] = STROBE_BITS
+    terms = link.link(fit, link.frequencies(t.size, dt), c_pad, link.DRAM_DRIVE_OHM)
+    found = {}
+    for name, bits in (("dq", dq), ("dqs", strobe), ("dqsb", 1 - strobe)):
+        source = link.linear_ramp_source(bits, t, UI, 0.0, vddq)
+        opened = np.fft.irfft(np.fft.rfft(source) * terms.norton * terms.z_line, t.size)
+        pad = link.solve_pad(terms, termination, source, 1 / link.DRAM_ODT_OHM)
+        found[name] = (opened, link.far_voltage(terms, pad, source))
+    return t, found
+
+
+def common_lines(env, title, codes, code):
+    """Supplies, VREF, the reference for dbias, and the read side's static controls."""
+    vddq = float(env["SIGNOFF_VDDQ"])
+    lines = header(env, title)
+    for part in ("ser8", "term_pad", "dq_rx_path", "dqs_path"):
+        lines.append(f".include {ROOT / 'spice' / (part + '.spice')}")
+    lines += [
+        "vvddq vddq 0 {vddq}", "vvdd vdd 0 {vdd}",
+        "rvref_top vddq vref_board 1k", "rvref_bottom vref_board 0 1k", "rvref vref_board vref 50",
+        "cvref_board vref_board 0 100n", "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1",
+    ]
+    # the arrays are idle outside calibration, so the reference alone biases the delay lines
+    lines += ["xref vddq 0 zq en_ref en_cal pbias pcas nbias ncas dbias zq_ref",
+              f"rzq zq 0 {BENCH_OHM:g}", f"czq zq 0 {ZQ_F:g}"]
+
+    def level(node, value):
+        lines.append(sources.source(node, node, f"dc {value:g}", SOURCE_OHM))
+
+    for node, value in (("en_ref", vddq), ("en_cal", 0), ("odt", vddq), ("en_rx", vddq), ("rst", 0)):
+        level(node, value)
+    for prefix, value, width in (("pu_sel", codes["pu_odt"], 8), ("pd_sel", codes["pd_odt"], 8),
+                                 ("code", code, 5), ("dq_code", DQ_CODE, 5)):
+        for bit, on in zip(range(width - 1, -1, -1), bits_of(value, width)):
+            level(f"{prefix}{bit}", on * vddq)
+    return lines, level
+
+
+SELECTS = " ".join(f"pu_sel{bit}" for bit in range(7, -1, -1)) + " " + " ".join(f"pd_sel{bit}" for bit in range(7, -1, -1))
+STROBE_CODES = " ".join(f"code{bit}" for bit in range(4, -1, -1))
+
+
+def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
+    """Pads through the line's impedance from its open-circuit voltage, shifted earlier by `shift`."""
+    vddq = float(env["SIGNOFF_VDDQ"])
+    lines, level = common_lines(env, f"model: read timing at dqs code {code}", codes, code)
+    level("gate", vddq)
+    keep = (t >= shift) & (t <= t_stop + shift)
+    for name, wave in opened.items():
+        if name == "dq" and not with_dq:
+            continue
+        points = list(zip(t[keep] - shift, wave[keep]))
+        points[0] = (0.0, points[0][1])
+        lines.append(sources.source(f"line_{name}", f"pad_{name}", sources.pwl(points), PAD_SOURCE_OHM))
+    dq_codes = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
+    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} gate st stb pad_dqs pad_dqsb dqs_path")
+    probes = "v(st)"
+    if with_dq:
+        lines += [
+            f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
+            f"xrx vdd vddq 0 core_dq vref dbias en_rx {dq_codes} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
+        ]
+        probes += " v(xrx.dqd)"
+    else:
+        # the samplers' clock inputs stay on the strobes as their load
+        lines += [f"xsr vdd 0 vref vref st sr srb sampler", f"xsf vdd 0 vref vref stb sf sfb sampler"]
+    steps = [f"tran {TIMING_STEP:g} {t_stop:g}", "set wr_singlescale",
+             f"wrdata model_timing{code}.txt {probes}", "rusage trantime tranpoints"]
+    return "\n".join(lines + control(*steps))
+
+
+def gate_deck(env, codes):
+    """The gate word through its own ser8 into the strobe path's gate input, the line idle."""
+    vddq, vdd = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
+    lines, level = common_lines(env, "model: gate word to the strobe buffer", codes, 0)
+    for name in ("dqs", "dqsb"):
+        lines.append(sources.source(f"line_{name}", f"pad_{name}", f"dc {vddq / 2:g}", PAD_SOURCE_OHM))
+    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} gate st stb pad_dqs pad_dqsb dqs_path")
+    # The first word is set up from the start and taken at the first 200 MHz edge, as if
+    # it had changed a word before DATA_CHANGE, so its bits count from there.
+    first = GATE_FIRST_WORD
+    for bit in range(8):
+        points = sources.transitions([vdd], [DATA_CHANGE], LOGIC_EDGE, vdd * first[bit])
+        lines.append(sources.source(f"g{bit}", f"g{bit}", sources.pwl(points), SOURCE_OHM))
+    t_stop = DATA_CHANGE + GATE_BIT * UI + 2.5e-9
+    for frequency, rise in CLOCK_RISE.items():
+        name = f"ck{int(frequency / 1e6)}"
+        lines.append(sources.source(name, name, sources.pwl(sources.clock_points(frequency, rise, t_stop, CLOCK_EDGE, 0, vdd)), SOURCE_OHM))
+    lines.append("xgate vdd 0 g0 g1 g2 g3 g4 g5 g6 g7 ck200 ck200b ck400 ck400b ck800 ck800b gate ser8")
+    steps = [f"tran {TIMING_STEP:g} {t_stop:g}", "set wr_singlescale", "wrdata model_gate.txt v(gate)",
+             "rusage trantime tranpoints"]
+    return "\n".join(lines + control(*steps))
+
+
+def ordered_delay(t_in, t_out):
+    """Mean delay from each input crossing to the output crossing of the same order.
+
+    The paths are longer than a bit, so the output crossings are counted from
+    the first input crossing on.
+    """
+    t_out = t_out[t_out > t_in[0]]
+    if t_out.size < t_in.size:
+        raise BenchError(f"{t_in.size} edges in but only {t_out.size} out")
+    return float(np.mean(t_out[:t_in.size] - t_in))
+
+
+def later_delay(t_in, t_out, shortest):
+    """Mean delay of each output edge from the latest input edge at least `shortest` before it.
+
+    Returns the delay and the number of input edges that have no output edge.
+    """
+    delays = []
+    for edge in t_out:
+        earlier = t_in[t_in <= edge - shortest + 1e-12]
+        if earlier.size:
+            delays.append(edge - earlier[-1])
+    if not delays:
+        raise BenchError("no output edge follows an input edge")
+    return float(np.mean(delays)), t_in.size - len(delays)
+
+
+def start_read_timing(env, codes, fit, termination, c_pad):
+    """Starts both strobe-code runs. The model can go on while they run."""
+    vddq = float(env["SIGNOFF_VDDQ"])
+    # the deck starts shortly before the burst reaches the pad, and ends half a bit after the eye
+    shift = BURST_AT + fit.delay - LEAD
+    t_stop = LEAD + (len(BURST_BITS) + 2) * UI + PATH_ALLOWANCE
+    t, found = pad_sources(fit, termination, c_pad, vddq, shift + t_stop)
+    opened = {name: wave[0] for name, wave in found.items()}
+    runs = {code: start(env, f"timing{code}", timing_deck(env, codes, code, t, opened, shift, t_stop, code == 0))
+            for code in (0, DQS_CODES - 1)}
+    return {"codes": codes, "runs": runs, "t": t, "found": found, "shift": shift}
+
+
+def read_timing(env, started):
+    vddq, vdd = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
+    t, found, shift = started["t"], started["found"], started["shift"]
+    pin_dq = found["dq"][1]
+    pin_dqs = found["dqs"][1] - found["dqsb"][1]
+    results = {}
+    for code, process in started["runs"].items():
+        finish(env, f"timing{code}", process)
+        results[code] = table_of(env, f"timing{code}", 3 if code == 0 else 2)
+    gate_run = start(env, "gate", gate_deck(env, started["codes"]))
+
+    after = BURST_AT - UI
+    strobe_in = measure.crossings(t, pin_dqs, 0.0, "rise")
+    strobe_in = strobe_in[strobe_in > after]
+    dq_in = measure.crossings(t, pin_dq, vddq / 2, "either")
+    dq_in = dq_in[dq_in > after]
+    if strobe_in.size != len(STROBE_BITS) // 2 or dq_in.size < 4:
+        raise BenchError("the model's DRAM pins do not carry the burst")
+    timing = {}
+    tt, st, dqd = results[0][:, 0] + shift, results[0][:, 1], results[0][:, 2]
+    strobe0 = ordered_delay(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"))
+    timing["strobe_code0_ps"] = 1e12 * strobe0
+    timing["dq_ps"] = 1e12 * ordered_delay(dq_in, measure.crossings(tt, dqd, vdd / 2, "either"))
+    sampled = measure.eye(tt, dqd, UI, dq_in[0] + timing["dq_ps"] * 1e-12, BURST_BITS, vref_of(vddq), settle=1)
+    timing["read_eye_ui"] = sampled.width
+    tt, st = results[DQS_CODES - 1][:, 0] + shift, results[DQS_CODES - 1][:, 1]
+    strobe31, missing = later_delay(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"), strobe0)
+    timing["strobe_code31_ps"] = 1e12 * strobe31
+    timing["strobe_edges_lost_31"] = missing
+
+    finish(env, "gate", gate_run)
+    data = table_of(env, "gate", 2)
+    # the ser8 holds no word before its first clock edges, so only the last rise is the word's
+    rises = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
+    if rises.size == 0:
+        raise BenchError("the gate input never rises")
+    edge = rises[-1]
+    timing["gate_ps"] = 1e12 * (edge - (DATA_CHANGE - WORD + GATE_BIT * UI))
+    return timing
+
+
+def vref_of(vddq):
+    return vddq / 2
+
+
+# the model
+
+def write_eye(fit, drv, c_pad, vddq):
+    bits = prbs7(127)
+    waves_ = link.write(fit, drv, bits, c_pad, vddq / 2)
+    return eye.pattern_eye(waves_.pin, bits, SAMPLES, vddq / 2), waves_
+
+
+def pulse(fit, drv, c_pad, vddq):
+    """Pin response to a lone one, less the pin with every bit zero, and that zero level."""
+    lone = np.zeros(PULSE_BITS, dtype=int)
+    lone[PULSE_BITS // 4] = 1
+    zeros = link.write(fit, drv, np.zeros(PULSE_BITS, dtype=int), c_pad, vddq / 2).pin
+    return link.write(fit, drv, lone, c_pad, vddq / 2).pin - zeros, float(zeros.mean())
+
+
+def read_errors(params, offset_ui):
+    """Read errors in 127 PRBS7 bits at each DQS code, from the sampling phase at the sampler.
+
+    A code passes when its phase lies inside the sampler input's eye, shrunk
+    on both sides by the time the receive chain's offset is worth.
+    """
+    codes = np.arange(DQS_CODES)
+    strobe = params["strobe_code0_ps"] + codes * (params["strobe_code31_ps"] - params["strobe_code0_ps"]) / (DQS_CODES - 1)
+    phase = (strobe - params["dq_ps"]) * 1e-12 / UI
+    half = params["read_eye_ui"] / 2 - offset_ui
+    bits = prbs7(128)
+    flips = int(np.count_nonzero(bits[1:] != bits[:-1]))
+    return [0 if abs(p - 0.5) < half else flips for p in phase]
+
+
+def slew_at_threshold(t, wave, threshold):
+    slopes = np.abs(np.gradient(wave, t))
+    crossing = np.flatnonzero((wave[:-1] - threshold) * (wave[1:] - threshold) < 0)
+    if crossing.size == 0:
+        raise BenchError("the read wave never crosses its threshold")
+    return float(np.median(slopes[crossing]))
+
+
+def characterise(env, keep=None):
+    """Block characterisation at the corner, as the plant parameters of the logic and the lane."""
+    corner = env.get("SIGNOFF_CORNER") or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("no corner named in SIGNOFF_CORNER")
+    vddq = float(env["SIGNOFF_VDDQ"])
+    zcal = calibrate(env)
+    params = {"corner": corner, "count_pu": zcal["pu"], "count_pd": zcal["pd"]}
+    counts, codes = train_codes(params)
+    # the edge run goes beside the dc sweeps
+    edge_run = start(env, "edge", edge_deck(env, codes))
+    groups, c_pad, full = characterise_driver(env, codes)
+    edges = characterise_edges(env, edge_run)
+
+    odt = driver.driver(groups, codes["pu_odt"], codes["pd_odt"])
+
+    def termination(v):
+        return odt.current(v, 1.0) + odt.current(v, 0.0) - driver.regrid(odt.voltage, odt.idle, v)
+
+    fit = line.fit_line(channel.solve_length(channel.CHANNELS["channel_8db"]))
+    started = start_read_timing(env, codes, fit, termination, c_pad)
+    try:
+        drv = fitted_driver(groups, codes, edges, c_pad, vddq)
+        written, write_waves = write_eye(fit, drv, c_pad, vddq)
+        read_eye, core = read_pattern_eye(fit, termination, c_pad, vddq)
+        params.update(read_timing(env, started))
+    except BaseException:
+        for process in started["runs"].values():
+            process.kill()
+        raise
+
+    params.update({
+        "dq_code": DQ_CODE,
+        "read_eye_mv": 1e3 * read_eye.height,
+        "write_eye_mv": 1e3 * written.height,
+    })
+    if keep is not None:
+        keep.update(groups=groups, c_pad=c_pad, full=full, edges=edges, drv=drv, fit=fit, counts=counts,
+                    codes=codes, written=written, write_waves=write_waves, read_eye=read_eye, read_core=core,
+                    zq_v=zcal["zq_v"])
+    return params
+
+
+def fitted_driver(groups, codes, edges, c_pad, vddq):
+    """The 34 Ohm codes' curves with edges fitted to the transistor run into the same load."""
+    drv = driver.driver(groups, codes["pu34"], codes["pd34"])
+    fitted = {}
+    for name, (edge_20_80, delay_50) in edges.items():
+        fitted[name] = driver.fit_edge(drv, c_pad, EDGE_LOAD_OHM, vddq / 2, name == "rise", edge_20_80, delay_50)
+    # only the difference of the two delays matters to the eye
+    earliest = min(start_ for start_, _ in fitted.values())
+    return drv.with_edges(*[(fitted[name][0] - earliest, fitted[name][1]) for name in ("rise", "fall")])
+
+
+def read_pattern_eye(fit, termination, c_pad, vddq):
+    bits = prbs7(127)
+    waves_ = link.read(fit, termination, bits, c_pad, vddq)
+    core = link.low_pass(waves_.pad, UI / SAMPLES, CORE_TAU)
+    return eye.pattern_eye(core, bits, SAMPLES, vddq / 2), core
+
+
+def main():
+    env = environment()
+    vddq = float(env["SIGNOFF_VDDQ"])
+    kept = {}
+    params = characterise(env, kept)
+    drv, fit, c_pad = kept["drv"], kept["fit"], kept["c_pad"]
+
+    print(f"count_pu = {params['count_pu']:.2f}")
+    print(f"count_pd = {params['count_pd']:.2f}")
+    for name, value in kept["codes"].items():
+        print(f"code_{name} = {value}")
+    print(f"zq_mv = {kept['zq_v'] * 1e3:.1f}")
+    print(f"pad_pf = {c_pad * 1e12:.3f}")
+    half = np.array([vddq / 2])
+    for side, rail in (("pu", vddq), ("pd", 0.0)):
+        modelled = float(driver.regrid(drv.voltage, drv.up if side == "pu" else drv.down, half)[0])
+        simulated = float(np.interp(vddq / 2, kept["groups"].voltage, kept["full"][side]))
+        print(f"z_{side}34_ohm = {(rail - vddq / 2) / modelled:.2f}")
+        print(f"group_sum_error_{side}_pct = {100 * (modelled - simulated) / simulated:.3f}")
+    for name, (edge_20_80, delay_50) in kept["edges"].items():
+        print(f"pad_{name}_ps = {edge_20_80 * 1e12:.1f}")
+        print(f"pad_{name}_delay_ps = {delay_50 * 1e12:.1f}")
+    for key in ("strobe_code0_ps", "strobe_code31_ps", "dq_ps", "gate_ps", "read_eye_ui"):
+        print(f"{key} = {params[key]:.3f}")
+    print(f"strobe_edges_lost_31 = {params['strobe_edges_lost_31']}")
+
+    written = kept["written"]
+    print(f"write_eye_height_mv = {written.height * 1e3:.1f}")
+    print(f"write_eye_width_ui = {written.width:.3f}")
+    print(f"write_eye_offset_mv = {written.offset * 1e3:.1f}")
+    print(f"read_eye_height_mv = {params['read_eye_mv']:.1f}")
+    print(f"read_eye_width_ui = {kept['read_eye'].width:.3f}")
+
+    longer = line.fit_line(channel.solve_length(channel.CHANNELS["channel_10db"]))
+    stretched, _ = write_eye(longer, drv, c_pad, vddq)
+    print(f"eye_width_10db_ui = {stretched.width:.3f}")
+    print(f"eye_height_10db_mv = {stretched.height * 1e3:.1f}")
+
+    response, zero = pulse(fit, drv, c_pad, vddq)
+    tub = eye.bathtub(response, zero, SAMPLES, vddq / 2, NOISE_V, JITTER_S / UI)
+    print(f"# statistical eye (model estimate): Gaussian noise {NOISE_V * 1e3:g} mV rms at the DRAM pin, "
+          f"Gaussian jitter {JITTER_S * 1e12:g} ps rms, no crosstalk")
+    print(f"stat_noise_mv = {NOISE_V * 1e3:g}")
+    print(f"stat_jitter_ps = {JITTER_S * 1e12:g}")
+    print(f"stat_ber_log10 = {np.log10(max(tub.best(), 1e-300)):.1f}")
+    print(f"stat_width_1e12_ui = {tub.width(TARGET_BER):.3f}")
+
+    slew = slew_at_threshold(np.arange(kept["read_core"].size) * UI / SAMPLES, kept["read_core"], vddq / 2)
+    offset_ui = RX_OFFSET_V / slew / UI
+    errors = read_errors(params, offset_ui)
+    passing = [code for code, count in enumerate(errors) if count == 0]
+    print(f"read_offset_ui = {offset_ui:.3f}")
+    print(f"read_passing_codes = {len(passing)}")
+    print("# read errors by dqs code: " + " ".join(str(count) for count in errors))
+    print("# plant parameters: " + json.dumps(params, sort_keys=True))
+
+    record = {
+        "corner": params["corner"], "params": params, "samples": SAMPLES, "ui": UI, "vddq": vddq,
+        "bits": prbs7(127).tolist(), "pin": kept["write_waves"].pin.tolist(),
+        "phases": tub.phases.tolist(), "rates": tub.rates.tolist(), "noise_v": NOISE_V, "jitter_s": JITTER_S,
+    }
+    (Path(env["SIGNOFF_DIR"]) / "model_record.json").write_text(json.dumps(record))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
