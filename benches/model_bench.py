@@ -423,19 +423,18 @@ def ordered_delay(t_in, t_out):
     return float(np.mean(t_out[:t_in.size] - t_in))
 
 
-def later_delay(t_in, t_out, shortest):
-    """Mean delay of each output edge from the latest input edge at least `shortest` before it.
+def ending_delay(t_in, t_out):
+    """Mean delay from input to output edges paired from the last edge backwards.
 
-    Returns the delay and the number of input edges that have no output edge.
+    At long delay codes the first strobe pulse after the preamble can be lost
+    while the burst's last edges never are, and the range of the codes can
+    exceed the strobe's period, so the edges are paired from the end. Returns
+    the delay and the number of input edges with no output edge.
     """
-    delays = []
-    for edge in t_out:
-        earlier = t_in[t_in <= edge - shortest + 1e-12]
-        if earlier.size:
-            delays.append(edge - earlier[-1])
-    if not delays:
-        raise BenchError("no output edge follows an input edge")
-    return float(np.mean(delays)), t_in.size - len(delays)
+    t_out = t_out[t_out > t_in[0]]
+    if t_out.size == 0 or t_out.size > t_in.size:
+        raise BenchError(f"{t_in.size} edges in but {t_out.size} out")
+    return float(np.mean(t_out - t_in[t_in.size - t_out.size:])), int(t_in.size - t_out.size)
 
 
 def start_read_timing(env, codes, fit, termination, c_pad):
@@ -477,7 +476,7 @@ def read_timing(env, started):
     sampled = measure.eye(tt, dqd, UI, dq_in[0] + timing["dq_ps"] * 1e-12, BURST_BITS, vref_of(vddq), settle=1)
     timing["read_eye_ui"] = sampled.width
     tt, st = results[DQS_CODES - 1][:, 0] + shift, results[DQS_CODES - 1][:, 1]
-    strobe31, missing = later_delay(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"), strobe0)
+    strobe31, missing = ending_delay(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"))
     timing["strobe_code31_ps"] = 1e12 * strobe31
     timing["strobe_edges_lost_31"] = missing
 

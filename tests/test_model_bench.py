@@ -36,13 +36,19 @@ def test_delays_pair_edges_in_order():
         bench.ordered_delay(t_in, t_in[:3] + 9e-9)
 
 
-def test_later_delay_counts_a_lost_first_edge():
+def test_ending_delay_counts_a_lost_first_edge():
     t_in = np.array([0.0, 1.25, 2.5, 3.75]) * 1e-9
-    delay, lost = bench.later_delay(t_in, t_in[1:] + 10.1e-9, 9.5e-9)
-    assert delay == pytest.approx(10.1e-9)
+    # a delay longer than the strobe period still pairs each edge with its own
+    delay, lost = bench.ending_delay(t_in, t_in[1:] + 11.4e-9)
+    assert delay == pytest.approx(11.4e-9)
     assert lost == 1
+    delay, lost = bench.ending_delay(t_in, t_in + 10.1e-9)
+    assert delay == pytest.approx(10.1e-9)
+    assert lost == 0
     with pytest.raises(bench.BenchError):
-        bench.later_delay(t_in, t_in - 1e-9, 9.5e-9)
+        bench.ending_delay(t_in, np.array([]))
+    with pytest.raises(bench.BenchError):
+        bench.ending_delay(t_in, np.concatenate([t_in, t_in + 0.3e-9]) + 10e-9)
 
 
 def test_codes_come_from_the_search():

@@ -75,3 +75,43 @@ def test_diverging_current_raises(matched_line):
 def test_frequencies_must_start_at_dc(matched_line):
     with pytest.raises(ValueError):
         link.link(matched_line, np.array([1e6, 2e6]), 1e-12, 60.0)
+
+
+def test_dram_driver_into_a_linear_termination(matched_line):
+    bits = np.array([0] * 16 + [1] * 16)
+
+    def sixty_ohm_to_half(v):
+        return (VDDQ / 2 - v) / 60.0
+
+    waves = link.read(matched_line, sixty_ohm_to_half, bits, 1e-18, VDDQ)
+    swing = VDDQ / 2 * 60.0 / (60.0 + link.DRAM_DRIVE_OHM)
+    # settled levels, past the small reflections between 34, 50 and 60 Ohm
+    high = np.median(waves.pad[waves.pad > VDDQ / 2])
+    low = np.median(waves.pad[waves.pad < VDDQ / 2])
+    assert high == pytest.approx(VDDQ / 2 + swing, abs=0.005)
+    assert low == pytest.approx(VDDQ / 2 - swing, abs=0.005)
+
+
+def test_dram_edges_are_150_ps():
+    t = np.arange(0, 4 * UI, 0.5e-12)
+    wave = link.linear_ramp_source(np.array([0, 1, 1, 0]), t, UI, 0.0, 1.0)
+    t20 = t[np.argmax(wave >= 0.2)]
+    t50 = t[np.argmax(wave >= 0.5)]
+    t80 = t[np.argmax(wave >= 0.8)]
+    assert t80 - t20 == pytest.approx(150e-12, abs=1e-12)
+    assert t50 == pytest.approx(UI, abs=1e-12)
+    with pytest.raises(ValueError):
+        link.linear_ramp_source(np.array([0, 1]), t, UI, 0.0, 1.0, edge=400e-12)
+
+
+def test_low_pass_time_constant():
+    dt = 1e-12
+    wave = np.concatenate([np.zeros(2000), np.ones(2000)])
+    filtered = link.low_pass(wave, dt, 100e-12)
+    assert filtered[2000 + 100] == pytest.approx(1 - math.exp(-1), abs=0.01)
+
+
+def test_far_end_of_the_dram():
+    z, gain = link.far_end(np.array([0.0, 1 / (2 * math.pi * 60e-12)]), 60.0, 1e-12)
+    assert z[0] == pytest.approx(60.0)
+    assert abs(gain[1]) == pytest.approx(1 / math.sqrt(2))
