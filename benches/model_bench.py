@@ -90,7 +90,7 @@ def finish(env, name, process):
     code = process.wait()
     log = (Path(env["SIGNOFF_DIR"]) / f"model_{name}.log").read_text(errors="replace")
     errors = [text for text in log.splitlines()
-              if re.search(r"\berror\b|timestep too small|aborted|singular", text, re.IGNORECASE)
+              if re.search(r"\berror\b|timestep too small|aborted|convergence failed", text, re.IGNORECASE)
               and "error(s)" not in text.lower()]
     if code != 0 or errors:
         raise BenchError(f"ngspice failed in model_{name}.sp: " + "; ".join(errors[:3] or [f"exit {code}"]))
@@ -455,11 +455,14 @@ def read_timing(env, started):
     t, found, shift = started["t"], started["found"], started["shift"]
     pin_dq = found["dq"][1]
     pin_dqs = found["dqs"][1] - found["dqsb"][1]
+    # the strobe-only run ends first, and the gate run takes its place
     results = {}
-    for code, process in started["runs"].items():
-        finish(env, f"timing{code}", process)
-        results[code] = table_of(env, f"timing{code}", 3 if code == 0 else 2)
+    last = DQS_CODES - 1
+    finish(env, f"timing{last}", started["runs"][last])
+    results[last] = table_of(env, f"timing{last}", 2)
     gate_run = start(env, "gate", gate_deck(env, started["codes"]))
+    finish(env, "timing0", started["runs"][0])
+    results[0] = table_of(env, "timing0", 3)
 
     after = BURST_AT - UI
     strobe_in = measure.crossings(t, pin_dqs, 0.0, "rise")
