@@ -1,0 +1,136 @@
+"""Words, word clock pulse widths and strobe skew from the capture deck's waveforms."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import crossings
+from waves import read_wrdata
+
+UI = 625e-12
+FIRSTS = (11.9e-9, 21.9e-9, 31.9e-9)
+WORDS = (0x2D, 0xB4, 0x96)
+SETTLED = 6e-9
+NAMES = ("dqs", "gate", "st", "stb", "ck4r", "r3", "r2", "r1", "r0", "ck4f", "f3", "f2", "f1", "f0")
+
+
+def pulse_widths(t, v, level, start):
+    """Shortest complete low and high pulse after `start`, in seconds.
+
+    A pulse is complete when both of its edges lie after start; raises if
+    either polarity has none.
+    """
+    edges = sorted([(time, "rise") for time in crossings(t, v, level, "rise") if time > start]
+                   + [(time, "fall") for time in crossings(t, v, level, "fall") if time > start])
+    low, high = [], []
+    for (first, kind), (second, _) in zip(edges, edges[1:]):
+        (low if kind == "fall" else high).append(second - first)
+    if not low or not high:
+        raise ValueError(f"no complete {'low' if not low else 'high'} pulse after {start:.3e} s")
+    return min(low), min(high)
+
+
+def word_errors(t, waves, clock, outputs, level, firsts, words, offset):
+    """Bit errors of one des4 over the bursts.
+
+    Each burst must give exactly one rise of the word clock between its
+    first strobe edge and the next burst's; its word is read at that rise.
+    The des4 holds bits offset, offset + 2, ... (outputs lists q0 to q3).
+    A missing or extra word counts 4 errors.
+    """
+    rises = crossings(t, waves[clock], level, "rise")
+    ends = list(firsts[1:]) + [t[-1]]
+    errors = 0
+    for first, end, word in zip(firsts, ends, words):
+        inside = rises[(rises > first) & (rises < end)]
+        if inside.size != 1:
+            errors += 4 * max(1, abs(inside.size - 1))
+            continue
+        for index, name in enumerate(outputs):
+            bit = (word >> (offset + 2 * index)) & 1
+            got = int(np.interp(inside[0], t, waves[name]) > level)
+            errors += int(got != bit)
+    return errors
+
+
+def strobe_skew(t, waves, level, firsts):
+    """Largest difference between st and stb delays from the strobe input, in seconds.
+
+    Rising: st after the input's rise k against stb after its fall k;
+    falling: st after fall k against stb after rise k + 1; k over the burst.
+    """
+    def delay(source, direction, target, target_direction, after):
+        edge = crossings(t, waves[source], level, direction)
+        edge = edge[edge > after]
+        if edge.size == 0:
+            raise ValueError(f"no {direction} of {source} after {after:.4e} s")
+        edge = edge[0]
+        out = crossings(t, waves[target], level, target_direction)
+        out = out[out > edge]
+        if out.size == 0 or out[0] - edge > UI:
+            raise ValueError(f"{target} does not follow {source} at {edge:.4e} s")
+        return out[0] - edge
+
+    worst = 0.0
+    for first in firsts:
+        start = first - UI / 2
+        for k in range(4):
+            rise = start + 2 * k * UI
+            worst = max(worst, abs(delay("dqs", "rise", "st", "rise", rise)
+                                   - delay("dqs", "fall", "stb", "rise", rise + UI)))
+            if k < 3:
+                worst = max(worst, abs(delay("dqs", "fall", "st", "fall", rise + UI)
+                                       - delay("dqs", "rise", "stb", "fall", rise + 2 * UI)))
+    return worst
+
+
+def close_delay(t, waves, level, firsts):
+    """Longest time from each burst's fourth input fall to the closing fall of stb, in seconds."""
+    falls = crossings(t, waves["dqs"], level, "fall")
+    closes = crossings(t, waves["stb"], level, "fall")
+    worst = 0.0
+    for first in firsts:
+        last = falls[(falls > first + 6.5 * UI) & (falls < first + 7.5 * UI)]
+        if last.size != 1:
+            raise ValueError(f"no single fourth fall of the strobe input after {first:.4e} s")
+        after = closes[closes > last[0]]
+        if after.size == 0:
+            raise ValueError(f"stb does not close after {last[0]:.4e} s")
+        worst = max(worst, after[0] - last[0])
+    return worst
+
+
+def main(folder):
+    waves = read_wrdata(Path(folder) / "capture.txt", NAMES)
+    t = waves["time"]
+    level = float(np.median(waves["st"][waves["st"] > 0.5 * waves["st"].max()])) / 2
+    if level < 0.5:
+        raise ValueError(f"strobe swing of {2 * level:.3f} V is too small")
+    if t[-1] < FIRSTS[-1] + 12 * UI:
+        raise ValueError(f"waveform ends at {t[-1]:.3e} s, before the last burst is read")
+    errors = 0
+    lows, highs = [], []
+    for clock, outputs, offset in (("ck4r", ("r0", "r1", "r2", "r3"), 0),
+                                   ("ck4f", ("f0", "f1", "f2", "f3"), 1)):
+        low, high = pulse_widths(t, waves[clock], level, SETTLED)
+        print(f"{clock}_low_ps = {low * 1e12:.1f}")
+        print(f"{clock}_high_ps = {high * 1e12:.1f}")
+        lows.append(low)
+        highs.append(high)
+        bad = word_errors(t, waves, clock, outputs, level, FIRSTS, WORDS, offset)
+        print(f"{clock}_bit_errors = {bad}")
+        errors += bad
+    print(f"ck4_low_ps = {min(lows) * 1e12:.1f}")
+    print(f"ck4_high_ps = {min(highs) * 1e12:.1f}")
+    print(f"bits_compared = {8 * len(FIRSTS)}")
+    print(f"errors = {errors}")
+    print(f"close_ps = {close_delay(t, waves, level, FIRSTS) * 1e12:.1f}")
+    print(f"skew_ps = {strobe_skew(t, waves, level, FIRSTS) * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    main(folder)

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from capture_post import close_delay, main, pulse_widths, strobe_skew, word_errors
+
+UI = 625e-12
+EDGE = 20e-12
+VDD = 1.8
+FIRST = 2e-9
+STOP = 12e-9
+
+
+def wave(edges, start=0.0):
+    """A 0/VDD waveform on a 1 ps grid with EDGE-long ramps centred on each edge time."""
+    t = np.arange(0.0, STOP, 1e-12)
+    v = np.full(t.size, start * VDD)
+    level = start
+    for time in sorted(edges):
+        level = 1 - level
+        ramp = np.clip((t - time) / EDGE + 0.5, 0, 1)
+        v = np.where(t >= time - EDGE / 2, (1 - level + (2 * level - 1) * ramp) * VDD, v)
+    return t, v
+
+
+def test_pulse_widths_low_and_high():
+    t, v = wave([3e-9, 3.3e-9, 4e-9, 4.3e-9, 5e-9], start=1)
+    low, high = pulse_widths(t, v, VDD / 2, 1e-9)
+    assert low == pytest.approx(300e-12, abs=1e-12)
+    assert high == pytest.approx(700e-12, abs=1e-12)
+
+
+def test_pulse_widths_inverted_swaps():
+    t, v = wave([3e-9, 3.3e-9, 4e-9, 4.3e-9, 5e-9], start=0)
+    low, high = pulse_widths(t, v, VDD / 2, 1e-9)
+    assert low == pytest.approx(700e-12, abs=1e-12)
+    assert high == pytest.approx(300e-12, abs=1e-12)
+
+
+def test_pulse_widths_ignores_edges_before_start():
+    t, v = wave([1e-9, 1.1e-9, 3e-9, 3.5e-9, 4e-9], start=1)
+    assert pulse_widths(t, v, VDD / 2, 2e-9) == pytest.approx((500e-12, 500e-12), abs=1e-12)
+
+
+def test_pulse_widths_raises_without_a_complete_pulse():
+    t, v = wave([3e-9], start=1)
+    with pytest.raises(ValueError):
+        pulse_widths(t, v, VDD / 2, 1e-9)
+
+
+def des4_waves(word, offset, clock_rises, flip=None):
+    waves = {}
+    t, waves["ck"] = wave([edge for rise in clock_rises for edge in (rise - 1e-9, rise)], start=1)
+    for index in range(4):
+        bit = (word >> (offset + 2 * index)) & 1
+        if flip == index:
+            bit = 1 - bit
+        waves[f"q{index}"] = np.full(t.size, bit * VDD)
+    return t, waves
+
+
+OUTPUTS = ("q0", "q1", "q2", "q3")
+
+
+@pytest.mark.parametrize("offset", [0, 1])
+def test_word_errors_known_word(offset):
+    t, waves = des4_waves(0x2D, offset, [5e-9])
+    assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0x2D], offset) == 0
+    assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0x2D], 1 - offset) > 0
+
+
+def test_word_errors_one_wrong_bit():
+    t, waves = des4_waves(0xB4, 1, [5e-9], flip=2)
+    assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0xB4], 1) == 1
+
+
+def test_word_errors_missing_and_extra_words():
+    t, waves = des4_waves(0x96, 0, [5e-9, 7e-9])
+    assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0x96], 0) == 4
+    t, waves = des4_waves(0x96, 0, [5e-9])
+    assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST, 4e-9], [0x96, 0x96], 0) == 4
+
+
+def strobes(rise_st, rise_stb, fall_st, fall_stb):
+    ins = [FIRST + k * UI for k in range(8)]
+    st = [edge + (rise_st if k % 2 == 0 else fall_st) for k, edge in enumerate(ins)]
+    stb = [edge + (rise_stb if k % 2 == 1 else fall_stb) for k, edge in enumerate(ins) if k > 0]
+    stb.append(ins[-1] + 400e-12)
+    waves = {}
+    t, waves["dqs"] = wave(ins)
+    _, waves["st"] = wave(st)
+    _, waves["stb"] = wave(stb)
+    return t, waves
+
+
+def test_strobe_skew_rising():
+    t, waves = strobes(100e-12, 107e-12, 90e-12, 90e-12)
+    assert strobe_skew(t, waves, VDD / 2, [FIRST]) == pytest.approx(7e-12, abs=0.5e-12)
+
+
+def test_strobe_skew_falling_either_sign():
+    t, waves = strobes(100e-12, 100e-12, 95e-12, 83e-12)
+    assert strobe_skew(t, waves, VDD / 2, [FIRST]) == pytest.approx(12e-12, abs=0.5e-12)
+    t, waves = strobes(100e-12, 100e-12, 83e-12, 95e-12)
+    assert strobe_skew(t, waves, VDD / 2, [FIRST]) == pytest.approx(12e-12, abs=0.5e-12)
+
+
+def test_strobe_skew_raises_on_a_missing_strobe():
+    t, waves = strobes(100e-12, 100e-12, 90e-12, 90e-12)
+    waves["st"] = np.zeros(t.size)
+    with pytest.raises(ValueError):
+        strobe_skew(t, waves, VDD / 2, [FIRST])
+
+
+def test_main_raises_without_waveforms(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        main(tmp_path)
+
+
+def test_main_raises_on_garbled_waveforms(tmp_path):
+    (tmp_path / "capture.txt").write_text("0 0.1 x\n1e-12 0.2 0.3\n")
+    with pytest.raises(ValueError):
+        main(tmp_path)
+
+
+def test_close_delay_known_answer():
+    t, waves = strobes(100e-12, 100e-12, 90e-12, 90e-12)
+    last_fall = FIRST + 7 * UI
+    assert close_delay(t, waves, VDD / 2, [FIRST]) == pytest.approx(400e-12, abs=1e-12)
+    assert close_delay(t, waves, VDD / 2, [FIRST]) < (FIRST + 8 * UI) - last_fall
+
+
+def test_close_delay_raises_without_a_close():
+    t, waves = strobes(100e-12, 100e-12, 90e-12, 90e-12)
+    _, waves["stb"] = wave([FIRST + k * UI + 90e-12 for k in range(1, 7)])
+    with pytest.raises(ValueError):
+        close_delay(t, waves, VDD / 2, [FIRST])
