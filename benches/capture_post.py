@@ -9,8 +9,9 @@ from measure import crossings
 from waves import read_wrdata
 
 UI = 625e-12
-FIRSTS = (11.9e-9, 21.9e-9, 31.9e-9)
-WORDS = (0x2D, 0xB4, 0x96)
+FIRSTS = (11.9e-9, 21.9e-9, 31.9e-9, 41.9e-9, 46.9e-9)
+WORDS = (0x2D, 0xB4, 0x96, 0x3C, 0xA5)
+CLOSING = (True, True, True, False, True)
 SETTLED = 6e-9
 NAMES = ("dqs", "gate", "st", "stb", "ck4r", "r3", "r2", "r1", "r0", "ck4f", "f3", "f2", "f1", "f0")
 
@@ -34,16 +35,17 @@ def pulse_widths(t, v, level, start):
 def word_errors(t, waves, clock, outputs, level, firsts, words, offset):
     """Bit errors of one des4 over the bursts.
 
-    Each burst must give exactly one rise of the word clock between its
-    first strobe edge and the next burst's; its word is read at that rise.
+    Each burst must give exactly one rise of the word clock from 6 to 14 UI
+    after its first strobe rise; its word is read at that rise.
     The des4 holds bits offset, offset + 2, ... (outputs lists q0 to q3).
     A missing or extra word counts 4 errors.
     """
     rises = crossings(t, waves[clock], level, "rise")
-    ends = list(firsts[1:]) + [t[-1]]
     errors = 0
-    for first, end, word in zip(firsts, ends, words):
-        inside = rises[(rises > first) & (rises < end)]
+    for first, word in zip(firsts, words):
+        if first + 14 * UI > t[-1]:
+            raise ValueError(f"waveform ends before the word of the burst at {first:.4e} s")
+        inside = rises[(rises > first + 6 * UI) & (rises < first + 14 * UI)]
         if inside.size != 1:
             errors += 4 * max(1, abs(inside.size - 1))
             continue
@@ -86,18 +88,27 @@ def strobe_skew(t, waves, level, firsts):
 
 
 def close_delay(t, waves, level, firsts):
-    """Longest time from each burst's fourth input fall to the closing fall of stb, in seconds."""
+    """Longest high time of stb at each close, in seconds.
+
+    stb rises on the burst's fourth input fall and falls when the gate
+    closes, so this is the time the gate stays open after that fall,
+    as the input sees it.
+    """
     falls = crossings(t, waves["dqs"], level, "fall")
+    rises = crossings(t, waves["stb"], level, "rise")
     closes = crossings(t, waves["stb"], level, "fall")
     worst = 0.0
     for first in firsts:
         last = falls[(falls > first + 6.5 * UI) & (falls < first + 7.5 * UI)]
         if last.size != 1:
             raise ValueError(f"no single fourth fall of the strobe input after {first:.4e} s")
-        after = closes[closes > last[0]]
+        opened = rises[(rises > last[0]) & (rises < last[0] + UI)]
+        if opened.size == 0:
+            raise ValueError(f"stb does not rise after {last[0]:.4e} s")
+        after = closes[closes > opened[0]]
         if after.size == 0:
-            raise ValueError(f"stb does not close after {last[0]:.4e} s")
-        worst = max(worst, after[0] - last[0])
+            raise ValueError(f"stb does not close after {opened[0]:.4e} s")
+        worst = max(worst, after[0] - opened[0])
     return worst
 
 
@@ -107,8 +118,6 @@ def main(folder):
     level = float(np.median(waves["st"][waves["st"] > 0.5 * waves["st"].max()])) / 2
     if level < 0.5:
         raise ValueError(f"strobe swing of {2 * level:.3f} V is too small")
-    if t[-1] < FIRSTS[-1] + 12 * UI:
-        raise ValueError(f"waveform ends at {t[-1]:.3e} s, before the last burst is read")
     errors = 0
     lows, highs = [], []
     for clock, outputs, offset in (("ck4r", ("r0", "r1", "r2", "r3"), 0),
@@ -125,7 +134,8 @@ def main(folder):
     print(f"ck4_high_ps = {min(highs) * 1e12:.1f}")
     print(f"bits_compared = {8 * len(FIRSTS)}")
     print(f"errors = {errors}")
-    print(f"close_ps = {close_delay(t, waves, level, FIRSTS) * 1e12:.1f}")
+    closing = [first for first, closes in zip(FIRSTS, CLOSING) if closes]
+    print(f"close_ps = {close_delay(t, waves, level, closing) * 1e12:.1f}")
     print(f"skew_ps = {strobe_skew(t, waves, level, FIRSTS) * 1e12:.1f}")
 
 

@@ -63,21 +63,27 @@ OUTPUTS = ("q0", "q1", "q2", "q3")
 
 @pytest.mark.parametrize("offset", [0, 1])
 def test_word_errors_known_word(offset):
-    t, waves = des4_waves(0x2D, offset, [5e-9])
+    t, waves = des4_waves(0x2D, offset, [FIRST + 10 * UI])
     assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0x2D], offset) == 0
     assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0x2D], 1 - offset) > 0
 
 
 def test_word_errors_one_wrong_bit():
-    t, waves = des4_waves(0xB4, 1, [5e-9], flip=2)
+    t, waves = des4_waves(0xB4, 1, [FIRST + 10 * UI], flip=2)
     assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0xB4], 1) == 1
 
 
 def test_word_errors_missing_and_extra_words():
-    t, waves = des4_waves(0x96, 0, [5e-9, 7e-9])
+    t, waves = des4_waves(0x96, 0, [FIRST + 10 * UI, FIRST + 12.5 * UI])
     assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST], [0x96], 0) == 4
-    t, waves = des4_waves(0x96, 0, [5e-9])
-    assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST, 4e-9], [0x96, 0x96], 0) == 4
+    t, waves = des4_waves(0x96, 0, [FIRST + 10 * UI])
+    assert word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST, FIRST - 5 * UI], [0x96, 0x96], 0) == 4
+
+
+def test_word_errors_raises_when_the_waveform_ends_early():
+    t, waves = des4_waves(0x96, 0, [FIRST + 10 * UI])
+    with pytest.raises(ValueError):
+        word_errors(t, waves, "ck", OUTPUTS, VDD / 2, [FIRST, 8e-9], [0x96, 0x96], 0)
 
 
 def strobes(rise_st, rise_stb, fall_st, fall_stb):
@@ -124,9 +130,7 @@ def test_main_raises_on_garbled_waveforms(tmp_path):
 
 def test_close_delay_known_answer():
     t, waves = strobes(100e-12, 100e-12, 90e-12, 90e-12)
-    last_fall = FIRST + 7 * UI
-    assert close_delay(t, waves, VDD / 2, [FIRST]) == pytest.approx(400e-12, abs=1e-12)
-    assert close_delay(t, waves, VDD / 2, [FIRST]) < (FIRST + 8 * UI) - last_fall
+    assert close_delay(t, waves, VDD / 2, [FIRST]) == pytest.approx(400e-12 - 100e-12, abs=1e-12)
 
 
 def test_close_delay_raises_without_a_close():
