@@ -357,13 +357,18 @@ def common_lines(env, title, codes, code):
 
 SELECTS = " ".join(f"pu_sel{bit}" for bit in range(7, -1, -1)) + " " + " ".join(f"pd_sel{bit}" for bit in range(7, -1, -1))
 STROBE_CODES = " ".join(f"code{bit}" for bit in range(4, -1, -1))
+GATE_WORD = " ".join(f"g{bit}" for bit in range(7, -1, -1))
 
 
 def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
     """Pads through the line's impedance from its open-circuit voltage, shifted earlier by `shift`."""
     vddq = float(env["SIGNOFF_VDDQ"])
     lines, level = common_lines(env, f"model: read timing at dqs code {code}", codes, code)
-    level("gate", vddq)
+    # a gate word of ones holds the gate open whatever the serialiser's clock phase
+    for bit in range(8):
+        level(f"g{bit}", float(env["SIGNOFF_VDD"]))
+    for name in ("ck200", "ck400", "ck800"):
+        level(name, 0)
     keep = (t >= shift) & (t <= t_stop + shift)
     for name, wave in opened.items():
         if name == "dq" and not with_dq:
@@ -372,7 +377,7 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
         points[0] = (0.0, points[0][1])
         lines.append(sources.source(f"line_{name}", f"pad_{name}", sources.pwl(points), PAD_SOURCE_OHM))
     dq_codes = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
-    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} gate st stb pad_dqs pad_dqsb dqs_path")
+    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path")
     probes = "v(st)"
     if with_dq:
         lines += [
@@ -389,12 +394,12 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
 
 
 def gate_deck(env, codes):
-    """The gate word through its own ser8 into the strobe path's gate input, the line idle."""
+    """The gate word through the strobe path's own ser8 to its gate input, the line idle."""
     vddq, vdd = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
     lines, level = common_lines(env, "model: gate word to the strobe buffer", codes, 0)
     for name in ("dqs", "dqsb"):
         lines.append(sources.source(f"line_{name}", f"pad_{name}", f"dc {vddq / 2:g}", PAD_SOURCE_OHM))
-    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} gate st stb pad_dqs pad_dqsb dqs_path")
+    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path")
     # The first word is set up from the start and taken at the first 200 MHz edge, as if
     # it had changed a word before DATA_CHANGE, so its bits count from there.
     first = GATE_FIRST_WORD
@@ -405,8 +410,7 @@ def gate_deck(env, codes):
     for frequency, rise in CLOCK_RISE.items():
         name = f"ck{int(frequency / 1e6)}"
         lines.append(sources.source(name, name, sources.pwl(sources.clock_points(frequency, rise, t_stop, CLOCK_EDGE, 0, vdd)), SOURCE_OHM))
-    lines.append("xgate vdd 0 g0 g1 g2 g3 g4 g5 g6 g7 ck200 ck200b ck400 ck400b ck800 ck800b gate ser8")
-    steps = [f"tran {TIMING_STEP:g} {t_stop:g}", "set wr_singlescale", "wrdata model_gate.txt v(gate)",
+    steps = [f"tran {TIMING_STEP:g} {t_stop:g}", "set wr_singlescale", "wrdata model_gate.txt v(xdqs.gate)",
              "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
 
