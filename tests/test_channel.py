@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLISTS = {name: ROOT / "spice" / f"{name}.spice" for name in channel.CHANNELS}
 
 # simulated pulse against the inverse FFT, relative to the reference peak
-PEAK_TOLERANCE = 0.015
+PEAK_TOLERANCE = 0.005
 RMS_TOLERANCE = 0.005
 
 LOSS_TOLERANCE_DB = 0.1
@@ -38,7 +38,7 @@ def pulses(tmp_path_factory, lengths):
     for name, path in NETLISTS.items():
         folder = tmp_path_factory.mktemp(name)
         stop = channel.PULSE_START + channel.phase_delay(lengths[name]) + 5e-9
-        t, v = channel.simulate_pulse({name: path}, folder, t_stop=stop)
+        t, v = channel.simulate_pulse({name: path}, folder, t_stop=stop, step=channel.MAX_STEP)
         responses[name] = (t, v[name])
     return responses
 
@@ -101,6 +101,16 @@ def test_netlists_are_current(lengths):
     assert not same_netlist(NETLISTS["channel_8db"].read_text(), channel.netlist("channel_8db", lengths["channel_8db"] * 1.01))
 
 
+def test_netlist_is_a_lossless_line_with_lumped_loss(lengths):
+    text = NETLISTS["channel_8db"].read_text()
+    lines = re.findall(r"^t\d+ .*$", text, re.M)
+    assert len(lines) == channel.SECTIONS + 1
+    assert all("rel=10" in line for line in lines)
+    delays = [float(re.search(r"td=(\S+)", line).group(1)) for line in lines]
+    assert sum(delays) == pytest.approx(channel.line_delay(lengths["channel_8db"]), rel=1e-4)
+    assert len(re.findall(r"^xl\d+ ", text, re.M)) == channel.SECTIONS
+
+
 def test_netlist_loss_in_ngspice(tmp_path):
     loss = channel.simulate_loss(NETLISTS, tmp_path)
     for name, target in channel.CHANNELS.items():
@@ -150,7 +160,7 @@ def test_garbled_netlist_raises(garble, tmp_path):
     if garble == "truncate":
         text = text[: len(text) // 2]
     else:
-        text = re.sub(r"^(l0 \S+ \S+) ", r"\1 oops ", text, count=1, flags=re.M)
+        text = re.sub(r"^(rs0 \S+ \S+) ", r"\1 oops ", text, count=1, flags=re.M)
     path.write_text(text)
     with pytest.raises(RuntimeError):
         channel.simulate_pulse({"channel_8db": path}, tmp_path, t_stop=1e-9)
