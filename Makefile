@@ -43,8 +43,11 @@ test: setup all
 clean:
 	rm -rf build
 
-# write eye plot from the typical lane of the last signoff run
-EYE_RUN ?= build/signoff/ginzq/spec/lane/tt_025C_1v80
+# write eye plot from the slow lane of the last signoff sim
+EYE_CORNER ?= ss_125C_1v71
+EYE_VDDQ ?= 1.71
+EYE_RUN ?= build/signoff/ginzq.sim.lane/spec/lane/$(EYE_CORNER)
+EYE_OUT ?= doc/plots/write_eye_ss.png
 eye:
-	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --vddq 1.8 \
-	  --title "write eye at the DRAM pin, schematic, tt_025C_1v80" --out doc/plots/write_eye_tt.png
+	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --vddq $(EYE_VDDQ) \
+	  --title "write eye at the DRAM pin, schematic, $(EYE_CORNER)" --out $(EYE_OUT)

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -13,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import zcal  # noqa: E402
 import measure, sources, waves  # noqa: E402
-from model import table  # noqa: E402
+from model import channel, table  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = 625e-12
@@ -24,7 +25,9 @@ SOURCE_OHM = 100.0
 LOGIC_EDGE = 50e-12
 CLOCK_EDGE = 50e-12
 DRAM_EDGE = 150e-12
-STEP = 10e-12
+MAX_STEP = channel.MAX_STEP
+CHANNEL = "channel_8db"
+CHANNEL_DELAY = channel.phase_delay(channel.solve_length(channel.CHANNELS[CHANNEL]))
 
 # clock phases: each clock's edges fall midway between rises of the next faster one
 CLOCK_RISE = {800e6: 1.0e-9, 400e6: 1.625e-9, 200e6: 2.875e-9}
@@ -35,18 +38,28 @@ IDLE_WORDS = 2
 MARKER = [1, 0, 1, 1, 0, 0, 1, 0]
 TAIL = [0, 1, 0, 1, 0, 1, 0, 1]
 
-# read: isolated bursts of 2 UI preamble, 8 bits, 1 UI postamble and 1 UI undriven
+# read burst from its command time, in UI: preamble, first strobe rise, postamble end
 BURST = 8
-BURST_SLOT = 11 * UI
-# each read deck holds about 1.9 GB with the kit's per-instance models, so two of them
-# and the write deck are what a corner runs at once
+PREAMBLE_UI = 6
+FIRST_RISE_UI = 8
+RELEASE_UI = FIRST_RISE_UI + BURST + 1
+DQ_RELEASE_UI = FIRST_RISE_UI + BURST + 0.5
+# one undriven UI separates a burst from the next one's preamble
+BURST_SLOT = (RELEASE_UI + 1 - PREAMBLE_UI) * UI
 READ_DECKS = 2
 READ_START = 3e-9
-CHANNEL_DELAY = 8.2e-9
 
-# fixed dq delay code, set at typical so that bit k's eye is mid-window
-DQ_CODE = 9
+# dq delay code: the register field's reset value
+DQ_CODE_RESET = 9
 DQS_CODES = 32
+
+# the off calibration arrays' gate loads on the bias lines, from an ac run at tt
+ARRAY_LOADS = """.subckt array_loads vss pbias pcas nbias ncas
+xpbias pbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
+xpcas pcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+xnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=12
+xncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27 m=4
+.ends array_loads"""
 
 
 class BenchError(Exception):
@@ -65,31 +78,64 @@ def bits_of(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def start(env, name, deck):
-    work = Path(env["SIGNOFF_DIR"])
-    (work / f"{name}.sp").write_text(deck)
-    log = open(work / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+class Simulation:
+    """One ngspice deck running in the background, with its CPU time from the kernel."""
 
+    def __init__(self, env, name, text, stop, names):
+        self.work = Path(env["SIGNOFF_DIR"])
+        self.name = name
+        self.stop = stop
+        self.names = names
+        (self.work / f"{name}.sp").write_text(text)
+        (self.work / f"{name}.txt").unlink(missing_ok=True)
+        with open(self.work / f"{name}.log", "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.work,
+                                            stdout=log, stderr=subprocess.STDOUT)
+        self.cpu_s = None
 
-def finish(env, name, process, names):
-    code = process.wait()
-    work = Path(env["SIGNOFF_DIR"])
-    log = (work / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in log.splitlines()
-              if re.search(r"\berror\b|timestep too small|aborted", line, re.IGNORECASE) and "error(s)" not in line.lower()]
-    if code != 0 or errors:
-        raise BenchError(f"ngspice failed in {name}.sp: " + "; ".join(errors[:3] or [f"exit {code}"]))
-    return waves.read_wrdata(work / f"{name}.txt", names)
+    def running(self):
+        return self.process.returncode is None
+
+    def kill(self):
+        if self.running():
+            self.process.kill()
+            self.wait()
+
+    def wait(self):
+        # ngspice's own time figures are wall time on this build, so the CPU time is the
+        # kernel's rusage of the process
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+        return self.process.returncode
+
+    def finish(self):
+        code = self.wait()
+        log = (self.work / f"{self.name}.log").read_text(errors="replace")
+        errors = [line for line in log.splitlines()
+                  if re.search(r"\berror\b|timestep too small|aborted", line, re.IGNORECASE)
+                  and "error(s)" not in line.lower()]
+        if code != 0 or errors:
+            raise BenchError(f"ngspice failed in {self.name}.sp: " + "; ".join(errors[:3] or [f"exit {code}"]))
+        data = waves.read_wrdata(self.work / f"{self.name}.txt", self.names)
+        if data["time"][-1] < self.stop * (1 - 1e-6):
+            raise BenchError(f"{self.name}.sp stopped at {data['time'][-1]:.4g} s of {self.stop:.4g} s")
+        return data
+
+    def cpu_per_ns(self):
+        if self.cpu_s is None:
+            raise BenchError(f"{self.name}.sp has not finished")
+        return self.cpu_s / (self.stop * 1e9)
 
 
 class Deck:
     def __init__(self, env, title):
         self.vddq = float(env["SIGNOFF_VDDQ"])
         self.vdd = float(env["SIGNOFF_VDD"])
-        self.lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-        for part in ("channel_8db", "dram", "zcal", "ser8", "dq_tx", "term_pad", "dq_rx_path", "dqs_path"):
+        self.lines = [title, ".options klu", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+        for part in (CHANNEL, "dram", "ser8", "dq_tx", "term_pad", "dq_rx_path", "dqs_path"):
             self.lines.append(f".include {ROOT / 'spice' / (part + '.spice')}")
+        self.lines.append(ARRAY_LOADS)
 
     def add(self, *lines):
         self.lines += lines
@@ -105,11 +151,9 @@ class Deck:
         points = sources.transitions([self.vddq * level for level in levels], times, LOGIC_EDGE, self.vddq * initial)
         self.source(node, sources.pwl(points))
 
-    def code(self, prefix, codes, times, width):
-        """A code bus that takes codes[0] from the start and codes[k] at times[k - 1]."""
-        for index, bit in enumerate(range(width - 1, -1, -1)):
-            levels = [bits_of(code, width)[index] for code in codes]
-            self.steps(f"{prefix}{bit}", levels[1:], times, levels[0])
+    def code(self, prefix, value, width):
+        for bit, level in zip(range(width - 1, -1, -1), bits_of(value, width)):
+            self.level(f"{prefix}{bit}", level)
 
     def text(self, name, stop, vectors):
         return "\n".join(self.lines + [
@@ -117,7 +161,7 @@ class Deck:
             "set num_threads=1",
             "set wr_singlescale",
             f"save {' '.join(vectors)}",
-            f"tran {STEP:g} {stop:g}",
+            f"tran {MAX_STEP:g} {stop:.12g}",
             f"wrdata {name}.txt {' '.join(vectors)}",
             ".endc",
             ".end",
@@ -125,8 +169,8 @@ class Deck:
         ])
 
 
-def common(deck, counts):
-    """Supplies, vref, and the reference with its idle arrays on the metered vddq."""
+def common(deck):
+    """Supplies, vref, and the reference with the idle arrays' loads, all on the metered vddq."""
     deck.add(
         "vvddq vddq 0 {vddq}",
         "vvdd vdd 0 {vdd}",
@@ -137,144 +181,182 @@ def common(deck, counts):
         "rvref vref_board vref 50",
         "cvref_board vref_board 0 100n",
         "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1",
-    )
-    pins = " ".join(f"pu_cnt{bit}" for bit in range(6, -1, -1)) + " " + " ".join(f"pd_cnt{bit}" for bit in range(6, -1, -1))
-    deck.add(
-        f"xloop vddq vddq 0 zq en_ref en_cal pre clk {pins} pu_node pd_node pu_out pd_out dbias zcal_loop",
+        "xref vddq 0 zq en_ref en_cal pbias pcas nbias ncas dbias zq_ref",
+        "xloads 0 pbias pcas nbias ncas array_loads",
         "rzq zq 0 15k",
         "czq zq 0 5.25p",
     )
     deck.level("en_ref", 1)
-    for node in ("en_cal", "pre", "clk"):
-        deck.level(node, 0)
-    deck.code("pu_cnt", [counts["pu"]], [], 7)
-    deck.code("pd_cnt", [counts["pd"]], [], 7)
+    deck.level("en_cal", 0)
 
 
 SELECTS = " ".join(f"pu_sel{bit}" for bit in range(7, -1, -1)) + " " + " ".join(f"pd_sel{bit}" for bit in range(7, -1, -1))
-
-
-def write_path(deck):
-    deck.add(
-        f"xtx vdd vddq 0 d0 d1 d2 d3 d4 d5 d6 d7 ck200 ck400 ck800 oe odt {SELECTS} pad_dq core_dq dq_tx",
-        "xrx vddq 0 core_dq vref en_rx rxd dq_rx",
-        "xch_dq pad_dq dram_dq channel_8db",
-        "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
-    )
-
-
-def read_path(deck):
-    deck.add(
-        f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
-        "xrx vdd vddq 0 core_dq vref dbias en_rx " + " ".join(f"dq_code{bit}" for bit in range(4, -1, -1)) +
-        " st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
-        "xch_dq pad_dq dram_dq channel_8db",
-        "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
-        f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias " + " ".join(f"code{bit}" for bit in range(4, -1, -1)) +
-        " gate st stb pad_dqs pad_dqsb dqs_path",
-        "xch_dqs pad_dqs dram_dqs channel_8db",
-        "xch_dqsb pad_dqsb dram_dqsb channel_8db",
-        "xdram_dqs dram_dqs dram_dqsb dqs_drive dqsb_drive dqs_en dram_odt vtt vddq_dram dram_dqs",
-    )
-    deck.code("dq_code", [DQ_CODE], [], 5)
-
-
-def calibrate(env):
-    """The calibration of the zcal bench, on transistors at this corner."""
-    startup_s, _, _, counts, _, _, _ = zcal.calibrate(env)
-    for side, count in counts.items():
-        if zcal.flagged(count):
-            raise BenchError(f"calibration flagged: {side} count {count}")
-    codes = {
-        "pu34": table.code(counts["pu"], 34),
-        "pd34": table.code(counts["pd"], 34),
-        "pu_odt": table.code(counts["pu"], table.ODT_SIDE_OHM),
-        "pd_odt": table.code(counts["pd"], table.ODT_SIDE_OHM),
-    }
-    return startup_s, counts, codes
-
-
-def read_controls(deck, codes, code):
-    deck.code("pu_sel", [codes["pu_odt"]], [], 8)
-    deck.code("pd_sel", [codes["pd_odt"]], [], 8)
-    deck.code("code", [code], [], 5)
-    deck.level("dram_odt", 0)
-    deck.level("odt", 1)
-    deck.level("en_rx", 1)
-
-
-def read_timing(env, counts, codes):
-    """Delays from the DRAM pins to the sampler input and to the delayed strobe, at the end codes."""
-    first = 3e-9
-    vectors = ["v(dram_dq)", "v(dram_dqs)", "v(dram_dqsb)", "v(xrx.dqd)", "v(xdqs.dqsd)", "v(st)"]
-    names = ["dram_dq", "dram_dqs", "dram_dqsb", "dqd", "dqsd", "st"]
-    edges = 4
-    runs = {}
-    for code in (0, DQS_CODES - 1):
-        deck = Deck(env, f"lane read timing at code {code}")
-        common(deck, counts)
-        read_path(deck)
-        read_controls(deck, codes, code)
-        deck.level("gate", 1)
-        deck.level("rst", 0)
-        times = [first + edge * UI for edge in range(edges)]
-        levels = [1 - edge % 2 for edge in range(edges)]
-        deck.add(
-            f"vdqs_drive dqs_drive 0 {dram_wave(levels, times, deck.vddq, 0)}",
-            f"vdqsb_drive dqsb_drive 0 {dram_wave([1 - level for level in levels], times, deck.vddq, 1)}",
-            f"vdq_drive dq_drive 0 {dram_wave(levels, times, deck.vddq, 0)}",
-            f"vdqs_en dqs_en 0 {dram_windows([first], 2 * UI, edges * UI, deck.vddq)}",
-            f"vdq_en dq_en 0 {dram_windows([first], 2 * UI, edges * UI, deck.vddq)}",
-        )
-        name = f"timing{code}"
-        runs[code] = (name, start(env, name, deck.text(name, first + CHANNEL_DELAY + 4e-9 + edges * UI, vectors)))
-
-    found = {}
-    for code, (name, process) in runs.items():
-        data = finish(env, name, process, names)
-        t = data["time"]
-        half_q, half = float(env["SIGNOFF_VDDQ"]) / 2, float(env["SIGNOFF_VDD"]) / 2
-        # the path is longer than the burst, so the k-th edge out belongs to the k-th edge in;
-        # before the dram drives, the parked pins can cross anywhere
-        def rising(wave, level):
-            times = measure.crossings(t, wave, level, "rise")
-            return times[times > first - UI]
-
-        pin_dq = rising(data["dram_dq"], half_q)
-        pin_dqs = rising(data["dram_dqs"] - data["dram_dqsb"], 0.0)
-        sample = rising(data["dqd"], half)
-        strobe = rising(data["st"], half)
-        delayed = rising(data["dqsd"], half)
-        if not len(pin_dq) == len(pin_dqs) == len(sample) == len(strobe) == len(delayed) == edges // 2:
-            raise BenchError(f"{name}: expected {edges // 2} rising edges on every probe")
-        delays = np.column_stack([(strobe - pin_dqs) - (sample - pin_dq), delayed - pin_dqs])
-        found[code] = np.mean(delays, axis=0)
-
-    last = DQS_CODES - 1
-    step = (found[last][0] - found[0][0]) / last
-    if not step > 0:
-        raise BenchError(f"the strobe delay does not grow with code: {found}")
-    code = int(round((UI / 2 - found[0][0]) / step))
-    if not 0 < code < last:
-        raise BenchError(f"the bit centre lies at code {code}, outside the window")
-    strobe_delay = found[0][1] + code * (found[last][1] - found[0][1]) / last
-    return code, found[0][0], step, strobe_delay
+DQ_CODE_PINS = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
+DQS_CODE_PINS = " ".join(f"code{bit}" for bit in range(4, -1, -1))
 
 
 def dram_wave(levels, times, high, initial):
     return sources.pwl(sources.transitions([high * level for level in levels], times, DRAM_EDGE, high * initial))
 
 
-def dram_windows(firsts, before, after, high):
-    """The dram drives from BEFORE ahead of each burst's first edge until AFTER it."""
-    times = [time for first in firsts for time in (first - before, first + after)]
-    return dram_wave([1, 0] * len(firsts), times, high, 0)
+def dram_windows(starts, stops, high):
+    times = [time for window in zip(starts, stops) for time in window]
+    return dram_wave([1, 0] * len(starts), times, high, 0)
 
 
-def write_deck(env, counts, codes, prbs):
+def read_controls(deck, codes, dqs_code, dq_code):
+    deck.code("pu_sel", codes["pu_odt"], 8)
+    deck.code("pd_sel", codes["pd_odt"], 8)
+    deck.code("code", dqs_code, 5)
+    deck.code("dq_code", dq_code, 5)
+    deck.level("dram_odt", 0)
+    deck.level("odt", 1)
+    deck.level("en_rx", 1)
+
+
+# training
+
+STANDIN_FIRST = 3e-9
+STANDIN_PAIRED = 4
+
+
+def standin_strobe_deck(env, codes):
+    """One driven burst through the channel into the strobe path at codes 0 and 31 and the dq path.
+
+    The dram drives its pins for the whole run, low outside the burst, so that
+    every edge out of a path belongs to an edge in.
+    """
+    deck = Deck(env, "lane training stand-in: strobe and dq path delays")
+    common(deck)
+    times = [STANDIN_FIRST + bit * UI for bit in range(BURST)]
+    levels = [1 - bit % 2 for bit in range(BURST)]
+    stop = times[-1] + 2 * CHANNEL_DELAY
+    deck.add(
+        f"vdqs_drive dqs_drive 0 {dram_wave(levels, times, deck.vddq, 0)}",
+        f"vdqsb_drive dqsb_drive 0 {dram_wave([1 - level for level in levels], times, deck.vddq, 1)}",
+        f"vdq_drive dq_drive 0 {dram_wave(levels, times, deck.vddq, 0)}",
+        "vdram_en dram_en 0 {vddq}",
+    )
+    for code in (0, DQS_CODES - 1):
+        deck.add(
+            f"xdqs{code} vdd vddq 0 odt {SELECTS} en_rx dbias " + " ".join(f"c{code}_{bit}" for bit in range(4, -1, -1)) +
+            f" gate st{code} stb{code} pad_dqs{code} pad_dqsb{code} dqs_path",
+            f"xch_dqs{code} pad_dqs{code} pin_dqs{code} {CHANNEL}",
+            f"xch_dqsb{code} pad_dqsb{code} pin_dqsb{code} {CHANNEL}",
+            f"xdram_dqs{code} pin_dqs{code} pin_dqsb{code} dqs_drive dqsb_drive dram_en dram_odt vtt vddq_dram dram_dqs",
+        )
+        deck.code(f"c{code}_", code, 5)
+    deck.add(
+        f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
+        f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st0 stb0 rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
+        f"xch_dq pad_dq pin_dq {CHANNEL}",
+        "xdram_dq pin_dq dq_drive dram_en dram_odt vtt vddq_dram dram_dq",
+    )
+    read_controls(deck, codes, 0, DQ_CODE_RESET)
+    deck.level("gate", 1)
+    deck.level("rst", 0)
+    vectors = ["v(pin_dqs0)", "v(pin_dqsb0)", "v(st0)", "v(pin_dqs31)", "v(pin_dqsb31)", "v(st31)", "v(pin_dq)", "v(xrx.dqd)"]
+    names = ["pin_dqs0", "pin_dqsb0", "st0", "pin_dqs31", "pin_dqsb31", "st31", "pin_dq", "dqd"]
+    return deck.text("standin", stop, vectors), stop, names
+
+
+def path_delay(t, pin, out, pin_level, out_level, paired=STANDIN_PAIRED):
+    """Mean delay of the last `paired` edges from the pin to the output.
+
+    A path may lose the burst's first pulse, so edges are paired from the end,
+    and each pair must have the same direction.
+    """
+    edges = []
+    for wave, level in ((pin, pin_level), (out, out_level)):
+        rises = measure.crossings(t, wave, level, "rise")
+        falls = measure.crossings(t, wave, level, "fall")
+        times = np.concatenate([rises, falls])
+        order = np.argsort(times)
+        edges.append((times[order][-paired:], np.concatenate([np.ones(rises.size), np.zeros(falls.size)])[order][-paired:]))
+    (pin_times, pin_rises), (out_times, out_rises) = edges
+    if pin_times.size < paired or out_times.size < paired:
+        raise BenchError(f"{pin_times.size} edges at the pin and {out_times.size} out, {paired} needed")
+    if not np.array_equal(pin_rises, out_rises):
+        raise BenchError("the last edges out do not follow the edges in")
+    delays = out_times - pin_times
+    if not np.all(delays > 0):
+        raise BenchError("an output edge comes before its pin edge")
+    return float(np.mean(delays))
+
+
+def standin_strobe_codes(env, codes):
+    """Stand-in for the logic's training on the model: DQS code and gate from path delays.
+
+    The code puts each strobe edge at the middle of its bit at the sampler input,
+    and the gate opens about a UI before the first strobe edge reaches stbuf.
+    """
+    text, stop, names = standin_strobe_deck(env, codes)
+    simulation = Simulation(env, "standin", text, stop, names)
+    try:
+        data = simulation.finish()
+    finally:
+        simulation.kill()
+    t = data["time"]
+    vddq, vdd = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
+    strobe = {code: path_delay(t, data[f"pin_dqs{code}"] - data[f"pin_dqsb{code}"], data[f"st{code}"], 0.0, vdd / 2)
+              for code in (0, DQS_CODES - 1)}
+    dq = path_delay(t, data["pin_dq"], data["dqd"], vddq / 2, vdd / 2)
+    found = strobe_code(strobe[0], strobe[DQS_CODES - 1], dq)
+    found["cpu_s_per_ns"] = simulation.cpu_per_ns()
+    return found
+
+
+def strobe_code(code0, code31, dq):
+    """DQS code and gate UI from the delays from the dram pins at codes 0 and 31 and of dq (s)."""
+    last = DQS_CODES - 1
+    step = (code31 - code0) / last
+    if not step > 0:
+        raise BenchError(f"the strobe delay does not grow with code: {code0:.4g} s at 0, {code31:.4g} s at {last}")
+    code = int(round((dq + UI / 2 - code0) / step))
+    if not 0 < code < last:
+        raise BenchError(f"the bit centre lies at code {code}, outside the window")
+    strobe = code0 + code * step
+    gate_ui = int(round(strobe / UI + FIRST_RISE_UI - 1))
+    return {"dqs_code": code, "gate_ui": gate_ui, "strobe0_ps": code0 * 1e12, "strobe31_ps": code31 * 1e12,
+            "dq_ps": dq * 1e12, "strobe_ps": strobe * 1e12}
+
+
+def training(env):
+    """Codes for the traffic decks, with the keys of the logic's train().
+
+    Until the logic and the model are in the lane, the counts come from the
+    calibration on transistors and the DQS code and gate from the stand-in.
+    """
+    _, _, _, counts, _, _, _ = zcal.calibrate(env)
+    flagged = zcal.flagged(counts["pu"], counts["pd"])
+    if flagged:
+        raise BenchError(f"calibration flagged: counts {counts['pu']} and {counts['pd']}")
+    codes = {
+        "count_pu": counts["pu"],
+        "count_pd": counts["pd"],
+        "flagged": flagged,
+        "pu34": table.code(counts["pu"], table.DRIVE_OHM),
+        "pd34": table.code(counts["pd"], table.DRIVE_OHM),
+        "pu_odt": table.code(counts["pu"], table.ODT_SIDE_OHM),
+        "pd_odt": table.code(counts["pd"], table.ODT_SIDE_OHM),
+        "dq_code": DQ_CODE_RESET,
+    }
+    standin = standin_strobe_codes(env, codes)
+    codes.update(dqs_code=standin["dqs_code"], gate_ui=standin["gate_ui"], trace=None, standin=standin)
+    return codes
+
+
+# traffic
+
+def write_deck(env, codes, prbs):
     deck = Deck(env, "lane write: serialiser to the dram pin")
-    common(deck, counts)
-    write_path(deck)
+    common(deck)
+    deck.add(
+        f"xtx vdd vddq 0 d0 d1 d2 d3 d4 d5 d6 d7 ck200 ck400 ck800 oe odt {SELECTS} pad_dq core_dq dq_tx",
+        "xrx vddq 0 core_dq vref en_rx rxd dq_rx",
+        f"xch_dq pad_dq dram_dq {CHANNEL}",
+        "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
+    )
 
     # words from the logic's flops, d0 first on the wire
     bits = [0] * (8 * IDLE_WORDS) + MARKER + list(prbs) + TAIL
@@ -286,42 +368,64 @@ def write_deck(env, counts, codes, prbs):
     for frequency, rise in CLOCK_RISE.items():
         deck.source(f"ck{int(frequency / 1e6)}", sources.pwl(sources.clock_points(frequency, rise, stop, CLOCK_EDGE, 0, deck.vdd)))
 
-    deck.code("pu_sel", [codes["pu34"]], [], 8)
-    deck.code("pd_sel", [codes["pd34"]], [], 8)
+    deck.code("pu_sel", codes["pu34"], 8)
+    deck.code("pd_sel", codes["pd34"], 8)
     for node, high in (("oe", 1), ("odt", 0), ("en_rx", 0), ("dram_odt", 1), ("dq_en", 0), ("dq_drive", 0)):
         deck.level(node, high)
 
     vectors = ["v(dram_dq)", "v(pad_dq)", "i(vvddq)", "i(vvdd)", "i(vvtt)"]
     names = ["dram_dq", "pad_dq", "i_vddq", "i_vdd", "i_vtt"]
-    return deck.text("write", stop, vectors), names
+    return deck.text("write", stop, vectors), stop, names
 
 
-def read_deck(env, counts, codes, code, strobe_delay, prbs, part):
+def burst_commands(bursts):
+    return [READ_START + burst * BURST_SLOT for burst in range(bursts)]
+
+
+def gate_window(command, gate_ui):
+    """Gate port high from the gate word's first UI; closed by the bench inside the postamble."""
+    opens = command + gate_ui * UI
+    return opens, opens + 9.25 * UI
+
+
+def read_deck(env, codes, prbs, part):
     deck = Deck(env, f"lane read, part {part}: dram pin to the captured words")
-    common(deck, counts)
-    read_path(deck)
-    read_controls(deck, codes, code)
+    common(deck)
+    deck.add(
+        f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
+        f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
+        f"xch_dq pad_dq dram_dq {CHANNEL}",
+        "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
+        f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {DQS_CODE_PINS} gate st stb pad_dqs pad_dqsb dqs_path",
+        f"xch_dqs pad_dqs dram_dqs {CHANNEL}",
+        f"xch_dqsb pad_dqsb dram_dqsb {CHANNEL}",
+        "xdram_dqs dram_dqs dram_dqsb dqs_drive dqsb_drive dqs_en dram_odt vtt vddq_dram dram_dqs",
+    )
+    read_controls(deck, codes, codes["dqs_code"], codes["dq_code"])
 
-    # isolated bursts, the gate placed in each preamble from the measured strobe delay
-    firsts = [READ_START + burst * BURST_SLOT for burst in range(len(prbs) // BURST)]
-    times = [first + bit * UI for first in firsts for bit in range(BURST)]
-    strobe_levels = [1 - bit % 2 for _ in firsts for bit in range(BURST)]
-    gate_times = [time for first in firsts for time in (first + strobe_delay - UI, first + strobe_delay + 7.5 * UI)]
+    commands = burst_commands(len(prbs) // BURST)
+    times = [command + (FIRST_RISE_UI + bit) * UI for command in commands for bit in range(BURST)]
+    strobe_levels = [1 - bit % 2 for _ in commands for bit in range(BURST)]
+    preambles = [command + PREAMBLE_UI * UI for command in commands]
+    gates = [time for command in commands for time in gate_window(command, codes["gate_ui"])]
     deck.add(
         f"vdq_drive dq_drive 0 {dram_wave(prbs, times, deck.vddq, 0)}",
         f"vdqs_drive dqs_drive 0 {dram_wave(strobe_levels, times, deck.vddq, 0)}",
         f"vdqsb_drive dqsb_drive 0 {dram_wave([1 - level for level in strobe_levels], times, deck.vddq, 1)}",
-        f"vdqs_en dqs_en 0 {dram_windows(firsts, 2 * UI, BURST * UI, deck.vddq)}",
-        f"vdq_en dq_en 0 {dram_windows(firsts, 2 * UI, (BURST + 0.5) * UI, deck.vddq)}",
+        f"vdqs_en dqs_en 0 {dram_windows(preambles, [c + RELEASE_UI * UI for c in commands], deck.vddq)}",
+        f"vdq_en dq_en 0 {dram_windows(preambles, [c + DQ_RELEASE_UI * UI for c in commands], deck.vddq)}",
     )
-    deck.steps("gate", [1, 0] * len(firsts), gate_times, 0)
-    deck.steps("rst", [0, 1] * len(firsts), gate_times, 1)
-    stop = firsts[-1] + BURST_SLOT + strobe_delay + 3e-9
+    # des4 is held in reset while the gate is closed
+    deck.steps("gate", [1, 0] * len(commands), gates, 0)
+    deck.steps("rst", [0, 1] * len(commands), gates, 1)
+    stop = gates[-1] + 3e-9
 
-    vectors = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)", "v(pad_dq)"]
-    names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "pad_dq"]
-    return deck.text(f"read{part}", stop, vectors), names, firsts
+    vectors = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)", "v(core_dq)"]
+    names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq"]
+    return deck.text(f"read{part}", stop, vectors), stop, names, commands
 
+
+# measurements
 
 def prbs_start(t, wave, vddq):
     """The marker's first rise gives the path delay, so the PRBS starts one word later."""
@@ -344,42 +448,94 @@ def captured(t, data, vdd, bursts):
     return bits, len(words["r"]), len(words["f"])
 
 
-def main():
-    env = environment()
+def burst_starts(t, core, commands, bursts, vref):
+    """Where each burst's first bit starts at the pad core.
+
+    The delay from the dram's drive to the core is taken at each burst's first
+    rise (dq is low in the preamble) and its median applies to all bursts.
+    """
+    delays = []
+    for command, burst in zip(commands, bursts):
+        ones = np.flatnonzero(np.asarray(burst) == 1)
+        if ones.size == 0:
+            continue
+        drive = command + (FIRST_RISE_UI + ones[0]) * UI
+        delays.append(measure.next_crossing(t, core, vref, "rise", drive + CHANNEL_DELAY - UI / 2) - drive)
+    if not delays:
+        raise BenchError("no burst holds a one")
+    delay = float(np.median(delays))
+    return [command + FIRST_RISE_UI * UI + delay for command in commands]
+
+
+def joined_bursts(parts):
+    """One record of the bursts of several decks, each (t, v, starts, bursts), placed end to end."""
+    times, values, starts, bursts = [], [], [], []
+    offset = 0.0
+    for t, v, part_starts, part_bursts in parts:
+        t = np.asarray(t, dtype=float)
+        times.append(t + offset)
+        values.append(np.asarray(v, dtype=float))
+        starts += [start + offset for start in part_starts]
+        bursts += list(part_bursts)
+        offset += t[-1] + UI
+    if not times:
+        raise BenchError("no read records to join")
+    return np.concatenate(times), np.concatenate(values), starts, bursts
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    """Magnitude of the model's difference from the transistors, in % of the transistors."""
+    if model_mv is None or not math.isfinite(model_mv):
+        raise BenchError(f"no model figure to compare: {model_mv!r}")
+    if transistor_mv is None or not transistor_mv > 0:
+        raise BenchError(f"the transistor eye has no height to compare: {transistor_mv!r}")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
+def model_agreement(params, write_eye_mv, read_eye_mv):
+    """lane.write_eye_error_pct and lane.read_eye_error_pct from the model's characterise()."""
+    if not params:
+        raise BenchError("no model parameters")
+    return {
+        "write_eye_error_pct": eye_error_pct(params.get("write_eye_mv"), write_eye_mv),
+        "read_eye_error_pct": eye_error_pct(params.get("read_eye_mv"), read_eye_mv),
+    }
+
+
+def run(env, started):
     vddq, vdd = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
     prbs = prbs7(STREAM_BITS)
     sent = prbs[:PRBS_BITS]
 
-    startup_s, counts, codes = calibrate(env)
-    print(f"startup_ns = {startup_s * 1e9:.1f}")
-    print(f"count_pu = {counts['pu']}")
-    print(f"count_pd = {counts['pd']}")
-    for name, value in codes.items():
-        print(f"code_{name} = {value}")
+    codes = training(env)
+    standin = codes["standin"]
+    for name in ("count_pu", "count_pd", "pu34", "pd34", "pu_odt", "pd_odt", "dqs_code", "gate_ui", "dq_code"):
+        print(f"{name} = {codes[name]}")
+    print(f"standin_strobe_code0_ps = {standin['strobe0_ps']:.1f}")
+    print(f"standin_strobe_code31_ps = {standin['strobe31_ps']:.1f}")
+    print(f"standin_dq_ps = {standin['dq_ps']:.1f}")
+    print(f"standin_cpu_s_per_ns = {standin['cpu_s_per_ns']:.2f}")
 
-    write_text, write_names = write_deck(env, counts, codes, prbs)
-    writing = start(env, "write", write_text)
-
-    code, relative0, step, strobe_delay = read_timing(env, counts, codes)
-    print(f"dqs_code = {code}")
-    print(f"dq_code = {DQ_CODE}")
-    print(f"window_start_ps = {relative0 * 1e12:.1f}")
-    print(f"window_step_ps = {step * 1e12:.2f}")
+    text, stop, write_names = write_deck(env, codes, prbs)
+    writing = Simulation(env, "write", text, stop, write_names)
+    started.append(writing)
     # the read runs as parts side by side, each a run of isolated bursts from an idle start
     share = len(prbs) // READ_DECKS
     reading = []
     for part in range(READ_DECKS):
-        text, read_names, firsts = read_deck(env, counts, codes, code, strobe_delay, prbs[part * share:(part + 1) * share], part)
-        reading.append((f"read{part}", start(env, f"read{part}", text), firsts))
+        text, stop, read_names, commands = read_deck(env, codes, prbs[part * share:(part + 1) * share], part)
+        simulation = Simulation(env, f"read{part}", text, stop, read_names)
+        started.append(simulation)
+        reading.append((simulation, commands, prbs[part * share:(part + 1) * share]))
 
-    data = finish(env, "write", writing, write_names)
+    data = writing.finish()
     t = data["time"]
     begin = DATA_CHANGE + IDLE_WORDS * WORD
     pin0 = prbs_start(t, data["dram_dq"], vddq)
     pad0 = prbs_start(t, data["pad_dq"], vddq)
     centres = pin0 + (np.arange(PRBS_BITS) + 0.5) * UI
     write_errors, write_bits = measure.compare_bits(sent, measure.sample_bits(t, data["dram_dq"], centres, vddq / 2))
-    eye = measure.eye(t, data["dram_dq"], UI, pin0, sent, vddq / 2)
+    write_eye = measure.eye(t, data["dram_dq"], UI, pin0, sent, vddq / 2)
     supplies = [(vddq, measure.drawn_current(data["i_vddq"]), "signed"),
                 (vdd, measure.drawn_current(data["i_vdd"]), "signed"),
                 (vddq / 2, measure.drawn_current(data["i_vtt"]), "absolute")]
@@ -387,14 +543,20 @@ def main():
 
     # read: every bit against the data sent, a missing word counts as all wrong
     bits, rise_words, fall_words = [], 0, 0
-    for name, process, firsts in reading:
-        data = finish(env, name, process, read_names)
-        part_bits, rise, fall = captured(data["time"], data, vdd, len(firsts))
-        bits += part_bits
+    cores = []
+    for simulation, commands, part_bits in reading:
+        data = simulation.finish()
+        part_captured, rise, fall = captured(data["time"], data, vdd, len(commands))
+        bits += part_captured
         rise_words += rise
         fall_words += fall
+        bursts = [part_bits[index * BURST:(index + 1) * BURST] for index in range(len(commands))]
+        starts = burst_starts(data["time"], data["core_dq"], commands, bursts, vddq / 2)
+        cores.append((data["time"], data["core_dq"], starts, bursts))
     received = [bit if bit is not None else 1 - expected for bit, expected in zip(bits, prbs)]
     read_errors, read_bits = measure.compare_bits(sent, received[:PRBS_BITS])
+    t, core, starts, bursts = joined_bursts(cores)
+    read_eye = measure.burst_eye(t, core, UI, starts, bursts, vddq / 2)
 
     print(f"write_errors = {write_errors}")
     print(f"write_bits = {write_bits}")
@@ -402,16 +564,32 @@ def main():
     print(f"read_bits = {read_bits}")
     print(f"read_words_rise = {rise_words}")
     print(f"read_words_fall = {fall_words}")
-    print(f"write_eye_height_mv = {eye.height * 1e3:.1f}")
-    print(f"write_eye_width_ui = {eye.width:.3f}")
-    print(f"write_eye_offset_mv = {eye.offset * 1e3:.1f}")
+    print(f"write_eye_height_mv = {write_eye.height * 1e3:.1f}")
+    print(f"write_eye_width_ui = {write_eye.width:.3f}")
+    print(f"write_eye_midpoint_mv = {write_eye.midpoint * 1e3:.1f}")
+    print(f"write_eye_offset_mv = {write_eye.offset * 1e3:.1f}")
+    print(f"read_eye_mv = {read_eye.height * 1e3:.1f}")
+    print(f"read_eye_width_ui = {read_eye.width:.3f}")
     print(f"write_energy_pj = {energy * 1e12:.2f}")
     print(f"write_delay_ns = {(pin0 - begin - len(MARKER) * UI) * 1e9:.3f}")
+    for simulation in started:
+        print(f"{simulation.name}_cpu_s_per_ns = {simulation.cpu_per_ns():.2f}")
+    print(f"deck_cpu_s_per_ns = {max(simulation.cpu_per_ns() for simulation in started):.2f}")
+
+
+def main():
+    started = []
+    try:
+        run(environment(), started)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+    finally:
+        # a failed deck must not leave the others running
+        for simulation in started:
+            simulation.kill()
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError, ValueError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -116,60 +116,39 @@ class Eye:
     openings: np.ndarray
 
 
-def eye(t, v, ui, t0, bits, threshold, phases=64, settle=0):
-    """Pattern eye of a waveform that carries the known `bits` from t0.
-
-    Bit k occupies [t0 + k ui, t0 + (k + 1) ui), and the first `settle`
-    bits are left out. At each of `phases` phases a UI, the opening is the
-    lowest value of the ones less the highest value of the zeros. Height
-    (V) is the largest opening and phase (UI from the start of the bit) is
-    where it occurs. Width (UI) is the span around that phase over which
-    the opening stays positive, from edge to edge (left, right), with the
-    edges interpolated between phases. An eye that never opens has a
-    height of zero or less (a negative height is the overlap) and no width.
-    midpoint is halfway between the ones and the zeros at the best phase,
-    and offset is midpoint less threshold.
-
-    The phases run from half a UI before the bit to half a UI after it, so
-    an eye that straddles a bit boundary is still measured whole, and the
-    waveform must reach that far beyond the measured bits.
-    """
+def _pattern_eye(t, v, ui, starts, bits, threshold, phases):
+    """Eye of the bits that start at `starts`, about `threshold` (see eye)."""
     t, v = check_waveform(t, v)
-    bits = check_bits(bits)
     if ui <= 0:
         raise ValueError(f"ui must be positive, got {ui}")
     if phases < 4:
         raise ValueError(f"phases must be at least 4, got {phases}")
-    if not 0 <= settle < bits.size:
-        raise ValueError(f"settle of {settle} bits leaves nothing of {bits.size}")
-
-    index = np.arange(settle, bits.size)
-    measured = bits[index]
-    transitions = int(np.count_nonzero(np.diff(measured)))
+    if not np.isfinite(threshold):
+        raise ValueError("threshold is not finite")
+    transitions = int(np.count_nonzero(np.diff(bits)))
     if transitions < MIN_TRANSITIONS:
         raise ValueError(f"{transitions} transitions in the measured bits, "
                          f"at least {MIN_TRANSITIONS} are needed")
 
     margin = phases // 2
     fractions = np.arange(-margin, phases + margin) / phases
-    times = t0 + (index[None, :] + fractions[:, None]) * ui
+    times = starts[None, :] + fractions[:, None] * ui
     if times.min() < t[0] or times.max() > t[-1]:
         raise ValueError(
-            f"waveform ({t[0]:.6e} to {t[-1]:.6e} s) does not cover bits "
-            f"{settle} to {bits.size - 1} with half a UI either side "
-            f"({times.min():.6e} to {times.max():.6e} s)")
+            f"waveform ({t[0]:.6e} to {t[-1]:.6e} s) does not cover the measured bits "
+            f"with half a UI either side ({times.min():.6e} to {times.max():.6e} s)")
     values = np.interp(times, t, v)
 
-    ones = measured == 1
+    ones = bits == 1
     lowest_one = values[:, ones].min(axis=1)
     highest_zero = values[:, ~ones].max(axis=1)
-    openings = lowest_one - highest_zero
+    openings = 2 * np.minimum(lowest_one - threshold, threshold - highest_zero)
 
     try:
         best, left, right = open_span(openings)
     except ValueError:
         raise ValueError("eye is open half a UI beyond the bit window, "
-                         "so t0 is too far from the eye") from None
+                         "so the bit times are too far from the eye") from None
     midpoint = 0.5 * (lowest_one[best] + highest_zero[best])
     return Eye(
         height=float(openings[best]),
@@ -182,6 +161,49 @@ def eye(t, v, ui, t0, bits, threshold, phases=64, settle=0):
         phases=fractions,
         openings=openings,
     )
+
+
+def eye(t, v, ui, t0, bits, threshold, phases=64, settle=0):
+    """Pattern eye about `threshold` of a waveform that carries the known `bits` from t0.
+
+    Bit k occupies [t0 + k ui, t0 + (k + 1) ui), and the first `settle`
+    bits are left out. At each of `phases` phases a UI, the opening is twice
+    the smaller of (lowest one less threshold) and (threshold less highest
+    zero), which is the receiver's margin with its decision at the threshold.
+    Height (V) is the largest opening and phase (UI from the start of the
+    bit) is where it occurs. Width (UI) is the span around that phase over
+    which the opening stays positive, from edge to edge (left, right), with
+    the edges interpolated between phases. An eye that never opens has a
+    height of zero or less and no width. midpoint is halfway between the
+    lowest one and the highest zero at the best phase, and offset is
+    midpoint less threshold.
+
+    The phases run from half a UI before the bit to half a UI after it, so
+    an eye that straddles a bit boundary is still measured whole, and the
+    waveform must reach that far beyond the measured bits.
+    """
+    bits = check_bits(bits)
+    if not 0 <= settle < bits.size:
+        raise ValueError(f"settle of {settle} bits leaves nothing of {bits.size}")
+    index = np.arange(settle, bits.size)
+    return _pattern_eye(t, v, ui, t0 + index * ui, bits[index], threshold, phases)
+
+
+def burst_eye(t, v, ui, starts, bursts, threshold, phases=64):
+    """Pattern eye, as for eye, over bursts whose first bits start at `starts`."""
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0 or starts.size != len(bursts):
+        raise ValueError(f"{starts.size} burst starts for {len(bursts)} bursts")
+    if not np.all(np.isfinite(starts)):
+        raise ValueError("a burst start is not finite")
+    bursts = [check_bits(burst) for burst in bursts]
+    times = np.concatenate([start + np.arange(burst.size) * ui for start, burst in zip(starts, bursts)])
+    bits = np.concatenate(bursts)
+    if bits.size == 0:
+        raise ValueError("no bits in the bursts")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("bursts overlap or are out of order")
+    return _pattern_eye(t, v, ui, times, bits, threshold, phases)
 
 
 def drawn_current(ngspice_current):

@@ -43,7 +43,8 @@ def main(argv=None):
     axes.axhline(args.vddq / 2 * 1e3, color="grey", linewidth=0.6)
     axes.set_xlabel("time from the eye centre (UI)")
     axes.set_ylabel("DRAM pin (mV)")
-    axes.set_title(f"{args.title}\nheight {eye.height * 1e3:.0f} mV, width {eye.width:.2f} UI", fontsize=9)
+    axes.set_title(f"{args.title}\nabout VREF: height {eye.height * 1e3:.0f} mV, width {eye.width:.2f} UI, "
+                   f"midpoint {eye.offset * 1e3:+.0f} mV", fontsize=9)
     axes.set_xlim(-1, 1)
     figure.tight_layout()
     figure.savefig(args.out)

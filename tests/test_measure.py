@@ -3,7 +3,7 @@ import pytest
 
 import measure
 from measure import (compare_bits, crossings, delay_steps, drawn_current,
-                           energy_per_bit, eye, next_crossing, open_span,
+                           burst_eye, energy_per_bit, eye, next_crossing, open_span,
                            sample_bits, supply_energy)
 from model.prbs import prbs7
 
@@ -43,16 +43,18 @@ def nrz(bits, rise, echo):
 #   edge into the bit (f = q/r):     ones >= f, zeros <= 1 - f + a
 #   flat (r <= q < 1):               ones >= 1, zeros <= a
 #   edge out of the bit (f = (q-1)/r): ones >= 1 - f + a f, zeros <= f + a (1 - f)
-# so the opening is SWING (1 - a) on the flat, the eye opens at q = r (1 + a)/2
-# and closes at q = 1 + r/2, and its width is 1 - r a/2 UI
+# so about the midpoint MID the opening is SWING (1 - a) on the flat, the eye
+# opens at q = r (1 + a)/2 and closes at q = 1 + r/2, and its width is 1 - r a/2 UI
 
 BITS = prbs7(131, seed=0x7F)
+ECHO = 0.3
+MID = BASE + SWING * (1 + ECHO) / 2
 
 
 def test_eye_flat_top():
     rise, echo, shift = 0.3, 0.3, 0.17
     t, v = nrz(BITS, rise, echo)
-    result = eye(t, v, UI, FIRST_EDGE + shift * UI, BITS[:129], threshold=0.9,
+    result = eye(t, v, UI, FIRST_EDGE + shift * UI, BITS[:129], threshold=MID,
                  phases=64, settle=2)
 
     assert result.height == pytest.approx(SWING * (1 - echo), abs=1e-9)
@@ -61,7 +63,7 @@ def test_eye_flat_top():
     assert result.right == pytest.approx(1 + rise / 2 - shift, abs=1e-9)
     assert rise - shift <= result.phase <= 1 - shift
     assert result.midpoint == pytest.approx(BASE + SWING * (1 + echo) / 2, abs=1e-9)
-    assert result.offset == pytest.approx(result.midpoint - 0.9, abs=1e-12)
+    assert result.offset == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("shift", [0.0, -0.3, 0.6])
@@ -69,7 +71,7 @@ def test_eye_across_bit_boundary(shift):
     # the eye is measured whole when the window cuts through it
     rise, echo = 0.3, 0.3
     t, v = nrz(BITS, rise, echo)
-    result = eye(t, v, UI, FIRST_EDGE + shift * UI, BITS[:129], threshold=0.9,
+    result = eye(t, v, UI, FIRST_EDGE + shift * UI, BITS[:129], threshold=MID,
                  phases=64, settle=2)
     assert result.height == pytest.approx(SWING * (1 - echo), abs=1e-9)
     assert result.width == pytest.approx(1 - rise * echo / 2, abs=1e-9)
@@ -81,7 +83,7 @@ def test_eye_peak_phase():
     # edges a whole UI long leave a triangle whose peak is at the next bit's start
     rise, echo, shift = 1.0, 0.3, 38 / 64
     t, v = nrz(BITS, rise, echo)
-    result = eye(t, v, UI, FIRST_EDGE + shift * UI, BITS[:129], threshold=0.9,
+    result = eye(t, v, UI, FIRST_EDGE + shift * UI, BITS[:129], threshold=MID,
                  phases=64, settle=2)
 
     assert result.height == pytest.approx(SWING * (1 - echo), abs=1e-9)
@@ -93,7 +95,7 @@ def test_eye_peak_phase():
 
 def test_eye_swapped_bits_never_opens():
     t, v = nrz(BITS, 0.3, 0.3)
-    result = eye(t, v, UI, FIRST_EDGE + 0.17 * UI, 1 - BITS[:129], threshold=0.9,
+    result = eye(t, v, UI, FIRST_EDGE + 0.17 * UI, 1 - BITS[:129], threshold=MID,
                  settle=2)
     assert result.height == pytest.approx(-SWING * 1.3, abs=1e-9)
     assert result.width == 0.0
@@ -105,10 +107,77 @@ def test_eye_settle_skips_start():
     t0 = FIRST_EDGE + 0.17 * UI
     v = np.where((t >= t0) & (t < t0 + UI), BASE + SWING / 2, v)
     assert BITS[0] == 0
-    start = eye(t, v, UI, t0, BITS[:129], 0.9, settle=0)
-    settled = eye(t, v, UI, t0, BITS[:129], 0.9, settle=2)
-    assert start.height == pytest.approx(SWING / 2, abs=1e-9)
+    start = eye(t, v, UI, t0, BITS[:129], MID, settle=0)
+    settled = eye(t, v, UI, t0, BITS[:129], MID, settle=2)
+    assert start.height == pytest.approx(2 * (MID - BASE - SWING / 2), abs=1e-9)
     assert settled.height == pytest.approx(SWING * 0.7, abs=1e-9)
+
+
+# about a threshold at theta (in SWING above BASE) the flat opening is
+# 2 SWING min(1 - theta, theta - a), the eye opens at q = r max(theta, 1 + a - theta)
+# and closes at q = 1 + r min(theta - a, 1 - theta) / (1 - a)
+@pytest.mark.parametrize("theta", [0.5, 0.8])
+def test_eye_about_an_offset_threshold(theta):
+    rise, shift = 0.3, 0.17
+    t, v = nrz(BITS, rise, ECHO)
+    result = eye(t, v, UI, FIRST_EDGE + shift * UI, BITS[:129], BASE + theta * SWING,
+                 phases=64, settle=2)
+    opens = rise * max(theta, 1 + ECHO - theta)
+    closes = 1 + rise * min(theta - ECHO, 1 - theta) / (1 - ECHO)
+    assert result.height == pytest.approx(2 * SWING * min(1 - theta, theta - ECHO), abs=1e-9)
+    assert result.left == pytest.approx(opens - shift, abs=1e-9)
+    assert result.right == pytest.approx(closes - shift, abs=1e-9)
+    assert result.width == pytest.approx(closes - opens, abs=1e-9)
+    assert result.midpoint == pytest.approx(MID, abs=1e-9)
+    assert result.offset == pytest.approx(MID - BASE - theta * SWING, abs=1e-9)
+
+
+def test_offset_eye_is_smaller_than_its_overall_opening():
+    # 0.28 V and 0.955 UI between the ones and the zeros, but 0.16 V and 0.846 UI about 0.9 V
+    t, v = nrz(BITS, 0.3, ECHO)
+    result = eye(t, v, UI, FIRST_EDGE + 0.17 * UI, BITS[:129], 0.9, settle=2)
+    assert result.height == pytest.approx(0.16, abs=1e-9)
+    assert result.width == pytest.approx(1 - 0.3 * (0.8 - 0.2 / 0.7), abs=1e-9)
+
+
+def test_eye_threshold_outside_the_swing_never_opens():
+    t, v = nrz(BITS, 0.3, ECHO)
+    result = eye(t, v, UI, FIRST_EDGE + 0.17 * UI, BITS[:129], BASE + 1.1 * SWING, settle=2)
+    assert result.height == pytest.approx(-0.2 * SWING, abs=1e-9)
+    assert result.width == 0.0
+
+
+def test_burst_eye_matches_the_stream():
+    rise, shift = 0.3, 0.17
+    t, v = nrz(BITS, rise, ECHO)
+    t0 = FIRST_EDGE + shift * UI
+    whole = eye(t, v, UI, t0, BITS[:128], 0.9, settle=8)
+    starts = [t0 + 8 * k * UI for k in range(1, 16)]
+    bursts = [BITS[8 * k:8 * k + 8] for k in range(1, 16)]
+    parts = burst_eye(t, v, UI, starts, bursts, 0.9)
+    assert parts.height == pytest.approx(whole.height, abs=1e-12)
+    assert parts.width == pytest.approx(whole.width, abs=1e-12)
+    # one burst a UI late misses its eye
+    starts, bursts = starts[::2], bursts[::2]
+    assert burst_eye(t, v, UI, starts, bursts, 0.9).height == pytest.approx(0.16, abs=1e-9)
+    late = burst_eye(t, v, UI, starts[:3] + [starts[3] + UI] + starts[4:], bursts, 0.9)
+    assert late.height < 0
+
+
+def test_burst_eye_raises():
+    t, v = nrz(BITS, 0.3, ECHO)
+    t0 = FIRST_EDGE + 0.17 * UI
+    bursts = [BITS[8:16], BITS[16:24]]
+    with pytest.raises(ValueError):
+        burst_eye(t, v, UI, [t0 + 8 * UI], bursts, 0.9)
+    with pytest.raises(ValueError):
+        burst_eye(t, v, UI, [t0 + 16 * UI, t0 + 8 * UI], bursts, 0.9)
+    with pytest.raises(ValueError):
+        burst_eye(t, v, UI, [t0 + 8 * UI, np.nan], bursts, 0.9)
+    with pytest.raises(ValueError):
+        burst_eye(t, v, UI, [t0 + 8 * UI, t0 + 16 * UI], [BITS[8:16], [1, 0, 2, 0]], 0.9)
+    with pytest.raises(ValueError, match="cover"):
+        burst_eye(t, v, UI, [t0 + 8 * UI, t[-1]], bursts, 0.9)
 
 
 def test_eye_raises():
