@@ -122,6 +122,14 @@ class Simulation:
             raise BenchError(f"{self.name}.sp stopped at {data['time'][-1]:.4g} s of {self.stop:.4g} s")
         return data
 
+    def points(self):
+        """Time points of the transient, from ngspice's own statistics in the log."""
+        log = (self.work / f"{self.name}.log").read_text(errors="replace")
+        found = re.findall(r"^Transient timepoints = (\d+)", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"{self.name}.log holds {len(found)} transient time point counts")
+        return int(found[0])
+
     def cpu_per_ns(self):
         if self.cpu_s is None:
             raise BenchError(f"{self.name}.sp has not finished")
@@ -162,6 +170,7 @@ class Deck:
             "set wr_singlescale",
             f"save {' '.join(vectors)}",
             f"tran {MAX_STEP:g} {stop:.12g}",
+            "rusage everything",
             f"wrdata {name}.txt {' '.join(vectors)}",
             ".endc",
             ".end",
@@ -574,6 +583,7 @@ def run(env, started):
     print(f"write_delay_ns = {(pin0 - begin - len(MARKER) * UI) * 1e9:.3f}")
     for simulation in started:
         print(f"{simulation.name}_cpu_s_per_ns = {simulation.cpu_per_ns():.2f}")
+        print(f"{simulation.name}_points = {simulation.points()}")
     print(f"deck_cpu_s_per_ns = {max(simulation.cpu_per_ns() for simulation in started):.2f}")
 
 

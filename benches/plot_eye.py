@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import io
 import sys
 from pathlib import Path
 
 import matplotlib
-import numpy as np
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -47,7 +48,10 @@ def main(argv=None):
                    f"midpoint {eye.offset * 1e3:+.0f} mV", fontsize=9)
     axes.set_xlim(-1, 1)
     figure.tight_layout()
-    figure.savefig(args.out)
+    # a palette image keeps the committed plot small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(args.out, optimize=True)
     print(f"wrote {args.out}")
 
 

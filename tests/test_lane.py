@@ -216,3 +216,18 @@ def test_joined_bursts_keep_each_eye():
     assert measure.burst_eye(t, v, lane.UI, starts, bursts[:2] + bursts[3:1:-1], VDD / 2).height < 0
     with pytest.raises(lane.BenchError):
         lane.joined_bursts([])
+
+
+def logged(tmp_path, text):
+    simulation = object.__new__(lane.Simulation)
+    simulation.work, simulation.name = tmp_path, "deck"
+    (tmp_path / "deck.log").write_text(text)
+    return simulation
+
+
+def test_points_from_the_log(tmp_path):
+    assert logged(tmp_path, "Transient iterations = 9208\nTransient timepoints = 4605\n").points() == 4605
+    with pytest.raises(lane.BenchError):
+        logged(tmp_path, "Transient iterations = 9208\n").points()
+    with pytest.raises(lane.BenchError):
+        logged(tmp_path, "Transient timepoints = 4605\nTransient timepoints = 17\n").points()
