@@ -140,7 +140,10 @@ class Deck:
     def __init__(self, env, title):
         self.vddq = float(env["SIGNOFF_VDDQ"])
         self.vdd = float(env["SIGNOFF_VDD"])
-        self.lines = [title, ".options klu", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+        # gmin stepping fails on these decks after thousands of iterations before source
+        # stepping finds the operating point, so it is skipped
+        self.lines = [title, ".options klu gminsteps=0", f".include {env['SIGNOFF_HEADER']}",
+                      f".include {env['SIGNOFF_NETLIST']}"]
         for part in (CHANNEL, "dram", "ser8", "dq_tx", "term_pad", "dq_rx_path", "dqs_path"):
             self.lines.append(f".include {ROOT / 'spice' / (part + '.spice')}")
         self.lines.append(ARRAY_LOADS)
