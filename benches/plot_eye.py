@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import io
 import sys
 from pathlib import Path
 
 import matplotlib
-import numpy as np
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -43,10 +44,14 @@ def main(argv=None):
     axes.axhline(args.vddq / 2 * 1e3, color="grey", linewidth=0.6)
     axes.set_xlabel("time from the eye centre (UI)")
     axes.set_ylabel("DRAM pin (mV)")
-    axes.set_title(f"{args.title}\nheight {eye.height * 1e3:.0f} mV, width {eye.width:.2f} UI", fontsize=9)
+    axes.set_title(f"{args.title}\nabout VREF: height {eye.height * 1e3:.0f} mV, width {eye.width:.2f} UI, "
+                   f"midpoint {eye.offset * 1e3:+.0f} mV", fontsize=9)
     axes.set_xlim(-1, 1)
     figure.tight_layout()
-    figure.savefig(args.out)
+    # a palette image keeps the committed plot small
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    Image.open(buffer).convert("RGB").quantize(colors=32).save(args.out, optimize=True)
     print(f"wrote {args.out}")
 
 
