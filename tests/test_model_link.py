@@ -42,7 +42,9 @@ def test_linear_driver_into_a_matched_line(matched_line):
     assert waves.pin.min() == pytest.approx(VDDQ / 2 - VDDQ / 4, abs=0.01)
     t_pad = waves.t[np.flatnonzero(np.diff((waves.pad > VDDQ / 2).astype(int)) == 1)[0]]
     t_pin = waves.t[np.flatnonzero(np.diff((waves.pin > VDDQ / 2).astype(int)) == 1)[0]]
-    assert t_pin - t_pad == pytest.approx(channel.line_delay(LENGTH), abs=UI / SAMPLES + 5e-12)
+    # the 50 % crossing travels at the band's velocity, not the high-frequency limit's
+    band_delay = LENGTH * math.sqrt(channel.external_inductance() * channel.reference_capacitance())
+    assert t_pin - t_pad == pytest.approx(band_delay, abs=UI / SAMPLES + 5e-12)
 
 
 def test_lossless_pulse_keeps_its_width(matched_line):
