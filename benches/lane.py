@@ -2,8 +2,10 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import zcal  # noqa: E402
-import measure, sources, waves  # noqa: E402
-from model import channel, table  # noqa: E402
+import logic, measure, model_bench, sources, waves  # noqa: E402
+from model import channel  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = 625e-12
@@ -45,12 +46,12 @@ FIRST_RISE_UI = 8
 RELEASE_UI = FIRST_RISE_UI + BURST + 1
 DQ_RELEASE_UI = FIRST_RISE_UI + BURST + 0.5
 # one undriven UI separates a burst from the next one's preamble
-BURST_SLOT = (RELEASE_UI + 1 - PREAMBLE_UI) * UI
+BURST_SLOT_UI = RELEASE_UI + 1 - PREAMBLE_UI
+BURST_SLOT = BURST_SLOT_UI * UI
 READ_DECKS = 2
-READ_START = 3e-9
 
-# dq delay code: the register field's reset value
-DQ_CODE_RESET = 9
+# the gate word opens stbuf for four UI, and stbuf closes itself after the burst's fourth fall
+GATE_BITS = 4
 DQS_CODES = 32
 
 # the off calibration arrays' gate loads on the bias lines, from an ac run at tt
@@ -67,7 +68,7 @@ class BenchError(Exception):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDDQ", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDDQ", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + " ".join(missing))
@@ -157,10 +158,21 @@ class Deck:
     def level(self, node, high):
         self.source(node, f"dc {self.vddq if high else 0:g}")
 
-    def steps(self, node, levels, times, initial):
+    def steps(self, node, levels, times, initial, high=None):
         """A logic input that changes at the given times, with real edges."""
-        points = sources.transitions([self.vddq * level for level in levels], times, LOGIC_EDGE, self.vddq * initial)
+        high = self.vddq if high is None else high
+        points = sources.transitions([high * level for level in levels], times, LOGIC_EDGE, high * initial)
         self.source(node, sources.pwl(points))
+
+    def words(self, prefix, words, high=None):
+        """Serialiser words from the logic's flops, word 0 held from the start, one word each WORD."""
+        times = [DATA_CHANGE + index * WORD for index in range(1, len(words))]
+        for bit in range(8):
+            self.steps(f"{prefix}{bit}", [word[bit] for word in words[1:]], times, words[0][bit], high)
+
+    def clocks(self, stop):
+        for frequency, rise in CLOCK_RISE.items():
+            self.source(f"ck{int(frequency / 1e6)}", sources.pwl(sources.clock_points(frequency, rise, stop, CLOCK_EDGE, 0, self.vdd)))
 
     def code(self, prefix, value, width):
         for bit, level in zip(range(width - 1, -1, -1), bits_of(value, width)):
@@ -205,6 +217,7 @@ def common(deck):
 SELECTS = " ".join(f"pu_sel{bit}" for bit in range(7, -1, -1)) + " " + " ".join(f"pd_sel{bit}" for bit in range(7, -1, -1))
 DQ_CODE_PINS = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
 DQS_CODE_PINS = " ".join(f"code{bit}" for bit in range(4, -1, -1))
+GATE_PINS = " ".join(f"g{bit}" for bit in range(7, -1, -1))
 
 
 def dram_wave(levels, times, high, initial):
@@ -228,134 +241,30 @@ def read_controls(deck, codes, dqs_code, dq_code):
 
 # training
 
-STANDIN_FIRST = 3e-9
-STANDIN_PAIRED = 4
-
-
-def standin_strobe_deck(env, codes):
-    """One driven burst through the channel into the strobe path at codes 0 and 31 and the dq path.
-
-    The dram drives its pins for the whole run, low outside the burst, so that
-    every edge out of a path belongs to an edge in.
-    """
-    deck = Deck(env, "lane training stand-in: strobe and dq path delays")
-    common(deck)
-    times = [STANDIN_FIRST + bit * UI for bit in range(BURST)]
-    levels = [1 - bit % 2 for bit in range(BURST)]
-    stop = times[-1] + 2 * CHANNEL_DELAY
-    deck.add(
-        f"vdqs_drive dqs_drive 0 {dram_wave(levels, times, deck.vddq, 0)}",
-        f"vdqsb_drive dqsb_drive 0 {dram_wave([1 - level for level in levels], times, deck.vddq, 1)}",
-        f"vdq_drive dq_drive 0 {dram_wave(levels, times, deck.vddq, 0)}",
-        "vdram_en dram_en 0 {vddq}",
-    )
-    for code in (0, DQS_CODES - 1):
-        deck.add(
-            f"xdqs{code} vdd vddq 0 odt {SELECTS} en_rx dbias " + " ".join(f"c{code}_{bit}" for bit in range(4, -1, -1)) +
-            f" gate st{code} stb{code} pad_dqs{code} pad_dqsb{code} dqs_path",
-            f"xch_dqs{code} pad_dqs{code} pin_dqs{code} {CHANNEL}",
-            f"xch_dqsb{code} pad_dqsb{code} pin_dqsb{code} {CHANNEL}",
-            f"xdram_dqs{code} pin_dqs{code} pin_dqsb{code} dqs_drive dqsb_drive dram_en dram_odt vtt vddq_dram dram_dqs",
-        )
-        deck.code(f"c{code}_", code, 5)
-    deck.add(
-        f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
-        f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st0 stb0 rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
-        f"xch_dq pad_dq pin_dq {CHANNEL}",
-        "xdram_dq pin_dq dq_drive dram_en dram_odt vtt vddq_dram dram_dq",
-    )
-    read_controls(deck, codes, 0, DQ_CODE_RESET)
-    deck.level("gate", 1)
-    deck.level("rst", 0)
-    vectors = ["v(pin_dqs0)", "v(pin_dqsb0)", "v(st0)", "v(pin_dqs31)", "v(pin_dqsb31)", "v(st31)", "v(pin_dq)", "v(xrx.dqd)"]
-    names = ["pin_dqs0", "pin_dqsb0", "st0", "pin_dqs31", "pin_dqsb31", "st31", "pin_dq", "dqd"]
-    return deck.text("standin", stop, vectors), stop, names
-
-
-def path_delay(t, pin, out, pin_level, out_level, paired=STANDIN_PAIRED):
-    """Mean delay of the last `paired` edges from the pin to the output.
-
-    A path may lose the burst's first pulse, so edges are paired from the end,
-    and each pair must have the same direction.
-    """
-    edges = []
-    for wave, level in ((pin, pin_level), (out, out_level)):
-        rises = measure.crossings(t, wave, level, "rise")
-        falls = measure.crossings(t, wave, level, "fall")
-        times = np.concatenate([rises, falls])
-        order = np.argsort(times)
-        edges.append((times[order][-paired:], np.concatenate([np.ones(rises.size), np.zeros(falls.size)])[order][-paired:]))
-    (pin_times, pin_rises), (out_times, out_rises) = edges
-    if pin_times.size < paired or out_times.size < paired:
-        raise BenchError(f"{pin_times.size} edges at the pin and {out_times.size} out, {paired} needed")
-    if not np.array_equal(pin_rises, out_rises):
-        raise BenchError("the last edges out do not follow the edges in")
-    delays = out_times - pin_times
-    if not np.all(delays > 0):
-        raise BenchError("an output edge comes before its pin edge")
-    return float(np.mean(delays))
-
-
-def standin_strobe_codes(env, codes):
-    """Stand-in for the logic's training on the model: DQS code and gate from path delays.
-
-    The code puts each strobe edge at the middle of its bit at the sampler input,
-    and the gate opens about a UI before the first strobe edge reaches stbuf.
-    """
-    text, stop, names = standin_strobe_deck(env, codes)
-    simulation = Simulation(env, "standin", text, stop, names)
-    try:
-        data = simulation.finish()
-    finally:
-        simulation.kill()
-    t = data["time"]
-    vddq, vdd = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
-    strobe = {code: path_delay(t, data[f"pin_dqs{code}"] - data[f"pin_dqsb{code}"], data[f"st{code}"], 0.0, vdd / 2)
-              for code in (0, DQS_CODES - 1)}
-    dq = path_delay(t, data["pin_dq"], data["dqd"], vddq / 2, vdd / 2)
-    found = strobe_code(strobe[0], strobe[DQS_CODES - 1], dq)
-    found["cpu_s_per_ns"] = simulation.cpu_per_ns()
-    return found
-
-
-def strobe_code(code0, code31, dq):
-    """DQS code and gate UI from the delays from the dram pins at codes 0 and 31 and of dq (s)."""
-    last = DQS_CODES - 1
-    step = (code31 - code0) / last
-    if not step > 0:
-        raise BenchError(f"the strobe delay does not grow with code: {code0:.4g} s at 0, {code31:.4g} s at {last}")
-    code = int(round((dq + UI / 2 - code0) / step))
-    if not 0 < code < last:
-        raise BenchError(f"the bit centre lies at code {code}, outside the window")
-    strobe = code0 + code * step
-    gate_ui = int(round(strobe / UI + FIRST_RISE_UI - 1))
-    return {"dqs_code": code, "gate_ui": gate_ui, "strobe0_ps": code0 * 1e12, "strobe31_ps": code31 * 1e12,
-            "dq_ps": dq * 1e12, "strobe_ps": strobe * 1e12}
+TRAIN_KEYS = ("count_pu", "count_pd", "pu34", "pd34", "pu_odt", "pd_odt", "dqs_code", "gate_ui", "dq_code")
 
 
 def training(env):
-    """Codes for the traffic decks, with the keys of the logic's train().
+    """Codes for the traffic decks from the logic's training on the model at this corner.
 
-    Until the logic and the model are in the lane, the counts come from the
-    calibration on transistors and the DQS code and gate from the stand-in.
+    The plant parameters come back with the codes, so the lane compares its
+    eyes with the same characterisation and never runs the model twice.
     """
-    _, _, _, counts, _, _, _ = zcal.calibrate(env)
-    flagged = zcal.flagged(counts["pu"], counts["pd"])
-    if flagged:
-        raise BenchError(f"calibration flagged: counts {counts['pu']} and {counts['pd']}")
-    codes = {
-        "count_pu": counts["pu"],
-        "count_pd": counts["pd"],
-        "flagged": flagged,
-        "pu34": table.code(counts["pu"], table.DRIVE_OHM),
-        "pd34": table.code(counts["pd"], table.DRIVE_OHM),
-        "pu_odt": table.code(counts["pu"], table.ODT_SIDE_OHM),
-        "pd_odt": table.code(counts["pd"], table.ODT_SIDE_OHM),
-        "dq_code": DQ_CODE_RESET,
-    }
-    standin = standin_strobe_codes(env, codes)
-    codes.update(dqs_code=standin["dqs_code"], gate_ui=standin["gate_ui"], trace=None, standin=standin)
-    return codes
+    wall, children = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    params = model_bench.characterise(env)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    modelled = time.monotonic()
+    result = logic.train(params, Path(env["SIGNOFF_DIR"]) / "logic")
+    if result.get("flagged"):
+        raise BenchError(f"calibration flagged: counts {result.get('count_pu')} and {result.get('count_pd')}")
+    missing = [key for key in TRAIN_KEYS if key not in result]
+    if missing:
+        raise BenchError("training returned no " + " ".join(missing))
+    result = dict(result, params=params)
+    result["model_s"] = modelled - wall
+    result["model_cpu_s"] = (used.ru_utime + used.ru_stime) - (children.ru_utime + children.ru_stime)
+    result["train_s"] = time.monotonic() - modelled
+    return result
 
 
 # traffic
@@ -373,12 +282,9 @@ def write_deck(env, codes, prbs):
     # words from the logic's flops, d0 first on the wire
     bits = [0] * (8 * IDLE_WORDS) + MARKER + list(prbs) + TAIL
     words = [bits[index:index + 8] for index in range(0, len(bits), 8)]
-    times = [DATA_CHANGE + index * WORD for index in range(1, len(words))]
-    for bit in range(8):
-        deck.steps(f"d{bit}", [word[bit] for word in words[1:]], times, words[0][bit])
+    deck.words("d", words)
     stop = DATA_CHANGE + len(words) * WORD + CHANNEL_DELAY + 4e-9
-    for frequency, rise in CLOCK_RISE.items():
-        deck.source(f"ck{int(frequency / 1e6)}", sources.pwl(sources.clock_points(frequency, rise, stop, CLOCK_EDGE, 0, deck.vdd)))
+    deck.clocks(stop)
 
     deck.code("pu_sel", codes["pu34"], 8)
     deck.code("pd_sel", codes["pd34"], 8)
@@ -390,36 +296,58 @@ def write_deck(env, codes, prbs):
     return deck.text("write", stop, vectors), stop, names
 
 
-def burst_commands(bursts):
-    return [READ_START + burst * BURST_SLOT for burst in range(bursts)]
+def burst_commands(bursts, gate_ui):
+    """Command times on the gate word's UI grid, the first gate bit no earlier than word 1.
+
+    Word 0 is held from the start and taken at two 200 MHz edges, so it must stay empty.
+    """
+    if isinstance(gate_ui, bool) or not isinstance(gate_ui, int) or gate_ui < 0:
+        raise BenchError(f"gate UI {gate_ui!r} is not a whole number of UI")
+    first = max(0, 8 - gate_ui)
+    return [DATA_CHANGE + (first + burst * BURST_SLOT_UI) * UI for burst in range(bursts)]
 
 
-def gate_window(command, gate_ui):
-    """Gate port high from the gate word's first UI; closed by the bench inside the postamble."""
-    opens = command + gate_ui * UI
-    return opens, opens + 9.25 * UI
+def gate_words(commands, gate_ui, stop):
+    """The gate word stream, bit s at DATA_CHANGE + s UI: bits gate_ui to gate_ui + 3 of each burst."""
+    bits = [0] * (8 * (int(math.ceil((stop - DATA_CHANGE) / WORD)) + 1))
+    for command in commands:
+        offset = (command - DATA_CHANGE) / UI
+        if abs(offset - round(offset)) > 1e-6:
+            raise BenchError(f"command at {command:.6g} s is off the gate word's UI grid")
+        first = int(round(offset)) + gate_ui
+        if first < 8 or first + GATE_BITS > len(bits):
+            raise BenchError(f"gate bits from {first} fall outside words 1 to {len(bits) // 8 - 1}")
+        bits[first:first + GATE_BITS] = [1] * GATE_BITS
+    return [bits[index:index + 8] for index in range(0, len(bits), 8)]
+
+
+def read_stop(commands, params, dqs_code):
+    """Last strobe edge at the sampler clock, from the model's path delays, with time for the words."""
+    step = (params["strobe_code31_ps"] - params["strobe_code0_ps"]) / (DQS_CODES - 1)
+    strobe = max(params["strobe_code0_ps"] + dqs_code * step, params["dq_ps"]) * 1e-12
+    return commands[-1] + RELEASE_UI * UI + strobe + 3e-9
 
 
 def read_deck(env, codes, prbs, part):
     deck = Deck(env, f"lane read, part {part}: dram pin to the captured words")
     common(deck)
+    # des4 resets itself once its strobe has stayed low, so rst is held at vss
     deck.add(
         f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
-        f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
+        f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st stb 0 qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
         f"xch_dq pad_dq dram_dq {CHANNEL}",
         "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
-        f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {DQS_CODE_PINS} gate st stb pad_dqs pad_dqsb dqs_path",
+        f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {DQS_CODE_PINS} {GATE_PINS} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path",
         f"xch_dqs pad_dqs dram_dqs {CHANNEL}",
         f"xch_dqsb pad_dqsb dram_dqsb {CHANNEL}",
         "xdram_dqs dram_dqs dram_dqsb dqs_drive dqsb_drive dqs_en dram_odt vtt vddq_dram dram_dqs",
     )
     read_controls(deck, codes, codes["dqs_code"], codes["dq_code"])
 
-    commands = burst_commands(len(prbs) // BURST)
+    commands = burst_commands(len(prbs) // BURST, codes["gate_ui"])
     times = [command + (FIRST_RISE_UI + bit) * UI for command in commands for bit in range(BURST)]
     strobe_levels = [1 - bit % 2 for _ in commands for bit in range(BURST)]
     preambles = [command + PREAMBLE_UI * UI for command in commands]
-    gates = [time for command in commands for time in gate_window(command, codes["gate_ui"])]
     deck.add(
         f"vdq_drive dq_drive 0 {dram_wave(prbs, times, deck.vddq, 0)}",
         f"vdqs_drive dqs_drive 0 {dram_wave(strobe_levels, times, deck.vddq, 0)}",
@@ -427,10 +355,9 @@ def read_deck(env, codes, prbs, part):
         f"vdqs_en dqs_en 0 {dram_windows(preambles, [c + RELEASE_UI * UI for c in commands], deck.vddq)}",
         f"vdq_en dq_en 0 {dram_windows(preambles, [c + DQ_RELEASE_UI * UI for c in commands], deck.vddq)}",
     )
-    # des4 is held in reset while the gate is closed
-    deck.steps("gate", [1, 0] * len(commands), gates, 0)
-    deck.steps("rst", [0, 1] * len(commands), gates, 1)
-    stop = gates[-1] + 3e-9
+    stop = read_stop(commands, codes["params"], codes["dqs_code"])
+    deck.words("g", gate_words(commands, codes["gate_ui"], stop), deck.vdd)
+    deck.clocks(stop)
 
     vectors = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)", "v(core_dq)"]
     names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq"]
@@ -520,13 +447,14 @@ def run(env, started):
     sent = prbs[:PRBS_BITS]
 
     codes = training(env)
-    standin = codes["standin"]
-    for name in ("count_pu", "count_pd", "pu34", "pd34", "pu_odt", "pd_odt", "dqs_code", "gate_ui", "dq_code"):
+    params = codes["params"]
+    for name in TRAIN_KEYS:
         print(f"{name} = {codes[name]}")
-    print(f"standin_strobe_code0_ps = {standin['strobe0_ps']:.1f}")
-    print(f"standin_strobe_code31_ps = {standin['strobe31_ps']:.1f}")
-    print(f"standin_dq_ps = {standin['dq_ps']:.1f}")
-    print(f"standin_cpu_s_per_ns = {standin['cpu_s_per_ns']:.2f}")
+    for name in ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", "gate_ps", "read_eye_ui"):
+        print(f"model_{name} = {params[name]:.3f}")
+    print(f"model_s = {codes['model_s']:.1f}")
+    print(f"model_cpu_s = {codes['model_cpu_s']:.1f}")
+    print(f"train_s = {codes['train_s']:.1f}")
 
     text, stop, write_names = write_deck(env, codes, prbs)
     writing = Simulation(env, "write", text, stop, write_names)
@@ -569,6 +497,7 @@ def run(env, started):
     read_errors, read_bits = measure.compare_bits(sent, received[:PRBS_BITS])
     t, core, starts, bursts = joined_bursts(cores)
     read_eye = measure.burst_eye(t, core, UI, starts, bursts, vddq / 2)
+    agreement = model_agreement(params, write_eye.height * 1e3, read_eye.height * 1e3)
 
     print(f"write_errors = {write_errors}")
     print(f"write_bits = {write_bits}")
@@ -582,6 +511,10 @@ def run(env, started):
     print(f"write_eye_offset_mv = {write_eye.offset * 1e3:.1f}")
     print(f"read_eye_mv = {read_eye.height * 1e3:.1f}")
     print(f"read_eye_width_ui = {read_eye.width:.3f}")
+    print(f"model_write_eye_mv = {params['write_eye_mv']:.1f}")
+    print(f"write_eye_error_pct = {agreement['write_eye_error_pct']:.1f}")
+    print(f"model_read_eye_mv = {params['read_eye_mv']:.1f}")
+    print(f"read_eye_error_pct = {agreement['read_eye_error_pct']:.1f}")
     print(f"write_energy_pj = {energy * 1e12:.2f}")
     print(f"write_delay_ns = {(pin0 - begin - len(MARKER) * UI) * 1e9:.3f}")
     for simulation in started:
@@ -594,7 +527,7 @@ def main():
     started = []
     try:
         run(environment(), started)
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, model_bench.BenchError, logic.BenchError, OSError, ValueError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     finally:

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import lane  # noqa: E402
 import measure  # noqa: E402
+import sources  # noqa: E402
 
 VDD = 1.8
 
@@ -68,68 +69,112 @@ def test_garbled_record_raises():
         lane.captured(data["time"], data, VDD, 1)
 
 
-# strobe and dq delays with the bit centre at code 12: 100 ps + 12 x 25 ps = 87.5 ps + 312.5 ps
-def test_strobe_code_centres_the_bit():
-    found = lane.strobe_code(100e-12, 100e-12 + 31 * 25e-12, 87.5e-12)
-    assert found["dqs_code"] == 12
-    assert found["strobe_ps"] == pytest.approx(400.0)
-    # the gate opens about a UI before the first strobe edge reaches stbuf
-    first = 400e-12 + lane.FIRST_RISE_UI * lane.UI
-    assert abs(found["gate_ui"] * lane.UI - (first - lane.UI)) <= lane.UI / 2
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": "/nowhere",
+       "SIGNOFF_VDDQ": "1.8", "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt_025C_1v80"}
+PARAMS = {"strobe_code0_ps": 9000.0, "strobe_code31_ps": 9000.0 + 31 * 40.0, "dq_ps": 9300.0,
+          "write_eye_mv": 400.0, "read_eye_mv": 300.0}
 
 
-def test_strobe_code_follows_dq_delay():
-    early = lane.strobe_code(100e-12, 875e-12, 87.5e-12)["dqs_code"]
-    late = lane.strobe_code(100e-12, 875e-12, 187.5e-12)["dqs_code"]
-    assert (early, late) == (12, 16)
+def set_bits(words):
+    return [index for index, bit in enumerate(bit for word in words for bit in word) if bit]
 
 
-def test_strobe_code_raises_outside_the_window():
+def test_gate_words_open_four_ui_per_burst():
+    commands = lane.burst_commands(2, 14)
+    assert commands[0] == pytest.approx(lane.DATA_CHANGE)
+    assert commands[1] - commands[0] == pytest.approx(lane.BURST_SLOT)
+    words = lane.gate_words(commands, 14, commands[-1] + 30e-9)
+    slot = lane.BURST_SLOT_UI
+    assert set_bits(words) == [14, 15, 16, 17, 14 + slot, 15 + slot, 16 + slot, 17 + slot]
+    assert set_bits(lane.gate_words(commands, 15, commands[-1] + 30e-9))[0] == 15
+
+
+def test_early_gate_moves_the_commands():
+    # word 0 is taken twice, so the first gate bit goes to word 1
+    commands = lane.burst_commands(1, 3)
+    assert commands[0] == pytest.approx(lane.DATA_CHANGE + 5 * lane.UI)
+    assert set_bits(lane.gate_words(commands, 3, commands[0] + 30e-9)) == [8, 9, 10, 11]
+
+
+def test_gate_words_raise():
     with pytest.raises(lane.BenchError):
-        lane.strobe_code(875e-12, 100e-12, 87.5e-12)
+        lane.gate_words([lane.DATA_CHANGE + 0.5 * lane.UI], 14, 50e-9)
     with pytest.raises(lane.BenchError):
-        lane.strobe_code(600e-12, 1375e-12, 0.0)
+        lane.gate_words([lane.DATA_CHANGE], 5, 50e-9)
     with pytest.raises(lane.BenchError):
-        lane.strobe_code(100e-12, 875e-12, 700e-12)
+        lane.gate_words([lane.DATA_CHANGE], 14, lane.DATA_CHANGE + 5 * lane.UI)
+    for gate_ui in (-1, 2.0, None, True):
+        with pytest.raises(lane.BenchError):
+            lane.burst_commands(1, gate_ui)
 
 
-def square(t, edges, initial, delay=0.0):
-    v = np.full_like(t, float(initial))
-    level = initial
-    for edge in edges:
-        level = 1 - level
-        v[t >= edge + delay] = level
-    return VDD * v
+def test_read_stop_follows_the_later_path():
+    commands = [10e-9, 20e-9]
+    strobe = 9000e-12 + 12 * 40e-12
+    assert lane.read_stop(commands, PARAMS, 12) == pytest.approx(20e-9 + lane.RELEASE_UI * lane.UI + strobe + 3e-9)
+    late_dq = dict(PARAMS, dq_ps=11000.0)
+    assert lane.read_stop(commands, late_dq, 12) == pytest.approx(20e-9 + lane.RELEASE_UI * lane.UI + 11e-9 + 3e-9)
 
 
-@pytest.mark.parametrize("delay", [1.2e-9, 9.9e-9])
-def test_path_delay_pairs_from_the_end(delay):
-    t = np.arange(0, 30e-9, 1e-12)
-    edges = [3e-9 + bit * lane.UI for bit in range(8)]
-    pin = square(t, edges, 0)
-    # the path loses the first pulse
-    out = square(t, edges[2:], 0, delay)
-    assert lane.path_delay(t, pin, out, VDD / 2, VDD / 2) == pytest.approx(delay, abs=2e-12)
-    assert lane.path_delay(t, pin, out, VDD / 2, VDD / 2, paired=6) == pytest.approx(delay, abs=2e-12)
+def test_read_deck_carries_the_gate_word():
+    codes = {"pu_odt": 40, "pd_odt": 41, "dqs_code": 12, "gate_ui": 14, "dq_code": 9, "params": PARAMS}
+    text, stop, _, commands = lane.read_deck(ENV, codes, [1, 0] * 16, 0)
+    lines = text.splitlines()
+    includes = [line for line in lines if line.startswith(".include")]
+    assert includes.index(next(line for line in includes if line.endswith("ser8.spice"))) < \
+        includes.index(next(line for line in includes if line.endswith("dqs_path.spice")))
+    dqs = next(line for line in lines if line.startswith("xdqs ")).split()
+    assert dqs[-16:] == ["g7", "g6", "g5", "g4", "g3", "g2", "g1", "g0", "ck200", "ck400", "ck800",
+                         "st", "stb", "pad_dqs", "pad_dqsb", "dqs_path"]
+    rx = next(line for line in lines if line.startswith("xrx ")).split()
+    assert rx[rx.index("stb") + 1] == "0"
+    assert not any(line.startswith(("vrst", "vgate")) for line in lines)
+    # g7 carries bit 15, in word 1, and g0 bit 16, in word 2
+    for name, word in (("vg7 ", 1), ("vg0 ", 2)):
+        start = text.index("pwl(", text.index("\n" + name))
+        points = sources.parse_pwl(text[start:text.index(")", start) + 1])
+        rise = next(time for time, level in points if level > 0.9)
+        assert rise == pytest.approx(lane.DATA_CHANGE + word * lane.WORD, abs=lane.LOGIC_EDGE)
+    assert stop == pytest.approx(lane.read_stop(commands, PARAMS, 12))
 
 
-def test_path_delay_raises():
-    t = np.arange(0, 30e-9, 1e-12)
-    edges = [3e-9 + bit * lane.UI for bit in range(8)]
-    pin = square(t, edges, 0)
+def fake_training(monkeypatch, result):
+    calls = []
+
+    def characterise(env):
+        calls.append(("model", env["SIGNOFF_CORNER"]))
+        return dict(PARAMS, corner=env["SIGNOFF_CORNER"])
+
+    def train(params, workdir):
+        calls.append(("train", params["corner"], str(workdir)))
+        return dict(result)
+
+    monkeypatch.setattr(lane.model_bench, "characterise", characterise)
+    monkeypatch.setattr(lane.logic, "train", train)
+    return calls
+
+
+TRAINED = {"count_pu": 75, "count_pd": 77, "flagged": 0, "pu34": 120, "pd34": 118, "pu_odt": 40, "pd_odt": 39,
+           "dqs_code": 14, "gate_ui": 15, "dq_code": 9, "trace": [0] * 32}
+
+
+def test_training_runs_the_model_once(monkeypatch, tmp_path):
+    calls = fake_training(monkeypatch, TRAINED)
+    codes = lane.training(dict(ENV, SIGNOFF_DIR=str(tmp_path)))
+    assert calls == [("model", "tt_025C_1v80"), ("train", "tt_025C_1v80", str(tmp_path / "logic"))]
+    assert codes["params"]["write_eye_mv"] == 400.0
+    assert (codes["dqs_code"], codes["gate_ui"], codes["pu34"]) == (14, 15, 120)
+
+
+def test_training_raises_on_a_flag_or_missing_code(monkeypatch, tmp_path):
+    fake_training(monkeypatch, dict(TRAINED, flagged=1))
     with pytest.raises(lane.BenchError):
-        lane.path_delay(t, pin, square(t, edges[5:], 0, 1e-9), VDD / 2, VDD / 2)
-    # an inverted output
+        lane.training(dict(ENV, SIGNOFF_DIR=str(tmp_path)))
+    missing = dict(TRAINED)
+    del missing["gate_ui"]
+    fake_training(monkeypatch, missing)
     with pytest.raises(lane.BenchError):
-        lane.path_delay(t, pin, square(t, edges, 1, 1e-9), VDD / 2, VDD / 2)
-    with pytest.raises(lane.BenchError):
-        lane.path_delay(t, pin, square(t, edges[1:], 0, 0.0), VDD / 2, VDD / 2, paired=7)
-
-
-def test_gate_window_sits_in_the_postamble():
-    opens, closes = lane.gate_window(10e-9, 22)
-    assert opens == pytest.approx(10e-9 + 22 * lane.UI)
-    assert closes - opens == pytest.approx(9.25 * lane.UI)
+        lane.training(dict(ENV, SIGNOFF_DIR=str(tmp_path)))
 
 
 def test_eye_error_both_orders():
@@ -163,7 +208,7 @@ def core_record(delay, bursts, commands):
 
 
 def test_burst_starts_follow_the_core():
-    commands = lane.burst_commands(3)
+    commands = lane.burst_commands(3, 14)
     bursts = [[0, 0, 1, 1, 0, 1, 0, 0], [1, 0, 1, 0, 1, 1, 0, 0], [0, 1, 1, 0, 0, 0, 1, 1]]
     for delay in (lane.CHANNEL_DELAY + 0.2e-9, lane.CHANNEL_DELAY - 0.2e-9):
         t, v = core_record(delay, bursts, commands)
@@ -173,7 +218,7 @@ def test_burst_starts_follow_the_core():
 
 
 def test_burst_starts_raises_without_edges():
-    commands = lane.burst_commands(2)
+    commands = lane.burst_commands(2, 14)
     t, v = core_record(lane.CHANNEL_DELAY, [[0] * 8, [0] * 8], commands)
     with pytest.raises(lane.BenchError):
         lane.burst_starts(t, v, commands, [[0] * 8, [0] * 8], VDD / 2)
@@ -201,7 +246,7 @@ def test_failed_deck_stops_the_others(tmp_path, monkeypatch):
 
 
 def test_joined_bursts_keep_each_eye():
-    commands = lane.burst_commands(2)
+    commands = lane.burst_commands(2, 14)
     first = [[0, 0, 1, 1, 0, 1, 0, 0], [1, 0, 1, 0, 1, 1, 0, 0]]
     second = [[0, 1, 1, 0, 0, 0, 1, 1], [1, 1, 0, 1, 0, 0, 1, 0]]
     parts = []
