@@ -359,8 +359,10 @@ def read_deck(env, codes, prbs, part):
     deck.words("g", gate_words(commands, codes["gate_ui"], stop), deck.vdd)
     deck.clocks(stop)
 
-    vectors = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)", "v(core_dq)"]
-    names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq"]
+    # the sampler clocks and data are kept for the timing at the samplers
+    vectors = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)", "v(core_dq)",
+               "v(st)", "v(stb)", "v(xrx.dqd)"]
+    names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq", "st", "stb", "dqd"]
     return deck.text(f"read{part}", stop, vectors), stop, names, commands
 
 
