@@ -4,7 +4,7 @@ UI_PS = 625.0
 PREAMBLE_UI = 6
 FIRST_EDGE_UI = 8
 BURST = 8
-GATE_UI = 10
+GATE_UI = 4
 
 # the gate must open this long before a strobe edge to pass it whole
 GATE_SETUP_PS = 100.0
@@ -69,7 +69,8 @@ class Plant:
 
     Flags set by a testbench: zq ('open', 'short' or None), dqs_missing,
     dq_stuck (0, 1 or None) and bias_on, which follows en_ref because the
-    delay lines are biased from the ZQ reference.
+    delay lines are biased from the ZQ reference. gate_length is the run of
+    gate bits in UI.
     """
 
     def __init__(self, params):
@@ -90,6 +91,7 @@ class Plant:
         self.dqs_missing = False
         self.dq_stuck = None
         self.bias_on = True
+        self.gate_length = GATE_UI
 
     def step_ps(self):
         return (self.params["strobe_code31_ps"] - self.params["strobe_code0_ps"]) / 31
@@ -137,9 +139,26 @@ class Plant:
         dq = self.dq_ps(dq_code)
         edges = [(FIRST_EDGE_UI + k) * UI_PS + strobe for k in range(BURST)]
         opened = gate_ui * UI_PS + self.params["gate_ps"]
-        closed = (gate_ui + GATE_UI) * UI_PS + self.params["gate_ps"]
+        lowered = (gate_ui + self.gate_length) * UI_PS + self.params["gate_ps"]
+
+        # an open gate on the undriven pair lets in one stray edge of each sense
         stray = opened < PREAMBLE_UI * UI_PS + strobe
-        passed = [opened + GATE_SETUP_PS <= t < closed for t in edges]
+        passing = [k for k in range(BURST) if stray or opened + GATE_SETUP_PS <= edges[k]]
+        if not stray and (not passing or edges[passing[0]] >= lowered):
+            # the gate fell before any strobe edge reached it
+            passing = []
+
+        # stbuf closes after the fourth fall it counts, a stray one included
+        falls = [k for k in passing if k % 2]
+        counted = 3 if stray else 4
+        if len(falls) >= counted:
+            last = falls[counted - 1]
+            passing = [k for k in passing if k <= last]
+            # a gate still high then keeps the strobe open, and the stray edges after
+            # the postamble shift the words of the next read at this gate
+            if lowered > edges[last]:
+                stray = True
+        passed = [k in passing for k in range(BURST)]
 
         def sample(k):
             position = (edges[k] - FIRST_EDGE_UI * UI_PS - dq) / UI_PS
@@ -160,7 +179,6 @@ class Plant:
         for parity in (0, 1):
             seen = [k for k in range(parity, BURST, 2) if passed[k]]
             if stray:
-                # an open gate on the undriven pair lets in one stray edge of each sense
                 word = [1 - bits[parity]] + [sample(k) for k in seen[:3]]
             elif len(seen) == BURST // 2:
                 word = [sample(k) for k in seen]

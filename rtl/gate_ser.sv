@@ -8,7 +8,8 @@ module gate_ser (
   output logic [7:0] gate_d,
   output logic       window
 );
-  localparam int GATE_UI = 10;
+  // stbuf closes the strobe itself after the fourth fall, and only if the gate is low by then
+  localparam int GATE_UI = 4;
   localparam int WORDS = 6;
 
   logic [2:0] next_word;

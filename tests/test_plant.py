@@ -124,3 +124,30 @@ def test_every_nominal_corner_has_an_interior_eye():
         plant = Plant(NOMINAL[corner])
         passing = [code for code in range(32) if plant.read_burst(BURST, code, 8) == BURST]
         assert passing and 0 < min(passing) and max(passing) < 31
+
+
+def test_gate_falls_before_the_fourth_fall_of_the_strobe():
+    # code 15: a 4 UI gate from 7 UI + 900 ps is low at 11 UI + 900 ps, before the last fall at 15 UI + 1485 ps
+    plant = typical()
+    assert plant.gate_length == 4
+    assert plant.read_burst(BURST, 15, 7) == BURST
+    assert plant.read_burst(BURST, 15, 8) == BURST
+
+
+def test_gate_still_high_at_the_close_lets_stray_edges_through():
+    # a 10 UI gate from 7 UI + 900 ps is still high at the last fall, so the strobe runs on
+    plant = typical()
+    plant.gate_length = 10
+    captured = plant.read_burst(BURST, 15, 7)
+    assert captured[2::2] == BURST[0:6:2]
+    assert captured[0] == 1 - BURST[0]
+    assert captured[3::2] == BURST[1:7:2]
+
+
+def test_gate_low_before_the_first_strobe_edge_captures_nothing():
+    # a 1 UI gate from 7 UI + 900 ps falls at 8 UI + 900 ps, before the first rise at 8 UI + 1485 ps
+    plant = typical()
+    plant.gate_length = 1
+    assert plant.read_burst(BURST, 15, 7) == [None] * 8
+    plant.gate_length = 2
+    assert plant.read_burst(BURST, 15, 7) == BURST

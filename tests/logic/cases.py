@@ -11,7 +11,7 @@ from cocotbext.apb import ApbBus, ApbMaster
 
 from logic import centre_of
 from model import table
-from model.plant import NOMINAL, UI_PS, GATE_SETUP_PS, PREAMBLE_UI, FIRST_EDGE_UI, Plant
+from model.plant import NOMINAL, UI_PS, GATE_SETUP_PS, GATE_UI, PREAMBLE_UI, FIRST_EDGE_UI, BURST, Plant
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -168,8 +168,8 @@ class Harness:
                            and known(dut.pd_sel) == known(dut.u_logic.pd_odt), "read without the ODT codes")
         gate = [(words[i // 8] >> (i % 8)) & 1 for i in range(48)]
         ones = [i for i, bit in enumerate(gate) if bit]
-        if not self.check(ones and ones == list(range(ones[0], ones[0] + 10)),
-                          f"gate word is not one run of 10 UI: {ones}"):
+        if not self.check(ones and ones == list(range(ones[0], ones[0] + GATE_UI)),
+                          f"gate word is not one run of {GATE_UI} UI: {ones}"):
             return
         gate_ui = ones[0]
         self.reads += 1
@@ -276,6 +276,10 @@ class Harness:
         opened = gate_ui * UI_PS + self.plant.params["gate_ps"]
         return PREAMBLE_UI * UI_PS + strobe <= opened <= FIRST_EDGE_UI * UI_PS + strobe - GATE_SETUP_PS
 
+    def low_by_fourth_fall(self, code, gate_ui):
+        lowered = (gate_ui + GATE_UI) * UI_PS + self.plant.params["gate_ps"]
+        return lowered <= (FIRST_EDGE_UI + BURST - 1) * UI_PS + self.plant.strobe_ps(code)
+
 
 async def good_training(h, start_again_in="none"):
     await h.load_table()
@@ -313,6 +317,7 @@ async def verify_good(h, status):
     h.check(all(entry["errors"] == 0 for entry in trace if entry["pass"]), "a passing code has errors")
     h.check(sum(passes) >= 5, f"only {sum(passes)} passing codes")
     h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the preamble at code {dqs_code}")
+    h.check(h.low_by_fourth_fall(dqs_code, gate_ui), f"gate {gate_ui} still high at the fourth fall at code {dqs_code}")
     burst = [1, 0, 1, 1, 0, 0, 1, 0]
     h.check(h.plant.read_burst(burst, dqs_code, gate_ui, known(h.dut.dq_code)) == burst, "the chosen code does not read the model's burst")
     h.check(known(h.dut.trained) == 1 and known(h.dut.fault) == 0, "trained or fault pin wrong")
