@@ -12,9 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import logic  # noqa: E402
 import measure  # noqa: E402
 import sources  # noqa: E402
 from model import calibration, channel, driver, eye, line, link, table  # noqa: E402
+from model.plant import Plant  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = link.UI
@@ -188,11 +190,7 @@ def calibrate(env):
 
 
 def train_codes(params):
-    """Counts and codes as the logic's training finds them from the model's comparator.
-
-    This is the one place where the logic bench's train() replaces the plain
-    binary search below, once both are on the same branch.
-    """
+    """Counts and codes of the model's own binary search, for the characterisation decks."""
     counts = {side: calibration.binary_search(
         lambda count, side=side: calibration.decision(count, params[f"count_{side}"])) for side in ("pu", "pd")}
     return counts, {
@@ -584,6 +582,28 @@ def characterise(env, keep=None):
     return params
 
 
+def logic_training(params, workdir):
+    """The logic's training in Icarus around the plant at the characterised parameters."""
+    Plant(params)
+    try:
+        return logic.train(params, workdir)
+    except logic.BenchError as error:
+        raise BenchError(f"the logic's training did not run ({error})") from error
+
+
+def training_mismatches(trained, counts):
+    """Where the logic's training disagrees with the model's own search, or flags it."""
+    problems = []
+    for side in ("pu", "pd"):
+        if trained[f"count_{side}"] != counts[side]:
+            problems.append(f"the logic's {side} count is {trained[f'count_{side}']}, the model's search gives {counts[side]}")
+    if trained["flagged"] not in (0, 1):
+        raise BenchError(f"the logic's flag {trained['flagged']!r} is not 0 or 1")
+    if trained["flagged"]:
+        problems.append("the logic flags the calibration")
+    return problems
+
+
 def fitted_driver(groups, codes, edges, c_pad, vddq):
     """The 34 Ohm codes' curves with edges fitted to the transistor run into the same load."""
     drv = driver.driver(groups, codes["pu34"], codes["pd34"])
@@ -664,6 +684,14 @@ def main():
         "phases": tub.phases.tolist(), "rates": tub.rates.tolist(), "noise_v": NOISE_V, "jitter_s": JITTER_S,
     }
     (Path(env["SIGNOFF_DIR"]) / "model_record.json").write_text(json.dumps(record))
+
+    trained = logic_training(params, Path(env["SIGNOFF_DIR"]) / "logic")
+    for key in ("dqs_code", "gate_ui", "count_pu", "count_pd", "flagged"):
+        print(f"logic_{key} = {int(trained[key])}")
+    print("# logic read errors by dqs code: " + " ".join(str(count) for count in trained["trace"]))
+    problems = training_mismatches(trained, kept["counts"])
+    if problems:
+        raise BenchError("; ".join(problems))
 
 
 if __name__ == "__main__":

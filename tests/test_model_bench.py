@@ -8,6 +8,7 @@ import pytest
 
 import model_bench as bench
 from model import table
+from model.plant import NOMINAL, PlantError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -75,3 +76,25 @@ def test_bench_without_its_environment_fails():
                          capture_output=True, text=True, timeout=120)
     assert run.returncode != 0
     assert "missing environment" in run.stderr
+
+
+def test_logic_counts_are_checked_against_the_search():
+    trained = {"count_pu": 73, "count_pd": 74, "flagged": 0}
+    assert bench.training_mismatches(trained, {"pu": 73, "pd": 74}) == []
+    # unequal counts in both orders, on each side
+    assert len(bench.training_mismatches(trained, {"pu": 74, "pd": 74})) == 1
+    assert len(bench.training_mismatches(trained, {"pu": 73, "pd": 73})) == 1
+    assert len(bench.training_mismatches(dict(trained, count_pd=75), {"pu": 73, "pd": 74})) == 1
+    assert "flags" in bench.training_mismatches(dict(trained, flagged=1), {"pu": 73, "pd": 74})[0]
+    with pytest.raises(bench.BenchError):
+        bench.training_mismatches(dict(trained, flagged=None), {"pu": 73, "pd": 74})
+    with pytest.raises(KeyError):
+        bench.training_mismatches({"count_pu": 73}, {"pu": 73, "pd": 74})
+
+
+def test_logic_training_needs_every_plant_parameter(tmp_path):
+    params = dict(NOMINAL["tt"])
+    del params["gate_ps"]
+    with pytest.raises(PlantError):
+        bench.logic_training(params, tmp_path)
+    assert not any(tmp_path.iterdir())
