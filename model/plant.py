@@ -18,19 +18,21 @@ KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", 
 # Stand-ins until the model bench supplies these dicts from block simulations.
 # Counts are the zcal bench's schematic runs with the k = 400 mirrors
 # (75/77 at tt, 86/96 at ss, 65/64 at ff), put half a unit above the count
-# found. DQS steps are 39, 43 and 35 ps, inside the 35 to 43 ps
-# of the delay line runs. Strobe less DQ at code 0 is the first lane's -277 ps
-# at tt and -287 ps at ss, and an assumed -270 ps at ff, which puts the eye
-# near code 15 of 32 at typical. The eye widths lie in the 0.55 to 0.8 UI of
-# the read timing budget. Gate delays are assumed.
+# found. The typical read timing (strobe, DQ and gate delays, read eye) is the
+# model bench's own characterisation at tt_025C_1v80 on commit b16ee53, whose
+# delays run from the DRAM pin through the channel. At ss and ff the DQS steps
+# are 43 and 35 ps from the delay line runs, strobe less DQ at code 0 is the
+# first lane's -287 ps at ss and an assumed -270 ps at ff, the eye widths lie
+# in the 0.55 to 0.8 UI of the read timing budget, and the gate delays are
+# assumed.
 NOMINAL = {
     "tt": {
         "corner": "tt_025C_1v80",
         "count_pu": 75.5, "count_pd": 77.5,
-        "strobe_code0_ps": 900.0, "strobe_code31_ps": 900.0 + 31 * 39.0,
-        "dq_ps": 1177.0, "dq_code": 9,
-        "read_eye_ui": 0.70,
-        "gate_ps": 900.0,
+        "strobe_code0_ps": 9794.7, "strobe_code31_ps": 10892.5,
+        "dq_ps": 10089.8, "dq_code": 9,
+        "read_eye_ui": 0.929,
+        "gate_ps": 4668.4,
     },
     "ss": {
         "corner": "ss_125C_1v71",

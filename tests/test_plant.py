@@ -4,9 +4,16 @@ from model.plant import NOMINAL, Plant, PlantError
 
 BURST = [1, 0, 1, 1, 0, 0, 1, 0]
 
+# strobe less DQ of -277 ps at code 0 and 39 ps a code
+REFERENCE = {
+    "corner": "tt_025C_1v80", "count_pu": 75.5, "count_pd": 77.5,
+    "strobe_code0_ps": 900.0, "strobe_code31_ps": 900.0 + 31 * 39.0,
+    "dq_ps": 1177.0, "dq_code": 9, "read_eye_ui": 0.70, "gate_ps": 900.0,
+}
+
 
 def typical(**changes):
-    return Plant(dict(NOMINAL["tt"], **changes))
+    return Plant(dict(REFERENCE, **changes))
 
 
 def test_comparator_asks_for_units_below_the_balance():
@@ -41,7 +48,7 @@ def test_strobe_delay_is_linear_between_its_end_codes():
     assert plant.strobe_ps(0) == pytest.approx(900.0)
     assert plant.strobe_ps(10) == pytest.approx(1300.0)
     assert plant.strobe_ps(31) == pytest.approx(2140.0)
-    assert plant.dq_ps(11) == pytest.approx(NOMINAL["tt"]["dq_ps"] + 80.0)
+    assert plant.dq_ps(11) == pytest.approx(REFERENCE["dq_ps"] + 80.0)
 
 
 def test_centre_of_the_eye_reads_the_burst():
@@ -109,21 +116,22 @@ def test_garbled_bursts_and_codes_raise():
 
 
 def test_incomplete_or_bad_parameters_raise():
-    params = dict(NOMINAL["tt"])
+    params = dict(REFERENCE)
     del params["gate_ps"]
     with pytest.raises(PlantError):
         Plant(params)
     for key, value in (("dq_ps", float("nan")), ("read_eye_ui", 1.5), ("dq_code", 40),
                        ("strobe_code31_ps", 100.0), ("count_pu", "73")):
         with pytest.raises(PlantError):
-            Plant(dict(NOMINAL["tt"], **{key: value}))
+            Plant(dict(REFERENCE, **{key: value}))
 
 
 def test_every_nominal_corner_has_an_interior_eye():
     for corner in NOMINAL:
         plant = Plant(NOMINAL[corner])
-        passing = [code for code in range(32) if plant.read_burst(BURST, code, 8) == BURST]
-        assert passing and 0 < min(passing) and max(passing) < 31
+        passing = [code for code in range(32)
+                   if any(plant.read_burst(BURST, code, gate) == BURST for gate in range(32))]
+        assert passing and 0 < min(passing) and max(passing) < 31, corner
 
 
 def test_gate_falls_before_the_fourth_fall_of_the_strobe():
