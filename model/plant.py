@@ -4,7 +4,7 @@ UI_PS = 625.0
 PREAMBLE_UI = 6
 FIRST_EDGE_UI = 8
 BURST = 8
-GATE_UI = 10
+GATE_UI = 4
 
 # the gate must open this long before a strobe edge to pass it whole
 GATE_SETUP_PS = 100.0
@@ -18,19 +18,21 @@ KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", 
 # Stand-ins until the model bench supplies these dicts from block simulations.
 # Counts are the zcal bench's schematic runs with the k = 400 mirrors
 # (75/77 at tt, 86/96 at ss, 65/64 at ff), put half a unit above the count
-# found. DQS steps are 39, 43 and 35 ps, inside the 35 to 43 ps
-# of the delay line runs. Strobe less DQ at code 0 is the first lane's -277 ps
-# at tt and -287 ps at ss, and an assumed -270 ps at ff, which puts the eye
-# near code 15 of 32 at typical. The eye widths lie in the 0.55 to 0.8 UI of
-# the read timing budget. Gate delays are assumed.
+# found. The typical read timing (strobe, DQ and gate delays, read eye) is the
+# model bench's own characterisation at tt_025C_1v80 on commit b16ee53, whose
+# delays run from the DRAM pin through the channel. At ss and ff the DQS steps
+# are 43 and 35 ps from the delay line runs, strobe less DQ at code 0 is the
+# first lane's -287 ps at ss and an assumed -270 ps at ff, the eye widths lie
+# in the 0.55 to 0.8 UI of the read timing budget, and the gate delays are
+# assumed.
 NOMINAL = {
     "tt": {
         "corner": "tt_025C_1v80",
         "count_pu": 75.5, "count_pd": 77.5,
-        "strobe_code0_ps": 900.0, "strobe_code31_ps": 900.0 + 31 * 39.0,
-        "dq_ps": 1177.0, "dq_code": 9,
-        "read_eye_ui": 0.70,
-        "gate_ps": 900.0,
+        "strobe_code0_ps": 9794.7, "strobe_code31_ps": 10892.5,
+        "dq_ps": 10089.8, "dq_code": 9,
+        "read_eye_ui": 0.929,
+        "gate_ps": 4668.4,
     },
     "ss": {
         "corner": "ss_125C_1v71",
@@ -69,7 +71,8 @@ class Plant:
 
     Flags set by a testbench: zq ('open', 'short' or None), dqs_missing,
     dq_stuck (0, 1 or None) and bias_on, which follows en_ref because the
-    delay lines are biased from the ZQ reference.
+    delay lines are biased from the ZQ reference. gate_length is the run of
+    gate bits in UI.
     """
 
     def __init__(self, params):
@@ -90,6 +93,7 @@ class Plant:
         self.dqs_missing = False
         self.dq_stuck = None
         self.bias_on = True
+        self.gate_length = GATE_UI
 
     def step_ps(self):
         return (self.params["strobe_code31_ps"] - self.params["strobe_code0_ps"]) / 31
@@ -137,9 +141,26 @@ class Plant:
         dq = self.dq_ps(dq_code)
         edges = [(FIRST_EDGE_UI + k) * UI_PS + strobe for k in range(BURST)]
         opened = gate_ui * UI_PS + self.params["gate_ps"]
-        closed = (gate_ui + GATE_UI) * UI_PS + self.params["gate_ps"]
+        lowered = (gate_ui + self.gate_length) * UI_PS + self.params["gate_ps"]
+
+        # an open gate on the undriven pair lets in one stray edge of each sense
         stray = opened < PREAMBLE_UI * UI_PS + strobe
-        passed = [opened + GATE_SETUP_PS <= t < closed for t in edges]
+        passing = [k for k in range(BURST) if stray or opened + GATE_SETUP_PS <= edges[k]]
+        if not stray and (not passing or edges[passing[0]] >= lowered):
+            # the gate fell before any strobe edge reached it
+            passing = []
+
+        # stbuf closes after the fourth fall it counts, a stray one included
+        falls = [k for k in passing if k % 2]
+        counted = 3 if stray else 4
+        if len(falls) >= counted:
+            last = falls[counted - 1]
+            passing = [k for k in passing if k <= last]
+            # a gate still high then keeps the strobe open, and the stray edges after
+            # the postamble shift the words of the next read at this gate
+            if lowered > edges[last]:
+                stray = True
+        passed = [k in passing for k in range(BURST)]
 
         def sample(k):
             position = (edges[k] - FIRST_EDGE_UI * UI_PS - dq) / UI_PS
@@ -160,7 +181,6 @@ class Plant:
         for parity in (0, 1):
             seen = [k for k in range(parity, BURST, 2) if passed[k]]
             if stray:
-                # an open gate on the undriven pair lets in one stray edge of each sense
                 word = [1 - bits[parity]] + [sample(k) for k in seen[:3]]
             elif len(seen) == BURST // 2:
                 word = [sample(k) for k in seen]

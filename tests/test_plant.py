@@ -4,9 +4,16 @@ from model.plant import NOMINAL, Plant, PlantError
 
 BURST = [1, 0, 1, 1, 0, 0, 1, 0]
 
+# strobe less DQ of -277 ps at code 0 and 39 ps a code
+REFERENCE = {
+    "corner": "tt_025C_1v80", "count_pu": 75.5, "count_pd": 77.5,
+    "strobe_code0_ps": 900.0, "strobe_code31_ps": 900.0 + 31 * 39.0,
+    "dq_ps": 1177.0, "dq_code": 9, "read_eye_ui": 0.70, "gate_ps": 900.0,
+}
+
 
 def typical(**changes):
-    return Plant(dict(NOMINAL["tt"], **changes))
+    return Plant(dict(REFERENCE, **changes))
 
 
 def test_comparator_asks_for_units_below_the_balance():
@@ -41,7 +48,7 @@ def test_strobe_delay_is_linear_between_its_end_codes():
     assert plant.strobe_ps(0) == pytest.approx(900.0)
     assert plant.strobe_ps(10) == pytest.approx(1300.0)
     assert plant.strobe_ps(31) == pytest.approx(2140.0)
-    assert plant.dq_ps(11) == pytest.approx(NOMINAL["tt"]["dq_ps"] + 80.0)
+    assert plant.dq_ps(11) == pytest.approx(REFERENCE["dq_ps"] + 80.0)
 
 
 def test_centre_of_the_eye_reads_the_burst():
@@ -109,18 +116,46 @@ def test_garbled_bursts_and_codes_raise():
 
 
 def test_incomplete_or_bad_parameters_raise():
-    params = dict(NOMINAL["tt"])
+    params = dict(REFERENCE)
     del params["gate_ps"]
     with pytest.raises(PlantError):
         Plant(params)
     for key, value in (("dq_ps", float("nan")), ("read_eye_ui", 1.5), ("dq_code", 40),
                        ("strobe_code31_ps", 100.0), ("count_pu", "73")):
         with pytest.raises(PlantError):
-            Plant(dict(NOMINAL["tt"], **{key: value}))
+            Plant(dict(REFERENCE, **{key: value}))
 
 
 def test_every_nominal_corner_has_an_interior_eye():
     for corner in NOMINAL:
         plant = Plant(NOMINAL[corner])
-        passing = [code for code in range(32) if plant.read_burst(BURST, code, 8) == BURST]
-        assert passing and 0 < min(passing) and max(passing) < 31
+        passing = [code for code in range(32)
+                   if any(plant.read_burst(BURST, code, gate) == BURST for gate in range(32))]
+        assert passing and 0 < min(passing) and max(passing) < 31, corner
+
+
+def test_gate_falls_before_the_fourth_fall_of_the_strobe():
+    # code 15: a 4 UI gate from 7 UI + 900 ps is low at 11 UI + 900 ps, before the last fall at 15 UI + 1485 ps
+    plant = typical()
+    assert plant.gate_length == 4
+    assert plant.read_burst(BURST, 15, 7) == BURST
+    assert plant.read_burst(BURST, 15, 8) == BURST
+
+
+def test_gate_still_high_at_the_close_lets_stray_edges_through():
+    # a 10 UI gate from 7 UI + 900 ps is still high at the last fall, so the strobe runs on
+    plant = typical()
+    plant.gate_length = 10
+    captured = plant.read_burst(BURST, 15, 7)
+    assert captured[2::2] == BURST[0:6:2]
+    assert captured[0] == 1 - BURST[0]
+    assert captured[3::2] == BURST[1:7:2]
+
+
+def test_gate_low_before_the_first_strobe_edge_captures_nothing():
+    # a 1 UI gate from 7 UI + 900 ps falls at 8 UI + 900 ps, before the first rise at 8 UI + 1485 ps
+    plant = typical()
+    plant.gate_length = 1
+    assert plant.read_burst(BURST, 15, 7) == [None] * 8
+    plant.gate_length = 2
+    assert plant.read_burst(BURST, 15, 7) == BURST
