@@ -1,7 +1,6 @@
 dqs_delay: strobe path delay over the 32 codes of dly
 
-.param cdq=9
-.param swing=0.15 tedge=333p tstart=1.5n
+.param swing=0.15 tedge=333p tstart=0.3n
 
 * supplies and reference
 vddq vddq 0 {vddq}
@@ -14,19 +13,15 @@ cpin zq 0 0.25p
 cboard zq 0 5p
 xzq vddq 0 zq en 0 pbias pcas nbias ncas dbias zq_ref
 
-* strobe pair, 800 MHz from tstart, driven low before it
-* The pads are their 250 fF and 200 ohm here, because two pad_esd instances on the pair
-* stop this transient within 30 ps (time step too small).
+* strobe pair, low from the start, then 800 MHz from tstart
 vsp sp 0 pulse({vddq/2-swing} {vddq/2+swing} {tstart-tedge/2} {tedge} {tedge} {625p-tedge} 1.25n)
 vsn sn 0 pulse({vddq/2+swing} {vddq/2-swing} {tstart-tedge/2} {tedge} {tedge} {625p-tedge} 1.25n)
 rsp sp padp 50
 rsn sn padn 50
-cpp padp 0 250f
-cpn padn 0 250f
-rep padp corep 200
-ren padn coren 200
+xpadp vddq 0 padp corep pad_esd
+xpadn vddq 0 padn coren pad_esd
 
-* strobe path
+* strobe path as in the dqs path
 xrx vddq 0 corep coren en rxo dqs_rx
 vk4 k4 0 0
 vk3 k3 0 0
@@ -34,30 +29,33 @@ vk2 k2 0 0
 vk1 k1 0 0
 vk0 k0 0 0
 xdly vdd 0 rxo dbias k4 k3 k2 k1 k0 dlo dly
-* gate opened in the preamble, so that the strobe latch starts from a defined state
-vgate gate 0 pwl(0 0 1n 0 1.1n {vdd})
+* gate opened and des4 reset released before the first strobe edge
+vgate gatex 0 pwl(0 0 0.1n 0 0.15n {vdd})
+rgate gatex gate 300
+vrst rstx 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
+rrst rstx rst 300
 xst vdd 0 dlo gate st stb stbuf
-cw_st st 0 10f
-cw_stb stb 0 10f
+cw_rxo rxo 0 10f
+cw_st st 0 20f
+cw_stb stb 0 20f
 
 * data bit, 1010 from tstart, twice the strobe swing against vref
 vdq sq 0 pulse({vddq/2-2*swing} {vddq/2+2*swing} {tstart-tedge/2} {tedge} {tedge} {625p-tedge} 1.25n)
 rdq sq dqpad 50
-cpq dqpad 0 250f
-req dqpad coreq 200
-xrq vddq 0 coreq vref en rqo dq_rx
-vq4 q4 0 {floor(cdq/16)*vdd}
-vq3 q3 0 {(floor(cdq/8)-2*floor(cdq/16))*vdd}
-vq2 q2 0 {(floor(cdq/4)-2*floor(cdq/8))*vdd}
-vq1 q1 0 {(floor(cdq/2)-2*floor(cdq/4))*vdd}
-vq0 q0 0 {(cdq-2*floor(cdq/2))*vdd}
-xdq vdd 0 rqo dbias q4 q3 q2 q1 q0 dqd dly
-cw_dqd dqd 0 15f
+xpadq vddq 0 dqpad coreq pad_esd
 
-* samplers as in the lane
+* dq receiver, samplers and both des4 on st and stb as in the read path
+* The dly copy of the dq path is left out to halve the cost of a run, so its delay at the fixed
+* code is taken from the strobe's own line (rxo to dlo) at that code.
+xrq vddq 0 coreq vref en dqd dq_rx
+cw_dqd dqd 0 15f
 xsr vdd 0 dqd vref st sr srb sampler
 xsf vdd 0 dqd vref stb sf sfb sampler
+xdr vdd 0 sr st rst qr3 qr2 qr1 qr0 ck4r des4
+xdf vdd 0 sf stb rst qf3 qf2 qf1 qf0 ck4f des4
 
+* the operating point needs gmin stepping in every run, so the direct attempt is skipped
+.options noopiter
 
 .control
 set num_threads=1
@@ -67,6 +65,12 @@ let dqr = 0
 let dqf = 0
 let rxr = 0
 let rxf = 0
+let win = 0
+let wout = 0
+let lnr = 0
+let lnf = 0
+* fixed dq code
+let cdq = 9
 op
 let vd = v(vdd)
 let hd = vd/2
@@ -76,7 +80,9 @@ set hd = $&hd
 set hq = $&hq
 destroy all
 
-* the code moves by alter, so the deck is parsed once
+* the code moves by alter, so the deck is parsed once; a run ends after the
+* second falling edge has left the line at the slowest corner's delay for its code,
+* with 20 ps steps that read delays within about 8 ps and steps within 1 ps of 10 ps steps
 let c = 0
 while c < 32
   let b4 = floor(c/16)*$vd
@@ -89,7 +95,8 @@ while c < 32
   alter vk2 = $&b2
   alter vk1 = $&b1
   alter vk0 = $&b0
-  tran 10p 7.2n
+  let tstop = 4.2e-9 + c*27e-12
+  tran 20p $&tstop
   let tpr = -1
   let tpf = -1
   let tsr = -1
@@ -110,14 +117,39 @@ while c < 32
     let tof = -1
     meas tran tdr when v(dqpad)=$hq rise=2
     meas tran tdf when v(dqpad)=$hq fall=2
-    meas tran tqr when v(dqd)=$hd rise=2
-    meas tran tqf when v(dqd)=$hd fall=2
+    meas tran tqr when v(dqd)=$hq rise=2
+    meas tran tqf when v(dqd)=$hq fall=2
     meas tran tor when v(rxo)=$hq rise=2
     meas tran tof when v(rxo)=$hq fall=2
     let dqr = (tqr - tdr)*1e12
     let dqf = (tqf - tdf)*1e12
     let rxr = (tor - tpr)*1e12
     let rxf = (tof - tpf)*1e12
+  end
+  if c = cdq
+    let tlr = -1
+    let tlf = -1
+    let tor = -1
+    let tof = -1
+    meas tran tor when v(rxo)=$hq rise=2
+    meas tran tof when v(rxo)=$hq fall=2
+    meas tran tlr when v(dlo)=$hd rise=2
+    meas tran tlf when v(dlo)=$hd fall=2
+    let lnr = (tlr - tor)*1e12
+    let lnf = (tlf - tof)*1e12
+  end
+  * first pulse after the low preamble, at the pads and on st
+  if c = 31
+    let tp1r = -1
+    let tp1f = -1
+    let ts1r = -1
+    let ts1f = -1
+    meas tran tp1r when vdqs=0 rise=1
+    meas tran tp1f when vdqs=0 fall=1
+    meas tran ts1r when v(st)=$hd rise=1
+    meas tran ts1f when v(st)=$hd fall=1
+    let win = (tp1f - tp1r)*1e12
+    let wout = (ts1f - ts1r)*1e12
   end
   let r = rise[c]
   let f = fall[c]
@@ -144,17 +176,19 @@ let range = range_r
 if range_f < range
   let range = range_f
 end
-let rfd = abs(rise[31] - fall[31])
+let rfd0 = abs(rise[0] - fall[0])
+let rfd31 = abs(rise[31] - fall[31])
 let window = range/625
 let code0 = (rise[0] + fall[0])/2
-let dq = (dqr + dqf)/2
+let dq = (dqr + dqf + lnr + lnf)/2
 let rel0 = (rise[0] + fall[0])/2 - dq
 let rel15 = (rise[15] + fall[15])/2 - dq
 let rel16 = (rise[16] + fall[16])/2 - dq
 let rel31 = (rise[31] + fall[31])/2 - dq
 let rxdcd = rxf - rxr
+let pulse_err = (wout - win)/win*100
 
-* a missed measurement leaves a delay at zero or below, so no figure is printed for it
+* a missed measurement leaves a delay or width at zero or below, so no figure is printed for it
 let ok = 1
 if minimum(rise) <= 0
   let ok = 0
@@ -168,17 +202,30 @@ end
 if dqf <= 0
   let ok = 0
 end
+if lnr <= 0
+  let ok = 0
+end
+if lnf <= 0
+  let ok = 0
+end
 if rxr <= 0
   let ok = 0
 end
 if rxf <= 0
   let ok = 0
 end
+if win <= 0
+  let ok = 0
+end
+if wout <= 0
+  let ok = 0
+end
 if ok = 1
   echo "max_step_ps = $&smax"
   echo "min_step_ps = $&smin"
   echo "range_ps = $&range"
-  echo "rise_fall_diff_ps = $&rfd"
+  echo "rise_fall_code0_ps = $&rfd0"
+  echo "rise_fall_code31_ps = $&rfd31"
   echo "window_ui = $&window"
   echo "code0_ps = $&code0"
   echo "dq_path_ps = $&dq"
@@ -187,6 +234,9 @@ if ok = 1
   echo "rel_code16_ps = $&rel16"
   echo "rel_code31_ps = $&rel31"
   echo "rx_dcd_ps = $&rxdcd"
+  echo "pulse_in_ps = $&win"
+  echo "pulse_out_ps = $&wout"
+  echo "pulse_error_pct = $&pulse_err"
 else
   echo "dqs_delay: a delay measurement failed"
 end

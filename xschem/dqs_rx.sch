@@ -17,23 +17,23 @@ C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ns}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {w: 5 mV offset sigma} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN2 W=12.8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MN2 W=8.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=dqsb}
 C {lab_pin.sym} 280 -30 0 1 {name=l6 lab=o1}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=ns}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=vss}
-T {w: 1.6x MN1, offset about 30 mV so an idle pair reads low} 300 40 0 0 0.2 0.2 {}
+T {w: as MN1, no built-in offset} 300 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MP1 W=16.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l9 lab=dqs}
 C {lab_pin.sym} 540 30 0 1 {name=l10 lab=vb}
 C {lab_pin.sym} 540 -30 0 1 {name=l11 lab=ps}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP2 W=10.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 780 0 0 0 {name=MP2 W=16.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 0 0 0 {name=l13 lab=dqsb}
 C {lab_pin.sym} 800 30 0 1 {name=l14 lab=o1}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=ps}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vddq}
-T {w: MP1 / 1.6, same offset} 820 40 0 0 0.2 0.2 {}
+T {w: as MP1} 820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN3 W=8.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 0 {name=l17 lab=vb}
 C {lab_pin.sym} 1060 -30 0 1 {name=l18 lab=ns}
@@ -71,17 +71,17 @@ C {lab_pin.sym} 2580 0 0 0 {name=l41 lab=en}
 C {lab_pin.sym} 2620 -30 0 1 {name=l42 lab=enb}
 C {lab_pin.sym} 2620 30 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2860 0 0 0 {name=MPO1 W=0.92 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2860 0 0 0 {name=MPO1 W=1.45 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 0 0 0 {name=l45 lab=o1}
 C {lab_pin.sym} 2880 30 0 1 {name=l46 lab=o2}
 C {lab_pin.sym} 2880 -30 0 1 {name=l47 lab=vddq}
 C {lab_pin.sym} 2880 0 0 1 {name=l48 lab=vddq}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNO1 W=2.2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNO1 W=1.55 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l49 lab=o1}
 C {lab_pin.sym} 20 170 0 1 {name=l50 lab=o2}
 C {lab_pin.sym} 20 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l52 lab=vss}
-T {first inverter skewed low: sets equal rise and fall delay} -400 340 0 0 0.2 0.2 {}
+T {first inverter trips at the level where the pair balances} -400 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPO2 W=4.0 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 200 0 0 {name=l53 lab=o2}
 C {lab_pin.sym} 280 230 0 1 {name=l54 lab=out}
