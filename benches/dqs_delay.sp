@@ -1,6 +1,6 @@
 dqs_delay: strobe path delay over the 32 codes of dly
 
-.param swing=0.15 tedge=333p tstart=0.3n
+.param swing=0.15 tedge=333p tstart=0.2n
 
 * supplies and reference
 vddq vddq 0 {vddq}
@@ -30,9 +30,9 @@ vk1 k1 0 0
 vk0 k0 0 0
 xdly vdd 0 rxo dbias k4 k3 k2 k1 k0 dlo dly
 * gate opened and des4 reset released before the first strobe edge
-vgate gatex 0 pwl(0 0 0.1n 0 0.15n {vdd})
+vgate gatex 0 pwl(0 0 0.05n 0 0.1n {vdd})
 rgate gatex gate 300
-vrst rstx 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
+vrst rstx 0 pwl(0 {vdd} 0.05n {vdd} 0.1n 0)
 rrst rstx rst 300
 xst vdd 0 dlo gate st stb stbuf
 cw_rxo rxo 0 10f
@@ -69,8 +69,9 @@ let win = 0
 let wout = 0
 let lnr = 0
 let lnf = 0
+let tlast = 0
 * fixed dq code
-let cdq = 9
+let cdq = 5
 op
 let vd = v(vdd)
 let hd = vd/2
@@ -80,9 +81,10 @@ set hd = $&hd
 set hq = $&hq
 destroy all
 
-* the code moves by alter, so the deck is parsed once; a run ends after the
-* second falling edge has left the line at the slowest corner's delay for its code,
-* with 20 ps steps that read delays within about 8 ps and steps within 1 ps of 10 ps steps
+* The code moves by alter, so the deck is parsed once. A run ends 150 ps after the time
+* at which the previous code's last measured edge reached st, so a step over 150 ps fails
+* its measurement. Steps of 20 ps read delays within about 8 ps and steps within 1 ps of
+* 10 ps steps.
 let c = 0
 while c < 32
   let b4 = floor(c/16)*$vd
@@ -95,7 +97,10 @@ while c < 32
   alter vk2 = $&b2
   alter vk1 = $&b1
   alter vk0 = $&b0
-  let tstop = 4.2e-9 + c*27e-12
+  let tstop = 4.1e-9
+  if c > 0
+    let tstop = tlast + 150e-12
+  end
   tran 20p $&tstop
   let tpr = -1
   let tpf = -1
@@ -106,6 +111,7 @@ while c < 32
   meas tran tpf when vdqs=0 fall=2
   meas tran tsr when v(st)=$hd rise=2
   meas tran tsf when v(st)=$hd fall=2
+  let tlast = tsf
   let rise[c] = (tsr - tpr)*1e12
   let fall[c] = (tsf - tpf)*1e12
   if c = 0
