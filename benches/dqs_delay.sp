@@ -34,7 +34,7 @@ vgate gatex 0 pwl(0 0 0.05n 0 0.1n {vdd})
 rgate gatex gate 300
 vrst rstx 0 pwl(0 {vdd} 0.05n {vdd} 0.1n 0)
 rrst rstx rst 300
-xst vdd 0 dlo gate st stb stbuf
+xst vdd 0 dlo gate dbias st stb stbuf
 cw_rxo rxo 0 10f
 cw_st st 0 20f
 cw_stb stb 0 20f

@@ -50,7 +50,7 @@ READ_DECKS = 2
 READ_START = 3e-9
 
 # dq delay code: the register field's reset value
-DQ_CODE_RESET = 9
+DQ_CODE_RESET = 5
 DQS_CODES = 32
 
 # the off calibration arrays' gate loads on the bias lines, from an ac run at tt

@@ -28,7 +28,7 @@ BENCH_OHM = 15e3
 ZQ_F = 5.25e-12
 
 # the read side's fixed DQ delay code, the reset value of its register field
-DQ_CODE = 9
+DQ_CODE = 5
 DQS_CODES = 32
 
 # pad sweep, wide enough for the clamps to show

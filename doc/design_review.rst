@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, and R2-1 to R2-5 from the second review, which was checked against the first transistor lane.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, and R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +20,18 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - DR-2
      - Speed ratios of 2.0 to 2.5 between corners take a 30 ps step to nearly 50 ps at the slow corner.
      - Serious
-     - The same reference-starved buffers, with a step of about 35 ps.
+     - The same reference-starved buffers. The step is about 22.5 ps at typical, with a slow-to-fast ratio of the mean step of about 1.2.
      - dqs_max_step, dqs_monotonic, dqs_range
    * - DR-3
      - Between reads the ODT parks DQS and DQS# at VDDQ/2, so stray edges fire the samplers and shift the capture.
      - Serious
-     - stbuf gates the strobes, dqs_rx has a built-in offset so an undriven pair reads low, and des4's divider is held in reset while the gate is closed.
-     - lane read with isolated bursts and undriven DQS between them, capture bench
+     - stbuf gates the strobes. The gate is opened by the gate word inside the driven preamble and closes itself after the burst's fourth falling edge, so an undriven pair never reaches the samplers. des4 resets itself while its strobe idles.
+     - capture_errors with a parked and ringing strobe between bursts, logic_failures (DQS missing)
    * - DR-4
      - Array mirrors left on after the search draw several mA and add 10 to 21 pJ/bit.
      - Serious
      - The mirrors and comparators are off after calibration, and the lane meters zq_ref and the arrays on VDDQ.
-     - zcal (i_cal_off_ua), write_energy
+     - zcal_off_current, write_energy, logic_failures (mirrors and comparators off after every search)
    * - DR-5
      - A linear 34 Ohm driver gives a 330 to 390 mV pattern eye at the slow corner against 350 mV.
      - Serious
@@ -46,22 +46,22 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - The reference loop slews for microseconds at start-up, so an immediate search ends at count 0, and array kicks disturb the shared gate.
      - Serious
      - Cascoded mirrors on their own decoupled gates, precharge before each compare, and a measured start-up wait.
-     - zcal (startup_ns at every corner)
+     - zq_ref_ready, zq_ref_phase_margin at every corner
    * - DR-8
      - A shorted ZQ is never switched off and the arrays carry tens of mA.
      - Serious
      - The reference current is limited and a flag drops the calibration enable.
-     - zcal with ZQ shorted and open
+     - zcal_flag_short, zcal_flag_open, zq_ref_current_limit, logic_calibration_fault
    * - DR-9
      - Strobe-domain logic at 800 MHz misses the flow's slow corner.
      - Serious
      - des4 deserialises 1:4 so the logic's strobe domain runs at 200 MHz.
-     - lane read through des4; flow rows not built yet
+     - lane read through des4; each des4 writes its own Gray-pointer FIFO in the logic (logic_failures). The flow rows are not built yet.
    * - DR-10
      - A self-seeded checker counts no data as no errors.
      - Serious
-     - The lane compares every read bit with the known data by position, with no alignment search. The logic's rule (127 bits after a non-zero seed with transitions) is not built yet.
-     - lane read rows; logic bench not built yet
+     - A code passes only when at least 127 bits were compared after a non-zero seed with transitions present. The lane also compares every read bit with the data sent, by position.
+     - logic_failures (DQ stuck at 0 and at 1, DQS missing), lane read rows
    * - DR-11
      - The 18 Ohm code overflows a 7-bit field and wraps.
      - Minor
@@ -71,12 +71,12 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - An interior run and a run cut at code 31 can tie.
      - Minor
      - dqs_centre prefers interior runs.
-     - logic bench, not built yet
+     - logic_failures (tied runs and an eye cut at code 31)
    * - DR-13
      - Loads on nodes of one polarity let the rise-fall difference reach 70 ps at code 31.
      - Minor
      - Each code loads both inverters of a buffer equally.
-     - dqs_delay (rise_fall_diff_ps)
+     - dqs_rise_fall_code0, dqs_rise_fall_code31
    * - DR-14
      - Signed VTT energy nets to almost nothing over PRBS7.
      - Minor
@@ -90,8 +90,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - DR-16
      - The replica fault was ambiguous.
      - Minor
-     - The unit's resistor is S times the slice's length, and the fault draws it at the slice's length.
-     - replica fault, not built yet
+     - The unit's resistor is S times the slice's length with S = 1. The fault draws one pull-up group's resistor at twice the slice's length.
+     - replica fault, caught by zpu_34
    * - R2-1
      - With an edge-aligned DQS the window's middle sits at the strobe path's fixed delay plus 15.5 steps, later than the first bit's centre, so every strobe edge sampled the next bit and a self-seeded checker accepted the shifted stream.
      - Serious
@@ -100,8 +100,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R2-2
      - The last falling DQS edge of a burst starts the decision on bit 7 and no edge follows, so the last word reached des4 stale or never.
      - Serious
-     - Each des4 captures on the falling edge of its own sampler's clock. stb falls when the gate closes in the postamble, which captures bit 7, and des4 delays the divider reset until after that capture.
-     - capture bench (isolated bursts at every corner), lane read with 16 isolated bursts
+     - Each des4 captures on the falling edge of its own sampler's clock. stb falls when stbuf closes itself after the fourth falling edge, which captures bit 7, and des4 resets only after its strobe has idled.
+     - capture_errors and capture_ck4_low at every corner, lane read rows
    * - R2-3
      - At the fast corner a shorted ZQ with the reference limited to twice 60 uA balanced near count 112, which is not flagged and halves the impedances.
      - Serious
@@ -111,9 +111,64 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - A failed recalibration that dropped en_ref stopped dbias and with it every read, although the held codes were valid.
      - Serious
      - After a failed calibration only en_cal drops and en_ref stays asserted. This is the rule for zcal_ctrl, and the model must return no strobe while en_ref is low.
-     - not built yet with the logic and the model (pending zcal_ctrl_failed_recal)
+     - logic_calibration_fault (ZQ open and shorted), logic_failures (failed recalibration while trained, reads continue)
    * - R2-5
      - The sampler rows belong to the models configuration, so a systematic offset from the drawn sampler's wiring would never be measured.
      - Serious
      - The sampler bench must run on the netlist extracted in the same run, with mismatch at every corner, once the sampler is drawn.
      - not built yet (pending sampler_layout)
+   * - R3-1
+     - At the slow corner, code 31, a lone 625 ps strobe pulse came out 414 ps wide and a 450 ps pulse was lost, because each node carried twice the load that the range needs.
+     - Serious
+     - The switched loads are 0.9/1.2 um gate-oxide devices instead of 1.5/1.2 um. The range is 638 to 783 ps and the pulse keeps its width within 4 to 5 %.
+     - dqs_pulse_width, dqs_range, dqs_max_step, dqs_monotonic at every corner
+   * - R3-2
+     - dqs_rx's built-in offset moved with corner and cost 40 ps of rise-fall difference at the slow corner.
+     - Serious
+     - A symmetric input pair and a first inverter that trips at the balance level. The gate alone keeps an idle pair from the samplers.
+     - dqs_rise_fall_code0, dqs_rise_fall_code31, capture_errors
+   * - R3-3
+     - The samplers see dq_rx's full-swing output, so the sampler rows said nothing of the read margin, and the offset bench averaged the two flip points.
+     - Serious
+     - An rx bench from the pad through dq_rx, the dly copy and a sampler, judged on the worse flip point with 30 mismatch samples, and a 25 mV overdrive after an opposite bit. dq_rx and the samplers have separate decoupled VREF branches.
+     - rx rows, sampler_offset (worse flip point)
+   * - R3-4
+     - The gate's closing edge captured bit 7 inside a 0.36 ns window at the slow corner, which the logic's 5 ns grid can't place.
+     - Serious
+     - stbuf closes itself a starved delay after the burst's fourth falling edge unless the gate input is still high. The logic opens it through a 4 UI gate word and a second ser8 in dqs_path.
+     - capture_errors, capture_ck4_low, capture_ck4_high at every corner, logic_failures (gate low before the fourth fall), lane read rows
+   * - R3-5
+     - The falling des4's word clock could have become a runt when the gate changed.
+     - Checked
+     - Both word clocks' low and high times are rows, held against the slow Liberty's minimum pulse width of sky130_fd_sc_hd__dfrtp_1 (0.464 ns) plus 100 ps.
+     - capture_ck4_low, capture_ck4_high
+   * - R3-6
+     - The write eye was measured without the DRAM's threshold, and the eye's midpoint sat 18 to 22 mV above VTT.
+     - Serious
+     - Height and width are taken about VREF. The driver half-slice is about 70 % kit poly on both sides, which holds the DC midpoint within 2.5 mV of VTT.
+     - zcal_midpoint, write_eye_height and write_eye_width at the slow corner, the eye tests of benches/measure.py
+   * - R3-7
+     - Benches that no row used never ran in CI, although the review table cited them.
+     - Serious
+     - Rows in signoff/ginzq.toml for every figure that covers a finding. The predrv bench measures in loops in which a failed measure fails the run.
+     - the rows named in this table
+   * - R3-8
+     - A lane corner took about 40 CPU minutes because the channel ladder forced a 10 ps step.
+     - Serious
+     - A lossless T line (rel=10) with the loss lumped in 32 sections, KLU, the idle arrays replaced by their gate loads, no read-timing decks, and codes from training before any deck starts.
+     - test_channel (pulse against the inverse FFT of S21 at a 25 ps step), lane.deck_cpu_s_per_ns, the CI run's time in the README
+   * - R3-9
+     - The 18 Ohm code clamped at 21.1 Ohm at the slow corner.
+     - Moderate
+     - A mirror ratio of 400 and a 1.4 times stronger slice, so every target from 18 to 50 Ohm fits over counts 50 to 115.
+     - test_table (every target over the unflagged counts), zcal_flag_nominal
+   * - R3-10
+     - The DQ code and the DQS code were typed into the lane at typical.
+     - Moderate
+     - The DQ code is a register field reset to 5. The DQS code and the gate come from the logic's training on the model at the lane's corner.
+     - lane read rows at every corner, logic_failures (DQ code register)
+   * - R3-11
+     - The delay bench used an ideal pad and no des4 loads.
+     - Moderate
+     - pad_esd on every pad and both des4 on st and stb.
+     - dqs_delay rows

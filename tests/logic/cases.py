@@ -27,7 +27,7 @@ TRAINING_CLOCKS = 20000
 RESET_OUTPUTS = {
     "prdata": None, "pready": 1, "pslverr": 0, "ser_d": 0, "cmd_write": 0, "oe": 0,
     "cmd_read": 0, "gate_d": 0, "odt": 0, "en_rx": 0, "pu_sel": 0, "pd_sel": 0,
-    "dq_code": 9, "dqs_code": 16, "en_ref": 0, "en_cal": 0, "zq_pre": 0, "cmp_clk": 0,
+    "dq_code": 5, "dqs_code": 16, "en_ref": 0, "en_cal": 0, "zq_pre": 0, "cmp_clk": 0,
     "cnt_pu": 0, "cnt_pd": 0, "trained": 0, "fault": 0,
 }
 
@@ -322,7 +322,7 @@ async def verify_good(h, status):
     h.check(h.plant.read_burst(burst, dqs_code, gate_ui, known(h.dut.dq_code)) == burst, "the chosen code does not read the model's burst")
     h.check(known(h.dut.trained) == 1 and known(h.dut.fault) == 0, "trained or fault pin wrong")
     dq_code = await h.apb.read(DQ_CODE)
-    h.check(dq_code == known(h.dut.dq_code) == 9, f"DQ code register {dq_code} is not its reset value 9")
+    h.check(dq_code == known(h.dut.dq_code) == 5, f"DQ code register {dq_code} is not its reset value 5")
     bits, _ = await h.traffic()
     return {"count_pu": count_pu, "count_pd": count_pd, "flagged": 0, **codes,
             "dqs_code": dqs_code, "gate_ui": gate_ui, "dq_code": known(h.dut.dq_code),
