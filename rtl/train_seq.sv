@@ -339,11 +339,25 @@ module train_seq #(
             if (phase == P_EVAL) begin
               phase <= P_FLUSH;
               phase_timer <= '0;
-              if (whole) begin
+              if (!measuring && whole && gate_try != 5'd0) begin
+                measuring <= 1'b1;
+                gate_last <= gate_try;
+                gate_try <= gate_try - 5'd1;
+                gate_ui <= gate_try - 5'd1;
+              end else if (whole || measuring) begin
+                // The latest capturing gate opens only just ahead of the setup time, so
+                // one UI earlier is kept when a full check there is clean. Opened before
+                // the driven preamble it lets in a stray edge, and the latest one stays.
                 state <= TRAFFIC;
                 step_timer <= '0;
                 trained <= 1'b1;
-                gate_good <= gate_try;
+                measuring <= 1'b0;
+                if (measuring && !(whole && all_pass)) begin
+                  gate_try <= gate_last;
+                  gate_ui <= gate_last;
+                  gate_good <= gate_last;
+                end else
+                  gate_good <= gate_try;
                 dqs_good <= dqs_code;
                 check_clear <= 1'b1;
                 engine_go <= 1'b1;

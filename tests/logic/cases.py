@@ -274,7 +274,11 @@ class Harness:
     def in_preamble(self, code, gate_ui):
         strobe = self.plant.strobe_ps(code)
         opened = gate_ui * UI_PS + self.plant.params["gate_ps"]
-        return PREAMBLE_UI * UI_PS + strobe <= opened <= FIRST_EDGE_UI * UI_PS + strobe - GATE_SETUP_PS
+        return PREAMBLE_UI * UI_PS + strobe <= opened < (PREAMBLE_UI + 1) * UI_PS + strobe
+
+    def latest_capturing(self, code, burst):
+        whole = [gate for gate in range(32) if None not in self.plant.read_burst(burst, code, gate)]
+        return max(whole) if whole else None
 
     def low_by_fourth_fall(self, code, gate_ui):
         lowered = (gate_ui + GATE_UI) * UI_PS + self.plant.params["gate_ps"]
@@ -316,9 +320,13 @@ async def verify_good(h, status):
     h.check(reference is not None and dqs_code == reference, f"DQS code {dqs_code}, the rule gives {reference}")
     h.check(all(entry["errors"] == 0 for entry in trace if entry["pass"]), "a passing code has errors")
     h.check(sum(passes) >= 5, f"only {sum(passes)} passing codes")
-    h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the preamble at code {dqs_code}")
-    h.check(h.low_by_fourth_fall(dqs_code, gate_ui), f"gate {gate_ui} still high at the fourth fall at code {dqs_code}")
     burst = [1, 0, 1, 1, 0, 0, 1, 0]
+    h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the first UI of the preamble at code {dqs_code}")
+    latest = h.latest_capturing(dqs_code, burst)
+    earlier = latest is not None and latest > 0 and h.plant.read_burst(burst, dqs_code, latest - 1) == burst
+    expected = latest - 1 if earlier else latest
+    h.check(gate_ui == expected, f"gate {gate_ui}, expected {expected} from the latest capturing {latest}")
+    h.check(h.low_by_fourth_fall(dqs_code, gate_ui), f"gate {gate_ui} still high at the fourth fall at code {dqs_code}")
     h.check(h.plant.read_burst(burst, dqs_code, gate_ui, known(h.dut.dq_code)) == burst, "the chosen code does not read the model's burst")
     h.check(known(h.dut.trained) == 1 and known(h.dut.fault) == 0, "trained or fault pin wrong")
     dq_code = await h.apb.read(DQ_CODE)
