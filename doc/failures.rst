@@ -33,6 +33,24 @@ Pad capacitance of the driver
 ESD diode to VDDQ
    The kit's p+/nwell diodes (pd2nw, in every variant) took 18 to 28 Newton iterations a time point in transient, so one pad_esd made a 2-ns transient take minutes, and two of them stopped the DQS bench with "time step too small". The primary and secondary clamps to VDDQ are gate-tied PMOS, whose drain junction clamps the pad. The pad metal estimate was raised so that pad and ESD remain 250 fF.
 
+Eye midpoint above VTT
+   The pull-up half-slice was about 25 % poly and the pull-down about 55 %, so at its level the pull-up fell further below its VDDQ/2 resistance than the pull-down. The DC midpoint into 60 Ohm to VTT was +8, +3 and +16 mV at tt, ss and ff. The half-slice is now about 70 % poly on both sides, and the midpoint is -1.0, -2.4 and -1.0 mV.
+
+18 Ohm out of reach
+   With a mirror ratio of 280 the 18 Ohm code at count 115 asked for 348 half-slices and clamped at 255. The ratio is now 400 and the half-slice 1.4 times stronger (about 2.9 kOhm), so every target from 18 to 50 Ohm fits over counts 50 to 115.
+
+Wide poly doubled the pad capacitance
+   0.69 um poly in the new half-slice gave 1.19 pF at the pad. 0.35 um poly brings it to 0.92 pF while driving and 1.07 pF at high impedance, against 0.64 pF before the rebalance. The rest of the increase comes from the wider drains.
+
+predrv bench at a stale code
+   The bench drove code 85, the 34 Ohm code before the slice was resized, which left its pad edges set by the driver's RC instead of the gates. The bench drives the slow corner's 34 Ohm codes and still prints code 85 without a row.
+
+Break before make traded against the pad edge
+   Widening the pull-up enable stack shortened the slow pad edge but took the gap to 1.6 ps at ff_125C_1v71. The pd0 pull-up stack sets the gap at the fast corners, about 3 ps for each 0.1 um there, and too narrow a stack took the slow cold pad edge to 80.0 ps.
+
+predrv pads after the driver rebalance
+   The dummy loads on groups 0 to 2 were still sized for the old 2 um and 0.75 um gates, so those groups ran early and gave 11.1 ps of group skew at the slow corner, and the gap was -4 ps at the crossed fast hot corner. The pads are now (8 - 2^k) times the new unit gate load, which gives about 1 ps of skew, and the enable stacks were retuned for a gap of at least 12.2 ps at all seven corners.
+
 Calibration
 -----------
 
@@ -55,7 +73,7 @@ Cascode lines slow after en_cal
    7.5 uA was charging about 40 pF, so pcas and ncas slewed for several microseconds. The cascode bias current is 120 uA.
 
 Search started early
-   The bias lines carry the gates of k=280 mirror outputs and settled after ZQ, so a search that waited only for ZQ returned counts 0 and 15. The bench waits for the slower of the measured ZQ and bias-line settling.
+   The bias lines carry the gates of the mirror outputs (k = 280 then, 400 now) and settled after ZQ, so a search that waited only for ZQ returned counts 0 and 15. The bench waits for the slower of the measured ZQ and bias-line settling.
 
 ZQ as the comparator reference
    A shorted ZQ pulled the reference to 0 V and the pull-up search stopped at 43 instead of saturating. The comparators use their own VDDQ/2 divider, gated by en_cal.
@@ -74,6 +92,15 @@ xhigh poly in the comparator
 
 Comparator too slow at the slow corner
    The decision slipped a cycle after a 20 mV step. The preamplifier load was halved and its current doubled.
+
+Arrays slow to switch off
+   About 200 pF of mirror gates on pbias at a ratio of 400, with a 1 um park PMOS, left 1.3 uA flowing 2 us after en_cal fell. Wider park devices bring it to 0.21 uA.
+
+Hot fast leakage
+   The comparators (2.0 uA) and the two mirrors (1.6 uA) leak 3.65 uA at ff_125C_1v71, so the bound on the current after calibration is 5 uA.
+
+Current limit at the slow cold corner
+   At ss_n40C_1v71 a shorted ZQ draws 123.7 uA, 2.06 times the reference, against a window of 2.8 to 3.8 times. The limit's bias is (VDDQ - VSG) / R in xhigh_po, whose temperature coefficient and the cold VSG pull it down. No fix has been tried, and the case is listed as open.
 
 Read path
 ---------
@@ -106,10 +133,37 @@ Regular-threshold StrongARM
    The internal nodes crossed 50 % at 240 to 300 ps at the slow corner. The input pair and cross-coupled NMOS are low-threshold devices with a wider tail.
 
 stbuf pass gate
-   A 1/1 um pass gate made stb 11 ps early at the slow corner, and 0.42/0.42 um left the falling edges 64 ps apart. 0.6/1.2 um keeps all four delays within 6 ps at every corner.
+   A 1/1 um pass gate made stb 11 ps early at the slow corner, and 0.42/0.42 um left the falling edges 64 ps apart. 0.6/1.2 um kept all four delays within 6 ps at every corner with the first loads. With the self-timed close and its dummy loads the st-stb skew is 2.8 to 8.0 ps over the seven corners.
 
 Sampler bench kickback
    With in driven through 200 Ohm and vref held by 2 pF, the tail swing kicked only one input and gave a fixed 22 mV offset. The bench drives both inputs through equal impedances.
+
+Delay-line loads twice the needed range
+   Four 1.5/1.2 um loads a node gave 1122 to 1223 ps of range where 560 ps was needed. The loaded nodes did not settle within a UI at the slow corner, so a lone 625 ps pulse came out of dly 414 ps wide and the lane lost the first strobe pulse at code 31. The loads are 0.9/1.2 um, which gives 638 to 783 ps of range and keeps the pulse within 4 to 5 % of its width.
+
+Receiver offset as a duty-cycle trim
+   The 1.6:1 input pair made an idle pair read low, and a skewed inverter trimmed the duty cycle back. The trim held only at typical (65 ps of rise-fall difference at the slow corner). A symmetric pair behind the old skewed inverter gave +50 and +73 ps. Both were removed, and the first inverter (1.45/1.55 um) trips at the balance level.
+
+Strobe receivers at the slow cold corner
+   At ss_n40C_1v71 dqs_rx's first stage swings only 0.71 to 1.02 V for a 300 mV strobe and its second edge never comes, so the delay bench has no figures there. The receivers before the R3-2 change failed the same way, and dq_rx shares the problem. The receivers need more gain at that corner, and the case is listed as open.
+
+Receiver duty cycle at the fast hot corner
+   The symmetric dqs_rx gives 28.5 ps of duty-cycle error at ff_125C_1v71, so the strobe path's rise-fall difference is 31 ps there against 20 ps. It is listed as open.
+
+stbuf counter on the wrong edge
+   The counter's clock phases were swapped, so it armed a UI early and the gate tried to close at the third fall, where a race reopened it. The counter is clocked from stb through one inverter, so it advances on stb's falling edges.
+
+Close path too slow
+   The self-timed close first ran through the open latch and then the enable gate, 610 ps from stb rise to stb fall at typical, just as the stray edge after the release arrived. The close now drives stb's enable directly with a larger driver, 339 ps at typical and 407 ps at the slow corner.
+
+des4 idle timer
+   The first sizing asserted reset 4 ns after the burst and released it after the first capture, so ck4r came a word late. A 2 um long NMOS, a 3 x 3 um MIM capacitor and a 1.5 um precharge device give about 1.3 ns, and the first strobe rise releases the reset directly.
+
+Capture errors at the slow cold corner
+   At ss_n40C_1v71 the falling des4 lost bit 3 in 2 to 8 of 40 bits, because its internal clock phases (1.68/0.84 um drivers on 36 pass gates and the timer load) came about 300 ps late against the early close. The phase drivers are 2.52/1.26 um, with 0 errors at all seven corners.
+
+Read gate without margin
+   Training kept the latest gate position that captures the first word, which opened the gate about 104 ps before the first strobe rise at typical. The final gate is now one UI earlier where a full data check there is clean (728 ps before the first rise at typical), and stays at the latest position where the earlier one would open before the driven preamble (the slow corner's model).
 
 Channel, model and benches
 --------------------------
@@ -132,5 +186,29 @@ Waveform reader read time as data
 Lane CPU time
    One deck carrying the write and the read took about 30 CPU seconds a nanosecond with both directions' transistors and three channel copies, so a 127-bit run each way would take hours. The lane runs a write deck and a read deck side by side, each with the transistors of its own direction.
 
-Lane read timing at the slow and fast corners
+Lane read timing at the slow and fast corners (first lane)
    The lane measures the strobe and DQ path delays with a 4-edge burst at codes 0 and 31 and pairs the k-th edge out with the k-th edge in. At the fast corner the DQ pin, undriven after the burst, rings across VDDQ/2 and adds crossings at the pin and at the receiver, so the pairing fails. At the slow corner the first strobe pulse after the preamble does not appear at the delay line's output at code 31 (the second does), so only one edge is seen. Either way the bench stops before the write and read decks, and the lane has no figures at those corners yet. The measurement has to take its edges inside the burst window and pair them by time, and the lost first pulse at code 31 has to be traced through dqs_rx and dly.
+
+Lane read timing at the slow and fast corners (mended)
+   The read-timing decks that paired edges at codes 0 and 31 are gone. The lane takes its DQS code and gate from the logic's training on the model of its corner, and the first pulse at code 31 is no longer lost (R3-1).
+
+Lane operating point
+   Dynamic gmin stepping, true gmin stepping and then source stepping took about 7000 Newton iterations, 28 % of a read deck's time at the fast corner. The decks skip gmin stepping, and source stepping finds the point in 1100 to 3000 iterations.
+
+Model bench shadowed the model package
+   A bench script named model.py in benches/ took the place of the model package wherever benches/ comes first on the path. The bench is benches/model_bench.py.
+
+Strobe range over 2 UI
+   At the slow corner the 32-code range of the old delay line was 1232 ps, and the first pulse at code 31 was lost, so pairing edges in order gave a range of 815 ps. The model pairs edges from the burst's last one backwards.
+
+Delay bench cost
+   32 runs of 7.2 ns at a 10 ps step with both dly copies passed 30 minutes at the fast corner under the load of the whole run. The bench steps at 20 ps, ends each code's run after its last measured edge and leaves the DQ path's dly copy out, which brings it to 6 to 8 CPU minutes a corner.
+
+Stray-edge case in the logic bench
+   The case that cuts the eye at code 31 first moved DQ the wrong way and put the eye at code 0. Its own guard failed it, and it now moves DQ 500 ps later.
+
+cocotb task cancellation
+   In cocotb 2.1, cancelling helper tasks at the end of a case made every case error, so the bench counted 15 failures. cocotb now ends the tasks itself.
+
+Loops in always_comb
+   Icarus 13 does not fully support constant selects of variables assigned by loops inside always_comb. Those loops are functions with continuous assignments.
