@@ -11,7 +11,7 @@ from cocotbext.apb import ApbBus, ApbMaster
 
 from logic import centre_of
 from model import table
-from model.plant import NOMINAL, UI_PS, GATE_SETUP_PS, PREAMBLE_UI, FIRST_EDGE_UI, Plant
+from model.plant import NOMINAL, UI_PS, GATE_SETUP_PS, GATE_UI, PREAMBLE_UI, FIRST_EDGE_UI, BURST, Plant
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -27,7 +27,7 @@ TRAINING_CLOCKS = 20000
 RESET_OUTPUTS = {
     "prdata": None, "pready": 1, "pslverr": 0, "ser_d": 0, "cmd_write": 0, "oe": 0,
     "cmd_read": 0, "gate_d": 0, "odt": 0, "en_rx": 0, "pu_sel": 0, "pd_sel": 0,
-    "dq_code": 9, "dqs_code": 16, "en_ref": 0, "en_cal": 0, "zq_pre": 0, "cmp_clk": 0,
+    "dq_code": 5, "dqs_code": 16, "en_ref": 0, "en_cal": 0, "zq_pre": 0, "cmp_clk": 0,
     "cnt_pu": 0, "cnt_pd": 0, "trained": 0, "fault": 0,
 }
 
@@ -168,8 +168,8 @@ class Harness:
                            and known(dut.pd_sel) == known(dut.u_logic.pd_odt), "read without the ODT codes")
         gate = [(words[i // 8] >> (i % 8)) & 1 for i in range(48)]
         ones = [i for i, bit in enumerate(gate) if bit]
-        if not self.check(ones and ones == list(range(ones[0], ones[0] + 10)),
-                          f"gate word is not one run of 10 UI: {ones}"):
+        if not self.check(ones and ones == list(range(ones[0], ones[0] + GATE_UI)),
+                          f"gate word is not one run of {GATE_UI} UI: {ones}"):
             return
         gate_ui = ones[0]
         self.reads += 1
@@ -274,7 +274,15 @@ class Harness:
     def in_preamble(self, code, gate_ui):
         strobe = self.plant.strobe_ps(code)
         opened = gate_ui * UI_PS + self.plant.params["gate_ps"]
-        return PREAMBLE_UI * UI_PS + strobe <= opened <= FIRST_EDGE_UI * UI_PS + strobe - GATE_SETUP_PS
+        return PREAMBLE_UI * UI_PS + strobe <= opened < (PREAMBLE_UI + 1) * UI_PS + strobe
+
+    def latest_capturing(self, code, burst):
+        whole = [gate for gate in range(32) if None not in self.plant.read_burst(burst, code, gate)]
+        return max(whole) if whole else None
+
+    def low_by_fourth_fall(self, code, gate_ui):
+        lowered = (gate_ui + GATE_UI) * UI_PS + self.plant.params["gate_ps"]
+        return lowered <= (FIRST_EDGE_UI + BURST - 1) * UI_PS + self.plant.strobe_ps(code)
 
 
 async def good_training(h, start_again_in="none"):
@@ -312,12 +320,17 @@ async def verify_good(h, status):
     h.check(reference is not None and dqs_code == reference, f"DQS code {dqs_code}, the rule gives {reference}")
     h.check(all(entry["errors"] == 0 for entry in trace if entry["pass"]), "a passing code has errors")
     h.check(sum(passes) >= 5, f"only {sum(passes)} passing codes")
-    h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the preamble at code {dqs_code}")
     burst = [1, 0, 1, 1, 0, 0, 1, 0]
+    h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the first UI of the preamble at code {dqs_code}")
+    latest = h.latest_capturing(dqs_code, burst)
+    earlier = latest is not None and latest > 0 and h.plant.read_burst(burst, dqs_code, latest - 1) == burst
+    expected = latest - 1 if earlier else latest
+    h.check(gate_ui == expected, f"gate {gate_ui}, expected {expected} from the latest capturing {latest}")
+    h.check(h.low_by_fourth_fall(dqs_code, gate_ui), f"gate {gate_ui} still high at the fourth fall at code {dqs_code}")
     h.check(h.plant.read_burst(burst, dqs_code, gate_ui, known(h.dut.dq_code)) == burst, "the chosen code does not read the model's burst")
     h.check(known(h.dut.trained) == 1 and known(h.dut.fault) == 0, "trained or fault pin wrong")
     dq_code = await h.apb.read(DQ_CODE)
-    h.check(dq_code == known(h.dut.dq_code) == 9, f"DQ code register {dq_code} is not its reset value 9")
+    h.check(dq_code == known(h.dut.dq_code) == 5, f"DQ code register {dq_code} is not its reset value 5")
     bits, _ = await h.traffic()
     return {"count_pu": count_pu, "count_pd": count_pd, "flagged": 0, **codes,
             "dqs_code": dqs_code, "gate_ui": gate_ui, "dq_code": known(h.dut.dq_code),
