@@ -52,6 +52,10 @@ xrv_rx vref vref_rx sky130_fd_pr__res_generic_po w=1 l=10 mult=1
 xcv_rx vref_rx 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mult=1
 xrv_s vref vref_s sky130_fd_pr__res_generic_po w=1 l=10 mult=1
 xcv_s vref_s 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
+* the overdrive row is judged without mismatch, so mismatch runs skip that transient
+vmm mm 0 {MC_MM_SWITCH}
+rmm mm 0 1meg
+
 xrx vddq 0 core vref_rx en_rx rxd dq_rx
 xdly vdd 0 rxd dbias q4 q3 q2 q1 q0 dqd dly
 xsr vdd 0 dqd vref_s st sr srb sampler
@@ -82,6 +86,8 @@ let lo_level = hq - full
 let up25 = hq + 0.025
 let down25 = hq - 0.025
 let hd = vd/2
+let mismatch = v(mm)
+set mismatch = $&mismatch
 set hq = $&hq
 set hd = $&hd
 set vd = $&vd
@@ -104,24 +110,27 @@ set delay = $&delay
 set skew = $&skew
 destroy all
 
-* overdrive: one bit 25 mV about vref between opposite full-swing bits, on either sampler
-* bits of 625 ps from 1 ns, ramps of 250 ps (150 ps 20-80 %) centred on the bit edges
+* overdrive: a bit 25 mV about vref right after an opposite full-swing bit, alone and followed by its
+* like, on either sampler; bits of 625 ps from 1 ns, ramps of 250 ps (150 ps 20-80 %) centred on the bit edges
+set errors = -1
+set missed = 0
+if $mismatch lt 0.5
 alter @vdq[pwl] = [ 0 $hi_level 1500p $hi_level 1750p $down25 2125p $down25 2375p $hi_level
-+ 3375p $hi_level 3625p $down25 4000p $down25 4250p $hi_level 4625p $hi_level
-+ 4875p $lo_level 5250p $lo_level 5500p $up25 5875p $up25 6125p $lo_level
-+ 7125p $lo_level 7375p $up25 7750p $up25 8000p $lo_level 20n $lo_level ]
++ 3375p $hi_level 3625p $down25 4625p $down25 4875p $hi_level 5875p $hi_level
++ 6125p $lo_level 7125p $lo_level 7375p $up25 7750p $up25 8000p $lo_level
++ 9000p $lo_level 9250p $up25 10250p $up25 10500p $lo_level 20n $lo_level ]
 * st rises in the centre of even bits and stb in the centre of odd bits, one path delay late
 let first = 1n + 312.5p + $delay - 25p
 alter @vst[pulse] = [ 0 $vd $&first 50p 50p 575p 1.25n ]
 alter @vstb[pulse] = [ $vd 0 $&first 50p 50p 575p 1.25n ]
-let stop = 8.75n + $delay
+let stop = 11.25n + $delay
 tran 5p $&stop 0 25p
-let expect = vector(12)
-compose expect values 1 0 1 1 0 1 0 1 0 0 1 0
+let expect = vector(16)
+compose expect values 1 0 1 1 0 0 1 1 0 0 1 0 0 1 1 0
 let errors = 0
 let missed = 0
 let bit = 0
-while bit < 12
+while bit < 16
   let t = 1n + (bit + 0.5)*625p + $delay + 450p
   let decision = -1
   if bit - 2*floor(bit/2) = 0
@@ -141,6 +150,7 @@ end
 set errors = $&errors
 set missed = $&missed
 destroy all
+end
 
 * offset: bisection on the levels that follow a full-swing low bit (a) and a full-swing high bit (b),
 * each held 2 ns and decided by the st sampler one path delay after 1.5 ns of it
@@ -205,10 +215,12 @@ let delay_ps = 1e12*$delay
 let skew_ps = 1e12*$skew
 echo "dq_path_ps = $&delay_ps"
 echo "dq_path_skew_ps = $&skew_ps"
-if $missed = 0
-  echo "overdrive_errors = $errors"
-else
-  echo "rx: an overdrive decision was not measured"
+if $mismatch lt 0.5
+  if $missed = 0
+    echo "overdrive_errors = $errors"
+  else
+    echo "rx: an overdrive decision was not measured"
+  end
 end
 if bounded * (1 - $lost) = 1
   echo "flip_up_mv = $&up_mv"
