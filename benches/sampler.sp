@@ -73,7 +73,12 @@ let hysteresis_mv = offset_up_mv - offset_down_mv
 
 * each flip must lie inside its ramp, after the step that sets the opposite decision
 let inside = (q_up gt 6n) * (q_up lt 81n) * (q_down gt 85n) * (q_down lt 160n)
-echo "resolve_ps = $&resolve_ps"
+* a step that is not resolved within the strobe's high phase leaves q for the ramp to move
+if resolve_ps lt 625
+  echo "resolve_ps = $&resolve_ps"
+else
+  echo "sampler: the 25 mV steps are not resolved in the strobe's high phase, so no resolution is printed"
+end
 if inside = 1
   echo "offset_up_mv = $&offset_up_mv"
   echo "offset_down_mv = $&offset_down_mv"

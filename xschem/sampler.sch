@@ -152,3 +152,10 @@ C {devices/capa.sym} 1100 800 0 0 {name=C4 m=1 value=1f}
 C {lab_pin.sym} 1100 770 0 0 {name=l99 lab=qb}
 C {lab_pin.sym} 1100 830 0 0 {name=l100 lab=vss}
 T {wire} 1120 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CK1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 170 0 0 {name=l101 lab=clk}
+C {lab_pin.sym} 1400 230 0 0 {name=l102 lab=in}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 200 0 0 {name=CK2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l103 lab=clk}
+C {lab_pin.sym} 1620 230 0 0 {name=l104 lab=vref}
+T {clock feedthrough cancels the kick of the tail on both inputs} 1400 260 0 0 0.2 0.2 {}
