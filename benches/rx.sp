@@ -52,10 +52,6 @@ xrv_rx vref vref_rx sky130_fd_pr__res_generic_po w=1 l=10 mult=1
 xcv_rx vref_rx 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mult=1
 xrv_s vref vref_s sky130_fd_pr__res_generic_po w=1 l=10 mult=1
 xcv_s vref_s 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
-* the overdrive row is judged without mismatch, so mismatch runs skip that transient
-vmm mm 0 {MC_MM_SWITCH}
-rmm mm 0 1meg
-
 xrx vddq 0 core vref_rx en_rx rxd dq_rx
 xdly vdd 0 rxd dbias q4 q3 q2 q1 q0 dqd dly
 xsr vdd 0 dqd vref_s st sr srb sampler
@@ -72,6 +68,10 @@ xn1 mid in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.2 nf=1
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 nf=1
 .ends inverters
+
+* the overdrive row is judged without mismatch, so mismatch runs skip that transient
+vmm mm 0 {MC_MM_SWITCH}
+rmm mm 0 1meg
 
 .control
 set num_threads=1
