@@ -126,12 +126,12 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - dqs_rx's built-in offset moved with corner and cost 40 ps of rise-fall difference at the slow corner.
      - Serious
      - A symmetric input pair and a first inverter that trips at the balance level. The gate alone keeps an idle pair from the samplers.
-     - dqs_rise_fall_code0, dqs_rise_fall_code31, capture_errors
+     - dqs_rise_fall_code0 and dqs_rise_fall_code31 (open in signoff/pending at tt and ff), capture_errors
    * - R3-3
      - The samplers see dq_rx's full-swing output, so the sampler rows said nothing of the read margin, and the offset bench averaged the two flip points.
      - Serious
      - An rx bench from the pad through dq_rx, the dly copy and a sampler, judged on the worse flip point with 30 mismatch samples, and a 25 mV overdrive after an opposite bit. dq_rx and the samplers have separate decoupled VREF branches.
-     - rx rows, sampler_offset (worse flip point)
+     - rx_offset and rx_overdrive (both open in signoff/pending), sampler_offset (worse flip point)
    * - R3-4
      - The gate's closing edge captured bit 7 inside a 0.36 ns window at the slow corner, which the logic's 5 ns grid can't place.
      - Serious

@@ -165,6 +165,12 @@ Capture errors at the slow cold corner
 Read gate without margin
    Training kept the latest gate position that captures the first word, which opened the gate about 104 ps before the first strobe rise at typical. The final gate is now one UI earlier where a full data check there is clean (728 ps before the first rise at typical), and stays at the latest position where the earlier one would open before the driven preamble (the slow corner's model).
 
+First read bit after the preamble
+   With the trained codes the lane reads 1 bit in 127 wrong at tt_025C_1v80 and at ss_125C_1v71. It is bit 0 of a burst that follows two UI of the opposite level on DQ: that bit reaches the sampler input only 464 ps wide, and the first strobe rise out of the 2 UI preamble reaches st about 90 ps later than the steady edges. The model's training centres the steady edges and does not see the first one, so the chosen code leaves 44 to 56 ps before the next DQ edge. The fix is open: either the strobe path loses its first-edge history, or the model measures the first edge and training centres on it.
+
+Strobe loads after the sampler change
+   The samplers gained two clock feedthrough capacitors (clk to in and to vref) to cancel their input kickback. They load st and stb, which stbuf's dummy loads do not match yet, and the strobe path's rise-fall difference rose to 25.5 and 28.9 ps at typical and the st-stb skew to 15.4 ps at the slow corner. The rows are listed as open.
+
 Channel, model and benches
 --------------------------
 
@@ -212,3 +218,9 @@ cocotb task cancellation
 
 Loops in always_comb
    Icarus 13 does not fully support constant selects of variables assigned by loops inside always_comb. Those loops are functions with continuous assignments.
+
+Rows without the corner's vdd
+   The predrv and zq_ref decks run from VDDQ alone, so signoff gave their rows no figure in the whole run and the pre-driver fault could not be judged. The rows now state that reason.
+
+Kit resistor overflow in gmin stepping
+   In one rx mismatch sample at typical, dynamic gmin stepping overflowed the body expression of a kit poly resistor in zq_ref. ngspice reported an error and then converged by true gmin stepping, but the error voids the run, so rx_offset has no figure. The deck has to reach its operating point without dynamic gmin stepping, as the lane's decks do.

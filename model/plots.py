@@ -48,6 +48,11 @@ def write_eye(record, path):
     fig.savefig(path)
     plt.close(fig)
 
+    # a few hundred translucent traces make a large true-colour file
+    from PIL import Image
+
+    Image.open(path).convert("RGB").quantize(colors=64).save(path, optimize=True)
+
 
 def bathtub(record, path):
     import matplotlib

@@ -1,49 +1,109 @@
 # ginzq
 
-ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the style of DDR2/DDR3 SSTL at 1.6 Gb/s per pin, on SKY130 (sky130A) at 1.8 V ± 5 % from −40 to 125 °C. One DQ bit and its read strobe are transistors in ngspice, driven through pads and an 8 dB lossy channel into a bench DRAM. The slice has no equaliser. Its write eye depends on replica calibration of the driver impedance and the termination: a 15 kΩ resistor on the ZQ pin sets a 60 µA reference, mirrored into arrays of scaled driver legs, and a binary search and a look-up table turn the balancing count into drive and termination codes.
+ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the style of DDR2/DDR3 SSTL at 1.6 Gb/s per pin, on SKY130 (sky130A) at 1.8 V ± 5 % from −40 to 125 °C. One DQ bit and its read strobe are transistors in ngspice, driven through pads and an 8 dB lossy channel into a bench DRAM. The whole byte exists in SystemVerilog (rtl/) and in a NumPy statistical-eye model (model/). The slice has no equaliser. Its write eye depends on replica calibration of the driver impedance and the termination: a 15 kΩ resistor on the ZQ pin sets a 60 µA reference, mirrored 400 times into arrays of driver half-slice replicas, and a binary search and a look-up table turn the balancing count into drive and termination codes.
 
 ## Block diagram
 
 ```
- logic (100/200 MHz)                             SoC pad                   channel               DRAM (bench)
- d[7:0] ─► ser8 ─► predrv ─► drv ────────────────► pad_esd ═══ RLGC, 8 dB at 800 MHz ═══ 1 pF, 60 Ω to VTT,
-  ckbuf(200/400/800) ┘  ▲ pu_sel pd_sel oe odt        │                                34 Ω driver, real edges
- zcal counts ◄─ zcal_cmp ×2 ◄─ zcal_pu / zcal_pd ◄─ zq_ref ◄─ ZQ pin ── 15 kΩ (bench)
-                                                     └─ dbias ──────────────┐
- des4 ×2 ◄─ sampler ×2 ◄─ dly (fixed code) ◄─ dq_rx ◄─ pad_esd core        │
-   ▲            ▲ st, stb                                                   │
-   └──── stbuf (gate) ◄─ dly (32 codes) ◄─ dqs_rx ◄─ DQS/DQS# pads (drv in ODT) ═══ DQS
+ logic (SV, 100/200 MHz)                           SoC pad                   channel               DRAM (bench)
+ 16:8 ─► d[7:0] ─► ser8 ─► predrv ─► drv ───────────► pad_esd ═══ RLGC, 8 dB at 800 MHz ═══ 1 pF, 60 Ω to VTT,
+         ckbuf(200/400/800) ┘  ▲ pu_sel pd_sel oe odt      │                               34 Ω driver, real edges
+ zcal_ctrl ◄─ zcal_cmp ×2 ◄─ zcal_pu / zcal_pd ◄─ zq_ref ◄─ ZQ pin ── 15 kΩ (bench)
+                                                     └─ dbias ───────────────────┐
+ FIFO ◄─ des4 ×2 ◄─ sampler ×2 ◄─ dly (DQ code) ◄─ dq_rx ◄─ pad_esd core  (VREF) │
+ (200 MHz)   ▲           ▲ st, stb                                               │
+             └───── stbuf ◄─ dly (32 codes) ◄─ dqs_rx ◄─ DQS/DQS# pads (drv in ODT)
+ gate word ─► ser8 ──────┘ (opens in the preamble, closes itself after the fourth falling edge)
 ```
 
 ## Results
 
-The figures come from the schematic (transistors, with junction areas and estimated wire loads). No layout is extracted yet, and no figure comes from the model, which is not built yet. All were made by `signoff run signoff/ginzq.toml` on commit 5c5deb2 (run folder build/signoff/ginzq/spec).
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit 87c385c with an empty HOME, which took 45 min 51 s of wall time and 5 h 25 min of CPU on 8 cores. That run ended SIGNOFF FAIL for the reasons given below the table, which the following commits mend without a new whole run. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone.
 
-| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+| Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|---|---|
+| prbs_tt_write_errors | <= 0 bits | schematic | 0 |  |  |
+| prbs_tt_read_errors | <= 0 bits | schematic | 1 |  |  |
+| prbs_write_errors | <= 0 bits | schematic | 0 | 0 | 0 |
+| prbs_read_errors | <= 0 bits | schematic | 1 | 1 | 0 |
+| prbs_write_bits | >= 127 bits | schematic | 127 | 127 | 127 |
+| prbs_read_bits | >= 127 bits | schematic | 127 | 127 | 127 |
+| zpu_34 | >= 30.6 and <= 37.4 ohm | schematic | 34.31 | 34.49 | 34.44 |
+| zpd_34 | >= 30.6 and <= 37.4 ohm | schematic | 33.62 | 33.72 | 33.36 |
+| zpu_48 | >= 43.2 and <= 52.8 ohm | schematic | 48.75 | 48.55 | 49.23 |
+| zpd_48 | >= 43.2 and <= 52.8 ohm | schematic | 47.31 | 47.34 | 47.03 |
+| zpu_34_mismatch | >= 30.6 and <= 37.4 ohm | schematic | 33.19 to 35.12 (10 samples) |  |  |
+| zpd_34_mismatch | >= 30.6 and <= 37.4 ohm | schematic | 32.88 to 34.4 (10 samples) |  |  |
+| zpu_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.49 to 49.89 (10 samples) |  |  |
+| zpd_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.5 to 48.91 (10 samples) |  |  |
+| write_eye_height | >= 350 mV | schematic |  | 385.2 |  |
+| write_eye_width | >= 0.55 UI | schematic |  | 0.718 |  |
+| sampler_resolve | <= 300 ps | schematic |  | 220.7 |  |
+| sampler_offset | >= -40 and <= 40 mV | schematic | -14.09 to 11.69 (mean +-3 sigma, 30 samples) | -9.34 to 13.65 (mean +-3 sigma, 30 samples) | -22.94 to 10.89 (mean +-3 sigma, 30 samples) |
+| dqs_max_step | <= 50 ps | schematic | 27.11 | 31.62 | 25.68 |
+| dqs_monotonic | >= 0 ps | schematic | 18.98 | 20.54 | 17 |
+| dqs_range | >= 560 ps | schematic | 698.0 | 820.7 | 637.0 |
+| write_energy | <= 45 pJ/bit | schematic | 13.43 |  |  |
+| write_eye_height_model | >= 350 mV | model | 424.6 | 399.3 | 442.0 |
+| write_eye_width_model | >= 0.55 UI | model | 0.731 | 0.736 | 0.714 |
+| write_eye_agreement | <= 20 % | model against schematic | 3.2 | 3.7 | 2.5 |
+| read_eye_agreement | <= 20 % | model against schematic | 6.5 | 6.2 | 6.5 |
+| eye_width_10db | >= 0.5 UI (stretch) | model | 0.608 | 0.614 | 0.59 |
+| logic_failures | <= 0 checks | Icarus | 0 |  |  |
+| logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
+| logic_reset_unknowns | <= 0 outputs | Icarus | 0 |  |  |
+| zcal_midpoint | >= -10 and <= 10 mV | schematic | -1.03 | -2.44 | -0.97 |
+| zcal_flag_nominal | <= 0 | schematic | 0 | 0 | 0 |
+| zcal_flag_short | >= 1 | schematic | 1 | 1 | 1 |
+| zcal_flag_open | >= 1 | schematic | 1 | 1 | 1 |
+| zcal_off_current | <= 5 uA | schematic | 0.212 | 0.431 | 0.192 |
+| zq_ref_ready | <= 2400 ns | schematic | 1349.7 | 1980.2 | 1134.4 |
+| zq_ref_current_limit | >= 168 and <= 228 uA | schematic | 187.2 | 171.5 | 225.6 |
+| zcal_cmp_offset | <= 2 mV | schematic | 0.855 (1 sigma, 30 samples) |  |  |
+| ser8_duty_error | <= 20 ps | schematic | 3.01 | 8.19 | 2.53 |
+| ser8_pattern_errors | <= 0 edges | schematic | 0 | 0 | 0 |
+| ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
+| capture_errors | <= 0 bits | schematic | 0 | 0 | 0 |
+| capture_ck4_low | >= 564 ps | schematic | 2206.4 | 2293.0 | 2169.5 |
+| capture_ck4_high | >= 564 ps | schematic | 2480.4 | 2441.4 | 2489.4 |
+| capture_skew | <= 10 ps | schematic | 5.7 | 15.4 | 3.7 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic | -8.63 | -5.58 | -7.14 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic | 25.46 | 4.27 | 21.09 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic | 28.92 | 10.36 | 17.7 |
+| rx_overdrive | <= 0 errors at ss | schematic |  | 4 |  |
+| rx_offset | >= -40 and <= 40 mV | schematic | no figure: 1 of 90 runs errored (tt sample 23); the other 89 give -9 to +11 mV | | |
+| predrv_break_before_make | >= 0 ps | schematic, separate run | 20.33 | 26.64 | 12.2 |
+| predrv_group_skew | <= 10 ps | schematic, separate run | 0.84 | 1.035 | 1.256 |
+| predrv_pad_edge | <= 80 ps | schematic, separate run | 61.21 | 72.77 | 51.9 |
+| zq_ref_phase_margin | >= 45 deg | schematic, separate run | 63.31 | 68.93 | 58.94 |
+
+Four rows got no figure in that run. The predrv and zq_ref decks run from VDDQ alone, and signoff requires a row to say so when the corners' vdd is not used. Their rows now carry that reason, and `signoff run --only spec` on a scratch configuration of those two benches and their four rows alone (not committed, the corners and cells of signoff/ginzq.toml) gave the figures marked as a separate run, all met. rx_offset failed because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. It is listed in signoff/pending with the other 89 samples' range. The pre-driver fault could not be judged while its row had no figure.
+
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 17, 13 and 18 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.3 to 8.4 CPU seconds a simulated nanosecond and its write decks 1.1 to 2.0 under the load of the whole run, against the 3 CPU seconds aimed at. The CPU of each bench was not tabulated from this run. `make lane` at typical ends with status 1 while prbs_tt_read_errors is missed.
+
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, the lane at ss_125C_1v71 run by `signoff sim` on commit 5f4c850 of the merged lane), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the whole run above), doc/plots/training_trace.png (the logic bench on the model's stand-in parameters, `make logic-trace` on commit 87c385c) and doc/plots/channel_loss.png.
+
+## Crossed corners
+
+Outside CI, each block's shortest bench was run once at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`, on the block's own commit before the blocks were merged. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. zq_ref and zcal_cmp were not run at these corners.
+
+| Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
-| PRBS7 write errors / bits compared | 0 / 127 | 0 / 127 | not measured | not measured |
-| PRBS7 read errors / bits compared | 0 / 127 | 0 / 127 (16 words from each des4) | not measured | not measured |
-| Write eye at the DRAM pin, height / width | 350 mV / 0.55 UI at ss | 427 mV / 0.78 UI | not measured | not measured |
-| Write energy | 45 pJ/bit at tt | 14.06 pJ/bit | | |
-| Pull-up / pull-down, 34 Ohm code (Ohm) | 30.6 to 37.4 | 34.02 / 33.78 | 34.31 / 34.15 | 33.82 / 33.73 |
-| Pull-up / pull-down, 48 Ohm code (Ohm) | 43.2 to 52.8 | 48.47 / 47.38 | 48.23 / 48.07 | 47.84 / 47.48 |
-| Counts pull-up / pull-down | | 73 / 74 | 82 / 99 | 68 / 58 |
-| Shorted ZQ: current, counts, flag | | 187 uA, 127 / 127, flagged | 172 uA, 127 / 127, flagged | 226 uA, 127 / 127, flagged |
-| Sampler resolution, 25 mV | 300 ps at ss | 182 ps | 242 ps | 131 ps |
-| Sampler offset, mean +- 3 sigma (30 samples) | 40 mV | -13.4 to 13.6 mV | -13.5 to 13.7 mV | -13.4 to 13.6 mV |
-| DQS delay, largest / smallest step | 50 ps / 0 ps | 38.6 / 34.0 ps | 42.9 / 35.5 ps | not measured in this run |
-| DQS delay range, code 31 less code 0 | 560 ps | 1122 ps (1.80 UI) | 1223 ps (1.96 UI) | not measured in this run |
-| Rise-fall difference at code 31 (design target) | 20 ps | 28.2 ps | 65.3 ps | not measured in this run |
+| ser8 | met (duty error 2.6 ps) | met (duty error 10.3 ps) | met | met |
+| predrv | met (pad edge 73.6 ps) | met (break before make 13.6 ps) | met | met |
+| zcal | current limit missed, 123.7 uA (2.06 times) | met (off current 3.65 uA) | met | met |
+| sampler | met (resolves in 212.6 ps) | met | met | met |
+| rx | no figure: dq_rx does not follow | 2 overdrive errors | 3 overdrive errors | 3 overdrive errors |
+| capture | met (0 errors, skew 8.0 ps) | met | met | met |
+| dqs_delay | no figure: dqs_rx does not follow a 300 mV strobe | rise-fall difference 31.0 ps, missed | met | met |
 
-The impedance rows with 10 mismatch samples at tt and the sampler resolution (worst of the mismatch samples) are in the same run. The lane has no figures at the slow and fast corners yet, because its read-timing measurement stops there (doc/failures.rst), and those rows stand in signoff/pending. The dqs_delay bench at the fast corner exceeded its 30-minute limit under the load of the whole run, so it was not measured there; the limit is now 90 minutes. The write eye is plotted in doc/plots/write_eye_tt.png and the channel's loss in doc/plots/channel_loss.png.
-
-Bit error counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient.
+The misses are listed in signoff/pending (crossed_zq_limit_cold, crossed_rx_cold_slow, crossed_dqs_rx_hot) and described in doc/failures.rst. The overdrive errors are the same fault as at the locked corners (rx_overdrive).
 
 ## Use
 
-The sign-off command `signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice, xschem and signoff must be on PATH, with the PDK in $PDK_ROOT.
+The sign-off command `signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice, xschem, Icarus Verilog (iverilog, vvp) and signoff must be on PATH, with the PDK in $PDK_ROOT. The Python packages, cocotb and cocotbext-apb among them, are listed in requirements.txt, and `make setup` installs them.
 
-Set up and run the lane at the typical corner:
+Set up and run the lane at the typical corner (model characterisation, training in Icarus, then the transistor decks):
 
     make lane
 
@@ -51,16 +111,27 @@ Set up and pass the tests (unit tests, then `signoff run` on signoff/ginzq.toml)
 
     make test
 
-`make zcal` runs the calibration bench, and `make CORNER=ss_125C_1v71 lane` another corner. The Python packages are listed in requirements.txt, and `make setup` installs them.
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make CORNER=ss_125C_1v71 lane` | the lane at another corner |
+| `make zcal` | the calibration bench on transistors |
+| `make logic`, `make logic-trace` | the logic bench in Icarus around the model, and its training plot |
+| `make logic-synth` | a quick Yosys synthesis of the byte on sky130_fd_sc_hd (no placement) |
+| `make eye` | the write eye plot from the last slow-corner lane run |
+| `make crossed` | each block's shortest bench at the crossed corners of crossed/ginzq.toml, outside CI |
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf blocks, one schematic each, netlisted into build/xschem by `make netlist` |
-| spice/ | hand-written parents (ser8, the DQ and DQS paths, the calibration loop), the channel netlists and the DRAM end |
-| benches/ | ngspice testbenches and the lane and calibration scripts |
-| model/ | channel model, look-up table generator, bench sources and the measurements |
-| tests/ | unit tests of the measurements, the channel, the sources and the table |
+| spice/ | hand-written parents (ser8, dq_tx, dq_rx_path, term_pad, dqs_path, the calibration loop), the channel netlists made by model/channel.py, and the DRAM end |
+| benches/ | ngspice testbenches, the lane, model, calibration and logic benches, and the bench measurements |
+| model/ | the channel, the driver, the link, the statistical eye, the calibration, the look-up table and the plant that the logic bench drives |
+| rtl/ | the byte's logic in SystemVerilog, one module a file |
+| tests/ | unit tests, the cocotb cases of the logic bench (tests/logic) and the fault patches (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet notes, design review, design failures and plots |
+| crossed/ | the crossed corners, run outside CI |
+| doc/ | design review, design failures and plots |
