@@ -63,20 +63,10 @@ xncas ncas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=27 m=4
 .ends array_loads"""
 
 
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDDQ", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("missing environment: " + " ".join(missing))
-    return {name: os.environ[name] for name in names}
-
-
-def bits_of(value, width):
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+# the model bench's environment and errors serve the lane, which runs it first
+BenchError = model_bench.BenchError
+environment = model_bench.environment
+bits_of = model_bench.bits_of
 
 
 class Simulation:
@@ -529,7 +519,7 @@ def main():
     started = []
     try:
         run(environment(), started)
-    except (BenchError, model_bench.BenchError, logic.BenchError, OSError, ValueError, RuntimeError) as error:
+    except (BenchError, logic.BenchError, OSError, ValueError, RuntimeError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     finally:
