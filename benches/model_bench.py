@@ -30,16 +30,19 @@ ZQ_F = 5.25e-12
 # the read side's fixed DQ delay code, the reset value of its register field
 DQ_CODE = 5
 DQS_CODES = 32
+BURST = 8
 
 # pad sweep, wide enough for the clamps to show
 SWEEP_MARGIN = 0.3
 SWEEP_STEP = 0.02
 AC_HZ = 400e6
 
-# edge run into the line's own impedance
+# edge run into the line's own impedance, each edge given time to settle whatever its groups' chains
 EDGE_LOAD_OHM = 50.0
-EDGE_AT = (2.0e-9, 4.0e-9)
-EDGE_STOP = 6.0e-9
+EDGE_AT = (1.0e-9, 5.0e-9)
+EDGE_STOP = 9.0e-9
+EDGE_SPAN = 3.9e-9
+EDGE_MAX_STEP = 5e-12
 
 # stated noise and jitter of the statistical eye, at the DRAM pin
 NOISE_V = 10e-3
@@ -49,19 +52,29 @@ TARGET_BER = 1e-12
 # the receive chain's input-referred 3-sigma offset, its design target
 RX_OFFSET_V = 40e-3
 
-# read timing run: dqs driven low from the start, the burst from BURST_AT at the dram pin
+# read timing run: both pins undriven, a 2 UI preamble, the burst from BURST_AT at the dram pin,
+# and the pins held until the run is over; bit 0 follows two UI of the opposite level
 BURST_AT = 4e-9
+PREAMBLE_BITS = 2
+# the open line end returns a fifth of each step from the DRAM's 34 Ohm, so the record
+# runs six round trips past the release before it repeats
+RECORD_EXTRA_BITS = 160
 BURST_BITS = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0]
 STROBE_BITS = [1, 0] * 4
 PAD_SOURCE_OHM = channel.Z_LINE
 TIMING_STEP = 10e-12
+TIMING_MAX_STEP = 25e-12
+# the line's sampled waves become PWL sources, and every point left in is a breakpoint
+LINE_TOLERANCE = 0.2e-3
 CLOCK_RISE = {800e6: 1.0e-9, 400e6: 1.625e-9, 200e6: 2.875e-9}
 DATA_CHANGE = 5.375e-9
 WORD = 8 * UI
 GATE_FIRST_WORD = [1, 1, 0, 0, 1, 1, 1, 1]
 GATE_BIT = 4
+GATE_ALLOWANCE = 1.2e-9
+GATE_HOLD = 0.3e-9
 LEAD = 2e-9
-PATH_ALLOWANCE = 3.5e-9
+PATH_ALLOWANCE = 2e-9
 
 PULSE_BITS = 64
 
@@ -279,26 +292,29 @@ def edge_deck(env, codes):
         "xesd vddq 0 pad core pad_esd",
         f"rline pad vtt {EDGE_LOAD_OHM:g}",
     ]
-    steps = ["tran 1p {:g}".format(EDGE_STOP), "set wr_singlescale", "wrdata model_edge.txt v(data) v(pad)"]
+    steps = [f"tran 1p {EDGE_STOP:g} 0 {EDGE_MAX_STEP:g}", "set wr_singlescale", "wrdata model_edge.txt v(data) v(pad)",
+             "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
 
 
 def characterise_edges(env, process):
+    """20-80 % time and 50 % delay of each pad edge, and the record for the model's edge responses."""
     finish(env, "edge", process)
     data = table_of(env, "edge", 3)
     t, data_in, pad = data[:, 0], data[:, 1], data[:, 2]
     vddq = float(env["SIGNOFF_VDDQ"])
-    found = {}
+    found, starts = {}, {}
     for rising, at in ((True, EDGE_AT[0]), (False, EDGE_AT[1])):
         before = pad[(t > at - 0.6e-9) & (t < at - 0.1e-9)].mean()
         after_end = EDGE_AT[1] if rising else EDGE_STOP
         after = pad[(t > after_end - 0.4e-9) & (t < after_end - 0.05e-9)].mean()
         low, high = (before, after) if rising else (after, before)
-        window = (t > at - 0.1e-9) & (t < at + 1.8e-9)
+        window = (t > at - 0.1e-9) & (t < after_end)
         times = driver.edge_times(t[window], pad[window], low, high, rising)
-        t_in = measure.next_crossing(t, data_in, vddq / 2, "rise" if rising else "fall", at - 0.2e-9)
-        found["rise" if rising else "fall"] = (times[2] - times[0], times[1] - t_in)
-    return found
+        name = "rise" if rising else "fall"
+        starts[name] = measure.next_crossing(t, data_in, vddq / 2, name, at - 0.2e-9)
+        found[name] = (times[2] - times[0], times[1] - starts[name])
+    return found, (t, pad, starts)
 
 
 # read timing: pads driven from the line's open-circuit voltage, both end codes of the strobe
@@ -307,19 +323,27 @@ def pad_sources(fit, termination, c_pad, vddq, t_end):
     """Open-circuit voltages at the SoC end of the line for the DQ burst and the DQS pair.
 
     Returns the DRAM pin waveforms too, on the model's record, which is long
-    enough that the burst has died away before it repeats.
+    enough that the burst and the pins' release have died away before it
+    repeats. An undriven pin is a source at VDDQ/2, which leaves the pair
+    with no difference and DQ at VREF, as the termination does.
     """
-    bits_total = int(np.ceil(t_end / UI)) + 32
+    bits_total = int(np.ceil(t_end / UI)) + RECORD_EXTRA_BITS
     t, dt = link.record(np.zeros(bits_total), SAMPLES)
     first = int(round(BURST_AT / UI))
-    dq = np.zeros(bits_total, dtype=int)
+    # the pins let go only once the run has seen the whole pad window
+    release = int(np.ceil(t_end / UI)) + 2
+    driven = np.zeros(bits_total, dtype=int)
+    driven[first - PREAMBLE_BITS:release] = 1
+    dq = np.full(bits_total, 1 - BURST_BITS[0])
     dq[first:first + len(BURST_BITS)] = BURST_BITS
+    dq[first + len(BURST_BITS):] = BURST_BITS[-1]
     strobe = np.zeros(bits_total, dtype=int)
     strobe[first:first + len(STROBE_BITS)] = STROBE_BITS
     terms = link.link(fit, link.frequencies(t.size, dt), c_pad, link.DRAM_DRIVE_OHM)
+    enable = link.linear_ramp_source(driven, t, UI, 0.0, 1.0)
     found = {}
     for name, bits in (("dq", dq), ("dqs", strobe), ("dqsb", 1 - strobe)):
-        source = link.linear_ramp_source(bits, t, UI, 0.0, vddq)
+        source = vddq / 2 + enable * (link.linear_ramp_source(bits, t, UI, 0.0, vddq) - vddq / 2)
         opened = np.fft.irfft(np.fft.rfft(source) * terms.norton * terms.z_line, t.size)
         pad = link.solve_pad(terms, termination, source, 1 / link.DRAM_ODT_OHM)
         found[name] = (opened, link.far_voltage(terms, pad, source))
@@ -373,6 +397,7 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
             continue
         points = list(zip(t[keep] - shift, wave[keep]))
         points[0] = (0.0, points[0][1])
+        points = sources.thinned(points, LINE_TOLERANCE)
         lines.append(sources.source(f"line_{name}", f"pad_{name}", sources.pwl(points), PAD_SOURCE_OHM))
     dq_codes = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
     lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path")
@@ -386,7 +411,7 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
     else:
         # the samplers' clock inputs stay on the strobes as their load
         lines += [f"xsr vdd 0 vref vref st sr srb sampler", f"xsf vdd 0 vref vref stb sf sfb sampler"]
-    steps = [f"tran {TIMING_STEP:g} {t_stop:g}", "set wr_singlescale",
+    steps = [f"tran {TIMING_STEP:g} {t_stop:g} 0 {TIMING_MAX_STEP:g}", "set wr_singlescale",
              f"wrdata model_timing{code}.txt {probes}", "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
 
@@ -404,39 +429,40 @@ def gate_deck(env, codes):
     for bit in range(8):
         points = sources.transitions([vdd], [DATA_CHANGE], LOGIC_EDGE, vdd * first[bit])
         lines.append(sources.source(f"g{bit}", f"g{bit}", sources.pwl(points), SOURCE_OHM))
-    t_stop = DATA_CHANGE + GATE_BIT * UI + 2.5e-9
+    t_stop = DATA_CHANGE + GATE_BIT * UI + GATE_ALLOWANCE
     for frequency, rise in CLOCK_RISE.items():
         name = f"ck{int(frequency / 1e6)}"
         lines.append(sources.source(name, name, sources.pwl(sources.clock_points(frequency, rise, t_stop, CLOCK_EDGE, 0, vdd)), SOURCE_OHM))
-    steps = [f"tran {TIMING_STEP:g} {t_stop:g}", "set wr_singlescale", "wrdata model_gate.txt v(xdqs.gate)",
+    steps = [f"tran {TIMING_STEP:g} {t_stop:g} 0 {TIMING_MAX_STEP:g}", "set wr_singlescale", "wrdata model_gate.txt v(xdqs.gate)",
              "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
 
 
-def ordered_delay(t_in, t_out):
-    """Mean delay from each input crossing to the output crossing of the same order.
+def last_delays(t_in, t_out, count):
+    """Delays from each of the last `count` input edges to the output edge of the same order from the end.
 
-    The paths are longer than a bit, so the output crossings are counted from
-    the first input crossing on.
+    Before the preamble the pins are undriven and the receivers may toggle,
+    and at long delay codes the first strobe pulse can be lost, while the
+    burst's last edges always come through, so edges pair from the end.
     """
-    t_out = t_out[t_out > t_in[0]]
-    if t_out.size < t_in.size:
-        raise BenchError(f"{t_in.size} edges in but only {t_out.size} out")
-    return float(np.mean(t_out[:t_in.size] - t_in))
+    t_in, t_out = np.asarray(t_in, dtype=float), np.asarray(t_out, dtype=float)
+    if t_in.size < count:
+        raise BenchError(f"{t_in.size} edges in where {count} were sent")
+    t_out = t_out[t_out > t_in[-count]]
+    if t_out.size < count:
+        raise BenchError(f"only {t_out.size} of the last {count} edges come out")
+    delays = t_out[-count:] - t_in[-count:]
+    if np.any(delays <= 0) or np.ptp(delays) > UI:
+        raise BenchError("the edges out do not pair with the edges in")
+    return delays
 
 
-def ending_delay(t_in, t_out):
-    """Mean delay from input to output edges paired from the last edge backwards.
-
-    At long delay codes the first strobe pulse after the preamble can be lost
-    while the burst's last edges never are, and the range of the codes can
-    exceed the strobe's period, so the edges are paired from the end. Returns
-    the delay and the number of input edges with no output edge.
-    """
-    t_out = t_out[t_out > t_in[0]]
-    if t_out.size == 0 or t_out.size > t_in.size:
-        raise BenchError(f"{t_in.size} edges in but {t_out.size} out")
-    return float(np.mean(t_out - t_in[t_in.size - t_out.size:])), int(t_in.size - t_out.size)
+def first_excess(delays):
+    """Delay of the first edge less the mean of the others, which must stay within half a UI."""
+    excess = float(delays[0] - np.mean(delays[1:]))
+    if abs(excess) > UI / 2:
+        raise BenchError(f"the first edge is {excess * 1e12:.0f} ps off the others")
+    return excess
 
 
 def start_read_timing(env, codes, fit, termination, c_pad):
@@ -468,32 +494,48 @@ def read_timing(env, started):
 
     after = BURST_AT - UI
     strobe_in = measure.crossings(t, pin_dqs, 0.0, "rise")
-    strobe_in = strobe_in[strobe_in > after]
+    burst = (after, BURST_AT + len(BURST_BITS) * UI)
+    strobe_in = strobe_in[(strobe_in > burst[0]) & (strobe_in < burst[1])]
     dq_in = measure.crossings(t, pin_dq, vddq / 2, "either")
-    dq_in = dq_in[dq_in > after]
+    dq_in = dq_in[(dq_in > burst[0]) & (dq_in < burst[1])]
     if strobe_in.size != len(STROBE_BITS) // 2 or dq_in.size < 4:
         raise BenchError("the model's DRAM pins do not carry the burst")
     timing = {}
     tt, st, dqd = results[0][:, 0] + shift, results[0][:, 1], results[0][:, 2]
-    strobe0 = ordered_delay(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"))
-    timing["strobe_code0_ps"] = 1e12 * strobe0
-    timing["dq_ps"] = 1e12 * ordered_delay(dq_in, measure.crossings(tt, dqd, vdd / 2, "either"))
+    strobe0 = last_delays(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"), strobe_in.size)
+    timing["strobe_code0_ps"] = 1e12 * float(np.mean(strobe0[1:]))
+    timing["strobe_first_ps"] = 1e12 * first_excess(strobe0)
+    dq = last_delays(dq_in, measure.crossings(tt, dqd, vdd / 2, "either"), dq_in.size)
+    timing["dq_ps"] = 1e12 * float(np.mean(dq[1:]))
+    timing["dq_first_ps"] = 1e12 * first_excess(dq)
     sampled = measure.eye(tt, dqd, UI, dq_in[0] + timing["dq_ps"] * 1e-12, BURST_BITS, vref_of(vddq), settle=1)
     timing["read_eye_ui"] = sampled.width
     tt, st = results[DQS_CODES - 1][:, 0] + shift, results[DQS_CODES - 1][:, 1]
-    strobe31, missing = ending_delay(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"))
+    rises = measure.crossings(tt, st, vdd / 2, "rise")
+    strobe31 = float(np.mean(last_delays(strobe_in, rises, strobe_in.size - 1)))
     timing["strobe_code31_ps"] = 1e12 * strobe31
-    timing["strobe_edges_lost_31"] = missing
+    timing["strobe_edges_lost_31"] = int(strobe_in.size - np.count_nonzero(rises > strobe_in[0] + strobe31 - UI / 2))
 
     finish(env, "gate", gate_run)
     data = table_of(env, "gate", 2)
     # the ser8 holds no word before its first clock edges, so only the last rise is the word's
-    rises = measure.crossings(data[:, 0], data[:, 1], vdd / 2, "rise")
+    timing["gate_ps"] = 1e12 * (gate_edge(data[:, 0], data[:, 1], vdd) - (DATA_CHANGE - WORD + GATE_BIT * UI))
+    return timing
+
+
+def gate_edge(t, gate, vdd):
+    """The gate word's own rise at the gate input.
+
+    The ser8 holds no word before its first clock edges, so only the last
+    rise is the word's, and only if the input is still high at the end: a run
+    that stops short would leave the first word's early ones as its last rise.
+    """
+    rises = measure.crossings(t, gate, vdd / 2, "rise")
     if rises.size == 0:
         raise BenchError("the gate input never rises")
-    edge = rises[-1]
-    timing["gate_ps"] = 1e12 * (edge - (DATA_CHANGE - WORD + GATE_BIT * UI))
-    return timing
+    if gate[-1] < vdd / 2 or rises[-1] > t[-1] - GATE_HOLD:
+        raise BenchError("the gate run ends before the gate bit has settled high")
+    return float(rises[-1])
 
 
 def vref_of(vddq):
@@ -517,18 +559,33 @@ def pulse(fit, drv, c_pad, vddq):
 
 
 def read_errors(params, offset_ui):
-    """Read errors in 127 PRBS7 bits at each DQS code, from the sampling phase at the sampler.
+    """Read errors in 127 PRBS7 bits, sent as 8-bit bursts, at each DQS code, from the sampling phase at the sampler.
 
     A code passes when its phase lies inside the sampler input's eye, shrunk
-    on both sides by the time the receive chain's offset is worth.
+    on both sides by the time the receive chain's offset is worth. Bit 0 of
+    a burst is sampled by the first strobe edge, strobe_first_ps late, and
+    when it follows the opposite level its start comes dq_first_ps late.
     """
     codes = np.arange(DQS_CODES)
     strobe = params["strobe_code0_ps"] + codes * (params["strobe_code31_ps"] - params["strobe_code0_ps"]) / (DQS_CODES - 1)
     phase = (strobe - params["dq_ps"]) * 1e-12 / UI
+    first = phase + params["strobe_first_ps"] * 1e-12 / UI
+    late_start = params["dq_first_ps"] * 1e-12 / UI
     half = params["read_eye_ui"] / 2 - offset_ui
     bits = prbs7(128)
     flips = int(np.count_nonzero(bits[1:] != bits[:-1]))
-    return [0 if abs(p - 0.5) < half else flips for p in phase]
+    sent = bits[:127]
+    before = np.concatenate([[0], sent[BURST - 1:-1:BURST]])
+    turning = int(np.count_nonzero(sent[::BURST] != before[:sent[::BURST].size]))
+    errors = []
+    for steady, early in zip(phase, first):
+        if abs(steady - 0.5) >= half:
+            errors.append(flips)
+        elif not 0.5 - half + max(late_start, 0.0) < early < 0.5 + half:
+            errors.append(turning)
+        else:
+            errors.append(0)
+    return errors
 
 
 def slew_at_threshold(t, wave, threshold):
@@ -551,7 +608,7 @@ def characterise(env, keep=None):
     # the edge run goes beside the dc sweeps
     edge_run = start(env, "edge", edge_deck(env, codes))
     groups, c_pad, full = characterise_driver(env, codes)
-    edges = characterise_edges(env, edge_run)
+    edges, edge_record = characterise_edges(env, edge_run)
 
     odt = driver.driver(groups, codes["pu_odt"], codes["pd_odt"])
 
@@ -561,7 +618,7 @@ def characterise(env, keep=None):
     fit = line.fit_line(channel.solve_length(channel.CHANNELS["channel_8db"]))
     started = start_read_timing(env, codes, fit, termination, c_pad)
     try:
-        drv = fitted_driver(groups, codes, edges, c_pad, vddq)
+        drv = measured_driver(groups, codes, edge_record, c_pad, vddq)
         written, write_waves = write_eye(fit, drv, c_pad, vddq)
         read_eye, core = read_pattern_eye(fit, termination, c_pad, vddq)
         params.update(read_timing(env, started))
@@ -604,15 +661,15 @@ def training_mismatches(trained, counts):
     return problems
 
 
-def fitted_driver(groups, codes, edges, c_pad, vddq):
-    """The 34 Ohm codes' curves with edges fitted to the transistor run into the same load."""
+def measured_driver(groups, codes, record, c_pad, vddq):
+    """The 34 Ohm codes' curves with the pull-up fraction of each edge of the transistor run into the same load."""
     drv = driver.driver(groups, codes["pu34"], codes["pd34"])
-    fitted = {}
-    for name, (edge_20_80, delay_50) in edges.items():
-        fitted[name] = driver.fit_edge(drv, c_pad, EDGE_LOAD_OHM, vddq / 2, name == "rise", edge_20_80, delay_50)
-    # only the difference of the two delays matters to the eye
-    earliest = min(start_ for start_, _ in fitted.values())
-    return drv.with_edges(*[(fitted[name][0] - earliest, fitted[name][1]) for name in ("rise", "fall")])
+    t, pad, starts = record
+    responses = {name: driver.measured_response(drv, t, pad, starts[name], EDGE_SPAN, c_pad, EDGE_LOAD_OHM,
+                                                vddq / 2, name == "rise") for name in ("rise", "fall")}
+    # only the difference of the two delays matters to the eye, so the common part is cut
+    common = max(min(response.start() for response in responses.values()) - 20e-12, 0.0)
+    return drv.with_edges(responses["rise"].earlier(common), responses["fall"].earlier(common))
 
 
 def read_pattern_eye(fit, termination, c_pad, vddq):
@@ -644,7 +701,7 @@ def main():
     for name, (edge_20_80, delay_50) in kept["edges"].items():
         print(f"pad_{name}_ps = {edge_20_80 * 1e12:.1f}")
         print(f"pad_{name}_delay_ps = {delay_50 * 1e12:.1f}")
-    for key in ("strobe_code0_ps", "strobe_code31_ps", "dq_ps", "gate_ps", "read_eye_ui"):
+    for key in ("strobe_code0_ps", "strobe_code31_ps", "strobe_first_ps", "dq_ps", "dq_first_ps", "gate_ps", "read_eye_ui"):
         print(f"{key} = {params[key]:.3f}")
     print(f"strobe_edges_lost_31 = {params['strobe_edges_lost_31']}")
 

@@ -28,6 +28,36 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
+def thinned(points, tolerance):
+    """The fewest of the points whose straight lines stay within TOLERANCE of every point left out.
+
+    Each kept point is a breakpoint that ngspice steps onto, so a sampled wave
+    is thinned before it becomes a PWL source. The first and last points stay.
+    """
+    if not tolerance > 0 or not math.isfinite(tolerance):
+        raise ValueError(f"tolerance must be positive, got {tolerance}")
+    points = [(float(t), float(v)) for t, v in points]
+    if len(points) < 2 or any(not (math.isfinite(t) and math.isfinite(v)) for t, v in points):
+        raise ValueError("a pwl needs at least two finite points")
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("pwl times must increase")
+    keep = {0, len(points) - 1}
+    spans = [(0, len(points) - 1)]
+    while spans:
+        first, last = spans.pop()
+        (t0, v0), (t1, v1) = points[first], points[last]
+        worst, at = 0.0, None
+        for k in range(first + 1, last):
+            t, v = points[k]
+            error = abs(v - (v0 + (v1 - v0) * (t - t0) / (t1 - t0)))
+            if error > worst:
+                worst, at = error, k
+        if at is not None and worst > tolerance:
+            keep.add(at)
+            spans += [(first, at), (at, last)]
+    return [points[k] for k in sorted(keep)]
+
+
 def parse_pwl(text):
     body = text.strip()
     if not body.lower().startswith("pwl(") or not body.endswith(")"):

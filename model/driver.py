@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import brentq
 
 GROUPS = 8
 CODE_MAX = 2 ** GROUPS - 1
@@ -115,8 +114,8 @@ class Driver:
     up: np.ndarray
     down: np.ndarray
     idle: np.ndarray
-    rise: tuple = (0.0, 100e-12)
-    fall: tuple = (0.0, 100e-12)
+    rise: object = (0.0, 100e-12)
+    fall: object = (0.0, 100e-12)
 
     def current(self, v, high):
         """Current out of the pad at voltages v with the pull-up a fraction `high` on."""
@@ -126,7 +125,7 @@ class Driver:
         return high * up + (1 - high) * down + idle
 
     def with_edges(self, rise, fall):
-        return Driver(self.voltage, self.up, self.down, self.idle, tuple(rise), tuple(fall))
+        return Driver(self.voltage, self.up, self.down, self.idle, rise, fall)
 
 
 def driver(groups, pull_up_code, pull_down_code):
@@ -140,62 +139,123 @@ def ramp(x):
     return 0.5 * (1 - np.cos(math.pi * x))
 
 
-def check_edge(edge, ui):
+# a measured edge must have settled this close to its end level by its last sample
+SETTLED = 0.03
+
+
+@dataclass
+class Response:
+    """Pull-up fraction after a data edge at tau = 0, one level every `step` s.
+
+    A rise runs from 0 to 1 and a fall from 1 to 0. After its last sample
+    the edge is taken as complete.
+    """
+
+    step: float
+    level: np.ndarray
+    rising: bool
+
+    def __post_init__(self):
+        self.level = np.asarray(self.level, dtype=float)
+        if not self.step > 0 or self.level.ndim != 1 or self.level.size < 2 or not np.isfinite(self.level).all():
+            raise ValueError("an edge response needs a positive step and at least two finite levels")
+        begin, end = (0.0, 1.0) if self.rising else (1.0, 0.0)
+        if abs(self.level[0] - begin) > SETTLED or abs(self.level[-1] - end) > SETTLED:
+            raise ValueError(f"the {'rise' if self.rising else 'fall'} runs from {self.level[0]:.3f} to "
+                             f"{self.level[-1]:.3f}, not settled at {begin:g} and {end:g}")
+
+    @property
+    def span(self):
+        return self.step * (self.level.size - 1)
+
+    def done(self, tau):
+        """How far the edge has gone, from 0 to 1, tau s after its data edge."""
+        tau = np.asarray(tau, dtype=float)
+        level = np.interp(tau, np.arange(self.level.size) * self.step, self.level)
+        moved = level if self.rising else 1 - level
+        return np.where(tau < 0, 0.0, np.where(tau >= self.span, 1.0, moved))
+
+    def start(self, fraction=0.01):
+        """Time at which the edge has first gone `fraction` of the way."""
+        moved = self.level if self.rising else 1 - self.level
+        return self.step * int(np.argmax(moved >= fraction))
+
+    def earlier(self, shift):
+        """The same edge with its data edge moved `shift` s later, so it comes sooner after tau = 0."""
+        count = int(round(shift / self.step))
+        if not 0 <= count < self.level.size - 1:
+            raise ValueError(f"a shift of {shift} s leaves nothing of the edge")
+        return Response(self.step, self.level[count:], self.rising)
+
+
+def raised_cosine(edge, rising, step=1e-12):
+    """Response of a raised-cosine edge (start, duration) after its data edge."""
     start, duration = edge
-    if not (duration > 0 and start >= 0 and start + duration < ui):
-        raise ValueError(f"edge starting at {start} s for {duration} s does not fit in a bit of {ui} s")
+    if not (duration > 0 and start >= 0):
+        raise ValueError(f"an edge starting at {start} s for {duration} s is not an edge")
+    tau = np.arange(0.0, start + duration + 2 * step, step)
+    moved = ramp((tau - start) / duration)
+    return Response(step, moved if rising else 1 - moved, rising)
+
+
+def as_response(edge, rising):
+    if isinstance(edge, Response):
+        if edge.rising != rising:
+            raise ValueError("a rise response given for a fall, or the reverse")
+        return edge
+    return raised_cosine(edge, rising)
 
 
 def pull_up_fraction(bits, t, ui, rise, fall):
     """How far the pull-up is on at each time of a periodic bit pattern.
 
-    Bit k holds from k ui. At a boundary where the bit rises the pull-up
-    turns on (and the pull-down off) over the rise edge, starting its delay
-    after the boundary, and the fall edge does the reverse.
+    Bit k holds from k ui. Each boundary where the bit rises adds the rise
+    response from that boundary on, and each fall takes off the fall's, so an
+    edge that lasts longer than a bit overlaps the next ones. rise and fall
+    are responses or raised-cosine edges (start, duration).
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 2 or not np.isin(bits, (0, 1)).all():
         raise ValueError("bits must be a sequence of at least two 0 and 1")
-    for edge in (rise, fall):
-        check_edge(edge, ui)
+    rise, fall = as_response(rise, True), as_response(fall, False)
+    reach = max(1, int(math.ceil(max(rise.span, fall.span) / ui)))
+    if reach >= bits.size:
+        raise ValueError(f"an edge of {max(rise.span, fall.span)} s outlasts the {bits.size} bit pattern")
     period = bits.size * ui
     t = np.mod(np.asarray(t, dtype=float), period)
     index = np.minimum((t // ui).astype(int), bits.size - 1)
-    now = bits[index]
-    before = np.roll(bits, 1)[index]
-    start = np.where(now > before, rise[0], fall[0])
-    duration = np.where(now > before, rise[1], fall[1])
-    return before + (now - before) * ramp((t - index * ui - start) / duration)
+    offset = t - index * ui
+    # the boundaries more than `reach` bits back have finished their edges
+    high = bits[(index - reach) % bits.size].astype(float)
+    for back in range(reach):
+        now = bits[(index - back) % bits.size]
+        before = bits[(index - back - 1) % bits.size]
+        tau = offset + back * ui
+        high += np.where(now > before, rise.done(tau), 0.0) - np.where(now < before, fall.done(tau), 0.0)
+    return high
 
 
-def step_into_load(drv, c_pad, load_ohm, v_term, rising, span=0.8e-9, dt=0.5e-12):
-    """Pad voltage of one edge into C_pad and a resistor to v_term, from t = 0.
+def measured_response(drv, t, v, t_data, span, c_pad, load_ohm, v_term, rising, step=1e-12):
+    """Pull-up fraction of a transistor edge into c_pad and a resistor to v_term, from its data edge.
 
-    The edge starts at its own delay after t = 0. Implicit Euler with one
-    Newton step a point, which is exact enough at this step.
+    The driver's current is what the pad capacitance and the load take, and
+    the fraction is where that current lies between the code's pull-down and
+    pull-up at the pad voltage.
     """
-    t = np.arange(0.0, span, dt)
-    edge = drv.rise if rising else drv.fall
-    high = ramp((t - edge[0]) / edge[1])
-    if not rising:
-        high = 1 - high
-    v = np.empty_like(t)
-    v[0] = _settle(drv, load_ohm, v_term, 0.0 if rising else 1.0)
-    for n in range(1, t.size):
-        x = v[n - 1]
-        for _ in range(2):
-            i = drv.current(np.array([x, x + 1e-4]), high[n])
-            g = (i[1] - i[0]) / 1e-4
-            residual = c_pad * (x - v[n - 1]) / dt - i[0] - (v_term - x) / load_ohm
-            x -= residual / (c_pad / dt - g + 1 / load_ohm)
-        v[n] = x
-    return t, v
-
-
-def _settle(drv, load_ohm, v_term, high):
-    def balance(x):
-        return float(drv.current(np.array([x]), high)[0]) + (v_term - x) / load_ohm
-    return brentq(balance, drv.voltage[0], drv.voltage[-1])
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not np.isfinite(v).all():
+        raise ValueError("the edge record must be a finite wave with a time for each point")
+    forward = np.concatenate([[True], np.diff(t) > 0])
+    t, v = t[forward], v[forward]
+    if t.size < 3 or t[0] > t_data or t[-1] < t_data + span:
+        raise ValueError(f"the edge record does not cover {span} s from {t_data} s")
+    grid = t_data + np.arange(0.0, span + step / 2, step)
+    pad = np.interp(grid, t, v)
+    current = c_pad * np.interp(grid, t, np.gradient(v, t)) + (pad - v_term) / load_ohm
+    up = regrid(drv.voltage, drv.up, pad)
+    down = regrid(drv.voltage, drv.down, pad)
+    idle = regrid(drv.voltage, drv.idle, pad)
+    return Response(step, (current - down - idle) / (up - down), rising)
 
 
 def edge_times(t, v, low, high, rising):
@@ -211,22 +271,3 @@ def edge_times(t, v, low, high, rising):
         n = hit[0]
         times.append(t[n - 1] + (level - v[n - 1]) * (t[n] - t[n - 1]) / (v[n] - v[n - 1]))
     return times
-
-
-def fit_edge(drv, c_pad, load_ohm, v_term, rising, edge_20_80, delay_50):
-    """Start and duration of the model's edge that give the measured 20-80 % time and 50 % delay."""
-    low = _settle(drv, load_ohm, v_term, 0.0)
-    high = _settle(drv, load_ohm, v_term, 1.0)
-
-    def timing(duration):
-        trial = drv.with_edges((0.0, duration), (0.0, duration))
-        t, v = step_into_load(trial, c_pad, load_ohm, v_term, rising)
-        t20, t50, t80 = edge_times(t, v, low, high, rising)
-        return t80 - t20, t50
-
-    shortest, _ = timing(1e-12)
-    if edge_20_80 <= shortest:
-        raise ValueError(f"a {edge_20_80 * 1e12:.1f} ps edge is faster than the pad's own "
-                         f"{shortest * 1e12:.1f} ps")
-    duration = brentq(lambda d: timing(d)[0] - edge_20_80, 1e-12, 600e-12, xtol=0.1e-12)
-    return delay_50 - timing(duration)[1], duration

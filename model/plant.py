@@ -15,6 +15,11 @@ SHORT_CURRENT_RATIO = 3.3
 KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", "dq_code",
         "read_eye_ui", "gate_ps")
 
+# The first strobe edge out of the preamble and the start of a bit 0 that follows the
+# opposite level come this much later than the steady ones. Parameters without them
+# treat the first edge and bit as steady.
+FIRST_KEYS = ("strobe_first_ps", "dq_first_ps")
+
 # Stand-ins until the model bench supplies these dicts from block simulations.
 # Counts are the zcal bench's schematic runs with the k = 400 mirrors
 # (75/77 at tt, 86/96 at ss, 65/64 at ff), put half a unit above the count
@@ -79,6 +84,10 @@ class Plant:
         self.params = dict(params)
         for key in KEYS:
             _number(self.params, key)
+        for key in FIRST_KEYS:
+            self.params[key] = _number(self.params, key) if key in self.params else 0.0
+            if abs(self.params[key]) >= UI_PS / 2:
+                raise PlantError(f"{key} of {self.params[key]} ps is not within half a UI")
         if not 0 < self.params["read_eye_ui"] <= 1:
             raise PlantError(f"read eye of {self.params['read_eye_ui']} UI is outside (0, 1]")
         if self.params["strobe_code31_ps"] <= self.params["strobe_code0_ps"]:
@@ -127,7 +136,9 @@ class Plant:
 
         Entries 0, 2, 4 and 6 are the rising des4's word, 1, 3, 5 and 7 the
         falling one's. A sample in a closed eye between two unequal bits, or
-        outside the burst, is taken as wrong, the worst case.
+        outside the burst, is taken as wrong, the worst case. Bit 0 is taken
+        to follow the opposite level, so its eye opens dq_first_ps late, and
+        the first strobe edge comes strobe_first_ps late.
         """
         bits = [int(b) for b in bits]
         if len(bits) != BURST or any(b not in (0, 1) for b in bits):
@@ -140,6 +151,8 @@ class Plant:
         strobe = self.strobe_ps(dqs_code)
         dq = self.dq_ps(dq_code)
         edges = [(FIRST_EDGE_UI + k) * UI_PS + strobe for k in range(BURST)]
+        edges[0] += self.params["strobe_first_ps"]
+        late_start = max(self.params["dq_first_ps"], 0.0) / UI_PS
         opened = gate_ui * UI_PS + self.params["gate_ps"]
         lowered = (gate_ui + self.gate_length) * UI_PS + self.params["gate_ps"]
 
@@ -166,7 +179,9 @@ class Plant:
             position = (edges[k] - FIRST_EDGE_UI * UI_PS - dq) / UI_PS
             index = math.floor(position)
             fraction = position - index
-            if abs(fraction - 0.5) <= self.params["read_eye_ui"] / 2:
+            half = self.params["read_eye_ui"] / 2
+            opens = 0.5 - half + (late_start if index == 0 else 0.0)
+            if opens <= fraction <= 0.5 + half:
                 neighbours = [index]
             elif fraction < 0.5:
                 neighbours = [index - 1, index]

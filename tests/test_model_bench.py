@@ -14,7 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_read_errors_pass_inside_the_eye_only():
-    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6}
+    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
+              "strobe_first_ps": 0.0, "dq_first_ps": 0.0}
     errors = bench.read_errors(params, 0.05)
     assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 19))
     assert set(errors[:7] + errors[19:]) == {64}
@@ -25,31 +26,58 @@ def test_read_errors_pass_inside_the_eye_only():
     assert [code for code, count in enumerate(errors) if count == 0] == list(range(3, 15))
 
 
+def test_read_errors_of_the_first_bit():
+    # codes 7 to 18 pass the steady bits, each code 25 ps, the window edges at phases 0.25 and 0.75
+    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
+              "strobe_first_ps": 90.0, "dq_first_ps": 0.0}
+    errors = bench.read_errors(params, 0.05)
+    # a first edge 90 ps (0.144 UI) late leaves phase 0.04 code + 0.144 below 0.75, so codes 16 to 18
+    # fail, each with the 10 bursts whose bit 0 turns
+    assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 16))
+    assert errors[16:19] == [10] * 3
+    assert set(errors[:7] + errors[19:]) == {64}
+    # a bit 0 that starts 90 ps late raises the window's low edge to 0.394, so codes 7 to 9 fail
+    params.update(strobe_first_ps=0.0, dq_first_ps=90.0)
+    errors = bench.read_errors(params, 0.05)
+    assert [code for code, count in enumerate(errors) if count == 0] == list(range(10, 19))
+    assert errors[7:10] == [10] * 3
+    # an early first edge does the reverse of a late one
+    params.update(strobe_first_ps=-90.0, dq_first_ps=0.0)
+    errors = bench.read_errors(params, 0.05)
+    assert [code for code, count in enumerate(errors) if count == 0] == list(range(10, 19))
+
+
 def test_read_errors_need_every_figure():
     with pytest.raises(KeyError):
         bench.read_errors({"dq_ps": 0.0, "strobe_code0_ps": 0.0, "read_eye_ui": 0.6}, 0.0)
 
 
-def test_delays_pair_edges_in_order():
-    t_in = np.array([0.0, 1.25, 2.5, 3.75]) * 1e-9
-    assert bench.ordered_delay(t_in, np.concatenate([[-1e-9], t_in + 9e-9])) == pytest.approx(9e-9)
+def test_delays_pair_edges_from_the_end():
+    t_in = np.array([1e-9, 2.25e-9, 3.5e-9, 4.75e-9])
+    # a stray edge before the burst and a late first edge
+    t_out = np.concatenate([[5e-9], t_in + 9e-9 + np.array([90e-12, 0, 0, 0])])
+    delays = bench.last_delays(t_in, t_out, 4)
+    assert delays == pytest.approx([9.09e-9, 9e-9, 9e-9, 9e-9])
+    assert bench.first_excess(delays) == pytest.approx(90e-12)
+    assert bench.first_excess(delays[::-1] * 0 + np.array([9e-9, 9e-9, 9e-9, 9.09e-9])) == pytest.approx(-30e-12)
+    # the first pulse lost at a long code: the last three still pair
+    assert bench.last_delays(t_in, t_in[1:] + 11.4e-9, 3) == pytest.approx([11.4e-9] * 3)
     with pytest.raises(bench.BenchError):
-        bench.ordered_delay(t_in, t_in[:3] + 9e-9)
+        bench.last_delays(t_in, t_in[1:] + 11.4e-9, 4)
+    with pytest.raises(bench.BenchError):
+        bench.last_delays(t_in, np.array([]), 3)
+    with pytest.raises(bench.BenchError):
+        bench.last_delays(t_in[:2], t_in + 1e-9, 3)
+    # an output that does not follow its input's spacing does not pair
+    with pytest.raises(bench.BenchError):
+        bench.last_delays(t_in, t_in + 9e-9 + np.array([0, 0, 0, 0.8e-9]), 4)
 
 
-def test_ending_delay_counts_a_lost_first_edge():
-    t_in = np.array([0.0, 1.25, 2.5, 3.75]) * 1e-9
-    # a delay longer than the strobe period still pairs each edge with its own
-    delay, lost = bench.ending_delay(t_in, t_in[1:] + 11.4e-9)
-    assert delay == pytest.approx(11.4e-9)
-    assert lost == 1
-    delay, lost = bench.ending_delay(t_in, t_in + 10.1e-9)
-    assert delay == pytest.approx(10.1e-9)
-    assert lost == 0
+def test_first_edge_far_off_the_others_raises():
     with pytest.raises(bench.BenchError):
-        bench.ending_delay(t_in, np.array([]))
+        bench.first_excess(np.array([9.4e-9, 9e-9, 9e-9]))
     with pytest.raises(bench.BenchError):
-        bench.ending_delay(t_in, np.concatenate([t_in, t_in + 0.3e-9]) + 10e-9)
+        bench.first_excess(np.array([8.6e-9, 9e-9, 9e-9]))
 
 
 def test_codes_come_from_the_search():
@@ -98,3 +126,17 @@ def test_logic_training_needs_every_plant_parameter(tmp_path):
     with pytest.raises(PlantError):
         bench.logic_training(params, tmp_path)
     assert not any(tmp_path.iterdir())
+
+
+def test_gate_edge_is_the_last_rise_and_must_settle():
+    t = np.linspace(0, 10e-9, 10001)
+    vdd = 1.8
+    # the first word's ones from 1 to 2 ns, the gate bit from 6 ns on
+    gate = np.where((t > 1e-9) & (t < 2e-9) | (t > 6e-9), vdd, 0.0)
+    assert bench.gate_edge(t, gate, vdd) == pytest.approx(6e-9, abs=2e-12)
+    with pytest.raises(bench.BenchError):
+        bench.gate_edge(t[t < 5e-9], gate[t < 5e-9], vdd)
+    with pytest.raises(bench.BenchError):
+        bench.gate_edge(t[t < 6.1e-9], gate[t < 6.1e-9], vdd)
+    with pytest.raises(bench.BenchError):
+        bench.gate_edge(t, np.zeros_like(t), vdd)

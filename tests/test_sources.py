@@ -160,3 +160,36 @@ def test_transitions_known_answer_and_overlap():
     assert matches(points, [(0, 0), (0.875e-9, 0), (1.125e-9, 1.8), (1.875e-9, 1.8), (2.125e-9, 0)])
     with pytest.raises(ValueError):
         sources.transitions([1.8, 0.0], [1e-9, 1.2e-9], 150e-12, 0.0)
+
+
+def test_thinned_keeps_corners_and_drops_straight_runs():
+    line = [(k * 1e-12, 0.5 + 1e6 * k * 1e-12) for k in range(50)]
+    assert sources.thinned(line, 1e-4) == [line[0], line[-1]]
+    # a triangle keeps its apex, whichever side is steeper
+    for rise, fall in ((10, 40), (40, 10)):
+        points = [(k * 1e-12, 1e-3 * k) for k in range(rise + 1)]
+        points += [((rise + k) * 1e-12, 1e-3 * (rise - k * rise / fall)) for k in range(1, fall + 1)]
+        kept = sources.thinned(points, 1e-4)
+        assert kept == [points[0], points[rise], points[-1]]
+
+
+def test_thinned_stays_within_its_tolerance():
+    t = np.linspace(0, 2e-9, 400)
+    v = 0.9 + 0.4 * np.sin(2 * np.pi * t / 1e-9)
+    for tolerance in (1e-3, 1e-4):
+        kept = sources.thinned(list(zip(t, v)), tolerance)
+        times, values = zip(*kept)
+        assert np.max(np.abs(np.interp(t, times, values) - v)) <= tolerance
+        assert 5 < len(kept) < 400
+    assert len(sources.thinned(list(zip(t, v)), 1e-4)) > len(sources.thinned(list(zip(t, v)), 1e-3))
+
+
+def test_thinned_rejects_garbage():
+    with pytest.raises(ValueError):
+        sources.thinned([(0.0, 1.0)], 1e-3)
+    with pytest.raises(ValueError):
+        sources.thinned([(0.0, 1.0), (0.0, 2.0)], 1e-3)
+    with pytest.raises(ValueError):
+        sources.thinned([(0.0, 1.0), (1e-12, float("nan"))], 1e-3)
+    with pytest.raises(ValueError):
+        sources.thinned([(0.0, 1.0), (1e-12, 2.0)], 0.0)
