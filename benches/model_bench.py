@@ -52,12 +52,14 @@ TARGET_BER = 1e-12
 # the receive chain's input-referred 3-sigma offset, its design target
 RX_OFFSET_V = 40e-3
 
-# read timing run: both pins undriven, a 2 UI preamble, the burst from BURST_AT at the dram pin,
-# and the pins held until the run is over; bit 0 follows two UI of the opposite level
+# read timing run as between two bursts of the lane: the pins driven as after a postamble, one
+# undriven UI, a 2 UI preamble, the burst from BURST_AT at the dram pin, and the pins held after
+# it; bit 0 follows two UI of the opposite level
 BURST_AT = 4e-9
 PREAMBLE_BITS = 2
+UNDRIVEN_BITS = 1
 # the open line end returns a fifth of each step from the DRAM's 34 Ohm, so the record
-# runs six round trips past the release before it repeats
+# runs six round trips past the run before it repeats
 RECORD_EXTRA_BITS = 160
 BURST_BITS = [1, 0, 1, 1, 0, 0, 1, 1, 1, 0]
 STROBE_BITS = [1, 0] * 4
@@ -73,7 +75,7 @@ GATE_FIRST_WORD = [1, 1, 0, 0, 1, 1, 1, 1]
 GATE_BIT = 4
 GATE_ALLOWANCE = 1.2e-9
 GATE_HOLD = 0.3e-9
-LEAD = 2e-9
+LEAD = 2.5e-9
 PATH_ALLOWANCE = 2e-9
 
 PULSE_BITS = 64
@@ -323,17 +325,15 @@ def pad_sources(fit, termination, c_pad, vddq, t_end):
     """Open-circuit voltages at the SoC end of the line for the DQ burst and the DQS pair.
 
     Returns the DRAM pin waveforms too, on the model's record, which is long
-    enough that the burst and the pins' release have died away before it
-    repeats. An undriven pin is a source at VDDQ/2, which leaves the pair
-    with no difference and DQ at VREF, as the termination does.
+    enough that the burst has died away before it repeats. An undriven pin is a source at VDDQ/2, which leaves the pair
+    with no difference and DQ at VREF, as the termination does. The run's
+    operating point is taken with the pins driven, as after a postamble.
     """
     bits_total = int(np.ceil(t_end / UI)) + RECORD_EXTRA_BITS
     t, dt = link.record(np.zeros(bits_total), SAMPLES)
     first = int(round(BURST_AT / UI))
-    # the pins let go only once the run has seen the whole pad window
-    release = int(np.ceil(t_end / UI)) + 2
-    driven = np.zeros(bits_total, dtype=int)
-    driven[first - PREAMBLE_BITS:release] = 1
+    driven = np.ones(bits_total, dtype=int)
+    driven[first - PREAMBLE_BITS - UNDRIVEN_BITS:first - PREAMBLE_BITS] = 0
     dq = np.full(bits_total, 1 - BURST_BITS[0])
     dq[first:first + len(BURST_BITS)] = BURST_BITS
     dq[first + len(BURST_BITS):] = BURST_BITS[-1]
@@ -401,7 +401,10 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
         lines.append(sources.source(f"line_{name}", f"pad_{name}", sources.pwl(points), PAD_SOURCE_OHM))
     dq_codes = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
     lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path")
-    probes = "v(st)"
+    # with its clocks held the serialiser's latches keep whatever the operating point gave them,
+    # so the gate is steered high there and its level is checked afterwards
+    lines.append(f".nodeset v(xdqs.gate)={float(env['SIGNOFF_VDD']):g}")
+    probes = "v(st) v(xdqs.gate)"
     if with_dq:
         lines += [
             f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
@@ -487,10 +490,13 @@ def read_timing(env, started):
     results = {}
     last = DQS_CODES - 1
     finish(env, f"timing{last}", started["runs"][last])
-    results[last] = table_of(env, f"timing{last}", 2)
+    results[last] = table_of(env, f"timing{last}", 3)
     gate_run = start(env, "gate", gate_deck(env, started["codes"]))
     finish(env, "timing0", started["runs"][0])
-    results[0] = table_of(env, "timing0", 3)
+    results[0] = table_of(env, "timing0", 4)
+    for code, data in results.items():
+        if data[:, 2].min() < vdd / 2:
+            raise BenchError(f"the strobe gate is not held open in the run at DQS code {code}")
 
     after = BURST_AT - UI
     strobe_in = measure.crossings(t, pin_dqs, 0.0, "rise")
@@ -501,7 +507,7 @@ def read_timing(env, started):
     if strobe_in.size != len(STROBE_BITS) // 2 or dq_in.size < 4:
         raise BenchError("the model's DRAM pins do not carry the burst")
     timing = {}
-    tt, st, dqd = results[0][:, 0] + shift, results[0][:, 1], results[0][:, 2]
+    tt, st, dqd = results[0][:, 0] + shift, results[0][:, 1], results[0][:, 3]
     strobe0 = last_delays(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"), strobe_in.size)
     timing["strobe_code0_ps"] = 1e12 * float(np.mean(strobe0[1:]))
     timing["strobe_first_ps"] = 1e12 * first_excess(strobe0)
