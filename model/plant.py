@@ -20,16 +20,14 @@ KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", 
 # treat the first edge and bit as steady.
 FIRST_KEYS = ("strobe_first_ps", "dq_first_ps")
 
-# Stand-ins until the model bench supplies these dicts from block simulations.
+# Parameters for the logic bench, which has no corner simulations of its own.
 # Counts are the zcal bench's schematic runs with the k = 400 mirrors
 # (75/77 at tt, 86/96 at ss, 65/64 at ff), put half a unit above the count
-# found. The typical read timing (strobe, DQ and gate delays, read eye) is the
-# model bench's own characterisation at tt_025C_1v80 on commit b16ee53, whose
-# delays run from the DRAM pin through the channel. At ss and ff the DQS steps
-# are 43 and 35 ps from the delay line runs, strobe less DQ at code 0 is the
-# first lane's -287 ps at ss and an assumed -270 ps at ff, the eye widths lie
-# in the 0.55 to 0.8 UI of the read timing budget, and the gate delays are
-# assumed.
+# found. The typical read timing is the model bench's own characterisation at
+# tt_025C_1v80 on commit b16ee53. The slow and fast read timings are the model
+# bench's at ss_125C_1v71 and ff_n40C_1v89 on commit eb8c43f, whose read
+# timing run follows one undriven UI and a 2 UI preamble as in the lane. All
+# delays run from the DRAM pin through the channel.
 NOMINAL = {
     "tt": {
         "corner": "tt_025C_1v80",
@@ -42,18 +40,20 @@ NOMINAL = {
     "ss": {
         "corner": "ss_125C_1v71",
         "count_pu": 86.5, "count_pd": 96.5,
-        "strobe_code0_ps": 1150.0, "strobe_code31_ps": 1150.0 + 31 * 43.0,
-        "dq_ps": 1437.0, "dq_code": 9,
-        "read_eye_ui": 0.60,
-        "gate_ps": 1100.0,
+        "strobe_code0_ps": 9910.9, "strobe_code31_ps": 10708.4,
+        "strobe_first_ps": 79.2,
+        "dq_ps": 9994.7, "dq_code": 5, "dq_first_ps": -40.6,
+        "read_eye_ui": 0.658,
+        "gate_ps": 4761.9,
     },
     "ff": {
         "corner": "ff_n40C_1v89",
         "count_pu": 65.5, "count_pd": 64.5,
-        "strobe_code0_ps": 700.0, "strobe_code31_ps": 700.0 + 31 * 35.0,
-        "dq_ps": 970.0, "dq_code": 9,
-        "read_eye_ui": 0.75,
-        "gate_ps": 750.0,
+        "strobe_code0_ps": 9304.7, "strobe_code31_ps": 9952.6,
+        "strobe_first_ps": 75.3,
+        "dq_ps": 9399.2, "dq_code": 5, "dq_first_ps": -21.6,
+        "read_eye_ui": 0.742,
+        "gate_ps": 4607.9,
     },
 }
 
