@@ -37,7 +37,7 @@ SWEEP_MARGIN = 0.3
 SWEEP_STEP = 0.02
 AC_HZ = 400e6
 
-# edge run into the line's own impedance, each edge given time to settle whatever its groups' chains
+# edge run into the line's own impedance; each edge has 4 ns, so a slow group's tail is seen whole
 EDGE_LOAD_OHM = 50.0
 EDGE_AT = (1.0e-9, 5.0e-9)
 EDGE_STOP = 9.0e-9
@@ -325,9 +325,10 @@ def pad_sources(fit, termination, c_pad, vddq, t_end):
     """Open-circuit voltages at the SoC end of the line for the DQ burst and the DQS pair.
 
     Returns the DRAM pin waveforms too, on the model's record, which is long
-    enough that the burst has died away before it repeats. An undriven pin is a source at VDDQ/2, which leaves the pair
-    with no difference and DQ at VREF, as the termination does. The run's
-    operating point is taken with the pins driven, as after a postamble.
+    enough that the burst has died away before it repeats. An undriven pin
+    is a source at VDDQ/2, which leaves the pair with no difference and DQ
+    at VREF, as the termination does. The run's operating point is taken
+    with the pins driven, as after a postamble.
     """
     bits_total = int(np.ceil(t_end / UI)) + RECORD_EXTRA_BITS
     t, dt = link.record(np.zeros(bits_total), SAMPLES)
