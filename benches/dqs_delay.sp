@@ -70,6 +70,14 @@ let wout = 0
 let lnr = 0
 let lnf = 0
 let tlast = 0
+let dlr0 = -1
+let dlf0 = -1
+let dlr31 = -1
+let dlf31 = -1
+let dly0 = 0
+let dly31 = 0
+let buf0 = 0
+let buf31 = 0
 * fixed dq code
 let cdq = 5
 op
@@ -131,6 +139,14 @@ while c < 32
     let dqf = (tqf - tdf)*1e12
     let rxr = (tor - tpr)*1e12
     let rxf = (tof - tpf)*1e12
+    let tmr = -1
+    let tmf = -1
+    meas tran tmr when v(dlo)=$hd rise=2
+    meas tran tmf when v(dlo)=$hd fall=2
+    let dly0 = ((tmr - tor) - (tmf - tof))*1e12
+    let buf0 = ((tsr - tmr) - (tsf - tmf))*1e12
+    let dlr0 = tmr
+    let dlf0 = tmf
   end
   if c = cdq
     let tlr = -1
@@ -146,6 +162,18 @@ while c < 32
   end
   * first pulse after the low preamble, at the pads and on st
   if c = 31
+    let tor = -1
+    let tof = -1
+    let tmr = -1
+    let tmf = -1
+    meas tran tor when v(rxo)=$hq rise=2
+    meas tran tof when v(rxo)=$hq fall=2
+    meas tran tmr when v(dlo)=$hd rise=2
+    meas tran tmf when v(dlo)=$hd fall=2
+    let dly31 = ((tmr - tor) - (tmf - tof))*1e12
+    let buf31 = ((tsr - tmr) - (tsf - tmf))*1e12
+    let dlr31 = tmr
+    let dlf31 = tmf
     let tp1r = -1
     let tp1f = -1
     let ts1r = -1
@@ -192,6 +220,9 @@ let rel15 = (rise[15] + fall[15])/2 - dq
 let rel16 = (rise[16] + fall[16])/2 - dq
 let rel31 = (rise[31] + fall[31])/2 - dq
 let rxdcd = rxf - rxr
+let rx_rf = rxr - rxf
+let rf0 = rise[0] - fall[0]
+let rf31 = rise[31] - fall[31]
 let pulse_err = (wout - win)/win*100
 
 * a missed measurement leaves a delay or width at zero or below, so no figure is printed for it
@@ -223,6 +254,18 @@ end
 if win <= 0
   let ok = 0
 end
+if dlr0 <= 0
+  let ok = 0
+end
+if dlf0 <= 0
+  let ok = 0
+end
+if dlr31 <= 0
+  let ok = 0
+end
+if dlf31 <= 0
+  let ok = 0
+end
 if wout <= 0
   let ok = 0
 end
@@ -240,6 +283,13 @@ if ok = 1
   echo "rel_code16_ps = $&rel16"
   echo "rel_code31_ps = $&rel31"
   echo "rx_dcd_ps = $&rxdcd"
+  echo "rise_less_fall_code0_ps = $&rf0"
+  echo "rise_less_fall_code31_ps = $&rf31"
+  echo "rx_rise_less_fall_ps = $&rx_rf"
+  echo "dly_rise_less_fall_code0_ps = $&dly0"
+  echo "dly_rise_less_fall_code31_ps = $&dly31"
+  echo "stbuf_rise_less_fall_code0_ps = $&buf0"
+  echo "stbuf_rise_less_fall_code31_ps = $&buf31"
   echo "pulse_in_ps = $&win"
   echo "pulse_out_ps = $&wout"
   echo "pulse_error_pct = $&pulse_err"
