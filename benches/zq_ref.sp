@@ -100,8 +100,8 @@ print cal_settle_p_ns cal_settle_n_ns cal_settle_zq_ns
 alter ven_hold dc=0
 alter vcal_hold dc=1
 alter rshort 0.1
-tran 1n 1.5u
-meas tran ishort_a avg i(vzq) from=1u to=1.5u
+tran 1n 3u
+meas tran ishort_a avg i(vzq) from=2.5u to=3u
 let ishort_ua = ishort_a*1e6
 print ishort_ua
 .endc
