@@ -96,7 +96,8 @@ let cal_settle_n_ns = (vecmax(time*outn) - 100e-9)*1e9
 let cal_settle_zq_ns = (vecmax(time*outz) - 100e-9)*1e9
 print cal_settle_p_ns cal_settle_n_ns cal_settle_zq_ns
 
-* shorted ZQ
+* shorted ZQ: the limit's replica starts after en_ref, so the limit holds only
+* from about 2 us at the slow cold corner
 alter ven_hold dc=0
 alter vcal_hold dc=1
 alter rshort 0.1

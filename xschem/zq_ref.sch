@@ -424,7 +424,7 @@ C {lab_pin.sym} 1820 3510 0 1 {name=l322 lab=vddq}
 C {lab_pin.sym} 1820 3570 0 1 {name=l323 lab=qx}
 C {lab_pin.sym} 1820 3540 0 1 {name=l324 lab=vddq}
 T {holds qx at qv} 1840 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 3760 0 0 {name=Rq7 W=1.41 L=41.25 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 3760 0 0 {name=Rq7 W=1.41 L=41.1 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 3730 0 1 {name=l325 lab=qx}
 C {lab_pin.sym} 0 3790 0 1 {name=l326 lab=vss}
 C {lab_pin.sym} -20 3760 0 0 {name=l327 lab=vss}
