@@ -192,11 +192,11 @@ C {lab_pin.sym} 700 1760 0 0 {name=l133 lab=g}
 C {lab_pin.sym} 740 1790 0 1 {name=l134 lab=r1_s}
 C {lab_pin.sym} 740 1730 0 1 {name=l135 lab=vddq}
 C {lab_pin.sym} 740 1760 0 1 {name=l136 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1760 0 0 {name=Mr1b W=32 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1760 0 0 {name=Mr1b W=32 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1760 0 0 {name=l137 lab=gc}
 C {lab_pin.sym} 1100 1790 0 1 {name=l138 lab=dbias}
 C {lab_pin.sym} 1100 1730 0 1 {name=l139 lab=r1_s}
-C {lab_pin.sym} 1100 1760 0 1 {name=l140 lab=vddq}
+C {lab_pin.sym} 1100 1760 0 1 {name=l140 lab=r1_s}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1760 0 0 {name=Mr1d W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1760 0 0 {name=l141 lab=dbias}
 C {lab_pin.sym} 1460 1730 0 1 {name=l142 lab=dbias}
@@ -216,11 +216,11 @@ C {lab_pin.sym} 20 2010 0 1 {name=l150 lab=i1_s}
 C {lab_pin.sym} 20 1950 0 1 {name=l151 lab=vddq}
 C {lab_pin.sym} 20 1980 0 1 {name=l152 lab=vddq}
 T {4 units for matching} 40 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1980 0 0 {name=Mi1b W=32 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1980 0 0 {name=Mi1b W=32 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1980 0 0 {name=l153 lab=gc}
 C {lab_pin.sym} 380 2010 0 1 {name=l154 lab=i1_c}
 C {lab_pin.sym} 380 1950 0 1 {name=l155 lab=i1_s}
-C {lab_pin.sym} 380 1980 0 1 {name=l156 lab=vddq}
+C {lab_pin.sym} 380 1980 0 1 {name=l156 lab=i1_s}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1980 0 0 {name=Mi1c W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 1980 0 0 {name=l157 lab=calb}
 C {lab_pin.sym} 740 2010 0 1 {name=l158 lab=nbi}
@@ -275,11 +275,11 @@ C {lab_pin.sym} -20 2420 0 0 {name=l193 lab=g}
 C {lab_pin.sym} 20 2450 0 1 {name=l194 lab=n1_s}
 C {lab_pin.sym} 20 2390 0 1 {name=l195 lab=vddq}
 C {lab_pin.sym} 20 2420 0 1 {name=l196 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2420 0 0 {name=Mn1b W=32 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2420 0 0 {name=Mn1b W=32 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 2420 0 0 {name=l197 lab=gc}
 C {lab_pin.sym} 380 2450 0 1 {name=l198 lab=n1_c}
 C {lab_pin.sym} 380 2390 0 1 {name=l199 lab=n1_s}
-C {lab_pin.sym} 380 2420 0 1 {name=l200 lab=vddq}
+C {lab_pin.sym} 380 2420 0 1 {name=l200 lab=n1_s}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2420 0 0 {name=Mn1c W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 2420 0 0 {name=l201 lab=calb}
 C {lab_pin.sym} 740 2450 0 1 {name=l202 lab=nbias}
