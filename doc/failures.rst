@@ -100,7 +100,7 @@ Hot fast leakage
    The comparators (2.0 uA) and the two mirrors (1.6 uA) leak 3.65 uA at ff_125C_1v71, so the bound on the current after calibration is 5 uA.
 
 Current limit at the slow cold corner
-   At ss_n40C_1v71 a shorted ZQ draws 123.7 uA, 2.06 times the reference, against a window of 2.8 to 3.8 times. The limit's bias is (VDDQ - VSG) / R in xhigh_po, whose temperature coefficient and the cold VSG pull it down. No fix has been tried, and the case is listed as open.
+   The old clamp never engaged. With ZQ shorted the OTA drove the reference gate to about 80 mV, and the current was whatever the reference PMOS and its cascode carried at full drive: 187 uA at typical, 110 uA at ss_n40C_1v71 in the zq_ref bench, against the window of 168 to 228 uA. Three designs were tried. A replica loop holding VDDQ/2 across xhigh_po with a PMOS clamp gave 100 uA at ss_n40C_1v71, because the output stack still saturated, and a limit that scales with VDDQ spreads 1.49 times over the corners against the window's 1.36. A replica that biased itself from its own current did not start. The built design holds a replica node at the gate voltage of an NMOS diode biased near its zero temperature coefficient, across an xhigh_po resistor, compares a 1/16 copy of the reference branch with a 1/16 copy of that limit current, and pulls the reference gate up past the limit. The reference cascode is four units wide with its body on its source, and the dbias and mirror-line cascodes got the same change, so the array mirrors keep their ratio (-0.34 % at typical). The shorted-pin current is 173 to 226 uA at the locked corners and 168.5 uA at ss_n40C_1v71. It misses at the resistor-spread crossings (164.1 uA with high and 238.7 uA with low resistors), because no on-chip resistor knows the external 15 kOhm and the kit's poly moves by about 15 % between those corners, about the width of the window. Those two cases are listed as open.
 
 Read path
 ---------
@@ -166,10 +166,10 @@ Read gate without margin
    Training kept the latest gate position that captures the first word, which opened the gate about 104 ps before the first strobe rise at typical. The final gate is now one UI earlier where a full data check there is clean (728 ps before the first rise at typical), and stays at the latest position where the earlier one would open before the driven preamble (the slow corner's model).
 
 First read bit after the preamble
-   With the trained codes the lane reads 1 bit in 127 wrong at tt_025C_1v80 and at ss_125C_1v71. It is bit 0 of a burst that follows two UI of the opposite level on DQ: that bit reaches the sampler input only 464 ps wide, and the first strobe rise out of the 2 UI preamble reaches st about 90 ps later than the steady edges. The model's training centres the steady edges and does not see the first one, so the chosen code leaves 44 to 56 ps before the next DQ edge. The fix is open: either the strobe path loses its first-edge history, or the model measures the first edge and training centres on it.
+   With the trained codes the lane read 1 bit in 127 wrong at tt_025C_1v80 and at ss_125C_1v71. It was bit 0 of a burst that follows two UI of the opposite level on DQ: that bit reached the sampler input only 464 ps wide, and the first strobe rise out of the 2 UI preamble reached st about 90 ps later than the steady edges. The model's read timing run drove the strobe low from its start and averaged the first edge into the steady delay, so training centred the steady edges. The run now starts as between two lane bursts (pins driven, one undriven UI, the preamble), measures the first strobe edge and the first DQ bit apart from the steady ones (+75 to +97 ps and -16 to -41 ps), and training drops the codes that read bit 0 wrong. That gave 0 errors at typical. At ss_125C_1v71 one error stayed: bit 0 as a 0 after 1s reached the sampler 382 ps wide, and the model's run measured only a rising bit 0.
 
 Strobe loads after the sampler change
-   The samplers gained two clock feedthrough capacitors (clk to in and to vref) to cancel their input kickback. They load st and stb, which stbuf's dummy loads do not match yet, and the strobe path's rise-fall difference rose to 25.5 and 28.9 ps at typical and the st-stb skew to 15.4 ps at the slow corner. The rows are listed as open.
+   The samplers gained two clock feedthrough capacitors to cancel their input kickback, and the strobe path's rise-fall difference rose to 25.5 and 28.9 ps at typical and the st-stb skew to 15.4 ps at the slow corner. st and stb carried equal loads, so the loads were not the cause. About 40 fF of feedthrough a side slowed stbuf's 6/3 um output inverters, whose weak PMOS made st rise about 20 ps later than it fell, and the 250 ps edges let the samplers' data-dependent kick move the crossings by 3 ps. At the slow corner stbuf's enable latch, set through three stacked 0.6 um NMOS, was still at 0.57 V when the first stb rise came, about 14 ps late. A 7 um output PMOS with a 1.2 um set stack met the rise-fall rows but left the skew at 11.6 ps at the slow corner. The built stages are 14/5 um behind 4/2 um, which gives edges of about 85 ps, a skew of 3.2 to 5.1 ps and a rise-fall difference of at most 18.3 ps at the locked corners. At ss_n40C_1v71 the skew is 10.5 ps (8.0 before), because the pass gate in front of the stb NOR pulls its node low more slowly than the inverter on the st side when cold. That case is listed as open.
 
 Channel, model and benches
 --------------------------
@@ -209,6 +209,18 @@ Strobe range over 2 UI
 
 Delay bench cost
    32 runs of 7.2 ns at a 10 ps step with both dly copies passed 30 minutes at the fast corner under the load of the whole run. The bench steps at 20 ps, ends each code's run after its last measured edge and leaves the DQ path's dly copy out, which brings it to 6 to 8 CPU minutes a corner.
+
+Model edge limited to one UI
+   The model fitted one raised-cosine edge to each code's 20-80 % time, measured in a 2 ns window and capped at 600 ps. A two-step edge (fast groups, then a slow one) was reduced to its 20-80 % time, and an edge longer than a UI would have stopped the bench. The model now takes the pull-up fraction sample by sample from the pre-driver and driver transient into 50 Ohm, gives each edge 3.9 ns and stops if it has not settled within 3 %, and superposes the edges at every bit boundary.
+
+Pre-driver group fault and the model rows
+   The fault that sizes group 7's pre-driver chains as group 0's is caught by predrv_group_skew, but it moves no model write-eye row. Group 7 (weight 128) is needed only below about 19 Ohm, and the 34 Ohm and ODT codes at the locked corners (72 to 106 and 20 to 30) never turn it on. With the fault the model's write eye at ss_125C_1v71 is 396.2 mV (394.8 mV without). Three attempts were made: the whole-group patch, the faithful edge model above, and group 6 (the largest group every 34 Ohm code uses) sized as the smallest, which gave 369.9 mV at ss_125C_1v71 from a hand-run edge transient, still above the 350 mV row. No circuit fault that moves a model row stands, and the item is listed as open.
+
+Strobe gate at the model's operating point
+   With the serialiser clocks held at the operating point, the model's timing run at ff_n40C_1v89 found the gate low once the pins started undriven, so st never toggled. The deck sets the gate node high as a nodeset, and the bench stops if the gate falls below VDD/2.
+
+Model characterisation cost
+   The model's timing decks took about 66 ms a time point, with steps forced by a 10 ps maximum step and 666 breakpoints in every line source. The sources are thinned to 0.2 mV, the maximum step is 25 ps and the runs end earlier, which cut the characterisation from 504 to 312 CPU seconds at typical inside the lane.
 
 Stray-edge case in the logic bench
    The case that cuts the eye at code 31 first moved DQ the wrong way and put the eye at code 0. Its own guard failed it, and it now moves DQ 500 ps later.
