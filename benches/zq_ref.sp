@@ -96,13 +96,12 @@ let cal_settle_n_ns = (vecmax(time*outn) - 100e-9)*1e9
 let cal_settle_zq_ns = (vecmax(time*outz) - 100e-9)*1e9
 print cal_settle_p_ns cal_settle_n_ns cal_settle_zq_ns
 
-* shorted ZQ: the limit's replica starts after en_ref, so the limit holds only
-* from about 2 us at the slow cold corner
+* shorted ZQ
 alter ven_hold dc=0
 alter vcal_hold dc=1
 alter rshort 0.1
-tran 1n 3u
-meas tran ishort_a avg i(vzq) from=2.5u to=3u
+tran 1n 1.5u
+meas tran ishort_a avg i(vzq) from=1u to=1.5u
 let ishort_ua = ishort_a*1e6
 print ishort_ua
 .endc

@@ -175,6 +175,25 @@ C {lab_pin.sym} 1100 1350 0 1 {name=l110 lab=g}
 C {lab_pin.sym} 1100 1290 0 1 {name=l111 lab=vddq}
 C {lab_pin.sym} 1100 1320 0 1 {name=l112 lab=vddq}
 T {park} 1120 1360 0 0 0.2 0.2 {}
+T {current limit} -360 1520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=Ml1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1540 0 0 {name=l113 lab=g}
+C {lab_pin.sym} 20 1570 0 1 {name=l114 lab=h}
+C {lab_pin.sym} 20 1510 0 1 {name=l115 lab=vddq}
+C {lab_pin.sym} 20 1540 0 1 {name=l116 lab=vddq}
+T {m0/8} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1540 0 0 {name=Ml2 W=2 L=2 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1540 0 0 {name=l117 lab=nb}
+C {lab_pin.sym} 380 1510 0 1 {name=l118 lab=h}
+C {lab_pin.sym} 380 1570 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 380 1540 0 1 {name=l120 lab=vss}
+T {m: limit near 3x} 400 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1540 0 0 {name=Ml3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1540 0 0 {name=l121 lab=h}
+C {lab_pin.sym} 740 1510 0 1 {name=l122 lab=vddq}
+C {lab_pin.sym} 740 1570 0 1 {name=l123 lab=g}
+C {lab_pin.sym} 740 1540 0 1 {name=l124 lab=vss}
+T {pulls g up past the limit} 760 1580 0 0 0.2 0.2 {}
 T {reference and delay line bias} -360 1740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1760 0 0 {name=Mr0a W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1760 0 0 {name=l125 lab=g}
@@ -182,21 +201,21 @@ C {lab_pin.sym} 20 1790 0 1 {name=l126 lab=r0_s}
 C {lab_pin.sym} 20 1730 0 1 {name=l127 lab=vddq}
 C {lab_pin.sym} 20 1760 0 1 {name=l128 lab=vddq}
 T {m0: p unit size} 40 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1760 0 0 {name=Mr0b W=32 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1760 0 0 {name=Mr0b W=32 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1760 0 0 {name=l129 lab=gc}
 C {lab_pin.sym} 380 1790 0 1 {name=l130 lab=zq}
 C {lab_pin.sym} 380 1730 0 1 {name=l131 lab=r0_s}
-C {lab_pin.sym} 380 1760 0 1 {name=l132 lab=r0_s}
+C {lab_pin.sym} 380 1760 0 1 {name=l132 lab=vddq}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1760 0 0 {name=Mr1a W=32 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 1760 0 0 {name=l133 lab=g}
 C {lab_pin.sym} 740 1790 0 1 {name=l134 lab=r1_s}
 C {lab_pin.sym} 740 1730 0 1 {name=l135 lab=vddq}
 C {lab_pin.sym} 740 1760 0 1 {name=l136 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1760 0 0 {name=Mr1b W=32 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1760 0 0 {name=Mr1b W=32 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1760 0 0 {name=l137 lab=gc}
 C {lab_pin.sym} 1100 1790 0 1 {name=l138 lab=dbias}
 C {lab_pin.sym} 1100 1730 0 1 {name=l139 lab=r1_s}
-C {lab_pin.sym} 1100 1760 0 1 {name=l140 lab=r1_s}
+C {lab_pin.sym} 1100 1760 0 1 {name=l140 lab=vddq}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 1760 0 0 {name=Mr1d W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1760 0 0 {name=l141 lab=dbias}
 C {lab_pin.sym} 1460 1730 0 1 {name=l142 lab=dbias}
@@ -216,11 +235,11 @@ C {lab_pin.sym} 20 2010 0 1 {name=l150 lab=i1_s}
 C {lab_pin.sym} 20 1950 0 1 {name=l151 lab=vddq}
 C {lab_pin.sym} 20 1980 0 1 {name=l152 lab=vddq}
 T {4 units for matching} 40 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1980 0 0 {name=Mi1b W=32 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1980 0 0 {name=Mi1b W=32 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1980 0 0 {name=l153 lab=gc}
 C {lab_pin.sym} 380 2010 0 1 {name=l154 lab=i1_c}
 C {lab_pin.sym} 380 1950 0 1 {name=l155 lab=i1_s}
-C {lab_pin.sym} 380 1980 0 1 {name=l156 lab=i1_s}
+C {lab_pin.sym} 380 1980 0 1 {name=l156 lab=vddq}
 C {sky130_fd_pr/pfet_01v8.sym} 720 1980 0 0 {name=Mi1c W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 1980 0 0 {name=l157 lab=calb}
 C {lab_pin.sym} 740 2010 0 1 {name=l158 lab=nbi}
@@ -275,11 +294,11 @@ C {lab_pin.sym} -20 2420 0 0 {name=l193 lab=g}
 C {lab_pin.sym} 20 2450 0 1 {name=l194 lab=n1_s}
 C {lab_pin.sym} 20 2390 0 1 {name=l195 lab=vddq}
 C {lab_pin.sym} 20 2420 0 1 {name=l196 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2420 0 0 {name=Mn1b W=32 L=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2420 0 0 {name=Mn1b W=32 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 2420 0 0 {name=l197 lab=gc}
 C {lab_pin.sym} 380 2450 0 1 {name=l198 lab=n1_c}
 C {lab_pin.sym} 380 2390 0 1 {name=l199 lab=n1_s}
-C {lab_pin.sym} 380 2420 0 1 {name=l200 lab=n1_s}
+C {lab_pin.sym} 380 2420 0 1 {name=l200 lab=vddq}
 C {sky130_fd_pr/pfet_01v8.sym} 720 2420 0 0 {name=Mn1c W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 2420 0 0 {name=l201 lab=calb}
 C {lab_pin.sym} 740 2450 0 1 {name=l202 lab=nbias}
@@ -392,105 +411,6 @@ C {lab_pin.sym} 1080 3330 0 1 {name=l278 lab=vddq}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 3300 0 0 {name=Cp9 model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1440 3270 0 1 {name=l279 lab=pcas}
 C {lab_pin.sym} 1440 3330 0 1 {name=l280 lab=vddq}
-T {limit reference} -360 3520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3540 0 0 {name=Mq1 W=2 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 3540 0 0 {name=l301 lab=nb}
-C {lab_pin.sym} 20 3510 0 1 {name=l302 lab=qt}
-C {lab_pin.sym} 20 3570 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 20 3540 0 1 {name=l304 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 360 3540 0 0 {name=Mq2 W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 3540 0 0 {name=l305 lab=qx}
-C {lab_pin.sym} 380 3510 0 1 {name=l306 lab=qd}
-C {lab_pin.sym} 380 3570 0 1 {name=l307 lab=qt}
-C {lab_pin.sym} 380 3540 0 1 {name=l308 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 720 3540 0 0 {name=Mq3 W=6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 3540 0 0 {name=l309 lab=qv}
-C {lab_pin.sym} 740 3510 0 1 {name=l310 lab=qo}
-C {lab_pin.sym} 740 3570 0 1 {name=l311 lab=qt}
-C {lab_pin.sym} 740 3540 0 1 {name=l312 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 3540 0 0 {name=Mq4 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 3540 0 0 {name=l313 lab=qd}
-C {lab_pin.sym} 1100 3510 0 1 {name=l314 lab=vddq}
-C {lab_pin.sym} 1100 3570 0 1 {name=l315 lab=qd}
-C {lab_pin.sym} 1100 3540 0 1 {name=l316 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 3540 0 0 {name=Mq5 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 3540 0 0 {name=l317 lab=qd}
-C {lab_pin.sym} 1460 3510 0 1 {name=l318 lab=vddq}
-C {lab_pin.sym} 1460 3570 0 1 {name=l319 lab=qo}
-C {lab_pin.sym} 1460 3540 0 1 {name=l320 lab=vddq}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3540 0 0 {name=Mq6 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 3540 0 0 {name=l321 lab=qo}
-C {lab_pin.sym} 1820 3510 0 1 {name=l322 lab=vddq}
-C {lab_pin.sym} 1820 3570 0 1 {name=l323 lab=qx}
-C {lab_pin.sym} 1820 3540 0 1 {name=l324 lab=vddq}
-T {holds qx at qv} 1840 3580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 3760 0 0 {name=Rq7 W=1.41 L=41.1 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3730 0 1 {name=l325 lab=qx}
-C {lab_pin.sym} 0 3790 0 1 {name=l326 lab=vss}
-C {lab_pin.sym} -20 3760 0 0 {name=l327 lab=vss}
-T {sets the limit: 16 qv / r} 20 3800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 3760 0 0 {name=Cq8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 360 3730 0 1 {name=l328 lab=qx}
-C {lab_pin.sym} 360 3790 0 1 {name=l329 lab=qz}
-T {miller} 380 3800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 720 3760 0 0 {name=Rq9 W=1.41 L=5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 720 3730 0 1 {name=l330 lab=qz}
-C {lab_pin.sym} 720 3790 0 1 {name=l331 lab=qo}
-C {lab_pin.sym} 700 3760 0 0 {name=l332 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 3760 0 0 {name=Mq10 W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 3760 0 0 {name=l333 lab=en_ref}
-C {lab_pin.sym} 1100 3730 0 1 {name=l334 lab=vddq}
-C {lab_pin.sym} 1100 3790 0 1 {name=l335 lab=qo}
-C {lab_pin.sym} 1100 3760 0 1 {name=l336 lab=vddq}
-T {park} 1120 3800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 3760 0 0 {name=Mz W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 3760 0 0 {name=l337 lab=qv}
-C {lab_pin.sym} 1460 3730 0 1 {name=l338 lab=qv}
-C {lab_pin.sym} 1460 3790 0 1 {name=l339 lab=vss}
-C {lab_pin.sym} 1460 3760 0 1 {name=l340 lab=vss}
-T {vgs near its zero-tc current} 1480 3800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3760 0 0 {name=Mq11 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 3760 0 0 {name=l341 lab=pbx}
-C {lab_pin.sym} 1820 3730 0 1 {name=l342 lab=vddq}
-C {lab_pin.sym} 1820 3790 0 1 {name=l343 lab=qv}
-C {lab_pin.sym} 1820 3760 0 1 {name=l344 lab=vddq}
-T {current limit} -360 3960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3980 0 0 {name=Ml1a W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 3980 0 0 {name=l345 lab=g}
-C {lab_pin.sym} 20 3950 0 1 {name=l346 lab=vddq}
-C {lab_pin.sym} 20 4010 0 1 {name=l347 lab=l1_s}
-C {lab_pin.sym} 20 3980 0 1 {name=l348 lab=vddq}
-T {m0/16} 40 4020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 3980 0 0 {name=Ml1b W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 3980 0 0 {name=l349 lab=gc}
-C {lab_pin.sym} 380 3950 0 1 {name=l350 lab=l1_s}
-C {lab_pin.sym} 380 4010 0 1 {name=l351 lab=l1_d}
-C {lab_pin.sym} 380 3980 0 1 {name=l352 lab=l1_s}
-C {sky130_fd_pr/nfet_01v8.sym} 720 3980 0 0 {name=Ml4 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 3980 0 0 {name=l353 lab=l1_d}
-C {lab_pin.sym} 740 3950 0 1 {name=l354 lab=l1_d}
-C {lab_pin.sym} 740 4010 0 1 {name=l355 lab=vss}
-C {lab_pin.sym} 740 3980 0 1 {name=l356 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 3980 0 0 {name=Ml5 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 3980 0 0 {name=l357 lab=l1_d}
-C {lab_pin.sym} 1100 3950 0 1 {name=l358 lab=k}
-C {lab_pin.sym} 1100 4010 0 1 {name=l359 lab=vss}
-C {lab_pin.sym} 1100 3980 0 1 {name=l360 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 3980 0 0 {name=Ml6 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 3980 0 0 {name=l361 lab=qo}
-C {lab_pin.sym} 1460 3950 0 1 {name=l362 lab=vddq}
-C {lab_pin.sym} 1460 4010 0 1 {name=l363 lab=k}
-C {lab_pin.sym} 1460 3980 0 1 {name=l364 lab=vddq}
-T {limit over 16} 1480 4020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 3980 0 0 {name=Ml3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 3980 0 0 {name=l365 lab=k}
-C {lab_pin.sym} 1820 3950 0 1 {name=l366 lab=vddq}
-C {lab_pin.sym} 1820 4010 0 1 {name=l367 lab=g}
-C {lab_pin.sym} 1820 3980 0 1 {name=l368 lab=vddq}
-T {pulls g up past the limit} 1840 4020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 4200 0 0 {name=Cl7 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 4170 0 1 {name=l369 lab=k}
-C {lab_pin.sym} 0 4230 0 1 {name=l370 lab=vddq}
 T {zq sits within a few mV of the vddq/2 divider. As the comparator reference it cancels the ota offset,
 but it follows a shorted pin to ground, so a divider of its own serves the arrays as well.} 0 -230 0 0 0.3 0.3 {}
 T {array mirror units, 60 uA each at the balance point (m = k in the arrays)
