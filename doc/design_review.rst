@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, and R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, and R4-1 to R4-5 from the lane on trained codes at every corner and the crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,28 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Moderate
      - pad_esd on every pad and both des4 on st and stb.
      - dqs_delay rows
+   * - R4-1
+     - The first strobe rise out of the 2 UI preamble reached st about 90 ps after the steady edges, and training, which saw only the steady edges, left bit 0 of a burst 44 to 56 ps of margin, so the lane read 1 bit in 127 wrong at typical.
+     - Serious
+     - The model's read timing run starts from an undriven pair and a driven preamble, as in the lane, measures the first strobe edge and the first DQ bit apart from the steady ones, and training drops the codes that read bit 0 wrong.
+     - prbs_tt_read_errors and prbs_read_errors, the first-edge tests of tests/test_plant.py and tests/test_model_bench.py
+   * - R4-2
+     - The samplers' feedthrough capacitors slowed stbuf's output stages, so st rose about 20 ps later than it fell, and the first stb rise at the slow corner came 14 ps late from a slow enable latch.
+     - Moderate
+     - Output stages of 14/5 um behind 4/2 um, and the latch's set stack at 1.2 um.
+     - dqs_rise_fall_code0, dqs_rise_fall_code31, capture_skew at every corner
+   * - R4-3
+     - The shorted-ZQ current limit never engages. The current is the full drive of the reference stack, 2.06 times the reference at ss_n40C_1v71.
+     - Moderate
+     - Not fixed. A replica-referenced clamp met the window at the locked corners and at ss_n40C_1v71 but stopped the fast corner's operating points converging, so it was taken out, and the case is listed as open.
+     - zq_ref_current_limit at the locked corners, the crossed zcal run, signoff/pending
+   * - R4-4
+     - The model fitted each driver edge with one raised cosine capped at 600 ps, so a two-step edge or an edge longer than a UI was represented optimistically or stopped the bench.
+     - Moderate
+     - The model takes the pull-up fraction sample by sample from the transistor edge and superposes the edges at every bit boundary.
+     - tests/test_model_driver.py (overlap, settling and recovery cases), write_eye_height_model
+   * - R4-5
+     - The pre-driver fault on group 7 moves no model row, because no 34 Ohm or ODT code turns group 7 on.
+     - Minor
+     - Not fixed. predrv_group_skew catches the fault, and the missing model catch is listed as open.
+     - predrv_group (fault), signoff/pending
