@@ -18,16 +18,16 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit 87c385c with an empty HOME, which took 45 min 51 s of wall time and 5 h 25 min of CPU on 8 cores. That run ended SIGNOFF FAIL for the reasons given below the table, which the following commits mend without a new whole run. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit d2e03f4 with an empty HOME. It took 38 min 40 s of wall time and about 4 h 35 min of CPU on 8 cores, and ended SIGNOFF OPEN, so everything that failed is listed in signoff/pending. Later commits change only documents, plots and the wording of open items. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone. The flow rows are not built and are left out of the table.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
 | prbs_tt_write_errors | <= 0 bits | schematic | 0 |  |  |
-| prbs_tt_read_errors | <= 0 bits | schematic | 1 |  |  |
-| prbs_write_errors | <= 0 bits | schematic | 0 | 0 | 0 |
-| prbs_read_errors | <= 0 bits | schematic | 1 | 1 | 0 |
-| prbs_write_bits | >= 127 bits | schematic | 127 | 127 | 127 |
-| prbs_read_bits | >= 127 bits | schematic | 127 | 127 | 127 |
+| prbs_tt_read_errors | <= 0 bits | schematic | 0 |  |  |
+| prbs_write_errors | <= 0 bits | schematic | 0 | 0 | no figure |
+| prbs_read_errors | <= 0 bits | schematic | 0 | 1 | no figure |
+| prbs_write_bits | >= 127 bits | schematic | 127 | 127 | no figure |
+| prbs_read_bits | >= 127 bits | schematic | 127 | 127 | no figure |
 | zpu_34 | >= 30.6 and <= 37.4 ohm | schematic | 34.31 | 34.49 | 34.44 |
 | zpd_34 | >= 30.6 and <= 37.4 ohm | schematic | 33.62 | 33.72 | 33.36 |
 | zpu_48 | >= 43.2 and <= 52.8 ohm | schematic | 48.75 | 48.55 | 49.23 |
@@ -39,16 +39,17 @@ The figures come from the schematic (transistors with junction areas and estimat
 | write_eye_height | >= 350 mV | schematic |  | 385.2 |  |
 | write_eye_width | >= 0.55 UI | schematic |  | 0.718 |  |
 | sampler_resolve | <= 300 ps | schematic |  | 220.7 |  |
-| sampler_offset | >= -40 and <= 40 mV | schematic | -14.09 to 11.69 (mean +-3 sigma, 30 samples) | -9.34 to 13.65 (mean +-3 sigma, 30 samples) | -22.94 to 10.89 (mean +-3 sigma, 30 samples) |
-| dqs_max_step | <= 50 ps | schematic | 27.11 | 31.62 | 25.68 |
-| dqs_monotonic | >= 0 ps | schematic | 18.98 | 20.54 | 17 |
-| dqs_range | >= 560 ps | schematic | 698.0 | 820.7 | 637.0 |
+| sampler_offset | >= -40 and <= 40 mV | schematic | -14.09 to 11.69 (mean +-3 sigma, 30 samples) | -9.335 to 13.65 (mean +-3 sigma, 30 samples) | -22.94 to 10.89 (mean +-3 sigma, 30 samples) |
+| dqs_max_step | <= 50 ps | schematic | 25.29 | 29.28 | 25.25 |
+| dqs_monotonic | >= 0 ps | schematic | 18.53 | 22.68 | 16.95 |
+| dqs_range | >= 560 ps | schematic | 696.4 | 795 | 639.1 |
 | write_energy | <= 45 pJ/bit | schematic | 13.43 |  |  |
-| write_eye_height_model | >= 350 mV | model | 424.6 | 399.3 | 442.0 |
-| write_eye_width_model | >= 0.55 UI | model | 0.731 | 0.736 | 0.714 |
-| write_eye_agreement | <= 20 % | model against schematic | 3.2 | 3.7 | 2.5 |
-| read_eye_agreement | <= 20 % | model against schematic | 6.5 | 6.2 | 6.5 |
-| eye_width_10db | >= 0.5 UI (stretch) | model | 0.608 | 0.614 | 0.59 |
+| write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | no figure |
+| write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | no figure |
+| wake | <= 64 word clocks | model | not built | not built | not built |
+| write_eye_agreement | <= 20 % | model against schematic | 2.1 | 2.5 | no figure |
+| read_eye_agreement | <= 20 % | model against schematic | 6.3 | 6.2 | no figure |
+| eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | no figure |
 | logic_failures | <= 0 checks | Icarus | 0 |  |  |
 | logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
 | logic_reset_unknowns | <= 0 outputs | Icarus | 0 |  |  |
@@ -57,47 +58,66 @@ The figures come from the schematic (transistors with junction areas and estimat
 | zcal_flag_short | >= 1 | schematic | 1 | 1 | 1 |
 | zcal_flag_open | >= 1 | schematic | 1 | 1 | 1 |
 | zcal_off_current | <= 5 uA | schematic | 0.212 | 0.431 | 0.192 |
-| zq_ref_ready | <= 2400 ns | schematic | 1349.7 | 1980.2 | 1134.4 |
+| zq_ref_ready | <= 2400 ns | schematic | 1350 | 1980 | 1134 |
 | zq_ref_current_limit | >= 168 and <= 228 uA | schematic | 187.2 | 171.5 | 225.6 |
-| zcal_cmp_offset | <= 2 mV | schematic | 0.855 (1 sigma, 30 samples) |  |  |
-| ser8_duty_error | <= 20 ps | schematic | 3.01 | 8.19 | 2.53 |
+| zcal_cmp_offset | <= 2 mV | schematic | 0.8546 (1 sigma, 30 samples) |  |  |
+| predrv_break_before_make | >= 0 ps | schematic | 20.33 | 26.64 | 12.2 |
+| predrv_group_skew | <= 10 ps | schematic | 0.84 | 1.035 | 1.256 |
+| predrv_pad_edge | <= 80 ps | schematic | 61.21 | 72.77 | 51.9 |
+| ser8_duty_error | <= 20 ps | schematic | 3.006 | 8.186 | 2.526 |
 | ser8_pattern_errors | <= 0 edges | schematic | 0 | 0 | 0 |
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
 | capture_errors | <= 0 bits | schematic | 0 | 0 | 0 |
-| capture_ck4_low | >= 564 ps | schematic | 2206.4 | 2293.0 | 2169.5 |
-| capture_ck4_high | >= 564 ps | schematic | 2480.4 | 2441.4 | 2489.4 |
-| capture_skew | <= 10 ps | schematic | 5.7 | 15.4 | 3.7 |
-| dqs_pulse_width | >= -10 and <= 10 % | schematic | -8.63 | -5.58 | -7.14 |
-| dqs_rise_fall_code0 | <= 20 ps | schematic | 25.46 | 4.27 | 21.09 |
-| dqs_rise_fall_code31 | <= 20 ps | schematic | 28.92 | 10.36 | 17.7 |
+| capture_ck4_low | >= 564 ps | schematic | 2269 | 2391 | 2209 |
+| capture_ck4_high | >= 564 ps | schematic | 2480 | 2437 | 2489 |
+| capture_skew | <= 10 ps | schematic | 3.9 | 5.1 | 3.2 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic | -4.737 | -1.987 | -6.062 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic | 9.856 | 13.06 | 17.58 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic | 7.168 | 18.27 | 13.93 |
+| zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
+| rx_offset | >= -40 and <= 40 mV | schematic | no figure: sample 23 of 30 errored, the other samples' worse flip points lie within -7 to +11 mV | -9 to +9 mV (30 samples, not judged while tt has no figure) | -7 to +11 mV (30 samples, not judged) |
 | rx_overdrive | <= 0 errors at ss | schematic |  | 4 |  |
-| rx_offset | >= -40 and <= 40 mV | schematic | no figure: 1 of 90 runs errored (tt sample 23); the other 89 give -9 to +11 mV | | |
-| predrv_break_before_make | >= 0 ps | schematic, separate run | 20.33 | 26.64 | 12.2 |
-| predrv_group_skew | <= 10 ps | schematic, separate run | 0.84 | 1.035 | 1.256 |
-| predrv_pad_edge | <= 80 ps | schematic, separate run | 61.21 | 72.77 | 51.9 |
-| zq_ref_phase_margin | >= 45 deg | schematic, separate run | 63.31 | 68.93 | 58.94 |
 
-Four rows got no figure in that run. The predrv and zq_ref decks run from VDDQ alone, and signoff requires a row to say so when the corners' vdd is not used. Their rows now carry that reason, and `signoff run --only spec` on a scratch configuration of those two benches and their four rows alone (not committed, the corners and cells of signoff/ginzq.toml) gave the figures marked as a separate run, all met. rx_offset failed because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. It is listed in signoff/pending with the other 89 samples' range. The pre-driver fault could not be judged while its row had no figure.
+At ff_n40C_1v89 the model and the lane have no figure. Their read timing deck reaches its operating point there only by source stepping, which leaves the strobe gate's serialiser at 0, so the model bench stops before the lane's decks start. That corner was met in the previous whole run, before stbuf's output stages were enlarged. rx_offset has no figure because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. The other open rows are described in signoff/pending and doc/failures.rst.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 17, 13 and 18 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.3 to 8.4 CPU seconds a simulated nanosecond and its write decks 1.1 to 2.0 under the load of the whole run, against the 3 CPU seconds aimed at. The CPU of each bench was not tabulated from this run. `make lane` at typical ends with status 1 while prbs_tt_read_errors is missed.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77 and 86/95, drive codes 84/86 and 96/106, and DQS codes 17 and 15 at tt and ss, with DQ code 5 and the gate word opening at UI 15. The model puts the first strobe rise out of the preamble 105 and 92 ps after the steady ones at tt and ss. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.8 and 5.3 CPU seconds a simulated nanosecond at tt and ss and its write decks 1.3, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 301 and 280 CPU seconds. `signoff sim signoff/ginzq.toml lane --corner tt_025C_1v80`, which `make lane` runs, ended with status 0 at typical on commit a55790e, with every lane row met there.
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, the lane at ss_125C_1v71 run by `signoff sim` on commit 5f4c850 of the merged lane), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the whole run above), doc/plots/training_trace.png (the logic bench on the model's stand-in parameters, `make logic-trace` on commit 87c385c) and doc/plots/channel_loss.png.
+The CPU of each bench in that run is below. It was read from /proc once a second for every process working in the run's folders, so a process shorter than a second is missed.
+
+| Bench | CPU, min | tt | ss | ff |
+|---|---|---|---|---|
+| rx (30 mismatch samples a corner) | 117.6 | 28.7 | 27.4 | 61.5 |
+| lane (model and decks) | 52.9 | 23.4 | 21.6 | 7.9 (stopped in the model) |
+| dqs_delay | 33.7 | 9.0 | 9.5 | 15.2 |
+| model | 18.7 | 5.3 | 5.0 | 8.4 (stopped) |
+| capture | 14.7 | 4.8 | 4.6 | 5.3 |
+| faults (three patched copies) | 8.5 | | | |
+| zcal (with 10 mismatch samples at tt) | 7.7 | 5.7 | 0.6 | 1.4 |
+| zcal_cmp (30 samples at tt) | 7.1 | 7.1 | | |
+| ser8 | 5.0 | 1.7 | 1.7 | 1.6 |
+| predrv | 4.5 | 1.5 | 1.4 | 1.7 |
+| sampler (30 mismatch samples a corner) | 3.7 | 1.2 | 1.1 | 1.4 |
+| logic | 1.1 | | | |
+| zq_ref | 0.3 | 0.1 | 0.1 | 0.1 |
+
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the model's typed-in parameters, `make logic-trace` on commit d2e03f4) and doc/plots/channel_loss.png.
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run once at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`, on the block's own commit before the blocks were merged. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. zq_ref and zcal_cmp were not run at these corners.
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. capture and dqs_delay were run again at ss_n40C_1v71 after stbuf's output stages were enlarged, and not at the other crossed corners. zq_ref was run at all four on the built design.
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
 | ser8 | met (duty error 2.6 ps) | met (duty error 10.3 ps) | met | met |
 | predrv | met (pad edge 73.6 ps) | met (break before make 13.6 ps) | met | met |
+| zq_ref | phase margin 66.4 deg, start-up 1250 ns | 57.6 deg, 770 ns | 68.8 deg, 867 ns | 57.1 deg, 764 ns |
 | zcal | current limit missed, 123.7 uA (2.06 times) | met (off current 3.65 uA) | met | met |
 | sampler | met (resolves in 212.6 ps) | met | met | met |
-| rx | no figure: dq_rx does not follow | 2 overdrive errors | 3 overdrive errors | 3 overdrive errors |
-| capture | met (0 errors, skew 8.0 ps) | met | met | met |
-| dqs_delay | no figure: dqs_rx does not follow a 300 mV strobe | rise-fall difference 31.0 ps, missed | met | met |
+| rx | no figure, dq_rx does not follow | 2 overdrive errors | 3 overdrive errors | 3 overdrive errors |
+| capture | st-stb skew 10.5 ps, missed (8.0 ps before the stbuf change) | met before the stbuf change | met before the stbuf change | met before the stbuf change |
+| dqs_delay | no figure, dqs_rx does not follow a 300 mV strobe | rise-fall difference 31.0 ps before the stbuf change, missed | met before the stbuf change | met before the stbuf change |
 
-The misses are listed in signoff/pending (crossed_zq_limit_cold, crossed_rx_cold_slow, crossed_dqs_rx_hot) and described in doc/failures.rst. The overdrive errors are the same fault as at the locked corners (rx_overdrive).
+The misses are listed in signoff/pending (crossed_zq_limit_cold, crossed_rx_cold_slow, crossed_dqs_rx_hot, crossed_capture_skew_cold) and described in doc/failures.rst. The overdrive errors are the same fault as at the locked corners (rx_overdrive). zcal_cmp was run at the crossed corners only with a reference design that was later taken out (offset 0.85 to 0.97 mV, 1 sigma of 30 samples), so its crossed figures are not counted here.
 
 ## Use
 
