@@ -80,7 +80,7 @@ The figures come from the schematic (transistors with junction areas and estimat
 
 At ff_n40C_1v89 the model and the lane have no figure. Their read timing deck reaches its operating point there only by source stepping, which leaves the strobe gate's serialiser at 0, so the model bench stops before the lane's decks start. That corner was met in the previous whole run, before stbuf's output stages were enlarged. rx_offset has no figure because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. The other open rows are described in signoff/pending and doc/failures.rst.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77 and 86/95, drive codes 84/86 and 96/106, and DQS codes 17 and 15 at tt and ss, with DQ code 5 and the gate word opening at UI 15. The model puts the first strobe rise out of the preamble 105 and 92 ps after the steady ones at tt and ss. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.8 and 5.3 CPU seconds a simulated nanosecond at tt and ss and its write decks 1.3, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 301 and 280 CPU seconds. `signoff sim signoff/ginzq.toml lane --corner tt_025C_1v80`, which `make lane` runs, ended with status 0 at typical on commit a55790e, with every lane row met there.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77 and 86/95, drive codes 84/86 and 96/106, and DQS codes 17 and 15 at tt and ss, with DQ code 5 and the gate word opening at UI 15. The model puts the first strobe rise out of the preamble 105 and 92 ps after the steady ones at tt and ss. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.8 and 5.3 CPU seconds a simulated nanosecond at tt and ss and its write decks 1.3, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 301 and 280 CPU seconds. `make lane` on a fresh clone of commit d2e03f4 with an empty HOME ended with status 0 after 11 min, with every lane row met at typical.
 
 The CPU of each bench in that run is below. It was read from /proc once a second for every process working in the run's folders, so a process shorter than a second is missed.
 
@@ -104,7 +104,7 @@ PRBS7 counts come from short runs: 127 bits each way prove no low error rate, an
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. capture and dqs_delay were run again at ss_n40C_1v71 after stbuf's output stages were enlarged, and not at the other crossed corners. zq_ref was run at all four on the built design.
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. After stbuf's output stages were enlarged, capture was run again at all four crossed corners and dqs_delay at ff_125C_1v71 and with high resistors and capacitors. zq_ref was run at all four on the built design.
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
@@ -114,8 +114,8 @@ Outside CI, each block's shortest bench was run at the crossings that the supply
 | zcal | current limit missed, 123.7 uA (2.06 times) | met (off current 3.65 uA) | met | met |
 | sampler | met (resolves in 212.6 ps) | met | met | met |
 | rx | no figure, dq_rx does not follow | 2 overdrive errors | 3 overdrive errors | 3 overdrive errors |
-| capture | st-stb skew 10.5 ps, missed (8.0 ps before the stbuf change) | met before the stbuf change | met before the stbuf change | met before the stbuf change |
-| dqs_delay | no figure, dqs_rx does not follow a 300 mV strobe | rise-fall difference 31.0 ps before the stbuf change, missed | met before the stbuf change | met before the stbuf change |
+| capture | st-stb skew 10.5 ps, missed (8.0 ps before the stbuf change) | met (skew 2.9 ps) | met (skew 4.1 ps) | met (skew 3.5 ps) |
+| dqs_delay | no figure, dqs_rx does not follow a 300 mV strobe | rise-fall difference 32.3 ps at code 0 and 35.5 ps at code 31, missed | met (rise-fall 8.4 and 7.1 ps) | met before the stbuf change |
 
 The misses are listed in signoff/pending (crossed_zq_limit_cold, crossed_rx_cold_slow, crossed_dqs_rx_hot, crossed_capture_skew_cold) and described in doc/failures.rst. The overdrive errors are the same fault as at the locked corners (rx_overdrive). zcal_cmp was run at the crossed corners only with a reference design that was later taken out (offset 0.85 to 0.97 mV, 1 sigma of 30 samples), so its crossed figures are not counted here.
 
