@@ -243,4 +243,4 @@ Rows without the corner's vdd
    The predrv and zq_ref decks run from VDDQ alone, so signoff gave their rows no figure in the whole run and the pre-driver fault could not be judged. The rows now state that reason.
 
 Kit resistor overflow in gmin stepping
-   In one rx mismatch sample at typical, dynamic gmin stepping overflowed the body expression of a kit poly resistor in zq_ref. ngspice reported an error and then converged by true gmin stepping, but the error voids the run, so rx_offset has no figure. The deck has to reach its operating point without dynamic gmin stepping, as the lane's decks do.
+   In one rx mismatch sample at typical, dynamic gmin stepping overflowed the body expression of a kit poly resistor in zq_ref. ngspice reported an error and then converged by true gmin stepping, but the error voids the run, so rx_offset has no figure. Source stepping alone (gminsteps=0) failed in 6 of 7 operating points and gave wrong figures, a raised iteration limit left the fast corner without an offset, true gmin stepping alone fell back to source stepping, and nodesets on zq_ref's outputs or KLU did not help. A starting guess on zq_ref's mirror sources cleared the typical nominal run only, and dly and dq_rx alone also need gmin stepping at ff_n40C_1v89. None was built, and the row is listed as open.

@@ -161,13 +161,17 @@ def test_gate_low_before_the_first_strobe_edge_captures_nothing():
     assert plant.read_burst(BURST, 15, 7) == BURST
 
 
+def assert_only_bit_0_wrong(plant, codes, gate_ui):
+    for code in codes:
+        read = plant.read_burst(BURST, code, gate_ui)
+        assert read[0] == 1 - BURST[0]
+        assert read[1:] == BURST[1:]
+
+
 def test_late_first_strobe_edge_reads_bit_0_wrong_at_the_late_codes():
     # the first edge 90 ps (0.144 UI) late samples bit 0 past 0.85 UI from code 19 on
     plant = typical(strobe_first_ps=90.0)
-    for code in (19, 20):
-        read = plant.read_burst(BURST, code, 8)
-        assert read[0] == 1 - BURST[0]
-        assert read[1:] == BURST[1:]
+    assert_only_bit_0_wrong(plant, (19, 20), 8)
     assert plant.read_burst(BURST, 18, 8) == BURST
     assert plant.read_burst(BURST, 10, 7) == BURST
 
@@ -175,10 +179,7 @@ def test_late_first_strobe_edge_reads_bit_0_wrong_at_the_late_codes():
 def test_late_start_of_bit_0_reads_it_wrong_at_the_early_codes():
     # bit 0's eye opens 0.144 UI late, at 0.294 UI, which code 12 is the first to pass
     plant = typical(dq_first_ps=90.0)
-    for code in (10, 11):
-        read = plant.read_burst(BURST, code, 7)
-        assert read[0] == 1 - BURST[0]
-        assert read[1:] == BURST[1:]
+    assert_only_bit_0_wrong(plant, (10, 11), 7)
     assert plant.read_burst(BURST, 12, 7) == BURST
     assert plant.read_burst(BURST, 20, 8) == BURST
 

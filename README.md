@@ -104,7 +104,7 @@ PRBS7 counts come from short runs: 127 bits each way prove no low error rate, an
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. After stbuf's output stages were enlarged, capture was run again at all four crossed corners and dqs_delay at ff_125C_1v71 and with high resistors and capacitors. zq_ref was run at all four on the built design.
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. After stbuf's output stages were enlarged, capture was run again at all four crossed corners (ss_n40C_1v71 on the stbuf branch's commit 22d612a, the others on commit 919513e) and dqs_delay at ff_125C_1v71 and with high resistors and capacitors (commit 919513e). zq_ref was run at all four on the built design (commit a55790e, the same circuits as d2e03f4).
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
