@@ -54,7 +54,8 @@ RX_OFFSET_V = 40e-3
 
 # read timing run as between two bursts of the lane: the pins driven as after a postamble, one
 # undriven UI, a 2 UI preamble, the burst from BURST_AT at the dram pin, and the pins held after
-# it; bit 0 follows two UI of the opposite level
+# it; bit 0 follows two UI of the opposite level and bit 1 differs from it. The run at DQS code 0
+# carries the burst as written, the one at code 31 its inverse, so bit 0 is seen in both senses.
 BURST_AT = 4e-9
 PREAMBLE_BITS = 2
 UNDRIVEN_BITS = 1
@@ -328,7 +329,7 @@ def pad_sources(fit, termination, c_pad, vddq, t_end):
     enough that the burst has died away before it repeats. An undriven pin
     is a source at VDDQ/2, which leaves the pair with no difference and DQ
     at VREF, as the termination does. The run's operating point is taken
-    with the pins driven, as after a postamble.
+    with the pins driven, as after a postamble. dqb is the DQ burst inverted.
     """
     bits_total = int(np.ceil(t_end / UI)) + RECORD_EXTRA_BITS
     t, dt = link.record(np.zeros(bits_total), SAMPLES)
@@ -343,7 +344,7 @@ def pad_sources(fit, termination, c_pad, vddq, t_end):
     terms = link.link(fit, link.frequencies(t.size, dt), c_pad, link.DRAM_DRIVE_OHM)
     enable = link.linear_ramp_source(driven, t, UI, 0.0, 1.0)
     found = {}
-    for name, bits in (("dq", dq), ("dqs", strobe), ("dqsb", 1 - strobe)):
+    for name, bits in (("dq", dq), ("dqb", 1 - dq), ("dqs", strobe), ("dqsb", 1 - strobe)):
         source = vddq / 2 + enable * (link.linear_ramp_source(bits, t, UI, 0.0, vddq) - vddq / 2)
         opened = np.fft.irfft(np.fft.rfft(source) * terms.norton * terms.z_line, t.size)
         pad = link.solve_pad(terms, termination, source, 1 / link.DRAM_ODT_OHM)
@@ -383,8 +384,11 @@ STROBE_CODES = " ".join(f"code{bit}" for bit in range(4, -1, -1))
 GATE_WORD = " ".join(f"g{bit}" for bit in range(7, -1, -1))
 
 
-def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
-    """Pads through the line's impedance from its open-circuit voltage, shifted earlier by `shift`."""
+def timing_deck(env, codes, code, t, opened, shift, t_stop, dq_name):
+    """Pads through the line's impedance from its open-circuit voltage, shifted earlier by `shift`.
+
+    The DQ pad takes the wave opened[dq_name], so either sense of the burst.
+    """
     vddq = float(env["SIGNOFF_VDDQ"])
     lines, level = common_lines(env, f"model: read timing at dqs code {code}", codes, code)
     # a gate word of ones holds the gate open whatever the serialiser's clock phase
@@ -393,9 +397,7 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
     for name in ("ck200", "ck400", "ck800"):
         level(name, 0)
     keep = (t >= shift) & (t <= t_stop + shift)
-    for name, wave in opened.items():
-        if name == "dq" and not with_dq:
-            continue
+    for name, wave in (("dq", opened[dq_name]), ("dqs", opened["dqs"]), ("dqsb", opened["dqsb"])):
         points = list(zip(t[keep] - shift, wave[keep]))
         points[0] = (0.0, points[0][1])
         points = sources.thinned(points, LINE_TOLERANCE)
@@ -405,16 +407,11 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, with_dq):
     # with its clocks held the serialiser's latches keep whatever the operating point gave them,
     # so the gate is steered high there and its level is checked afterwards
     lines.append(f".nodeset v(xdqs.gate)={float(env['SIGNOFF_VDD']):g}")
-    probes = "v(st) v(xdqs.gate)"
-    if with_dq:
-        lines += [
-            f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
-            f"xrx vdd vddq 0 core_dq vref dbias en_rx {dq_codes} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
-        ]
-        probes += " v(xrx.dqd)"
-    else:
-        # the samplers' clock inputs stay on the strobes as their load
-        lines += [f"xsr vdd 0 vref vref st sr srb sampler", f"xsf vdd 0 vref vref stb sf sfb sampler"]
+    lines += [
+        f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
+        f"xrx vdd vddq 0 core_dq vref dbias en_rx {dq_codes} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
+    ]
+    probes = "v(st) v(xdqs.gate) v(xrx.dqd)"
     steps = [f"tran {TIMING_STEP:g} {t_stop:g} 0 {TIMING_MAX_STEP:g}", "set wr_singlescale",
              f"wrdata model_timing{code}.txt {probes}", "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
@@ -469,6 +466,30 @@ def first_excess(delays):
     return excess
 
 
+def first_bit(delays):
+    """Start and end of bit 0 against the mean of the steady edges after it, and that mean.
+
+    Edge 0 starts bit 0 and edge 1 ends it, so bit 1 must differ from bit 0.
+    The steady edges must hold rises and falls alike, and neither end may be
+    half a UI off them.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 4 or not np.isfinite(delays).all():
+        raise BenchError(f"bit 0 needs its two edges and two steady ones, not {delays!r}")
+    steady = float(np.mean(delays[2:]))
+    opens, closes = float(delays[0] - steady), float(delays[1] - steady)
+    if max(abs(opens), abs(closes)) > UI / 2:
+        raise BenchError(f"bit 0 runs from {opens * 1e12:.0f} ps to {closes * 1e12:.0f} ps off the steady edges")
+    return opens, closes, steady
+
+
+def first_window(*senses):
+    """Bit 0's window over both senses: the latest start and the earliest end."""
+    if len(senses) < 2 or any(len(sense) != 2 for sense in senses):
+        raise BenchError(f"bit 0's window needs (start, end) of both senses, not {senses!r}")
+    return max(sense[0] for sense in senses), min(sense[1] for sense in senses)
+
+
 def start_read_timing(env, codes, fit, termination, c_pad):
     """Starts both strobe-code runs. The model can go on while they run."""
     vddq = float(env["SIGNOFF_VDDQ"])
@@ -477,21 +498,21 @@ def start_read_timing(env, codes, fit, termination, c_pad):
     t_stop = LEAD + (len(BURST_BITS) + 2) * UI + PATH_ALLOWANCE
     t, found = pad_sources(fit, termination, c_pad, vddq, shift + t_stop)
     opened = {name: wave[0] for name, wave in found.items()}
-    runs = {code: start(env, f"timing{code}", timing_deck(env, codes, code, t, opened, shift, t_stop, code == 0))
-            for code in (0, DQS_CODES - 1)}
+    runs = {code: start(env, f"timing{code}", timing_deck(env, codes, code, t, opened, shift, t_stop, name))
+            for code, name in ((0, "dq"), (DQS_CODES - 1, "dqb"))}
     return {"codes": codes, "runs": runs, "t": t, "found": found, "shift": shift}
 
 
 def read_timing(env, started):
     vddq, vdd = float(env["SIGNOFF_VDDQ"]), float(env["SIGNOFF_VDD"])
     t, found, shift = started["t"], started["found"], started["shift"]
-    pin_dq = found["dq"][1]
+    pins = {name: found[name][1] for name in ("dq", "dqb")}
     pin_dqs = found["dqs"][1] - found["dqsb"][1]
-    # the strobe-only run ends first, and the gate run takes its place
+    # the gate run takes the place of the first run to end
     results = {}
     last = DQS_CODES - 1
     finish(env, f"timing{last}", started["runs"][last])
-    results[last] = table_of(env, f"timing{last}", 3)
+    results[last] = table_of(env, f"timing{last}", 4)
     gate_run = start(env, "gate", gate_deck(env, started["codes"]))
     finish(env, "timing0", started["runs"][0])
     results[0] = table_of(env, "timing0", 4)
@@ -503,19 +524,32 @@ def read_timing(env, started):
     strobe_in = measure.crossings(t, pin_dqs, 0.0, "rise")
     burst = (after, BURST_AT + len(BURST_BITS) * UI)
     strobe_in = strobe_in[(strobe_in > burst[0]) & (strobe_in < burst[1])]
-    dq_in = measure.crossings(t, pin_dq, vddq / 2, "either")
-    dq_in = dq_in[(dq_in > burst[0]) & (dq_in < burst[1])]
-    if strobe_in.size != len(STROBE_BITS) // 2 or dq_in.size < 4:
+    edges_in = {}
+    for name, pin in pins.items():
+        crossed = measure.crossings(t, pin, vddq / 2, "either")
+        edges_in[name] = crossed[(crossed > burst[0]) & (crossed < burst[1])]
+    if strobe_in.size != len(STROBE_BITS) // 2 or min(edges.size for edges in edges_in.values()) < 4:
         raise BenchError("the model's DRAM pins do not carry the burst")
     timing = {}
     tt, st, dqd = results[0][:, 0] + shift, results[0][:, 1], results[0][:, 3]
     strobe0 = last_delays(strobe_in, measure.crossings(tt, st, vdd / 2, "rise"), strobe_in.size)
     timing["strobe_code0_ps"] = 1e12 * float(np.mean(strobe0[1:]))
     timing["strobe_first_ps"] = 1e12 * first_excess(strobe0)
-    dq = last_delays(dq_in, measure.crossings(tt, dqd, vdd / 2, "either"), dq_in.size)
-    timing["dq_ps"] = 1e12 * float(np.mean(dq[1:]))
-    timing["dq_first_ps"] = 1e12 * first_excess(dq)
-    sampled = measure.eye(tt, dqd, UI, dq_in[0] + timing["dq_ps"] * 1e-12, BURST_BITS, vref_of(vddq), settle=1)
+
+    # bit 0 as a 1 after 0s at code 0, as a 0 after 1s at code 31
+    senses = {}
+    for code, name, sense in ((0, "dq", "rise"), (DQS_CODES - 1, "dqb", "fall")):
+        out = measure.crossings(results[code][:, 0] + shift, results[code][:, 3], vdd / 2, "either")
+        senses[sense] = first_bit(last_delays(edges_in[name], out, edges_in[name].size))
+    timing["dq_ps"] = 1e12 * senses["rise"][2]
+    for sense, (opens, closes, steady) in senses.items():
+        timing[f"dq_first_{sense}_ps"] = 1e12 * opens
+        timing[f"dq_first_end_{sense}_ps"] = 1e12 * closes
+        timing[f"dq_steady_{sense}_ps"] = 1e12 * steady
+    opens, closes = first_window(senses["rise"][:2], senses["fall"][:2])
+    timing["dq_first_ps"] = 1e12 * opens
+    timing["dq_first_end_ps"] = 1e12 * closes
+    sampled = measure.eye(tt, dqd, UI, edges_in["dq"][0] + timing["dq_ps"] * 1e-12, BURST_BITS, vref_of(vddq), settle=1)
     timing["read_eye_ui"] = sampled.width
     tt, st = results[DQS_CODES - 1][:, 0] + shift, results[DQS_CODES - 1][:, 1]
     rises = measure.crossings(tt, st, vdd / 2, "rise")
@@ -570,26 +604,34 @@ def read_errors(params, offset_ui):
 
     A code passes when its phase lies inside the sampler input's eye, shrunk
     on both sides by the time the receive chain's offset is worth. Bit 0 of
-    a burst is sampled by the first strobe edge, strobe_first_ps late, and
-    when it follows the opposite level its start comes dq_first_ps late.
+    a burst is sampled by the first strobe edge, strobe_first_ps late. When
+    it follows the opposite level its start comes dq_first_ps late, and when
+    bit 1 differs as well its end comes dq_first_end_ps late. Only a late
+    start and an early end narrow its window.
     """
     codes = np.arange(DQS_CODES)
     strobe = params["strobe_code0_ps"] + codes * (params["strobe_code31_ps"] - params["strobe_code0_ps"]) / (DQS_CODES - 1)
     phase = (strobe - params["dq_ps"]) * 1e-12 / UI
     first = phase + params["strobe_first_ps"] * 1e-12 / UI
-    late_start = params["dq_first_ps"] * 1e-12 / UI
+    late_start = max(params["dq_first_ps"], 0.0) * 1e-12 / UI
+    early_end = min(params["dq_first_end_ps"], 0.0) * 1e-12 / UI
     half = params["read_eye_ui"] / 2 - offset_ui
     bits = prbs7(128)
     flips = int(np.count_nonzero(bits[1:] != bits[:-1]))
     sent = bits[:127]
     before = np.concatenate([[0], sent[BURST - 1:-1:BURST]])
-    turning = int(np.count_nonzero(sent[::BURST] != before[:sent[::BURST].size]))
+    heads, seconds = sent[::BURST], sent[1::BURST]
+    turned = heads != before[:heads.size]
+    turning = int(np.count_nonzero(turned))
+    ending = int(np.count_nonzero(turned[:seconds.size] & (heads[:seconds.size] != seconds)))
     errors = []
     for steady, early in zip(phase, first):
         if abs(steady - 0.5) >= half:
             errors.append(flips)
-        elif not 0.5 - half + max(late_start, 0.0) < early < 0.5 + half:
+        elif not 0.5 - half + late_start < early < 0.5 + half:
             errors.append(turning)
+        elif early >= 0.5 + half + early_end:
+            errors.append(ending)
         else:
             errors.append(0)
     return errors
@@ -708,7 +750,9 @@ def main():
     for name, (edge_20_80, delay_50) in kept["edges"].items():
         print(f"pad_{name}_ps = {edge_20_80 * 1e12:.1f}")
         print(f"pad_{name}_delay_ps = {delay_50 * 1e12:.1f}")
-    for key in ("strobe_code0_ps", "strobe_code31_ps", "strobe_first_ps", "dq_ps", "dq_first_ps", "gate_ps", "read_eye_ui"):
+    for key in ("strobe_code0_ps", "strobe_code31_ps", "strobe_first_ps", "dq_ps", "dq_first_ps", "dq_first_end_ps",
+                "dq_first_rise_ps", "dq_first_end_rise_ps", "dq_first_fall_ps", "dq_first_end_fall_ps",
+                "dq_steady_rise_ps", "dq_steady_fall_ps", "gate_ps", "read_eye_ui"):
         print(f"{key} = {params[key]:.3f}")
     print(f"strobe_edges_lost_31 = {params['strobe_edges_lost_31']}")
 

@@ -15,10 +15,11 @@ SHORT_CURRENT_RATIO = 3.3
 KEYS = ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "dq_ps", "dq_code",
         "read_eye_ui", "gate_ps")
 
-# The first strobe edge out of the preamble and the start of a bit 0 that follows the
-# opposite level come this much later than the steady ones. Parameters without them
+# The first strobe edge out of the preamble, and the start and end of a bit 0 that follows
+# the opposite level, come this much later than the steady ones. The bit 0 figures are the
+# latest start and the earliest end over both senses of bit 0. Parameters without them
 # treat the first edge and bit as steady.
-FIRST_KEYS = ("strobe_first_ps", "dq_first_ps")
+FIRST_KEYS = ("strobe_first_ps", "dq_first_ps", "dq_first_end_ps")
 
 # Parameters for the logic bench, which has no corner simulations of its own.
 # Counts are the zcal bench's schematic runs with the k = 400 mirrors
@@ -137,8 +138,9 @@ class Plant:
         Entries 0, 2, 4 and 6 are the rising des4's word, 1, 3, 5 and 7 the
         falling one's. A sample in a closed eye between two unequal bits, or
         outside the burst, is taken as wrong, the worst case. Bit 0 is taken
-        to follow the opposite level, so its eye opens dq_first_ps late, and
-        the first strobe edge comes strobe_first_ps late.
+        to follow the opposite level, so its eye opens dq_first_ps late and
+        closes dq_first_end_ps late, and the first strobe edge comes
+        strobe_first_ps late. Only a late start and an early end count.
         """
         bits = [int(b) for b in bits]
         if len(bits) != BURST or any(b not in (0, 1) for b in bits):
@@ -153,6 +155,7 @@ class Plant:
         edges = [(FIRST_EDGE_UI + k) * UI_PS + strobe for k in range(BURST)]
         edges[0] += self.params["strobe_first_ps"]
         late_start = max(self.params["dq_first_ps"], 0.0) / UI_PS
+        early_end = min(self.params["dq_first_end_ps"], 0.0) / UI_PS
         opened = gate_ui * UI_PS + self.params["gate_ps"]
         lowered = (gate_ui + self.gate_length) * UI_PS + self.params["gate_ps"]
 
@@ -181,9 +184,10 @@ class Plant:
             fraction = position - index
             half = self.params["read_eye_ui"] / 2
             opens = 0.5 - half + (late_start if index == 0 else 0.0)
-            if opens <= fraction <= 0.5 + half:
+            closes = 0.5 + half + (early_end if index == 0 else 0.0)
+            if opens <= fraction <= closes:
                 neighbours = [index]
-            elif fraction < 0.5:
+            elif fraction < opens:
                 neighbours = [index - 1, index]
             else:
                 neighbours = [index, index + 1]

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def test_read_errors_pass_inside_the_eye_only():
     params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
-              "strobe_first_ps": 0.0, "dq_first_ps": 0.0}
+              "strobe_first_ps": 0.0, "dq_first_ps": 0.0, "dq_first_end_ps": 0.0}
     errors = bench.read_errors(params, 0.05)
     assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 19))
     assert set(errors[:7] + errors[19:]) == {64}
@@ -29,7 +29,7 @@ def test_read_errors_pass_inside_the_eye_only():
 def test_read_errors_of_the_first_bit():
     # codes 7 to 18 pass the steady bits, each code 25 ps, the window edges at phases 0.25 and 0.75
     params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
-              "strobe_first_ps": 90.0, "dq_first_ps": 0.0}
+              "strobe_first_ps": 90.0, "dq_first_ps": 0.0, "dq_first_end_ps": 0.0}
     errors = bench.read_errors(params, 0.05)
     # a first edge 90 ps (0.144 UI) late leaves phase 0.04 code + 0.144 below 0.75, so codes 16 to 18
     # fail, each with the 10 bursts whose bit 0 turns
@@ -47,9 +47,66 @@ def test_read_errors_of_the_first_bit():
     assert [code for code, count in enumerate(errors) if count == 0] == list(range(10, 19))
 
 
+def test_read_errors_at_the_end_of_the_first_bit():
+    # the steady window of codes 7 to 18 as above; bit 0 starts on time and ends 90 ps (0.144 UI) early
+    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
+              "strobe_first_ps": 0.0, "dq_first_ps": 0.0, "dq_first_end_ps": -90.0}
+    errors = bench.read_errors(params, 0.05)
+    # its window closes at 0.606, so codes 16 to 18, which a rule on the start alone passes, fail in
+    # the 2 bursts whose bit 0 turns and differs from bit 1
+    assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 16))
+    assert errors[16:19] == [2] * 3
+    # a late end widens nothing
+    params["dq_first_end_ps"] = 90.0
+    errors = bench.read_errors(params, 0.05)
+    assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 19))
+    # a late start and an early end together leave codes 10 to 15
+    params.update(dq_first_ps=90.0, dq_first_end_ps=-90.0)
+    errors = bench.read_errors(params, 0.05)
+    assert [code for code, count in enumerate(errors) if count == 0] == list(range(10, 16))
+    assert errors[7:10] == [10] * 3
+
+
 def test_read_errors_need_every_figure():
     with pytest.raises(KeyError):
         bench.read_errors({"dq_ps": 0.0, "strobe_code0_ps": 0.0, "read_eye_ui": 0.6}, 0.0)
+    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1775.0, "read_eye_ui": 0.6,
+              "strobe_first_ps": 0.0, "dq_first_ps": 0.0}
+    with pytest.raises(KeyError):
+        bench.read_errors(params, 0.05)
+
+
+def test_first_bit_is_measured_against_the_steady_edges():
+    # bit 0 starts 40 ps late and ends 210 ps early against steady edges at 10 ns
+    delays = np.array([10.04e-9, 9.79e-9, 10.01e-9, 9.99e-9, 10.01e-9, 9.99e-9])
+    opens, closes, steady = bench.first_bit(delays)
+    assert opens == pytest.approx(40e-12)
+    assert closes == pytest.approx(-210e-12)
+    assert steady == pytest.approx(10e-9)
+    # the same edges swapped give the reverse signs
+    opens, closes, _ = bench.first_bit(np.concatenate([delays[1::-1], delays[2:]]))
+    assert (opens, closes) == pytest.approx((-210e-12, 40e-12))
+
+
+def test_garbled_first_bit_raises():
+    for delays in (np.array([10e-9, 10e-9, 10e-9]), np.array([10e-9, np.nan, 10e-9, 10e-9]),
+                   np.array([10.4e-9, 10e-9, 10e-9, 10e-9]), np.array([10e-9, 9.6e-9, 10e-9, 10e-9]),
+                   np.zeros((2, 4))):
+        with pytest.raises(bench.BenchError):
+            bench.first_bit(delays)
+
+
+def test_first_window_takes_the_latest_start_and_earliest_end():
+    rising, falling = (10e-12, -20e-12), (60e-12, -150e-12)
+    assert bench.first_window(rising, falling) == pytest.approx((60e-12, -150e-12))
+    assert bench.first_window(falling, rising) == pytest.approx((60e-12, -150e-12))
+    # the worst start and the worst end from different senses, in both orders
+    late, short = (60e-12, -20e-12), (10e-12, -150e-12)
+    assert bench.first_window(late, short) == pytest.approx((60e-12, -150e-12))
+    assert bench.first_window(short, late) == pytest.approx((60e-12, -150e-12))
+    for senses in ((rising,), (rising, (60e-12,)), (rising, (1, 2, 3))):
+        with pytest.raises(bench.BenchError):
+            bench.first_window(*senses)
 
 
 def test_delays_pair_edges_from_the_end():

@@ -183,9 +183,34 @@ def test_late_start_of_bit_0_reads_it_wrong_at_the_early_codes():
     assert plant.read_burst(BURST, 20, 8) == BURST
 
 
+def test_early_end_of_bit_0_reads_it_wrong_at_the_late_codes():
+    # bit 0's eye closes 0.144 UI early, at 0.706 UI, which code 19 is the first to pass
+    plant = typical(dq_first_end_ps=-90.0)
+    for code in (19, 20):
+        read = plant.read_burst(BURST, code, 8)
+        assert read[0] == 1 - BURST[0]
+        assert read[1:] == BURST[1:]
+        # a rule on the start of bit 0 alone reads these codes right
+        assert typical(dq_first_ps=90.0).read_burst(BURST, code, 8) == BURST
+    assert plant.read_burst(BURST, 18, 8) == BURST
+    assert plant.read_burst(BURST, 10, 7) == BURST
+    # with bit 1 equal to bit 0 there is no end to miss
+    same = [1, 1, 0, 1, 0, 0, 1, 0]
+    assert plant.read_burst(same, 20, 8) == same
+    # a late end widens nothing
+    assert typical(dq_first_end_ps=90.0).read_burst(BURST, 21, 8) != BURST
+
+
+def test_late_start_and_early_end_together_leave_the_codes_between():
+    plant = typical(dq_first_ps=90.0, dq_first_end_ps=-90.0)
+    assert [code for code in range(32) if plant.read_burst(BURST, code, 8 if code > 14 else 7) == BURST] \
+        == list(range(12, 19))
+
+
 def test_first_edge_figures_must_be_numbers_within_half_a_ui():
-    for key in ("strobe_first_ps", "dq_first_ps"):
+    for key in ("strobe_first_ps", "dq_first_ps", "dq_first_end_ps"):
         for value in ("90", float("nan"), 400.0, -320.0):
             with pytest.raises(PlantError):
                 typical(**{key: value})
     assert typical().params["strobe_first_ps"] == 0.0
+    assert typical().params["dq_first_end_ps"] == 0.0
