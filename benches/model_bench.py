@@ -508,7 +508,7 @@ def read_timing(env, started):
     t, found, shift = started["t"], started["found"], started["shift"]
     pins = {name: found[name][1] for name in ("dq", "dqb")}
     pin_dqs = found["dqs"][1] - found["dqsb"][1]
-    # the gate run takes the place of the first run to end
+    # the gate run follows the run at code 31
     results = {}
     last = DQS_CODES - 1
     finish(env, f"timing{last}", started["runs"][last])
