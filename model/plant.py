@@ -24,29 +24,29 @@ FIRST_KEYS = ("strobe_first_ps", "dq_first_ps", "dq_first_end_ps")
 # Parameters for the logic bench, which has no corner simulations of its own.
 # Counts are the zcal bench's schematic runs with the k = 400 mirrors
 # (75/77 at tt, 86/96 at ss, 65/64 at ff), put half a unit above the count
-# found. The typical read timing is the model bench's own characterisation at
-# tt_025C_1v80 with bit 0 seen in both senses (signoff sim model on commit
-# 752ea65). The slow and fast read timings are typed in from the model
-# bench's runs at ss_125C_1v71 and ff_n40C_1v89 on commit eb8c43f, which saw
-# bit 0 only as a 1 after 0s and did not measure its end, so they carry no
+# found. The slow read timing is the model bench's characterisation at
+# ss_125C_1v71 with bit 0 seen in both senses (signoff sim model on commit
+# 3b66b00). The typical read timing is typed in from the model bench at
+# tt_025C_1v80 on commit b16ee53, with the delay line and DQ code of that
+# time, and the fast one from ff_n40C_1v89 on commit eb8c43f, which saw bit
+# 0 only as a 1 after 0s. Neither measured the end of bit 0, so they carry no
 # dq_first_end_ps. All delays run from the DRAM pin through the channel.
 NOMINAL = {
     "tt": {
         "corner": "tt_025C_1v80",
         "count_pu": 75.5, "count_pd": 77.5,
-        "strobe_code0_ps": 9558.1, "strobe_code31_ps": 10259.4,
-        "strobe_first_ps": 108.5,
-        "dq_ps": 9714.4, "dq_code": 5, "dq_first_ps": 6.8, "dq_first_end_ps": -113.9,
-        "read_eye_ui": 0.652,
-        "gate_ps": 4669.3,
+        "strobe_code0_ps": 9794.7, "strobe_code31_ps": 10892.5,
+        "dq_ps": 10089.8, "dq_code": 9,
+        "read_eye_ui": 0.929,
+        "gate_ps": 4668.4,
     },
     "ss": {
         "corner": "ss_125C_1v71",
         "count_pu": 86.5, "count_pd": 96.5,
-        "strobe_code0_ps": 9910.9, "strobe_code31_ps": 10708.4,
-        "strobe_first_ps": 79.2,
-        "dq_ps": 9994.7, "dq_code": 5, "dq_first_ps": -40.6,
-        "read_eye_ui": 0.658,
+        "strobe_code0_ps": 9874.6, "strobe_code31_ps": 10667.1,
+        "strobe_first_ps": 92.2,
+        "dq_ps": 10006.4, "dq_code": 5, "dq_first_ps": -4.7, "dq_first_end_ps": -147.5,
+        "read_eye_ui": 0.652,
         "gate_ps": 4761.9,
     },
     "ff": {
