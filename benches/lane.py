@@ -443,7 +443,7 @@ def run(env, started):
     for name in TRAIN_KEYS:
         print(f"{name} = {codes[name]}")
     for name in ("count_pu", "count_pd", "strobe_code0_ps", "strobe_code31_ps", "strobe_first_ps", "dq_ps", "dq_first_ps",
-                 "gate_ps", "read_eye_ui"):
+                 "dq_first_end_ps", "gate_ps", "read_eye_ui"):
         print(f"model_{name} = {params[name]:.3f}")
     print(f"model_s = {codes['model_s']:.1f}")
     print(f"model_cpu_s = {codes['model_cpu_s']:.1f}")

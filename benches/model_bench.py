@@ -77,6 +77,9 @@ GATE_BIT = 4
 GATE_ALLOWANCE = 1.2e-9
 GATE_HOLD = 0.3e-9
 LEAD = 2.5e-9
+# the read timing runs load the gate word through the serialiser first, since with its clocks
+# held every ser2 output comes from a latch, which the operating point may leave at either level
+GATE_LOAD = 6e-9
 PATH_ALLOWANCE = 2e-9
 
 PULSE_BITS = 64
@@ -390,31 +393,50 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, dq_name):
     The DQ pad takes the wave opened[dq_name], so either sense of the burst.
     """
     vddq = float(env["SIGNOFF_VDDQ"])
+    vdd = float(env["SIGNOFF_VDD"])
     lines, level = common_lines(env, f"model: read timing at dqs code {code}", codes, code)
-    # a gate word of ones holds the gate open whatever the serialiser's clock phase
+
+    # gate word of ones, clocked in, then the clocks stop low
     for bit in range(8):
-        level(f"g{bit}", float(env["SIGNOFF_VDD"]))
-    for name in ("ck200", "ck400", "ck800"):
-        level(name, 0)
+        level(f"g{bit}", vdd)
+    for frequency, rise in CLOCK_RISE.items():
+        name = f"ck{int(frequency / 1e6)}"
+        lines.append(sources.source(name, name, sources.pwl(gate_load_clock(frequency, rise, vdd)), SOURCE_OHM))
+
+    # pads held at their first value while the word loads
     keep = (t >= shift) & (t <= t_stop + shift)
     for name, wave in (("dq", opened[dq_name]), ("dqs", opened["dqs"]), ("dqsb", opened["dqsb"])):
-        points = list(zip(t[keep] - shift, wave[keep]))
-        points[0] = (0.0, points[0][1])
+        points = list(zip(t[keep] - shift + GATE_LOAD, wave[keep]))
+        points = [(0.0, points[0][1])] + points[1:]
         points = sources.thinned(points, LINE_TOLERANCE)
         lines.append(sources.source(f"line_{name}", f"pad_{name}", sources.pwl(points), PAD_SOURCE_OHM))
     dq_codes = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
     lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path")
-    # with its clocks held the serialiser's latches keep whatever the operating point gave them,
-    # so the gate is steered high there and its level is checked afterwards
-    lines.append(f".nodeset v(xdqs.gate)={float(env['SIGNOFF_VDD']):g}")
     lines += [
         f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
         f"xrx vdd vddq 0 core_dq vref dbias en_rx {dq_codes} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
     ]
     probes = "v(st) v(xdqs.gate) v(xrx.dqd)"
-    steps = [f"tran {TIMING_STEP:g} {t_stop:g} 0 {TIMING_MAX_STEP:g}", "set wr_singlescale",
+    steps = [f"tran {TIMING_STEP:g} {t_stop + GATE_LOAD:g} 0 {TIMING_MAX_STEP:g}", "set wr_singlescale",
              f"wrdata model_timing{code}.txt {probes}", "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
+
+
+def gate_load_clock(frequency, rise, vdd):
+    """The clock's edges until every rank of the serialiser has taken the word, then held low."""
+    points = sources.clock_points(frequency, rise, DATA_CHANGE, CLOCK_EDGE, 0, vdd)
+    if points[-1][1] != 0 or points[-1][0] > GATE_LOAD - GATE_HOLD:
+        raise BenchError(f"the {frequency / 1e6:g} MHz clock does not end low before the pads start")
+    return points
+
+
+def after_load(data):
+    """Rows of a read timing run from the end of the gate word's load, on the run's own time."""
+    kept = data[data[:, 0] >= GATE_LOAD].copy()
+    if kept.shape[0] < 2:
+        raise BenchError("the read timing run ends before the gate word has loaded")
+    kept[:, 0] -= GATE_LOAD
+    return kept
 
 
 def gate_deck(env, codes):
@@ -512,10 +534,10 @@ def read_timing(env, started):
     results = {}
     last = DQS_CODES - 1
     finish(env, f"timing{last}", started["runs"][last])
-    results[last] = table_of(env, f"timing{last}", 4)
+    results[last] = after_load(table_of(env, f"timing{last}", 4))
     gate_run = start(env, "gate", gate_deck(env, started["codes"]))
     finish(env, "timing0", started["runs"][0])
-    results[0] = table_of(env, "timing0", 4)
+    results[0] = after_load(table_of(env, "timing0", 4))
     for code, data in results.items():
         if data[:, 2].min() < vdd / 2:
             raise BenchError(f"the strobe gate is not held open in the run at DQS code {code}")

@@ -197,3 +197,27 @@ def test_gate_edge_is_the_last_rise_and_must_settle():
         bench.gate_edge(t[t < 6.1e-9], gate[t < 6.1e-9], vdd)
     with pytest.raises(bench.BenchError):
         bench.gate_edge(t, np.zeros_like(t), vdd)
+
+
+def test_gate_load_clocks_end_low_on_the_last_word_edge():
+    ramp = bench.sources.ramp_time(bench.CLOCK_EDGE)
+    rises = {800e6: 4, 400e6: 2, 200e6: 1}
+    for frequency, rise in bench.CLOCK_RISE.items():
+        points = bench.gate_load_clock(frequency, rise, 1.8)
+        assert points[-1] == pytest.approx((bench.DATA_CHANGE + ramp / 2, 0.0))
+        ups = [t for (t, v), (_, before) in zip(points[1:], points[:-1]) if v == 1.8 and before == 0.0]
+        assert len(ups) == rises[frequency]
+
+
+def test_after_load_keeps_the_run_and_moves_its_time():
+    load = bench.GATE_LOAD
+    data = np.array([[0.0, 1.0], [load / 2, 2.0], [load, 3.0], [load + 1e-9, 4.0], [load + 3e-9, 5.0]])
+    kept = bench.after_load(data)
+    assert kept[:, 0] == pytest.approx([0.0, 1e-9, 3e-9])
+    assert kept[:, 1] == pytest.approx([3.0, 4.0, 5.0])
+    assert data[2, 0] == load
+
+
+def test_after_load_without_the_run_raises():
+    with pytest.raises(bench.BenchError):
+        bench.after_load(np.array([[0.0, 1.0], [bench.GATE_LOAD / 2, 1.0], [bench.GATE_LOAD, 1.0]]))
