@@ -5,7 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import crossings
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import crossings  # noqa: E402
 from waves import read_wrdata
 
 UI = 625e-12

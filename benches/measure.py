@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import eye as eye_equations
 from waves import check_waveform, interpolate
 
 MIN_TRANSITIONS = 4
@@ -74,35 +75,6 @@ def compare_bits(sent, received):
     return int(np.count_nonzero(sent != received)), int(sent.size)
 
 
-def open_span(openings):
-    """Best index and the edges of the open run around it, in phase steps.
-
-    The best index is the largest opening (the earliest on a tie). The
-    edges are where the opening, interpolated linearly between phases,
-    falls to zero on either side of it. A run still open at the first or
-    last phase has no edge to find, so it raises.
-    """
-    openings = np.asarray(openings, dtype=float)
-    if openings.ndim != 1 or openings.size < 3 or not np.all(np.isfinite(openings)):
-        raise ValueError("openings must be a finite 1-D array of at least 3 phases")
-    best = int(np.argmax(openings))
-    if openings[best] <= 0:
-        return best, float(best), float(best)
-
-    left = best
-    while left > 0 and openings[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < openings.size - 1 and openings[right + 1] > 0:
-        right += 1
-    if left == 0 or right == openings.size - 1:
-        raise ValueError("eye is still open at the end of the phases searched")
-
-    left_edge = left - openings[left] / (openings[left] - openings[left - 1])
-    right_edge = right + openings[right] / (openings[right] - openings[right + 1])
-    return best, float(left_edge), float(right_edge)
-
-
 @dataclass
 class Eye:
     height: float
@@ -139,23 +111,21 @@ def _pattern_eye(t, v, ui, starts, bits, threshold, phases):
             f"with half a UI either side ({times.min():.6e} to {times.max():.6e} s)")
     values = np.interp(times, t, v)
 
-    ones = bits == 1
-    lowest_one = values[:, ones].min(axis=1)
-    highest_zero = values[:, ~ones].max(axis=1)
-    openings = 2 * np.minimum(lowest_one - threshold, threshold - highest_zero)
+    above, below = eye_equations.bit_margins(values, bits, threshold)
+    openings = 2 * np.minimum(above, below)
 
     try:
-        best, left, right = open_span(openings)
+        best, left, right = eye_equations.open_span(fractions, openings)
     except ValueError:
         raise ValueError("eye is open half a UI beyond the bit window, "
                          "so the bit times are too far from the eye") from None
-    midpoint = 0.5 * (lowest_one[best] + highest_zero[best])
+    midpoint = threshold + 0.5 * (above[best] - below[best])
     return Eye(
         height=float(openings[best]),
         phase=float(fractions[best]),
-        width=(right - left) / phases,
-        left=(left - margin) / phases,
-        right=(right - margin) / phases,
+        width=right - left,
+        left=left,
+        right=right,
         midpoint=float(midpoint),
         offset=float(midpoint - threshold),
         phases=fractions,

@@ -225,7 +225,7 @@ Pre-driver group fault and the model rows
    The fault that sizes group 7's pre-driver chains as group 0's is caught by predrv_group_skew, but it moves no model write-eye row. Group 7 (weight 128) is needed only below about 19 Ohm, and the 34 Ohm and ODT codes at the locked corners (72 to 106 and 20 to 30) never turn it on. With the fault the model's write eye at ss_125C_1v71 is 396.2 mV (394.8 mV without). Three attempts were made: the whole-group patch, the faithful edge model above, and group 6 (the largest group every 34 Ohm code uses) sized as the smallest, which gave 369.9 mV at ss_125C_1v71 from a hand-run edge transient, still above the 350 mV row. No circuit fault that moves a model row stands, and the item is listed as open.
 
 Strobe gate at the model's operating point
-   With the serialiser clocks held at the operating point, the model's timing run at ff_n40C_1v89 found the gate low once the pins started undriven, so st never toggled. The deck sets the gate node high as a nodeset, and the bench stops if the gate falls below VDD/2. Since stbuf's output stages were enlarged, dynamic and true gmin stepping fail in that deck at ff_n40C_1v89 and ngspice falls back to source stepping, which ignores the nodeset and leaves the gate at 0 (an operating point alone takes about 2 minutes there). A 10 GOhm shunt on every node let source stepping end with the gate high, and a 1 TOhm shunt or a raised iteration limit did not converge. Neither was built, and the model and the lane have no figure at that corner. The gate word should instead be clocked into the serialiser at the start of the run, as in the lane.
+   With the serialiser clocks held at the operating point, the model's timing run at ff_n40C_1v89 found the gate low once the pins started undriven, so st never toggled. The deck sets the gate node high as a nodeset, and the bench stops if the gate falls below VDD/2. Since stbuf's output stages were enlarged, dynamic and true gmin stepping fail in that deck at ff_n40C_1v89 and ngspice falls back to source stepping, which ignores the nodeset and leaves the gate at 0 (an operating point alone takes about 2 minutes there). A 10 GOhm shunt on every node let source stepping end with the gate high, and a 1 TOhm shunt or a raised iteration limit did not converge. Neither was built. Every ser2 output comes from a latch whenever its clock is held, so no nodeset on the gate node can fix the state. The timing runs now clock a gate word of ones through the serialiser for 6 ns before the pins start, with the clocks stopping low after the edge that loads the last rank, and the measured run starts after that. At ff_n40C_1v89 the operating point still needs source stepping, and the gate stays high through both runs (signoff sim model on commit c51f5a9). The load costs about 600 time points a run.
 
 Model characterisation cost
    The model's timing decks took about 66 ms a time point, with steps forced by a 10 ps maximum step and 666 breakpoints in every line source. The sources are thinned to 0.2 mV, the maximum step is 25 ps and the runs end earlier, which cut the characterisation from 504 to 312 CPU seconds at typical inside the lane.

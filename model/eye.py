@@ -36,16 +36,35 @@ def margins(wave, bits, samples, threshold, delay):
     wave, bits = check_record(wave, bits, samples)
     phases = np.arange(-samples // 2, samples + samples // 2)
     index = (np.arange(bits.size)[None, :] * samples + delay + phases[:, None]) % wave.size
-    values = wave[index]
+    return (phases / samples, *bit_margins(wave[index], bits, threshold))
+
+
+def bit_margins(values, bits, threshold):
+    """Lowest one less the threshold, and the threshold less the highest zero, in each row of values.
+
+    values holds one row a phase and one column a bit.
+    """
+    values, bits = np.asarray(values, dtype=float), np.asarray(bits)
+    if values.ndim != 2 or bits.shape != values.shape[1:]:
+        raise ValueError(f"values of shape {values.shape} do not hold one column for each of {bits.size} bits")
     ones = bits == 1
-    return phases / samples, values[:, ones].min(axis=1) - threshold, threshold - values[:, ~ones].max(axis=1)
+    if not ones.any() or ones.all():
+        raise ValueError("the bits must hold ones and zeros")
+    return values[:, ones].min(axis=1) - threshold, threshold - values[:, ~ones].max(axis=1)
 
 
 def open_span(phases, margin):
-    """Edges of the open run around the best phase, interpolated where the margin falls to zero."""
+    """Edges of the open run around the best phase, interpolated where the margin falls to zero.
+
+    The best phase is the largest margin, the earliest on a tie. A run still
+    open at the first or last phase has no edge to find.
+    """
+    phases, margin = np.asarray(phases, dtype=float), np.asarray(margin, dtype=float)
+    if margin.ndim != 1 or margin.size < 3 or phases.shape != margin.shape or not np.isfinite(margin).all():
+        raise ValueError("the margins must be a finite 1-D array of at least 3 phases, one a phase")
     best = int(np.argmax(margin))
     if margin[best] <= 0:
-        return best, phases[best], phases[best]
+        return best, float(phases[best]), float(phases[best])
     left = best
     while left > 0 and margin[left - 1] > 0:
         left -= 1
@@ -57,7 +76,7 @@ def open_span(phases, margin):
     step = phases[1] - phases[0]
     low = phases[left] - step * margin[left] / (margin[left] - margin[left - 1])
     high = phases[right] + step * margin[right] / (margin[right] - margin[right + 1])
-    return best, low, high
+    return best, float(low), float(high)
 
 
 @dataclass

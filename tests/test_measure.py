@@ -3,7 +3,7 @@ import pytest
 
 import measure
 from measure import (compare_bits, crossings, delay_steps, drawn_current,
-                           burst_eye, energy_per_bit, eye, next_crossing, open_span,
+                           burst_eye, energy_per_bit, eye, next_crossing,
                            sample_bits, supply_energy)
 from model.prbs import prbs7
 
@@ -197,36 +197,6 @@ def test_eye_raises():
         eye(t, v, UI, t0, BITS[:129], 0.9, settle=129)
     with pytest.raises(ValueError):
         eye(t, v, -UI, t0, BITS[:129], 0.9)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_open_span_picks_larger_run(order):
-    openings = np.array([-1.0, 0.5, -1.0, -1.0, 0.3, 0.2, -1.0])[::order]
-    best, left, right = open_span(openings)
-    if order == 1:
-        assert best == 1
-        assert (left, right) == pytest.approx((1 - 1 / 3, 1 + 1 / 3))
-    else:
-        assert best == 5
-        assert (left, right) == pytest.approx((5 - 1 / 3, 5 + 1 / 3))
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_open_span_peak_within_run(order):
-    openings = np.array([-0.2, 0.1, 0.4, 0.3, -0.1])[::order]
-    best, left, right = open_span(openings)
-    assert openings[best] == 0.4
-    assert right - left == pytest.approx(2 + 1 / 3 + 3 / 4)
-
-
-def test_open_span_closed_and_cut():
-    assert open_span([-0.3, -0.1, -0.2]) == (1, 1.0, 1.0)
-    with pytest.raises(ValueError):
-        open_span([0.1, 0.2, -0.1])
-    with pytest.raises(ValueError):
-        open_span([-0.1, 0.2, 0.1])
-    with pytest.raises(ValueError):
-        open_span([-0.1, np.nan, 0.1, -0.1])
 
 
 def test_crossings():

@@ -96,3 +96,55 @@ def test_bathtub_of_a_lossless_pulse():
     assert tub.width(1e-12) == pytest.approx(1 - 2 * 7.03 * 0.01, abs=0.04)
     with pytest.raises(ValueError):
         eye.bathtub(pulse, 0.0, SAMPLES, 0.5, noise=0.0, jitter_ui=0.01)
+
+
+def span(openings):
+    return eye.open_span(np.arange(len(openings)), openings)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_open_span_picks_larger_run(order):
+    openings = np.array([-1.0, 0.5, -1.0, -1.0, 0.3, 0.2, -1.0])[::order]
+    best, left, right = eye.open_span(np.arange(openings.size), openings)
+    if order == 1:
+        assert best == 1
+        assert (left, right) == pytest.approx((1 - 1 / 3, 1 + 1 / 3))
+    else:
+        assert best == 5
+        assert (left, right) == pytest.approx((5 - 1 / 3, 5 + 1 / 3))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_open_span_peak_within_run(order):
+    openings = np.array([-0.2, 0.1, 0.4, 0.3, -0.1])[::order]
+    best, left, right = eye.open_span(np.arange(openings.size), openings)
+    assert openings[best] == 0.4
+    assert right - left == pytest.approx(2 + 1 / 3 + 3 / 4)
+
+
+def test_open_span_closed_and_cut():
+    assert span([-0.3, -0.1, -0.2]) == (1, 1.0, 1.0)
+    with pytest.raises(ValueError):
+        span([0.1, 0.2, -0.1])
+    with pytest.raises(ValueError):
+        span([-0.1, 0.2, 0.1])
+    with pytest.raises(ValueError):
+        span([-0.1, np.nan, 0.1, -0.1])
+    with pytest.raises(ValueError):
+        eye.open_span([0.0, 1.0], [-0.1, 0.2])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bit_margins_take_the_worst_one_and_zero(order):
+    values = np.array([[0.9, 0.2, 0.7, 0.1], [0.6, 0.4, 0.8, 0.3]])[:, ::order]
+    bits = np.array([1, 0, 1, 0])[::order]
+    above, below = eye.bit_margins(values, bits, 0.5)
+    assert above == pytest.approx([0.2, 0.1])
+    assert below == pytest.approx([0.3, 0.1])
+
+
+def test_bit_margins_need_both_levels_and_one_column_a_bit():
+    with pytest.raises(ValueError):
+        eye.bit_margins(np.ones((2, 3)), np.array([1, 1, 1]), 0.5)
+    with pytest.raises(ValueError):
+        eye.bit_margins(np.ones((2, 3)), np.array([1, 0]), 0.5)
