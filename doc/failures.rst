@@ -172,7 +172,7 @@ Read gate without margin
    Training kept the latest gate position that captures the first word, which opened the gate about 104 ps before the first strobe rise at typical. The final gate is now one UI earlier where a full data check there is clean (728 ps before the first rise at typical), and stays at the latest position where the earlier one would open before the driven preamble (the slow corner's model).
 
 First read bit after the preamble
-   With the trained codes the lane read 1 bit in 127 wrong at tt_025C_1v80 and at ss_125C_1v71. It was bit 0 of a burst that follows two UI of the opposite level on DQ: that bit reached the sampler input only 464 ps wide, and the first strobe rise out of the 2 UI preamble reached st about 90 ps later than the steady edges. The model's read timing run drove the strobe low from its start and averaged the first edge into the steady delay, so training centred the steady edges. The run now starts as between two lane bursts (pins driven, one undriven UI, the preamble), measures the first strobe edge and the first DQ bit apart from the steady ones (+75 to +97 ps and -16 to -41 ps), and training drops the codes that read bit 0 wrong. That gave 0 errors at typical. At ss_125C_1v71 one error stayed: bit 0 as a 0 after 1s reached the sampler 382 ps wide, and the model's run measured only a rising bit 0.
+   With the trained codes the lane read 1 bit in 127 wrong at tt_025C_1v80 and at ss_125C_1v71. It was bit 0 of a burst that follows two UI of the opposite level on DQ: that bit reached the sampler input only 464 ps wide, and the first strobe rise out of the 2 UI preamble reached st about 90 ps later than the steady edges. The model's read timing run drove the strobe low from its start and averaged the first edge into the steady delay, so training centred the steady edges. The run now starts as between two lane bursts (pins driven, one undriven UI, the preamble), measures the first strobe edge and the first DQ bit apart from the steady ones (+75 to +97 ps and -16 to -41 ps), and training drops the codes that read bit 0 wrong. That gave 0 errors at typical. At ss_125C_1v71 one error stayed: bit 0 as a 0 after 1s reached the sampler 382 ps wide, and the model's run measured only a rising bit 0. A passive network at dqs_rx's inputs brought the first strobe edge within 11 ps but left that error, and it was an equaliser, so it was not built. The model's run at DQS code 31 now carries the inverted burst, so bit 0 is measured in both senses, and training takes the latest start and the earliest end of the two (at ss_125C_1v71 bit 0 ends 147 ps early as a 0 after 1s). Training at that corner then picks code 12 instead of 15, and the lane reads 0 errors in 127 bits there.
 
    The strobe's lateness was traced by driving the strobe path with the pad pair saved from a lane read deck at typical. The channel makes 54.5 ps of it: after the 2 UI preamble the 8 dB line has pulled the pair to 0.45 V apart against 0.6 V on steady lows, so the first rise crosses late. dqs_rx adds 22 ps, because its self-biased node climbs from 1.09 to 1.25 V over the preamble and starves the PMOS tail (with a clean source its own first-edge memory is -5.9 ps), and dly adds 13 ps at code 17 (1.8 ps at code 0). Larger bias capacitors in dly took 3 ps off, and stronger load drivers nothing. A passive RC network at dqs_rx's inputs brought the first rise within 11 ps of the steady ones and read 0 errors at typical, but it is an equaliser, which the slice does not have, so it was not built.
 
