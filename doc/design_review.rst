@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, and R4-1 to R4-5 from the lane on trained codes at every corner and the crossed corners.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, and R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,23 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Minor
      - Not fixed. predrv_group_skew catches the fault, and the missing model catch is listed as open.
      - predrv_group (fault), signoff/pending
+   * - R4-6
+     - The model's read timing runs held the strobe gate open with a nodeset on the serialiser's output. Every ser2 output comes from a latch while its clocks are held, and at ff_n40C_1v89 source stepping ignored the nodeset, so the gate stayed low and the model and lane had no figure there.
+     - Serious
+     - The runs clock a gate word of ones through the serialiser for 6 ns before the pins start, then stop the clocks low, and measure from the end of that load.
+     - write_eye_height_model, prbs_read_errors and the other lane rows at ff_n40C_1v89, the gate-load tests of tests/test_model_bench.py
+   * - R4-7
+     - The model measured bit 0 of a burst only as a 1 after 0s. As a 0 after 1s it ended 147 ps early at ss_125C_1v71, training took code 15 and the lane read 1 bit in 127 wrong.
+     - Serious
+     - The run at DQS code 31 carries the inverted burst, and training takes the latest start and the earliest end of bit 0 over both senses.
+     - prbs_read_errors at ss_125C_1v71, the first-bit tests of tests/test_model_bench.py and tests/test_plant.py
+   * - R4-8
+     - The eye's opening and open span were written twice, in the model and in the benches' measurement code, so the two could drift apart.
+     - Minor
+     - The benches' pattern eye takes the opening and the open span from the model's eye equations.
+     - tests/test_model_eye.py, tests/test_measure.py, write_eye_agreement
+   * - R4-9
+     - The first dq_rx narrowed a 25 mV bit after an opposite full-swing bit below what the dly copy passes, so the rx bench read 4 of 16 such bits wrong at ss_125C_1v71.
+     - Serious
+     - Three resistor-loaded limiting stages and a mirror stage to CMOS. It reads 0 errors at tt and ff and still 2 at ss, where the row is listed as open.
+     - rx_overdrive, rx_offset, prbs_read_errors at every corner, signoff/pending
