@@ -513,16 +513,17 @@ def first_window(*senses):
 
 
 def start_read_timing(env, codes, fit, termination, c_pad):
-    """Starts both strobe-code runs. The model can go on while they run."""
+    """Starts the run at DQS code 0 and writes the one at code 31. The model can go on meanwhile."""
     vddq = float(env["SIGNOFF_VDDQ"])
     # the deck starts shortly before the burst reaches the pad, and ends half a bit after the eye
     shift = BURST_AT + fit.delay - LEAD
     t_stop = LEAD + (len(BURST_BITS) + 2) * UI + PATH_ALLOWANCE
     t, found = pad_sources(fit, termination, c_pad, vddq, shift + t_stop)
     opened = {name: wave[0] for name, wave in found.items()}
-    runs = {code: start(env, f"timing{code}", timing_deck(env, codes, code, t, opened, shift, t_stop, name))
-            for code, name in ((0, "dq"), (DQS_CODES - 1, "dqb"))}
-    return {"codes": codes, "runs": runs, "t": t, "found": found, "shift": shift}
+    decks = {code: timing_deck(env, codes, code, t, opened, shift, t_stop, name)
+             for code, name in ((0, "dq"), (DQS_CODES - 1, "dqb"))}
+    run0 = start(env, "timing0", decks[0])
+    return {"codes": codes, "run0": run0, "processes": [run0], "decks": decks, "t": t, "found": found, "shift": shift}
 
 
 def read_timing(env, started):
@@ -530,14 +531,17 @@ def read_timing(env, started):
     t, found, shift = started["t"], started["found"], started["shift"]
     pins = {name: found[name][1] for name in ("dq", "dqb")}
     pin_dqs = found["dqs"][1] - found["dqsb"][1]
-    # the gate run follows the run at code 31
+    # The two timing runs hold about 2.3 GB each, and the lane and the model bench of every
+    # corner may characterise at once, so the run at code 31 waits for the one at code 0.
     results = {}
     last = DQS_CODES - 1
-    finish(env, f"timing{last}", started["runs"][last])
-    results[last] = after_load(table_of(env, f"timing{last}", 4))
-    gate_run = start(env, "gate", gate_deck(env, started["codes"]))
-    finish(env, "timing0", started["runs"][0])
+    finish(env, "timing0", started["run0"])
     results[0] = after_load(table_of(env, "timing0", 4))
+    run31 = start(env, f"timing{last}", started["decks"][last])
+    gate_run = start(env, "gate", gate_deck(env, started["codes"]))
+    started["processes"] += [run31, gate_run]
+    finish(env, f"timing{last}", run31)
+    results[last] = after_load(table_of(env, f"timing{last}", 4))
     for code, data in results.items():
         if data[:, 2].min() < vdd / 2:
             raise BenchError(f"the strobe gate is not held open in the run at DQS code {code}")
@@ -694,7 +698,7 @@ def characterise(env, keep=None):
         read_eye, core = read_pattern_eye(fit, termination, c_pad, vddq)
         params.update(read_timing(env, started))
     except BaseException:
-        for process in started["runs"].values():
+        for process in started["processes"]:
             process.kill()
         raise
 

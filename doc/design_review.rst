@@ -215,5 +215,5 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R4-9
      - The first dq_rx narrowed a 25 mV bit after an opposite full-swing bit below what the dly copy passes, so the rx bench read 4 of 16 such bits wrong at ss_125C_1v71.
      - Serious
-     - Three resistor-loaded limiting stages and a mirror stage to CMOS. It reads 0 errors at tt and ff and still 2 at ss, where the row is listed as open.
-     - rx_overdrive, rx_offset, prbs_read_errors at every corner, signoff/pending
+     - Not fixed. Three resistor-loaded limiting stages and a mirror stage to CMOS read 0 errors at tt and ff and 2 at ss, but moved the strobe path's rise-fall difference at ff_n40C_1v89 past its row, so the first dq_rx stays and the row is listed as open.
+     - rx_overdrive, dqs_rise_fall_code0, signoff/pending
