@@ -18,16 +18,16 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit d2e03f4 with an empty HOME. It took 38 min 40 s of wall time and about 4 h 35 min of CPU on 8 cores, and ended SIGNOFF OPEN, so everything that failed is listed in signoff/pending. Later commits change only documents, plots and the wording of open items. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone. The flow rows are not built and are left out of the table.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit 421d4ca with an empty HOME. It took 40 min 55 s of wall time and about 5 h 4 min of CPU on 8 cores, and ended SIGNOFF OPEN, so everything that failed is listed in signoff/pending. Later commits change only documents, plots and the wording of open items. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone. The flow rows are not built and are left out of the table.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
 | prbs_tt_write_errors | <= 0 bits | schematic | 0 |  |  |
 | prbs_tt_read_errors | <= 0 bits | schematic | 0 |  |  |
-| prbs_write_errors | <= 0 bits | schematic | 0 | 0 | no figure |
-| prbs_read_errors | <= 0 bits | schematic | 0 | 1 | no figure |
-| prbs_write_bits | >= 127 bits | schematic | 127 | 127 | no figure |
-| prbs_read_bits | >= 127 bits | schematic | 127 | 127 | no figure |
+| prbs_write_errors | <= 0 bits | schematic | 0 | 0 | 0 |
+| prbs_read_errors | <= 0 bits | schematic | 0 | 0 | 0 |
+| prbs_write_bits | >= 127 bits | schematic | 127 | 127 | 127 |
+| prbs_read_bits | >= 127 bits | schematic | 127 | 127 | 127 |
 | zpu_34 | >= 30.6 and <= 37.4 ohm | schematic | 34.31 | 34.49 | 34.44 |
 | zpd_34 | >= 30.6 and <= 37.4 ohm | schematic | 33.62 | 33.72 | 33.36 |
 | zpu_48 | >= 43.2 and <= 52.8 ohm | schematic | 48.75 | 48.55 | 49.23 |
@@ -44,12 +44,12 @@ The figures come from the schematic (transistors with junction areas and estimat
 | dqs_monotonic | >= 0 ps | schematic | 18.53 | 22.68 | 16.95 |
 | dqs_range | >= 560 ps | schematic | 696.4 | 795 | 639.1 |
 | write_energy | <= 45 pJ/bit | schematic | 13.43 |  |  |
-| write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | no figure |
-| write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | no figure |
+| write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | 440 |
+| write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | 0.712 |
 | wake | <= 64 word clocks | model | not built | not built | not built |
-| write_eye_agreement | <= 20 % | model against schematic | 2.1 | 2.5 | no figure |
-| read_eye_agreement | <= 20 % | model against schematic | 6.3 | 6.2 | no figure |
-| eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | no figure |
+| write_eye_agreement | <= 20 % | model against schematic | 2.1 | 2.5 | 2 |
+| read_eye_agreement | <= 20 % | model against schematic | 6.5 | 6.2 | 6.3 |
+| eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | 0.587 |
 | logic_failures | <= 0 checks | Icarus | 0 |  |  |
 | logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
 | logic_reset_unknowns | <= 0 outputs | Icarus | 0 |  |  |
@@ -78,33 +78,33 @@ The figures come from the schematic (transistors with junction areas and estimat
 | rx_offset | >= -40 and <= 40 mV | schematic | no figure: sample 23 of 30 errored, the other samples' worse flip points lie within -7 to +11 mV | -9 to +9 mV (30 samples, not judged while tt has no figure) | -7 to +11 mV (30 samples, not judged) |
 | rx_overdrive | <= 0 errors at ss | schematic |  | 4 |  |
 
-At ff_n40C_1v89 the model and the lane have no figure. Their read timing deck reaches its operating point there only by source stepping, which leaves the strobe gate's serialiser at 0, so the model bench stops before the lane's decks start. That corner was met in the previous whole run, before stbuf's output stages were enlarged. rx_offset has no figure because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. The other open rows are described in signoff/pending and doc/failures.rst.
+rx_offset has no figure because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. The other open rows are described in signoff/pending and doc/failures.rst.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77 and 86/95, drive codes 84/86 and 96/106, and DQS codes 17 and 15 at tt and ss, with DQ code 5 and the gate word opening at UI 15. The model puts the first strobe rise out of the preamble 105 and 92 ps after the steady ones at tt and ss. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.8 and 5.3 CPU seconds a simulated nanosecond at tt and ss and its write decks 1.3, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 301 and 280 CPU seconds. `make lane` on a fresh clone of commit d2e03f4 with an empty HOME ended with status 0 after 11 min, with every lane row met at typical.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64, drive codes 84/86, 96/106 and 73/72, and DQS codes 16, 12 and 17 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. The model measures bit 0 of a burst in both senses, and as a 0 after 1s it ends 119, 147 and 82 ps before the steady bits at tt, ss and ff, which moves the slow corner's code from 15 to 12. The first strobe rise out of the preamble comes 105, 92 and 80 ps after the steady ones. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.6, 5.2 and 8.0 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 1.1 to 2.0, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 399, 383 and 650 CPU seconds, with its two read timing runs one after the other to keep the run's memory under 20 GB. `make lane` on a fresh clone of commit 421d4ca with an empty HOME ended with status 0 after 13 min, with every lane row met at typical.
 
 The CPU of each bench in that run is below. It was read from /proc once a second for every process working in the run's folders, so a process shorter than a second is missed.
 
 | Bench | CPU, min | tt | ss | ff |
 |---|---|---|---|---|
-| rx (30 mismatch samples a corner) | 117.6 | 28.7 | 27.4 | 61.5 |
-| lane (model and decks) | 52.9 | 23.4 | 21.6 | 7.9 (stopped in the model) |
-| dqs_delay | 33.7 | 9.0 | 9.5 | 15.2 |
-| model | 18.7 | 5.3 | 5.0 | 8.4 (stopped) |
-| capture | 14.7 | 4.8 | 4.6 | 5.3 |
-| faults (three patched copies) | 8.5 | | | |
-| zcal (with 10 mismatch samples at tt) | 7.7 | 5.7 | 0.6 | 1.4 |
-| zcal_cmp (30 samples at tt) | 7.1 | 7.1 | | |
-| ser8 | 5.0 | 1.7 | 1.7 | 1.6 |
-| predrv | 4.5 | 1.5 | 1.4 | 1.7 |
-| sampler (30 mismatch samples a corner) | 3.7 | 1.2 | 1.1 | 1.4 |
-| logic | 1.1 | | | |
+| rx (30 mismatch samples a corner) | 114.5 | 27.6 | 29.8 | 57.1 |
+| lane (model and decks) | 83.1 | 24.1 | 22.5 | 36.5 |
+| dqs_delay | 31.2 | 8.3 | 8.7 | 14.2 |
+| model | 24.9 | 6.8 | 6.3 | 11.8 |
+| capture | 15.6 | 5.1 | 4.8 | 5.6 |
+| zcal_cmp (30 samples at tt) | 7.6 | 7.6 | | |
+| zcal (with 10 mismatch samples at tt) | 7.4 | 5.4 | 0.6 | 1.4 |
+| faults (three patched copies) | 5.5 | | | |
+| ser8 | 5.5 | 1.8 | 1.7 | 1.9 |
+| predrv | 4.3 | 1.3 | 1.4 | 1.7 |
+| sampler (30 mismatch samples a corner) | 2.6 | 0.8 | 0.9 | 0.9 |
+| logic | 1.0 | | | |
 | zq_ref | 0.3 | 0.1 | 0.1 | 0.1 |
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the model's typed-in parameters, `make logic-trace` on commit d2e03f4) and doc/plots/channel_loss.png.
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the model's typed-in parameters, `make logic-trace` on commit 421d4ca) and doc/plots/channel_loss.png.
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. After stbuf's output stages were enlarged, capture was run again at all four crossed corners (ss_n40C_1v71 on the stbuf branch's commit 22d612a, the others on commit 919513e) and dqs_delay at ff_125C_1v71 and with high resistors and capacitors (commit 919513e). zq_ref was run at all four on the built design (commit a55790e, the same circuits as d2e03f4).
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. After stbuf's output stages were enlarged, capture was run again at all four crossed corners (ss_n40C_1v71 on the stbuf branch's commit 22d612a, the others on commit 919513e) and dqs_delay at ff_125C_1v71 and with high resistors and capacitors (commit 919513e). zq_ref was run at all four on the built design (commit a55790e, the same circuits as 421d4ca), and zcal_cmp at all four with 30 mismatch samples (commit 5c0f4cd, whose zq_ref and zcal_cmp are those of 421d4ca).
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
@@ -113,11 +113,12 @@ Outside CI, each block's shortest bench was run at the crossings that the supply
 | zq_ref | phase margin 66.4 deg, start-up 1250 ns | 57.6 deg, 770 ns | 68.8 deg, 867 ns | 57.1 deg, 764 ns |
 | zcal | current limit missed, 123.7 uA (2.06 times) | met (off current 3.65 uA) | met | met |
 | sampler | met (resolves in 212.6 ps) | met | met | met |
+| zcal_cmp | met (offset 0.87 mV, 1 sigma) | met (0.97 mV) | met (0.84 mV) | met (0.87 mV) |
 | rx | no figure, dq_rx does not follow | 2 overdrive errors | 3 overdrive errors | 3 overdrive errors |
 | capture | st-stb skew 10.5 ps, missed (8.0 ps before the stbuf change) | met (skew 2.9 ps) | met (skew 4.1 ps) | met (skew 3.5 ps) |
 | dqs_delay | no figure, dqs_rx does not follow a 300 mV strobe | rise-fall difference 32.3 ps at code 0 and 35.5 ps at code 31, missed | met (rise-fall 8.4 and 7.1 ps) | met before the stbuf change |
 
-The misses are listed in signoff/pending (crossed_zq_limit_cold, crossed_rx_cold_slow, crossed_dqs_rx_hot, crossed_capture_skew_cold) and described in doc/failures.rst. The overdrive errors are the same fault as at the locked corners (rx_overdrive). zcal_cmp was run at the crossed corners only with a reference design that was later taken out (offset 0.85 to 0.97 mV, 1 sigma of 30 samples), so its crossed figures are not counted here.
+The misses are listed in signoff/pending (crossed_zq_limit_cold, crossed_rx_cold_slow, crossed_dqs_rx_hot, crossed_capture_skew_cold) and described in doc/failures.rst. The overdrive errors are the same fault as at the locked corners (rx_overdrive). The resistor-loaded dq_rx that was tried and taken out read 2, 0, 0 and 1 overdrive errors at the four crossed corners (rx, commit 5c0f4cd).
 
 ## Use
 
