@@ -16,7 +16,7 @@ import logic  # noqa: E402
 import measure  # noqa: E402
 import sources  # noqa: E402
 from model import calibration, channel, driver, eye, line, link, table  # noqa: E402
-from model.plant import Plant  # noqa: E402
+from model.plant import Plant, first_bit_window  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = link.UI
@@ -639,8 +639,7 @@ def read_errors(params, offset_ui):
     strobe = params["strobe_code0_ps"] + codes * (params["strobe_code31_ps"] - params["strobe_code0_ps"]) / (DQS_CODES - 1)
     phase = (strobe - params["dq_ps"]) * 1e-12 / UI
     first = phase + params["strobe_first_ps"] * 1e-12 / UI
-    late_start = max(params["dq_first_ps"], 0.0) * 1e-12 / UI
-    early_end = min(params["dq_first_end_ps"], 0.0) * 1e-12 / UI
+    late_start, early_end = first_bit_window(params)
     half = params["read_eye_ui"] / 2 - offset_ui
     bits = prbs7(128)
     flips = int(np.count_nonzero(bits[1:] != bits[:-1]))

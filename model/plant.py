@@ -61,6 +61,11 @@ NOMINAL = {
 }
 
 
+def first_bit_window(params):
+    """Late start and early end (UI) of bit 0 after the opposite level; only what narrows its window counts."""
+    return max(params["dq_first_ps"], 0.0) / UI_PS, min(params["dq_first_end_ps"], 0.0) / UI_PS
+
+
 class PlantError(ValueError):
     pass
 
@@ -156,8 +161,7 @@ class Plant:
         dq = self.dq_ps(dq_code)
         edges = [(FIRST_EDGE_UI + k) * UI_PS + strobe for k in range(BURST)]
         edges[0] += self.params["strobe_first_ps"]
-        late_start = max(self.params["dq_first_ps"], 0.0) / UI_PS
-        early_end = min(self.params["dq_first_end_ps"], 0.0) / UI_PS
+        late_start, early_end = first_bit_window(self.params)
         opened = gate_ui * UI_PS + self.params["gate_ps"]
         lowered = (gate_ui + self.gate_length) * UI_PS + self.params["gate_ps"]
 

@@ -1,6 +1,6 @@
 import pytest
 
-from model.plant import NOMINAL, Plant, PlantError
+from model.plant import NOMINAL, Plant, PlantError, first_bit_window
 
 BURST = [1, 0, 1, 1, 0, 0, 1, 0]
 
@@ -215,3 +215,17 @@ def test_first_edge_figures_must_be_numbers_within_half_a_ui():
                 typical(**{key: value})
     assert typical().params["strobe_first_ps"] == 0.0
     assert typical().params["dq_first_end_ps"] == 0.0
+
+
+@pytest.mark.parametrize("start, end, expected", [
+    (62.5, -125.0, (0.1, -0.2)),
+    (-62.5, 125.0, (0.0, 0.0)),
+    (125.0, 62.5, (0.2, 0.0)),
+])
+def test_first_bit_window_counts_only_what_narrows_it(start, end, expected):
+    assert first_bit_window({"dq_first_ps": start, "dq_first_end_ps": end}) == pytest.approx(expected)
+
+
+def test_first_bit_window_needs_both_ends():
+    with pytest.raises(KeyError):
+        first_bit_window({"dq_first_ps": 10.0})

@@ -80,7 +80,7 @@ The figures come from the schematic (transistors with junction areas and estimat
 
 rx_offset has no figure because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. The other open rows are described in signoff/pending and doc/failures.rst.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64, drive codes 84/86, 96/106 and 73/72, and DQS codes 16, 12 and 17 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. The model measures bit 0 of a burst in both senses, and as a 0 after 1s it ends 119, 147 and 82 ps before the steady bits at tt, ss and ff, which moves the slow corner's code from 15 to 12. The first strobe rise out of the preamble comes 105, 92 and 80 ps after the steady ones. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.6, 5.2 and 8.0 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 1.1 to 2.0, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 399, 383 and 650 CPU seconds, with its two read timing runs one after the other to keep the run's memory under 20 GB. `make lane` on a fresh clone of commit 421d4ca with an empty HOME ended with status 0 after 13 min, with every lane row met at typical.
+In that run the lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64, drive codes 84/86, 96/106 and 73/72, and DQS codes 16, 12 and 17 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. The model measures bit 0 of a burst in both senses, and as a 0 after 1s it ends 119, 147 and 82 ps before the steady bits at tt, ss and ff, which moves the slow corner's code from 15 to 12. The first strobe rise out of the preamble comes 105, 92 and 80 ps after the steady ones. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.6, 5.2 and 8.0 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 1.1 to 2.0, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 399, 383 and 650 CPU seconds, with its two read timing runs one after the other to keep the run's memory under 20 GB. `make lane` on a fresh clone of commit 421d4ca with an empty HOME ended with status 0 after 13 min, with every lane row met at typical.
 
 The CPU of each bench in that run is below. It was read from /proc once a second for every process working in the run's folders, so a process shorter than a second is missed.
 
