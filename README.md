@@ -18,7 +18,7 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit 421d4ca with an empty HOME. It took 40 min 55 s of wall time and about 5 h 4 min of CPU on 8 cores, and ended SIGNOFF OPEN, so everything that failed is listed in signoff/pending. Later commits change only documents, plots and the wording of open items. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone. The flow rows are not built and are left out of the table.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit ba9084d with an empty HOME. It took 34 min 24 s of wall time and about 4 h 12 min of CPU on 8 cores, and ended SIGNOFF OPEN, so everything that failed is listed in signoff/pending. Later commits change only documents, plots and the wording of open items. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone. The flow rows are not built and are left out of the table.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -80,27 +80,27 @@ The figures come from the schematic (transistors with junction areas and estimat
 
 rx_offset has no figure because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. The other open rows are described in signoff/pending and doc/failures.rst.
 
-In that run the lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64, drive codes 84/86, 96/106 and 73/72, and DQS codes 16, 12 and 17 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. The model measures bit 0 of a burst in both senses, and as a 0 after 1s it ends 119, 147 and 82 ps before the steady bits at tt, ss and ff, which moves the slow corner's code from 15 to 12. The first strobe rise out of the preamble comes 105, 92 and 80 ps after the steady ones. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.6, 5.2 and 8.0 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 1.1 to 2.0, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 399, 383 and 650 CPU seconds, with its two read timing runs one after the other to keep the run's memory under 20 GB. `make lane` on a fresh clone of commit 421d4ca with an empty HOME ended with status 0 after 13 min, with every lane row met at typical.
+In that run the lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64, drive codes 84/86, 96/106 and 73/72, and DQS codes 16, 12 and 17 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. The model measures bit 0 of a burst in both senses, and as a 0 after 1s it ends 119, 147 and 82 ps before the steady bits at tt, ss and ff, which moves the slow corner's code from 15 to 12. The first strobe rise out of the preamble comes 105, 92 and 80 ps after the steady ones. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.0, 4.7 and 6.9 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 1.1 to 1.7, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 397, 375 and 651 CPU seconds, with its two read timing runs one after the other to keep the run's memory under 20 GB. `make lane` on a fresh clone of commit 421d4ca (the same circuits, benches and model as ba9084d) with an empty HOME ended with status 0 after 13 min, with every lane row met at typical.
 
 The CPU of each bench in that run is below. It was read from /proc once a second for every process working in the run's folders, so a process shorter than a second is missed.
 
 | Bench | CPU, min | tt | ss | ff |
 |---|---|---|---|---|
-| rx (30 mismatch samples a corner) | 114.5 | 27.6 | 29.8 | 57.1 |
-| lane (model and decks) | 83.1 | 24.1 | 22.5 | 36.5 |
-| dqs_delay | 31.2 | 8.3 | 8.7 | 14.2 |
-| model | 24.9 | 6.8 | 6.3 | 11.8 |
-| capture | 15.6 | 5.1 | 4.8 | 5.6 |
-| zcal_cmp (30 samples at tt) | 7.6 | 7.6 | | |
-| zcal (with 10 mismatch samples at tt) | 7.4 | 5.4 | 0.6 | 1.4 |
-| faults (three patched copies) | 5.5 | | | |
-| ser8 | 5.5 | 1.8 | 1.7 | 1.9 |
-| predrv | 4.3 | 1.3 | 1.4 | 1.7 |
-| sampler (30 mismatch samples a corner) | 2.6 | 0.8 | 0.9 | 0.9 |
-| logic | 1.0 | | | |
-| zq_ref | 0.3 | 0.1 | 0.1 | 0.1 |
+| rx (30 mismatch samples a corner) | 82.9 | 22.6 | 21.8 | 38.4 |
+| lane (model and decks) | 76.3 | 22.5 | 21.1 | 32.7 |
+| dqs_delay | 28.2 | 7.8 | 8.2 | 12.3 |
+| model | 23.1 | 6.8 | 6.5 | 9.9 |
+| capture | 12.6 | 4.0 | 3.9 | 4.8 |
+| zcal (with 10 mismatch samples at tt) | 5.9 | 4.6 | 0.4 | 1.0 |
+| zcal_cmp (30 samples at tt) | 5.9 | 5.9 | | |
+| faults (three patched copies) | 5.7 | | | |
+| ser8 | 3.9 | 1.3 | 1.3 | 1.4 |
+| predrv | 3.3 | 1.1 | 1.0 | 1.2 |
+| sampler (30 mismatch samples a corner) | 3.1 | 0.9 | 1.1 | 1.1 |
+| logic | 0.8 | | | |
+| zq_ref | 0.2 | 0.1 | 0.1 | 0.1 |
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the model's typed-in parameters, `make logic-trace` on commit 421d4ca) and doc/plots/channel_loss.png.
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the model's typed-in parameters, `make logic-trace` on commit 421d4ca, whose logic bench gives the same trace as ba9084d's) and doc/plots/channel_loss.png.
 
 ## Crossed corners
 
