@@ -1,4 +1,5 @@
 import math
+import random
 
 UI_PS = 625.0
 PREAMBLE_UI = 6
@@ -66,6 +67,18 @@ def first_bit_window(params):
     return max(params["dq_first_ps"], 0.0) / UI_PS, min(params["dq_first_end_ps"], 0.0) / UI_PS
 
 
+# Settling of the calibration comparators' inputs. The reference and the array bias lines
+# are ready this long after the later of en_ref and en_cal: the zcal bench's ready_ns on
+# the schematic (the whole run on commit ba9084d), with the slowest figure for a corner not
+# listed. An array node is taken as settled 60 ns after its precharge ends, the wait with
+# which the zcal bench's transistor search finds its counts; no shorter settle was measured.
+READY_NS = {"tt_025C_1v80": 1350.0, "ss_125C_1v71": 1980.0, "ff_n40C_1v89": 1134.0}
+NODE_SETTLE_NS = 60.0
+
+# a decision clocked before its inputs settle is a coin toss from this seed
+UNSETTLED_SEED = 5
+
+
 class PlantError(ValueError):
     pass
 
@@ -111,6 +124,9 @@ class Plant:
         self.dq_stuck = None
         self.bias_on = True
         self.gate_length = GATE_UI
+        self.ready_ns = READY_NS.get(self.params.get("corner"), max(READY_NS.values()))
+        self.unsettled = 0
+        self._toss = random.Random(UNSETTLED_SEED)
 
     def step_ps(self):
         return (self.params["strobe_code31_ps"] - self.params["strobe_code0_ps"]) / 31
@@ -124,12 +140,24 @@ class Plant:
         # the DQ path carries a copy of the strobe's delay line
         return self.params["dq_ps"] + (_code(dq_code) - self.params["dq_code"]) * self.step_ps()
 
-    def compare(self, side, count):
-        """Comparator decision for a search count: 1 asks for more units."""
+    def compare(self, side, count, since_enable_ns, since_precharge_ns):
+        """Comparator decision for a search count: 1 asks for more units.
+
+        since_enable_ns runs from the later of en_ref and en_cal rising, and
+        since_precharge_ns from the end of the node's precharge, to the
+        comparator clock. Clocked sooner than ready_ns or NODE_SETTLE_NS, the
+        decision is unsettled and counted in unsettled.
+        """
         if side not in ("pu", "pd"):
             raise PlantError(f"side must be 'pu' or 'pd', not {side!r}")
         if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= 127:
             raise PlantError(f"count {count!r} is not a 7-bit count")
+        for name, value in (("since_enable_ns", since_enable_ns), ("since_precharge_ns", since_precharge_ns)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise PlantError(f"{name} of {value!r} is not a time")
+        if since_enable_ns < self.ready_ns or since_precharge_ns < NODE_SETTLE_NS:
+            self.unsettled += 1
+            return self._toss.getrandbits(1)
         balance = self.params[f"count_{side}"]
         if self.zq == "open":
             balance = 0.0

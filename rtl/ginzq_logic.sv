@@ -56,6 +56,8 @@ module ginzq_logic #(
   logic [15:0] startup_wait, timeout_zcal, timeout_gate, timeout_centre, timeout_final;
   logic [3:0] precharge_cycles, settle_cycles, compare_cycles;
   logic [7:0] pu_drive, pd_drive, pu_odt, pd_odt;
+  logic [7:0] live_pu_drive, live_pd_drive, live_pu_odt, live_pd_odt;
+  logic gap;
 
   logic zcal_start, zcal_abort, zcal_busy, zcal_done, zcal_flagged, cal_load;
   logic [6:0] count_pu, count_pd;
@@ -157,6 +159,23 @@ module ginzq_logic #(
     .command(cmd_read), .gate_d, .window
   );
 
+  // New calibration codes are taken only in a traffic gap, a cycle whose driver output is
+  // high impedance, because a code that moved inside a burst would switch legs mid-bit.
+  assign gap = !advance && !window;
+
+  always_ff @(posedge clk_ser or negedge rst_ser_n)
+    if (!rst_ser_n) begin
+      live_pu_drive <= DRIVE_RESET;
+      live_pd_drive <= DRIVE_RESET;
+      live_pu_odt <= ODT_RESET;
+      live_pd_odt <= ODT_RESET;
+    end else if (gap) begin
+      live_pu_drive <= pu_drive;
+      live_pd_drive <= pd_drive;
+      live_pu_odt <= pu_odt;
+      live_pd_odt <= pd_odt;
+    end
+
   // drive codes while writing, ODT codes while a read is open, high impedance otherwise
   always_ff @(posedge clk_ser or negedge rst_ser_n)
     if (!rst_ser_n) begin
@@ -165,8 +184,8 @@ module ginzq_logic #(
       odt <= 1'b0;
       en_rx <= 1'b0;
     end else begin
-      pu_sel <= advance ? pu_drive : window ? pu_odt : 8'h00;
-      pd_sel <= advance ? pd_drive : window ? pd_odt : 8'h00;
+      pu_sel <= advance ? live_pu_drive : window ? live_pu_odt : 8'h00;
+      pd_sel <= advance ? live_pd_drive : window ? live_pd_odt : 8'h00;
       odt <= window && !advance;
       en_rx <= rx_on;
     end

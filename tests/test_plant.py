@@ -1,6 +1,6 @@
 import pytest
 
-from model.plant import NOMINAL, Plant, PlantError, first_bit_window
+from model.plant import NODE_SETTLE_NS, NOMINAL, READY_NS, Plant, PlantError, first_bit_window
 
 BURST = [1, 0, 1, 1, 0, 0, 1, 0]
 
@@ -12,34 +12,75 @@ REFERENCE = {
 }
 
 
+# comparator clocked 10 us after the enables and 100 ns after the precharge
+SETTLED = (10000.0, 100.0)
+
+
 def typical(**changes):
     return Plant(dict(REFERENCE, **changes))
 
 
 def test_comparator_asks_for_units_below_the_balance():
     plant = typical(count_pu=73.5, count_pd=74.5)
-    assert plant.compare("pu", 73) == 1
-    assert plant.compare("pu", 74) == 0
-    assert plant.compare("pd", 74) == 1
-    assert plant.compare("pd", 75) == 0
+    assert plant.compare("pu", 73, *SETTLED) == 1
+    assert plant.compare("pu", 74, *SETTLED) == 0
+    assert plant.compare("pd", 74, *SETTLED) == 1
+    assert plant.compare("pd", 75, *SETTLED) == 0
 
 
 def test_open_and_shorted_zq_drive_the_search_to_its_ends():
     plant = typical()
     plant.zq = "open"
-    assert plant.compare("pu", 0) == 0
+    assert plant.compare("pu", 0, *SETTLED) == 0
     plant.zq = "short"
-    assert plant.compare("pu", 127) == 1
-    assert plant.compare("pd", 127) == 1
+    assert plant.compare("pu", 127, *SETTLED) == 1
+    assert plant.compare("pd", 127, *SETTLED) == 1
 
 
 def test_bad_comparator_inputs_raise():
     plant = typical()
     for side, count in (("up", 3), ("pu", 128), ("pu", -1), ("pu", 3.0), ("pu", True)):
         with pytest.raises(PlantError):
-            plant.compare(side, count)
+            plant.compare(side, count, *SETTLED)
     plant.zq = "floating"
     with pytest.raises(PlantError):
+        plant.compare("pu", 3, *SETTLED)
+
+
+def test_decision_is_settled_from_the_measured_ready_and_node_settle():
+    plant = typical(count_pu=73.5)
+    ready = READY_NS["tt_025C_1v80"]
+    assert plant.compare("pu", 73, ready, NODE_SETTLE_NS) == 1
+    assert plant.compare("pu", 74, ready, NODE_SETTLE_NS) == 0
+    assert plant.unsettled == 0
+
+
+def test_early_decisions_are_seeded_coin_tosses():
+    ready = READY_NS["tt_025C_1v80"]
+    for early in ((ready - 1.0, 100.0), (10000.0, NODE_SETTLE_NS - 1.0), (0.0, 0.0)):
+        first, second = typical(count_pu=73.5), typical(count_pu=73.5)
+        tosses = [first.compare("pu", 0, *early) for _ in range(64)]
+        # count 0 is always below the balance, so a settled comparator gives only 1s
+        assert set(tosses) == {0, 1}
+        assert tosses == [second.compare("pu", 0, *early) for _ in range(64)]
+        assert first.unsettled == 64
+
+
+def test_ready_time_follows_the_corner_and_defaults_to_the_slowest():
+    assert typical().ready_ns == READY_NS["tt_025C_1v80"]
+    assert typical(corner="ss_125C_1v71").ready_ns == 1980.0
+    assert typical(corner="nokit_corner").ready_ns == max(READY_NS.values())
+    plant = typical(corner="ss_125C_1v71", count_pu=73.5)
+    plant.compare("pu", 0, READY_NS["tt_025C_1v80"], 100.0)
+    assert plant.unsettled == 1
+
+
+def test_missing_or_bad_times_raise():
+    plant = typical()
+    for times in ((None, 100.0), (10000.0, -1.0), (float("nan"), 100.0), (True, 100.0)):
+        with pytest.raises(PlantError):
+            plant.compare("pu", 3, *times)
+    with pytest.raises(TypeError):
         plant.compare("pu", 3)
 
 

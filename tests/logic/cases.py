@@ -16,6 +16,7 @@ from model.plant import NOMINAL, UI_PS, GATE_SETUP_PS, GATE_UI, PREAMBLE_UI, FIR
 ROOT = Path(__file__).resolve().parents[2]
 
 CTRL, STATUS, COUNTS, CODES, DQ_CODE, DQS = 0x000, 0x004, 0x008, 0x00C, 0x010, 0x014
+STARTUP, ZCAL_TIMING = 0x018, 0x01C
 TIMEOUTS = {"zcal": 0x020, "gate": 0x024, "centre": 0x028, "final": 0x02C}
 TRAFFIC_BITS, TRAFFIC_ERRORS = 0x030, 0x034
 TRACE, TABLE = 0x080, 0x200
@@ -63,6 +64,13 @@ class Harness:
         self.reads = 0
         self.failures = []
         self.tasks = []
+        self.enabled = {"en_ref": None, "en_cal": None}
+        self.precharged = None
+        self.sent = [deque() for _ in range(LANES)]
+        self.compared = [0] * LANES
+        self.mismatches = [0] * LANES
+        self.first_mismatch = [None] * LANES
+        self.windows = []
         results["cases"][name] = {"failures": self.failures}
 
     def check(self, ok, what):
@@ -85,10 +93,18 @@ class Harness:
         self.apb.log.setLevel("WARNING")
         self.apb.return_int = True
         self.tasks = [cocotb.start_soon(self.comparator()), cocotb.start_soon(self.dram()),
-                      cocotb.start_soon(self.commands())]
+                      cocotb.start_soon(self.commands()), cocotb.start_soon(self.scoreboard()),
+                      cocotb.start_soon(self.enable_edges(dut.en_ref)),
+                      cocotb.start_soon(self.enable_edges(dut.en_cal)),
+                      cocotb.start_soon(self.precharge_ends())]
         await self.reset()
 
     def end(self):
+        for lane in range(LANES):
+            self.check(self.mismatches[lane] == 0,
+                       f"lane {lane} read {self.mismatches[lane]} of {self.compared[lane]} words unlike those sent, "
+                       f"first {self.first_mismatch[lane]}")
+        results["cases"][self.name]["scoreboard"] = {"compared": self.compared, "mismatches": self.mismatches}
         save()
 
     async def reset(self, cycles=4):
@@ -115,6 +131,16 @@ class Harness:
             if values and expected is not None:
                 self.check(value == expected, f"{port} is {value} {when}, not {expected}")
 
+    async def enable_edges(self, signal):
+        while True:
+            await RisingEdge(signal)
+            self.enabled[signal._name] = get_sim_time("ns")
+
+    async def precharge_ends(self):
+        while True:
+            await FallingEdge(self.dut.zq_pre)
+            self.precharged = get_sim_time("ns")
+
     # comparator: decides on each rising edge of its clock, output low while disabled
     async def comparator(self):
         dut = self.dut
@@ -126,8 +152,13 @@ class Harness:
             if known(dut.cmp_clk) == 1:
                 self.check(known(dut.en_cal) == 1 and known(dut.zq_pre) == 0 and known(dut.en_ref) == 1,
                            "comparators clocked while disabled or precharging")
-                dut.cmp_pu.value = self.plant.compare("pu", known(dut.cnt_pu))
-                dut.cmp_pd.value = self.plant.compare("pd", known(dut.cnt_pd))
+                now = get_sim_time("ns")
+                timed = None not in self.enabled.values() and self.precharged is not None
+                self.check(timed, "comparators clocked with no enable or precharge before them")
+                since_enable = now - max(self.enabled.values()) if timed else 0.0
+                since_precharge = now - self.precharged if timed else 0.0
+                dut.cmp_pu.value = self.plant.compare("pu", known(dut.cnt_pu), since_enable, since_precharge)
+                dut.cmp_pd.value = self.plant.compare("pd", known(dut.cnt_pd), since_enable, since_precharge)
                 self.compares += 1
 
     # the DRAM stores each written burst and returns them in order
@@ -136,15 +167,79 @@ class Harness:
         while True:
             await RisingEdge(dut.cmd_write)
             await FallingEdge(dut.clk_ser)
+            scored = known(dut.trained) == 1
+            beats = []
             while known(dut.cmd_write) == 1:
                 data = known(dut.ser_d)
                 self.check(data is not None, "unknown write data")
                 self.check(known(dut.oe) == 1, "write without oe")
-                self.check(known(dut.pu_sel) == known(dut.u_logic.pu_drive)
-                           and known(dut.pd_sel) == known(dut.u_logic.pd_drive), "write without the drive codes")
+                self.check(known(dut.pu_sel) == known(dut.u_logic.live_pu_drive)
+                           and known(dut.pd_sel) == known(dut.u_logic.live_pd_drive), "write without the drive codes")
+                beats.append(data or 0)
                 for lane in range(LANES):
                     self.queues[lane].append([(data or 0) >> (8 * lane + i) & 1 for i in range(8)])
                 await FallingEdge(dut.clk_ser)
+            if scored and self.check(len(beats) == 2, f"write of {len(beats)} bursts, not 2"):
+                for lane in range(LANES):
+                    self.sent[lane].append((beats[0] >> 8 * lane & 0xFF) | (beats[1] >> 8 * lane & 0xFF) << 8)
+
+    # Each lane's received words against the words written on that lane, while trained. The
+    # logic's own checker self-seeds, so it passes any PRBS7 phase, another lane's included.
+    async def scoreboard(self):
+        dut = self.dut
+        words = [dut.u_logic.g_lane[lane].read_word for lane in range(LANES)]
+        while True:
+            await FallingEdge(dut.clk)
+            if known(dut.trained) != 1:
+                for lane in range(LANES):
+                    self.sent[lane].clear()
+                continue
+            valid = known(dut.u_logic.word_valid)
+            if not valid:
+                continue
+            for lane in range(LANES):
+                if not valid >> lane & 1:
+                    continue
+                received = known(words[lane])
+                sent = self.sent[lane].popleft() if self.sent[lane] else None
+                self.compared[lane] += 1
+                if received is None or received != sent:
+                    self.mismatches[lane] += 1
+                    if self.first_mismatch[lane] is None:
+                        self.first_mismatch[lane] = (f"{received:#06x}" if received is not None else "unknown") + \
+                            (f" for {sent:#06x}" if sent is not None else " with none sent")
+
+    def check_scoreboard(self, minimum):
+        for lane in range(LANES):
+            self.check(self.compared[lane] >= minimum,
+                       f"lane {lane} scored {self.compared[lane]} words, fewer than {minimum}")
+
+    # every clk_ser cycle of the output: a write window while oe is high, a read window while odt is
+    # high, and a gap while neither is; each window keeps the pu_sel and pd_sel of its first word
+    async def code_windows(self):
+        dut = self.dut
+        current = None
+        gaps = 0
+        while True:
+            await FallingEdge(dut.clk_ser)
+            kind = "write" if known(dut.oe) == 1 else "read" if known(dut.odt) == 1 else None
+            codes = (known(dut.pu_sel), known(dut.pd_sel))
+            if current is not None and kind != current["kind"]:
+                self.windows.append(current)
+                current = None
+            if kind is None:
+                gaps += 1
+                continue
+            if current is None:
+                current = {"kind": kind, "codes": codes, "gap": gaps, "ns": get_sim_time("ns"), "words": 0}
+            current["words"] += 1
+            if codes != current["codes"] and "moved" not in current:
+                current["moved"] = codes
+                self.check(False, f"codes moved from {current['codes']} to {codes} on word {current['words']} "
+                                  f"of the {kind} window at {current['ns']} ns")
+
+    def watch_codes(self):
+        self.tasks.append(cocotb.start_soon(self.code_windows()))
 
     async def commands(self):
         dut = self.dut
@@ -164,8 +259,8 @@ class Harness:
                 await FallingEdge(dut.clk_ser)
             words.append(known(dut.gate_d) or 0)
             if index == 2:
-                self.check(known(dut.odt) == 1 and known(dut.pu_sel) == known(dut.u_logic.pu_odt)
-                           and known(dut.pd_sel) == known(dut.u_logic.pd_odt), "read without the ODT codes")
+                self.check(known(dut.odt) == 1 and known(dut.pu_sel) == known(dut.u_logic.live_pu_odt)
+                           and known(dut.pd_sel) == known(dut.u_logic.live_pd_odt), "read without the ODT codes")
         gate = [(words[i // 8] >> (i % 8)) & 1 for i in range(48)]
         ones = [i for i, bit in enumerate(gate) if bit]
         if not self.check(ones and ones == list(range(ones[0], ones[0] + GATE_UI)),
@@ -313,6 +408,7 @@ async def verify_good(h, status):
     h.check(known(h.dut.en_cal) == 0 and known(h.dut.cmp_clk) == 0, "mirrors or comparators left on after calibration")
     h.check(known(h.dut.en_ref) == 1, "reference off after calibration")
     h.check(h.compares == 7, f"{h.compares} comparator decisions, expected 7")
+    h.check(h.plant.unsettled == 0, f"{h.plant.unsettled} comparator decisions clocked before the inputs settled")
     trace = await h.trace()
     dqs_code, gate_ui = await h.position()
     passes = [entry["pass"] for entry in trace]
@@ -332,6 +428,7 @@ async def verify_good(h, status):
     dq_code = await h.apb.read(DQ_CODE)
     h.check(dq_code == known(h.dut.dq_code) == 5, f"DQ code register {dq_code} is not its reset value 5")
     bits, _ = await h.traffic()
+    h.check_scoreboard(40)
     return {"count_pu": count_pu, "count_pd": count_pd, "flagged": 0, **codes,
             "dqs_code": dqs_code, "gate_ui": gate_ui, "dq_code": known(h.dut.dq_code),
             "trace": [entry["errors"] for entry in trace], "passes": passes, "traffic_bits": bits}
