@@ -677,3 +677,150 @@ async def reset_in_every_state(dut):
     h.compares = 0
     await good_training(h)
     h.end()
+
+
+def codes_of(count_pu, count_pd):
+    return {"write": (table.code(count_pu, table.DRIVE_OHM), table.code(count_pd, table.DRIVE_OHM)),
+            "read": (table.code(count_pu, table.ODT_SIDE_OHM), table.code(count_pd, table.ODT_SIDE_OHM))}
+
+
+def judge_windows(h, windows, before, after, what):
+    """Every window carries the codes before, up to one gap, and the codes after from that gap on."""
+    h.check(windows, f"no write or read window {what}")
+    for window in windows:
+        if not h.check(window["codes"] in (before[window["kind"]], after[window["kind"]]),
+                       f"{window['kind']} window at {window['ns']} ns {what} has codes {window['codes']}, "
+                       f"neither {before[window['kind']]} nor {after[window['kind']]}"):
+            return
+    changed = [window["gap"] for window in windows if window["codes"] == after[window["kind"]]]
+    first = min(changed) if changed else None
+    for window in windows:
+        expected = after if first is not None and window["gap"] >= first else before
+        h.check(window["codes"] == expected[window["kind"]],
+                f"{window['kind']} window at {window['ns']} ns {what} has codes {window['codes']}, "
+                f"not {expected[window['kind']]}, so the codes changed outside a gap")
+    return first
+
+
+@cocotb.test()
+async def recal_shifted_in_traffic(dut):
+    # recalibrations while trained, to counts one above and back, with loads that fall on all
+    # eight word clocks of the traffic's period
+    h = Harness(dut, "recal_shifted", NOMINAL["tt"])
+    await h.begin()
+    outcome = await good_training(h)
+    h.watch_codes()
+    base = (h.expected_count("pu"), h.expected_count("pd"))
+    before = codes_of(*base)
+    load_phases = []
+
+    async def loads():
+        while True:
+            await RisingEdge(dut.u_logic.cal_load)
+            # read after the edge, once every register has taken its new value
+            await FallingEdge(dut.clk)
+            load_phases.append(known(dut.u_logic.u_seq.engine_phase))
+
+    h.tasks.append(cocotb.start_soon(loads()))
+    for attempt in range(8):
+        shift = 1 if attempt % 2 == 0 else 0
+        h.plant.params["count_pu"] = NOMINAL["tt"]["count_pu"] + shift
+        h.plant.params["count_pd"] = NOMINAL["tt"]["count_pd"] + shift
+        counts = (base[0] + shift, base[1] + shift)
+        after = codes_of(*counts)
+        h.check(after != before, f"counts {counts} give the codes of {base}, so the case tests nothing")
+        # one word clock more start-up wait each time moves the load by one phase
+        await h.apb.write(STARTUP, 800 + attempt)
+        started = get_sim_time("ns")
+        await h.apb.write(CTRL, 2)
+        await ClockCycles(dut.clk, 40)
+        h.check((await h.status())["zcal_busy"] == 1, f"recalibration {attempt} did not start")
+        for _ in range(40):
+            await ClockCycles(dut.clk, 50)
+            if (await h.status())["zcal_busy"] == 0:
+                break
+        await ClockCycles(dut.clk, 40)
+        status = await h.status()
+        h.check(status["state"] == STATES["traffic"] and status["trained"] == 1 and status["zcal_busy"] == 0
+                and status["zcal_flag"] == 0 and status["timeout"] == 0, f"recalibration {attempt} ended with {status}")
+        h.check(await h.counts() == counts, f"recalibration {attempt} found {await h.counts()}, not {counts}")
+        codes = await h.codes()
+        h.check((codes["pu34"], codes["pd34"], codes["pu_odt"], codes["pd_odt"]) == after["write"] + after["read"],
+                f"recalibration {attempt} left codes {codes}, not {after}")
+        windows = [window for window in h.windows if window["ns"] > started]
+        first = judge_windows(h, windows, before, after, f"after recalibration {attempt}")
+        h.check(first is not None and {w["kind"] for w in windows if w["gap"] >= first} == {"write", "read"},
+                f"the new codes of recalibration {attempt} never reached a write and a read window")
+        before = after
+    h.check(sorted(load_phases) == list(range(8)),
+            f"codes loaded at traffic phases {load_phases}, not once at each of the eight")
+    h.check(h.plant.unsettled == 0, f"{h.plant.unsettled} comparator decisions clocked before the inputs settled")
+    await h.traffic()
+    h.check_scoreboard(40)
+    moved = [window for window in h.windows if "moved" in window]
+    results["cases"][h.name]["outcome"] = {"load_phases": load_phases, "windows": len(h.windows),
+                                           "windows_moved": len(moved), "trace": outcome["trace"]}
+    h.end()
+
+
+@cocotb.test()
+async def recal_timeout_in_traffic(dut):
+    h = Harness(dut, "recal_timeout", NOMINAL["tt"])
+    await h.begin()
+    await good_training(h)
+    h.watch_codes()
+    held = await h.codes()
+    counts = await h.counts()
+    before = codes_of(*counts)
+    h.plant.params["count_pu"] = NOMINAL["tt"]["count_pu"] + 1
+    h.plant.params["count_pd"] = NOMINAL["tt"]["count_pd"] + 1
+    started = get_sim_time("ns")
+    # shorter than the start-up wait, so the recalibration never reaches its search
+    await h.apb.write(TIMEOUTS["zcal"], 300)
+    await h.apb.write(CTRL, 2)
+    await ClockCycles(dut.clk, 40)
+    h.check((await h.status())["zcal_busy"] == 1, "recalibration did not start")
+    await ClockCycles(dut.clk, 1500)
+    status = await h.status()
+    h.check(status["timeout"] == 1 and status["timeout_step"] == STATES["zcal"] and status["zcal_busy"] == 0,
+            f"recalibration did not time out: {status}")
+    h.check(status["state"] == STATES["traffic"] and status["trained"] == 1, "traffic stopped by a recalibration time-out")
+    h.check(await h.codes() == held and await h.counts() == counts, "codes or counts changed by a recalibration time-out")
+    h.check(known(dut.en_ref) == 1 and known(dut.en_cal) == 0 and known(dut.fault) == 1,
+            "reference off, mirrors on or fault pin low after a recalibration time-out")
+    await h.traffic()
+    windows = [window for window in h.windows if window["ns"] > started]
+    judge_windows(h, windows, before, before, "after the timed-out recalibration")
+    h.check_scoreboard(40)
+    results["cases"][h.name]["outcome"] = {"windows": len(windows), "codes": held}
+    h.end()
+
+
+async def unsettled_case(dut, name, register, value):
+    h = Harness(dut, name, NOMINAL["tt"])
+    await h.begin()
+    await h.apb.write(register, value)
+    await h.load_table()
+    await h.start()
+    status = await h.wait_done()
+    count_pu, count_pd = await h.counts()
+    expected = (h.expected_count("pu"), h.expected_count("pd"))
+    h.check(h.plant.unsettled > 0, "no comparator decision came before its inputs settled, so the case tests nothing")
+    right = (count_pu, count_pd) == expected and status["zcal_flag"] == 0
+    h.check(not right, f"calibration reached the right counts {expected} unflagged with comparators clocked early")
+    results["cases"][h.name]["outcome"] = {"counts": [count_pu, count_pd], "expected": list(expected),
+                                           "zcal_flag": status["zcal_flag"], "state": status["state"],
+                                           "unsettled": h.plant.unsettled}
+    h.end()
+
+
+@cocotb.test()
+async def zcal_startup_short(dut):
+    # 20 word clocks, 200 ns, against the reference's 1350 ns at tt
+    await unsettled_case(dut, "zcal_startup_short", STARTUP, 20)
+
+
+@cocotb.test()
+async def zcal_settle_short(dut):
+    # one word clock of settle after each precharge, against the node's 60 ns
+    await unsettled_case(dut, "zcal_settle_short", ZCAL_TIMING, 2 << 16 | 1 << 8 | 2)
