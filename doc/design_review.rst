@@ -217,3 +217,18 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - Not fixed. Three resistor-loaded limiting stages and a mirror stage to CMOS read 0 errors at tt and ff and 2 at ss, but moved the strobe path's rise-fall difference at ff_n40C_1v89 past its row, so the first dq_rx stays and the row is listed as open.
      - rx_overdrive, dqs_rise_fall_code0, signoff/pending
+   * - R5-5
+     - In traffic, cal_load wrote new drive and ODT codes to the pads on any clock edge, and read windows cover 12 of every 16 clk_ser cycles. A recalibration to counts one above the trained ones, loaded on each of the eight word clocks of the traffic period, moved the codes inside a read or write window at 4 of the 8 loads.
+     - Serious
+     - New codes pass to pu_sel and pd_sel only in a clk_ser cycle with neither a write nor a read window.
+     - logic_failures (recal_shifted_in_traffic, which checks the codes on every word of every window, and recal_timeout_in_traffic, which checks that a timed-out recalibration holds them), code_load_in_window and recal_timeout_no_abort (faults)
+   * - R5-10
+     - The plant's comparator decided at once on any clock, so a start-up wait of 20 word clocks passed every logic case, and the zq_ref_ready row gave 300 word clocks of wait against a register reset value of 800.
+     - Moderate
+     - The plant's decision is a seeded coin toss when the comparator is clocked sooner than the zcal bench's ready time after the enables or 60 ns after the precharge. The row's text gives 800 word clocks.
+     - logic_failures (zcal_startup_short and zcal_settle_short expect a wrong or flagged calibration, and every good training expects no unsettled decision), tests/test_plant.py
+   * - R5-11
+     - Read data were checked only by the logic's own PRBS7 checkers, which seed themselves, so read lanes 0 and 1 swapped gave no failure.
+     - Moderate
+     - A scoreboard in the bench compares every word read on each lane with the words written on that lane while trained.
+     - logic_failures (every case that reaches traffic), read_lanes_swapped (fault)

@@ -251,3 +251,18 @@ Rows without the corner's vdd
 
 Kit resistor overflow in gmin stepping
    In one rx mismatch sample at typical, dynamic gmin stepping overflowed the body expression of a kit poly resistor in zq_ref. ngspice reported an error and then converged by true gmin stepping, but the error voids the run, so rx_offset has no figure. Source stepping alone (gminsteps=0) failed in 6 of 7 operating points and gave wrong figures, a raised iteration limit left the fast corner without an offset, true gmin stepping alone fell back to source stepping, and nodesets on zq_ref's outputs or KLU did not help. A starting guess on zq_ref's mirror sources cleared the typical nominal run only, and dly and dq_rx alone also need gmin stepping at ff_n40C_1v89. None of these was built. With the resistor-loaded dq_rx every sample reached its operating point (90 of 90, 12 at ff by source stepping), but that receiver was taken out, and the row is listed as open.
+
+Logic
+-----
+
+Calibration codes loaded inside a burst
+   pu_sel and pd_sel took a new drive or ODT code on the clk_ser edge after cal_load, wherever the traffic stood, and read windows cover 12 of every 16 clk_ser cycles. A recalibration in traffic to counts one above the trained ones (75/77 to 76/78 on the typical plant, drive codes 84/86 to 85/87, ODT codes 24/24 to 24/25), with its load put on each of the eight word clocks of the traffic period in turn, moved the codes inside a window at 4 of the 8 loads, on the third or fifth word of a read window and on the second word of a write. The four codes now pass to the driver's select registers only in a clk_ser cycle that carries neither a write nor a read window, so the codes change while the driver is off.
+
+Swapped read lanes passed
+   With the read paths of bit lanes 0 and 1 swapped, the logic bench counted no failure, because each lane's PRBS7 checker seeds itself from the bits it receives and accepts any lane's sequence. The bench now keeps a scoreboard of the words written on each lane while the byte is trained and compares every word read on that lane with them. With the swap, lanes 0 and 1 read every word wrong in each case that reaches traffic (64 of 64 at typical).
+
+Comparator plant with no timing
+   The plant's comparator decided on any clock edge, so a start-up wait of 20 word clocks (200 ns against the reference's 1350 ns at typical) still calibrated to 75/77. The plant now returns a seeded random decision when the comparator is clocked sooner than the zcal bench's ready time after the enables or sooner than 60 ns after the precharge. With the 20-clock wait all 14 decisions are unsettled, and the search ends at 126/31 and is flagged.
+
+Traffic phase of a code load in the bench
+   The recalibration case first read the traffic engine's phase in the time step where cal_load rose. Icarus had updated some registers of that clock edge and not others, so the loads seemed to fall on even phases only and the case's own guard failed it. The phase is read at the following falling edge, and each recalibration's start-up wait is one word clock longer than the last (800 to 807), which puts the eight loads on the eight phases.
