@@ -214,8 +214,7 @@ class Harness:
             self.check(self.compared[lane] >= minimum,
                        f"lane {lane} scored {self.compared[lane]} words, fewer than {minimum}")
 
-    # every clk_ser cycle of the output: a write window while oe is high, a read window while odt is
-    # high, and a gap while neither is; each window keeps the pu_sel and pd_sel of its first word
+    # a write window while oe is high, a read window while odt is high, a gap otherwise
     async def code_windows(self):
         dut = self.dut
         current = None
