@@ -19,7 +19,7 @@ CASES = [
     "good_tt", "good_ss", "good_ff", "zq_open", "zq_short", "recal_fails_while_trained",
     "dqs_missing", "dq_stuck_0", "dq_stuck_1", "eye_cut_at_code_31",
     "timeout_zcal", "timeout_gate", "timeout_centre", "timeout_final", "reset_in_every_state",
-    "recal_shifted_in_traffic", "recal_timeout_in_traffic", "zcal_startup_short", "zcal_settle_short",
+    "recal_shifted_in_traffic", "recal_timeout_in_traffic", "zcal_startup_short", "zcal_settle_one_clock",
 ]
 TRAIN_KEYS = ("count_pu", "count_pd", "flagged", "pu34", "pd34", "pu_odt", "pd_odt",
               "dqs_code", "gate_ui", "dq_code", "trace")

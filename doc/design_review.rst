@@ -225,8 +225,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R5-10
      - The plant's comparator decided at once on any clock, so a start-up wait of 20 word clocks passed every logic case, and the zq_ref_ready row gave 300 word clocks of wait against a register reset value of 800.
      - Moderate
-     - The plant's decision is a seeded coin toss when the comparator is clocked sooner than the zcal bench's ready time after the enables or 60 ns after the precharge. The row's text gives 800 word clocks.
-     - logic_failures (zcal_startup_short and zcal_settle_short expect a wrong or flagged calibration, and every good training expects no unsettled decision), tests/test_plant.py
+     - The plant's decision is a seeded coin toss when the comparator is clocked sooner than the zcal bench's ready time after the enables or 2.5 ns after a precharge ends, the settle below which the transistor search's counts move. The row's text gives 800 word clocks.
+     - logic_failures (zcal_startup_short expects a wrong or flagged calibration, zcal_settle_one_clock and every good training expect no unsettled decision), tests/test_plant.py
    * - R5-11
      - Read data were checked only by the logic's own PRBS7 checkers, which seed themselves, so read lanes 0 and 1 swapped gave no failure.
      - Moderate

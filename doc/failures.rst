@@ -262,7 +262,9 @@ Swapped read lanes passed
    With the read paths of bit lanes 0 and 1 swapped, the logic bench counted no failure, because each lane's PRBS7 checker seeds itself from the bits it receives and accepts any lane's sequence. The bench now keeps a scoreboard of the words written on each lane while the byte is trained and compares every word read on that lane with them. With the swap, lanes 0 and 1 read every word wrong in each case that reaches traffic (64 of 64 at typical).
 
 Comparator plant with no timing
-   The plant's comparator decided on any clock edge, so a start-up wait of 20 word clocks (200 ns against the reference's 1350 ns at typical) still calibrated to 75/77. The plant now returns a seeded random decision when the comparator is clocked sooner than the zcal bench's ready time after the enables or sooner than 60 ns after the precharge. With the 20-clock wait all 14 decisions are unsettled, and the search ends at 126/31 and is flagged.
+   The plant's comparator decided on any clock edge, so a start-up wait of 20 word clocks (200 ns against the reference's 1350 ns at typical) still calibrated to 75/77. On transistors the search deck of the zcal bench started 200 ns after the enables ends at 15/3, 7/3 and 31/7 at tt, ss and ff. The plant now returns a seeded random decision when the comparator is clocked sooner than the zcal bench's ready time after the enables, or sooner than 2.5 ns after a precharge ends. With the 20-clock wait all 14 decisions are unsettled, and the search ends at 126/31 and is flagged.
+
+   The node's settle was first taken as the 60 ns that the zcal bench leaves between precharge and clock, which would have made the register's shortest settle (one word clock) fail. The same search deck clocked 2.5 ns after the precharge gives the counts of the 59.5 ns clock at all three locked corners, and 1.5 ns moves the slow corner's pull-down count by two, so 2.5 ns is the plant's figure and no settle that the register can set is too short.
 
 Traffic phase of a code load in the bench
    The recalibration case first read the traffic engine's phase in the time step where cal_load rose. Icarus had updated some registers of that clock edge and not others, so the loads seemed to fall on even phases only and the case's own guard failed it. The phase is read at the following falling edge, and each recalibration's start-up wait is one word clock longer than the last (800 to 807), which puts the eight loads on the eight phases.

@@ -70,10 +70,11 @@ def first_bit_window(params):
 # Settling of the calibration comparators' inputs. The reference and the array bias lines
 # are ready this long after the later of en_ref and en_cal: the zcal bench's ready_ns on
 # the schematic (the whole run on commit ba9084d), with the slowest figure for a corner not
-# listed. An array node is taken as settled 60 ns after its precharge ends, the wait with
-# which the zcal bench's transistor search finds its counts; no shorter settle was measured.
+# listed. The transistor search started 200 ns after the enables ends at 15/3 (tt), 7/3 (ss)
+# and 31/7 (ff). Its counts at the three corners stay those of a 59.5 ns settle with the
+# comparators clocked 2.5 ns after the precharge ends, and 1.5 ns moves ss by two.
 READY_NS = {"tt_025C_1v80": 1350.0, "ss_125C_1v71": 1980.0, "ff_n40C_1v89": 1134.0}
-NODE_SETTLE_NS = 60.0
+NODE_SETTLE_NS = 2.5
 
 # a decision clocked before its inputs settle is a coin toss from this seed
 UNSETTLED_SEED = 5
