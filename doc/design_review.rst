@@ -195,8 +195,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R4-5
      - The pre-driver fault on group 7 moves no model row, because no 34 Ohm or ODT code turns group 7 on.
      - Minor
-     - Not fixed. predrv_group_skew catches the fault, and the missing model catch is listed as open.
-     - predrv_group (fault), signoff/pending
+     - The fault was replaced under R5-9 by a slip in drv that the model's write eye catches.
+     - write_eye_height_model (fault drv_pullup_length)
    * - R4-6
      - The model's read timing runs held the strobe gate open with a nodeset on the serialiser's output. Every ser2 output comes from a latch while its clocks are held, and at ff_n40C_1v89 source stepping ignored the nodeset, so the gate stayed low and the model and lane had no figure there.
      - Serious
@@ -217,3 +217,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - Not fixed. Three resistor-loaded limiting stages and a mirror stage to CMOS read 0 errors at tt and ff and 2 at ss, but moved the strobe path's rise-fall difference at ff_n40C_1v89 past its row, so the first dq_rx stays and the row is listed as open.
      - rx_overdrive, dqs_rise_fall_code0, signoff/pending
+   * - R5-9
+     - The pre-driver fault moved the slow corner's model write eye by 1.4 mV. Of the slips tried in drv, the pull-up transistors at their finger width gave 47.9 Ohm and 350.4 mV at ss_125C_1v71, still within the row.
+     - Moderate
+     - Group 6's pull-up poly is entered at L = 10 instead of 1.0. zcal_pu is untouched, so calibration keeps its codes, and the pull-up at the 34 Ohm code comes out at 69.5 Ohm (228.4 mV at ss_125C_1v71).
+     - write_eye_height_model (fault drv_pullup_length)
