@@ -220,5 +220,5 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R5-9
      - The pre-driver fault moved the slow corner's model write eye by 1.4 mV. Of the slips tried in drv, the pull-up transistors at their finger width gave 47.9 Ohm and 350.4 mV at ss_125C_1v71, still within the row.
      - Moderate
-     - Group 6's pull-up poly is entered at L = 10 instead of 1.0. zcal_pu is untouched, so calibration keeps its codes, and the pull-up at the 34 Ohm code comes out at 69.5 Ohm (228.4 mV at ss_125C_1v71).
+     - Group 6's pull-up poly is entered at L = 10 instead of 1.0. zcal_pu is untouched, so calibration keeps its codes, and the pull-up at the 34 Ohm code comes out at 69.5 to 100.7 Ohm, with model write eyes of 228.4, 191.2 and 129.2 mV at ss_125C_1v71, tt_025C_1v80 and ff_n40C_1v89.
      - write_eye_height_model (fault drv_pullup_length)

@@ -229,7 +229,7 @@ Pre-driver group fault and the model rows
    The fault that sizes group 7's pre-driver chains as group 0's is caught by predrv_group_skew, but it moves no model write-eye row. Group 7 (weight 128) is needed only below about 19 Ohm, and the 34 Ohm and ODT codes at the locked corners (72 to 106 and 20 to 30) never turn it on. With the fault the model's write eye at ss_125C_1v71 is 396.2 mV (394.8 mV without). Three attempts were made: the whole-group patch, the faithful edge model above, and group 6 (the largest group every 34 Ohm code uses) sized as the smallest, which gave 369.9 mV at ss_125C_1v71 from a hand-run edge transient, still above the 350 mV row. The fault was taken out, and a slip in drv now moves the model row (see Driver slips and the model's write eye).
 
 Driver slips and the model's write eye
-   A slip in drv is not seen by calibration, which balances zcal_pu's replica, so it reaches the model through the driver's measured curves. At ss_125C_1v71 the write eye tolerates a pull-up of about 48 Ohm, so a slip must take away about half of the strength of the groups that the 34 Ohm codes use before the row fails. Every pull-up transistor entered at its finger width (W = 2.5 with nf = 2) gave 47.9 Ohm at code 96 and a model write eye of 350.4 mV, 44.4 mV below the 394.8 mV without it, so the row still passed. Group 6's select label joined to group 7's net left group 6 with no current, and the bench stopped on its check that each group drives current mid-swing, which is no catch. Group 6's poly entered at L = 10 instead of 1.0 gave 69.5 Ohm and 228.4 mV at ss_125C_1v71, and 80.5 Ohm and 191.2 mV at tt_025C_1v80. That slip is the planted fault for the row.
+   A slip in drv is not seen by calibration, which balances zcal_pu's replica, so it reaches the model only through the driver's measured curves and edges. At ss_125C_1v71 the write eye tolerates a pull-up of about 48 Ohm, so a slip must take away about half of the strength of the groups that the 34 Ohm codes use before the row fails. Every pull-up transistor entered at its finger width (W = 2.5 with nf = 2) gave 47.9, 48.0 and 49.3 Ohm at the 34 Ohm code and model write eyes of 350.4, 376.9 and 403.2 mV at ss_125C_1v71, tt_025C_1v80 and ff_n40C_1v89, against 394.8, 420.1 and 440.0 mV without it, so the row still passed. Group 6's select label joined to group 7's net left group 6 with no current, and the bench stopped at ss_125C_1v71 on its check that each group drives current mid-swing, which is no catch. Group 6's poly entered at L = 10 instead of 1.0 gave 69.5, 80.5 and 100.7 Ohm and 228.4, 191.2 and 129.2 mV at the same corners, and it is the planted fault for the row. All figures are from the model bench (signoff sim signoff/ginzq.toml model, one corner a run) on copies of commit 22fd712 with each patch applied and the netlists remade.
 
 Strobe gate at the model's operating point
    With the serialiser clocks held at the operating point, the model's timing run at ff_n40C_1v89 found the gate low once the pins started undriven, so st never toggled. The deck sets the gate node high as a nodeset, and the bench stops if the gate falls below VDD/2. Since stbuf's output stages were enlarged, dynamic and true gmin stepping fail in that deck at ff_n40C_1v89 and ngspice falls back to source stepping, which ignores the nodeset and leaves the gate at 0 (an operating point alone takes about 2 minutes there). A 10 GOhm shunt on every node let source stepping end with the gate high, and a 1 TOhm shunt or a raised iteration limit did not converge. Neither was built. Every ser2 output comes from a latch whenever its clock is held, so no nodeset on the gate node can fix the state. The timing runs now clock a gate word of ones through the serialiser for 6 ns before the pins start, with the clocks stopping low after the edge that loads the last rank, and the measured run starts after that. At ff_n40C_1v89 the operating point still needs source stepping, and the gate stays high through both runs (signoff sim model on commit c51f5a9). The load costs about 600 time points a run.
