@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist channel plots eye lane zcal test crossed clean
+.PHONY: all setup netlist channel plots eye lane zcal test crossed clean plant read-scan
 
 all: netlist channel
 
@@ -51,6 +51,17 @@ EYE_OUT ?= doc/plots/write_eye_ss.png
 eye:
 	$(PYTHON) benches/plot_eye.py $(EYE_RUN) --vddq $(EYE_VDDQ) \
 	  --title "write eye at the DRAM pin, schematic, $(EYE_CORNER)" --out $(EYE_OUT)
+
+# plant parameters of every locked corner from one run of the model bench, which the logic bench
+# and the model's read take from tests/cases; the read scan plot comes from the same records
+PLANT_JOBS ?= 3
+PLANT_RUN ?= build/plant
+plant: all
+	$(PYTHON) benches/plant_corners.py --jobs $(PLANT_JOBS) --run $(PLANT_RUN) --out tests/cases/plant_corners.json
+	$(MAKE) read-scan
+
+read-scan:
+	$(PYTHON) benches/plot_read_scan.py $(PLANT_RUN) --out doc/plots/read_scan.png
 
 # each block's shortest bench once at the crossed corners, outside CI;
 # a bench that fails is listed and the others go on

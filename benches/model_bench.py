@@ -16,7 +16,7 @@ import logic  # noqa: E402
 import measure  # noqa: E402
 import sources  # noqa: E402
 from model import calibration, channel, driver, eye, line, link, table  # noqa: E402
-from model.plant import Plant, first_bit_window  # noqa: E402
+from model.plant import CORNER_NAMES, RX_OFFSET_MV, TIMING_KEYS, Plant, PlantError, corner_parameters  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = link.UI
@@ -31,6 +31,7 @@ ZQ_F = 5.25e-12
 DQ_CODE = 5
 DQS_CODES = 32
 BURST = 8
+READ_BURSTS = 16
 
 # pad sweep, wide enough for the clamps to show
 SWEEP_MARGIN = 0.3
@@ -48,9 +49,6 @@ EDGE_MAX_STEP = 5e-12
 NOISE_V = 10e-3
 JITTER_S = 10e-12
 TARGET_BER = 1e-12
-
-# the receive chain's input-referred 3-sigma offset, its design target
-RX_OFFSET_V = 40e-3
 
 # read timing run as between two bursts of the lane: the pins driven as after a postamble, one
 # undriven UI, a 2 UI preamble, the burst from BURST_AT at the dram pin, and the pins held after
@@ -418,8 +416,13 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, dq_name):
     ]
     probes = "v(st) v(xdqs.gate) v(xrx.dqd)"
     steps = [f"tran {TIMING_STEP:g} {t_stop + GATE_LOAD:g} 0 {TIMING_MAX_STEP:g}", "set wr_singlescale",
-             f"wrdata model_timing{code}.txt {probes}", "rusage trantime tranpoints"]
+             f"wrdata model_timing{code}.txt {probes}",
+             f"wrdata model_probe{code}.txt {PROBES}", "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
+
+
+# each stage of both read paths, for the first edge's and bit 0's lateness stage by stage
+PROBES = "v(pad_dq) v(core_dq) v(xrx.rxd) v(pad_dqs) v(pad_dqsb) v(xdqs.core) v(xdqs.coreb) v(xdqs.rxo) v(xdqs.dqsd)"
 
 
 def gate_load_clock(frequency, rise, vdd):
@@ -545,6 +548,7 @@ def read_timing(env, started):
     for code, data in results.items():
         if data[:, 2].min() < vdd / 2:
             raise BenchError(f"the strobe gate is not held open in the run at DQS code {code}")
+    probes = {code: after_load(table_of(env, f"probe{code}", len(PROBES.split()) + 1)) for code in results}
 
     after = BURST_AT - UI
     strobe_in = measure.crossings(t, pin_dqs, 0.0, "rise")
@@ -583,11 +587,95 @@ def read_timing(env, started):
     timing["strobe_code31_ps"] = 1e12 * strobe31
     timing["strobe_edges_lost_31"] = int(strobe_in.size - np.count_nonzero(rises > strobe_in[0] + strobe31 - UI / 2))
 
+    timing["stages"] = stage_lateness(probes, results, pins, pin_dqs, t, shift, vddq, vdd)
+
     finish(env, "gate", gate_run)
     data = table_of(env, "gate", 2)
     # the ser8 holds no word before its first clock edges, so only the last rise is the word's
     timing["gate_ps"] = 1e12 * (gate_edge(data[:, 0], data[:, 1], vdd) - (DATA_CHANGE - WORD + GATE_BIT * UI))
     return timing
+
+
+def source_edges(levels, at):
+    """Times of the DRAM's ideal edges, one UI a level from `at`, where a level differs from the one before."""
+    levels = np.asarray(levels)
+    return at + UI * np.flatnonzero(levels[1:] != levels[:-1]) + UI
+
+
+def stage_edges(t, wave, level, edges_in, count):
+    """Delays from the DRAM's last `count` edges to the same edges at one stage, in either sense."""
+    return last_delays(edges_in, measure.crossings(t, wave, level, "either"), count)
+
+
+def strobe_excess(delays):
+    """The first rise's delay less the mean of the later rises, from delays of rises and falls alike."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 4 or delays.size % 2 or not np.isfinite(delays).all():
+        raise BenchError(f"the strobe's lateness needs pairs of edges, not {delays!r}")
+    return first_excess(delays[::2])
+
+
+def pin_edges(t, wave, level, edges_in):
+    """The DRAM pin's crossings for its own source edges, one each, within half a UI of them."""
+    crossed = measure.crossings(t, wave, level, "either")
+    crossed = crossed[(crossed > edges_in[0] - UI / 2) & (crossed < edges_in[-1] + UI / 2)]
+    if crossed.size != edges_in.size:
+        raise BenchError(f"the DRAM pin crosses {crossed.size} times for {edges_in.size} edges")
+    return crossed
+
+
+def stage_lateness(probes, results, pins, pin_dqs, t, shift, vddq, vdd):
+    """Lateness of the first strobe rise and of bit 0's ends at each stage, from the DRAM's ideal edges.
+
+    pin is the DRAM pin, pad the pad, core the receiver input behind
+    pad_esd, rx the receiver output, dly the delay line's output and st the
+    strobe buffer's output. Each figure is in ps against the stage's steady
+    edges, so the step from one stage to the next is what that stage adds.
+    """
+    names = PROBES.split()
+    columns = {name: k + 1 for k, name in enumerate(names)}
+    found = {}
+    strobe_in = source_edges([0] * PREAMBLE_BITS + STROBE_BITS, BURST_AT - PREAMBLE_BITS * UI)
+    at_pin = pin_edges(t, pin_dqs, 0.0, strobe_in)
+    found["strobe_first_pin_ps"] = 1e12 * strobe_excess(at_pin - strobe_in)
+    data = probes[0]
+    tt = data[:, 0] + shift
+    waves = {
+        "pad": (tt, data[:, columns["v(pad_dqs)"]] - data[:, columns["v(pad_dqsb)"]], 0.0),
+        "core": (tt, data[:, columns["v(xdqs.core)"]] - data[:, columns["v(xdqs.coreb)"]], 0.0),
+        "rx": (tt, data[:, columns["v(xdqs.rxo)"]], vddq / 2),
+        "dly": (tt, data[:, columns["v(xdqs.dqsd)"]], vdd / 2),
+    }
+    for stage, (times, wave, level) in waves.items():
+        delays = stage_edges(times, wave, level, at_pin, at_pin.size) + at_pin - strobe_in
+        found[f"strobe_first_{stage}_ps"] = 1e12 * strobe_excess(delays)
+    rises = measure.crossings(results[0][:, 0] + shift, results[0][:, 1], vdd / 2, "rise")
+    delays = last_delays(at_pin[::2], rises, at_pin.size // 2) + at_pin[::2] - strobe_in[::2]
+    found["strobe_first_st_ps"] = 1e12 * first_excess(delays)
+
+    for code, name, sense in ((0, "dq", "rise"), (DQS_CODES - 1, "dqb", "fall")):
+        levels = [1 - BURST_BITS[0]] * 2 + BURST_BITS
+        if name == "dqb":
+            levels = [1 - level for level in levels]
+        edges_in = source_edges(levels, BURST_AT - 2 * UI)
+        at_pin = pin_edges(t, pins[name], vddq / 2, edges_in)
+        opens, closes, _ = first_bit(at_pin - edges_in)
+        found[f"dq_first_{sense}_pin_ps"] = 1e12 * opens
+        found[f"dq_first_end_{sense}_pin_ps"] = 1e12 * closes
+        data = probes[code]
+        tt = data[:, 0] + shift
+        waves = {
+            "pad": (tt, data[:, columns["v(pad_dq)"]], vddq / 2),
+            "core": (tt, data[:, columns["v(core_dq)"]], vddq / 2),
+            "rx": (tt, data[:, columns["v(xrx.rxd)"]], vddq / 2),
+            "dly": (tt, results[code][:, 3], vdd / 2),
+        }
+        for stage, (times, wave, level) in waves.items():
+            delays = stage_edges(times, wave, level, at_pin, at_pin.size) + at_pin - edges_in
+            opens, closes, _ = first_bit(delays)
+            found[f"dq_first_{sense}_{stage}_ps"] = 1e12 * opens
+            found[f"dq_first_end_{sense}_{stage}_ps"] = 1e12 * closes
+    return found
 
 
 def gate_edge(t, gate, vdd):
@@ -625,41 +713,102 @@ def pulse(fit, drv, c_pad, vddq):
     return link.write(fit, drv, lone, c_pad, vddq / 2).pin - zeros, float(zeros.mean())
 
 
-def read_errors(params, offset_ui):
-    """Read errors in 127 PRBS7 bits, sent as 8-bit bursts, at each DQS code, from the sampling phase at the sampler.
+def read_errors(params):
+    """Read errors at each DQS code in 16 bursts of 8 PRBS7 bits, from the plant's read.
 
-    A code passes when its phase lies inside the sampler input's eye, shrunk
-    on both sides by the time the receive chain's offset is worth. Bit 0 of
-    a burst is sampled by the first strobe edge, strobe_first_ps late. When
-    it follows the opposite level its start comes dq_first_ps late, and when
-    bit 1 differs as well its end comes dq_first_end_ps late. Only a late
-    start and an early end narrow its window.
+    The line holds each burst's last bit until the next burst, as in the
+    read timing runs, so bit 0 follows the opposite level only where the
+    sequence turns there.
     """
-    codes = np.arange(DQS_CODES)
-    strobe = params["strobe_code0_ps"] + codes * (params["strobe_code31_ps"] - params["strobe_code0_ps"]) / (DQS_CODES - 1)
-    phase = (strobe - params["dq_ps"]) * 1e-12 / UI
-    first = phase + params["strobe_first_ps"] * 1e-12 / UI
-    late_start, early_end = first_bit_window(params)
-    half = params["read_eye_ui"] / 2 - offset_ui
-    bits = prbs7(128)
-    flips = int(np.count_nonzero(bits[1:] != bits[:-1]))
-    sent = bits[:127]
-    before = np.concatenate([[0], sent[BURST - 1:-1:BURST]])
-    heads, seconds = sent[::BURST], sent[1::BURST]
-    turned = heads != before[:heads.size]
-    turning = int(np.count_nonzero(turned))
-    ending = int(np.count_nonzero(turned[:seconds.size] & (heads[:seconds.size] != seconds)))
+    plant = Plant(params)
+    bits = prbs7(READ_BURSTS * BURST).tolist()
+    bursts = [bits[k:k + BURST] for k in range(0, len(bits), BURST)]
     errors = []
-    for steady, early in zip(phase, first):
-        if abs(steady - 0.5) >= half:
-            errors.append(flips)
-        elif not 0.5 - half + late_start < early < 0.5 + half:
-            errors.append(turning)
-        elif early >= 0.5 + half + early_end:
-            errors.append(ending)
-        else:
-            errors.append(0)
+    for code in range(DQS_CODES):
+        count = 0
+        for k, burst in enumerate(bursts):
+            before = bursts[k - 1][-1] if k else 1 - burst[0]
+            read = plant.read_bits(burst, code, before=before, after=burst[-1])
+            count += sum(a != b for a, b in zip(read, burst))
+        errors.append(count)
     return errors
+
+
+def passing_run(errors):
+    """First and last code of the longest run of error-free codes, the lower of two equal runs, or None."""
+    errors = list(errors)
+    if len(errors) != DQS_CODES or any(isinstance(e, bool) or not isinstance(e, (int, np.integer)) or e < 0
+                                       for e in errors):
+        raise BenchError(f"read errors by code must be {DQS_CODES} counts, not {errors!r}")
+    best, start = None, None
+    for code, count in enumerate(errors + [1]):
+        if count == 0 and start is None:
+            start = code
+        elif count != 0 and start is not None:
+            if best is None or code - start > best[1] - best[0] + 1:
+                best = (start, code - 1)
+            start = None
+    return best
+
+
+def read_window_ui(errors, params):
+    """Span of the passing run in UI, at the mean step between the end codes' strobe delays."""
+    run = passing_run(errors)
+    step = (params["strobe_code31_ps"] - params["strobe_code0_ps"]) / (DQS_CODES - 1)
+    if not np.isfinite(step) or step <= 0:
+        raise BenchError(f"a DQS step of {step} ps")
+    return 0.0 if run is None else (run[1] - run[0] + 1) * step * 1e-12 / UI
+
+
+def check_logic_code(code, errors):
+    """The logic's chosen DQS code must lie in the model's passing run."""
+    run = passing_run(errors)
+    if run is None:
+        raise BenchError(f"no DQS code reads without errors, and the logic chose code {code}")
+    first, last = run
+    if not first <= code <= last:
+        raise BenchError(f"the logic chose DQS code {code}, outside the model's passing run of codes {first} to {last}")
+
+
+def plant_drift(live, stored):
+    """Largest difference in ps between two sets of plant parameters' timing, and its key.
+
+    The read eye counts at its width in ps.
+    """
+    differences = {}
+    for key in TIMING_KEYS + ("read_eye_ui",):
+        values = []
+        for params in (live, stored):
+            value = params.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise BenchError(f"plant parameter {key} is missing or not a number: {value!r}")
+            values.append(float(value) * (UI * 1e12 if key == "read_eye_ui" else 1.0))
+        differences[key] = abs(values[0] - values[1])
+    worst = max(differences, key=differences.get)
+    return differences[worst], worst
+
+
+def stored_corner(corner):
+    """The generated file's parameters at this corner."""
+    short = {name: key for key, name in CORNER_NAMES.items()}.get(corner)
+    if short is None:
+        raise BenchError(f"the plant file holds no corner {corner}")
+    try:
+        return corner_parameters()[short]
+    except PlantError as error:
+        raise BenchError(str(error)) from error
+
+
+def commit():
+    """HEAD, marked dirty where tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"no git commit for the record ({error})") from error
+    return head + ("+dirty" if dirty else "")
 
 
 def slew_at_threshold(t, wave, threshold):
@@ -695,21 +844,25 @@ def characterise(env, keep=None):
         drv = measured_driver(groups, codes, edge_record, c_pad, vddq)
         written, write_waves = write_eye(fit, drv, c_pad, vddq)
         read_eye, core = read_pattern_eye(fit, termination, c_pad, vddq)
-        params.update(read_timing(env, started))
+        timing = read_timing(env, started)
     except BaseException:
         for process in started["processes"]:
             process.kill()
         raise
 
+    stages = timing.pop("stages")
+    params.update(timing)
+    slew = slew_at_threshold(np.arange(core.size) * UI / SAMPLES, core, vddq / 2)
     params.update({
         "dq_code": DQ_CODE,
         "read_eye_mv": 1e3 * read_eye.height,
+        "read_slew_v_per_ns": slew * 1e-9,
         "write_eye_mv": 1e3 * written.height,
     })
     if keep is not None:
         keep.update(groups=groups, c_pad=c_pad, full=full, edges=edges, drv=drv, fit=fit, counts=counts,
                     codes=codes, written=written, write_waves=write_waves, read_eye=read_eye, read_core=core,
-                    zq_v=zcal["zq_v"])
+                    zq_v=zcal["zq_v"], stages=stages)
     return params
 
 
@@ -759,6 +912,11 @@ def main():
     kept = {}
     params = characterise(env, kept)
     drv, fit, c_pad = kept["drv"], kept["fit"], kept["c_pad"]
+    # the characterisation goes on record first, for the plant file's generator
+    record = {"corner": params["corner"], "params": params, "commit": commit(), "samples": SAMPLES, "ui": UI,
+              "vddq": vddq, "bits": prbs7(127).tolist(), "pin": kept["write_waves"].pin.tolist(),
+              "noise_v": NOISE_V, "jitter_s": JITTER_S}
+    write_record(env, record)
 
     print(f"count_pu = {params['count_pu']:.2f}")
     print(f"count_pd = {params['count_pd']:.2f}")
@@ -802,29 +960,51 @@ def main():
     print(f"stat_ber_log10 = {np.log10(max(tub.best(), 1e-300)):.1f}")
     print(f"stat_width_1e12_ui = {tub.width(TARGET_BER):.3f}")
 
-    slew = slew_at_threshold(np.arange(kept["read_core"].size) * UI / SAMPLES, kept["read_core"], vddq / 2)
-    offset_ui = RX_OFFSET_V / slew / UI
-    errors = read_errors(params, offset_ui)
-    passing = [code for code, count in enumerate(errors) if count == 0]
-    print(f"read_offset_ui = {offset_ui:.3f}")
-    print(f"read_passing_codes = {len(passing)}")
+    stages = kept["stages"]
+    for key in sorted(stages):
+        print(f"{key} = {stages[key]:.1f}")
+    plant = Plant(params)
+    errors = read_errors(params)
+    run = passing_run(errors)
+    print(f"read_slew_v_per_ns = {params['read_slew_v_per_ns']:.3f}")
+    print(f"# receive chain offset {RX_OFFSET_MV:g} mV, {plant.offset_ui():.3f} UI a side at the sampler")
+    print(f"read_offset_ui = {plant.offset_ui():.3f}")
+    print(f"read_passing_codes = {sum(count == 0 for count in errors)}")
+    print(f"read_run_first = {-1 if run is None else run[0]}")
+    print(f"read_run_last = {-1 if run is None else run[1]}")
+    print(f"read_window_ui = {read_window_ui(errors, params):.3f}")
     print("# read errors by dqs code: " + " ".join(str(count) for count in errors))
     print("# plant parameters: " + json.dumps(params, sort_keys=True))
 
-    record = {
-        "corner": params["corner"], "params": params, "samples": SAMPLES, "ui": UI, "vddq": vddq,
-        "bits": prbs7(127).tolist(), "pin": kept["write_waves"].pin.tolist(),
-        "phases": tub.phases.tolist(), "rates": tub.rates.tolist(), "noise_v": NOISE_V, "jitter_s": JITTER_S,
-    }
-    (Path(env["SIGNOFF_DIR"]) / "model_record.json").write_text(json.dumps(record))
+    record.update(read_errors=errors, read_window_ui=read_window_ui(errors, params), stages=stages,
+                  phases=tub.phases.tolist(), rates=tub.rates.tolist())
+    write_record(env, record)
 
     trained = logic_training(params, Path(env["SIGNOFF_DIR"]) / "logic")
     for key in ("dqs_code", "gate_ui", "count_pu", "count_pd", "flagged"):
         print(f"logic_{key} = {int(trained[key])}")
     print("# logic read errors by dqs code: " + " ".join(str(count) for count in trained["trace"]))
+    record.update(logic_dqs_code=int(trained["dqs_code"]), logic_trace=trained["trace"])
+    write_record(env, record)
     problems = training_mismatches(trained, kept["counts"])
+    try:
+        check_logic_code(int(trained["dqs_code"]), errors)
+    except BenchError as error:
+        problems.append(str(error))
+
+    # the file is read last, so that every figure above is printed without it
+    try:
+        drift, key = plant_drift(params, stored_corner(params["corner"]))
+        print(f"plant_drift_ps = {drift:.1f}")
+        print(f"# largest drift from the plant file: {key}")
+    except BenchError as error:
+        problems.append(f"no drift from the plant file ({error})")
     if problems:
         raise BenchError("; ".join(problems))
+
+
+def write_record(env, record):
+    (Path(env["SIGNOFF_DIR"]) / "model_record.json").write_text(json.dumps(record))
 
 
 if __name__ == "__main__":

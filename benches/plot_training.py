@@ -9,7 +9,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.plant import CORNERS_FILE  # noqa: E402
+
 CORNERS = (("tt", "tab:blue", 0.5), ("ss", "tab:red", 0.62), ("ff", "tab:green", 0.77))
+
+
+def plant_commit():
+    return json.loads(CORNERS_FILE.read_text())["commit"]
 
 
 def main(argv=None):
@@ -35,7 +44,7 @@ def main(argv=None):
     axes.set_xlabel("DQS code")
     axes.set_ylabel("read errors over 8 bits (0 drawn below 1)")
     axes.set_xlim(-0.5, 31.5)
-    axes.set_title("DQS centring on the model's stand-in parameters", fontsize=9)
+    axes.set_title(f"DQS centring, plant parameters of tests/cases on {plant_commit()[:12]}", fontsize=9)
     axes.legend(fontsize=7, loc="center right")
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()

@@ -9,71 +9,198 @@ import pytest
 import model_bench as bench
 from model import table
 from model.plant import NOMINAL, PlantError
+from model.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# 25 ps a code from phase 0 at code 0; a 0.6 UI eye less 0.05 UI of offset (40 mV at 1.28 V/ns) a side
+# leaves phases 0.25 to 0.75 open, so codes 7 to 18
+EYE = {"corner": "tt_025C_1v80", "count_pu": 75.5, "count_pd": 77.5, "dq_code": 5, "gate_ps": 900.0,
+       "dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
+       "read_slew_v_per_ns": 1.28, "strobe_first_ps": 0.0, "dq_first_ps": 0.0, "dq_first_end_ps": 0.0}
+
+
+def passing(errors):
+    return [code for code, count in enumerate(errors) if count == 0]
+
+
+def sent_bursts():
+    bits = prbs7(bench.READ_BURSTS * bench.BURST)
+    return bits.reshape(bench.READ_BURSTS, bench.BURST)
+
+
+def turning_bursts():
+    bursts = sent_bursts()
+    before = np.concatenate([[1 - bursts[0, 0]], bursts[:-1, -1]])
+    return bursts[:, 0] != before
+
+
 def test_read_errors_pass_inside_the_eye_only():
-    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
-              "strobe_first_ps": 0.0, "dq_first_ps": 0.0, "dq_first_end_ps": 0.0}
-    errors = bench.read_errors(params, 0.05)
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 19))
-    assert set(errors[:7] + errors[19:]) == {64}
+    errors = bench.read_errors(EYE)
+    assert passing(errors) == list(range(7, 19))
+    # late of the eye each bit takes the next, early the one before, a burst's first bit the level before it
+    bursts = sent_bursts()
+    late = int(np.count_nonzero(bursts[:, 1:] != bursts[:, :-1]))
+    assert errors[19:] == [late] * 13
+    assert errors[:7] == [late + int(np.count_nonzero(turning_bursts()))] * 7
     # a late strobe path moves the window to lower codes
-    params["strobe_code0_ps"] += 100.0
-    params["strobe_code31_ps"] += 100.0
-    errors = bench.read_errors(params, 0.05)
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(3, 15))
+    errors = bench.read_errors(dict(EYE, strobe_code0_ps=1100.0, strobe_code31_ps=1875.0))
+    assert passing(errors) == list(range(3, 15))
+
+
+def test_read_errors_shrink_with_the_offset():
+    # half the slew doubles the offset to 0.1 UI a side, so phases 0.3 to 0.7, codes 8 to 17
+    assert passing(bench.read_errors(dict(EYE, read_slew_v_per_ns=0.64))) == list(range(8, 18))
+    # a far faster edge leaves the whole 0.6 UI eye, phases 0.2 to 0.8, codes 6 to 19
+    assert passing(bench.read_errors(dict(EYE, read_slew_v_per_ns=1e6))) == list(range(6, 20))
 
 
 def test_read_errors_of_the_first_bit():
-    # codes 7 to 18 pass the steady bits, each code 25 ps, the window edges at phases 0.25 and 0.75
-    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
-              "strobe_first_ps": 90.0, "dq_first_ps": 0.0, "dq_first_end_ps": 0.0}
-    errors = bench.read_errors(params, 0.05)
-    # a first edge 90 ps (0.144 UI) late leaves phase 0.04 code + 0.144 below 0.75, so codes 16 to 18
-    # fail, each with the 10 bursts whose bit 0 turns
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 16))
-    assert errors[16:19] == [10] * 3
-    assert set(errors[:7] + errors[19:]) == {64}
-    # a bit 0 that starts 90 ps late raises the window's low edge to 0.394, so codes 7 to 9 fail
-    params.update(strobe_first_ps=0.0, dq_first_ps=90.0)
-    errors = bench.read_errors(params, 0.05)
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(10, 19))
-    assert errors[7:10] == [10] * 3
-    # an early first edge does the reverse of a late one
-    params.update(strobe_first_ps=-90.0, dq_first_ps=0.0)
-    errors = bench.read_errors(params, 0.05)
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(10, 19))
-
-
-def test_read_errors_at_the_end_of_the_first_bit():
-    # the steady window of codes 7 to 18 as above; bit 0 starts on time and ends 90 ps (0.144 UI) early
-    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1000.0 + 31 * 25.0, "read_eye_ui": 0.6,
-              "strobe_first_ps": 0.0, "dq_first_ps": 0.0, "dq_first_end_ps": -90.0}
-    errors = bench.read_errors(params, 0.05)
-    # its window closes at 0.606, so codes 16 to 18, which a rule on the start alone passes, fail in
-    # the 2 bursts whose bit 0 turns and differs from bit 1
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 16))
-    assert errors[16:19] == [2] * 3
-    # a late end widens nothing
-    params["dq_first_end_ps"] = 90.0
-    errors = bench.read_errors(params, 0.05)
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(7, 19))
-    # a late start and an early end together leave codes 10 to 15
-    params.update(dq_first_ps=90.0, dq_first_end_ps=-90.0)
-    errors = bench.read_errors(params, 0.05)
-    assert [code for code, count in enumerate(errors) if count == 0] == list(range(10, 16))
-    assert errors[7:10] == [10] * 3
+    turning = int(np.count_nonzero(turning_bursts()))
+    bursts = sent_bursts()
+    ending = int(np.count_nonzero(turning_bursts() & (bursts[:, 1] != bursts[:, 0])))
+    # a first edge 90 ps (0.144 UI) late samples bit 0 past 0.75 from code 16 on, wrong where bit 1 differs
+    errors = bench.read_errors(dict(EYE, strobe_first_ps=90.0))
+    assert passing(errors) == list(range(7, 16))
+    assert errors[16:19] == [int(np.count_nonzero(bursts[:, 1] != bursts[:, 0]))] * 3
+    # a bit 0 that starts 90 ps late after the opposite level raises its window's low edge to 0.394
+    errors = bench.read_errors(dict(EYE, dq_first_ps=90.0))
+    assert passing(errors) == list(range(10, 19))
+    assert errors[7:10] == [turning] * 3
+    # one that ends 90 ps early closes at 0.606, wrong only where bit 1 differs
+    errors = bench.read_errors(dict(EYE, dq_first_end_ps=-90.0))
+    assert passing(errors) == list(range(7, 16))
+    assert errors[16:19] == [ending] * 3
+    # an early first edge does the reverse of a late one, and a late end widens nothing
+    assert passing(bench.read_errors(dict(EYE, strobe_first_ps=-90.0))) == list(range(10, 19))
+    assert passing(bench.read_errors(dict(EYE, dq_first_end_ps=90.0))) == list(range(7, 19))
+    errors = bench.read_errors(dict(EYE, dq_first_ps=90.0, dq_first_end_ps=-90.0))
+    assert passing(errors) == list(range(10, 16))
 
 
 def test_read_errors_need_every_figure():
+    for key in ("dq_ps", "strobe_code31_ps", "read_eye_ui", "read_slew_v_per_ns"):
+        params = dict(EYE)
+        del params[key]
+        with pytest.raises(PlantError):
+            bench.read_errors(params)
+    with pytest.raises(PlantError):
+        bench.read_errors(dict(EYE, read_slew_v_per_ns=0.0))
+
+
+def test_passing_run_is_the_longest_and_the_lower_of_equals():
+    errors = [5] * 32
+    errors[3:6] = [0] * 3
+    errors[10:14] = [0] * 4
+    assert bench.passing_run(errors) == (10, 13)
+    # the same runs in the other order
+    assert bench.passing_run(errors[::-1]) == (18, 21)
+    errors[20:24] = [0] * 4
+    assert bench.passing_run(errors) == (10, 13)
+    assert bench.passing_run([0] * 32) == (0, 31)
+    assert bench.passing_run([1] * 32) is None
+
+
+def test_read_window_is_the_run_at_the_mean_step():
+    errors = [9] * 32
+    errors[11:15] = [0] * 4
+    # 4 codes of 25.6 ps over 625 ps
+    params = {"strobe_code0_ps": 9000.0, "strobe_code31_ps": 9000.0 + 31 * 25.6}
+    assert bench.read_window_ui(errors, params) == pytest.approx(0.16384)
+    errors[15] = 0
+    assert bench.read_window_ui(errors, params) == pytest.approx(0.2048)
+    assert bench.read_window_ui([1] * 32, params) == 0.0
+
+
+def test_garbled_read_errors_or_step_raise():
+    params = {"strobe_code0_ps": 9000.0, "strobe_code31_ps": 9800.0}
+    for errors in ([0] * 31, [0] * 31 + [-1], [0] * 31 + [None], [0] * 31 + [0.5], "0" * 32):
+        with pytest.raises(bench.BenchError):
+            bench.read_window_ui(errors, params)
+    with pytest.raises(bench.BenchError):
+        bench.read_window_ui([0] * 32, {"strobe_code0_ps": 9800.0, "strobe_code31_ps": 9000.0})
     with pytest.raises(KeyError):
-        bench.read_errors({"dq_ps": 0.0, "strobe_code0_ps": 0.0, "read_eye_ui": 0.6}, 0.0)
-    params = {"dq_ps": 1000.0, "strobe_code0_ps": 1000.0, "strobe_code31_ps": 1775.0, "read_eye_ui": 0.6,
-              "strobe_first_ps": 0.0, "dq_first_ps": 0.0}
-    with pytest.raises(KeyError):
-        bench.read_errors(params, 0.05)
+        bench.read_window_ui([0] * 32, {"strobe_code0_ps": 9000.0})
+
+
+def test_logic_code_must_lie_in_the_passing_run():
+    errors = [3] * 32
+    errors[11:15] = [0] * 4
+    errors[20] = 0
+    for code in (11, 14):
+        bench.check_logic_code(code, errors)
+    # a lone passing code outside the run and the codes next to it fail
+    for code in (10, 15, 20):
+        with pytest.raises(bench.BenchError, match="outside"):
+            bench.check_logic_code(code, errors)
+    with pytest.raises(bench.BenchError):
+        bench.check_logic_code(12, [1] * 32)
+
+
+def test_plant_drift_is_the_largest_timing_difference():
+    live = dict(EYE)
+    assert bench.plant_drift(live, dict(EYE))[0] == 0.0
+    # a 30 ps move of dq_ps and a 12 ps move of the gate, in both orders
+    moved = dict(EYE, dq_ps=EYE["dq_ps"] + 30.0, gate_ps=EYE["gate_ps"] - 12.0)
+    assert bench.plant_drift(live, moved) == (pytest.approx(30.0), "dq_ps")
+    assert bench.plant_drift(moved, live) == (pytest.approx(30.0), "dq_ps")
+    # the read eye counts at its width in ps: 0.1 UI is 62.5 ps
+    assert bench.plant_drift(live, dict(EYE, read_eye_ui=0.5)) == (pytest.approx(62.5), "read_eye_ui")
+    assert bench.plant_drift(live, dict(EYE, dq_first_end_ps=-40.0)) == (pytest.approx(40.0), "dq_first_end_ps")
+
+
+def test_plant_drift_needs_every_timing_figure():
+    for key in bench.TIMING_KEYS + ("read_eye_ui",):
+        short = dict(EYE)
+        del short[key]
+        for pair in ((EYE, short), (short, EYE)):
+            with pytest.raises(bench.BenchError):
+                bench.plant_drift(*pair)
+    for value in ("900", float("nan"), None, True):
+        with pytest.raises(bench.BenchError):
+            bench.plant_drift(EYE, dict(EYE, gate_ps=value))
+
+
+def test_stored_corner_needs_a_locked_corner():
+    with pytest.raises(bench.BenchError):
+        bench.stored_corner("ss_n40C_1v71")
+    assert bench.stored_corner("ss_125C_1v71")["corner"] == "ss_125C_1v71"
+
+
+def test_source_edges_fall_where_the_level_changes():
+    at = 4e-9
+    edges = bench.source_edges([0, 0, 1, 0, 0, 1, 1, 0], at)
+    assert edges == pytest.approx(at + bench.UI * np.array([2, 3, 5, 7]))
+    assert bench.source_edges([1, 1, 1], at).size == 0
+
+
+def test_strobe_excess_compares_the_first_rise_with_the_later_rises():
+    # rises 500 ps apart from falls, the first rise 80 ps late
+    delays = np.array([9.08e-9, 9.5e-9, 9.0e-9, 9.5e-9, 9.0e-9, 9.5e-9, 9.0e-9, 9.5e-9])
+    assert bench.strobe_excess(delays) == pytest.approx(80e-12)
+    # an early first rise, and a late second rise which the first is measured against
+    assert bench.strobe_excess(delays - np.array([160e-12, 0, 0, 0, 0, 0, 0, 0])) == pytest.approx(-80e-12)
+    assert bench.strobe_excess(np.array([9.0e-9, 9.5e-9, 9.06e-9, 9.5e-9])) == pytest.approx(-60e-12)
+    for garbled in (delays[:7], delays[:2], np.array([9e-9, np.nan, 9e-9, 9e-9]), delays.reshape(2, 4)):
+        with pytest.raises(bench.BenchError):
+            bench.strobe_excess(garbled)
+
+
+def test_pin_edges_are_one_crossing_for_each_source_edge():
+    t = np.linspace(0, 10e-9, 10001)
+    edges = np.array([2e-9, 2e-9 + bench.UI, 2e-9 + 3 * bench.UI])
+    # a pin that follows each edge 30 ps late, with a stray crossing 2 UI before the first
+    wave = np.zeros_like(t)
+    for k, at in enumerate(edges):
+        wave = np.where(t > at + 30e-12, 1.0 - wave[np.searchsorted(t, at)], wave)
+    wave = np.where((t > edges[0] - 2 * bench.UI) & (t < edges[0] - 1.5 * bench.UI), 1.0, wave)
+    assert bench.pin_edges(t, wave, 0.5, edges) == pytest.approx(edges + 30e-12, abs=2e-12)
+    # a source edge that the pin misses
+    with pytest.raises(bench.BenchError):
+        bench.pin_edges(t, wave, 0.5, np.append(edges, 2e-9 + 5 * bench.UI))
+    with pytest.raises(bench.BenchError):
+        bench.pin_edges(t, np.zeros_like(t), 0.5, edges)
 
 
 def test_first_bit_is_measured_against_the_steady_edges():

@@ -1,6 +1,8 @@
 import pytest
 
-from model.plant import NOMINAL, Plant, PlantError, first_bit_window
+import json
+
+from model.plant import NOMINAL, Plant, PlantError, corner_parameters, first_bit_window
 
 BURST = [1, 0, 1, 1, 0, 0, 1, 0]
 
@@ -9,6 +11,8 @@ REFERENCE = {
     "corner": "tt_025C_1v80", "count_pu": 75.5, "count_pd": 77.5,
     "strobe_code0_ps": 900.0, "strobe_code31_ps": 900.0 + 31 * 39.0,
     "dq_ps": 1177.0, "dq_code": 9, "read_eye_ui": 0.70, "gate_ps": 900.0,
+    # 2 ps (0.0032 UI) of offset a side
+    "read_slew_v_per_ns": 20.0,
 }
 
 
@@ -121,7 +125,8 @@ def test_incomplete_or_bad_parameters_raise():
     with pytest.raises(PlantError):
         Plant(params)
     for key, value in (("dq_ps", float("nan")), ("read_eye_ui", 1.5), ("dq_code", 40),
-                       ("strobe_code31_ps", 100.0), ("count_pu", "73")):
+                       ("strobe_code31_ps", 100.0), ("count_pu", "73"), ("read_slew_v_per_ns", 0.0),
+                       ("read_slew_v_per_ns", -3.0)):
         with pytest.raises(PlantError):
             Plant(dict(REFERENCE, **{key: value}))
 
@@ -229,3 +234,53 @@ def test_first_bit_window_counts_only_what_narrows_it(start, end, expected):
 def test_first_bit_window_needs_both_ends():
     with pytest.raises(KeyError):
         first_bit_window({"dq_first_ps": 10.0})
+
+
+def test_offset_shrinks_the_eye_on_both_sides():
+    # 40 mV at 1 V/ns is 40 ps, 0.064 UI, so the 0.35 UI half eye about code 15.1 becomes 0.286 UI
+    plant = typical(read_slew_v_per_ns=1.0)
+    assert plant.offset_ui() == pytest.approx(0.064)
+    reads = [plant.read_bits(BURST, code, before=1 - BURST[0], after=BURST[-1]) == BURST for code in range(32)]
+    assert [code for code in range(32) if reads[code]] == list(range(11, 20))
+    # without the offset codes 10 and 20 pass too
+    reads = [typical(read_slew_v_per_ns=1e6).read_bits(BURST, code, before=1 - BURST[0], after=BURST[-1]) == BURST
+             for code in range(32)]
+    assert [code for code in range(32) if reads[code]] == list(range(10, 21))
+
+
+def test_read_bits_take_the_level_around_the_burst():
+    # code 5 samples each bit 82 ps before it starts, in its edge with the bit before
+    plant = typical()
+    assert plant.read_bits(BURST, 5, before=0, after=0) == [0] + BURST[:7]
+    assert plant.read_bits(BURST, 5, before=1, after=0) == [1] + BURST[:7]
+    # an unknown level reads wrong, as does a bad one
+    assert plant.read_bits(BURST, 5)[0] == 1 - BURST[0]
+    with pytest.raises(PlantError):
+        plant.read_bits(BURST, 5, before=2)
+
+
+def test_bit_0_after_the_same_level_keeps_its_whole_eye():
+    # bit 0's eye opens 0.144 UI late only after the opposite level
+    plant = typical(dq_first_ps=90.0)
+    assert plant.read_bits(BURST, 11, before=1 - BURST[0], after=0)[0] == 1 - BURST[0]
+    assert plant.read_bits(BURST, 11, before=BURST[0], after=0)[0] == BURST[0]
+
+
+def test_corner_file_must_be_whole(tmp_path):
+    corners = corner_parameters()
+    assert set(corners) == {"tt", "ss", "ff"}
+    stored = json.loads(corner_parameters.__defaults__[0].read_text())
+    path = tmp_path / "plant.json"
+    for change in (lambda d: d.pop("generator"), lambda d: d.pop("commit"), lambda d: d["corners"].pop("ff"),
+                   lambda d: d["corners"]["ss"].update(corner="tt_025C_1v80"),
+                   lambda d: d["corners"]["tt"].pop("dq_ps")):
+        garbled = json.loads(json.dumps(stored))
+        change(garbled)
+        path.write_text(json.dumps(garbled))
+        with pytest.raises(PlantError):
+            corner_parameters(path)
+    path.write_text("{not json")
+    with pytest.raises(PlantError):
+        corner_parameters(path)
+    with pytest.raises(PlantError):
+        corner_parameters(tmp_path / "absent.json")

@@ -291,13 +291,13 @@ async def good_training(h, start_again_in="none"):
     if start_again_in != "none":
         # a start request inside the passing run of the sweep is ignored
         await h.wait_state(h.dut.u_logic.u_seq.state, STATES[start_again_in])
-        await h.wait_state(h.dut.u_logic.u_seq.dqs_code, 12)
+        await h.wait_state(h.dut.u_logic.u_seq.dqs_code, sum(passing_run(h.plant)) // 2)
         await h.start()
     status = await h.wait_done()
     return await verify_good(h, status)
 
 
-async def verify_good(h, status):
+async def verify_good(h, status, fewest=5):
     h.check(status["state"] == STATES["traffic"] and status["trained"] == 1, f"training ended in state {status['state']}")
     for flag in ("zcal_flag", "gate_flag", "centre_flag", "timeout", "overflow"):
         h.check(status[flag] == 0, f"{flag} set after a good training")
@@ -319,7 +319,7 @@ async def verify_good(h, status):
     reference = centre_of(passes)
     h.check(reference is not None and dqs_code == reference, f"DQS code {dqs_code}, the rule gives {reference}")
     h.check(all(entry["errors"] == 0 for entry in trace if entry["pass"]), "a passing code has errors")
-    h.check(sum(passes) >= 5, f"only {sum(passes)} passing codes")
+    h.check(sum(passes) >= fewest, f"only {sum(passes)} passing codes")
     burst = [1, 0, 1, 1, 0, 0, 1, 0]
     h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the first UI of the preamble at code {dqs_code}")
     latest = h.latest_capturing(dqs_code, burst)
@@ -354,6 +354,22 @@ async def failed_training(h, flag, state="fail"):
     return status, codes, reset_codes
 
 
+def passing_run(plant):
+    """First and last code at which every strobe edge samples the burst right."""
+    burst = [1, 0, 1, 1, 0, 0, 1, 0]
+    passing = [code for code in range(32) if plant.read_bits(burst, code) == burst]
+    if not passing:
+        raise ValueError(f"no code reads the burst at {plant.params['corner']}")
+    return passing[0], passing[-1]
+
+
+def cut_at_code_31(params):
+    """DQ moved later against the strobe until the middle of the passing run sits at code 31, so the run is cut."""
+    plant = Plant(params)
+    first, last = passing_run(plant)
+    return dict(params, dq_ps=params["dq_ps"] + (31 - (first + last) / 2) * plant.step_ps())
+
+
 def plant_params(corner):
     path = os.environ.get("LOGIC_PARAMS")
     if path:
@@ -382,7 +398,9 @@ async def train(dut):
                    "dqs_code": dqs_code, "gate_ui": gate_ui, "dq_code": known(dut.dq_code),
                    "trace": [0xFFFF] * 32}
     else:
-        outcome = await verify_good(h, status)
+        # the model bench's read_window row judges the window's width, so training for the
+        # model and the lane asks only for a run
+        outcome = await verify_good(h, status, fewest=1)
     results["train"] = outcome
     h.end()
 
@@ -497,9 +515,7 @@ async def dq_stuck_1(dut):
 
 @cocotb.test()
 async def eye_cut_at_code_31(dut):
-    # DQ 500 ps later against the strobe, so the passing run reaches code 31 and must not be used
-    params = dict(NOMINAL["tt"], dq_ps=NOMINAL["tt"]["dq_ps"] + 500.0)
-    h = Harness(dut, "eye_cut", params)
+    h = Harness(dut, "eye_cut", cut_at_code_31(NOMINAL["tt"]))
     await h.begin()
     status, _, _ = await failed_training(h, "centre_flag")
     h.check(status["cut_run"] == 1, "the run cut at code 31 is not flagged")
