@@ -799,12 +799,16 @@ def stored_corner(corner):
         raise BenchError(str(error)) from error
 
 
+# the files that bear on the characterisation
+SOURCES = ("xschem", "spice", "benches", "model", "signoff", "Makefile")
+
+
 def commit():
-    """HEAD, marked dirty where tracked files differ from it."""
+    """HEAD, marked dirty where a tracked file that bears on the characterisation differs from it."""
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise BenchError(f"no git commit for the record ({error})") from error

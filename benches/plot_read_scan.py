@@ -12,6 +12,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = (("tt_025C_1v80", "tab:blue", 0.5), ("ss_125C_1v71", "tab:red", 0.62), ("ff_n40C_1v89", "tab:green", 0.77))
 
 
+def short(commit):
+    return commit[:12] + ("+dirty" if commit.endswith("+dirty") else "")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the model's read errors by DQS code from the model bench's records")
     parser.add_argument("run", type=Path, help="output folder of signoff sim's model bench (spec/model/CORNER)")
@@ -49,7 +53,7 @@ def main(argv=None):
     axes.set_ylabel("errors in 128 bits (0 drawn below 1)")
     axes.set_xlim(-0.5, 31.5)
     axes.set_title(f"model read errors by DQS code, schematic characterisation\n"
-                   f"model bench records in {args.run}, commit {commits.pop()[:12]}", fontsize=8)
+                   f"model bench records in {args.run}, commit {short(commits.pop())}", fontsize=8)
     axes.legend(fontsize=6.5, loc="upper right")
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()

@@ -18,7 +18,8 @@ CORNERS = (("tt", "tab:blue", 0.5), ("ss", "tab:red", 0.62), ("ff", "tab:green",
 
 
 def plant_commit():
-    return json.loads(CORNERS_FILE.read_text())["commit"]
+    commit = json.loads(CORNERS_FILE.read_text())["commit"]
+    return commit[:12] + ("+dirty" if commit.endswith("+dirty") else "")
 
 
 def main(argv=None):
@@ -44,7 +45,7 @@ def main(argv=None):
     axes.set_xlabel("DQS code")
     axes.set_ylabel("read errors over 8 bits (0 drawn below 1)")
     axes.set_xlim(-0.5, 31.5)
-    axes.set_title(f"DQS centring, plant parameters of tests/cases on {plant_commit()[:12]}", fontsize=9)
+    axes.set_title(f"DQS centring, plant parameters of tests/cases on {plant_commit()}", fontsize=9)
     axes.legend(fontsize=7, loc="center right")
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, and R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, and R5-n from the review of the lane at every corner on commit 22fd712.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,18 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - Not fixed. Three resistor-loaded limiting stages and a mirror stage to CMOS read 0 errors at tt and ff and 2 at ss, but moved the strobe path's rise-fall difference at ff_n40C_1v89 past its row, so the first dq_rx stays and the row is listed as open.
      - rx_overdrive, dqs_rise_fall_code0, signoff/pending
+   * - R5-6
+     - The model's read passes DQS codes 11 to 14 only at ss_125C_1v71 (0.16 UI) and 8 codes at tt_025C_1v80 (0.29 UI). The steady bits pass 14 codes at ss, and bit 0 loses 10 of them, because the first strobe rise out of the preamble comes 92 ps late and bit 0 ends 147 ps early as a 0 after 1s.
+     - Serious
+     - Not fixed here. The model bench traces both figures stage by stage: the line makes 75 ps of the strobe's lateness and 48 ps of bit 0's early end, dqs_rx 20 ps, dq_rx 27 ps, and the DQ path's delay line at code 5 72 ps. ODT turned on as late as the preamble's arrival would cost 41 ps more, and the logic turns it on about (gate_ui - 5) UI ahead. The receiver of R5-1 and R5-2 and the delay line of R5-3 are to take the rest, and the window row is listed as open at ss.
+     - read_window (0.25 UI at every corner), read_window_stretch (0.4 UI, stretch), signoff/pending
+   * - R5-7
+     - The logic bench trained on typed-in parameters. The typical strobe delay lay 235 ps from the live one, and the typical and fast entries lacked bit 0's end.
+     - Serious
+     - make plant writes the parameters of the three locked corners from one run of the model bench into the plant file of the test cases, with its generator and commit. The plant and the logic bench read that file, the training trace is made from it, and the eye-cut case derives its shift from it.
+     - plant_drift (25 ps at every corner), tests/test_plant.py (file checks), the training trace
+   * - R5-8
+     - The model bench counted read errors analytically with a 40 mV offset and failed on the boundary, while the plant sampled bursts with no offset and passed on it, and nothing checked that the logic's code lay in the analytic run.
+     - Moderate
+     - The plant's read, with the rx_offset row's bound (40 mV) as its stated offset at the corner's read slew, gives both the model bench's read errors by code and the logic's reads. The model bench exits non-zero when the logic's code lies outside the passing run.
+     - read_window, every model row (the bench fails), tests/test_model_bench.py and tests/test_plant.py

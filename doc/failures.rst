@@ -183,6 +183,47 @@ First read bit after the preamble
 Strobe loads after the sampler change
    The samplers gained two clock feedthrough capacitors to cancel their input kickback, and the strobe path's rise-fall difference rose to 25.5 and 28.9 ps at typical and the st-stb skew to 15.4 ps at the slow corner. st and stb carried equal loads, so the loads were not the cause. About 40 fF of feedthrough a side slowed stbuf's 6/3 um output inverters, whose weak PMOS made st rise about 20 ps later than it fell, and the 250 ps edges let the samplers' data-dependent kick move the crossings by 3 ps. At the slow corner stbuf's enable latch, set through three stacked 0.6 um NMOS, was still at 0.57 V when the first stb rise came, about 14 ps late. A 7 um output PMOS with a 1.2 um set stack met the rise-fall rows but left the skew at 11.6 ps at the slow corner. The built stages are 14/5 um behind 4/2 um, which gives edges of about 85 ps, a skew of 3.2 to 5.1 ps and a rise-fall difference of at most 18.3 ps at the locked corners. At ss_n40C_1v71 the skew is 10.5 ps (8.0 before), because the pass gate in front of the stb NOR pulls its node low more slowly than the inverter on the st side when cold. That case is listed as open.
 
+First strobe edge and bit 0 by stage
+   The model's read timing runs save the pad, the receiver input behind pad_esd, the receiver output and the delay line output of both paths, and the model bench prints the lateness of the first strobe rise and of bit 0's start and end at each stage, against the DRAM's ideal edges. At ss_125C_1v71 (schematic, make plant on commit @COMMIT@) they are, in ps against each stage's steady edges:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage
+        - First strobe rise
+        - End of bit 0 as a 0 after 1s
+        - End of bit 0 as a 1 after 0s
+      * - DRAM pin
+        - +1.8
+        - -17.8
+        - -18.1
+      * - Pad
+        - +77.2
+        - -65.4
+        - -70.3
+      * - Receiver input
+        - +77.1
+        - -65.6
+        - -69.9
+      * - Receiver output
+        - +97.3
+        - -93.0
+        - -58.8
+      * - Delay line output
+        - +101.9
+        - -165.2
+        - -56.1
+      * - st
+        - +93.9
+        -
+        -
+
+   The line makes most of the strobe's lateness. After the 2 UI preamble the 8 dB line has pulled the pair further apart than a steady low does, so the first rise reaches the pad 75 ps late. dqs_rx adds 20 ps, dly 5 ps at code 0, and stbuf takes 8 ps off. Bit 0 as a 0 after 1s loses 18 ps at the DRAM pin, 48 ps in the line, nothing in pad_esd, 27 ps in dq_rx and 72 ps in the DQ path's delay line at code 5, which narrows a lone low pulse (R5-3). As a 1 after 0s the delay line takes nothing off its end. The typical and fast corners split the same way (first rise +76.8 and +76.6 ps at the pad, +106.7 and +82.3 ps at st, bit 0's end as a 0 -136.5 and -95.7 ps at the delay line output).
+
+   ODT timing was tried on copies of the slow corner's timing decks, with ODT switched on at a given time instead of held on. Turned on 2 UI before the preamble reaches the pad, the first rise came 102.2 ps late at st and bit 0's start as a 0 came 41 ps late at the delay line output (12 ps held on), with the same 4 passing codes. Turned on as the preamble reaches the pad, the first rise came 135.2 ps late and 3 codes passed (0.12 UI). The pad settles within about 100 ps either way, and the receivers' history makes the difference, so ODT must be on well before the preamble. The logic turns ODT on one word clock after the read's first gate word. With ODT at the pad about 0.5 ns after its register, that is about (gate_ui - 5) UI before the preamble reaches the pad at ss, 6.4 ns at the trained gate of 15, so the logic's timing costs under 8 ps wherever gate_ui is 8 or more. A shorter read round trip would need ODT turned on a word earlier.
+
+   The DQ path's delay line at code 0 instead of 5 (the DQ code is a register field) took bit 0's end as a 0 to -157.8 ps at the delay line output and gave 5 passing codes (6 to 10, 0.20 UI) against 4. The model's timing runs hold the gate open throughout, so the gate's placement does not enter these figures. The trained gate opens about 0.2 ns into the preamble at st, 1.0 ns before the first rise. No circuit was changed here. What remains lies in the line, in both receivers (R5-1, R5-2) and in the DQ path's delay line (R5-3). The read window is listed as open at the slow corner.
+
 Channel, model and benches
 --------------------------
 
@@ -251,3 +292,9 @@ Rows without the corner's vdd
 
 Kit resistor overflow in gmin stepping
    In one rx mismatch sample at typical, dynamic gmin stepping overflowed the body expression of a kit poly resistor in zq_ref. ngspice reported an error and then converged by true gmin stepping, but the error voids the run, so rx_offset has no figure. Source stepping alone (gminsteps=0) failed in 6 of 7 operating points and gave wrong figures, a raised iteration limit left the fast corner without an offset, true gmin stepping alone fell back to source stepping, and nodesets on zq_ref's outputs or KLU did not help. A starting guess on zq_ref's mirror sources cleared the typical nominal run only, and dly and dq_rx alone also need gmin stepping at ff_n40C_1v89. None of these was built. With the resistor-loaded dq_rx every sample reached its operating point (90 of 90, 12 at ff by source stepping), but that receiver was taken out, and the row is listed as open.
+
+Two models of one read
+   The model bench counted read errors by DQS code analytically, shrinking the eye by the receive chain's 40 mV offset and failing on the boundary, while the plant that the logic trains on sampled bursts with no offset and passed on it. At ss_125C_1v71 the two passing runs differed, and nothing checked that the logic's code lay in the analytic run. The plant's read is now the only one. It shrinks the sampler's eye on both sides by the time that the rx_offset row's bound (40 mV) is worth at the pad core's read slew (1.37 to 1.50 V/ns, 0.043 to 0.047 UI), a sample on the boundary fails, and bit 0's late start and early end apply only where it follows the opposite level. The model bench counts its read errors with that read over 16 bursts of 8 PRBS7 bits, and it fails when the logic's chosen code lies outside the passing run.
+
+Typed-in plant parameters
+   The plant's typical and fast parameters were typed in from older model runs (the typical strobe delay 235 ps off the live one) and lacked bit 0's end, so the training trace and the good-calibration cases centred a read that no longer existed. The parameters of the three locked corners are generated by make plant from one run of the model bench into the plant file of the test cases, which names its generator and commit, and the model bench prints how far its live timing lies from that file. The case that cuts the eye at code 31 moved DQ 500 ps by hand; it now moves DQ until the middle of the file's typical passing run sits at code 31, and the fast case's second start waits for the middle of that corner's run instead of code 12.
