@@ -800,7 +800,8 @@ def stored_corner(corner):
 
 
 # the files that bear on the characterisation
-SOURCES = ("xschem", "spice", "benches", "model", "signoff", "Makefile")
+SOURCES = ("xschem", "spice", "benches", "model", "rtl", "tests/logic", "signoff/ginzq.toml", "signoff/ginzq.limits.toml",
+           "Makefile")
 
 
 def commit():

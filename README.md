@@ -100,7 +100,7 @@ The CPU of each bench in that run is below. It was read from /proc once a second
 | logic | 0.8 | | | |
 | zq_ref | 0.2 | 0.1 | 0.1 | 0.1 |
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the model's typed-in parameters, `make logic-trace` on commit 421d4ca, whose logic bench gives the same trace as ba9084d's) and doc/plots/channel_loss.png.
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the records of the `make plant` run named in its title) and doc/plots/channel_loss.png.
 
 ## Crossed corners
 
@@ -139,6 +139,7 @@ Other targets:
 | `make CORNER=ss_125C_1v71 lane` | the lane at another corner |
 | `make zcal` | the calibration bench on transistors |
 | `make logic`, `make logic-trace` | the logic bench in Icarus around the model, and its training plot |
+| `make plant` | the model bench at the three locked corners at once (PLANT_JOBS=3, about 10 min), writing the plant parameters of tests/cases/plant_corners.json and doc/plots/read_scan.png |
 | `make logic-synth` | a quick Yosys synthesis of the byte on sky130_fd_sc_hd (no placement) |
 | `make eye` | the write eye plot from the last slow-corner lane run |
 | `make crossed` | each block's shortest bench at the crossed corners of crossed/ginzq.toml, outside CI |
