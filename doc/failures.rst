@@ -184,7 +184,7 @@ Strobe loads after the sampler change
    The samplers gained two clock feedthrough capacitors to cancel their input kickback, and the strobe path's rise-fall difference rose to 25.5 and 28.9 ps at typical and the st-stb skew to 15.4 ps at the slow corner. st and stb carried equal loads, so the loads were not the cause. About 40 fF of feedthrough a side slowed stbuf's 6/3 um output inverters, whose weak PMOS made st rise about 20 ps later than it fell, and the 250 ps edges let the samplers' data-dependent kick move the crossings by 3 ps. At the slow corner stbuf's enable latch, set through three stacked 0.6 um NMOS, was still at 0.57 V when the first stb rise came, about 14 ps late. A 7 um output PMOS with a 1.2 um set stack met the rise-fall rows but left the skew at 11.6 ps at the slow corner. The built stages are 14/5 um behind 4/2 um, which gives edges of about 85 ps, a skew of 3.2 to 5.1 ps and a rise-fall difference of at most 18.3 ps at the locked corners. At ss_n40C_1v71 the skew is 10.5 ps (8.0 before), because the pass gate in front of the stb NOR pulls its node low more slowly than the inverter on the st side when cold. That case is listed as open.
 
 First strobe edge and bit 0 by stage
-   The model's read timing runs save the pad, the receiver input behind pad_esd, the receiver output and the delay line output of both paths, and the model bench prints the lateness of the first strobe rise and of bit 0's start and end at each stage, against the DRAM's ideal edges. At ss_125C_1v71 (schematic, make plant on commit @COMMIT@) they are, in ps against each stage's steady edges:
+   The model's read timing runs save the pad, the receiver input behind pad_esd, the receiver output and the delay line output of both paths, and the model bench prints the lateness of the first strobe rise and of bit 0's start and end at each stage, against the DRAM's ideal edges. At ss_125C_1v71 (schematic, make plant on commit c8bdcc8) they are, in ps against each stage's steady edges:
 
    .. list-table::
       :header-rows: 1

@@ -52,8 +52,9 @@ def corner_parameters(path=CORNERS_FILE):
     if not isinstance(corners, dict) or set(corners) != set(CORNER_NAMES):
         raise PlantError(f"{path} does not hold exactly the corners {', '.join(CORNER_NAMES)}")
     for short, name in CORNER_NAMES.items():
-        if corners[short].get("corner") != name:
-            raise PlantError(f"{path} holds {corners[short].get('corner')!r} as {short}, not {name}")
+        held = corners[short].get("corner") if isinstance(corners[short], dict) else corners[short]
+        if held != name:
+            raise PlantError(f"{path} holds {held!r} as {short}, not {name}")
         Plant(corners[short])
     return corners
 

@@ -273,7 +273,7 @@ def test_corner_file_must_be_whole(tmp_path):
     path = tmp_path / "plant.json"
     for change in (lambda d: d.pop("generator"), lambda d: d.pop("commit"), lambda d: d["corners"].pop("ff"),
                    lambda d: d["corners"]["ss"].update(corner="tt_025C_1v80"),
-                   lambda d: d["corners"]["tt"].pop("dq_ps")):
+                   lambda d: d["corners"]["tt"].pop("dq_ps"), lambda d: d["corners"].update(ff=[1, 2])):
         garbled = json.loads(json.dumps(stored))
         change(garbled)
         path.write_text(json.dumps(garbled))
