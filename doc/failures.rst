@@ -224,7 +224,7 @@ First strobe edge and bit 0 by stage
 
    The DQ path's delay line at code 0 instead of 5 (the DQ code is a register field) took bit 0's end as a 0 to -157.8 ps at the delay line output and gave 5 passing codes (6 to 10, 0.20 UI) against 4. The model's timing runs hold the gate open throughout, so the gate's placement does not enter these figures. The trained gate opens about 0.2 ns into the preamble at st, 1.0 ns before the first rise. No circuit was changed here. What remains lies in the line, in both receivers (R5-1, R5-2) and in the DQ path's delay line (R5-3). The read window is listed as open at the slow corner.
 
-   The same bench was run on a scratch merge of this model with the receiver of R5-1 (commit a3cd305) and the delay line of R5-3 (commit e173382) onto commit 8e430ef, at ss_125C_1v71 and tt_025C_1v80 (signoff sim signoff/ginzq.toml model). The receiver then adds 2 ps to the strobe's first rise and 3 ps to bit 0's early end, and the delay line 1 and 13 ps. Bit 0 ends 63 ps early at both corners, the first rise comes 72 and 76 ps late, and the read window is 10 codes of 31.6 ps at ss (0.51 UI) and 12 codes at tt (0.48 UI). What is left is mostly the line's own.
+   The same bench was run on a scratch merge of this model with the receiver of R5-1 (commit a3cd305) and the delay line of R5-3 (commit e173382) onto commit 8e430ef, at the three locked corners (signoff sim signoff/ginzq.toml model). The receiver then adds 2 ps to the strobe's first rise and 3 ps to bit 0's early end, and the delay line 1 and 13 ps. At ss and tt bit 0 ends 63 ps early and the first rise comes 72 and 76 ps late, and the read window is 10 codes of 31.6 ps at ss (0.51 UI), 12 codes at tt (0.48 UI) and 15 codes at ff (0.48 UI). What is left is mostly the line's own.
 
 Channel, model and benches
 --------------------------
