@@ -22,7 +22,7 @@ xpadp vddq 0 padp corep pad_esd
 xpadn vddq 0 padn coren pad_esd
 
 * strobe path as in the dqs path
-xrx vddq 0 corep coren en rxo dqs_rx
+xrx vddq 0 corep coren dbias en rxo rx
 vk4 k4 0 0
 vk3 k3 0 0
 vk2 k2 0 0
@@ -47,7 +47,7 @@ xpadq vddq 0 dqpad coreq pad_esd
 * dq receiver, samplers and both des4 on st and stb as in the read path
 * The dly copy of the dq path is left out to halve the cost of a run, so its delay at the fixed
 * code is taken from the strobe's own line (rxo to dlo) at that code.
-xrq vddq 0 coreq vref en dqd dq_rx
+xrq vddq 0 coreq vref dbias en dqd rx
 cw_dqd dqd 0 15f
 xsr vdd 0 dqd vref st sr srb sampler
 xsf vdd 0 dqd vref stb sf sfb sampler

@@ -264,7 +264,7 @@ def write_deck(env, codes, prbs):
     common(deck)
     deck.add(
         f"xtx vdd vddq 0 d0 d1 d2 d3 d4 d5 d6 d7 ck200 ck400 ck800 oe odt {SELECTS} pad_dq core_dq dq_tx",
-        "xrx vddq 0 core_dq vref en_rx rxd dq_rx",
+        "xrx vddq 0 core_dq vref dbias en_rx rxd rx",
         f"xch_dq pad_dq dram_dq {CHANNEL}",
         "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
     )

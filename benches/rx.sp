@@ -4,6 +4,12 @@ rx: receive chain from the pad, offset and overdrive
 
 vddq vddq 0 {vddq}
 vdd vdd 0 {vdd}
+* the dq receiver's own supply, for its current
+vddq_rx vddq_rx 0 {vddq}
+
+* zq_ref's operating point does not converge by direct Newton, and dynamic gmin stepping can overflow
+* a poly resistor's body expression and void the run, so source stepping follows the direct attempt
+.options gminsteps=0
 
 * vref from the board divider, as in the lane
 rvref_top vddq vref_board 1k
@@ -52,12 +58,13 @@ xrv_rx vref vref_rx sky130_fd_pr__res_generic_po w=1 l=10 mult=1
 xcv_rx vref_rx 0 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mult=1
 xrv_s vref vref_s sky130_fd_pr__res_generic_po w=1 l=10 mult=1
 xcv_s vref_s 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1
-xrx vddq 0 core vref_rx en_rx rxd dq_rx
+xrx vddq_rx 0 core vref_rx dbias en_rx rxd rx
 xdly vdd 0 rxd dbias q4 q3 q2 q1 q0 dqd dly
 xsr vdd 0 dqd vref_s st sr srb sampler
 xsf vdd 0 dqd vref_s stb sf sfb sampler
 xlr vdd 0 sr dnr dbr inverters
 xlf vdd 0 sf dnf dbf inverters
+cw_rxd rxd 0 10f
 cw_dqd dqd 0 15f
 cw_vref vref_rx 0 10f
 cw_vref_s vref_s 0 20f
@@ -114,6 +121,9 @@ destroy all
 * like, on either sampler; bits of 625 ps from 1 ns, ramps of 250 ps (150 ps 20-80 %) centred on the bit edges
 set errors = -1
 set missed = 0
+set supply_ua = -1
+set lone_low_ps = -1
+set lone_high_ps = -1
 if $mismatch lt 0.5
 alter @vdq[pwl] = [ 0 $hi_level 1500p $hi_level 1750p $down25 2125p $down25 2375p $hi_level
 + 3375p $hi_level 3625p $down25 4625p $down25 4875p $hi_level 5875p $hi_level
@@ -125,6 +135,36 @@ alter @vst[pulse] = [ 0 $vd $&first 50p 50p 575p 1.25n ]
 alter @vstb[pulse] = [ $vd 0 $&first 50p 50p 575p 1.25n ]
 let stop = 11.25n + $delay
 tran 5p $&stop 0 25p
+
+* receiver supply over the sixteen bits, and its own width of the first lone low and lone high bit
+meas tran supply avg i(vddq_rx) from=1n to=11n
+let supply_ua = -1e6*supply
+set supply_ua = $&supply_ua
+let edge = vector(7)
+let k = 0
+while k < 4
+  let tf = -1
+  let tr = -1
+  let crossing = k + 1
+  meas tran tf when v(rxd)=$hq fall=$&crossing
+  meas tran tr when v(rxd)=$hq rise=$&crossing
+  let edge[2*k] = tf
+  if k < 3
+    let edge[2*k + 1] = tr
+  end
+  let k = k + 1
+end
+* a lone bit that rxd misses shifts the crossings, so each width must lie within one bit
+let low_width = edge[1] - edge[0]
+let high_width = edge[6] - edge[5]
+if (low_width gt 0) * (low_width lt 625p) * (edge[0] gt 1.5n) * (edge[0] lt 3n + $delay) = 1
+  let lone_low_ps = 1e12*low_width
+  set lone_low_ps = $&lone_low_ps
+end
+if (high_width gt 0) * (high_width lt 625p) * (edge[5] gt 7n) * (edge[5] lt 8.5n + $delay) = 1
+  let lone_high_ps = 1e12*high_width
+  set lone_high_ps = $&lone_high_ps
+end
 let expect = vector(16)
 compose expect values 1 0 1 1 0 0 1 1 0 0 1 0 0 1 1 0
 let errors = 0
@@ -220,6 +260,21 @@ if $mismatch lt 0.5
     echo "overdrive_errors = $errors"
   else
     echo "rx: an overdrive decision was not measured"
+  end
+  if $supply_ua gt 0
+    echo "rx_supply_ua = $supply_ua"
+  else
+    echo "rx: the receiver's supply current was not measured"
+  end
+  if $lone_low_ps gt 0
+    echo "rxd_lone_low_ps = $lone_low_ps"
+  else
+    echo "rx: the lone low bit's width at rxd was not measured"
+  end
+  if $lone_high_ps gt 0
+    echo "rxd_lone_high_ps = $lone_high_ps"
+  else
+    echo "rx: the lone high bit's width at rxd was not measured"
   end
 end
 if bounded * (1 - $lost) = 1

@@ -9,7 +9,7 @@ xtrue vddq vss odt
 xcomp vddq vss odt
 + pu_sel7 pu_sel6 pu_sel5 pu_sel4 pu_sel3 pu_sel2 pu_sel1 pu_sel0
 + pd_sel7 pd_sel6 pd_sel5 pd_sel4 pd_sel3 pd_sel2 pd_sel1 pd_sel0 padb coreb term_pad
-xrx vddq vss core coreb en_rx rxo dqs_rx
+xrx vddq vss core coreb dbias en_rx rxo rx
 xdly vdd vss rxo dbias code4 code3 code2 code1 code0 dqsd dly
 
 * gate word, one bit a ui, on the clock phases of the dq write serialiser
