@@ -7,10 +7,6 @@ vdd vdd 0 {vdd}
 * the dq receiver's own supply, for its current
 vddq_rx vddq_rx 0 {vddq}
 
-* zq_ref's operating point does not converge by direct Newton, and dynamic gmin stepping can overflow
-* a poly resistor's body expression and void the run, so source stepping follows the direct attempt
-.options gminsteps=0
-
 * vref from the board divider, as in the lane
 rvref_top vddq vref_board 1k
 rvref_bottom vref_board 0 1k
@@ -96,6 +92,12 @@ let hd = vd/2
 let mismatch = v(mm)
 set mismatch = $&mismatch
 set hq = $&hq
+* An operating point that ngspice completes by a short transient leaves the board's 100 nF
+* reference capacitor part charged, so every analysis checks the divider level and voids the run.
+set op_bad = 0
+if abs(v(vref_board) - $hq) gt 1m
+  set op_bad = 1
+end
 set hd = $&hd
 set vd = $&vd
 set hi_level = $&hi_level
@@ -107,6 +109,9 @@ destroy all
 * path delay, pad to sampler input, on full-swing edges
 alter @vdq[pwl] = [ 0 $lo_level 375p $lo_level 625p $hi_level 1625p $hi_level 1875p $lo_level 9n $lo_level ]
 tran 5p 5n 0 25p
+if abs(v(vref_board)[0] - $hq) gt 1m
+  set op_bad = 1
+end
 meas tran pad_rise when v(pad)=$hq rise=1
 meas tran pad_fall when v(pad)=$hq fall=1
 meas tran dqd_rise when v(dqd)=$hd rise=1
@@ -135,6 +140,9 @@ alter @vst[pulse] = [ 0 $vd $&first 50p 50p 575p 1.25n ]
 alter @vstb[pulse] = [ $vd 0 $&first 50p 50p 575p 1.25n ]
 let stop = 11.25n + $delay
 tran 5p $&stop 0 25p
+if abs(v(vref_board)[0] - $hq) gt 1m
+  set op_bad = 1
+end
 
 * receiver supply over the sixteen bits, and its own width of the first lone low and lone high bit
 meas tran supply avg i(vddq_rx) from=1n to=11n
@@ -214,6 +222,9 @@ while step < 5
   alter @vst[pulse] = [ 0 $vd $&strobe 50p 50p 575p 1.25n ]
   alter @vstb[pulse] = [ $vd 0 $&strobe 50p 50p 575p 1.25n ]
   tran 5p $&stop 0 25p
+  if abs(v(vref_board)[0] - $hq) gt 1m
+    set op_bad = 1
+  end
   let decision_a = -1
   let decision_b = -1
   meas tran decision_a find v(sr) at=$&read_a
@@ -253,37 +264,41 @@ end
 let hysteresis_mv = up_mv - down_mv
 let delay_ps = 1e12*$delay
 let skew_ps = 1e12*$skew
-echo "dq_path_ps = $&delay_ps"
-echo "dq_path_skew_ps = $&skew_ps"
-if $mismatch lt 0.5
-  if $missed = 0
-    echo "overdrive_errors = $errors"
-  else
-    echo "rx: an overdrive decision was not measured"
-  end
-  if $supply_ua gt 0
-    echo "rx_supply_ua = $supply_ua"
-  else
-    echo "rx: the receiver's supply current was not measured"
-  end
-  if $lone_low_ps gt 0
-    echo "rxd_lone_low_ps = $lone_low_ps"
-  else
-    echo "rx: the lone low bit's width at rxd was not measured"
-  end
-  if $lone_high_ps gt 0
-    echo "rxd_lone_high_ps = $lone_high_ps"
-  else
-    echo "rx: the lone high bit's width at rxd was not measured"
-  end
-end
-if bounded * (1 - $lost) = 1
-  echo "flip_up_mv = $&up_mv"
-  echo "flip_down_mv = $&down_mv"
-  echo "hysteresis_mv = $&hysteresis_mv"
-  echo "offset_mv = $&worse_mv"
+if $op_bad = 1
+  echo "rx: an operating point left vref off the divider level, so no figure is printed"
 else
-  echo "rx: a flip point lies outside +-32 mV or was not measured, so no offset is printed"
+  echo "dq_path_ps = $&delay_ps"
+  echo "dq_path_skew_ps = $&skew_ps"
+  if $mismatch lt 0.5
+    if $missed = 0
+      echo "overdrive_errors = $errors"
+    else
+      echo "rx: an overdrive decision was not measured"
+    end
+    if $supply_ua gt 0
+      echo "rx_supply_ua = $supply_ua"
+    else
+      echo "rx: the receiver's supply current was not measured"
+    end
+    if $lone_low_ps gt 0
+      echo "rxd_lone_low_ps = $lone_low_ps"
+    else
+      echo "rx: the lone low bit's width at rxd was not measured"
+    end
+    if $lone_high_ps gt 0
+      echo "rxd_lone_high_ps = $lone_high_ps"
+    else
+      echo "rx: the lone high bit's width at rxd was not measured"
+    end
+  end
+  if bounded * (1 - $lost) = 1
+    echo "flip_up_mv = $&up_mv"
+    echo "flip_down_mv = $&down_mv"
+    echo "hysteresis_mv = $&hysteresis_mv"
+    echo "offset_mv = $&worse_mv"
+  else
+    echo "rx: a flip point lies outside +-32 mV or was not measured, so no offset is printed"
+  end
 end
 .endc
 .end
