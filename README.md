@@ -10,9 +10,9 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
          ckbuf(200/400/800) ┘  ▲ pu_sel pd_sel oe odt      │                               34 Ω driver, real edges
  zcal_ctrl ◄─ zcal_cmp ×2 ◄─ zcal_pu / zcal_pd ◄─ zq_ref ◄─ ZQ pin ── 15 kΩ (bench)
                                                      └─ dbias ───────────────────┐
- FIFO ◄─ des4 ×2 ◄─ sampler ×2 ◄─ dly (DQ code) ◄─ dq_rx ◄─ pad_esd core  (VREF) │
+ FIFO ◄─ des4 ×2 ◄─ sampler ×2 ◄─ dly (DQ code) ◄─ rx ◄─ pad_esd core  (VREF)    │
  (200 MHz)   ▲           ▲ st, stb                                               │
-             └───── stbuf ◄─ dly (32 codes) ◄─ dqs_rx ◄─ DQS/DQS# pads (drv in ODT)
+             └───── stbuf ◄─ dly (32 codes) ◄─ rx ◄─ DQS/DQS# pads (drv in ODT)
  gate word ─► ser8 ──────┘ (opens in the preamble, closes itself after the fourth falling edge)
 ```
 
