@@ -78,9 +78,9 @@ rmm mm 0 1meg
 
 .control
 set num_threads=1
-op
-let vq = v(vddq)
-let vd = v(vdd)
+* levels from the sources themselves, so no operating point is solved before the transients
+let vq = @vddq[dc]
+let vd = @vdd[dc]
 * the DRAM's 34 ohm against the 60 ohm ODT at vtt
 let hq = vq/2
 let full = hq*60/94
@@ -89,15 +89,12 @@ let lo_level = hq - full
 let up25 = hq + 0.025
 let down25 = hq - 0.025
 let hd = vd/2
-let mismatch = v(mm)
+let mismatch = @vmm[dc]
 set mismatch = $&mismatch
 set hq = $&hq
 * An operating point that ngspice completes by a short transient leaves the board's 100 nF
-* reference capacitor part charged, so every analysis checks the divider level and voids the run.
+* reference capacitor part charged, so every transient checks the divider level and voids the run.
 set op_bad = 0
-if abs(v(vref_board) - $hq) gt 1m
-  set op_bad = 1
-end
 set hd = $&hd
 set vd = $&vd
 set hi_level = $&hi_level
