@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, and R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, and R5-1 to R5-11 from the review of the lane at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,13 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - Not fixed. Three resistor-loaded limiting stages and a mirror stage to CMOS read 0 errors at tt and ff and 2 at ss, but moved the strobe path's rise-fall difference at ff_n40C_1v89 past its row, so the first dq_rx stays and the row is listed as open.
      - rx_overdrive, dqs_rise_fall_code0, signoff/pending
+   * - R5-1
+     - At ss_n40C_1v71 the strobe receiver's first stage swung 0.71 to 1.02 V for a 300 mV strobe and gave no edge, and the DQ receiver did the same, so rx and dqs_delay had no figure there. Both were self-biased complementary pairs with a series enable, three devices high on each side.
+     - Serious
+     - One receiver cell, rx, for DQ and DQS: an LVT NMOS pair with poly loads and a tail mirrored from dbias, the enable on the mirror gate, a second stage, and two equal mirror stages with swapped inputs to CMOS. At that corner the pair leaves its tail 0.14 V against a saturation voltage of 0.11 V.
+     - rx and dqs_delay at ss_n40C_1v71 and ff_125C_1v71, rx_offset, rx_supply_current, every dqs row
+   * - R5-2
+     - At ff_125C_1v71 the strobe path's rise-fall difference was 32 to 35 ps against 20 ps, 28.5 ps of it the strobe receiver's duty cycle. Its bias node was its own output, its output was single-ended, and its output inverter's trip point did not track the pair.
+     - Serious
+     - rx's bias is a constant current, both conversion stages drive equal NAND gates joined by a cross-coupled inverter pair, so each output edge averages both stages. The DQ and DQS instances carry the same load (10 fF of wire into a dly input).
+     - dqs_rise_fall_code0 and dqs_rise_fall_code31 at the locked and crossed corners

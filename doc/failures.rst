@@ -152,10 +152,10 @@ Receiver offset as a duty-cycle trim
    The 1.6:1 input pair made an idle pair read low, and a skewed inverter trimmed the duty cycle back. The trim held only at typical (65 ps of rise-fall difference at the slow corner). A symmetric pair behind the old skewed inverter gave +50 and +73 ps. Both were removed, and the first inverter (1.45/1.55 um) trips at the balance level.
 
 Strobe receivers at the slow cold corner
-   At ss_n40C_1v71 dqs_rx's first stage swings only 0.71 to 1.02 V for a 300 mV strobe and its second edge never comes, so the delay bench has no figures there. The receivers before the R3-2 change failed the same way, and dq_rx shares the problem. The receivers need more gain at that corner, and the case is listed as open.
+   At ss_n40C_1v71 dqs_rx's first stage swings only 0.71 to 1.02 V for a 300 mV strobe and its second edge never comes, so the delay bench has no figures there. The receivers before the R3-2 change failed the same way, and dq_rx shares the problem. Both self-biased complementary pairs stack three devices on each side, and at a 0.855 V common mode the NMOS half leaves about 5 mV for its tail and enable. Both receivers were replaced by rx (see One receiver cell).
 
 Receiver duty cycle at the fast hot corner
-   The symmetric dqs_rx gives 28.5 ps of duty-cycle error at ff_125C_1v71, so the strobe path's rise-fall difference is 31 ps there against 20 ps. It is listed as open.
+   The symmetric dqs_rx gives 28.5 ps of duty-cycle error at ff_125C_1v71, so the strobe path's rise-fall difference is 31 ps there against 20 ps. dqs_rx was replaced by rx (see One receiver cell).
 
 stbuf counter on the wrong edge
    The counter's clock phases were swapped, so it armed a UI early and the gate tried to close at the third fall, where a race reopened it. The counter is clocked from stb through one inverter, so it advances on stb's falling edges.
@@ -182,6 +182,24 @@ First read bit after the preamble
 
 Strobe loads after the sampler change
    The samplers gained two clock feedthrough capacitors to cancel their input kickback, and the strobe path's rise-fall difference rose to 25.5 and 28.9 ps at typical and the st-stb skew to 15.4 ps at the slow corner. st and stb carried equal loads, so the loads were not the cause. About 40 fF of feedthrough a side slowed stbuf's 6/3 um output inverters, whose weak PMOS made st rise about 20 ps later than it fell, and the 250 ps edges let the samplers' data-dependent kick move the crossings by 3 ps. At the slow corner stbuf's enable latch, set through three stacked 0.6 um NMOS, was still at 0.57 V when the first stb rise came, about 14 ps late. A 7 um output PMOS with a 1.2 um set stack met the rise-fall rows but left the skew at 11.6 ps at the slow corner. The built stages are 14/5 um behind 4/2 um, which gives edges of about 85 ps, a skew of 3.2 to 5.1 ps and a rise-fall difference of at most 18.3 ps at the locked corners. At ss_n40C_1v71 the skew is 10.5 ps (8.0 before), because the pass gate in front of the stb NOR pulls its node low more slowly than the inverter on the st side when cold. That case is listed as open.
+
+One receiver cell
+   rx replaces dq_rx and dqs_rx: an LVT NMOS pair with poly loads and a tail mirrored from dbias, a second NMOS stage with poly loads, two equal mirror stages with swapped inputs, a NAND on each mirror output with a cross-coupled inverter pair between them, and an output inverter. The enable switches the mirror gate. The failures below were met on the way, on a clean-source test deck (pads, zq_ref's dbias and a dly-input load) unless a bench is named.
+
+Mirror output into an inverter off centre
+   The first conversion took one mirror stage's output through a 2/1 um inverter, which gave -44 ps of duty-cycle error at typical on a 300 mV strobe. A mirror output swings from the tail node (0.35 to 0.46 V) to VDDQ, and the inverter tripped well below the middle, so one input edge waited on the slow end of the fall. Cross-coupled 1/0.5 um inverters between the two stages' gate outputs and a 5/2 um first gate, which trips at mid-swing, bring the cell's own error to -9 to +5 ps at the five corners of the deck.
+
+Disabling by pulling a mirror output low
+   With the tails off, the second stage's loads hold the mirror pairs' gates at VDDQ, so a pull-down on a mirror output drew 150 to 600 uA through the pair and the mirror PMOS, and with both outputs low the cross-coupled inverters fought and left out undefined at two corners. The disabled cell now pulls the other stage's output high, which has no path to VSS, and a NAND on en forces the first gate's output high, so out is low and the cell draws under 2 uA.
+
+Bias and mirror headroom at the slow cold corner
+   The first bias copy used dly's 8 um PMOS diode. At ss_n40C_1v71 that left the copy of the dbias diode with 0.34 V across it, in triode, and the tails at 314 uA against 480 uA. The mirror pairs had 0.09 V across them, because the second stage's common mode sat at 1.46 V while the PMOS diode took 1.16 V. A 16 um diode, 8 um tail units and a 0.27 V drop shared above the second stage's loads (RCM) put every device in saturation there. The cell's duty-cycle error at that corner fell from 16 to 5 ps and a lone 25 mV bit leaves it 330 ps wide instead of 246 ps.
+
+Wider pairs for more gain
+   A 60 um input pair, or a 12 to 16 um second pair, raised the gain but loaded the stage before, so a lone 25 mV bit came out narrower (214 ps at ss with the 16 um second pair) or not at all. A sixty-point grid of tail currents, loads and widths at ss widened the lone bits by at most 10 ps for 6 % more current, so the 20 and 6 um pairs stay.
+
+Receiver operating point through a short transient
+   With source stepping in place of gmin stepping (gminsteps=0), the rx bench at ff_n40C_1v89 failed its source stepping, and ngspice completed the operating point with its 10 us transient. That left the board's 100 nF VREF capacitor at 0.80 V instead of 0.945 V, so the offset bisection read high even at -32 mV and the DQ path's rise-fall difference read -98 ps instead of -42 ps, with no error printed. zq_ref alone does not converge by direct Newton at any of the five corners, so the bench keeps ngspice's default sequence, takes its levels from the sources instead of a standalone operating point (whose failure voided 7 of 30 samples at ff), and voids a run whose VREF is more than 1 mV off at the start of any transient.
 
 Channel, model and benches
 --------------------------

@@ -262,18 +262,18 @@ C {lab_pin.sym} 1800 1000 0 0 {name=l180 lab=za}
 C {lab_pin.sym} 1840 970 0 1 {name=l181 lab=zb}
 C {lab_pin.sym} 1840 1030 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 1840 1000 0 1 {name=l183 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPO W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPO W=4.4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l184 lab=za}
 C {lab_pin.sym} 20 1170 0 1 {name=l185 lab=vddq}
 C {lab_pin.sym} 20 1230 0 1 {name=l186 lab=out}
 C {lab_pin.sym} 20 1200 0 1 {name=l187 lab=vddq}
-T {drives dly input and wire} 40 1240 0 0 0.2 0.2 {}
+T {p 4.4 n 2: rise and fall into the dly input} 40 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MNO W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 1200 0 0 {name=l188 lab=za}
 C {lab_pin.sym} 280 1170 0 1 {name=l189 lab=out}
 C {lab_pin.sym} 280 1230 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 280 1200 0 1 {name=l191 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MPD W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MPD W=4.4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1200 0 0 {name=l192 lab=zb}
 C {lab_pin.sym} 540 1170 0 1 {name=l193 lab=vddq}
 C {lab_pin.sym} 540 1230 0 1 {name=l194 lab=zd}
