@@ -297,4 +297,4 @@ T {stage 1: lvt vgs 0.72 V at 170 uA leaves s1 at 0.14 V, tail vdsat 0.11 V; a r
 T {stage 1 loads: 170 uA in 1.7 k, o1 at 1.40 V} -400 1720 0 0 0.2 0.2 {}
 T {stage 2: 1.40 - 0.96 V vgs leaves s2 at 0.44 V; RCM and loads drop 0.54 V, o2 at 1.17 V} -400 1740 0 0 0.2 0.2 {}
 T {mirror stages: 1.17 - 0.93 V vgs leaves s3 at 0.24 V; pmos diode vsg 1.15 V puts da at 0.55 V, pair vds 0.30 V against vdsat 0.10 V} -400 1760 0 0 0.2 0.2 {}
-T {supply: about 1.1 mA at ss and 1.4 mA at ff, mostly the tails (8 + 6 + 3 + 3 copies of about 55 uA) and the bias branches} -400 1780 0 0 0.2 0.2 {}
+T {supply: 1.03 to 1.32 mA over the corners, mostly the tails (8 + 6 + 3 + 3 copies of about 55 uA) and the bias branches} -400 1780 0 0 0.2 0.2 {}
