@@ -16,6 +16,7 @@ xsr vdd vss dqd vref_s st sr srb sampler
 xsf vdd vss dqd vref_s stb sf sfb sampler
 xdr vdd vss sr st rst qr3 qr2 qr1 qr0 ck4r des4
 xdf vdd vss sf stb rst qf3 qf2 qf1 qf0 ck4f des4
+* the receiver's output wire equals the strobe path's, so DQ and DQS delays track
 cw_rxd rxd vss 10f
 cw_dqd dqd vss 15f
 cw_vref vref_rx vss 10f
