@@ -43,13 +43,13 @@ C {lab_pin.sym} 1280 0 0 0 {name=l21 lab=ng}
 C {lab_pin.sym} 1320 -30 0 1 {name=l22 lab=pb}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
-T {w l: copy of the dbias diode, 60 uA} 1340 40 0 0 0.2 0.2 {}
+T {w l: copy of the dbias diode, 60 uA; ss cold: vds 0.41 V, vdsat 0.31 V} 1340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MPR W=16 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 0 0 0 {name=l25 lab=pb}
 C {lab_pin.sym} 1580 -30 0 1 {name=l26 lab=vddq}
 C {lab_pin.sym} 1580 30 0 1 {name=l27 lab=pb}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 lab=vddq}
-T {w: 16 keeps MNR saturated at ss cold} 1600 40 0 0 0.2 0.2 {}
+T {w 16: vsg 1.30 V at ss cold leaves MNR saturated} 1600 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 0 0 0 {name=MPU W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 0 0 0 {name=l29 lab=en}
 C {lab_pin.sym} 1840 -30 0 1 {name=l30 lab=vddq}
@@ -82,13 +82,13 @@ C {lab_pin.sym} 1280 200 0 0 {name=l49 lab=nb}
 C {lab_pin.sym} 1320 170 0 1 {name=l50 lab=s1}
 C {lab_pin.sym} 1320 230 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1320 200 0 1 {name=l52 lab=vss}
-T {m 8: 340 to 450 uA} 1340 240 0 0 0.2 0.2 {}
+T {m 8: 340 to 450 uA; ss cold vds 0.14 V, vdsat 0.11 V} 1340 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 200 0 0 {name=M1 W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1540 200 0 0 {name=l53 lab=inp}
 C {lab_pin.sym} 1580 170 0 1 {name=l54 lab=o1n}
 C {lab_pin.sym} 1580 230 0 1 {name=l55 lab=s1}
 C {lab_pin.sym} 1580 200 0 1 {name=l56 lab=vss}
-T {lvt: regular pair leaves the tail no headroom} 1600 240 0 0 0.2 0.2 {}
+T {lvt: ss cold vgs 0.72 V at 170 uA, s1 at 0.14 V; regular needs 0.95 V} 1600 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 200 0 0 {name=M2 W=20 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 200 0 0 {name=l57 lab=inn}
 C {lab_pin.sym} 1840 170 0 1 {name=l58 lab=o1p}
@@ -99,7 +99,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R1A W=1.41 L=6 model=res_high_p
 C {lab_pin.sym} 0 370 0 1 {name=l61 lab=vddq}
 C {lab_pin.sym} 0 430 0 1 {name=l62 lab=o1n}
 C {lab_pin.sym} -20 400 0 0 {name=l63 lab=vss}
-T {1.7 k: 0.3 V drop, 50 ps pole} 40 440 0 0 0.2 0.2 {}
+T {1.7 k: 0.3 V drop, o1 at 1.40 V at ss cold} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 260 400 0 0 {name=R1B W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 260 370 0 1 {name=l64 lab=vddq}
 C {lab_pin.sym} 260 430 0 1 {name=l65 lab=o1p}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 760 400 0 0 {name=l71 lab=o1p}
 C {lab_pin.sym} 800 370 0 1 {name=l72 lab=o2n}
 C {lab_pin.sym} 800 430 0 1 {name=l73 lab=s2}
 C {lab_pin.sym} 800 400 0 1 {name=l74 lab=vss}
-T {w 6: wider loads stage 1 more than it gains} 820 440 0 0 0.2 0.2 {}
+T {w 6: wider loads stage 1 more than it gains; ss cold s2 at 0.44 V} 820 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M4 W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 400 0 0 {name=l75 lab=o1n}
 C {lab_pin.sym} 1060 370 0 1 {name=l76 lab=o2p}
@@ -125,7 +125,7 @@ C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=RCM W=1.41 L=2.5 model=res_h
 C {lab_pin.sym} 1300 370 0 1 {name=l79 lab=vddq}
 C {lab_pin.sym} 1300 430 0 1 {name=l80 lab=t2}
 C {lab_pin.sym} 1280 400 0 0 {name=l81 lab=vss}
-T {drops the common mode so the mirror pairs saturate} 1340 440 0 0 0.2 0.2 {}
+T {0.27 V shared drop: o2 at 1.17 V at ss cold, so the mirror pairs saturate} 1340 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 400 0 0 {name=R2A W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1560 370 0 1 {name=l82 lab=t2}
 C {lab_pin.sym} 1560 430 0 1 {name=l83 lab=o2n}
@@ -139,7 +139,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l88 lab=nb}
 C {lab_pin.sym} 20 570 0 1 {name=l89 lab=s3}
 C {lab_pin.sym} 20 630 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l91 lab=vss}
-T {m 3} 40 640 0 0 0.2 0.2 {}
+T {m 3; ss cold s3 at 0.24 V, vdsat 0.11 V} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 600 0 0 {name=l92 lab=o2p}
 C {lab_pin.sym} 280 570 0 1 {name=l93 lab=da}
@@ -155,6 +155,7 @@ C {lab_pin.sym} 760 600 0 0 {name=l100 lab=da}
 C {lab_pin.sym} 800 570 0 1 {name=l101 lab=vddq}
 C {lab_pin.sym} 800 630 0 1 {name=l102 lab=da}
 C {lab_pin.sym} 800 600 0 1 {name=l103 lab=vddq}
+T {ss cold vsg 1.15 V: da 0.55 V, pair vds 0.30 V} 820 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MP6 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 600 0 0 {name=l104 lab=da}
 C {lab_pin.sym} 1060 570 0 1 {name=l105 lab=vddq}
@@ -291,10 +292,5 @@ T {wire} 1080 1240 0 0 0.2 0.2 {}
 T {first stage: lvt nmos pair, poly loads, tail mirrored from dbias; second stage: nmos pair, poly loads} -400 1600 0 0 0.2 0.2 {}
 T {conversion: two equal mirror stages with swapped inputs, cross-coupled inverters on their nand outputs, so both output edges take the same path} -400 1620 0 0 0.2 0.2 {}
 T {enable on the mirror gate: off, ng and nb at vss, pb at vddq, yb high, za high, out low, no current} -400 1640 0 0 0.2 0.2 {}
-T {headroom at ss, -40 C, 1.71 V, inputs at 0.855 V (schematic op):} -400 1660 0 0 0.2 0.2 {}
-T {bias: dbias 1.08 V, MNR vds 0.41 V against vdsat 0.31 V, MPR vsg 1.30 V} -400 1680 0 0 0.2 0.2 {}
-T {stage 1: lvt vgs 0.72 V at 170 uA leaves s1 at 0.14 V, tail vdsat 0.11 V; a regular pair needs vgs 0.95 V and leaves none} -400 1700 0 0 0.2 0.2 {}
-T {stage 1 loads: 170 uA in 1.7 k, o1 at 1.40 V} -400 1720 0 0 0.2 0.2 {}
-T {stage 2: 1.40 - 0.96 V vgs leaves s2 at 0.44 V; RCM and loads drop 0.54 V, o2 at 1.17 V} -400 1740 0 0 0.2 0.2 {}
-T {mirror stages: 1.17 - 0.93 V vgs leaves s3 at 0.24 V; pmos diode vsg 1.15 V puts da at 0.55 V, pair vds 0.30 V against vdsat 0.10 V} -400 1760 0 0 0.2 0.2 {}
-T {supply: 1.03 to 1.32 mA over the corners, mostly the tails (8 + 6 + 3 + 3 copies of about 55 uA) and the bias branches} -400 1780 0 0 0.2 0.2 {}
+T {headroom figures beside the devices: ss, -40 C, 1.71 V, inputs at 0.855 V, schematic operating point} -400 1660 0 0 0.2 0.2 {}
+T {supply: 1.03 to 1.32 mA over the corners, mostly the tails (8 + 6 + 3 + 3 copies of about 55 uA) and the bias branches} -400 1680 0 0 0.2 0.2 {}
