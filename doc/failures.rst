@@ -201,7 +201,7 @@ Wider pairs for more gain
    A 60 um input pair, or a 12 to 16 um second pair, raised the gain but loaded the stage before, so a lone 25 mV bit came out narrower (214 ps at ss with the 16 um second pair) or not at all. A sixty-point grid of tail currents, loads and widths at ss widened the lone bits by at most 10 ps for 6 % more current, so the 20 and 6 um pairs stay.
 
 Strobe path at the slow cold corner with rx
-   With a 4/2 um output inverter rx gave the strobe path a rise-fall difference of 16.2 ps at code 0 and 20.2 ps at code 31 at ss_n40C_1v71. rx itself contributed 1.6 ps there, dly -2.9 and 3.7 ps, and stbuf 17.5 and 14.7 ps (the same cold pass gate as in Capture errors at the slow cold corner). A 4.4 um output PMOS moves rx's own rise-less-fall by about -5 ps at every corner, which gives 7.8 and 13.6 ps at that corner and keeps the other corners within the rows. A 5 um PMOS moved it by -10 to -13 ps on the test deck, too far at the fast cold corner.
+   With a 4/2 um output inverter rx gave the strobe path a rise-fall difference of 16.2 ps at code 0 and 20.2 ps at code 31 at ss_n40C_1v71. rx itself contributed 1.6 ps there, dly -2.9 and 3.7 ps, and stbuf 17.5 and 14.7 ps (the same cold pass gate as in Capture errors at the slow cold corner). A 4.4 um output PMOS moves rx's own rise-less-fall by about -5 ps at every corner, which gives 7.8 and 13.6 ps at that corner. rx's own rise-less-fall in the delay bench is then -2.3 to -14.7 ps over the locked and crossed fast and slow corners, and the path's rise-fall difference at most 14.2 ps. A 5 um PMOS moved it by -10 to -13 ps on the test deck, too far at the fast cold corner.
 
 Receiver operating point through a short transient
    With source stepping in place of gmin stepping (gminsteps=0), the rx bench at ff_n40C_1v89 failed its source stepping, and ngspice completed the operating point with its 10 us transient. That left the board's 100 nF VREF capacitor at 0.80 V instead of 0.945 V, so the offset bisection read high even at -32 mV and the DQ path's rise-fall difference read -98 ps instead of -42 ps, with no error printed. zq_ref alone does not converge by direct Newton at any of the five corners, so the bench keeps ngspice's default sequence, takes its levels from the sources instead of a standalone operating point (whose failure voided 7 of 30 samples at ff), and voids a run whose VREF is more than 1 mV off at the start of any transient.
