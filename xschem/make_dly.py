@@ -10,26 +10,27 @@ AREAS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0
          'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
 
 BUFFERS = 8
-PAIRS = 1
 
 # starved inverter
-SOURCE_P = dict(w=8, l=0.5, m=24)
-SOURCE_N = dict(w=4, l=0.5, m=24)
+SOURCE_P = dict(w=8, l=0.5, m=32)
+SOURCE_N = dict(w=4, l=0.5, m=32)
 SWITCH_P = dict(w=6, l=0.15)
-SWITCH_N = dict(w=2.5, l=0.15)
+SWITCH_N = dict(w=3, l=0.15)
 
 # restoring inverter
-RESTORE_P = dict(w=5, l=0.15)
+RESTORE_P = dict(w=4, l=0.15)
 RESTORE_N = dict(w=2, l=0.15)
 OUTPUT_MULT = 3
 
 # switched gate load
-LOAD = dict(w=1.4, l=1.2)
-LOAD_NOTE = "w l: one load on both nodes of a buffer is a 20 ps step at ff, for 600 ps of range"
+LOAD = dict(w=1.6, l=1.2)
+LOAD_NOTE = "w l: one load on both nodes of a buffer is a 20 ps step at ff, for 620 ps of range"
+RESTORE_NOTE = ("w: p only twice n puts the trip under mid-rail at ss, where it keeps a short pulse wide; "
+                "the output copy has the same ratio")
 
 # load switch drivers
-DRIVE_P = dict(w=1, l=0.15)
-DRIVE_N = dict(w=2, l=0.15)
+DRIVE_P = dict(w=2, l=0.15)
+DRIVE_N = dict(w=6, l=0.15)
 SHARED_N = dict(w=8, l=0.15)
 
 
@@ -141,33 +142,31 @@ def write(path):
     # the next buffer a sharp edge, so a short pulse meets at most two slow nodes in a row; it sees a
     # rising node in even buffers and a falling one in odd buffers, so its threshold error cancels.
     node = "in"
-    stage = 0
     for b in range(BUFFERS):
-        for pair in range(PAIRS):
-            for half in range(2):
-                out = f"x{stage + 1}"
-                first = stage == 0
-                sheet.pmos(f"MPB{stage}", f"pu{stage}", "pbias", "vdd", SOURCE_P,
-                           note="m: 24 copies of 60 uA, so that the base stage is fast enough for a 250 ps pulse" if first else None)
-                sheet.pmos(f"MPS{stage}", out, node, f"pu{stage}", SWITCH_P,
-                           note="w: small drop at the starved current, little gate load on the stage before" if first else None)
-                sheet.nmos(f"MNS{stage}", out, node, f"pd{stage}", SWITCH_N)
-                sheet.nmos(f"MNB{stage}", f"pd{stage}", "nbias", "vss", SOURCE_N)
-                sheet.cap(f"CW{stage}", out, "vss", "1f", note="wire")
-                loads = [("q2", 2), ("q1", 1)] + ([(f"r{b}", 1)] if b < BUFFERS - 1 else [])
-                for net, m in loads:
-                    sheet.nmos(f"MC{stage}_{net}", f"u{net}", out, f"u{net}", LOAD, m=m,
-                               note=LOAD_NOTE if first and net == "r0" else None)
-                node = out
-                stage += 1
-            index = b * PAIRS + pair
-            last = index == BUFFERS * PAIRS - 1
-            restored = "out" if last else f"y{index}"
-            inverter(sheet, f"Y{index}", restored, node, RESTORE_P, RESTORE_N, m=OUTPUT_MULT if last else 1,
-                     note="w: trip near mid-rail; the output copy has the same ratio" if index == 0 else None)
-            if not last:
-                sheet.cap(f"CY{index}", restored, "vss", "1f", note="wire")
-            node = restored
+        for half in range(2):
+            stage = 2 * b + half
+            out = f"x{stage + 1}"
+            first = stage == 0
+            sheet.pmos(f"MPB{stage}", f"pu{stage}", "pbias", "vdd", SOURCE_P,
+                       note="m: 32 copies of 60 uA, so that the unloaded stage passes a 250 ps pulse" if first else None)
+            sheet.pmos(f"MPS{stage}", out, node, f"pu{stage}", SWITCH_P,
+                       note="w: small drop at the starved current, little gate load on the stage before" if first else None)
+            sheet.nmos(f"MNS{stage}", out, node, f"pd{stage}", SWITCH_N,
+                       note="w: 3 rather than 2.5 keeps 93 % of a 250 ps pulse at code 5 at ss, not 87 %" if first else None)
+            sheet.nmos(f"MNB{stage}", f"pd{stage}", "nbias", "vss", SOURCE_N)
+            sheet.cap(f"CW{stage}", out, "vss", "1f", note="wire")
+            loads = [("q2", 2), ("q1", 1)] + ([(f"r{b}", 1)] if b < BUFFERS - 1 else [])
+            for net, m in loads:
+                sheet.nmos(f"MC{stage}_{net}", f"u{net}", out, f"u{net}", LOAD, m=m,
+                           note=LOAD_NOTE if first and net == "r0" else None)
+            node = out
+        last = b == BUFFERS - 1
+        restored = "out" if last else f"y{b}"
+        inverter(sheet, f"Y{b}", restored, node, RESTORE_P, RESTORE_N, m=OUTPUT_MULT if last else 1,
+                 note=RESTORE_NOTE if b == 0 else None)
+        if not last:
+            sheet.cap(f"CY{b}", restored, "vss", "1f", note="wire")
+        node = restored
 
     # decode
     # Code k = 8q + r puts q loads on every buffer and one more on buffers 0 to r - 1, so no node
