@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, and R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, and R5-n from the review of the lane at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,13 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - Not fixed. Three resistor-loaded limiting stages and a mirror stage to CMOS read 0 errors at tt and ff and 2 at ss, but moved the strobe path's rise-fall difference at ff_n40C_1v89 past its row, so the first dq_rx stays and the row is listed as open.
      - rx_overdrive, dqs_rise_fall_code0, signoff/pending
+   * - R5-3
+     - At ss_125C_1v71 a data pulse under about 300 ps was lost in the DQ path's dly copy at code 5, which gave rx_overdrive 4 errors in 16. The thermometer decode put four loads on both nodes of buffer 0 before buffer 1 took one, and a starved node with four loads ramped for about 200 ps.
+     - Serious
+     - Code k = 8q + r puts q loads on every buffer and one more on buffers 0 to r - 1, a plain inverter follows each loaded pair, and the sources carry 32 x 60 uA. Identical loads are one instance with m, 170 devices instead of 438. A lone 250 ps pulse keeps 95 % of its width at code 5 at ss and 103 % at ff, but at code 31 it is lost at tt and ss and keeps 88 % at ff, so that row is listed as open.
+     - dqs_short_pulse, dqs_max_step, dqs_monotonic, dqs_range, rx_overdrive, signoff/pending
+   * - R5-4
+     - dqs_delay fed the samplers from dq_rx without the dly copy and with DQ in phase with the strobe, so DQ edges sat beside the strobe edges at the samplers, where the product never puts them.
+     - Serious
+     - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots after 8 slots at code 0, and the figures are taken from its waveforms in Python.
+     - every dqs_* row, tests/test_dqs_delay_post.py

@@ -183,6 +183,15 @@ First read bit after the preamble
 Strobe loads after the sampler change
    The samplers gained two clock feedthrough capacitors to cancel their input kickback, and the strobe path's rise-fall difference rose to 25.5 and 28.9 ps at typical and the st-stb skew to 15.4 ps at the slow corner. st and stb carried equal loads, so the loads were not the cause. About 40 fF of feedthrough a side slowed stbuf's 6/3 um output inverters, whose weak PMOS made st rise about 20 ps later than it fell, and the 250 ps edges let the samplers' data-dependent kick move the crossings by 3 ps. At the slow corner stbuf's enable latch, set through three stacked 0.6 um NMOS, was still at 0.57 V when the first stb rise came, about 14 ps late. A 7 um output PMOS with a 1.2 um set stack met the rise-fall rows but left the skew at 11.6 ps at the slow corner. The built stages are 14/5 um behind 4/2 um, which gives edges of about 85 ps, a skew of 3.2 to 5.1 ps and a rise-fall difference of at most 18.3 ps at the locked corners. At ss_n40C_1v71 the skew is 10.5 ps (8.0 before), because the pass gate in front of the stb NOR pulls its node low more slowly than the inverter on the st side when cold. That case is listed as open.
 
+Thermometer decode in the delay line
+   A data pulse under about 300 ps was lost in the DQ path's dly copy at code 5 at ss_125C_1v71, which gave rx_overdrive its errors. The decode filled buffer 0 with four loads on both of its nodes before buffer 1 took one, every stage was starved on both edges, and a node with four loads ramped for about 200 ps. On a deck of dly alone, fed by two inverters, a lone 250 ps pulse came out of that line at codes 5 and 31 with no edge at all, and at code 0 a 297 ps pulse kept 73.5 % of its width. The decode now writes code k as 8q + r and puts q loads on every buffer (two on one load net from code4, one from code3) and one more on buffers 0 to r - 1, from a seven-output decode of code[2:0], so no node carries more than one load more than another. A plain inverter follows each loaded pair, so a short pulse meets at most two slow nodes in a row. That inverter sees a rising node in even buffers and a falling one in odd buffers, so its threshold error cancels. Identical loads on a node are one instance with m, and the line has 170 devices instead of 438.
+
+Short pulses narrowed in the starved stages
+   With the new decode and the first sizes (sources of 8 x 60 uA, 8/3 um switches, 2.5/1 um restoring inverters) a lone 250 ps pulse was lost even at code 0 at ss. Each starved stage whose output pulse is positive took 7 to 13 ps off it and each negative one added 1 to 4 ps, so the pulse lost about 10 ps a buffer and vanished after five. Bias capacitors of 40 x 40 um changed nothing, smaller current sources made it worse, and pmos twins on the loads, which make a node's load the same below and above mid-rail, left code 5 at 87 %. Sources of 32 x 60 uA, 6/3 um switches and 4/2 um restoring inverters keep 95 % at code 5 at ss in dqs_delay, with 1.6/1.2 um loads for 608 ps of range at ff.
+
+Short pulse at code 31
+   At code 31 every node carries four loads, about 110 ps of delay a node at ss, and a lone 250 ps pulse is still lost there (0 % kept at ss, 87.9 % at ff in dqs_delay). The range at ss is about 1.6 times that at ff, because at ss the switches, not the sources, set the current, so at ss each node carries the load of about 960 ps of range. Tried on the deck of dly alone at ss: 32 loaded nodes in 8 buffers of two pairs with half loads (97 % at code 5 and 97 % at code 31 at ff, but lost at code 31 at ss, and 2.2 ns of delay at code 0), 8/5 um switches (still lost, and 445 ps of range at ff), and a 3 um restoring pmos (88 % of a 350 ps pulse). The built line keeps 88 % of a 350 ps pulse and 96 % of a 400 ps one at code 31 at ss. The row is listed as open.
+
 Channel, model and benches
 --------------------------
 

@@ -127,6 +127,7 @@ def write(path):
     sheet.text(-400, -460, "loads are gate oxide because mim loads this small spread by +25/-21 % over the corners")
     sheet.text(-400, -440, "a load is held at vdd while off, so code 0 does not depend on the history of a floating node")
     sheet.text(-400, -420, "at most four loads a node at code 31, two of them on the shared code4 net")
+    sheet.text(-400, -400, "load drivers 6/2 um: with 2/1 um a load net bounced and the step into code 8 was 34 ps at tt")
 
     # bias
     sheet.nmos("MNR", "pbias", "dbias", "vss", dict(w=2, l=1), note="w l: copy of the dbias diode, 60 uA")
@@ -137,10 +138,9 @@ def write(path):
     sheet.mim("CNB", "nbias", "vss", 10)
 
     # buffers
-    # Each buffer is two loaded starved inverters and one plain inverter. A loaded node rises on one
-    # strobe edge and falls on the other, so both edges see the same loads. The plain inverter gives
-    # the next buffer a sharp edge, so a short pulse meets at most two slow nodes in a row; it sees a
-    # rising node in even buffers and a falling one in odd buffers, so its threshold error cancels.
+    # The plain inverter after each loaded pair gives the next buffer a sharp edge, so a short pulse
+    # meets at most two slow nodes in a row. It sees a rising node in even buffers and a falling one
+    # in odd buffers, so its threshold error cancels over the line.
     node = "in"
     for b in range(BUFFERS):
         for half in range(2):

@@ -1,0 +1,173 @@
+"""Strobe path delays, steps, pulse widths and the lone short pulse from the dqs_delay deck's waveforms."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import crossings, delay_steps  # noqa: E402
+from waves import read_wrdata  # noqa: E402
+
+DECK = ROOT / "benches" / "dqs_delay.sp"
+NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd", "short_in", "short_out")
+CODES = 32
+DQ_CODE = 5
+SHORT_CODES = (DQ_CODE, 31)
+PULSE_CODE = 31
+
+
+def deck_timing(path=DECK):
+    """ui, slot, tfirst, lead and short from the deck's .param line, in seconds."""
+    text = Path(path).read_text()
+    found = re.search(r"^\.param\s+(.*)$", text, re.M)
+    if not found:
+        raise ValueError(f"no .param line in {path}")
+    scale = {"p": 1e-12, "n": 1e-9}
+    values = {}
+    for name, number, unit in re.findall(r"(\w+)=([\d.]+)([pn]?)", found.group(1)):
+        values[name] = float(number) * scale.get(unit, 1.0)
+    missing = [name for name in ("ui", "slot", "tfirst", "lead", "short") if name not in values]
+    if missing:
+        raise ValueError(f"the deck's .param line lacks {', '.join(missing)}")
+    return values
+
+
+def slot_edges(t, v, level, start, stop, count):
+    """The rising and falling crossings inside [start, stop); raises unless there are exactly `count` of each."""
+    edges = {}
+    for direction in ("rise", "fall"):
+        times = crossings(t, v, level, direction)
+        times = times[(times >= start) & (times < stop)]
+        if times.size != count:
+            raise ValueError(f"{times.size} {direction} crossings in {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                             f"not {count}")
+        edges[direction] = times
+    return edges["rise"], edges["fall"]
+
+
+def kept_width(t, v_in, v_out, level, start, stop):
+    """Widths of a lone high pulse at a line's input and output, and the output's share in percent.
+
+    The output pulse must start and end inside [start, stop). A pulse that the line swallows
+    leaves no output crossing and keeps 0 %; an output that rises and never falls again is a fault.
+    """
+    rise_in, fall_in = slot_edges(t, v_in, level, start, stop, 1)
+    width_in = fall_in[0] - rise_in[0]
+    if width_in <= 0:
+        raise ValueError("the input pulse falls before it rises")
+    rises = crossings(t, v_out, level, "rise")
+    rises = rises[(rises > rise_in[0]) & (rises < stop)]
+    falls = crossings(t, v_out, level, "fall")
+    falls = falls[(falls > rise_in[0]) & (falls < stop)]
+    if rises.size == 0 and falls.size == 0:
+        return width_in, 0.0, 0.0
+    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
+        raise ValueError(f"the output has {rises.size} rises and {falls.size} falls after the pulse, "
+                         "not one whole pulse")
+    width_out = falls[0] - rises[0]
+    return width_in, width_out, 100.0 * width_out / width_in
+
+
+def figures(waves, timing, vdd, vddq):
+    """Every figure of the bench, by name, from waveforms in volts and seconds."""
+    t = waves["time"]
+    ui, slot, tfirst = timing["ui"], timing["slot"], timing["tfirst"]
+    half, half_q = vdd / 2, vddq / 2
+    dqs = waves["padp"] - waves["padn"]
+    vref = float(np.median(waves["vref"]))
+
+    gate = waves["gate"][t >= tfirst - ui]
+    if gate.size == 0 or gate.min() < half:
+        raise ValueError("the gate is not open through every slot")
+
+    rise, fall = np.zeros(CODES), np.zeros(CODES)
+    dq_rise, dq_fall = [], []
+    slots = []
+    for code in range(CODES):
+        start = tfirst + code * slot
+        stop = start + slot
+        pad_r, pad_f = slot_edges(t, dqs, 0.0, start, stop, 2)
+        st_r, st_f = slot_edges(t, waves["st"], half, start, stop, 2)
+        rx_r, rx_f = slot_edges(t, waves["rxo"], half_q, start, stop, 2)
+        line_r, line_f = slot_edges(t, waves["dqsd"], half, start, stop, 2)
+        rise[code] = st_r[1] - pad_r[1]
+        fall[code] = st_f[1] - pad_f[1]
+        slots.append(dict(pad=(pad_r, pad_f), st=(st_r, st_f), rx=(rx_r, rx_f), line=(line_r, line_f)))
+
+        dq_r, dq_f = slot_edges(t, waves["pad_dq"], vref, start, stop, 2)
+        out_r, out_f = slot_edges(t, waves["dqd"], half, start, stop, 2)
+        dq_rise.append(out_r[1] - dq_r[1])
+        dq_fall.append(out_f[1] - dq_f[1])
+
+    rise_steps = delay_steps(rise)
+    fall_steps = delay_steps(fall)
+    result = {}
+    for code in range(CODES):
+        result[f"code{code}_rise_ps"] = rise[code] * 1e12
+        result[f"code{code}_fall_ps"] = fall[code] * 1e12
+    result["max_step_ps"] = max(rise_steps.max_step, fall_steps.max_step) * 1e12
+    result["min_step_ps"] = min(rise_steps.min_step, fall_steps.min_step) * 1e12
+    result["range_ps"] = min(rise_steps.range, fall_steps.range) * 1e12
+    result["rise_fall_code0_ps"] = abs(rise[0] - fall[0]) * 1e12
+    result["rise_fall_code31_ps"] = abs(rise[31] - fall[31]) * 1e12
+    result["window_ui"] = result["range_ps"] * 1e-12 / ui
+    result["code0_ps"] = (rise[0] + fall[0]) / 2 * 1e12
+    dq = (np.mean(dq_rise) + np.mean(dq_fall)) / 2
+    result["dq_path_ps"] = dq * 1e12
+    result["dq_rise_less_fall_ps"] = (np.mean(dq_rise) - np.mean(dq_fall)) * 1e12
+    for code in (0, 15, 16, 31):
+        result[f"rel_code{code}_ps"] = ((rise[code] + fall[code]) / 2 - dq) * 1e12
+
+    # rise less fall of each part of the strobe path, from the second pulse of a slot
+    first = slots[0]
+    rx_rise = first["rx"][0][1] - first["pad"][0][1]
+    rx_fall = first["rx"][1][1] - first["pad"][1][1]
+    result["rx_dcd_ps"] = (rx_fall - rx_rise) * 1e12
+    result["rise_less_fall_code0_ps"] = (rise[0] - fall[0]) * 1e12
+    result["rise_less_fall_code31_ps"] = (rise[31] - fall[31]) * 1e12
+    result["rx_rise_less_fall_ps"] = (rx_rise - rx_fall) * 1e12
+    for code in (0, 31):
+        edges = slots[code]
+        line = (edges["line"][0][1] - edges["rx"][0][1]) - (edges["line"][1][1] - edges["rx"][1][1])
+        buffer = (edges["st"][0][1] - edges["line"][0][1]) - (edges["st"][1][1] - edges["line"][1][1])
+        result[f"dly_rise_less_fall_code{code}_ps"] = line * 1e12
+        result[f"stbuf_rise_less_fall_code{code}_ps"] = buffer * 1e12
+
+    # first pulse after the preamble at the last code, at the pads and on st
+    edges = slots[PULSE_CODE]
+    width_in = edges["pad"][1][0] - edges["pad"][0][0]
+    width_out = edges["st"][1][0] - edges["st"][0][0]
+    result["pulse_in_ps"] = width_in * 1e12
+    result["pulse_out_ps"] = width_out * 1e12
+    result["pulse_error_pct"] = (width_out - width_in) / width_in * 100
+
+    # lone short pulse through the spare line
+    kept = []
+    for code in SHORT_CODES:
+        start = tfirst + code * slot
+        width_in, width_out, share = kept_width(t, waves["short_in"], waves["short_out"], half, start, start + slot)
+        result[f"short_in_code{code}_ps"] = width_in * 1e12
+        result[f"short_out_code{code}_ps"] = width_out * 1e12
+        result[f"short_kept_code{code}_pct"] = share
+        kept.append(share)
+    result["short_pulse_kept_pct"] = min(kept)
+    return result
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddq = float(os.environ.get("SIGNOFF_VDDQ", vdd))
+    waves = read_wrdata(Path(folder) / "dqs_delay.txt", NAMES)
+    for name, value in figures(waves, deck_timing(), vdd, vddq).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    main(folder)

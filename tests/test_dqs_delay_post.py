@@ -1,0 +1,199 @@
+import numpy as np
+import pytest
+
+import dqs_delay_post as post
+
+VDD = 1.8
+VDDQ = 1.8
+UI = 625e-12
+SLOT = 5e-9
+TFIRST = 6e-9
+LEAD = 200e-12
+TIMING = dict(ui=UI, slot=SLOT, tfirst=TFIRST, lead=LEAD, short=250e-12)
+RAMP = 20e-12
+STOP = TFIRST + 32 * SLOT
+# a 1 ps grid puts two samples on every ramp, so each crossing is exact
+GRID = np.arange(0.0, STOP + 1e-9, 1e-12)
+
+
+def square(t, rises, falls, low, high, start_high=False):
+    """A waveform with linear ramps of RAMP centred on each edge time."""
+    edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    times, levels = [0.0], [high if start_high else low]
+    for time, up in edges:
+        times += [time - RAMP / 2, time + RAMP / 2]
+        levels += [levels[-1], high if up else low]
+    times.append(STOP + 1e-9)
+    levels.append(levels[-1])
+    return GRID, np.interp(GRID, times, levels)
+
+
+def bench(rise_ps, fall_ps, short_out_ps=None, dq_delay=1.5e-9, rx=(300e-12, 290e-12), stbuf=(150e-12, 140e-12),
+          first_pulse_out=None):
+    """Waveforms of a strobe path whose delays at code k are rise_ps[k] and fall_ps[k] from the pads to st.
+
+    rx and stbuf give the receiver's and the strobe buffer's rise and fall delays; the line takes the rest.
+    """
+    short_out_ps = short_out_ps or {}
+    pad_r, pad_f, st_r, st_f, rx_r, rx_f, line_r, line_f = ([] for _ in range(8))
+    dq_r, dq_f, dqd_r, dqd_f, short_r, short_f, out_r, out_f = ([] for _ in range(8))
+    for code in range(32):
+        start = TFIRST + code * SLOT + LEAD
+        rises = [start, start + 2 * UI]
+        falls = [start + UI, start + 3 * UI]
+        rise, fall = rise_ps[code] * 1e-12, fall_ps[code] * 1e-12
+        pad_r += rises
+        pad_f += falls
+        late = 0.0 if first_pulse_out is None or code != 31 else first_pulse_out - UI
+        st_r += [rises[0] + rise, rises[1] + rise]
+        st_f += [falls[0] + fall + late, falls[1] + fall]
+        rx_r += [time + rx[0] for time in rises]
+        rx_f += [time + rx[1] for time in falls]
+        line_r += [time + rise - stbuf[0] for time in rises]
+        line_f += [time + fall - stbuf[1] for time in falls]
+        dq_r += [start, start + 3 * UI]
+        dq_f += [start + UI, start + 4 * UI]
+        dqd_r += [start + dq_delay, start + 3 * UI + dq_delay]
+        dqd_f += [start + UI + dq_delay, start + 4 * UI + dq_delay]
+        short_r.append(start)
+        short_f.append(start + 250e-12)
+        if code in short_out_ps and short_out_ps[code] is not None:
+            out_r.append(start + 1.5e-9)
+            out_f.append(start + 1.5e-9 + short_out_ps[code] * 1e-12)
+        elif code not in short_out_ps:
+            out_r.append(start + 1.5e-9)
+            out_f.append(start + 1.5e-9 + 250e-12)
+
+    t, padp = square(None, pad_r, pad_f, VDDQ / 2 - 0.15, VDDQ / 2 + 0.15)
+    waves = {"time": t, "padp": padp, "padn": VDDQ - padp}
+    for name, rises, falls, high in (("st", st_r, st_f, VDD), ("rxo", rx_r, rx_f, VDDQ), ("dqsd", line_r, line_f, VDD),
+                                     ("dqd", dqd_r, dqd_f, VDD), ("short_in", short_r, short_f, VDD),
+                                     ("short_out", out_r, out_f, VDD)):
+        waves[name] = square(None, rises, falls, 0.0, high)[1]
+    waves["pad_dq"] = square(None, dq_r, dq_f, VDDQ / 2 - 0.3, VDDQ / 2 + 0.3)[1]
+    waves["vref"] = np.full_like(t, VDDQ / 2)
+    waves["gate"] = np.full_like(t, VDD)
+    waves["rxd"] = waves["dqd"]
+    return waves
+
+
+RISE = [1000 + 25 * code for code in range(32)]
+FALL = [990 + 24 * code for code in range(32)]
+
+
+def test_steps_range_and_rise_fall():
+    result = post.figures(bench(RISE, FALL), TIMING, VDD, VDDQ)
+    assert result["code0_rise_ps"] == pytest.approx(1000, abs=0.05)
+    assert result["code31_fall_ps"] == pytest.approx(990 + 24 * 31, abs=0.05)
+    assert result["max_step_ps"] == pytest.approx(25, abs=0.05)
+    assert result["min_step_ps"] == pytest.approx(24, abs=0.05)
+    assert result["range_ps"] == pytest.approx(24 * 31, abs=0.05)
+    assert result["window_ui"] == pytest.approx(24 * 31e-12 / UI, rel=1e-4)
+    assert result["rise_fall_code0_ps"] == pytest.approx(10, abs=0.05)
+    assert result["rise_fall_code31_ps"] == pytest.approx(10 + 31, abs=0.05)
+    assert result["rise_less_fall_code31_ps"] == pytest.approx(41, abs=0.05)
+    assert result["code0_ps"] == pytest.approx(995, abs=0.05)
+
+
+def test_worst_of_rise_and_fall_in_either_order():
+    one = post.figures(bench(RISE, FALL), TIMING, VDD, VDDQ)
+    other = post.figures(bench(FALL, RISE), TIMING, VDD, VDDQ)
+    for name in ("max_step_ps", "min_step_ps", "range_ps", "rise_fall_code0_ps", "rise_fall_code31_ps"):
+        assert one[name] == pytest.approx(other[name], abs=0.05)
+    assert other["rise_less_fall_code0_ps"] == pytest.approx(-10, abs=0.05)
+
+
+def test_a_falling_step_shows_as_a_negative_minimum():
+    rise = list(RISE)
+    rise[20] = rise[19] - 5
+    result = post.figures(bench(rise, FALL), TIMING, VDD, VDDQ)
+    assert result["min_step_ps"] == pytest.approx(-5, abs=0.05)
+
+
+def test_split_of_rise_less_fall():
+    result = post.figures(bench(RISE, FALL, rx=(300e-12, 280e-12), stbuf=(150e-12, 145e-12)), TIMING, VDD, VDDQ)
+    assert result["rx_rise_less_fall_ps"] == pytest.approx(20, abs=0.05)
+    assert result["rx_dcd_ps"] == pytest.approx(-20, abs=0.05)
+    assert result["stbuf_rise_less_fall_code0_ps"] == pytest.approx(5, abs=0.05)
+    # the line takes the rest: 10 in all, less 20 and 5
+    assert result["dly_rise_less_fall_code0_ps"] == pytest.approx(10 - 20 - 5, abs=0.05)
+    assert result["dly_rise_less_fall_code31_ps"] == pytest.approx(41 - 20 - 5, abs=0.05)
+
+
+def test_dq_path_and_relative_delays():
+    result = post.figures(bench(RISE, FALL, dq_delay=1.2e-9), TIMING, VDD, VDDQ)
+    assert result["dq_path_ps"] == pytest.approx(1200, abs=0.05)
+    assert result["rel_code0_ps"] == pytest.approx(995 - 1200, abs=0.05)
+    assert result["rel_code31_ps"] == pytest.approx((1000 + 775 + 990 + 744) / 2 - 1200, abs=0.05)
+
+
+def test_first_pulse_width_at_code_31():
+    result = post.figures(bench(RISE, FALL, first_pulse_out=600e-12), TIMING, VDD, VDDQ)
+    assert result["pulse_in_ps"] == pytest.approx(625, abs=0.05)
+    # the fall of st comes 25 ps early, and at code 31 the fall delay is 41 ps under the rise delay
+    assert result["pulse_out_ps"] == pytest.approx(600 - 41, abs=0.05)
+    assert result["pulse_error_pct"] == pytest.approx((600 - 41 - 625) / 625 * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("widths", [{5: 240, 31: 200}, {5: 200, 31: 240}])
+def test_short_pulse_takes_the_worse_code(widths):
+    result = post.figures(bench(RISE, FALL, short_out_ps=widths), TIMING, VDD, VDDQ)
+    assert result["short_in_code5_ps"] == pytest.approx(250, abs=0.05)
+    assert result["short_kept_code5_pct"] == pytest.approx(widths[5] / 2.5, abs=0.02)
+    assert result["short_kept_code31_pct"] == pytest.approx(widths[31] / 2.5, abs=0.02)
+    assert result["short_pulse_kept_pct"] == pytest.approx(80, abs=0.02)
+
+
+def test_a_swallowed_pulse_keeps_nothing():
+    result = post.figures(bench(RISE, FALL, short_out_ps={31: None}), TIMING, VDD, VDDQ)
+    assert result["short_kept_code31_pct"] == 0
+    assert result["short_pulse_kept_pct"] == 0
+
+
+def test_missing_edge_raises():
+    waves = bench(RISE, FALL)
+    t = waves["time"]
+    # st stuck high through slot 7
+    start = TFIRST + 7 * SLOT
+    waves["st"] = np.where((t > start) & (t < start + SLOT), VDD, waves["st"])
+    with pytest.raises(ValueError, match="crossings"):
+        post.figures(waves, TIMING, VDD, VDDQ)
+
+
+def test_stuck_output_after_short_pulse_raises():
+    waves = bench(RISE, FALL)
+    t = waves["time"]
+    start = TFIRST + 5 * SLOT + LEAD + 1.6e-9
+    waves["short_out"] = np.where((t > start) & (t < TFIRST + 6 * SLOT), VDD, waves["short_out"])
+    with pytest.raises(ValueError, match="one whole pulse"):
+        post.figures(waves, TIMING, VDD, VDDQ)
+
+
+def test_closed_gate_raises():
+    waves = bench(RISE, FALL)
+    waves["gate"] = np.where(waves["time"] > 50e-9, 0.0, VDD)
+    with pytest.raises(ValueError, match="gate"):
+        post.figures(waves, TIMING, VDD, VDDQ)
+
+
+def test_deck_timing(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param ui=625p slot=5n tfirst=6n lead=200p tedge=333p short=250p\n.end\n")
+    assert post.deck_timing(deck) == pytest.approx(
+        dict(ui=625e-12, slot=5e-9, tfirst=6e-9, lead=200e-12, tedge=333e-12, short=250e-12))
+    deck.write_text("title\n.param ui=625p slot=5n\n.end\n")
+    with pytest.raises(ValueError, match="lacks"):
+        post.deck_timing(deck)
+
+
+def test_the_bench_deck_has_its_timing():
+    timing = post.deck_timing()
+    assert timing["ui"] == pytest.approx(625e-12)
+    assert timing["short"] == pytest.approx(250e-12)
+
+
+def test_main_refuses_a_garbled_file(tmp_path, monkeypatch):
+    (tmp_path / "dqs_delay.txt").write_text("0 1 2\n1e-12 1 2\n")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(ValueError, match="columns"):
+        post.main(tmp_path)
