@@ -4,9 +4,7 @@ dqs_delay: strobe path delay over the 32 codes of dly, on the read path as built
 * slot holds a 2 ui preamble or more, then two single-ui strobe pulses, edge aligned with a data
 * burst on dq, and a lone short pulse into a spare dly at the same code. The code changes at the
 * slot start, after the last strobe edge of the slot before has left the delay line at ss.
-* The slots start warm slots early at code 0, because stbuf's fall delay settles over about
-* 40 ns of strobes (17 ps at ss), and each code is measured in that settled state.
-.param ui=625p slot=5n tfirst=50n warm=8 lead=200p tedge=333p swing=0.15 short=250p
+.param ui=625p slot=5n tfirst=10n lead=200p tedge=333p swing=0.15 short=250p
 
 * supplies, reference and bias
 vddq vddq 0 {vddq}
@@ -33,17 +31,17 @@ vsel_low sel_low 0 0
 * dram end: a 50 ohm source with real edges into each odt pad, about swing at the pad
 * strobe pair, low until each slot's first rise at slot start plus lead
 vsp0 sp0 0 {vddq/2 - swing*110/60}
-vsp1 sp1 sp0 pulse(0 {2*swing*110/60} {tfirst-warm*slot+lead-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
-vsp2 sp sp1 pulse(0 {2*swing*110/60} {tfirst-warm*slot+lead+2*ui-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
+vsp1 sp1 sp0 pulse(0 {2*swing*110/60} {tfirst+lead-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
+vsp2 sp sp1 pulse(0 {2*swing*110/60} {tfirst+lead+2*ui-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
 vsn0 sn0 0 {vddq/2 + swing*110/60}
-vsn1 sn1 sn0 pulse(0 {-2*swing*110/60} {tfirst-warm*slot+lead-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
-vsn2 sn sn1 pulse(0 {-2*swing*110/60} {tfirst-warm*slot+lead+2*ui-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
+vsn1 sn1 sn0 pulse(0 {-2*swing*110/60} {tfirst+lead-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
+vsn2 sn sn1 pulse(0 {-2*swing*110/60} {tfirst+lead+2*ui-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
 rsp sp padp 50
 rsn sn padn 50
 * data 1001 on the strobe's edges, twice the strobe swing about vref
 vdq0 dq0 0 {vddq/2 - 2*swing*110/60}
-vdq1 dq1 dq0 pulse(0 {4*swing*110/60} {tfirst-warm*slot+lead-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
-vdq2 dq dq1 pulse(0 {4*swing*110/60} {tfirst-warm*slot+lead+3*ui-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
+vdq1 dq1 dq0 pulse(0 {4*swing*110/60} {tfirst+lead-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
+vdq2 dq dq1 pulse(0 {4*swing*110/60} {tfirst+lead+3*ui-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
 rdq dq pad_dq 50
 
 * logic: strobe code from a binary count of slots, dq code at the register's reset value, 5
@@ -83,7 +81,7 @@ xdqs vdd vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low se
 + ck200 ck400 ck800 st stb padp padn dqs_path
 
 * spare line for the lone pulse, after two inverters that give it real edges
-vshort short_src 0 pulse(0 {vdd} {tfirst-warm*slot+lead-25p} 50p 50p {short-50p} {slot})
+vshort short_src 0 pulse(0 {vdd} {tfirst+lead-25p} 50p 50p {short-50p} {slot})
 xshort_a vdd 0 short_src short_b edge_inverter
 xshort_b vdd 0 short_b short_in edge_inverter
 xshort vdd 0 short_in dbias k4 k3 k2 k1 k0 short_out dly
@@ -105,7 +103,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 set num_threads=1
 set wr_singlescale
 save v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(short_in) v(short_out)
-tran 20p 210n
+tran 20p 170n
 wrdata dqs_delay.txt v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(short_in) v(short_out)
 .endc
 .end
