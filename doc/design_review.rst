@@ -220,10 +220,10 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R5-3
      - At ss_125C_1v71 a data pulse under about 300 ps was lost in the DQ path's dly copy at code 5, which gave rx_overdrive 4 errors in 16. The thermometer decode put four loads on both nodes of buffer 0 before buffer 1 took one, and a starved node with four loads ramped for about 200 ps.
      - Serious
-     - Code k = 8q + r puts q loads on every buffer and one more on buffers 0 to r - 1, a plain inverter follows each loaded pair, and the sources carry 32 x 60 uA. Identical loads are one instance with m, 170 devices instead of 438. A lone 250 ps pulse keeps 95 % of its width at code 5 at ss and 103 % at ff, but at code 31 it is lost at tt and ss and keeps 88 % at ff, so that row is listed as open.
+     - Code k = 8q + r puts q loads on every buffer and one more on buffers 0 to r - 1, a plain inverter follows each loaded pair, and the sources carry 32 x 60 uA. Identical loads are one instance with m, 170 devices instead of 438. A lone 250 ps pulse keeps 95 % of its width at code 5 at ss and 104 % at ff, but at code 31 it is lost at tt and ss and keeps 87 % at ff, so that row is listed as open.
      - dqs_short_pulse, dqs_max_step, dqs_monotonic, dqs_range, rx_overdrive, signoff/pending
    * - R5-4
      - dqs_delay fed the samplers from dq_rx without the dly copy and with DQ in phase with the strobe, so DQ edges sat beside the strobe edges at the samplers, where the product never puts them.
      - Serious
-     - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots after 8 slots at code 0, and the figures are taken from its waveforms in Python.
+     - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots, and the figures are taken from its waveforms in Python. At code 0 the strobe's fall now meets a data edge at the samplers, which costs 18.8 ps of rise-fall difference at ss, so dqs_rise_fall_code0 is listed as open.
      - every dqs_* row, tests/test_dqs_delay_post.py

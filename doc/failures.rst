@@ -187,10 +187,13 @@ Thermometer decode in the delay line
    A data pulse under about 300 ps was lost in the DQ path's dly copy at code 5 at ss_125C_1v71, which gave rx_overdrive its errors. The decode filled buffer 0 with four loads on both of its nodes before buffer 1 took one, every stage was starved on both edges, and a node with four loads ramped for about 200 ps. On a deck of dly alone, fed by two inverters, a lone 250 ps pulse came out of that line at codes 5 and 31 with no edge at all, and at code 0 a 297 ps pulse kept 73.5 % of its width. The decode now writes code k as 8q + r and puts q loads on every buffer (two on one load net from code4, one from code3) and one more on buffers 0 to r - 1, from a seven-output decode of code[2:0], so no node carries more than one load more than another. A plain inverter follows each loaded pair, so a short pulse meets at most two slow nodes in a row. That inverter sees a rising node in even buffers and a falling one in odd buffers, so its threshold error cancels. Identical loads on a node are one instance with m, and the line has 170 devices instead of 438.
 
 Short pulses narrowed in the starved stages
-   With the new decode and the first sizes (sources of 8 x 60 uA, 8/3 um switches, 2.5/1 um restoring inverters) a lone 250 ps pulse was lost even at code 0 at ss. Each starved stage whose output pulse is positive took 7 to 13 ps off it and each negative one added 1 to 4 ps, so the pulse lost about 10 ps a buffer and vanished after five. Bias capacitors of 40 x 40 um changed nothing, smaller current sources made it worse, and pmos twins on the loads, which make a node's load the same below and above mid-rail, left code 5 at 87 %. Sources of 32 x 60 uA, 6/3 um switches and 4/2 um restoring inverters keep 95 % at code 5 at ss in dqs_delay, with 1.6/1.2 um loads for 608 ps of range at ff.
+   With the new decode and the first sizes (sources of 8 x 60 uA, 8/3 um switches, 2.5/1 um restoring inverters) a lone 250 ps pulse was lost even at code 0 at ss. Each starved stage whose output pulse is positive took 7 to 13 ps off it and each negative one added 1 to 4 ps, so the pulse lost about 10 ps a buffer and vanished after five. Bias capacitors of 40 x 40 um changed nothing, smaller current sources made it worse, and pmos twins on the loads, which make a node's load the same below and above mid-rail, left code 5 at 87 %. Sources of 32 x 60 uA, 6/3 um switches and 4/2 um restoring inverters keep 95 % at code 5 at ss and 104 % at ff in dqs_delay (commit 30546e0), with 1.6/1.2 um loads for 605 ps of range at ff.
 
 Short pulse at code 31
-   At code 31 every node carries four loads, about 110 ps of delay a node at ss, and a lone 250 ps pulse is still lost there (0 % kept at ss, 87.9 % at ff in dqs_delay). The range at ss is about 1.6 times that at ff, because at ss the switches, not the sources, set the current, so at ss each node carries the load of about 960 ps of range. Tried on the deck of dly alone at ss: 32 loaded nodes in 8 buffers of two pairs with half loads (97 % at code 5 and 97 % at code 31 at ff, but lost at code 31 at ss, and 2.2 ns of delay at code 0), 8/5 um switches (still lost, and 445 ps of range at ff), and a 3 um restoring pmos (88 % of a 350 ps pulse). The built line keeps 88 % of a 350 ps pulse and 96 % of a 400 ps one at code 31 at ss. The row is listed as open.
+   At code 31 every node carries four loads, about 110 ps of delay a node at ss, and a lone 250 ps pulse is still lost there (0 % kept at ss and 0 % at tt, 87.4 % at ff in dqs_delay on commit 30546e0). The range at ss is about 1.6 times that at ff, because at ss the switches, not the sources, set the current, so at ss each node carries the load of about 960 ps of range. Tried on the deck of dly alone at ss: 32 loaded nodes in 8 buffers of two pairs with half loads (97 % at code 5 and 97 % at code 31 at ff, but lost at code 31 at ss, and 2.2 ns of delay at code 0), 8/5 um switches (still lost, and 445 ps of range at ff), and a 3 um restoring pmos (88 % of a 350 ps pulse). The built line keeps 88 % of a 350 ps pulse and 96 % of a 400 ps one at code 31 at ss. The row is listed as open.
+
+Strobe fall on a data edge at code 0
+   On the read path as built, the strobe path's rise-fall difference at code 0 is 32.5 ps at ss_125C_1v71 against 20 ps (2.1 ps at code 31, dqs_delay on commit 30546e0). stbuf's share is -18.8 ps at code 0 and under 2.5 ps from code 9 to 20, because its fall delay is 298 ps at code 0 and 282 ps from code 9 while its rise delay stays at 279 to 281 ps, and it moves again at codes 21 to 24. At code 0 st reaches the samplers 14 ps before the dq copy's edges. The measured fall of st meets a rising dq bit there (data 1001) and the measured rise meets no dq edge, and at codes 21 to 24 st meets the next bit's edges, so the samplers most likely couple the data edge into st. This was not isolated by a run without dq edges. The earlier bench fed the samplers from dq_rx without the dly copy and read 5.0 ps there with the first sizes of the new line (commit e173382). No fix was tried, and the row is listed as open.
 
 Channel, model and benches
 --------------------------

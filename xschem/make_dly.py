@@ -24,7 +24,7 @@ OUTPUT_MULT = 3
 
 # switched gate load
 LOAD = dict(w=1.6, l=1.2)
-LOAD_NOTE = "w l: one load on both nodes of a buffer is a 20 ps step at ff, for 620 ps of range"
+LOAD_NOTE = "w l: one load on both nodes of a buffer is a 20 ps step at ff, for about 610 ps of range there"
 RESTORE_NOTE = ("w: p only twice n puts the trip under mid-rail at ss, where it keeps a short pulse wide; "
                 "the output copy has the same ratio")
 
@@ -152,7 +152,7 @@ def write(path):
             sheet.pmos(f"MPS{stage}", out, node, f"pu{stage}", SWITCH_P,
                        note="w: small drop at the starved current, little gate load on the stage before" if first else None)
             sheet.nmos(f"MNS{stage}", out, node, f"pd{stage}", SWITCH_N,
-                       note="w: 3 rather than 2.5 keeps 93 % of a 250 ps pulse at code 5 at ss, not 87 %" if first else None)
+                       note="w: 3, with the 32 x 60 uA sources, keeps 95 % of a lone 250 ps pulse at code 5 at ss (87 % at 2.5 um and 24 x 60 uA)" if first else None)
             sheet.nmos(f"MNB{stage}", f"pd{stage}", "nbias", "vss", SOURCE_N)
             sheet.cap(f"CW{stage}", out, "vss", "1f", note="wire")
             loads = [("q2", 2), ("q1", 1)] + ([(f"r{b}", 1)] if b < BUFFERS - 1 else [])
