@@ -218,41 +218,6 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - Not fixed. Three resistor-loaded limiting stages and a mirror stage to CMOS read 0 errors at tt and ff and 2 at ss, but moved the strobe path's rise-fall difference at ff_n40C_1v89 past its row, so the first dq_rx stays and the row is listed as open.
      - rx_overdrive, dqs_rise_fall_code0, signoff/pending
-   * - R5-5
-     - In traffic, cal_load wrote new drive and ODT codes to the pads on any clock edge, and read windows cover 12 of every 16 clk_ser cycles. A recalibration to counts one above the trained ones, loaded on each of the eight word clocks of the traffic period, moved the codes inside a read or write window at 4 of the 8 loads.
-     - Serious
-     - New codes pass to pu_sel and pd_sel only in a clk_ser cycle with neither a write nor a read window.
-     - logic_failures (recal_shifted_in_traffic, which checks the codes on every word of every window, and recal_timeout_in_traffic, which checks that a timed-out recalibration holds them), code_load_in_window and recal_timeout_no_abort (faults)
-   * - R5-10
-     - The plant's comparator decided at once on any clock, so a start-up wait of 20 word clocks passed every logic case, and the zq_ref_ready row gave 300 word clocks of wait against a register reset value of 800.
-     - Moderate
-     - The plant's decision is a seeded coin toss when the comparator is clocked sooner than the zcal bench's ready time after the enables or 2.5 ns after a precharge ends, the settle below which the transistor search's counts move. The row's text gives 800 word clocks.
-     - logic_failures (zcal_startup_short expects a wrong or flagged calibration, zcal_settle_one_clock and every good training expect no unsettled decision), tests/test_plant.py
-   * - R5-11
-     - Read data were checked only by the logic's own PRBS7 checkers, which seed themselves, so read lanes 0 and 1 swapped gave no failure.
-     - Moderate
-     - A scoreboard in the bench compares every word read on each lane with the words written on that lane while trained.
-     - logic_failures (every case that reaches traffic), read_lanes_swapped (fault)
-   * - R5-9
-     - The pre-driver fault moved the slow corner's model write eye by 1.4 mV. Of the slips tried in drv, the pull-up transistors at their finger width gave 47.9 Ohm and 350.4 mV at ss_125C_1v71, still within the row.
-     - Moderate
-     - Group 6's pull-up poly is entered at L = 10 instead of 1.0. zcal_pu is untouched, so calibration keeps its codes, and the pull-up at the 34 Ohm code comes out at 69.5 to 100.7 Ohm, with model write eyes of 228.4, 191.2 and 129.2 mV at ss_125C_1v71, tt_025C_1v80 and ff_n40C_1v89.
-     - write_eye_height_model (fault drv_pullup_length)
-   * - R5-6
-     - The model's read passes DQS codes 11 to 14 only at ss_125C_1v71 (0.16 UI) and 8 codes at tt_025C_1v80 (0.29 UI). The steady bits pass 14 codes at ss, and bit 0 loses 10 of them, because the first strobe rise out of the preamble comes 92 ps late and bit 0 ends 147 ps early as a 0 after 1s.
-     - Serious
-     - Not fixed here. The model bench traces both figures stage by stage: the line makes 75 ps of the strobe's lateness and 48 ps of bit 0's early end, dqs_rx 20 ps, dq_rx 27 ps, and the DQ path's delay line at code 5 72 ps. ODT turned on as late as the preamble's arrival would cost 41 ps more, and the logic turns it on about (gate_ui - 5) UI ahead. The receiver of R5-1 and R5-2 and the delay line of R5-3 are to take the rest: with both merged onto this model on a scratch copy the window is 0.51 UI at ss and 0.48 UI at tt and ff. Until they are in, the window row is listed as open at ss.
-     - read_window (0.25 UI at every corner), read_window_stretch (0.4 UI, stretch), signoff/pending
-   * - R5-7
-     - The logic bench trained on typed-in parameters. The typical strobe delay lay 235 ps from the live one, and the typical and fast entries lacked bit 0's end.
-     - Serious
-     - make plant writes the parameters of the three locked corners from one run of the model bench into the plant file of the test cases, with its generator and commit. The plant and the logic bench read that file, the training trace is made from it, and the eye-cut case derives its shift from it.
-     - plant_drift (25 ps at every corner), tests/test_plant.py (file checks), the training trace
-   * - R5-8
-     - The model bench counted read errors analytically with a 40 mV offset and failed on the boundary, while the plant sampled bursts with no offset and passed on it, and nothing checked that the logic's code lay in the analytic run.
-     - Moderate
-     - The plant's read, with the rx_offset row's bound (40 mV) as its stated offset at the corner's read slew, gives both the model bench's read errors by code and the logic's reads. The model bench exits non-zero when the logic's code lies outside the passing run.
-     - read_window, every model row (the bench fails), tests/test_model_bench.py and tests/test_plant.py
    * - R5-1
      - At ss_n40C_1v71 the strobe receiver's first stage swung 0.71 to 1.02 V for a 300 mV strobe and gave no edge, and the DQ receiver did the same, so rx and dqs_delay had no figure there. Both were self-biased complementary pairs with a series enable, three devices high on each side.
      - Serious
@@ -273,3 +238,38 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots, and the figures are taken from its waveforms in Python. At code 0 the strobe's fall now meets a data edge at the samplers, which costs 18.8 ps of rise-fall difference at ss, so dqs_rise_fall_code0 is listed as open.
      - every dqs_* row, tests/test_dqs_delay_post.py
+   * - R5-5
+     - In traffic, cal_load wrote new drive and ODT codes to the pads on any clock edge, and read windows cover 12 of every 16 clk_ser cycles. A recalibration to counts one above the trained ones, loaded on each of the eight word clocks of the traffic period, moved the codes inside a read or write window at 4 of the 8 loads.
+     - Serious
+     - New codes pass to pu_sel and pd_sel only in a clk_ser cycle with neither a write nor a read window.
+     - logic_failures (recal_shifted_in_traffic, which checks the codes on every word of every window, and recal_timeout_in_traffic, which checks that a timed-out recalibration holds them), code_load_in_window and recal_timeout_no_abort (faults)
+   * - R5-6
+     - The model's read passes DQS codes 11 to 14 only at ss_125C_1v71 (0.16 UI) and 8 codes at tt_025C_1v80 (0.29 UI). The steady bits pass 14 codes at ss, and bit 0 loses 10 of them, because the first strobe rise out of the preamble comes 92 ps late and bit 0 ends 147 ps early as a 0 after 1s.
+     - Serious
+     - Not fixed here. The model bench traces both figures stage by stage: the line makes 75 ps of the strobe's lateness and 48 ps of bit 0's early end, dqs_rx 20 ps, dq_rx 27 ps, and the DQ path's delay line at code 5 72 ps. ODT turned on as late as the preamble's arrival would cost 41 ps more, and the logic turns it on about (gate_ui - 5) UI ahead. The receiver of R5-1 and R5-2 and the delay line of R5-3 are to take the rest: with both merged onto this model on a scratch copy the window is 0.51 UI at ss and 0.48 UI at tt and ff. Until they are in, the window row is listed as open at ss.
+     - read_window (0.25 UI at every corner), read_window_stretch (0.4 UI, stretch), signoff/pending
+   * - R5-7
+     - The logic bench trained on typed-in parameters. The typical strobe delay lay 235 ps from the live one, and the typical and fast entries lacked bit 0's end.
+     - Serious
+     - make plant writes the parameters of the three locked corners from one run of the model bench into the plant file of the test cases, with its generator and commit. The plant and the logic bench read that file, the training trace is made from it, and the eye-cut case derives its shift from it.
+     - plant_drift (25 ps at every corner), tests/test_plant.py (file checks), the training trace
+   * - R5-8
+     - The model bench counted read errors analytically with a 40 mV offset and failed on the boundary, while the plant sampled bursts with no offset and passed on it, and nothing checked that the logic's code lay in the analytic run.
+     - Moderate
+     - The plant's read, with the rx_offset row's bound (40 mV) as its stated offset at the corner's read slew, gives both the model bench's read errors by code and the logic's reads. The model bench exits non-zero when the logic's code lies outside the passing run.
+     - read_window, every model row (the bench fails), tests/test_model_bench.py and tests/test_plant.py
+   * - R5-9
+     - The pre-driver fault moved the slow corner's model write eye by 1.4 mV. Of the slips tried in drv, the pull-up transistors at their finger width gave 47.9 Ohm and 350.4 mV at ss_125C_1v71, still within the row.
+     - Moderate
+     - Group 6's pull-up poly is entered at L = 10 instead of 1.0. zcal_pu is untouched, so calibration keeps its codes, and the pull-up at the 34 Ohm code comes out at 69.5 to 100.7 Ohm, with model write eyes of 228.4, 191.2 and 129.2 mV at ss_125C_1v71, tt_025C_1v80 and ff_n40C_1v89.
+     - write_eye_height_model (fault drv_pullup_length)
+   * - R5-10
+     - The plant's comparator decided at once on any clock, so a start-up wait of 20 word clocks passed every logic case, and the zq_ref_ready row gave 300 word clocks of wait against a register reset value of 800.
+     - Moderate
+     - The plant's decision is a seeded coin toss when the comparator is clocked sooner than the zcal bench's ready time after the enables or 2.5 ns after a precharge ends, the settle below which the transistor search's counts move. The row's text gives 800 word clocks.
+     - logic_failures (zcal_startup_short expects a wrong or flagged calibration, zcal_settle_one_clock and every good training expect no unsettled decision), tests/test_plant.py
+   * - R5-11
+     - Read data were checked only by the logic's own PRBS7 checkers, which seed themselves, so read lanes 0 and 1 swapped gave no failure.
+     - Moderate
+     - A scoreboard in the bench compares every word read on each lane with the words written on that lane while trained.
+     - logic_failures (every case that reaches traffic), read_lanes_swapped (fault)
