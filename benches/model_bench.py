@@ -98,11 +98,25 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def start(env, name, text):
+def start(env, name, text, settle=False):
     work = Path(env["SIGNOFF_DIR"])
-    (work / f"model_{name}.sp").write_text(text)
     log = open(work / f"model_{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    if not settle:
+        (work / f"model_{name}.sp").write_text(text)
+        return subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+
+    # The transient's own operating point of the read decks can fail where a plain op converges
+    # (ff_n40C_1v89), and ngspice's fallback then leaves VREF's board capacitor or zq_ref in a
+    # false state. The op is therefore found first and handed to the transient as nodesets.
+    netlist, control_part = text.split("\n.control\n", 1)
+    (work / f"model_{name}_op.sp").write_text(
+        "\n".join([netlist, *control("op", f"wrnodev model_{name}.ic")]))
+    (work / f"model_{name}.sp").write_text(f"{netlist}\n.include model_{name}.nodeset\n.control\n{control_part}")
+    script = (f"ngspice -b model_{name}_op.sp > model_{name}_op.log 2>&1 && "
+              f"! grep -q 'Transient op' model_{name}_op.log && "
+              f"sed 's/^[.]ic /.nodeset /' model_{name}.ic > model_{name}.nodeset && "
+              f"ngspice -b model_{name}.sp")
+    return subprocess.Popen(["sh", "-c", script], cwd=work, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(env, name, process):
@@ -525,7 +539,7 @@ def start_read_timing(env, codes, fit, termination, c_pad):
     opened = {name: wave[0] for name, wave in found.items()}
     decks = {code: timing_deck(env, codes, code, t, opened, shift, t_stop, name)
              for code, name in ((0, "dq"), (DQS_CODES - 1, "dqb"))}
-    run0 = start(env, "timing0", decks[0])
+    run0 = start(env, "timing0", decks[0], settle=True)
     return {"codes": codes, "run0": run0, "processes": [run0], "decks": decks, "t": t, "found": found, "shift": shift}
 
 
@@ -540,8 +554,8 @@ def read_timing(env, started):
     last = DQS_CODES - 1
     finish(env, "timing0", started["run0"])
     results[0] = after_load(table_of(env, "timing0", 4))
-    run31 = start(env, f"timing{last}", started["decks"][last])
-    gate_run = start(env, "gate", gate_deck(env, started["codes"]))
+    run31 = start(env, f"timing{last}", started["decks"][last], settle=True)
+    gate_run = start(env, "gate", gate_deck(env, started["codes"]), settle=True)
     started["processes"] += [run31, gate_run]
     finish(env, f"timing{last}", run31)
     results[last] = after_load(table_of(env, f"timing{last}", 4))
