@@ -100,23 +100,14 @@ def environment():
 
 def start(env, name, text, settle=False):
     work = Path(env["SIGNOFF_DIR"])
+    if settle:
+        # Newton, gmin and source stepping fail on the read decks at ff_n40C_1v89, and the
+        # fallback from their last state leaves zq_ref off or VREF's board capacitor short
+        # of VDDQ/2. A 1 ms settle from zero at full supplies finds the true operating point.
+        text = text.replace("\nset num_threads=1\n", "\nset num_threads=1\noptran 0 0 0 10u 1m 0\n", 1)
+    (work / f"model_{name}.sp").write_text(text)
     log = open(work / f"model_{name}.log", "w")
-    if not settle:
-        (work / f"model_{name}.sp").write_text(text)
-        return subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-
-    # The transient's own operating point of the read decks can fail where a plain op converges
-    # (ff_n40C_1v89), and ngspice's fallback then leaves VREF's board capacitor or zq_ref in a
-    # false state. The op is therefore found first and handed to the transient as nodesets.
-    netlist, control_part = text.split("\n.control\n", 1)
-    (work / f"model_{name}_op.sp").write_text(
-        "\n".join([netlist, *control("op", f"wrnodev model_{name}.ic")]))
-    (work / f"model_{name}.sp").write_text(f"{netlist}\n.include model_{name}.nodeset\n.control\n{control_part}")
-    script = (f"ngspice -b model_{name}_op.sp > model_{name}_op.log 2>&1 && "
-              f"! grep -q 'Transient op' model_{name}_op.log && "
-              f"sed 's/^[.]ic /.nodeset /' model_{name}.ic > model_{name}.nodeset && "
-              f"ngspice -b model_{name}.sp")
-    return subprocess.Popen(["sh", "-c", script], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    return subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(env, name, process):
