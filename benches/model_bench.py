@@ -100,19 +100,30 @@ def environment():
 
 def start(env, name, text, settle=False):
     work = Path(env["SIGNOFF_DIR"])
-    if settle:
-        # Newton, gmin and source stepping fail on the read decks at ff_n40C_1v89, and the
-        # fallback from their last state leaves zq_ref off or VREF's board capacitor short
-        # of VDDQ/2. A 1 ms settle from zero at full supplies finds the true operating point.
-        text = text.replace("\nset num_threads=1\n", "\nset num_threads=1\noptran 0 0 0 10u 1m 0\n", 1)
     (work / f"model_{name}.sp").write_text(text)
     log = open(work / f"model_{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    process.settle = text if settle else None
+    return process
+
+
+def settled(text):
+    # a 1 ms settle from zero at full supplies, in 1 us steps
+    return text.replace("\nset num_threads=1\n", "\nset num_threads=1\noptran 0 0 0 1u 1m 0\n", 1)
 
 
 def finish(env, name, process):
     code = process.wait()
-    log = (Path(env["SIGNOFF_DIR"]) / f"model_{name}.log").read_text(errors="replace")
+    path = Path(env["SIGNOFF_DIR"]) / f"model_{name}.log"
+    log = path.read_text(errors="replace")
+    # Where Newton, gmin and source stepping all fail (the read decks at ff_n40C_1v89),
+    # ngspice's fallback runs 10 us from the last failed state and can leave zq_ref off or
+    # VREF's board capacitor short of VDDQ/2, so such a deck is run again settled from zero.
+    if getattr(process, "settle", None) and "Transient op started" in log:
+        path.rename(path.with_name(f"model_{name}_stepped.log"))
+        process = start(env, name, settled(process.settle))
+        code = process.wait()
+        log = path.read_text(errors="replace")
     errors = [text for text in log.splitlines()
               if re.search(r"\berror\b|timestep too small|aborted|convergence failed", text, re.IGNORECASE)
               and "error(s)" not in text.lower()]

@@ -310,6 +310,9 @@ Driver slips and the model's write eye
 Strobe gate at the model's operating point
    With the serialiser clocks held at the operating point, the model's timing run at ff_n40C_1v89 found the gate low once the pins started undriven, so st never toggled. The deck sets the gate node high as a nodeset, and the bench stops if the gate falls below VDD/2. Since stbuf's output stages were enlarged, dynamic and true gmin stepping fail in that deck at ff_n40C_1v89 and ngspice falls back to source stepping, which ignores the nodeset and leaves the gate at 0 (an operating point alone takes about 2 minutes there). A 10 GOhm shunt on every node let source stepping end with the gate high, and a 1 TOhm shunt or a raised iteration limit did not converge. Neither was built. Every ser2 output comes from a latch whenever its clock is held, so no nodeset on the gate node can fix the state. The timing runs now clock a gate word of ones through the serialiser for 6 ns before the pins start, with the clocks stopping low after the edge that loads the last rank, and the measured run starts after that. At ff_n40C_1v89 the operating point still needs source stepping, and the gate stays high through both runs (signoff sim model on commit c51f5a9). The load costs about 600 time points a run.
 
+Read decks' operating point with the one receiver cell
+   With the rx cell and the spread delay line, the model's read timing deck at DQS code 31 failed Newton, dynamic and true gmin stepping and source stepping at ff_n40C_1v89, and ngspice's transient fallback (10 us from the last failed state) left VREF's 100 nF board capacitor at 0.28 V, so the DQ receiver never switched and the bench stopped with no DQ edge out (make plant on commit e37d8b3). A plain op of the same netlist converged, but the transient's own operating point did not, and a first op handed over as nodesets failed the same way on the next run. A 1 ms fallback from the failed state charged VREF but left zq_ref in its zero-current state (dbias 0.28 V against 1.05 V). The read decks now skip the stepping and settle for 1 ms from zero at full supplies (optran 0 0 0 10u 1m 0), which gives VREF at 0.945 V, dbias at 1.052 V and a switching receiver at ff_n40C_1v89. The zero-current state of zq_ref after a failed source step is noted for its own start-up, which the zcal bench checks only from a converged operating point.
+
 Model characterisation cost
    The model's timing decks took about 66 ms a time point, with steps forced by a 10 ps maximum step and 666 breakpoints in every line source. The sources are thinned to 0.2 mV, the maximum step is 25 ps and the runs end earlier, which cut the characterisation from 504 to 312 CPU seconds at typical inside the lane.
 
