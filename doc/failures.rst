@@ -257,7 +257,41 @@ Short pulse at code 31
    At code 31 every node carries four loads, about 110 ps of delay a node at ss, and a lone 250 ps pulse is still lost there (0 % kept at ss and 0 % at tt, 87.4 % at ff in dqs_delay on commit 30546e0). The range at ss is about 1.6 times that at ff, because at ss the switches, not the sources, set the current, so at ss each node carries the load of about 960 ps of range. Tried on the deck of dly alone at ss: 32 loaded nodes in 8 buffers of two pairs with half loads (97 % at code 5 and 97 % at code 31 at ff, but lost at code 31 at ss, and 2.2 ns of delay at code 0), 8/5 um switches (still lost, and 445 ps of range at ff), and a 3 um restoring pmos (88 % of a 350 ps pulse). The built line keeps 88 % of a 350 ps pulse and 96 % of a 400 ps one at code 31 at ss. The row is listed as open.
 
 Strobe fall on a data edge at code 0
-   On the read path as built, the strobe path's rise-fall difference at code 0 is 32.5 ps at ss_125C_1v71 against 20 ps (2.1 ps at code 31, dqs_delay on commit 30546e0). stbuf's share is -18.8 ps at code 0 and under 2.5 ps from code 9 to 20, because its fall delay is 298 ps at code 0 and 282 ps from code 9 while its rise delay stays at 279 to 281 ps, and it moves again at codes 21 to 24. At code 0 st reaches the samplers 14 ps before the dq copy's edges. The measured fall of st meets a rising dq bit there (data 1001) and the measured rise meets no dq edge, and at codes 21 to 24 st meets the next bit's edges, so the samplers most likely couple the data edge into st. This was not isolated by a run without dq edges. The earlier bench fed the samplers from dq_rx without the dly copy and read 5.0 ps there with the first sizes of the new line (commit e173382). No fix was tried, and the row is listed as open.
+   On the read path as built, the strobe path's rise-fall difference at code 0 was 28.3 ps at ss_125C_1v71 and 22.6 ps at tt_025C_1v80 against 20 ps (15.8 ps at ff_n40C_1v89, 0.5 to 12.7 ps at code 31, dqs_delay on commit 9d86215). stbuf's share at ss was -17.5 ps at code 0 and -0.6 ps at code 31. At code 0 st reaches the samplers about 73 ps after the dq copy's edge, and the measured fall of st meets a rising dq bit (data 1001) while the measured rise meets no dq edge.
+
+   The cause is the sampler's clock feedthrough capacitor from its clock to its data input. A rising dqd pushes st up through it while st falls, and pushes stb up while stb rises. The bench deck at ss, trimmed to the code 0 slot (tran to 15 ns), read a stbuf share of -16.0 ps (st rise 279.5 ps, fall 295.5 ps, stb rise 266.3 ps) and a path difference of -28.0 ps. The same deck with the dq source held low read -1.7 ps (st fall 280.4 ps, stb rise 278.3 ps) and -11.6 ps.
+
+   The output stages of st and stb were made stiffer, so the same charge moves their edges less. Attempts on the trimmed deck at ss, as stbuf share at code 0 and path difference:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output stage behind its driver
+        - stbuf at code 0
+        - Path at code 0
+        - Path at code 31
+      * - 14/5 um behind 4/2 um (before)
+        - -16.0 ps
+        - -28.0 ps
+        - -0.5 ps
+      * - 28/10 um behind 4/2 um
+        - -9.7 ps
+        - -21.3 ps
+        - not run
+      * - 28/10 um behind 8/4 um
+        - +15.1 ps
+        - +3.1 ps
+        - not run
+      * - 42/15 um behind 12/6 um
+        - +33.0 ps
+        - +21.8 ps
+        - not run
+      * - 28/10 um behind 6/3 um (built)
+        - +5.8 ps
+        - -6.3 ps
+        - +12.4 ps
+
+   The data edge now moves stbuf's share by about 6 ps. A larger driver stage makes st rise later, because the stacked PMOS of the NOR in front of it charges the larger gates slowly, and 6/3 um puts that skew against the remaining kick. The full bench on commit d684da2 gives 6.7 ps at code 0 and 12.3 ps at code 31 at ss_125C_1v71, with steps of 18.1 to 39.4 ps, 967 ps of range and a pulse error of 0.33 %. capture at ss_125C_1v71 reads a skew of 5 ps, no bit errors and 2407 ps of ck4 low time.
 
 Channel, model and benches
 --------------------------
