@@ -236,7 +236,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R5-4
      - dqs_delay fed the samplers from dq_rx without the dly copy and with DQ in phase with the strobe, so DQ edges sat beside the strobe edges at the samplers, where the product never puts them.
      - Serious
-     - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots, and the figures are taken from its waveforms in Python. At code 0 the strobe's fall now meets a data edge at the samplers, which costs 18.8 ps of rise-fall difference at ss, so dqs_rise_fall_code0 is listed as open.
+     - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots, and the figures are taken from its waveforms in Python. At code 0 the strobe's fall now meets a data edge at the samplers, and kicks st and stb through the samplers' feedthrough capacitors. stbuf's output stages of 28/10 um behind 6/3 um keep dqs_rise_fall_code0 at 5.9 to 6.7 ps.
      - every dqs_* row, tests/test_dqs_delay_post.py
    * - R5-5
      - In traffic, cal_load wrote new drive and ODT codes to the pads on any clock edge, and read windows cover 12 of every 16 clk_ser cycles. A recalibration to counts one above the trained ones, loaded on each of the eight word clocks of the traffic period, moved the codes inside a read or write window at 4 of the 8 loads.
