@@ -246,8 +246,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R5-6
      - The model's read passes DQS codes 11 to 14 only at ss_125C_1v71 (0.16 UI) and 8 codes at tt_025C_1v80 (0.29 UI). The steady bits pass 14 codes at ss, and bit 0 loses 10 of them, because the first strobe rise out of the preamble comes 92 ps late and bit 0 ends 147 ps early as a 0 after 1s.
      - Serious
-     - Not fixed here. The model bench traces both figures stage by stage: the line makes 75 ps of the strobe's lateness and 48 ps of bit 0's early end, dqs_rx 20 ps, dq_rx 27 ps, and the DQ path's delay line at code 5 72 ps. ODT turned on as late as the preamble's arrival would cost 41 ps more, and the logic turns it on about (gate_ui - 5) UI ahead. The receiver of R5-1 and R5-2 and the delay line of R5-3 are to take the rest: with both merged onto this model on a scratch copy the window is 0.51 UI at ss and 0.48 UI at tt and ff. Until they are in, the window row is listed as open at ss.
-     - read_window (0.25 UI at every corner), read_window_stretch (0.4 UI, stretch), signoff/pending
+     - The model bench traces both figures stage by stage: the line makes 75 ps of the strobe's lateness and 48 ps of bit 0's early end, the old strobe receiver 20 ps, the old DQ receiver 27 ps, and the DQ path's delay line at code 5 72 ps. ODT turned on as late as the preamble's arrival would cost 41 ps more, and the logic turns it on about (gate_ui - 5) UI ahead. With the receiver of R5-1 and R5-2, the delay line of R5-3 and the strobe output stages of R5-4, bit 0 ends 62 to 68 ps early and the first strobe rise comes 73 to 78 ps late, most of both in the line, and the window is 0.438, 0.507 and 0.451 UI at tt, ss and ff (model on the schematic characterisation, make plant on commit 4c11981).
+     - read_window (0.25 UI at every corner), read_window_stretch (0.4 UI, stretch)
    * - R5-7
      - The logic bench trained on typed-in parameters. The typical strobe delay lay 235 ps from the live one, and the typical and fast entries lacked bit 0's end.
      - Serious

@@ -224,9 +224,11 @@ First strobe edge and bit 0 by stage
 
    ODT timing was tried on copies of the slow corner's timing decks, with ODT switched on at a given time instead of held on. Turned on 2 UI before the preamble reaches the pad, the first rise came 102.2 ps late at st and bit 0's start as a 0 came 41 ps late at the delay line output (12 ps held on), with the same 4 passing codes. Turned on as the preamble reaches the pad, the first rise came 135.2 ps late and 3 codes passed (0.12 UI). The pad settles within about 100 ps either way, and the receivers' history makes the difference, so ODT must be on well before the preamble. The logic turns ODT on one word clock after the read's first gate word. With ODT at the pad about 0.5 ns after its register, that is about (gate_ui - 5) UI before the preamble reaches the pad at ss, 6.4 ns at the trained gate of 15, so the logic's timing costs under 8 ps wherever gate_ui is 8 or more. A shorter read round trip would need ODT turned on a word earlier.
 
-   The DQ path's delay line at code 0 instead of 5 (the DQ code is a register field) took bit 0's end as a 0 to -157.8 ps at the delay line output and gave 5 passing codes (6 to 10, 0.20 UI) against 4. The model's timing runs hold the gate open throughout, so the gate's placement does not enter these figures. The trained gate opens about 0.2 ns into the preamble at st, 1.0 ns before the first rise. No circuit was changed here. What remains lies in the line, in both receivers (R5-1, R5-2) and in the DQ path's delay line (R5-3). The read window is listed as open at the slow corner.
+   The DQ path's delay line at code 0 instead of 5 (the DQ code is a register field) took bit 0's end as a 0 to -157.8 ps at the delay line output and gave 5 passing codes (6 to 10, 0.20 UI) against 4. The model's timing runs hold the gate open throughout, so the gate's placement does not enter these figures. The trained gate opens about 0.2 ns into the preamble at st, 1.0 ns before the first rise. No circuit was changed here. What remained lay in the line, in both receivers (R5-1, R5-2) and in the DQ path's delay line (R5-3).
 
    The same bench was run on a scratch merge of this model with the receiver of R5-1 (commit a3cd305) and the delay line of R5-3 (commit e173382) onto commit 8e430ef, at the three locked corners (signoff sim signoff/ginzq.toml model). The receiver then adds 2 ps to the strobe's first rise and 3 ps to bit 0's early end, and the delay line 1 and 13 ps. At ss and tt bit 0 ends 63 ps early and the first rise comes 72 and 76 ps late, and the read window is 10 codes of 31.6 ps at ss (0.51 UI), 12 codes at tt (0.48 UI) and 15 codes at ff (0.48 UI). What is left is mostly the line's own.
+
+   With the built receiver, delay line and strobe output stages (make plant on commit 4c11981, schematic characterisation), bit 0 as a 0 after 1s ends 65, 62 and 68 ps early and the first strobe rise comes 78, 73 and 77 ps late at tt, ss and ff, and the read window is 0.438, 0.507 and 0.451 UI, above both the 0.25 UI row and the 0.4 UI stretch row.
 One receiver cell
    rx replaces dq_rx and dqs_rx: an LVT NMOS pair with poly loads and a tail mirrored from dbias, a second NMOS stage with poly loads, two equal mirror stages with swapped inputs, a NAND on each mirror output with a cross-coupled inverter pair between them, and an output inverter. The enable switches the mirror gate. The failures below were met on the way, on a clean-source test deck (pads, zq_ref's dbias and a dly-input load) unless a bench is named.
 

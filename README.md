@@ -18,7 +18,7 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. Every figure in the table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit ba9084d with an empty HOME. It took 34 min 24 s of wall time and about 4 h 12 min of CPU on 8 cores, and ended SIGNOFF OPEN, so everything that failed is listed in signoff/pending. Later commits change only documents, plots and the wording of open items. A row with samples gives the range of its samples or the mean +-3 sigma bounds that its row judges. Rows with one corner are judged there alone. The flow rows are not built and are left out of the table.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. The table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit d8b8aaf with an empty HOME. In that run the model and lane benches at tt_025C_1v80 were killed for lack of memory, because four crossed-corner dqs_delay decks of 1.8 GB each ran beside it, so the run ended with SIGNOFF ERROR. Those two benches were then run alone on the same clone (`signoff sim signoff/ginzq.toml lane --corner tt_025C_1v80` and the same for model), and their figures fill the tt column of the lane and model rows. The lane and model figures at ss and ff are taken from the benches' own output in that run, and every other figure from its values.csv. The faults were still running when this table was written. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -36,19 +36,19 @@ The figures come from the schematic (transistors with junction areas and estimat
 | zpd_34_mismatch | >= 30.6 and <= 37.4 ohm | schematic | 32.88 to 34.4 (10 samples) |  |  |
 | zpu_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.49 to 49.89 (10 samples) |  |  |
 | zpd_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.5 to 48.91 (10 samples) |  |  |
-| write_eye_height | >= 350 mV | schematic |  | 385.2 |  |
+| write_eye_height | >= 350 mV | schematic |  | 385.3 |  |
 | write_eye_width | >= 0.55 UI | schematic |  | 0.718 |  |
 | sampler_resolve | <= 300 ps | schematic |  | 220.7 |  |
 | sampler_offset | >= -40 and <= 40 mV | schematic | -14.09 to 11.69 (mean +-3 sigma, 30 samples) | -9.335 to 13.65 (mean +-3 sigma, 30 samples) | -22.94 to 10.89 (mean +-3 sigma, 30 samples) |
-| dqs_max_step | <= 50 ps | schematic | 25.29 | 29.28 | 25.25 |
-| dqs_monotonic | >= 0 ps | schematic | 18.53 | 22.68 | 16.95 |
-| dqs_range | >= 560 ps | schematic | 696.4 | 795 | 639.1 |
+| dqs_max_step | <= 50 ps | schematic | 31.91 | 39.43 | 28.96 |
+| dqs_monotonic | >= 0 ps | schematic | 18.71 | 18.06 | 12.79 |
+| dqs_range | >= 560 ps | schematic | 760.6 | 967.3 | 612.4 |
 | write_energy | <= 45 pJ/bit | schematic | 13.43 |  |  |
 | write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | 440 |
 | write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | 0.712 |
 | wake | <= 64 word clocks | model | not built | not built | not built |
-| write_eye_agreement | <= 20 % | model against schematic | 2.1 | 2.5 | 2 |
-| read_eye_agreement | <= 20 % | model against schematic | 6.5 | 6.2 | 6.3 |
+| write_eye_agreement | <= 20 % | model against schematic | 2.1 | 2.5 | 1.8 |
+| read_eye_agreement | <= 20 % | model against schematic | 6.5 | 6.8 | 6.3 |
 | eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | 0.587 |
 | logic_failures | <= 0 checks | Icarus | 0 |  |  |
 | logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
@@ -67,58 +67,45 @@ The figures come from the schematic (transistors with junction areas and estimat
 | ser8_duty_error | <= 20 ps | schematic | 3.006 | 8.186 | 2.526 |
 | ser8_pattern_errors | <= 0 edges | schematic | 0 | 0 | 0 |
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
+| read_window | >= 0.25 UI | model | 0.438 | 0.507 | 0.451 |
+| read_window_stretch | >= 0.4 UI (stretch) | model | 0.438 | 0.507 | 0.451 |
+| plant_drift | <= 25 ps | model | 0 | 0 | 0 |
 | capture_errors | <= 0 bits | schematic | 0 | 0 | 0 |
-| capture_ck4_low | >= 564 ps | schematic | 2269 | 2391 | 2209 |
+| capture_ck4_low | >= 564 ps | schematic | 2297 | 2407 | 2225 |
 | capture_ck4_high | >= 564 ps | schematic | 2480 | 2437 | 2489 |
-| capture_skew | <= 10 ps | schematic | 3.9 | 5.1 | 3.2 |
-| dqs_pulse_width | >= -10 and <= 10 % | schematic | -4.737 | -1.987 | -6.062 |
-| dqs_rise_fall_code0 | <= 20 ps | schematic | 9.856 | 13.06 | 17.58 |
-| dqs_rise_fall_code31 | <= 20 ps | schematic | 7.168 | 18.27 | 13.93 |
+| capture_skew | <= 10 ps | schematic | 3.3 | 5 | 3.4 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic | -0.7747 | 0.3307 | -1.083 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic | 6.702 | 6.695 | 5.887 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic | 3.581 | 12.26 | 1.387 |
+| dqs_short_pulse | >= 90 % | schematic | 0 | 0 | 87.29 |
 | zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
-| rx_offset | >= -40 and <= 40 mV | schematic | no figure: sample 23 of 30 errored, the other samples' worse flip points lie within -7 to +11 mV | -9 to +9 mV (30 samples, not judged while tt has no figure) | -7 to +11 mV (30 samples, not judged) |
-| rx_overdrive | <= 0 errors at ss | schematic |  | 4 |  |
+| rx_offset | >= -40 and <= 40 mV | schematic | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.13 to 18.06 (mean +-3 sigma, 30 samples) | -13.6 to 18 (mean +-3 sigma, 30 samples) |
+| rx_overdrive | <= 0 errors | schematic |  | 0 |  |
+| rx_supply_current | <= 1500 uA | schematic | 1216 | 1082 | 1322 |
 
-rx_offset has no figure because, in one mismatch sample, dynamic gmin stepping overflowed a kit resistor's expression and ngspice's error voided the run. The other open rows are described in signoff/pending and doc/failures.rst.
+dqs_short_pulse is open: a lone 250 ps pulse through dly keeps 95 to 104 % of its width at the DQ code (5) at every corner, but is lost at code 31 at tt and ss (signoff/pending, doc/failures.rst). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.44 to 0.51 UI.
 
-In that run the lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64, drive codes 84/86, 96/106 and 73/72, and DQS codes 16, 12 and 17 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15. The model measures bit 0 of a burst in both senses, and as a 0 after 1s it ends 119, 147 and 82 ps before the steady bits at tt, ss and ff, which moves the slow corner's code from 15 to 12. The first strobe rise out of the preamble comes 105, 92 and 80 ps after the steady ones. Write energy is 13.43 pJ/bit at typical. The lane's read decks cost 5.0, 4.7 and 6.9 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 1.1 to 1.7, against the 3 CPU seconds aimed at. The model's characterisation inside the lane took 397, 375 and 651 CPU seconds, with its two read timing runs one after the other to keep the run's memory under 20 GB. `make lane` on a fresh clone of commit 421d4ca (the same circuits, benches and model as ba9084d) with an empty HOME ended with status 0 after 13 min, with every lane row met at typical.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 11, 8 and 14 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. The lane's read decks cost 3.6 to 3.9, 2.8 and 4.5 to 4.6 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 0.7 to 1.3, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 206, 192 and 554 CPU seconds inside the lane. At ff_n40C_1v89 the read decks' stepped operating point falls back to ngspice's transient, so the model bench runs that deck again settled from zero (doc/failures.rst). No per-bench CPU table was taken in this run.
 
-The CPU of each bench in that run is below. It was read from /proc once a second for every process working in the run's folders, so a process shorter than a second is missed.
-
-| Bench | CPU, min | tt | ss | ff |
-|---|---|---|---|---|
-| rx (30 mismatch samples a corner) | 82.9 | 22.6 | 21.8 | 38.4 |
-| lane (model and decks) | 76.3 | 22.5 | 21.1 | 32.7 |
-| dqs_delay | 28.2 | 7.8 | 8.2 | 12.3 |
-| model | 23.1 | 6.8 | 6.5 | 9.9 |
-| capture | 12.6 | 4.0 | 3.9 | 4.8 |
-| zcal (with 10 mismatch samples at tt) | 5.9 | 4.6 | 0.4 | 1.0 |
-| zcal_cmp (30 samples at tt) | 5.9 | 5.9 | | |
-| faults (three patched copies) | 5.7 | | | |
-| ser8 | 3.9 | 1.3 | 1.3 | 1.4 |
-| predrv | 3.3 | 1.1 | 1.0 | 1.2 |
-| sampler (30 mismatch samples a corner) | 3.1 | 0.9 | 1.1 | 1.1 |
-| logic | 0.8 | | | |
-| zq_ref | 0.2 | 0.1 | 0.1 | 0.1 |
-
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png (transistors, from the ss_125C_1v71 lane of the whole run above), doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (model, from the ss_125C_1v71 model record of the same run), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the records of the `make plant` run named in its title) and doc/plots/channel_loss.png.
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title) and doc/plots/channel_loss.png.
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml), one bench at a time with `signoff sim crossed/ginzq.toml BENCH --corner NAME`. `make crossed` runs the same set in one go, and was not run whole. All figures are from the schematic. The ser8, predrv, zcal, sampler and rx runs are from the blocks' own commits before the merge of the lane, and those blocks have not changed since. After stbuf's output stages were enlarged, capture was run again at all four crossed corners (ss_n40C_1v71 on the stbuf branch's commit 22d612a, the others on commit 919513e) and dqs_delay at ff_125C_1v71 and with high resistors and capacitors (commit 919513e). zq_ref was run at all four on the built design (commit a55790e, the same circuits as 421d4ca), and zcal_cmp at all four with 30 mismatch samples (commit 5c0f4cd, whose zq_ref and zcal_cmp are those of 421d4ca).
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b, whose circuits are those of the final commit for these benches. stbuf's output stages changed after that run, so capture and dqs_delay were run again at all four corners on commit 4c11981 with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`, the four dqs_delay runs side by side. Rows with samples give the mean +-3 sigma bound that the row judges.
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
-| ser8 | met (duty error 2.6 ps) | met (duty error 10.3 ps) | met | met |
-| predrv | met (pad edge 73.6 ps) | met (break before make 13.6 ps) | met | met |
-| zq_ref | phase margin 66.4 deg, start-up 1250 ns | 57.6 deg, 770 ns | 68.8 deg, 867 ns | 57.1 deg, 764 ns |
-| zcal | current limit missed, 123.7 uA (2.06 times) | met (off current 3.65 uA) | met | met |
-| sampler | met (resolves in 212.6 ps) | met | met | met |
-| zcal_cmp | met (offset 0.87 mV, 1 sigma) | met (0.97 mV) | met (0.84 mV) | met (0.87 mV) |
-| rx | no figure, dq_rx does not follow | 2 overdrive errors | 3 overdrive errors | 3 overdrive errors |
-| capture | st-stb skew 10.5 ps, missed (8.0 ps before the stbuf change) | met (skew 2.9 ps) | met (skew 4.1 ps) | met (skew 3.5 ps) |
-| dqs_delay | no figure, dqs_rx does not follow a 300 mV strobe | rise-fall difference 32.3 ps at code 0 and 35.5 ps at code 31, missed | met (rise-fall 8.4 and 7.1 ps) | met before the stbuf change |
+| ser8 | met (duty error 2.6 ps, ckbuf skew 5.5 ps) | met (10.3 ps, 3.6 ps) | met (3.0 ps, 3.2 ps) | met (3.0 ps, 3.2 ps) |
+| predrv | met (pad edge 73.6 ps) | met (break before make 13.6 ps) | met (pad edge 63.8 ps) | met (pad edge 58.4 ps) |
+| zq_ref | phase margin 66.4 deg | 57.6 deg | 68.8 deg | 57.1 deg |
+| zcal | current limit missed, 123.7 uA (2.06 times); zpu/zpd 34.4/34.1 and 48.8/48.1 ohm | met (current limit 198.1 uA, off current 3.65 uA) | met (current limit 174.5 uA) | met (current limit 201.8 uA) |
+| zcal_cmp | met (offset 0.87 mV, 1 sigma of 30) | met (0.97 mV) | met (0.84 mV) | met (0.87 mV) |
+| sampler | met (resolves in 212.6 ps, offset 11.6 mV) | met (165.0 ps, 19.1 mV) | met (165.5 ps, -19.5 mV) | met (161.1 ps, 17.1 mV) |
+| rx | met (offset 17.9 mV, 0 overdrive errors, 1028 uA) | met (21.9 mV, 0 errors, 1208 uA) | met (17.1 mV, 0 errors, 1192 uA) | met (19.5 mV, 0 errors, 1229 uA) |
+| capture | met (st-stb skew 9.1 ps) | met (2.8 ps) | met (3.5 ps) | met (3.1 ps) |
+| dqs_delay | rise-fall at code 31 missed, 22.3 ps (code 0 4.5 ps); short pulse lost at code 31 | met but short pulse (rise-fall 6.2 and 8.7 ps; short pulse lost at code 31) | met but short pulse (7.7 and 3.9 ps) | met but short pulse (4.9 and 3.0 ps) |
 
-The misses are listed in signoff/pending (crossed_zq_limit_cold, crossed_rx_cold_slow, crossed_dqs_rx_hot, crossed_capture_skew_cold) and described in doc/failures.rst. The overdrive errors are the same fault as at the locked corners (rx_overdrive). The resistor-loaded dq_rx that was tried and taken out read 2, 0, 0 and 1 overdrive errors at the four crossed corners (rx, commit 5c0f4cd).
+Three limits are missed at the crossed corners: the shorted-ZQ current limit at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending), the strobe path's rise-fall difference at code 31 at ss_n40C_1v71 (crossed_dqs_rise_fall_cold), and the lone 250 ps pulse at code 31, which is lost at every crossed corner as at tt and ss (ginzq:spec:dqs_short_pulse). The receivers follow and meet their rows at all four, so the pending lines of the old receivers at the slow cold and fast hot corners are closed, and the st-stb skew at ss_n40C_1v71 is met (9.1 ps) with the stiffer strobe output stages.
 
 ## Use
 
