@@ -18,7 +18,7 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. The table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit d8b8aaf with an empty HOME. In that run the model and lane benches at tt_025C_1v80 were killed for lack of memory, because four crossed-corner dqs_delay decks of 1.8 GB each ran beside it, so the run ended with SIGNOFF ERROR. Those two benches were then run alone on the same clone (`signoff sim signoff/ginzq.toml lane --corner tt_025C_1v80` and the same for model), and their figures fill the tt column of the lane and model rows. The lane and model figures at ss and ff are taken from the benches' own output in that run, and every other figure from its values.csv. The faults were still running when this table was written. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. The table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit d8b8aaf with an empty HOME. In that run the model and lane benches at tt_025C_1v80 were killed for lack of memory, because four crossed-corner dqs_delay decks of 1.8 GB each ran beside it, so the run ended with SIGNOFF ERROR. Those two benches were then run alone on the same clone (`signoff sim signoff/ginzq.toml lane --corner tt_025C_1v80` and the same for model), and their figures fill the tt column of the lane and model rows. The lane and model figures at ss and ff are taken from the benches' own output in that run, and every other figure from its values.csv. The whole run took 40 min 15 s of wall time and 2 h 52 min of CPU. Of the six faults, five were caught (replica_resistor through zpu_34, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures), and drv_pullup_length could not be judged, because its row, write_eye_height_model, had no unpatched figure at tt in that run. On patched copies outside CI it gives 228.4, 191.2 and 129.2 mV at ss, tt and ff against 350 mV (model bench, commit 22fd712 with the patch applied). Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
