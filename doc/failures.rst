@@ -349,6 +349,9 @@ Strobe gate at the model's operating point
 Read decks' operating point with the one receiver cell
    With the rx cell and the spread delay line, the model's read timing deck at DQS code 31 failed Newton, dynamic and true gmin stepping and source stepping at ff_n40C_1v89, and ngspice's transient fallback (10 us from the last failed state) left VREF's 100 nF board capacitor at 0.28 V, so the DQ receiver never switched and the bench stopped with no DQ edge out (make plant on commit e37d8b3). A plain op of the same netlist converged, but the transient's own operating point did not, and a first op handed over as nodesets failed the same way on the next run. A 1 ms fallback from the failed state charged VREF but left zq_ref in its zero-current state (dbias 0.28 V against 1.05 V). The read decks now skip the stepping and settle for 1 ms from zero at full supplies (optran 0 0 0 10u 1m 0), which gives VREF at 0.945 V, dbias at 1.052 V and a switching receiver at ff_n40C_1v89. The zero-current state of zq_ref after a failed source step is noted for its own start-up, which the zcal bench checks only from a converged operating point.
 
+Whole run beside crossed-corner decks
+   The whole run on commit d8b8aaf was made while four crossed-corner dqs_delay decks of 1.8 GB each ran beside it at low priority. The kernel killed two of the run's 1.7 GB read timing decks at tt_025C_1v80 for lack of memory (23 GB, no swap), so the model and lane rows at tt had no figure and the drv fault could not be judged. The crossed decks themselves then passed their 30 minute limit under CI's load. Both tt benches met every row when run again alone on the same clone. Crossed-corner runs are made only when no whole run is going.
+
 Model characterisation cost
    The model's timing decks took about 66 ms a time point, with steps forced by a 10 ps maximum step and 666 breakpoints in every line source. The sources are thinned to 0.2 mV, the maximum step is 25 ps and the runs end earlier, which cut the characterisation from 504 to 312 CPU seconds at typical inside the lane.
 
