@@ -20,15 +20,13 @@ SWITCH_N = dict(w=3, l=0.15)
 # restoring inverter
 RESTORE_P = dict(w=4, l=0.15)
 RESTORE_N = dict(w=2, l=0.15)
-OUTPUT_P = dict(w=5, l=0.15)
 OUTPUT_MULT = 3
 
 # switched gate load
 LOAD = dict(w=1.6, l=1.2)
 LOAD_NOTE = "w l: one load on both nodes of a buffer is a 20 ps step at ff, for about 610 ps of range there"
-RESTORE_NOTE = "w: p only twice n puts the trip under mid-rail at ss, where it keeps a short pulse wide"
-OUTPUT_NOTE = ("w: p 2.5 times n takes about 8 ps off the line's rise less fall, against the strobe buffer's "
-               "+24 ps at the slow cold corner")
+RESTORE_NOTE = ("w: p only twice n puts the trip under mid-rail at ss, where it keeps a short pulse wide; "
+                "the output copy has the same ratio")
 
 # load switch drivers
 DRIVE_P = dict(w=2, l=0.15)
@@ -164,10 +162,8 @@ def write(path):
             node = out
         last = b == BUFFERS - 1
         restored = "out" if last else f"y{b}"
-        if last:
-            inverter(sheet, f"Y{b}", restored, node, OUTPUT_P, RESTORE_N, m=OUTPUT_MULT, note=OUTPUT_NOTE)
-        else:
-            inverter(sheet, f"Y{b}", restored, node, RESTORE_P, RESTORE_N, note=RESTORE_NOTE if b == 0 else None)
+        inverter(sheet, f"Y{b}", restored, node, RESTORE_P, RESTORE_N, m=OUTPUT_MULT if last else 1,
+                 note=RESTORE_NOTE if b == 0 else None)
         if not last:
             sheet.cap(f"CY{b}", restored, "vss", "1f", note="wire")
         node = restored
