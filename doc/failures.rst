@@ -258,6 +258,79 @@ Short pulses narrowed in the starved stages
 Short pulse at code 31
    At code 31 every node carries four loads, about 110 ps of delay a node at ss, and a lone 250 ps pulse is still lost there (0 % kept at ss and 0 % at tt, 87.4 % at ff in dqs_delay on commit 30546e0). The range at ss is about 1.6 times that at ff, because at ss the switches, not the sources, set the current, so at ss each node carries the load of about 960 ps of range. Tried on the deck of dly alone at ss: 32 loaded nodes in 8 buffers of two pairs with half loads (97 % at code 5 and 97 % at code 31 at ff, but lost at code 31 at ss, and 2.2 ns of delay at code 0), 8/5 um switches (still lost, and 445 ps of range at ff), and a 3 um restoring pmos (88 % of a 350 ps pulse). The built line keeps 88 % of a 350 ps pulse and 96 % of a 400 ps one at code 31 at ss. The row is listed as open.
 
+Short pulse at code 31 on the delay line alone
+   A further round of sizes and structures was tried on a deck of dly alone: two inverters in front, dbias from zq_ref, the code held at 5 or 31 and a lone high 250 ps pulse, on the generator of commit 7b7b65e with the changes named below. None kept 90 % at code 31 at ss_125C_1v71. On that deck the built line keeps 0, 0 and 81.2 % at code 31 at ss, tt and ff_n40C_1v89 (the bench, which steps the codes, reads 87.3 % at ff).
+
+   At ss the first node of buffer 0 falls 110 ps and rises 80 ps after its input. The second node, driven by that slow ramp, rises in 110 ps and falls in 140 ps from a settled start. Within the pulse it peaks at 1.41 V of 1.71 V, so its fall starts early and the pulse loses 30 ps in buffer 0. The second node of buffer 1 then bottoms at 0.53 V, and the pulse is gone in buffer 2. At ff every node swings fully, but buffers with a high output pulse take 20 to 35 ps off it and the others add 10 to 20 ps, so the pulse loses about 40 ps over the line. With every load's channel net tied to ground in the netlist the line kept 80.9 % at ff, so bounce on the load nets is not the cause. The off loads carry about a third of an on load's capacitance, because with negligible loads the code 0 delay at ss is 952 ps against 1302 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Kept at code 31 (ss, tt, ff)
+        - Range (ss, ff)
+        - Other figures
+      * - Switches of 12/6 um
+        - 0, 74.8, 95.1 %
+        - 565, 363 ps
+        -
+      * - Pmos switch of 12 um
+        - 0, 0, 89.1 %
+        - 811, 514 ps
+        -
+      * - Nmos switch of 5 um
+        - 0, 27.6, 88.0 %
+        - 779, 485 ps
+        -
+      * - Nmos switch of 6 um, nmos sources of 48 x 60 uA
+        - 0, 64.9, 90.7 %
+        - 701, 432 ps
+        -
+      * - Sources of 8 x 60 uA setting the current, 0.8/1.2 um loads
+        - 0, not run, 0 %
+        - 760, 621 ps
+        - 59 % at code 5 at ss
+      * - Sources of 12 x 60 uA, 0.6/1.2 um loads
+        - 0, 86.0, 93.8 %
+        - 459, 322 ps
+        -
+      * - Sources of 16 x 60 uA, switches of 16/6 um, 1.0/1.2 um loads
+        - 0, 0, 63.6 %
+        - 446, 363 ps
+        - 0 % at code 5 at ss
+      * - A restoring inverter after every loaded node, three a buffer
+        - 0, 0, 85.8 %
+        - 880, 539 ps
+        - 1.90 ns at code 0 at ss
+      * - The same with an nmos switch of 6 um and nmos sources of 48 x 60 uA
+        - 77.9, 95.8, 101.8 %
+        - 671, 408 ps
+        - a lone low pulse keeps 62.6 % at code 5 at ss and is lost at code 31 at ss and tt
+      * - Nmos and pmos twin loads of 1.0/1.2 um, pmos switch of 9 um
+        - 0, 0, 87.6 %
+        - 909, 554 ps
+        -
+      * - Pmos loads only
+        - 0, 76.7, 95.3 %
+        - 710, 418 ps
+        -
+      * - 32 loaded nodes, four starved stages and two restoring inverters a buffer, 0.8/1.2 um loads
+        - 0, 89.1, 97.0 %
+        - 989, 626 ps
+        - 2.21 ns at code 0 at ss
+      * - The same with an nmos switch of 4.5 um and nmos sources of 40 x 60 uA
+        - 50.7, 92.7, 98.1 %
+        - 817, 490 ps
+        - a lone low pulse keeps 39.9, 88.5 and 94.3 % at code 31; 2.16 ns at code 0 at ss
+      * - Restoring pmos of 3 um, or of 6 um
+        - 0, 0, 84.1 %, or 0, 0, 77.1 %
+        - 980, 620 ps, or 972, 616 ps
+        -
+
+   Every change that kept more of the pulse did so by giving up range at ff or by widening one polarity of pulse at the cost of the other, and none held at ss. With 16 loaded nodes a node at code 31 at ss takes about 110 ps, of which its four loads make about 63 ps, while the built line's nodes at ff, at 60 to 90 ps, already lose 13 to 19 % of the pulse. Spreading the range over 32 nodes adds about 0.9 ns at code 0 at ss, and then the code 31 delay of dly alone at ss (about 3.2 ns) no longer fits the bench's 5 ns slot. The row needs a line in which a short pulse meets few slow nodes, such as a coarse choice among taps of unloaded stages with a short loaded section for the fine steps. The architecture's description of dly does not provide for that, so it was not built, and the row stays open.
+
+   A lone low 250 ps pulse fares worse than a high one in the built line. On the same deck it keeps 86.2, 93.7 and 96.5 % at code 5 at ss, tt and ff, is lost at code 31 at ss and tt and keeps 70.2 % at ff. The row drives a high pulse only.
+
 Strobe fall on a data edge at code 0
    On the read path as built, the strobe path's rise-fall difference at code 0 was 28.3 ps at ss_125C_1v71 and 22.6 ps at tt_025C_1v80 against 20 ps (15.8 ps at ff_n40C_1v89, 0.5 to 12.7 ps at code 31, dqs_delay on commit 9d86215). stbuf's share at ss was -17.5 ps at code 0 and -0.6 ps at code 31. At code 0 st reaches the samplers about 73 ps after the dq copy's edge, and the measured fall of st meets a rising dq bit (data 1001) while the measured rise meets no dq edge.
 
@@ -294,6 +367,52 @@ Strobe fall on a data edge at code 0
         - +12.4 ps
 
    The data edge now moves stbuf's share by about 6 ps. A larger driver stage makes st rise later, because the stacked PMOS of the NOR in front of it charges the larger gates slowly, and 6/3 um puts that skew against the remaining kick. The full bench on commit d684da2 gives 6.7 ps at code 0 and 12.3 ps at code 31 at ss_125C_1v71, with steps of 18.1 to 39.4 ps, 967 ps of range and a pulse error of 0.33 %. At tt_025C_1v80 it gives 6.7 ps at code 0 and 3.6 ps at code 31 (steps of 18.7 to 31.9 ps, 761 ps of range). At ff_n40C_1v89 it gives 5.9 ps and 1.4 ps (steps of 12.8 to 29.0 ps, 612 ps of range), so the row is met at the three locked corners. capture at ss_125C_1v71 reads a skew of 5 ps, no bit errors and 2407 ps of ck4 low time.
+
+Strobe rise-fall at code 31 at the slow cold corner
+   On the read path as built, the strobe path's rise less fall at ss_n40C_1v71 is +4.5 ps at code 0 and +22.3 ps at code 31, against 20 ps (dqs_delay on commit 7b7b65e). stbuf makes +24.1 and +23.9 ps of it, rx -4.4 ps, and dly -15.2 and +2.7 ps. On the deck of dly alone the line's own rise less fall at that corner is -11.4 ps at code 0, -6.2 ps at code 16, +3.4 ps at code 24 and +0.8 ps at code 31. Codes 0 and 7, and codes 24 and 31, differ by under 3 ps, so the change follows the loads on every node and not the decode's extra loads. After 3 UI low instead of 1 UI the line reads -10.5 and -7.2 ps at codes 0 and 31, so most of the change comes from the pulse one UI earlier, from which the loaded nodes have not settled.
+
+   A 5 um pmos in dly's output inverter instead of 4 um (commit 3ab2907) met the row at that corner and held every other dqs_delay row except the short pulse at the corners run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Rise less fall at code 0
+        - Rise less fall at code 31
+        - DQ path rise less fall
+        - Short pulse kept at code 5, code 31
+      * - ss_125C_1v71
+        - -13.8 ps
+        - +2.3 ps
+        - -37.1 ps
+        - 98.6, 0 %
+      * - tt_025C_1v80
+        - -14.5 ps
+        - -12.3 ps
+        - -35.1 ps
+        - 104.0, 0 %
+      * - ff_n40C_1v89
+        - -9.5 ps
+        - -6.2 ps
+        - -34.1 ps
+        - 106.2, 89.9 %
+      * - ss_n40C_1v71
+        - -3.5 ps
+        - +11.3 ps
+        - -35.0 ps
+        - 105.4, 0 %
+      * - ff_125C_1v71
+        - -12.4 ps
+        - -18.0 ps
+        - -34.5 ps
+        - 103.0, 0 %
+      * - tt_025C_1v80_rchigh
+        - -14.0 ps
+        - -12.1 ps
+        - -34.2 ps
+        - 104.0, 0 %
+
+   The same pmos moved the DQ path's rise less fall at ss_n40C_1v71 from -16.3 to -35.0 ps, because the DQ copy of dly drives the samplers directly. A lone low data bit at the samplers is then about 19 ps narrower, and bit 0 as a 0 after 1s already ends early there (R5-6). A 4.5 um pmos gave 17.4 ps at code 31 and -26.2 ps on the DQ path at ss_n40C_1v71, and 10.7 and 7.1 ps at codes 0 and 31 at ss_125C_1v71 (on a copy of commit 3ab2907 with that width). Neither was kept. stbuf's share at code 31 at this corner is about twice its share elsewhere (+10.0 to +12.5 ps at the other corners of the table), so the fix belongs there, and the row stays open.
 
 Channel, model and benches
 --------------------------
