@@ -261,7 +261,7 @@ Short pulse at code 31
 Short pulse at code 31 on the delay line alone
    A further round of sizes and structures was tried on a deck of dly alone: two inverters in front, dbias from zq_ref, the code held at 5 or 31 and a lone high 250 ps pulse, on the generator of commit 7b7b65e with the changes named below. None kept 90 % at code 31 at ss_125C_1v71. On that deck the built line keeps 0, 0 and 81.2 % at code 31 at ss, tt and ff_n40C_1v89 (the bench, which steps the codes, reads 87.3 % at ff).
 
-   At ss the first node of buffer 0 falls 110 ps and rises 80 ps after its input. The second node, driven by that slow ramp, rises in 110 ps and falls in 140 ps from a settled start. Within the pulse it peaks at 1.41 V of 1.71 V, so its fall starts early and the pulse loses 30 ps in buffer 0. The second node of buffer 1 then bottoms at 0.53 V, and the pulse is gone in buffer 2. At ff every node swings fully, but buffers with a high output pulse take 20 to 35 ps off it and the others add 10 to 20 ps, so the pulse loses about 40 ps over the line. With every load's channel net tied to ground in the netlist the line kept 80.9 % at ff, so bounce on the load nets is not the cause. The off loads carry about a third of an on load's capacitance, because with negligible loads the code 0 delay at ss is 952 ps against 1302 ps.
+   At ss the first node of buffer 0 falls 110 ps and rises 80 ps after its input, so it takes 30 ps off the pulse. The second node, driven by that slow ramp, rises in 110 ps and falls in 140 ps from a settled start and would give the 30 ps back, but within the pulse it peaks at 1.41 V of 1.71 V, so its fall starts early and falls in 110 ps. The second node of buffer 1 then bottoms at 0.53 V, and the pulse is gone in buffer 2. At ff every node swings fully, but buffers with a high output pulse take 20 to 35 ps off it and the others add 10 to 20 ps, so the pulse loses about 40 ps over the line. With every load's channel net tied to ground in the netlist the line kept 80.9 % at ff, so bounce on the load nets is not the cause. The off loads carry about a third of an on load's capacitance, because with negligible loads the code 0 delay at ss is 952 ps against 1302 ps.
 
    .. list-table::
       :header-rows: 1
@@ -369,7 +369,7 @@ Strobe fall on a data edge at code 0
    The data edge now moves stbuf's share by about 6 ps. A larger driver stage makes st rise later, because the stacked PMOS of the NOR in front of it charges the larger gates slowly, and 6/3 um puts that skew against the remaining kick. The full bench on commit d684da2 gives 6.7 ps at code 0 and 12.3 ps at code 31 at ss_125C_1v71, with steps of 18.1 to 39.4 ps, 967 ps of range and a pulse error of 0.33 %. At tt_025C_1v80 it gives 6.7 ps at code 0 and 3.6 ps at code 31 (steps of 18.7 to 31.9 ps, 761 ps of range). At ff_n40C_1v89 it gives 5.9 ps and 1.4 ps (steps of 12.8 to 29.0 ps, 612 ps of range), so the row is met at the three locked corners. capture at ss_125C_1v71 reads a skew of 5 ps, no bit errors and 2407 ps of ck4 low time.
 
 Strobe rise-fall at code 31 at the slow cold corner
-   On the read path as built, the strobe path's rise less fall at ss_n40C_1v71 is +4.5 ps at code 0 and +22.3 ps at code 31, against 20 ps (dqs_delay on commit 7b7b65e). stbuf makes +24.1 and +23.9 ps of it, rx -4.4 ps, and dly -15.2 and +2.7 ps. On the deck of dly alone the line's own rise less fall at that corner is -11.4 ps at code 0, -6.2 ps at code 16, +3.4 ps at code 24 and +0.8 ps at code 31. Codes 0 and 7, and codes 24 and 31, differ by under 3 ps, so the change follows the loads on every node and not the decode's extra loads. After 3 UI low instead of 1 UI the line reads -10.5 and -7.2 ps at codes 0 and 31, so most of the change comes from the pulse one UI earlier, from which the loaded nodes have not settled.
+   On the read path as built, the strobe path's rise less fall at ss_n40C_1v71 is +4.5 ps at code 0 and +22.3 ps at code 31, against 20 ps (dqs_delay on commit 7b7b65e). stbuf makes +24.1 and +23.9 ps of it, rx -4.4 ps, and dly -15.2 and +2.7 ps. On the deck of dly alone the line's own rise less fall at that corner is -11.4 ps at code 0, -6.2 ps at code 16, +3.4 ps at code 24 and +0.8 ps at code 31. Codes 0 and 7, and codes 24 and 31, differ by under 3 ps, so the change follows the loads on every node and not the decode's extra loads. With the measured pulse 4 UI wide after 3 UI low, instead of 1 UI each, the line reads -10.5 and -7.2 ps at codes 0 and 31, so most of the change comes from the pulse one UI earlier, from which the loaded nodes have not settled.
 
    A 5 um pmos in dly's output inverter instead of 4 um (commit 3ab2907) met the row at that corner and held every other dqs_delay row except the short pulse at the corners run:
 
