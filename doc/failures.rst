@@ -412,7 +412,7 @@ Strobe rise-fall at code 31 at the slow cold corner
         - -34.2 ps
         - 104.0, 0 %
 
-   The same pmos moved the DQ path's rise less fall at ss_n40C_1v71 from -16.3 to -35.0 ps, because the DQ copy of dly drives the samplers directly. A lone low data bit at the samplers is then about 19 ps narrower, and bit 0 as a 0 after 1s already ends early there (R5-6). A 4.5 um pmos gave 17.4 ps at code 31 and -26.2 ps on the DQ path at ss_n40C_1v71, and 10.7 and 7.1 ps at codes 0 and 31 at ss_125C_1v71 (on a copy of commit 3ab2907 with that width). Neither was kept. stbuf's share at code 31 at this corner is about twice its share elsewhere (+10.0 to +12.5 ps at the other corners of the table), so the fix belongs there, and the row stays open.
+   The same pmos moved the DQ path's rise less fall at ss_n40C_1v71 from -16.3 to -35.0 ps, because the DQ copy of dly drives the samplers directly. In the rx bench at ss_125C_1v71 the DQ path's skew went from -25.4 to -41.7 ps (rx_overdrive stayed at 0 errors). A lone low data bit at the samplers is then 16 to 19 ps narrower, and bit 0 as a 0 after 1s already ends early there (R5-6). A 4.5 um pmos gave 17.4 ps at code 31 and -26.2 ps on the DQ path at ss_n40C_1v71, and 10.7 and 7.1 ps at codes 0 and 31 at ss_125C_1v71 (on a copy of commit 3ab2907 with that width). Neither was kept. stbuf's share at code 31 at this corner is about twice its share elsewhere (+10.0 to +12.5 ps at the other corners of the table), so the fix belongs there, and the row stays open.
 
 Channel, model and benches
 --------------------------
