@@ -18,6 +18,8 @@ rzq zq 0 15k
 cpin zq 0 0.25p
 cboard zq 0 5p
 xzq vddq 0 zq en_ref 0 pbias pcas nbias ncas dbias zq_ref
+* guesses at the reference's balance, which it does not reach by Newton from zero
+.nodeset v(zq)={vddq/2} v(xzq.r1_s)={0.764*vddq} v(xzq.nci)={0.602*vddq}
 
 * controls through the lane's 100 ohm
 ven_ref en_refx 0 {vddq}

@@ -44,6 +44,10 @@ xnu nnode nbias ncas 0 nunit m={k}
 vnm nload nnode 0
 rnl vddq nload {15k/k}
 
+* guesses at balance for the loop, the array stand-ins and two nodes the loop reaches slowly
+.nodeset v(zq)={vddq/2} v(pnode)={vddq/2} v(nnode)={vddq/2}
+.nodeset v(xdut.r1_s)={0.764*vddq} v(xdut.nci)={0.602*vddq}
+
 .control
 * loop margin at the ZQ port: impedance on against impedance off
 alter ven_hold dc=1

@@ -102,6 +102,12 @@ Hot fast leakage
 Current limit at the slow cold corner
    At ss_n40C_1v71 a shorted ZQ draws 123.7 uA, 2.06 times the reference, against a window of 168 to 228 uA. The clamp never engages. With ZQ shorted the OTA drives the reference gate to about 80 mV, and the current is whatever the reference PMOS and its cascode carry at full drive (187 uA at typical, 110 uA at ss_n40C_1v71 in the zq_ref bench). A replica loop holding VDDQ/2 across xhigh_po with a PMOS clamp gave 100 uA at ss_n40C_1v71, because the output stack still saturated. A replica that biased itself from its own current did not start. A replica node held at the gate voltage of an NMOS diode near its zero temperature coefficient, a clamp comparing copies of the reference branch and of that limit current, and cascodes four units wide with their bodies on their sources gave 173 to 226 uA at the locked corners and 168.5 uA at ss_n40C_1v71, but 164.1 and 238.7 uA with high and low resistors, because the kit's poly moves by about 15 % between those corners, the width of the window. In the whole run that design stopped the operating point of the model, lane and delay decks converging at ff_n40C_1v89 (gmin and then source stepping failed at the replica's compensation node, the model's strobe gate came out low, and the delay bench ran out of time), so it was taken out. The case is listed as open.
 
+Short NMOS at full drive at the fast cold corner
+   At ff_n40C_1v89 Newton from zero does not converge on an nfet_01v8 of L = 0.15 um and W = 1 to 4 um with its gate at VDDQ, even alone with a resistor of 2 kOhm to 2 MOhm from its drain to VDDQ. At L = 0.18 um only W = 4 um failed, and L = 0.25 um and longer, W = 0.5 um and the other six corners of the crossed set converged. In zq_ref the divider and bias footers (Md4, Mb4), the nbias and ncas parks (Mn6, Mn7) and the pull-downs of the calibration NAND (Me5, Me6) are such devices. At L = 0.5 um (8, 4, 12, 12, 2 and 2 um wide), with the starting guesses of Reference operating point by direct Newton, the zq_ref bench found every operating point by direct Newton at all seven corners (commit 8c5f72b), and zcal at four corners and capture and the model at ff_n40C_1v89 met their rows. But the dqs_delay deck at ff_n40C_1v89 then failed dynamic and true gmin and source stepping, and ngspice's 10 us transient fallback left VREF at 0.28 V, so pad_dq never crossed it and every dqs row lost its figure there. The same deck's source stepping completed with the fallback deselected (optran step 0), and with the original zq_ref it completed as before, so the operating point hangs on details of the homotopy and not on one device. The change was taken out, and the NMOS are as they were.
+
+Reference operating point by direct Newton
+   zq_ref with its ZQ resistor fails direct Newton at all seven corners of the crossed set. The loop has one operating point, so no start-up circuit applies. In the last iterates ZQ, the reference gate and the sources of the cascoded copies swing by tens to hundreds of volts. A 32/2 um PMOS at the reference gate's voltage with a 32/0.5 um cascode at the 0.14 V tap, into 15 kOhm, already fails at typical, and it converges with the cascode gate at 0 V or at 0.4 V and above. An iteration limit of 5000 did not help. ngspice's nodedamping option cured that pair, but with it the loop still failed at six of the seven corners. A 1 nS shunt on every node (gshunt) brought the loop through at every corner, but not the calibrating state at the two cold corners. Neither was kept. Starting guesses from the typical operating point, scaled to VDDQ (ZQ and the array stand-ins at VDDQ/2, the dbias copy's source node at 0.764 VDDQ and the internal cascode gate nci at 0.602 VDDQ), are kept in the zq_ref bench under ngspice's default sequence. Dynamic gmin stepping now runs in one of its five operating points at tt_025C_1v80, ss_n40C_1v71 and both resistor corners and in none at ss_125C_1v71 and ff_125C_1v71, against two before, and in all five at ff_n40C_1v89 as before, with every figure unchanged (signoff sim zq_ref at the seven corners on commit 5875518).
+
 Read path
 ---------
 
@@ -249,6 +255,10 @@ Strobe path at the slow cold corner with rx
 
 Receiver operating point through a short transient
    With source stepping in place of gmin stepping (gminsteps=0), the rx bench at ff_n40C_1v89 failed its source stepping, and ngspice completed the operating point with its 10 us transient. That left the board's 100 nF VREF capacitor at 0.80 V instead of 0.945 V, so the offset bisection read high even at -32 mV and the DQ path's rise-fall difference read -98 ps instead of -42 ps, with no error printed. zq_ref alone does not converge by direct Newton at any of the five corners, so the bench keeps ngspice's default sequence, takes its levels from the sources instead of a standalone operating point (whose failure voided 7 of 30 samples at ff), and voids a run whose VREF is more than 1 mV off at the start of any transient.
+
+Receiver operating point with the reference guesses
+   With the guesses of Reference operating point by direct Newton on ZQ and the two zq_ref nodes, the rx bench reaches all seven of its operating points by direct Newton at tt_025C_1v80, ff_125C_1v71 and both resistor corners (at tt it used dynamic gmin stepping in all seven before), and its figures are unchanged (at tt DQ path 1467.1 ps, rise-fall -31.1 ps, offset 1 mV, signoff sim rx --samples 0 at the seven corners on commit 5875518). With mismatch at typical, 13 of the 30 samples still need dynamic gmin stepping, every sample gives an offset, and rx_offset is unchanged at -13.29 to 18.09 mV (mean +-3 sigma). It still needs dynamic gmin stepping in six of seven at ss_125C_1v71 and in all seven at ff_n40C_1v89 and ss_n40C_1v71 (true gmin stepping in six at ss_n40C_1v71). At the cold corners the unconverged nodes are in rx's second and mirror stages, dly's chain and code decode, and both samplers. With dly's 0.15 um NMOS lengthened, only as a test, dly's nodes dropped out at ff_n40C_1v89 and rx's gates and the samplers remained. Sixty further guesses on the nodes of rx and dly that sit at the same level for either starting pad level (bias lines, starved sources, load plates and the code decode) still left rx's stages, dly's first stages and the samplers unconverged at both cold corners, and the transients start from either level, so no single set of guesses fits the chain. The rx bench keeps ngspice's default sequence and its VREF check. The model's read timing decks at ff_n40C_1v89 (DQS codes 0 and 31) still fail dynamic and true gmin stepping and source stepping, and with the zq_ref guesses added by hand the last source step stalls on the third node of both dly copies, so the bench still settles them for 1 ms from zero (signoff sim model with the 0.5 um NMOS of Short NMOS at full drive at the fast cold corner, whose rows other than the unbuilt wake were met).
+
 Thermometer decode in the delay line
    A data pulse under about 300 ps was lost in the DQ path's dly copy at code 5 at ss_125C_1v71, which gave rx_overdrive its errors. The decode filled buffer 0 with four loads on both of its nodes before buffer 1 took one, every stage was starved on both edges, and a node with four loads ramped for about 200 ps. On a deck of dly alone, fed by two inverters, a lone 250 ps pulse came out of that line at codes 5 and 31 with no edge at all, and at code 0 a 297 ps pulse kept 73.5 % of its width. The decode now writes code k as 8q + r and puts q loads on every buffer (two on one load net from code4, one from code3) and one more on buffers 0 to r - 1, from a seven-output decode of code[2:0], so no node carries more than one load more than another. A plain inverter follows each loaded pair, so a short pulse meets at most two slow nodes in a row. That inverter sees a rising node in even buffers and a falling one in odd buffers, so its threshold error cancels. Identical loads on a node are one instance with m, and the line has 170 devices instead of 438.
 
