@@ -49,6 +49,9 @@ DQ_RELEASE_UI = FIRST_RISE_UI + BURST + 0.5
 BURST_SLOT_UI = RELEASE_UI + 1 - PREAMBLE_UI
 BURST_SLOT = BURST_SLOT_UI * UI
 READ_DECKS = 2
+# VREF is a divider of VDDQ on a 100 nF board capacitor, so a deck that starts further off
+# than this did not find its operating point
+VREF_TOLERANCE = 1e-3
 
 # the gate word opens stbuf for four UI, and stbuf closes itself after the burst's fourth fall
 GATE_BITS = 4
@@ -77,12 +80,16 @@ class Simulation:
         self.name = name
         self.stop = stop
         self.names = names
-        (self.work / f"{name}.sp").write_text(text)
-        (self.work / f"{name}.txt").unlink(missing_ok=True)
-        with open(self.work / f"{name}.log", "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.work,
-                                            stdout=log, stderr=subprocess.STDOUT)
+        self.text = text
         self.cpu_s = None
+        self.launch(text)
+
+    def launch(self, text):
+        (self.work / f"{self.name}.sp").write_text(text)
+        (self.work / f"{self.name}.txt").unlink(missing_ok=True)
+        with open(self.work / f"{self.name}.log", "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{self.name}.sp"], cwd=self.work,
+                                            stdout=log, stderr=subprocess.STDOUT)
 
     def running(self):
         return self.process.returncode is None
@@ -97,12 +104,24 @@ class Simulation:
         # kernel's rusage of the process
         _, status, usage = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_s = usage.ru_utime + usage.ru_stime
+        self.cpu_s = (self.cpu_s or 0.0) + usage.ru_utime + usage.ru_stime
         return self.process.returncode
 
     def finish(self):
         code = self.wait()
-        log = (self.work / f"{self.name}.log").read_text(errors="replace")
+        path = self.work / f"{self.name}.log"
+        log = path.read_text(errors="replace")
+        # Where Newton and source stepping both fail (the read decks at ff_n40C_1v89), ngspice's
+        # fallback runs 10 us from the last failed state and leaves VREF's board capacitor near
+        # 0.28 V, so such a deck is run again settled from zero, as the model's read decks are.
+        if "Transient op started" in log:
+            settled = model_bench.settled(self.text)
+            if settled == self.text:
+                raise BenchError(f"{self.name}.sp has no control line to settle its operating point from")
+            path.rename(path.with_name(f"{self.name}_stepped.log"))
+            self.launch(settled)
+            code = self.wait()
+            log = path.read_text(errors="replace")
         errors = [line for line in log.splitlines()
                   if re.search(r"\berror\b|timestep too small|aborted", line, re.IGNORECASE)
                   and "error(s)" not in line.lower()]
@@ -351,12 +370,20 @@ def read_deck(env, codes, prbs, part):
 
     # the sampler clocks and data are kept for the timing at the samplers
     vectors = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)", "v(core_dq)",
-               "v(st)", "v(stb)", "v(xrx.dqd)"]
-    names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq", "st", "stb", "dqd"]
+               "v(st)", "v(stb)", "v(xrx.dqd)", "v(vref)"]
+    names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq", "st", "stb", "dqd", "vref"]
     return deck.text(f"read{part}", stop, vectors), stop, names, commands
 
 
 # measurements
+
+def check_vref(vref, vddq, name):
+    """VREF at a read deck's start, which a wrong operating point leaves off VDDQ/2."""
+    start = float(vref[0])
+    if abs(start - vddq / 2) > VREF_TOLERANCE:
+        raise BenchError(f"{name}.sp starts with VREF at {start:.4f} V, not {vddq / 2:.4f} V")
+    return start
+
 
 def prbs_start(t, wave, vddq):
     """The marker's first rise gives the path delay, so the PRBS starts one word later."""
@@ -479,6 +506,7 @@ def run(env, started):
     cores = []
     for simulation, commands, part_bits in reading:
         data = simulation.finish()
+        check_vref(data["vref"], vddq, simulation.name)
         part_captured, rise, fall = captured(data["time"], data, vdd, len(commands))
         bits += part_captured
         rise_words += rise

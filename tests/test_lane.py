@@ -276,3 +276,36 @@ def test_points_from_the_log(tmp_path):
         logged(tmp_path, "Transient iterations = 9208\n").points()
     with pytest.raises(lane.BenchError):
         logged(tmp_path, "Transient timepoints = 4605\nTransient timepoints = 17\n").points()
+
+
+@pytest.mark.parametrize("start, good", [(0.945, True), (0.9442, True), (0.9435, False), (0.9465, False), (0.277, False)])
+def test_vref_at_the_start(start, good):
+    vref = np.array([start, 0.945, 0.945])
+    if good:
+        assert lane.check_vref(vref, 1.89, "read0") == pytest.approx(start)
+    else:
+        with pytest.raises(lane.BenchError, match="VREF"):
+            lane.check_vref(vref, 1.89, "read0")
+
+
+def test_a_deck_that_falls_back_is_run_again_settled(tmp_path):
+    # the deck's own optran makes ngspice take the transient operating point, as a failed
+    # source stepping does
+    deck = "\n".join(["fallback deck", "r1 a b 1k", "c1 b 0 1n", "v1 a 0 dc 1", ".control", "set num_threads=1",
+                      "optran 0 0 0 1u 10u 0", "set wr_singlescale", "tran 1n 10n", "wrdata deck.txt v(b)", ".endc",
+                      ".end", ""])
+    simulation = lane.Simulation({"SIGNOFF_DIR": str(tmp_path)}, "deck", deck, 10e-9, ["b"])
+    data = simulation.finish()
+    assert (tmp_path / "deck_stepped.log").exists()
+    assert "optran 0 0 0 1u 1m 0" in (tmp_path / "deck.sp").read_text()
+    # settled for 1 ms through 1 us, the capacitor starts at the source's level
+    assert data["b"][0] == pytest.approx(1.0, abs=1e-3)
+    assert simulation.cpu_s > 0
+
+
+def test_a_deck_without_control_line_cannot_be_settled(tmp_path):
+    deck = "\n".join(["fallback deck", "r1 a b 1k", "c1 b 0 1n", "v1 a 0 dc 1", ".control", "optran 0 0 0 1u 10u 0",
+                      "set wr_singlescale", "tran 1n 10n", "wrdata deck.txt v(b)", ".endc", ".end", ""])
+    simulation = lane.Simulation({"SIGNOFF_DIR": str(tmp_path)}, "deck", deck, 10e-9, ["b"])
+    with pytest.raises(lane.BenchError, match="settle"):
+        simulation.finish()
