@@ -13,7 +13,8 @@ from measure import crossings, delay_steps  # noqa: E402
 from waves import read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "dqs_delay.sp"
-NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd", "short_in", "short_out")
+NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd", "short_in", "short_out",
+         "short_low_in", "short_low_out")
 CODES = 32
 DQ_CODE = 5
 SHORT_CODES = (DQ_CODE, 31)
@@ -145,15 +146,17 @@ def figures(waves, timing, vdd, vddq):
     result["pulse_out_ps"] = width_out * 1e12
     result["pulse_error_pct"] = (width_out - width_in) / width_in * 100
 
-    # lone short pulse through the spare line
+    # lone short pulses through the spare lines, a low one measured as its complement
     kept = []
-    for code in SHORT_CODES:
-        start = tfirst + code * slot
-        width_in, width_out, share = kept_width(t, waves["short_in"], waves["short_out"], half, start, start + slot)
-        result[f"short_in_code{code}_ps"] = width_in * 1e12
-        result[f"short_out_code{code}_ps"] = width_out * 1e12
-        result[f"short_kept_code{code}_pct"] = share
-        kept.append(share)
+    for prefix, v_in, v_out in (("short", waves["short_in"], waves["short_out"]),
+                                ("short_low", vdd - waves["short_low_in"], vdd - waves["short_low_out"])):
+        for code in SHORT_CODES:
+            start = tfirst + code * slot
+            width_in, width_out, share = kept_width(t, v_in, v_out, half, start, start + slot)
+            result[f"{prefix}_in_code{code}_ps"] = width_in * 1e12
+            result[f"{prefix}_out_code{code}_ps"] = width_out * 1e12
+            result[f"{prefix}_kept_code{code}_pct"] = share
+            kept.append(share)
     result["short_pulse_kept_pct"] = min(kept)
     return result
 

@@ -29,14 +29,16 @@ def square(t, rises, falls, low, high, start_high=False):
 
 
 def bench(rise_ps, fall_ps, short_out_ps=None, dq_delay=1.5e-9, rx=(300e-12, 290e-12), stbuf=(150e-12, 140e-12),
-          first_pulse_out=None):
+          first_pulse_out=None, short_low_out_ps=None):
     """Waveforms of a strobe path whose delays at code k are rise_ps[k] and fall_ps[k] from the pads to st.
 
     rx and stbuf give the receiver's and the strobe buffer's rise and fall delays; the line takes the rest.
     """
     short_out_ps = short_out_ps or {}
+    short_low_out_ps = short_low_out_ps or {}
     pad_r, pad_f, st_r, st_f, rx_r, rx_f, line_r, line_f = ([] for _ in range(8))
     dq_r, dq_f, dqd_r, dqd_f, short_r, short_f, out_r, out_f = ([] for _ in range(8))
+    low_r, low_f = [], []
     for code in range(32):
         start = TFIRST + code * SLOT + LEAD
         rises = [start, start + 2 * UI]
@@ -63,6 +65,10 @@ def bench(rise_ps, fall_ps, short_out_ps=None, dq_delay=1.5e-9, rx=(300e-12, 290
         elif code not in short_out_ps:
             out_r.append(start + 1.5e-9)
             out_f.append(start + 1.5e-9 + 250e-12)
+        low = short_low_out_ps.get(code, 250)
+        if low is not None:
+            low_f.append(start + 1.4e-9)
+            low_r.append(start + 1.4e-9 + low * 1e-12)
 
     t, padp = square(None, pad_r, pad_f, VDDQ / 2 - 0.15, VDDQ / 2 + 0.15)
     waves = {"time": t, "padp": padp, "padn": VDDQ - padp}
@@ -70,6 +76,8 @@ def bench(rise_ps, fall_ps, short_out_ps=None, dq_delay=1.5e-9, rx=(300e-12, 290
                                      ("dqd", dqd_r, dqd_f, VDD), ("short_in", short_r, short_f, VDD),
                                      ("short_out", out_r, out_f, VDD)):
         waves[name] = square(None, rises, falls, 0.0, high)[1]
+    waves["short_low_in"] = square(None, short_f, short_r, 0.0, VDD, start_high=True)[1]
+    waves["short_low_out"] = square(None, low_r, low_f, 0.0, VDD, start_high=True)[1]
     waves["pad_dq"] = square(None, dq_r, dq_f, VDDQ / 2 - 0.3, VDDQ / 2 + 0.3)[1]
     waves["vref"] = np.full_like(t, VDDQ / 2)
     waves["gate"] = np.full_like(t, VDD)
@@ -142,6 +150,23 @@ def test_short_pulse_takes_the_worse_code(widths):
     assert result["short_kept_code5_pct"] == pytest.approx(widths[5] / 2.5, abs=0.02)
     assert result["short_kept_code31_pct"] == pytest.approx(widths[31] / 2.5, abs=0.02)
     assert result["short_pulse_kept_pct"] == pytest.approx(80, abs=0.02)
+
+
+@pytest.mark.parametrize("high, low", [(240, 215), (215, 240)])
+def test_short_pulse_takes_the_worse_polarity(high, low):
+    result = post.figures(bench(RISE, FALL, short_out_ps={31: high}, short_low_out_ps={31: low}), TIMING, VDD, VDDQ)
+    assert result["short_low_in_code31_ps"] == pytest.approx(250, abs=0.05)
+    assert result["short_kept_code31_pct"] == pytest.approx(high / 2.5, abs=0.02)
+    assert result["short_low_kept_code31_pct"] == pytest.approx(low / 2.5, abs=0.02)
+    assert result["short_low_kept_code5_pct"] == pytest.approx(100, abs=0.02)
+    assert result["short_pulse_kept_pct"] == pytest.approx(86, abs=0.02)
+
+
+def test_a_swallowed_low_pulse_keeps_nothing():
+    result = post.figures(bench(RISE, FALL, short_low_out_ps={5: None}), TIMING, VDD, VDDQ)
+    assert result["short_low_kept_code5_pct"] == 0
+    assert result["short_kept_code5_pct"] == pytest.approx(100, abs=0.02)
+    assert result["short_pulse_kept_pct"] == 0
 
 
 def test_a_swallowed_pulse_keeps_nothing():
