@@ -19,6 +19,9 @@ CODES = 32
 DQ_CODE = 5
 SHORT_CODES = (DQ_CODE, 31)
 PULSE_CODE = 31
+# VREF is a divider of VDDQ on a board capacitor, so a run that starts further off than this
+# did not find its operating point
+VREF_TOLERANCE = 1e-3
 
 
 def deck_timing(path=DECK):
@@ -80,6 +83,8 @@ def figures(waves, timing, vdd, vddq):
     half, half_q = vdd / 2, vddq / 2
     dqs = waves["padp"] - waves["padn"]
     vref = float(np.median(waves["vref"]))
+    if abs(waves["vref"][0] - vddq / 2) > VREF_TOLERANCE:
+        raise ValueError(f"VREF starts at {waves['vref'][0]:.4f} V, not {vddq / 2:.4f} V")
 
     gate = waves["gate"][t >= tfirst - ui]
     if gate.size == 0 or gate.min() < half:

@@ -222,3 +222,18 @@ def test_main_refuses_a_garbled_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(ValueError, match="columns"):
         post.main(tmp_path)
+
+
+@pytest.mark.parametrize("start", [VDDQ / 2 - 1.5e-3, VDDQ / 2 + 1.5e-3, 0.28])
+def test_vref_off_at_the_start_raises(start):
+    waves = bench(RISE, FALL)
+    waves["vref"] = waves["vref"].copy()
+    waves["vref"][0] = start
+    with pytest.raises(ValueError, match="VREF"):
+        post.figures(waves, TIMING, VDD, VDDQ)
+
+
+def test_vref_within_a_millivolt_passes():
+    waves = bench(RISE, FALL)
+    waves["vref"] = waves["vref"] + 0.8e-3
+    assert post.figures(waves, TIMING, VDD, VDDQ)["short_pulse_kept_pct"] == pytest.approx(100, abs=0.02)
