@@ -1,8 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, and R5-1 to R5-11 from the review of the lane at every corner.
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, and R5-n from the review of the lane at every corner.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, and R5-12 from the runs that closed them.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +272,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Moderate
      - A scoreboard in the bench compares every word read on each lane with the words written on that lane while trained.
      - logic_failures (every case that reaches traffic), read_lanes_swapped (fault)
+   * - R5-12
+     - At ff_n40C_1v89 both lane read decks failed source stepping, and ngspice's transient fallback left VREF at 0.277 V instead of 0.945 V. The DQ receiver then switched about its own pair's threshold, and the read still gave 0 errors in 127 bits, so the read at that corner was not the product's.
+     - Serious
+     - A lane deck whose operating point falls back to the transient is run again settled for 1 ms from zero, and a read deck, like a dqs_delay run, fails when it starts with VREF more than 1 mV off VDDQ/2.
+     - prbs_read_errors and every lane row at ff_n40C_1v89, tests/test_lane.py, tests/test_dqs_delay_post.py
