@@ -181,7 +181,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R4-2
      - The samplers' feedthrough capacitors slowed stbuf's output stages, so st rose about 20 ps later than it fell, and the first stb rise at the slow corner came 14 ps late from a slow enable latch.
      - Moderate
-     - Output stages of 14/5 um behind 4/2 um, and the latch's set stack at 1.2 um.
+     - Output stages of 28/10 um behind 5.4/2.7 um, and the latch's set stack at 1.2 um.
      - dqs_rise_fall_code0, dqs_rise_fall_code31, capture_skew at every corner
    * - R4-3
      - The shorted-ZQ current limit never engages. The current is the full drive of the reference stack, 2.06 times the reference at ss_n40C_1v71.
@@ -236,7 +236,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R5-4
      - dqs_delay fed the samplers from dq_rx without the dly copy and with DQ in phase with the strobe, so DQ edges sat beside the strobe edges at the samplers, where the product never puts them.
      - Serious
-     - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots, and the figures are taken from its waveforms in Python. At code 0 the strobe's fall now meets a data edge at the samplers, and kicks st and stb through the samplers' feedthrough capacitors. stbuf's output stages of 28/10 um behind 6/3 um keep dqs_rise_fall_code0 at 5.9 to 6.7 ps.
+     - dqs_delay runs dq_rx_path and dqs_path as built: both pads with their drivers in ODT (code 24) through term_pad, rx, the DQ dly copy at code 5, the strobe dly at the stepped code, the gate word through ser8, stbuf, both samplers and both des4. One transient steps the code through 32 slots, and the figures are taken from its waveforms in Python. At code 0 the strobe's fall now meets a data edge at the samplers, and kicks st and stb through the samplers' feedthrough capacitors. stbuf's output stages of 28/10 um behind 5.4/2.7 um keep dqs_rise_fall_code0 at 9.2 to 12.1 ps at the locked corners and 3.8 ps at ss_n40C_1v71.
      - every dqs_* row, tests/test_dqs_delay_post.py
    * - R5-5
      - In traffic, cal_load wrote new drive and ODT codes to the pads on any clock edge, and read windows cover 12 of every 16 clk_ser cycles. A recalibration to counts one above the trained ones, loaded on each of the eight word clocks of the traffic period, moved the codes inside a read or write window at 4 of the 8 loads.

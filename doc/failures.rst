@@ -414,6 +414,89 @@ Strobe rise-fall at code 31 at the slow cold corner
 
    The same pmos moved the DQ path's rise less fall at ss_n40C_1v71 from -16.3 to -35.0 ps, because the DQ copy of dly drives the samplers directly. In the rx bench at ss_125C_1v71 the DQ path's skew went from -25.4 to -41.7 ps (rx_overdrive stayed at 0 errors). A lone low data bit at the samplers is then 16 to 19 ps narrower, and bit 0 as a 0 after 1s already ends early there (R5-6). A 4.5 um pmos gave 17.4 ps at code 31 and -26.2 ps on the DQ path at ss_n40C_1v71, and 10.7 and 7.1 ps at codes 0 and 31 at ss_125C_1v71 (on a copy of commit 3ab2907 with that width). Neither was kept. stbuf's share at code 31 at this corner is about twice its share elsewhere (+10.0 to +12.5 ps at the other corners of the table), so the fix belongs there, and the row stays open.
 
+   stbuf's share is larger at the cold corner because of the gating NOR in front of the st driver. st rises through the NOR's two stacked 3 um PMOS, which charge the gates of the 6/3 um driver, and falls through one 1 um NMOS. On the bench deck trimmed to the code 0 slot (tran to 15 ns) that stage took 110 ps to rise and 60 ps to fall at ss_n40C_1v71, against 81 and 54 ps at tt_025C_1v80 and 93 and 76 ps at ss_125C_1v71. At -40 C and 1.71 V the PMOS threshold leaves the stack little overdrive, and the NOR switches at 0.79 V and the 6/3 um inverter at 0.76 V instead of 0.855 V, so a falling input reaches the NOR's threshold late. The stb side has the same stages, so stb's rise is late by the same amount and the st-stb skew stays small.
+
+   The drivers of st and stb were made 5.4/2.7 um, so the stack charges less gate. A lighter driver acts about twice as strongly at the cold corner as at typical, because the stage that it lightens is slow only there. A wider NOR stack moves every corner by nearly the same amount. Attempts on the trimmed deck (commit 002569e with the widths changed in its netlist), as stbuf's share at code 0:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - NOR stack and driver
+        - ss_n40C_1v71
+        - tt_025C_1v80
+        - ss_125C_1v71
+      * - 3 um, 6/3 um (before)
+        - +21.7 ps
+        - +10.3 ps
+        - +5.5 ps
+      * - 3.2 um, 6/3 um
+        - +11.4 ps
+        - not run
+        - not run
+      * - 3.3 um, 6/3 um
+        - +6.7 ps
+        - -0.4 ps
+        - -6.8 ps
+      * - 3.5 um, 6/3 um
+        - -1.9 ps
+        - -8.3 ps
+        - not run
+      * - 4.5 um, 6/3 um
+        - -35.6 ps
+        - not run
+        - not run
+      * - 3 um, 7/3.5 um
+        - +34.2 ps
+        - +16.4 ps
+        - not run
+      * - 3 um, 5/2.5 um
+        - +7.4 ps
+        - +2.3 ps
+        - -1.8 ps
+
+   The 3.3 um stack would have taken the typical corner's path to about -18 ps at code 0 (-17.5 ps on the trimmed deck), and 5/2.5 um to about -15 ps. The built 5.4/2.7 um drivers give the figures below (dqs_delay on the read path as built, schematic, commit 7596806). Before the change the bench read +4.5 and +22.3 ps at ss_n40C_1v71 (commit 002569e).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Rise less fall at code 0
+        - Rise less fall at code 31
+        - stbuf at code 0, code 31
+        - DQ path rise less fall
+      * - ss_n40C_1v71
+        - -3.8 ps
+        - +14.1 ps
+        - +16.2, +15.9 ps
+        - -16.4 ps
+      * - tt_025C_1v80
+        - -12.1 ps
+        - -7.9 ps
+        - +4.4, +8.9 ps
+        - -22.4 ps
+      * - ss_125C_1v71
+        - -10.9 ps
+        - +7.9 ps
+        - 0.0, +7.6 ps
+        - -20.4 ps
+      * - ff_n40C_1v89
+        - -9.2 ps
+        - -4.7 ps
+        - +12.3, +14.7 ps
+        - -24.3 ps
+      * - ff_125C_1v71
+        - -9.5 ps
+        - -10.7 ps
+        - +5.7, +10.0 ps
+        - -23.7 ps
+      * - tt_025C_1v80_rchigh
+        - -13.8 ps
+        - -8.6 ps
+        - +4.8, +9.5 ps
+        - -20.8 ps
+
+   Steps, range and the pulse error hold at every corner run (largest step 39.7 ps, smallest 12.5 ps, range 609.9 ps or more, pulse error -0.95 to +1.01 %), and the short pulse is as before. tt_025C_1v80_rclow was not run. The strobe delay from dly's output to st at code 0 grows by 2.1 ps at ss_n40C_1v71, 2.9 ps at tt_025C_1v80, 3.3 ps at ss_125C_1v71 and 0.9 ps at ff_n40C_1v89 (the bench against the trimmed deck before the change, whose code 0 slot is the same run). capture reads a st-stb skew of 5 ps at ss_125C_1v71 (5 ps before) and 9.3 ps at ss_n40C_1v71 (9.1 ps before), with no bit errors (commits 7596806 and 002569e). The row at the cold corner is met.
+
 Channel, model and benches
 --------------------------
 
