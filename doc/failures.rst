@@ -495,7 +495,7 @@ Strobe rise-fall at code 31 at the slow cold corner
         - +4.8, +9.5 ps
         - -20.8 ps
 
-   Steps, range and the pulse error hold at every corner run (largest step 39.7 ps, smallest 12.5 ps, range 609.9 ps or more, pulse error -0.95 to +1.01 %), and the short pulse is as before. tt_025C_1v80_rclow was not run. The strobe delay from dly's output to st at code 0 grows by 2.1 ps at ss_n40C_1v71, 2.9 ps at tt_025C_1v80, 3.3 ps at ss_125C_1v71 and 0.9 ps at ff_n40C_1v89 (the bench against the trimmed deck before the change, whose code 0 slot is the same run). capture reads a st-stb skew of 5 ps at ss_125C_1v71 (5 ps before) and 9.3 ps at ss_n40C_1v71 (9.1 ps before), with no bit errors (commits 7596806 and 002569e). The row at the cold corner is met.
+   Steps, range and the pulse error hold at every corner run (largest step 39.7 ps, smallest 12.5 ps, range 609.9 ps or more, pulse error -0.95 to +1.01 %), and the short pulse is as before. tt_025C_1v80_rclow was not run. The strobe delay from dly's output to st at code 0 grows by 2.1 ps at ss_n40C_1v71, 2.9 ps at tt_025C_1v80, 3.3 ps at ss_125C_1v71 and 0.9 ps at ff_n40C_1v89 (the bench against the trimmed deck before the change, whose code 0 slot is the same run). capture reads a st-stb skew of 5 ps at ss_125C_1v71 (5 ps before) and 9.3 ps at ss_n40C_1v71 (9.1 ps before), with no bit errors (commits 7596806 and 002569e), and 3.4 and 3.5 ps at tt_025C_1v80 and ff_n40C_1v89 (not run before the change). The row at the cold corner is met.
 
 Channel, model and benches
 --------------------------
