@@ -91,7 +91,7 @@ PRBS7 counts come from short runs: 127 bits each way prove no low error rate, an
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b, whose circuits are those of the final commit for these benches. stbuf's output stages changed after that run, so capture and dqs_delay were run again at all four corners on commit 4c11981 with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`, the four dqs_delay runs side by side. Rows with samples give the mean +-3 sigma bound that the row judges.
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic except the model row. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b. The circuits of these blocks have not changed since, and the zq_ref and rx benches have only gained starting guesses for their operating points, with which their figures at these corners were unchanged (commit 5875518). stbuf's strobe drivers and the delay bench changed after that run, so capture and dqs_delay were run again at all four corners on commit 28ee97d with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`. The model bench was run the same way, and it ends with an error at these corners because the plant file holds only the locked corners, after printing every other figure. Rows with samples give the mean +-3 sigma bound that the row judges.
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
@@ -102,10 +102,12 @@ Outside CI, each block's shortest bench was run at the crossings that the supply
 | zcal_cmp | met (offset 0.87 mV, 1 sigma of 30) | met (0.97 mV) | met (0.84 mV) | met (0.87 mV) |
 | sampler | met (resolves in 212.6 ps, offset 11.6 mV) | met (165.0 ps, 19.1 mV) | met (165.5 ps, -19.5 mV) | met (161.1 ps, 17.1 mV) |
 | rx | met (offset 17.9 mV, 0 overdrive errors, 1028 uA) | met (21.9 mV, 0 errors, 1208 uA) | met (17.1 mV, 0 errors, 1192 uA) | met (19.5 mV, 0 errors, 1229 uA) |
-| capture | met (st-stb skew 9.1 ps) | met (2.8 ps) | met (3.5 ps) | met (3.1 ps) |
-| dqs_delay | rise-fall at code 31 missed, 22.3 ps (code 0 4.5 ps); short pulse lost at code 31 | met but short pulse (rise-fall 6.2 and 8.7 ps; short pulse lost at code 31) | met but short pulse (7.7 and 3.9 ps) | met but short pulse (4.9 and 3.0 ps) |
+| capture | met (st-stb skew 9.3 ps) | met (2.9 ps) | met (3.5 ps) | met (3.2 ps) |
+| dqs_delay | met but short pulse (rise-fall 3.9 and 14.1 ps at codes 0 and 31, range 900.8 ps) | met but short pulse (9.5 and 10.7 ps, 750.6 ps) | met but short pulse (14.7 and 8.4 ps, 759.1 ps) | met but short pulse (10.4 and 7.3 ps, 760.1 ps) |
+| short pulse, high / low at code 5 | 102 / 82.0 % | 99.8 / 92.4 % | 101.2 / 93.8 % | 101.4 / 93.6 % |
+| model | write eye 354.3 mV, 0.669 UI; read window 0.474 UI (codes 4 to 13), trained code 8 | 406.6 mV, 0.745 UI; 0.469 UI, code 11 | 417.5 mV, 0.725 UI; 0.438 UI, code 11 | 420.1 mV, 0.728 UI; 0.477 UI, code 11 |
 
-Three limits are missed at the crossed corners: the shorted-ZQ current limit at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending), the strobe path's rise-fall difference at code 31 at ss_n40C_1v71 (crossed_dqs_rise_fall_cold), and the lone 250 ps pulse at code 31, which is lost at every crossed corner as at tt and ss (ginzq:spec:dqs_short_pulse). The receivers follow and meet their rows at all four, so the pending lines of the old receivers at the slow cold and fast hot corners are closed, and the st-stb skew at ss_n40C_1v71 is met (9.1 ps) with the stiffer strobe output stages.
+Two limits are missed at the crossed corners: the shorted-ZQ current limit at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending) and the lone 250 ps pulse, which is lost at code 31 at every crossed corner as at tt and ss, and whose low pulse keeps 82.0 % at code 5 at ss_n40C_1v71 (ginzq:spec:dqs_short_pulse). The strobe path's rise-fall difference at code 31 at ss_n40C_1v71, 22.3 ps before, is 14.1 ps with the lighter strobe drivers. The model reads and trains at all four corners, and its write eye at ss_n40C_1v71 holds the 350 mV of the slow corner's row.
 
 ## Use
 
