@@ -109,19 +109,7 @@ class Simulation:
 
     def finish(self):
         code = self.wait()
-        path = self.work / f"{self.name}.log"
-        log = path.read_text(errors="replace")
-        # Where Newton and source stepping both fail (the read decks at ff_n40C_1v89), ngspice's
-        # fallback runs 10 us from the last failed state and leaves VREF's board capacitor near
-        # 0.28 V, so such a deck is run again settled from zero, as the model's read decks are.
-        if "Transient op started" in log:
-            settled = model_bench.settled(self.text)
-            if settled == self.text:
-                raise BenchError(f"{self.name}.sp has no control line to settle its operating point from")
-            path.rename(path.with_name(f"{self.name}_stepped.log"))
-            self.launch(settled)
-            code = self.wait()
-            log = path.read_text(errors="replace")
+        log = (self.work / f"{self.name}.log").read_text(errors="replace")
         errors = [line for line in log.splitlines()
                   if re.search(r"\berror\b|timestep too small|aborted", line, re.IGNORECASE)
                   and "error(s)" not in line.lower()]
@@ -214,6 +202,9 @@ def common(deck):
         "rvref vref_board vref 50",
         "cvref_board vref_board 0 100n",
         "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1",
+        # Where stepping fails, ngspice's 10 us transient operating point leaves the 100 nF
+        # board capacitor near 0.28 V, so VREF is held at the divider's own level until then.
+        ".ic v(vref_board)={vddq/2} v(vref)={vddq/2}",
         "xref vddq 0 zq en_ref en_cal pbias pcas nbias ncas dbias zq_ref",
         "xloads 0 pbias pcas nbias ncas array_loads",
         "rzq zq 0 15k",

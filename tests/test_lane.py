@@ -288,24 +288,18 @@ def test_vref_at_the_start(start, good):
             lane.check_vref(vref, 1.89, "read0")
 
 
-def test_a_deck_that_falls_back_is_run_again_settled(tmp_path):
+
+def test_vref_is_held_through_a_transient_operating_point(tmp_path):
     # the deck's own optran makes ngspice take the transient operating point, as a failed
-    # source stepping does
-    deck = "\n".join(["fallback deck", "r1 a b 1k", "c1 b 0 1n", "v1 a 0 dc 1", ".control", "set num_threads=1",
-                      "optran 0 0 0 1u 10u 0", "set wr_singlescale", "tran 1n 10n", "wrdata deck.txt v(b)", ".endc",
-                      ".end", ""])
-    simulation = lane.Simulation({"SIGNOFF_DIR": str(tmp_path)}, "deck", deck, 10e-9, ["b"])
+    # source stepping does, with the lane's board network for VREF
+    deck = lane.Deck.__new__(lane.Deck)
+    deck.lines = ["vref under a transient operating point", ".param vddq=1.71 vdd=1.71"]
+    deck.vddq = deck.vdd = 1.71
+    lane.common(deck)
+    kept = [line for line in deck.lines if not line.startswith(("x", "rzq", "czq", "ven", "ren"))]
+    text = "\n".join(kept + [".control", "set num_threads=1", "optran 0 0 0 100n 10u 0", "set wr_singlescale",
+                             "tran 1n 10n", "wrdata deck.txt v(vref)", ".endc", ".end", ""])
+    simulation = lane.Simulation({"SIGNOFF_DIR": str(tmp_path)}, "deck", text, 10e-9, ["vref"])
     data = simulation.finish()
-    assert (tmp_path / "deck_stepped.log").exists()
-    assert "optran 0 0 0 1u 1m 0" in (tmp_path / "deck.sp").read_text()
-    # settled for 1 ms through 1 us, the capacitor starts at the source's level
-    assert data["b"][0] == pytest.approx(1.0, abs=1e-3)
-    assert simulation.cpu_s > 0
-
-
-def test_a_deck_without_control_line_cannot_be_settled(tmp_path):
-    deck = "\n".join(["fallback deck", "r1 a b 1k", "c1 b 0 1n", "v1 a 0 dc 1", ".control", "optran 0 0 0 1u 10u 0",
-                      "set wr_singlescale", "tran 1n 10n", "wrdata deck.txt v(b)", ".endc", ".end", ""])
-    simulation = lane.Simulation({"SIGNOFF_DIR": str(tmp_path)}, "deck", deck, 10e-9, ["b"])
-    with pytest.raises(lane.BenchError, match="settle"):
-        simulation.finish()
+    assert "Transient op started" in (tmp_path / "deck.log").read_text()
+    assert lane.check_vref(data["vref"], 1.71, "deck") == pytest.approx(0.855, abs=1e-4)
