@@ -273,7 +273,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - A scoreboard in the bench compares every word read on each lane with the words written on that lane while trained.
      - logic_failures (every case that reaches traffic), read_lanes_swapped (fault)
    * - R5-12
-     - At ff_n40C_1v89 both lane read decks failed source stepping, and ngspice's transient fallback left VREF at 0.277 V instead of 0.945 V. The DQ receiver then switched about its own pair's threshold, and the read still gave 0 errors in 127 bits, so the read at that corner was not the product's.
+     - At ff_n40C_1v89 and ss_125C_1v71 both lane read decks failed source stepping, and ngspice's transient fallback left VREF at 0.277 V instead of 0.945 V at ff and 0.288 V instead of 0.855 V at ss. The DQ receiver then switched about its own pair's threshold, and the read still gave 0 errors in 127 bits, so the read at those corners was not the product's.
      - Serious
-     - A lane deck whose operating point falls back to the transient is run again settled for 1 ms from zero, and a read deck, like a dqs_delay run, fails when it starts with VREF more than 1 mV off VDDQ/2.
+     - The lane's decks hold VREF at the divider's level through the operating point with an initial condition, which the transient fallback keeps, and a read deck, like a dqs_delay run, fails when it starts with VREF more than 1 mV off VDDQ/2.
      - prbs_read_errors and every lane row at ff_n40C_1v89, tests/test_lane.py, tests/test_dqs_delay_post.py
