@@ -190,21 +190,24 @@ class Deck:
         ])
 
 
-def common(deck):
-    """Supplies, vref, and the reference with the idle arrays' loads, all on the metered vddq."""
+def common(deck, read=False):
+    """Supplies, vref, and the reference with the idle arrays' loads, the write deck's all on the metered vddq."""
     deck.add(
         "vvddq vddq 0 {vddq}",
         "vvdd vdd 0 {vdd}",
         "vvtt vtt 0 {vddq/2}",
         "vvddq_dram vddq_dram 0 {vddq}",
-        "rvref_top vddq vref_board 1k",
-        "rvref_bottom vref_board 0 1k",
+    )
+    if read:
+        # Where stepping fails, ngspice's 10 us transient operating point leaves a 100 nF board
+        # capacitor near 0.28 V, so the read decks take the board's VREF as a source at VDDQ/2,
+        # which is what the decoupled divider is over a burst.
+        deck.add("vvref_board vref_board 0 {vddq/2}")
+    else:
+        deck.add("rvref_top vddq vref_board 1k", "rvref_bottom vref_board 0 1k", "cvref_board vref_board 0 100n")
+    deck.add(
         "rvref vref_board vref 50",
-        "cvref_board vref_board 0 100n",
         "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1",
-        # Where stepping fails, ngspice's 10 us transient operating point leaves the 100 nF
-        # board capacitor near 0.28 V, so VREF is held at the divider's own level until then.
-        ".ic v(vref_board)={vddq/2} v(vref)={vddq/2}",
         "xref vddq 0 zq en_ref en_cal pbias pcas nbias ncas dbias zq_ref",
         "xloads 0 pbias pcas nbias ncas array_loads",
         "rzq zq 0 15k",
@@ -330,7 +333,7 @@ def read_stop(commands, params, dqs_code):
 
 def read_deck(env, codes, prbs, part):
     deck = Deck(env, f"lane read, part {part}: dram pin to the captured words")
-    common(deck)
+    common(deck, read=True)
     # des4 resets itself once its strobe has stayed low, so rst is held at vss
     deck.add(
         f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",

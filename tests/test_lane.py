@@ -289,17 +289,23 @@ def test_vref_at_the_start(start, good):
 
 
 
-def test_vref_is_held_through_a_transient_operating_point(tmp_path):
+
+@pytest.mark.parametrize("read", [True, False])
+def test_vref_through_a_transient_operating_point(tmp_path, read):
     # the deck's own optran makes ngspice take the transient operating point, as a failed
-    # source stepping does, with the lane's board network for VREF
+    # source stepping does; only the read decks' board reference keeps VREF there
     deck = lane.Deck.__new__(lane.Deck)
     deck.lines = ["vref under a transient operating point", ".param vddq=1.71 vdd=1.71"]
     deck.vddq = deck.vdd = 1.71
-    lane.common(deck)
+    lane.common(deck, read=read)
     kept = [line for line in deck.lines if not line.startswith(("x", "rzq", "czq", "ven", "ren"))]
     text = "\n".join(kept + [".control", "set num_threads=1", "optran 0 0 0 100n 10u 0", "set wr_singlescale",
                              "tran 1n 10n", "wrdata deck.txt v(vref)", ".endc", ".end", ""])
     simulation = lane.Simulation({"SIGNOFF_DIR": str(tmp_path)}, "deck", text, 10e-9, ["vref"])
     data = simulation.finish()
     assert "Transient op started" in (tmp_path / "deck.log").read_text()
-    assert lane.check_vref(data["vref"], 1.71, "deck") == pytest.approx(0.855, abs=1e-4)
+    if read:
+        assert lane.check_vref(data["vref"], 1.71, "deck") == pytest.approx(0.855, abs=1e-4)
+    else:
+        with pytest.raises(lane.BenchError, match="VREF"):
+            lane.check_vref(data["vref"], 1.71, "deck")
