@@ -83,7 +83,7 @@ The figures come from the schematic (transistors with junction areas and estimat
 | rx_overdrive | <= 0 errors | schematic |  | 0 |  |
 | rx_supply_current | <= 1500 uA | schematic | 1216 | 1082 | 1322 |
 
-The lane's read figures at ss and ff in this table came from read decks that started with VREF near 0.28 V instead of VDDQ/2, because their operating point fell back to ngspice's short transient (R5-12 in doc/design_review.rst). The read decks now take the board's VREF as a source. With them the lane at ff_n40C_1v89 reads 0 errors in 127 bits with every lane row met (whole run on commit aae75e8), and that run's lane at tt and ss had not finished when it was stopped (lane_read_runtime in signoff/pending). dqs_short_pulse is open: the row takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31. Both are lost at code 31 at tt and ss, and at code 5 the low pulse keeps 85.5 % at ss (signoff/pending, doc/failures.rst). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.44 to 0.51 UI.
+The lane's read figures at ss and ff in this table came from read decks that started with VREF near 0.28 V instead of VDDQ/2, because their operating point fell back to ngspice's short transient (R5-12 in doc/design_review.rst). The read decks now take the board's VREF as a source. With them the lane at ff_n40C_1v89 reads 0 errors in 127 bits with every lane row met (whole run on commit aae75e8), and in that run the lane's read decks at tt and ss were still running after 36 CPU minutes each (lane_read_runtime in signoff/pending). dqs_short_pulse is open: the row takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31. Both are lost at code 31 at tt and ss, and at code 5 the low pulse keeps 85.5 % at ss (signoff/pending, doc/failures.rst). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.44 to 0.51 UI.
 
 The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 11, 8 and 14 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. The lane's read decks cost 3.6 to 3.9, 2.8 and 4.5 to 4.6 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 0.7 to 1.3, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 206, 192 and 554 CPU seconds inside the lane. At ff_n40C_1v89 the read decks' stepped operating point falls back to ngspice's transient, so the model bench runs that deck again settled from zero (doc/failures.rst). No per-bench CPU table was taken in this run.
 
