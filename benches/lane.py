@@ -49,8 +49,8 @@ DQ_RELEASE_UI = FIRST_RISE_UI + BURST + 0.5
 BURST_SLOT_UI = RELEASE_UI + 1 - PREAMBLE_UI
 BURST_SLOT = BURST_SLOT_UI * UI
 READ_DECKS = 2
-# VREF is a divider of VDDQ on a 100 nF board capacitor, so a deck that starts further off
-# than this did not find its operating point
+# VREF sits at VDDQ/2 with no load, so a read deck that starts further off than this did
+# not find its operating point
 VREF_TOLERANCE = 1e-3
 
 # the gate word opens stbuf for four UI, and stbuf closes itself after the burst's fourth fall
@@ -80,16 +80,12 @@ class Simulation:
         self.name = name
         self.stop = stop
         self.names = names
-        self.text = text
-        self.cpu_s = None
-        self.launch(text)
-
-    def launch(self, text):
-        (self.work / f"{self.name}.sp").write_text(text)
-        (self.work / f"{self.name}.txt").unlink(missing_ok=True)
-        with open(self.work / f"{self.name}.log", "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", f"{self.name}.sp"], cwd=self.work,
+        (self.work / f"{name}.sp").write_text(text)
+        (self.work / f"{name}.txt").unlink(missing_ok=True)
+        with open(self.work / f"{name}.log", "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.work,
                                             stdout=log, stderr=subprocess.STDOUT)
+        self.cpu_s = None
 
     def running(self):
         return self.process.returncode is None
@@ -104,7 +100,7 @@ class Simulation:
         # kernel's rusage of the process
         _, status, usage = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_s = (self.cpu_s or 0.0) + usage.ru_utime + usage.ru_stime
+        self.cpu_s = usage.ru_utime + usage.ru_stime
         return self.process.returncode
 
     def finish(self):
