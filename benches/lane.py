@@ -72,16 +72,13 @@ environment = model_bench.environment
 bits_of = model_bench.bits_of
 
 
-class Simulation:
+class Run:
     """One ngspice deck running in the background, with its CPU time from the kernel."""
 
-    def __init__(self, env, name, text, stop, names):
+    def __init__(self, env, name, text):
         self.work = Path(env["SIGNOFF_DIR"])
         self.name = name
-        self.stop = stop
-        self.names = names
         (self.work / f"{name}.sp").write_text(text)
-        (self.work / f"{name}.txt").unlink(missing_ok=True)
         with open(self.work / f"{name}.log", "w") as log:
             self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.work,
                                             stdout=log, stderr=subprocess.STDOUT)
@@ -103,7 +100,8 @@ class Simulation:
         self.cpu_s = usage.ru_utime + usage.ru_stime
         return self.process.returncode
 
-    def finish(self):
+    def checked(self):
+        """Waits, and fails on a non-zero exit or an error in the log."""
         code = self.wait()
         log = (self.work / f"{self.name}.log").read_text(errors="replace")
         errors = [line for line in log.splitlines()
@@ -111,6 +109,33 @@ class Simulation:
                   and "error(s)" not in line.lower()]
         if code != 0 or errors:
             raise BenchError(f"ngspice failed in {self.name}.sp: " + "; ".join(errors[:3] or [f"exit {code}"]))
+        return log
+
+
+class OperatingPoint(Run):
+    """A deck's DC operating point, as the .ic lines that wrnodev writes."""
+
+    def result(self):
+        self.checked()
+        path = self.work / f"{self.name}.ic"
+        if not path.is_file():
+            raise BenchError(f"{self.name}.sp wrote no operating point")
+        return path.read_text()
+
+
+class Simulation(Run):
+    """A transient deck that writes its vectors with wrdata."""
+
+    def __init__(self, env, name, text, stop, names, before=None):
+        (Path(env["SIGNOFF_DIR"]) / f"{name}.txt").unlink(missing_ok=True)
+        super().__init__(env, name, text)
+        self.stop = stop
+        self.names = names
+        # the operating point run that the deck starts from counts in its CPU time
+        self.before = before
+
+    def finish(self):
+        self.checked()
         data = waves.read_wrdata(self.work / f"{self.name}.txt", self.names)
         if data["time"][-1] < self.stop * (1 - 1e-6):
             raise BenchError(f"{self.name}.sp stopped at {data['time'][-1]:.4g} s of {self.stop:.4g} s")
@@ -125,9 +150,10 @@ class Simulation:
         return int(found[0])
 
     def cpu_per_ns(self):
-        if self.cpu_s is None:
+        runs = [self] + ([self.before] if self.before else [])
+        if any(run.cpu_s is None for run in runs):
             raise BenchError(f"{self.name}.sp has not finished")
-        return self.cpu_s / (self.stop * 1e9)
+        return sum(run.cpu_s for run in runs) / (self.stop * 1e9)
 
 
 class Deck:
@@ -171,8 +197,31 @@ class Deck:
         for bit, level in zip(range(width - 1, -1, -1), bits_of(value, width)):
             self.level(f"{prefix}{bit}", level)
 
-    def text(self, name, stop, vectors):
-        return "\n".join(self.lines + [
+    def operating_point_text(self, name):
+        """The same circuit's DC operating point, written out as .ic lines by wrnodev.
+
+        Here gmin stepping is the kit-safe spice3 kind in ten steps (dynamic gmin
+        stepping overflows the poly resistors' expressions), then source stepping, then
+        ngspice's transient operating point.
+        """
+        lines = [line.replace("gminsteps=0", "gminsteps=10") if line.startswith(".options") else line
+                 for line in self.lines]
+        return "\n".join(lines + [
+            ".control",
+            "set num_threads=1",
+            "op",
+            f"wrnodev {name}.ic",
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def text(self, name, stop, vectors, nodesets=None):
+        # a read deck starts from the operating point of its own DC run: source stepping
+        # fails on it at every corner, and ngspice's 10 us transient fallback stalls at tt
+        # and ss, while Newton converges in a few steps from the saved node voltages
+        extra = [f".include {nodesets}"] if nodesets else []
+        return "\n".join(self.lines + extra + [
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -184,6 +233,39 @@ class Deck:
             ".end",
             "",
         ])
+
+
+def driven_nodes(lines):
+    """Nodes that a voltage source of the deck fixes."""
+    nodes = set()
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][:1].lower() == "v" and len(fields) >= 3:
+            nodes.update(field.lower() for field in fields[1:3])
+    return nodes
+
+
+def nodesets(ic_text, driven):
+    """.nodeset lines from wrnodev's .ic lines, leaving out the nodes that sources fix.
+
+    ngspice ran out of memory on a nodeset at a node that a PWL source drives, and a
+    source's node needs none.
+    """
+    lines = []
+    for line in ic_text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = (\S+)", line.strip())
+        if not match:
+            raise BenchError(f"unparsed operating point line: {line!r}")
+        node, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value):
+            raise BenchError(f"operating point gives {node} as {value}")
+        if node.lower() not in driven and "#" not in node:
+            lines.append(f".nodeset v({node})={value:.9g}")
+    if not lines:
+        raise BenchError("the operating point file holds no node")
+    return lines
 
 
 def common(deck, read=False):
@@ -327,6 +409,12 @@ def read_stop(commands, params, dqs_code):
     return commands[-1] + RELEASE_UI * UI + strobe + 3e-9
 
 
+# the sampler clocks and data are kept for the timing at the samplers
+READ_VECTORS = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)",
+                "v(core_dq)", "v(st)", "v(stb)", "v(xrx.dqd)", "v(vref)"]
+READ_NAMES = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq", "st", "stb", "dqd", "vref"]
+
+
 def read_deck(env, codes, prbs, part):
     deck = Deck(env, f"lane read, part {part}: dram pin to the captured words")
     common(deck, read=True)
@@ -358,11 +446,7 @@ def read_deck(env, codes, prbs, part):
     deck.words("g", gate_words(commands, codes["gate_ui"], stop), deck.vdd)
     deck.clocks(stop)
 
-    # the sampler clocks and data are kept for the timing at the samplers
-    vectors = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)", "v(core_dq)",
-               "v(st)", "v(stb)", "v(xrx.dqd)", "v(vref)"]
-    names = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq", "st", "stb", "dqd", "vref"]
-    return deck.text(f"read{part}", stop, vectors), stop, names, commands
+    return deck, stop, commands
 
 
 # measurements
@@ -469,12 +553,21 @@ def run(env, started):
     text, stop, write_names = write_deck(env, codes, prbs)
     writing = Simulation(env, "write", text, stop, write_names)
     started.append(writing)
-    # the read runs as parts side by side, each a run of isolated bursts from an idle start
+    # the read runs as parts side by side, each a run of isolated bursts from an idle start,
+    # each from the operating point of its own DC run
     share = len(prbs) // READ_DECKS
-    reading = []
+    parts = []
     for part in range(READ_DECKS):
-        text, stop, read_names, commands = read_deck(env, codes, prbs[part * share:(part + 1) * share], part)
-        simulation = Simulation(env, f"read{part}", text, stop, read_names)
+        deck, stop, commands = read_deck(env, codes, prbs[part * share:(part + 1) * share], part)
+        point = OperatingPoint(env, f"read{part}_op", deck.operating_point_text(f"read{part}_op"))
+        started.append(point)
+        parts.append((deck, stop, commands, point))
+    reading = []
+    for part, (deck, stop, commands, point) in enumerate(parts):
+        include = Path(env["SIGNOFF_DIR"]) / f"read{part}_nodeset.spice"
+        include.write_text("\n".join(nodesets(point.result(), driven_nodes(deck.lines))) + "\n")
+        simulation = Simulation(env, f"read{part}", deck.text(f"read{part}", stop, READ_VECTORS, include), stop, READ_NAMES,
+                                point)
         started.append(simulation)
         reading.append((simulation, commands, prbs[part * share:(part + 1) * share]))
 
@@ -528,10 +621,13 @@ def run(env, started):
     print(f"read_eye_error_pct = {agreement['read_eye_error_pct']:.1f}")
     print(f"write_energy_pj = {energy * 1e12:.2f}")
     print(f"write_delay_ns = {(pin0 - begin - len(MARKER) * UI) * 1e9:.3f}")
-    for simulation in started:
+    simulations = [run for run in started if isinstance(run, Simulation)]
+    for simulation in simulations:
+        if simulation.before:
+            print(f"{simulation.before.name}_cpu_s = {simulation.before.cpu_s:.1f}")
         print(f"{simulation.name}_cpu_s_per_ns = {simulation.cpu_per_ns():.2f}")
         print(f"{simulation.name}_points = {simulation.points()}")
-    print(f"deck_cpu_s_per_ns = {max(simulation.cpu_per_ns() for simulation in started):.2f}")
+    print(f"deck_cpu_s_per_ns = {max(simulation.cpu_per_ns() for simulation in simulations):.2f}")
 
 
 def main():

@@ -275,5 +275,5 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R5-12
      - At ff_n40C_1v89 and ss_125C_1v71 both lane read decks failed source stepping, and ngspice's transient fallback left VREF at 0.277 V instead of 0.945 V at ff and 0.288 V instead of 0.855 V at ss. The DQ receiver then switched about its own pair's threshold, and the read still gave 0 errors in 127 bits, so the read at those corners was not the product's.
      - Serious
-     - The lane's read decks take the board's VREF as a source at VDDQ/2 behind its 50 Ohm, which the transient fallback cannot leave short, and a read deck, like a dqs_delay run, fails when it starts with VREF more than 1 mV off VDDQ/2.
+     - The lane's read decks take the board's VREF as a source at VDDQ/2 behind its 50 Ohm, which the transient fallback cannot leave short, and a read deck, like a dqs_delay run, fails when it starts with VREF more than 1 mV off VDDQ/2. Since the source left the decks' own source stepping failing at tt and ss too, where the transient fallback stalls, each read deck first runs its DC operating point and starts from it as nodesets (doc/failures.rst, Lane read decks slowed by the board reference source).
      - prbs_read_errors and every lane row at ff_n40C_1v89, tests/test_lane.py, tests/test_dqs_delay_post.py

@@ -541,7 +541,7 @@ Lane read decks started with VREF at 0.28 V
    At ff_n40C_1v89 and ss_125C_1v71 both lane read decks fail source stepping, and ngspice's transient fallback, which runs 10 us from zero, left VREF's 100 nF board capacitor at 0.277 V instead of 0.945 V at ff and 0.288 V instead of 0.855 V at ss (a 1 ns run of an earlier lane's read deck at ff, saving VREF, and the log of the whole run on commit 28ee97d at ss). The DQ receiver then switched about its own input pair's threshold instead of VREF, and the read still gave 0 errors in 127 bits, so the lane's read figures at ss and ff in earlier runs were not the product's read. A rerun of such a deck settled for 1 ms from zero, as the model's read decks are, read VREF right and 0 errors at ff (signoff sim lane on commit d203101, 9.4 CPU s a simulated ns for each read deck with both runs counted), but at ss it stopped at its first time point on a pad's ESD diode, so the whole run on commit 28ee97d lost the lane at ss. An initial condition holding VREF and its board node at VDDQ/2 through the operating point started VREF at 0.9415 V at ff, 3.5 mV low, and at ss the transient fallback had not finished after 20 minutes (whole run on commit ea933fb, stopped). The read decks now take the board's VREF as a source at VDDQ/2 behind the same 50 Ohm, which is what the divider with its 100 nF is over a burst, and the write deck keeps the divider on the metered VDDQ. A read deck that starts with VREF more than 1 mV off VDDQ/2 fails. The dqs_delay bench's operating point completes by source stepping at every corner, and its runs now also fail when VREF starts off.
 
 Lane read decks slowed by the board reference source
-   In the whole run on commit aae75e8 the lane's read decks at tt_025C_1v80 and ss_125C_1v71, whose board VREF was a source at VDDQ/2, were still running after 47 CPU minutes each, against about 5 before, while those at ff_n40C_1v89 took 4.5 CPU s a simulated ns as before. Under signoff's ngspice settings the same tt deck with the divider and 100 nF finished in 256 s, and with the source it was still running after 290 s, so the source is the cause there. The mechanism is not found. A divider with 1 nF, which the 10 us fallback would settle, left the slow corner's fallback unfinished after 4.5 minutes and was not built. The case is listed as open (lane_read_runtime).
+   In the whole run on commit aae75e8 the lane's read decks at tt_025C_1v80 and ss_125C_1v71, whose board VREF was a source at VDDQ/2, were still running after 47 CPU minutes each, against about 5 before, while those at ff_n40C_1v89 took 4.5 CPU s a simulated ns as before. Under signoff's ngspice settings the same tt deck with the divider and 100 nF finished in 256 s, and with the source it was still running after 290 s, so the source is the cause there. A divider with 1 nF, which the 10 us fallback would settle, left the slow corner's fallback unfinished after 4.5 minutes and was not built. The cause: with the source, the read decks' own source stepping also failed at tt, and ngspice's 10 us transient fallback, which finishes in about 45 s at ff_n40C_1v89, had not finished after 10 minutes at tt and ss (the read deck's netlist with a 50 ps transient, run alone on the copies of that whole run's decks). A plain op of the same netlist converged at each corner once gmin stepping was allowed in its spice3 form, which steps gmin on the diagonal in ten fixed steps and does not touch the poly resistors' expressions as dynamic gmin stepping does: at ss by that gmin stepping in 9 s, at tt by source stepping after it in 19 s, and at ff by the transient fallback in 44 s. Handed over as nodesets on every node that no source drives, that point let the read deck's transient reach its own operating point by direct Newton at tt and ss, and the whole deck finished in 227 s at tt and 199 s at ss. Nodesets on the bias nodes of zq_ref alone (twelve, as fractions of VDDQ) did not: source stepping still failed and the fallback stalled, and the first 500 or 1000 of the saved nodes did no better. A nodeset at a node that a PWL source drives made ngspice stop with 'out of memory', so those nodes are left out. The read decks now run that DC operating point first (read0_op, read1_op, written out with wrnodev) and start from it. At ff_n40C_1v89 the transient's operating point still falls back to the 10 us transient, which the VREF source survives.
 
 Model bench shadowed the model package
    A bench script named model.py in benches/ took the place of the model package wherever benches/ comes first on the path. The bench is benches/model_bench.py.

@@ -118,7 +118,11 @@ def test_read_stop_follows_the_later_path():
 
 def test_read_deck_carries_the_gate_word():
     codes = {"pu_odt": 40, "pd_odt": 41, "dqs_code": 12, "gate_ui": 14, "dq_code": 9, "params": PARAMS}
-    text, stop, _, commands = lane.read_deck(ENV, codes, [1, 0] * 16, 0)
+    deck, stop, commands = lane.read_deck(ENV, codes, [1, 0] * 16, 0)
+    text = deck.text("read0", stop, lane.READ_VECTORS, "read0_nodeset.spice")
+    assert text.index(".include read0_nodeset.spice") < text.index(".control")
+    assert "gminsteps=10" in deck.operating_point_text("read0_op")
+    assert "wrnodev read0_op.ic" in deck.operating_point_text("read0_op")
     lines = text.splitlines()
     includes = [line for line in lines if line.startswith(".include")]
     assert includes.index(next(line for line in includes if line.endswith("ser8.spice"))) < \
@@ -309,3 +313,44 @@ def test_vref_through_a_transient_operating_point(tmp_path, read):
     else:
         with pytest.raises(lane.BenchError, match="VREF"):
             lane.check_vref(data["vref"], 1.71, "deck")
+
+
+def test_driven_nodes_are_the_sources_nodes():
+    lines = ["vvddq vddq 0 {vddq}", "vdq_drive dq_drive 0 pwl(0 0 1n 1.8)", "rvref vref_board vref 50",
+             "xrx vdd vddq 0 core_dq vref dbias rx"]
+    assert lane.driven_nodes(lines) == {"vddq", "0", "dq_drive"}
+
+
+def test_nodesets_from_wrnodev():
+    text = "\n".join(["* Intermediate Transient Solution", "* Circuit: t", ".ic v(vddq) = 1.8",
+                      ".ic v(xref.g) = 0.433850068", ".ic v(dq_drive) = 0", ".ic v(b) = -2.5e-07", ""])
+    assert lane.nodesets(text, {"vddq", "0", "dq_drive"}) == [".nodeset v(xref.g)=0.433850068", ".nodeset v(b)=-2.5e-07"]
+
+
+@pytest.mark.parametrize("text", [".ic v(a) = 1.8\n.ic v(b) 0.9\n", ".ic v(a) = nan\n", "* only a comment\n", ""])
+def test_garbled_operating_point_raises(text):
+    with pytest.raises(lane.BenchError):
+        lane.nodesets(text, set())
+
+
+def test_operating_point_starts_the_transient(tmp_path):
+    # a divider's middle at 0.6 V from the DC run, then a transient from it; a PWL source
+    # drives one node, which the nodesets leave out
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+    circuit = ["divider", "v1 a 0 1.8", "r1 a b 2k", "r2 b 0 1k", "c1 b 0 1p", "v2 c 0 pwl(0 0.3 1n 0.3)", "r3 c 0 1k"]
+    point = lane.OperatingPoint(env, "div_op", "\n".join(circuit + [".control", "op", "wrnodev div_op.ic", ".endc", ".end", ""]))
+    lines = lane.nodesets(point.result(), lane.driven_nodes(circuit))
+    assert lines == [".nodeset v(b)=0.6"]
+    (tmp_path / "ns.spice").write_text("\n".join(lines) + "\n")
+    deck = "\n".join(circuit + [".include ns.spice", ".control", "set wr_singlescale", "tran 10p 100p",
+                                 "wrdata div.txt v(b)", ".endc", ".end", ""])
+    data = lane.Simulation(env, "div", deck, 100e-12, ["b"], point).finish()
+    assert data["b"][0] == pytest.approx(0.6, abs=1e-6)
+    assert point.cpu_s is not None
+
+
+def test_operating_point_without_its_file_raises(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+    point = lane.OperatingPoint(env, "none_op", "\n".join(["no file", "v1 a 0 1", "r1 a 0 1k", ".control", "op", ".endc", ".end", ""]))
+    with pytest.raises(lane.BenchError, match="no operating point"):
+        point.result()
