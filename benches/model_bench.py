@@ -98,32 +98,17 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def start(env, name, text, settle=False):
+def start(env, name, text):
     work = Path(env["SIGNOFF_DIR"])
     (work / f"model_{name}.sp").write_text(text)
     log = open(work / f"model_{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    process.settle = text if settle else None
-    return process
-
-
-def settled(text):
-    # a 1 ms settle from zero at full supplies, in 1 us steps
-    return text.replace("\nset num_threads=1\n", "\nset num_threads=1\noptran 0 0 0 1u 1m 0\n", 1)
+    return subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(env, name, process):
     code = process.wait()
     path = Path(env["SIGNOFF_DIR"]) / f"model_{name}.log"
     log = path.read_text(errors="replace")
-    # Where Newton, gmin and source stepping all fail (the read decks at ff_n40C_1v89),
-    # ngspice's fallback runs 10 us from the last failed state and can leave zq_ref off or
-    # VREF's board capacitor short of VDDQ/2, so such a deck is run again settled from zero.
-    if getattr(process, "settle", None) and "Transient op started" in log:
-        path.rename(path.with_name(f"model_{name}_stepped.log"))
-        process = start(env, name, settled(process.settle))
-        code = process.wait()
-        log = path.read_text(errors="replace")
     errors = [text for text in log.splitlines()
               if re.search(r"\berror\b|timestep too small|aborted|convergence failed", text, re.IGNORECASE)
               and "error(s)" not in text.lower()]
@@ -377,8 +362,10 @@ def common_lines(env, title, codes, code):
         lines.append(f".include {ROOT / 'spice' / (part + '.spice')}")
     lines += [
         "vvddq vddq 0 {vddq}", "vvdd vdd 0 {vdd}",
-        "rvref_top vddq vref_board 1k", "rvref_bottom vref_board 0 1k", "rvref vref_board vref 50",
-        "cvref_board vref_board 0 100n", "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1",
+        # the board's decoupled divider as the source it is over a burst, which the 10 us
+        # transient fallback of the fast cold corner cannot leave short of VDDQ/2
+        "vvref_board vref_board 0 {vddq/2}", "rvref vref_board vref 50",
+        "xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=1",
     ]
     # the arrays are idle outside calibration, so the reference alone biases the delay lines
     lines += ["xref vddq 0 zq en_ref en_cal pbias pcas nbias ncas dbias zq_ref",
@@ -541,7 +528,7 @@ def start_read_timing(env, codes, fit, termination, c_pad):
     opened = {name: wave[0] for name, wave in found.items()}
     decks = {code: timing_deck(env, codes, code, t, opened, shift, t_stop, name)
              for code, name in ((0, "dq"), (DQS_CODES - 1, "dqb"))}
-    run0 = start(env, "timing0", decks[0], settle=True)
+    run0 = start(env, "timing0", decks[0])
     return {"codes": codes, "run0": run0, "processes": [run0], "decks": decks, "t": t, "found": found, "shift": shift}
 
 
@@ -556,8 +543,8 @@ def read_timing(env, started):
     last = DQS_CODES - 1
     finish(env, "timing0", started["run0"])
     results[0] = after_load(table_of(env, "timing0", 4))
-    run31 = start(env, f"timing{last}", started["decks"][last], settle=True)
-    gate_run = start(env, "gate", gate_deck(env, started["codes"]), settle=True)
+    run31 = start(env, f"timing{last}", started["decks"][last])
+    gate_run = start(env, "gate", gate_deck(env, started["codes"]))
     started["processes"] += [run31, gate_run]
     finish(env, f"timing{last}", run31)
     results[last] = after_load(table_of(env, f"timing{last}", 4))

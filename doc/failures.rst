@@ -565,7 +565,7 @@ Strobe gate at the model's operating point
    With the serialiser clocks held at the operating point, the model's timing run at ff_n40C_1v89 found the gate low once the pins started undriven, so st never toggled. The deck sets the gate node high as a nodeset, and the bench stops if the gate falls below VDD/2. Since stbuf's output stages were enlarged, dynamic and true gmin stepping fail in that deck at ff_n40C_1v89 and ngspice falls back to source stepping, which ignores the nodeset and leaves the gate at 0 (an operating point alone takes about 2 minutes there). A 10 GOhm shunt on every node let source stepping end with the gate high, and a 1 TOhm shunt or a raised iteration limit did not converge. Neither was built. Every ser2 output comes from a latch whenever its clock is held, so no nodeset on the gate node can fix the state. The timing runs now clock a gate word of ones through the serialiser for 6 ns before the pins start, with the clocks stopping low after the edge that loads the last rank, and the measured run starts after that. At ff_n40C_1v89 the operating point still needs source stepping, and the gate stays high through both runs (signoff sim model on commit c51f5a9). The load costs about 600 time points a run.
 
 Read decks' operating point with the one receiver cell
-   With the rx cell and the spread delay line, the model's read timing deck at DQS code 31 failed Newton, dynamic and true gmin stepping and source stepping at ff_n40C_1v89, and ngspice's transient fallback (10 us from the last failed state) left VREF's 100 nF board capacitor at 0.28 V, so the DQ receiver never switched and the bench stopped with no DQ edge out (make plant on commit e37d8b3). A plain op of the same netlist converged, but the transient's own operating point did not, and a first op handed over as nodesets failed the same way on the next run. A 1 ms fallback from the failed state charged VREF but left zq_ref in its zero-current state (dbias 0.28 V against 1.05 V). The read decks now skip the stepping and settle for 1 ms from zero at full supplies (optran 0 0 0 10u 1m 0), which gives VREF at 0.945 V, dbias at 1.052 V and a switching receiver at ff_n40C_1v89. The zero-current state of zq_ref after a failed source step is noted for its own start-up, which the zcal bench checks only from a converged operating point.
+   With the rx cell and the spread delay line, the model's read timing deck at DQS code 31 failed Newton, dynamic and true gmin stepping and source stepping at ff_n40C_1v89, and ngspice's transient fallback (10 us from the last failed state) left VREF's 100 nF board capacitor at 0.28 V, so the DQ receiver never switched and the bench stopped with no DQ edge out (make plant on commit e37d8b3). A plain op of the same netlist converged, but the transient's own operating point did not, and a first op handed over as nodesets failed the same way on the next run. A 1 ms fallback from the failed state charged VREF but left zq_ref in its zero-current state (dbias 0.28 V against 1.05 V). The read decks now skip the stepping and settle for 1 ms from zero at full supplies (optran 0 0 0 10u 1m 0), which gives VREF at 0.945 V, dbias at 1.052 V and a switching receiver at ff_n40C_1v89. The zero-current state of zq_ref after a failed source step is noted for its own start-up, which the zcal bench checks only from a converged operating point. In the whole run on commit fe2aa76 the drv_pullup_length fault's patched copy then stopped in that settled deck at code 31 at ff_n40C_1v89 with a time step too small 0.67 ns into the transient (on the 200 MHz clock's source), so its row had no figure there and the fault was not judged. The same deck with the method set to gear stopped the same way at 1.70 ns. With the board's VREF as a source at VDDQ/2, as in the lane's read decks, and ngspice's own 10 us transient fallback instead of the 1 ms settle, the patched deck ran through, and the unpatched deck's strobe and DQ edges moved by 0.0 to 2.8 ps (one strobe fall by 7.8 ps) against the settled run (copies of that run's decks, run alone). The model's read and gate decks now take VREF that way, and no deck is run twice. A zq_ref left in its zero-current state would move the delays by far more than the plant drift row's 25 ps.
 
 Whole run beside crossed-corner decks
    The whole run on commit d8b8aaf was made while four crossed-corner dqs_delay decks of 1.8 GB each ran beside it at low priority. The kernel killed two of the run's 1.7 GB read timing decks at tt_025C_1v80 for lack of memory (23 GB, no swap), so the model and lane rows at tt had no figure and the drv fault could not be judged. The crossed decks themselves then passed their 30 minute limit under CI's load. Both tt benches met every row when run again alone on the same clone. Crossed-corner runs are made only when no whole run is going.
