@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist channel plots eye lane zcal test crossed clean plant read-scan
+.PHONY: all setup netlist layout channel plots eye lane zcal test crossed clean plant read-scan
 
 all: netlist channel
 
@@ -20,6 +20,20 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/xschem' $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f $*.gds $*.mag && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# the drawn wires replace the schematic's estimated wire capacitors, so lvs reads the
+# netlist without them
+build/layout/%.spice: build/xschem/%.spice
+	@mkdir -p build/layout
+	sed -E '/^C[A-Za-z0-9_]* [^ ]+ [^ ]+ [0-9.]+[a-z]* m=1$$/d' $< > $@
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
