@@ -6,9 +6,11 @@
 #
 # Rows A (nmos) and B (pmos) hold the strobe paths: st on the left, stb on the right, drawn as
 # mirror images about the centre line with the input inverter and pass gate in the middle.
-# Rows C (nmos) and D (pmos) hold the gate latch, enable, idle timer, counter and close. Each
-# strobe's loads in that logic sit on its own side, and the st/stb trunk pairs are drawn to the
-# same length, so both paths see the same wire.
+# Each strobe node's loads in the logic (st: enable, st1: idle timer, st0: its dummy pair) sit
+# beside the driver, mirrored by the matching stb loads (dummy pair, counter, close), so both paths
+# see the same devices and the same short wire. Rows C (nmos) and D (pmos) hold the rest of the
+# gate latch, enable, idle timer, counter and close, which reach rows A and B only through
+# opb, enb and the loads' inner nodes.
 
 set cell stbuf
 
@@ -129,10 +131,10 @@ set devices {
 # the 28 um and 10 um output devices are eight and four copies, the 5.4 um second stage two
 # copies, so that no row is taller than 3.5 um; each copy is listed below once a place
 set rows {
-  A n {tap M34 M34 tap M34 M34 tap M32 M26 M25 M40 tap M2 tap M3 tap M42 M29 M30 M36 tap M38 M38 tap M38 M38 tap}
-  B p {tap M33 M33 M33 M33 tap M33 M33 M33 M33 tap M31 M31 M24 M23 M39 tap M1 tap M4 tap M41 M27 M28 M35 M35 tap M37 M37 M37 M37 tap M37 M37 M37 M37 tap}
-  C n {tap MI2 MI3 MI4N MI5N tap M19 M20 M44 M18 M22 tap M9 M10 M11 M12 M14 tap MA6 MA5 MA8 MA9 MA1 MA11 tap MA15 MA16 MA18 MA19 MB1 MB5 tap MB6 MB8 MB9 MB11 MB15 MB16 tap MB18 MB19 MD1N MD5 MD6 tap MC1N MC2N MK3 MK4 MK5 MK6N MK7N tap}
-  D p {tap MI1 MI4P MI5P tap M16 M17 M15 M43 M21 tap M5 M6 M7 M8 M13 tap MA4 MA3 MA7 MA10 MA2 MA12 MA20 tap MA13 MA14 MA17 MB2 MB3 MB4 tap MB7 MB10 MB12 MB20 MB13 MB14 MB17 tap MD1P MD3 MD4 tap MC1P MC2P MK1 MK2 MK6P MK7P tap}
+  A n {tap M34 M34 tap M34 M34 tap M32 M19 MI2 M40 M26 M25 tap M2 tap M3 tap M29 M30 MK4 MC1N M42 M36 tap M38 M38 tap M38 M38 tap}
+  B p {tap M33 M33 M33 M33 tap M33 M33 M33 M33 tap M31 M31 M16 MI1 M39 M24 M23 tap M1 tap M4 tap M27 M28 MK2 MC1P M41 M35 M35 tap M37 M37 M37 M37 tap M37 M37 M37 M37 tap}
+  C n {tap MI3 MI4N MI5N tap M20 M44 M18 M22 tap M9 M10 M11 M12 M14 tap MA6 MA5 MA8 MA9 MA1 MA11 tap MA15 MA16 MA18 MA19 MB1 MB5 tap MB6 MB8 MB9 MB11 MB15 MB16 tap MB18 MB19 MD1N MD5 MD6 tap MC2N MK3 MK5 MK6N MK7N tap}
+  D p {tap MI4P MI5P tap M17 M15 M43 M21 tap M5 M6 M7 M8 M13 tap MA4 MA3 MA7 MA10 MA2 MA12 MA20 tap MA13 MA14 MA17 MB2 MB3 MB4 tap MB7 MB10 MB12 MB20 MB13 MB14 MB17 tap MD1P MD3 MD4 tap MC2P MK1 MK6P MK7P tap}
 }
 
 set ports {vdd vss in gate dbias st stb}
@@ -146,7 +148,7 @@ set tapw 0.41
 set track_space 0.3
 set signal_width 0.3
 set power_width 0.8
-set trunk_pitch 0.8
+set trunk_pitch 1.0
 set trunk_width 0.4
 set power_trunk_width 1.6
 
@@ -233,33 +235,6 @@ foreach ch $channels {
     foreach net $tracks($ch) {lappend present($net) $ch}
 }
 
-# vertical stack: channel, row, channel, ... from the bottom
-set y 0.0
-foreach {row type items} $rows {
-    foreach part {sd g} {
-        set ch $row,$part
-        if {$part eq "g"} {
-            set wmax 0
-            foreach p $placed($row) {
-                if {[lindex $p 0] ne "tap"} {
-                    set w [lindex $dev([lindex $p 1]) 1]
-                    if {$w > $wmax} {set wmax $w}
-                }
-            }
-            set yb($row) [expr {$y + 0.9}]
-            set y [expr {$yb($row) + $wmax + 0.32 + 0.085 + 0.6}]
-        }
-        set y [expr {$y + 0.3}]
-        foreach net $tracks($ch) {
-            set tw [expr {[lsearch $power $net] >= 0 ? $power_width : $signal_width}]
-            set ty($ch,$net) [expr {$y + $tw / 2.0}]
-            set twidth($ch,$net) $tw
-            set y [expr {$y + $tw + $track_space}]
-        }
-    }
-}
-set ytop $y
-
 # trunks: power at both sides, every other net with more than one channel (or a port) in
 # the free slot nearest its mean x
 set edge [expr {$widest / 2.0}]
@@ -286,9 +261,69 @@ foreach w [lsort -real -index 1 $wanted] {
         set d [expr {abs([lindex $slots $i] - $mean)}]
         if {$d < $bestd} {set bestd $d; set best $i}
     }
+    if {$best < 0} {error "no trunk slot left for $net"}
     set trunks($net) [list [lindex $slots $best]]
     set slots [lreplace $slots $best $best]
 }
+
+# tracks share a height where their spans leave 0.8 um between them
+foreach ch $channels {
+    set spans {}
+    foreach net $tracks($ch) {
+        set xs $at($ch,$net)
+        if {[info exists trunks($net)]} {set xs [concat $xs $trunks($net)]}
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set lanes {}
+    foreach segment [lsort -real -index 1 $spans] {
+        lassign $segment net x0 x1
+        set power_net [expr {[lsearch $power $net] >= 0}]
+        set found -1
+        for {set i 0} {$i < [llength $lanes]} {incr i} {
+            lassign [lindex $lanes $i] end kind
+            if {!$power_net && $kind eq "s" && $end + 0.8 < $x0} {set found $i; break}
+        }
+        if {$found < 0} {
+            lappend lanes [list $x1 [expr {$power_net ? "p" : "s"}] $net]
+            set lane($ch,$net) [expr {[llength $lanes] - 1}]
+        } else {
+            lset lanes $found [list $x1 s]
+            set lane($ch,$net) $found
+        }
+        set nlanes($ch) [llength $lanes]
+        set lanekind($ch,$lane($ch,$net)) [expr {$power_net ? "p" : "s"}]
+    }
+}
+
+# vertical stack: channel, row, channel, ... from the bottom
+set y 0.0
+foreach {row type items} $rows {
+    foreach part {sd g} {
+        set ch $row,$part
+        if {$part eq "g"} {
+            set wmax 0
+            foreach p $placed($row) {
+                if {[lindex $p 0] ne "tap"} {
+                    set w [lindex $dev([lindex $p 1]) 1]
+                    if {$w > $wmax} {set wmax $w}
+                }
+            }
+            set yb($row) [expr {$y + 0.9}]
+            set y [expr {$yb($row) + $wmax + 0.32 + 0.085 + 0.6}]
+        }
+        set y [expr {$y + 0.3}]
+        for {set i 0} {$i < $nlanes($ch)} {incr i} {
+            set tw [expr {$lanekind($ch,$i) eq "p" ? $power_width : $signal_width}]
+            set laney($i) [expr {$y + $tw / 2.0}]
+            set y [expr {$y + $tw + $track_space}]
+        }
+        foreach net $tracks($ch) {
+            set ty($ch,$net) $laney($lane($ch,$net))
+            set twidth($ch,$net) [expr {[lsearch $power $net] >= 0 ? $power_width : $signal_width}]
+        }
+    }
+}
+set ytop $y
 
 # devices
 foreach {row type items} $rows {
@@ -388,8 +423,8 @@ foreach pair $matched {
     set span($b) $both
 }
 
-# idle timer capacitor above the top channel, bottom plate on the right vss trunk
-set mimx [expr {[lindex $trunks(vss) 1] + $power_trunk_width / 2.0 - 5.86}]
+# idle timer capacitor above the top channel on the st side, bottom plate on the left vss trunk
+set mimx [expr {[lindex $trunks(vss) 0] - $power_trunk_width / 2.0}]
 set mimy [expr {$ytop + 1.5}]
 boxum $mimx $mimy $mimx $mimy
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CI w 4 l 4
@@ -400,7 +435,7 @@ set tbx [lindex $trunks(tb) 0]
 set tbv [expr {[tcl::mathfunc::max {*}$span(tb)] + 0.6}]
 lappend span(tb) $tbv
 square via3 $tbx $tbv 0.16
-rect metal4 [expr {$tbx - 0.2}] [expr {$tbv - 0.2}] [expr {$mimx + 2.2}] [expr {$tbv + 0.2}]
+rect metal4 [expr {min($tbx, $mimx + 1.8) - 0.2}] [expr {$tbv - 0.2}] [expr {max($tbx, $mimx + 2.2) + 0.2}] [expr {$tbv + 0.2}]
 rect metal4 [expr {$mimx + 1.8}] [expr {$tbv - 0.2}] [expr {$mimx + 2.2}] [expr {$mimy + 2.2}]
 
 # trunks
