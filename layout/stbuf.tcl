@@ -133,14 +133,14 @@ set devices {
 set rows {
   A n {tap M34 M34 tap M34 M34 tap M32 M19 MI2 M40 M26 M25 tap M2 tap M3 tap M29 M30 MK4 MC1N M42 M36 tap M38 M38 tap M38 M38 tap}
   B p {tap M33 M33 M33 M33 tap M33 M33 M33 M33 tap M31 M31 M16 MI1 M39 M24 M23 tap M1 tap M4 tap M27 M28 MK2 MC1P M41 M35 M35 tap M37 M37 M37 M37 tap M37 M37 M37 M37 tap}
-  C n {tap MI3 MI4N MI5N tap M20 M44 M18 M22 tap M9 M10 M11 M12 M14 tap MA6 MA5 MA8 MA9 MA1 MA11 tap MA15 MA16 MA18 MA19 MB1 MB5 tap MB6 MB8 MB9 MB11 MB15 MB16 tap MB18 MB19 MD1N MD5 MD6 tap MC2N MK3 MK5 MK6N MK7N tap}
-  D p {tap MI4P MI5P tap M17 M15 M43 M21 tap M5 M6 M7 M8 M13 tap MA4 MA3 MA7 MA10 MA2 MA12 MA20 tap MA13 MA14 MA17 MB2 MB3 MB4 tap MB7 MB10 MB12 MB20 MB13 MB14 MB17 tap MD1P MD3 MD4 tap MC2P MK1 MK6P MK7P tap}
-}
+  C n {tap MI3 MI4N MI5N tap MA6 MA5 MA8 MA9 MA1 MA11 tap MA15 MA16 MA18 MA19 tap M9 M10 M11 M12 M14 tap M20 M44 M18 M22 tap MB1 MB5 MB6 MB8 tap MB9 MB11 MB15 MB16 tap MB18 MB19 MD1N MD5 MD6 tap MC2N MK3 MK5 MK6N MK7N tap}
+  D p {tap MI4P MI5P tap MA4 MA3 MA7 MA10 MA2 MA12 tap MA20 MA13 MA14 MA17 tap M5 M6 M7 M8 M13 tap M17 M15 M43 M21 tap MB2 MB3 MB4 MB7 tap MB10 MB12 MB20 MB13 MB14 MB17 tap MD1P MD3 MD4 tap MC2P MK1 MK6P MK7P tap}}
 
 set ports {vdd vss in gate dbias st stb}
 set power {vdd vss}
-# strobe nets whose trunks are drawn to equal length
+# strobe nets whose trunks are drawn to equal length, and the pairs whose trunks mirror
 set matched {{st stb} {st1 stb1} {st0 stb0}}
+set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind}}
 
 # rules in use, um
 set gap 0.6
@@ -251,10 +251,42 @@ foreach net [array names present] {
     }
     lappend wanted [list $net [expr {$sum / $n}]]
 }
+
+# the strobe pairs take mirrored slots first, with the slots beside them left empty so that no
+# other net's trunk couples into one side only
 set slots {}
-for {set x [expr {-$edge + 0.4}]} {$x < $edge - 0.3} {set x [expr {$x + $trunk_pitch}]} {lappend slots $x}
+for {set x [expr {$trunk_pitch / 2.0}]} {$x < $edge - 0.3} {set x [expr {$x + $trunk_pitch}]} {
+    lappend slots [ongrid $x] [ongrid [expr {-$x}]]
+}
+foreach pair $mirrored {
+    lassign $pair left right
+    set entry [lsearch -exact -inline -index 0 $wanted $left]
+    if {$entry eq ""} continue
+    set mean [lindex $entry 1]
+    set best ""
+    foreach x $slots {
+        if {$x >= 0} continue
+        set m [ongrid [expr {-$x}]]
+        set near [list [ongrid [expr {$x - $trunk_pitch}]] [ongrid [expr {$x + $trunk_pitch}]] \
+            [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]]
+        set free 1
+        foreach n [concat $x $m $near] {if {[lsearch $slots $n] < 0} {set free 0}}
+        if {!$free} continue
+        if {$best eq "" || abs($x - $mean) < abs($best - $mean)} {set best $x}
+    }
+    if {$best eq ""} {error "no mirrored trunk slots left for $left and $right"}
+    set m [ongrid [expr {-$best}]]
+    set trunks($left) [list $best]
+    set trunks($right) [list $m]
+    foreach n [list $best $m [ongrid [expr {$best - $trunk_pitch}]] [ongrid [expr {$best + $trunk_pitch}]] \
+        [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]] {
+        set i [lsearch $slots $n]
+        set slots [lreplace $slots $i $i]
+    }
+}
 foreach w [lsort -real -index 1 $wanted] {
     lassign $w net mean
+    if {[info exists trunks($net)]} continue
     set best -1
     set bestd 1e9
     for {set i 0} {$i < [llength $slots]} {incr i} {
