@@ -140,7 +140,9 @@ set ports {vdd vss in gate dbias st stb}
 set power {vdd vss}
 # strobe nets whose trunks are drawn to equal length, and the pairs whose trunks mirror
 set matched {{st stb} {st1 stb1} {st0 stb0}}
-set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind}}
+set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind} {opb enb} {tb cc}}
+set shielded {st st1 st0 inb}
+set shields {}
 
 # rules in use, um
 set gap 0.6
@@ -148,7 +150,7 @@ set tapw 0.41
 set track_space 0.3
 set signal_width 0.3
 set power_width 0.8
-set trunk_pitch 1.0
+set trunk_pitch 0.8
 set trunk_width 0.4
 set power_trunk_width 1.6
 
@@ -254,10 +256,14 @@ foreach net [array names present] {
 
 # the strobe pairs take mirrored slots first, with the slots beside them left empty so that no
 # other net's trunk couples into one side only
-set slots {}
-for {set x [expr {$trunk_pitch / 2.0}]} {$x < $edge - 0.3} {set x [expr {$x + $trunk_pitch}]} {
+set slots [list [ongrid 0]]
+for {set x $trunk_pitch} {$x < $edge - 0.3} {set x [expr {$x + $trunk_pitch}]} {
     lappend slots [ongrid $x] [ongrid [expr {-$x}]]
 }
+
+# the input sits on the centre line, between its two paths
+set trunks(in) [list [ongrid 0]]
+set slots [lreplace $slots 0 0]
 foreach pair $mirrored {
     lassign $pair left right
     set entry [lsearch -exact -inline -index 0 $wanted $left]
@@ -270,6 +276,7 @@ foreach pair $mirrored {
         set near [list [ongrid [expr {$x - $trunk_pitch}]] [ongrid [expr {$x + $trunk_pitch}]] \
             [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]]
         set free 1
+        if {[lsearch $shielded $left] < 0} {set near {}}
         foreach n [concat $x $m $near] {if {[lsearch $slots $n] < 0} {set free 0}}
         if {!$free} continue
         if {$best eq "" || abs($x - $mean) < abs($best - $mean)} {set best $x}
@@ -278,10 +285,18 @@ foreach pair $mirrored {
     set m [ongrid [expr {-$best}]]
     set trunks($left) [list $best]
     set trunks($right) [list $m]
-    foreach n [list $best $m [ongrid [expr {$best - $trunk_pitch}]] [ongrid [expr {$best + $trunk_pitch}]] \
-        [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]] {
+    if {[lsearch $shielded $left] >= 0} {
+        lappend shields [list [ongrid [expr {$best - $trunk_pitch}]] $left] [list [ongrid [expr {$best + $trunk_pitch}]] $left]
+        lappend shields [list [ongrid [expr {$m - $trunk_pitch}]] $right] [list [ongrid [expr {$m + $trunk_pitch}]] $right]
+    }
+    set taken [list $best $m]
+    if {[lsearch $shielded $left] >= 0} {
+        lappend taken [ongrid [expr {$best - $trunk_pitch}]] [ongrid [expr {$best + $trunk_pitch}]] \
+            [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]
+    }
+    foreach n $taken {
         set i [lsearch $slots $n]
-        set slots [lreplace $slots $i $i]
+        if {$i >= 0} {set slots [lreplace $slots $i $i]}
     }
 }
 foreach w [lsort -real -index 1 $wanted] {
@@ -480,6 +495,16 @@ foreach net [array names trunks] {
         rect metal3 [expr {$tx - $hw}] $y0 [expr {$tx + $hw}] $y1
     }
     set mid($net) [expr {($y0 + $y1) / 2.0}]
+}
+
+# grounded metal3 beside each strobe trunk, tied to the vss track of row A's channel, keeps the
+# logic's trunks from coupling into one path only
+foreach shield $shields {
+    lassign $shield x net
+    set y0 [expr {min([tcl::mathfunc::min {*}$span($net)], $ty(A,sd,vss)) - 0.4}]
+    set y1 [expr {[tcl::mathfunc::max {*}$span($net)] + 0.4}]
+    rect metal3 [expr {$x - $trunk_width / 2.0}] $y0 [expr {$x + $trunk_width / 2.0}] $y1
+    square via2 $x $ty(A,sd,vss) 0.14
 }
 
 # ports on the trunks
