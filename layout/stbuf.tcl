@@ -147,7 +147,7 @@ set power {vdd vss}
 # strobe nets whose trunks are drawn to equal length, and the pairs whose trunks mirror
 set matched {{st stb} {st1 stb1} {st0 stb0}}
 set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind} {opb enb} {tb cc}}
-set shielded {st st1 st0 inb}
+set shielded {st st1 st0}
 set shields {}
 
 # rules in use, um
