@@ -147,6 +147,7 @@ set power {vdd vss}
 # strobe nets whose trunks are drawn to equal length, and the pairs whose trunks mirror
 set matched {{st stb} {st1 stb1} {st0 stb0}}
 set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind} {opb enb} {tb cc}}
+set spaced {st st1 st0 inb}
 set shielded {st st1 st0}
 set shields {}
 
@@ -260,8 +261,8 @@ foreach net [array names present] {
     lappend wanted [list $net [expr {$sum / $n}]]
 }
 
-# the strobe pairs take mirrored slots first, with the slots beside them left empty so that no
-# other net's trunk couples into one side only
+# the strobe pairs take mirrored slots first, with the slots beside them left empty (or grounded)
+# so that no other net's trunk couples into one side only
 set slots [list [ongrid 0]]
 for {set x $trunk_pitch} {$x < $edge - 0.3} {set x [expr {$x + $trunk_pitch}]} {
     lappend slots [ongrid $x] [ongrid [expr {-$x}]]
@@ -282,7 +283,7 @@ foreach pair $mirrored {
         set near [list [ongrid [expr {$x - $trunk_pitch}]] [ongrid [expr {$x + $trunk_pitch}]] \
             [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]]
         set free 1
-        if {[lsearch $shielded $left] < 0} {set near {}}
+        if {[lsearch $spaced $left] < 0} {set near {}}
         foreach n [concat $x $m $near] {if {[lsearch $slots $n] < 0} {set free 0}}
         if {!$free} continue
         if {$best eq "" || abs($x - $mean) < abs($best - $mean)} {set best $x}
@@ -296,7 +297,7 @@ foreach pair $mirrored {
         lappend shields [list [ongrid [expr {$m - $trunk_pitch}]] $right] [list [ongrid [expr {$m + $trunk_pitch}]] $right]
     }
     set taken [list $best $m]
-    if {[lsearch $shielded $left] >= 0} {
+    if {[lsearch $spaced $left] >= 0} {
         lappend taken [ongrid [expr {$best - $trunk_pitch}]] [ongrid [expr {$best + $trunk_pitch}]] \
             [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]
     }
@@ -318,6 +319,8 @@ foreach w [lsort -real -index 1 $wanted] {
     set trunks($net) [list [lindex $slots $best]]
     set slots [lreplace $slots $best $best]
 }
+
+foreach net [lsort [array names trunks]] {puts "trunk $net $trunks($net)"}
 
 # tracks share a height where their spans leave 0.8 um between them
 foreach ch $channels {
