@@ -149,6 +149,7 @@ set matched {{st stb} {st1 stb1} {st0 stb0}}
 set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind} {opb enb} {tb cc}}
 set spaced {st st1 st0 inb}
 set shielded {st st1 st0}
+set isolated {in}
 set shields {}
 
 # rules in use, um
@@ -322,7 +323,9 @@ foreach w [lsort -real -index 1 $wanted] {
 
 foreach net [lsort [array names trunks]] {puts "trunk $net $trunks($net)"}
 
-# tracks share a height where their spans leave 0.8 um between them
+# tracks share a height where their spans leave 0.8 um between them; the input's track has
+# empty heights on both sides, because it couples into ind in the sense of its edge and into inb
+# against it, which speeds stb against st
 foreach ch $channels {
     set spans {}
     foreach net $tracks($ch) {
@@ -338,6 +341,15 @@ foreach ch $channels {
         for {set i 0} {$i < [llength $lanes]} {incr i} {
             lassign [lindex $lanes $i] end kind
             if {!$power_net && $kind eq "s" && $end + 0.8 < $x0} {set found $i; break}
+        }
+        if {[lsearch $isolated $net] >= 0} {
+            foreach kind {g i g} {
+                lappend lanes [list $x1 $kind]
+                set lanekind($ch,[expr {[llength $lanes] - 1}]) $kind
+            }
+            set lane($ch,$net) [expr {[llength $lanes] - 2}]
+            set nlanes($ch) [llength $lanes]
+            continue
         }
         if {$found < 0} {
             lappend lanes [list $x1 [expr {$power_net ? "p" : "s"}] $net]
