@@ -4,18 +4,18 @@
 # channel above it. Every terminal drops a straight metal1 stub onto its net's track, and a net
 # that sits in more than one channel is joined by a vertical metal3 trunk. Nothing else routes.
 #
-# Rows A (nmos) and B (pmos) hold the strobe paths: st on the left, stb on the right, drawn as
-# mirror images about the centre line. The input inverter (st) and the pass gate (stb) sit on
-# the centre line right beside the gates they drive, because wire on the pass gate's output slows
-# stb more than the same wire on inb slows st. The gate latch sits beside the st gating devices
-# that its opb drives, and the enable latch beside the stb gating devices that its enb drives, so
-# the two gating nets are short and mirrored. The
-# enable latch sets within half a UI of the first st rise, and wire on enb delays the first stb
-# rise of a burst.
-# Each strobe node's loads (st: enable, st1: idle timer, st0: its dummy pair) sit beside the
-# driver, mirrored by the matching stb loads (dummy pair, counter, close), so both paths see the
-# same devices and the same short wire. Rows C (nmos) and D (pmos) hold the counter, the close
-# delay and the rest of the idle timer.
+# Rows A (nmos) and B (pmos) hold the strobe paths, st on the left and stb on the right, drawn as
+# mirror images about the centre line. The gate latch and the enable latch sit in the middle, each
+# beside the gating devices that its output drives (opb on the st side, enb on the stb side), so
+# both gating nets are short. enb is the critical one: the enable latch must set within half a UI
+# of the first st rise, and wire on enb delays the first stb rise of a burst. The input inverter
+# and the pass gate sit beside the gates they drive, because wire on ind slows stb more than the
+# same wire on inb slows st; the input crosses the two latches to reach both.
+# Each strobe node's loads sit beside its driver, mirrored by the matching loads of the other
+# strobe (st0's dummy pair and stb0's close, st1's idle timer and stb1's counter). st's enable
+# transistors sit on the enable latch's side of the centre, and stb's dummy pair in the mirrored
+# place beside the gate latch, so both output nets cross the centre by the same length.
+# Rows C (nmos) and D (pmos) hold the counter, the close delay and the rest of the idle timer.
 
 set cell stbuf
 
@@ -144,12 +144,12 @@ set rows {
 
 set ports {vdd vss in gate dbias st stb}
 set power {vdd vss}
-# strobe nets whose trunks are drawn to equal length, and the pairs whose trunks mirror
+# strobe nets whose trunks are drawn to equal length, the pairs whose trunks mirror, and those
+# with empty or grounded slots beside their trunks
 set matched {{st stb} {st1 stb1} {st0 stb0}}
 set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind} {opb enb} {tb cc}}
 set spaced {st st1 st0 inb}
 set shielded {st st1 st0}
-set isolated {}
 set shields {}
 
 # rules in use, um
@@ -321,11 +321,7 @@ foreach w [lsort -real -index 1 $wanted] {
     set slots [lreplace $slots $best $best]
 }
 
-foreach net [lsort [array names trunks]] {puts "trunk $net $trunks($net)"}
-
-# tracks share a height where their spans leave 0.8 um between them; the input's track has
-# empty heights on both sides, because it couples into ind in the sense of its edge and into inb
-# against it, which speeds stb against st
+# tracks share a height where their spans leave 0.8 um between them
 foreach ch $channels {
     set spans {}
     foreach net $tracks($ch) {
@@ -341,15 +337,6 @@ foreach ch $channels {
         for {set i 0} {$i < [llength $lanes]} {incr i} {
             lassign [lindex $lanes $i] end kind
             if {!$power_net && $kind eq "s" && $end + 0.8 < $x0} {set found $i; break}
-        }
-        if {[lsearch $isolated $net] >= 0} {
-            foreach kind {g i g} {
-                lappend lanes [list $x1 $kind]
-                set lanekind($ch,[expr {[llength $lanes] - 1}]) $kind
-            }
-            set lane($ch,$net) [expr {[llength $lanes] - 2}]
-            set nlanes($ch) [llength $lanes]
-            continue
         }
         if {$found < 0} {
             lappend lanes [list $x1 [expr {$power_net ? "p" : "s"}] $net]
