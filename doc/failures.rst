@@ -638,4 +638,4 @@ Input coupled into both first stages
    At ff_n40C_1v89 stb fell 11 ps before st (12.7 ps). The input's tracks coupled into ind in the sense of its edge and into inb against it (2.1 and 1.5 fF), which speeds stb. An empty track height on both sides of the input's tracks met the row at ff_n40C_1v89 (9.9 ps), but the taller channels slowed both paths by about 20 ps at ss_125C_1v71 and the first stb pulse there was lost, so it was not kept. In the built layout the input crosses the two latches between the inverter and the pass gate (in to inb 0.6, to ind 0.8 fF).
 
 First stb rise after power-up at the slow corner
-   At ss_125C_1v71 the first stb rise after power-up comes late on the extracted layout, so the row reads 57.9 to 115.6 ps there over the layouts tried, while on the schematic that edge is within 2 ps of the steady ones (4.9 ps). The enable latch powers up reset, so the first st rise must set it through the three stacked 1.2 um NMOS before the strobe input falls, and the layout's wire makes st 150 to 220 ps later than on the schematic (438 to 506 ps against 288 ps). Putting the gate latch and the enable latch on the centre line (90.7 ps), st's enable transistors beside the enable latch (66.8 ps), leaving out the grounded metal3 (57.9 ps, with 15.5 ps at tt_025C_1v80 from the third burst's first edge) and an empty track height on both sides of enb (103.3 ps) did not meet the row. The steady skew is within 8 ps at the three corners. The row is listed as open.
+   At ss_125C_1v71 the first stb rise after power-up comes late on the extracted layout, so the row reads 57.9 to 115.6 ps there over the layouts tried, while on the schematic that edge is within 2 ps of the steady ones (4.9 ps). The enable latch powers up reset, so the first st rise must set it through the three stacked 1.2 um NMOS before the strobe input falls, and the layout's wire makes st 150 to 220 ps later than on the schematic (438 to 506 ps against 288 ps). Putting the gate latch and the enable latch on the centre line (90.7 ps), st's enable transistors beside the enable latch (66.8 ps), leaving out the grounded metal3 (57.9 ps, with 15.5 ps at tt_025C_1v80 from the third burst's first edge) and an empty track height on both sides of enb (103.3 ps) did not meet the row. The built layout reads 10.5 ps at tt_025C_1v80 (the third burst's first stb rise 5 ps late), 66.8 ps at ss_125C_1v71 and 9.0 ps at ff_n40C_1v89, and its steady edges are within 9 ps at the three corners. The row is listed as open.
