@@ -134,7 +134,7 @@ set devices {
 }
 
 # the 28 um and 10 um output devices are eight and four copies, the 5.4 um second stage two
-# copies, so that no row is taller than 3.5 um; each copy is listed below once a place
+# copies, so that no row is taller than 3.5 um; each copy has its own place below
 set rows {
   A n {tap M34 M34 tap M34 M34 tap M32 MI2 M40 tap M25 M26 M2 tap M9 M10 M11 M12 M14 M42 tap M19 M20 M44 M18 M22 tap M3 M30 M29 tap MK4 MC1N M36 tap M38 M38 tap M38 M38 tap}
   B p {tap M33 M33 M33 M33 tap M33 M33 M33 M33 tap M31 M31 MI1 M39 tap M23 M24 M1 tap M8 M7 M6 M5 M13 M41 tap M16 M17 M21 M15 M43 tap M4 M28 M27 tap MK2 MC1P M35 M35 tap M37 M37 M37 M37 tap M37 M37 M37 M37 tap}
