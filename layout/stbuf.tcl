@@ -15,7 +15,10 @@
 # strobe (st0's dummy pair and stb0's close, st1's idle timer and stb1's counter). st's enable
 # transistors sit on the enable latch's side of the centre, and stb's dummy pair in the mirrored
 # place beside the gate latch, so both output nets cross the centre by the same length.
-# Rows C (nmos) and D (pmos) hold the counter, the close delay and the rest of the idle timer.
+# The close's stack and inverters sit beside its stb0 transistors, because its delay is the
+# charge on kd, kx1 and kx2 over a starved current; the rest of the idle timer sits in the
+# mirrored place on the st side, with a tap to even the two lengths. Rows C (nmos) and D (pmos)
+# hold the counter.
 
 set cell stbuf
 
@@ -136,10 +139,10 @@ set devices {
 # the 28 um and 10 um output devices are eight and four copies, the 5.4 um second stage two
 # copies, so that no row is taller than 3.5 um; each copy has its own place below
 set rows {
-  A n {tap M34 M34 tap M34 M34 tap M32 MI2 M40 tap M25 M26 M2 tap M9 M10 M11 M12 M14 M42 tap M19 M20 M44 M18 M22 tap M3 M30 M29 tap MK4 MC1N M36 tap M38 M38 tap M38 M38 tap}
-  B p {tap M33 M33 M33 M33 tap M33 M33 M33 M33 tap M31 M31 MI1 M39 tap M23 M24 M1 tap M8 M7 M6 M5 M13 M41 tap M16 M17 M21 M15 M43 tap M4 M28 M27 tap MK2 MC1P M35 M35 tap M37 M37 M37 M37 tap M37 M37 M37 M37 tap}
-  C n {tap MI3 MI4N MI5N tap MA6 MA5 MA8 MA9 MA1 MA11 tap MA15 MA16 MA18 MA19 tap MB1 MB5 MB6 MB8 tap MB9 MB11 MB15 MB16 tap MB18 MB19 MD1N MD5 MD6 tap MC2N MK3 MK5 MK6N MK7N tap}
-  D p {tap MI4P MI5P tap MA4 MA3 MA7 MA10 MA2 MA12 tap MA20 MA13 MA14 MA17 tap MB2 MB3 MB4 MB7 tap MB10 MB12 MB20 MB13 MB14 MB17 tap MD1P MD3 MD4 tap MC2P MK1 MK6P MK7P tap}
+  A n {tap M34 M34 tap M34 M34 tap MI5N MI4N MI3 tap M32 MI2 M40 tap M25 M26 M2 tap M9 M10 M11 M12 M14 M42 tap M19 M20 M44 M18 M22 tap M3 M30 M29 tap MK4 MC1N M36 MK3 MK5 MK6N MK7N tap M38 M38 tap M38 M38 tap}
+  B p {tap M33 M33 M33 M33 tap M33 M33 M33 M33 tap MI5P MI4P tap M31 M31 MI1 M39 tap M23 M24 M1 tap M8 M7 M6 M5 M13 M41 tap M16 M17 M21 M15 M43 tap M4 M28 M27 tap MK2 MC1P M35 M35 MK1 MK6P MK7P tap M37 M37 M37 M37 tap M37 M37 M37 M37 tap}
+  C n {tap MA6 MA5 MA8 MA9 MA1 MA11 tap MA15 MA16 MA18 MA19 tap MB1 MB5 MB6 MB8 tap MB9 MB11 MB15 MB16 tap MB18 MB19 MD1N MD5 MD6 tap MC2N tap}
+  D p {tap MA4 MA3 MA7 MA10 MA2 MA12 tap MA20 MA13 MA14 MA17 tap MB2 MB3 MB4 MB7 tap MB10 MB12 MB20 MB13 MB14 MB17 tap MD1P MD3 MD4 tap MC2P tap}
 }
 
 set ports {vdd vss in gate dbias st stb}
