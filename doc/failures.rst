@@ -629,13 +629,16 @@ Logic trunks beside one strobe path
    With each trunk at the free position nearest its net's mean, the enable, input and counter trunks ran beside the stb side's trunks only (enb to stb1 2.7 fF, in to stb0 2.2 fF), and stb rose 28 ps and fell 23 ps later than st at tt_025C_1v80. The strobe pairs (st, st1, st0 and inb with their stb twins) now take mirrored trunk positions first, with grounded metal3 or an empty position on both sides, and the input's trunk is on the centre line, which left 16 and 7 ps.
 
 Enable latch far from the gating devices
-   With the enable latch in the logic rows, enb carried 20 to 38 fF and st's enable transistors lay about 30 um from it. At tt_025C_1v80 kb pulsed low for about 1 ns as the gate opened before the third burst, which reset the enable, so the first stb pulse of that burst was lost (one run) or came 68 ps late (457 against 389 ps). The gate latch and the enable latch now sit in rows A and B beside the gating devices they drive (enb 12 to 14 fF). kb was not probed again; the first stb rise of the third burst is still up to 11 ps later than the steady ones at tt_025C_1v80.
+   With the enable latch in the logic rows, enb carried 20 to 38 fF and st's enable transistors lay about 30 um from it. At tt_025C_1v80 kb pulsed low for about 1 ns as the gate opened before the third burst, which reset the enable, so the first stb pulse of that burst was lost (one run) or came 68 ps late (457 against 389 ps). The gate latch and the enable latch now sit in rows A and B beside the gating devices they drive (enb 12 to 14 fF). The third burst's first stb rise still came up to 15 ps late, from the close (next entry).
+
+Close delay stretched by its own wire
+   With the close's stack and inverters in the logic rows, kd, kx1 and kx2 carried 14, 8 and 8 fF (4.3 fF of it coupled to cc), and the close's delay is the charge on those nodes over MK5's starved current. At tt_025C_1v80 kd still sat at 0.84 V 4.4 ns after the second burst, so kb fell only as the gate opened for the third burst, reset the enable latch, and that burst's first stb rise came 5 to 15 ps late. The close's devices now sit beside its stb0 transistors in rows A and B, with the rest of the idle timer in the mirrored place on the st side, and the first stb rise of every burst at tt_025C_1v80 is within 5 ps of the steady ones.
 
 Wire on the pass gate's output
    With 13 fF of wire on each of inb and ind, stb rose 26 ps and fell 16 ps later than st at tt_025C_1v80 (skew 39.1 ps), although the two paths' capacitances matched within 1 fF. The pass gate, which drives ind from the source-fed input, slows more for each femtofarad than the inverter that drives inb. The inverter and the pass gate now sit beside the gates they drive, and the positions beside the inb and ind trunks are left empty instead of grounded (inb 6.6 and ind 6.8 fF, 8.5 ps at tt_025C_1v80).
 
 Input coupled into both first stages
-   At ff_n40C_1v89 stb fell 11 ps before st (12.7 ps). The input's tracks coupled into ind in the sense of its edge and into inb against it (2.1 and 1.5 fF), which speeds stb. An empty track height on both sides of the input's tracks met the row at ff_n40C_1v89 (9.9 ps), but the taller channels slowed both paths by about 20 ps at ss_125C_1v71 and the first stb pulse there was lost, so it was not kept. In the built layout the input crosses the two latches between the inverter and the pass gate (in to inb 0.6, to ind 0.8 fF).
+   At ff_n40C_1v89 stb fell 11 ps before st (12.7 ps). The input's tracks coupled into ind in the sense of its edge and into inb against it (2.1 and 1.5 fF), which speeds stb. An empty track height on both sides of the input's tracks met the row at ff_n40C_1v89 (9.9 ps), but the taller channels slowed both paths by about 20 ps at ss_125C_1v71 and the first stb pulse there was lost, so it was not kept. In the built layout the input crosses the two latches between the inverter and the pass gate, and stb still falls 11 ps before st at ff_n40C_1v89 (12.1 ps).
 
 First stb rise after power-up at the slow corner
-   At ss_125C_1v71 the first stb rise after power-up comes late on the extracted layout, so the row reads 57.9 to 115.6 ps there over the layouts tried, while on the schematic that edge is within 2 ps of the steady ones (4.9 ps). The enable latch powers up reset, so the first st rise must set it through the three stacked 1.2 um NMOS before the strobe input falls, and the layout's wire makes st 150 to 220 ps later than on the schematic (438 to 506 ps against 288 ps). Putting the gate latch and the enable latch on the centre line (90.7 ps), st's enable transistors beside the enable latch (66.8 ps), leaving out the grounded metal3 (57.9 ps, with 15.5 ps at tt_025C_1v80 from the third burst's first edge) and an empty track height on both sides of enb (103.3 ps) did not meet the row. The built layout reads 10.5 ps at tt_025C_1v80 (the third burst's first stb rise 5 ps late), 66.8 ps at ss_125C_1v71 and 9.0 ps at ff_n40C_1v89, and its steady edges are within 9 ps at the three corners. The row is listed as open.
+   At ss_125C_1v71 the first stb rise after power-up comes late on the extracted layout, so the row reads 57.9 to 115.6 ps there over the layouts tried, while on the schematic that edge is within 2 ps of the steady ones (4.9 ps). The enable latch powers up reset, so the first st rise must set it through the three stacked 1.2 um NMOS before the strobe input falls, and the layout's wire makes st 150 to 220 ps later than on the schematic (438 to 506 ps against 288 ps). Putting the gate latch and the enable latch on the centre line (90.7 ps), st's enable transistors beside the enable latch (66.8 ps), leaving out the grounded metal3 (57.9 ps, with 15.5 ps at tt_025C_1v80 from the third burst's first edge) and an empty track height on both sides of enb (103.3 ps) did not meet the row. The built layout, with the close beside its strobe inputs, reads 7.9 ps at tt_025C_1v80, 89.4 ps at ss_125C_1v71 (steady edges within 2 ps, the first stb rise 94 ps late) and 12.1 ps at ff_n40C_1v89, where stb falls 11 ps before st as described under Input coupled into both first stages. The row is listed as open.
