@@ -50,9 +50,12 @@ lane: setup all
 zcal: all
 	signoff sim $(CONFIG) zcal --corner $(CORNER)
 
-test: setup all
+DRAWN_CONFIGS := signoff/stbuf.toml
+
+test: setup all layout
 	$(PYTHON) -m pytest -q tests
 	signoff run -j $(JOBS) $(CONFIG)
+	for config in $(DRAWN_CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 clean:
 	rm -rf build
