@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist channel plots eye lane zcal test crossed clean plant read-scan
+.PHONY: all setup netlist channel plots eye lane zcal test crossed clean plant read-scan layout
 
 all: netlist channel
 
@@ -20,6 +20,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/xschem' $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# magic goes on after a script error, so the output is checked
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/$< $(CURDIR)/$@ > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
