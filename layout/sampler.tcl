@@ -1,20 +1,21 @@
 # read sampler: strongarm latch, its sr latch and the two feedthrough caps, drawn with the kit's generators
-# every mos is one finger with its own guard ring and its gate contact on top only, so the
-# source and drain strips run straight down into the channel below the row and the gate runs up
-# into the channel above; channels carry horizontal met2 tracks, met3 risers join the channels
+# every mos is one finger in its own guard ring with its gate contact on one end only, so the source
+# and drain strips run straight out of the other end into a channel of horizontal met2 lanes;
+# met3 risers join the channels
 
 set gds [lindex $argv end]
 drc off
 cellname create sampler
 load sampler
 
-# device geometry of the generators, gate contact on top only
-# nfet: diffusion lowered by 0.155, gate pad 0.16 above it, ring 0.715 beyond the gate width
-# pfet: 0.18, 0.205, 0.74
+# generator geometry with the gate contact on one end: the diffusion moves away from the contact
+# (nfet 0.155, pfet 0.18), the pad sits 0.16 or 0.205 past the diffusion, the ring 0.715 or 0.74
+# past the gate width
 array set shift {n 0.155 p 0.18}
 array set padgap {n 0.16 p 0.205}
 array set ringgap {n 0.715 p 0.74}
 set gap 0.5
+set pitch 0.7
 
 proc um {value} { return "[format %.3f $value]um" }
 
@@ -23,38 +24,43 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# place a one-finger device with the bottom of its guard ring at base
-proc device {name model kind w l x base} {
+# one-finger device with its ring from base upward; flip puts the gate contact at the bottom.
+# the ring is contacted on the side away from the axis, so mirrored twins see the same ring
+proc device {name model kind w l x base flip {axis 0}} {
     global dev shift padgap ringgap
+    if {$flip} { set ends {topc 0 botc 1} } else { set ends {topc 1 botc 0} }
+    set side [expr {$x > $axis ? 1 : -1}]
+    if {$side > 0} { set sides {viagl 0 viagr 100} } else { set sides {viagl 100 viagr 0} }
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 \
-        topc 1 botc 0 viagl 100 viagr 0 viagt 0 viagb 0 guard 1]
+        {*}$ends {*}$sides viagt 0 viagb 0 guard 1]
     load sampler
     set ring [expr {$w / 2.0 + $ringgap($kind)}]
     set y [expr {$base + $ring}]
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
+    set s [expr {$flip ? -1 : 1}]
     set strip [expr {$l / 2.0 + 0.145}]
     set dev($name,left) [expr {$x - $strip}]
     set dev($name,right) [expr {$x + $strip}]
     set dev($name,gate) $x
-    set dev($name,ring) [expr {$x - $l / 2.0 - 0.715}]
-    set dev($name,bottom) [expr {$y - $w / 2.0 - $shift($kind) + 0.1}]
-    set dev($name,pad) [expr {$y + $w / 2.0 - $shift($kind) + $padgap($kind) + 0.115}]
-    set dev($name,ringbottom) [expr {$base + 0.3}]
-    set dev($name,top) [expr {$base + 2.0 * $ring}]
-    set dev($name,half) [expr {$l / 2.0 + 0.98}]
+    set dev($name,ring) [expr {$x + $side * ($l / 2.0 + 0.715)}]
+    set dev($name,dir) [expr {-$s}]
+    set dev($name,end) [expr {$y - $s * ($w / 2.0 + $shift($kind) - 0.1)}]
+    set dev($name,pad) [expr {$y + $s * ($w / 2.0 - $shift($kind) + $padgap($kind) + 0.115)}]
+    set dev($name,ringend) [expr {$y - $s * ($ring - 0.3)}]
 }
 
-# a row of devices left to right from x, gap apart; returns the right edge
-proc row {base x list} {
-    global dev gap
+proc half {l} { return [expr {$l / 2.0 + 0.98}] }
+
+# a row left to right from x, gap apart; returns the right edge
+proc row {base x flip list} {
+    global gap
     foreach item $list {
         lassign $item name model kind w l
-        set half [expr {$l / 2.0 + 0.98}]
-        set x [expr {$x + $half}]
-        device $name $model $kind $w $l $x $base
-        set x [expr {$x + $half + $gap}]
+        set x [expr {$x + [half $l]}]
+        device $name $model $kind $w $l $x $base $flip
+        set x [expr {$x + [half $l] + $gap}]
     }
     return [expr {$x - $gap}]
 }
@@ -63,20 +69,25 @@ proc width {list} {
     global gap
     set total [expr {-$gap}]
     foreach item $list {
-        set total [expr {$total + [lindex $item 4] + 1.96 + $gap}]
+        set total [expr {$total + 2.0 * [half [lindex $item 4]] + $gap}]
     }
     return $total
 }
 
-# tracks: one met2 line a net in each channel, pitch 0.8
-proc channel {name top direction nets} {
-    global track
-    set y $top
-    foreach net $nets {
-        set track($name,$net) $y
-        set track($name,$net,x) {}
-        set y [expr {$y + $direction * 0.8}]
+# a channel: lanes listed from the row outward; nets whose wires never overlap share a lane
+# an a net and its b twin never run side by side: a rail or a shared net lies between them,
+# so they couple to the same neighbours and not to each other
+proc channel {name first direction lanes} {
+    global track pitch
+    set y $first
+    foreach lane $lanes {
+        foreach net $lane {
+            set track($name,$net) $y
+            set track($name,$net,x) {}
+        }
+        set y [expr {$y + $direction * $pitch}]
     }
+    return [expr {$y - $direction * $pitch}]
 }
 
 proc mark {chan net x} {
@@ -94,37 +105,40 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-# source or drain strip down to its track
+# metal1 from y0 to a lane, with its via
+proc stub {chan net x y0 half} {
+    global track
+    set y $track($chan,$net)
+    rect metal1 [expr {$x - $half}] [expr {min($y0, $y - 0.16)}] [expr {$x + $half}] [expr {max($y0, $y + 0.16)}]
+    via1 $x $y
+    mark $chan $net $x
+}
+
 proc sd {chan name side net} {
-    global dev track
-    set x $dev($name,$side)
-    set y $track($chan,$net)
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $dev($name,bottom)
-    via1 $x $y
-    mark $chan $net $x
+    global dev
+    stub $chan $net $dev($name,$side) $dev($name,end) 0.115
 }
 
-# guard ring, from its metal1 side down to the supply track
 proc tap {chan name net} {
-    global dev track
-    set x $dev($name,ring)
-    set y $track($chan,$net)
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.16}] [expr {$x + 0.115}] $dev($name,ringbottom)
-    via1 $x $y
-    mark $chan $net $x
+    global dev
+    stub $chan $net $dev($name,ring) $dev($name,ringend) 0.115
 }
 
-# gate pad up to its track
 proc gate {chan name net} {
+    global dev
+    stub $chan $net $dev($name,gate) $dev($name,pad) 0.13
+}
+
+# latch column: the nmos and pmos drains face each other and are joined straight across the channel
+proc drains {chan nname pname side net} {
     global dev track
-    set x $dev($name,gate)
-    set y $track($chan,$net)
-    rect metal1 [expr {$x - 0.13}] $dev($name,pad) [expr {$x + 0.13}] [expr {$y + 0.16}]
-    via1 $x $y
+    set x $dev($nname,$side)
+    rect metal1 [expr {$x - 0.115}] $dev($nname,end) [expr {$x + 0.115}] $dev($pname,end)
+    via1 $x $track($chan,$net)
     mark $chan $net $x
 }
 
-# met3 riser at x through the tracks of net in the channels listed, extended to reach
+# met3 riser at x through the lanes of net in the channels listed, extended to reach
 proc riser {net x chans {reach {}}} {
     global track
     set ys $reach
@@ -138,10 +152,10 @@ proc riser {net x chans {reach {}}} {
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
 
-# paired nets get tracks of equal extent, so neither side of the latch sees more wire
-array set partner {xa xb xb xa oa ob ob oa sa sb sb sa q qb qb q in vref vref in}
+# twins of the strongarm get lanes of equal extent, so neither side sees more wire
+array set partner {xa xb xb xa oa ob ob oa in vref vref in}
 
-proc tracks {} {
+proc lanes {} {
     global track partner
     foreach key [array names track *,x] {
         lassign [split $key ,] chan net
@@ -151,86 +165,87 @@ proc tracks {} {
         }
         set xs [lsort -real $xs]
         set y $track($chan,$net)
-        rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
+        rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.15}]
     }
 }
 
 proc pin {net chan x} {
     global track
-    set y $track($chan,$net)
-    set y [expr {$y + 0.4}]
+    set y [expr {$track($chan,$net) + 0.4}]
     box [um $x] [um $y] [um $x] [um $y]
     label $net c metal3
     port make
 }
 
-# floorplan, bottom to top: tail, input pair, nmos cross pair with the latch's nmos, pmos row with
-# the latch's pmos, then the caps; the strongarm is mirrored about x = 0, with every a device at -x
-# and its b twin at +x, so each pair of wires is the mirror image of the other
-
-# the input pair and the nmos cross pair are split in halves, placed a b b a (common centroid),
-# with a dummy at each end so that every half sees the same neighbours
+# floorplan, bottom to top: tail, input pair, nmos cross pair, pmos row, caps; the sr latch stands
+# right of the cross pairs. the strongarm is mirrored about x = 0, every a device at -x and its
+# b twin at +x, so each wire of a pair is the mirror image of the other.
+# the input pair and the nmos cross pair are split in halves placed a b b a (common centroid),
+# with a dummy at each end so that every half sees the same neighbours.
+# the nmos cross pair is drawn upside down so that its drains and those of the pmos row meet in
+# one channel, which keeps oa and ob short.
 
 set nrow1 {{m1a nfet_01v8 n 8 0.15} {m1b nfet_01v8 n 8 0.15}}
 set nrow2 {{d1 nfet_01v8_lvt n 6 0.3} {m2a nfet_01v8_lvt n 6 0.3} {m3a nfet_01v8_lvt n 6 0.3}
            {m3b nfet_01v8_lvt n 6 0.3} {m2b nfet_01v8_lvt n 6 0.3} {d2 nfet_01v8_lvt n 6 0.3}}
 set nrow3 {{d3 nfet_01v8_lvt n 2.5 0.2} {m4a nfet_01v8_lvt n 2.5 0.2} {m5a nfet_01v8_lvt n 2.5 0.2}
            {m5b nfet_01v8_lvt n 2.5 0.2} {m4b nfet_01v8_lvt n 2.5 0.2} {d4 nfet_01v8_lvt n 2.5 0.2}}
-set prow {{m10 pfet_01v8 p 1 0.15} {m8 pfet_01v8 p 1.5 0.15} {d5 pfet_01v8 p 1 0.2}
-          {m6a pfet_01v8 p 1 0.2} {m7a pfet_01v8 p 1 0.2} {m7b pfet_01v8 p 1 0.2} {m6b pfet_01v8 p 1 0.2}
-          {d6 pfet_01v8 p 1 0.2} {m9 pfet_01v8 p 1.5 0.15} {m11 pfet_01v8 p 1 0.15}}
+set prow {{m10 pfet_01v8 p 1 0.15} {m8 pfet_01v8 p 1.5 0.15} {m6 pfet_01v8 p 2 0.2}
+          {m7 pfet_01v8 p 2 0.2} {m9 pfet_01v8 p 1.5 0.15} {m11 pfet_01v8 p 1 0.15}}
 
-# the sr latch stands right of the strongarm, its nmos under its pmos in columns
-set lrown {{m13 nfet_01v8 n 1 0.15} {m15 nfet_01v8 n 1 0.15} {m17 nfet_01v8 n 2 0.15}
-           {m19 nfet_01v8 n 2 0.15} {m21 nfet_01v8 n 0.42 0.3} {m23 nfet_01v8 n 0.42 0.3}}
-set lrowp {{m12 pfet_01v8 p 1.5 0.15} {m14 pfet_01v8 p 1.5 0.15} {m16 pfet_01v8 p 4 0.15}
-           {m18 pfet_01v8 p 4 0.15} {m20 pfet_01v8 p 0.42 0.3} {m22 pfet_01v8 p 0.42 0.3}}
+# sr latch in six columns, nmos under pmos, mirrored about its own centre:
+# sa inverter, qb driver, qb keeper | q keeper, q driver, sb inverter
+set latch {{m13 m12 1 1.5 0.15} {m19 m18 2 4 0.15} {m21 m20 0.42 0.42 0.3}
+           {m23 m22 0.42 0.42 0.3} {m17 m16 2 4 0.15} {m15 m14 1 1.5 0.15}}
 
-set half [expr {[width $prow] / 2.0}]
-set latch [expr {$half + 3.0}]
+set half [expr {max([width $prow], [width $nrow3]) / 2.0}]
 
-# row bases and channels
-channel n1sd -0.6 -1 {tail vss}
-set base 0.0
-set right [row $base [expr {-[width $nrow1] / 2.0}] $nrow1]
-set top [expr {$base + 2 * (8 / 2.0 + 0.715)}]
-channel n1g [expr {$top + 0.6}] 1 {clk}
+# tail
+set y [channel n1sd -0.6 -1 {tail vss}]
+row 0.0 [expr {-[width $nrow1] / 2.0}] 0 $nrow1
+set top [expr {2 * (8 / 2.0 + 0.715)}]
+set y [channel n1g [expr {$top + 0.6}] 1 {clk}]
 
-set base [expr {$top + 0.6 + 0.8 * 0 + 1.0 + 0.8 * 3 + 0.6}]
-channel n2sd [expr {$base - 0.6}] -1 {tail xa xb vss}
-row $base [expr {-[width $nrow2] / 2.0}] $nrow2
+# input pair
+set base [expr {$y + 1.0 + 3 * $pitch + 0.6}]
+channel n2sd [expr {$base - 0.6}] -1 {xa tail xb vss}
+row $base [expr {-[width $nrow2] / 2.0}] 0 $nrow2
 set top [expr {$base + 2 * (6 / 2.0 + 0.715)}]
-channel n2g [expr {$top + 0.6}] 1 {in vref vss}
+set y [channel n2g [expr {$top + 0.6}] 1 {in vss vref}]
 
-set base [expr {$top + 0.6 + 0.8 * 2 + 1.0 + 0.8 * 8 + 0.6}]
-channel n3sd [expr {$base - 0.6}] -1 {vss xa xb oa ob sa sb q qb}
-row $base [expr {-[width $nrow3] / 2.0}] $nrow3
-set x $latch
-foreach n $lrown p $lrowp {
-    set column($n) [expr {max([lindex $n 4], [lindex $p 4]) / 2.0 + 0.98}]
+# nmos cross pair and the latch's nmos, gates down
+set base [expr {$y + 1.0 + 4 * $pitch + 0.6}]
+channel n3g [expr {$base - 0.6}] -1 {oa {vss sa sb} ob q qb}
+row $base [expr {-[width $nrow3] / 2.0}] 1 $nrow3
+set x [expr {$half + 1.5}]
+foreach column $latch {
+    lassign $column n p wn wp l
+    set x [expr {$x + [half $l]}]
+    set latchx($n) $x
+    set x [expr {$x + [half $l] + $gap}]
 }
-foreach item $lrown {
-    set name [lindex $item 0]
-    set x [expr {$x + $column($item)}]
-    set latchx($name) $x
-    device $name [lindex $item 1] n [lindex $item 3] [lindex $item 4] $x $base
-    set x [expr {$x + $column($item) + $gap}]
+set right [expr {$x - $gap}]
+set centre [expr {($latchx(m21) + $latchx(m23)) / 2.0}]
+foreach column $latch {
+    lassign $column n p wn wp l
+    device $n nfet_01v8 n $wn $l $latchx($n) $base 1 $centre
 }
 set top [expr {$base + 2 * (2.5 / 2.0 + 0.715)}]
-channel n3g [expr {$top + 0.6}] 1 {vss oa ob sa sb q qb}
 
-set base [expr {$top + 0.6 + 0.8 * 6 + 1.0 + 0.8 * 8 + 0.6}]
-channel psd [expr {$base - 0.6}] -1 {vdd xa xb oa ob sa sb q qb}
-row $base [expr {-$half}] $prow
-foreach n $lrown p $lrowp {
-    set name [lindex $p 0]
-    device $name [lindex $p 1] p [lindex $p 3] [lindex $p 4] $latchx([lindex $n 0]) $base
+# drain channel: nmos lanes below, pmos lanes above, so no two stubs meet
+set y [channel midn [expr {$top + 0.6}] 1 {{xa sa sb} oa vss ob xb}]
+set base [expr {$y + 1.0 + 4 * $pitch + 0.6}]
+channel midp [expr {$base - 0.6}] -1 {xa oa vdd ob {xb q qb}}
+
+# pmos row and the latch's pmos, gates up
+row $base [expr {-[width $prow] / 2.0}] 0 $prow
+foreach column $latch {
+    lassign $column n p wn wp l
+    device $p pfet_01v8 p $wp $l $latchx($n) $base 0 $centre
 }
-set ptop [expr {$base + 2 * (4 / 2.0 + 0.74)}]
-channel pg [expr {$ptop + 0.6}] 1 {vdd clk oa ob q qb}
-
-# one nwell over the whole pmos row
-rect nwell [expr {-$half - 0.2}] [expr {$base - 0.18}] [expr {$x + 0.2}] [expr {$ptop + 0.18}]
+set top [expr {$base + 2 * (4 / 2.0 + 0.74)}]
+rect nwell [expr {-$half - 0.2}] [expr {$base - 0.18}] [expr {$right + 0.2}] [expr {$top + 0.18}]
+channel pg [expr {$top + 0.6}] 1 {oa clk ob q qb}
 
 # tail
 foreach name {m1a m1b} { gate n1g $name clk; tap n1sd $name vss }
@@ -239,60 +254,59 @@ sd n1sd m1b left tail; sd n1sd m1b right vss
 
 # input pair
 sd n2sd m2a left tail; sd n2sd m2a right xa; gate n2g m2a in
-sd n2sd m3a left xb; sd n2sd m3a right tail; gate n2g m3a vref
-sd n2sd m3b left tail; sd n2sd m3b right xb; gate n2g m3b vref
+sd n2sd m3a left tail; sd n2sd m3a right xb; gate n2g m3a vref
+sd n2sd m3b left xb; sd n2sd m3b right tail; gate n2g m3b vref
 sd n2sd m2b left xa; sd n2sd m2b right tail; gate n2g m2b in
 
 # nmos cross pair
-sd n3sd m4a left xa; sd n3sd m4a right oa; gate n3g m4a ob
-sd n3sd m5a left ob; sd n3sd m5a right xb; gate n3g m5a oa
-sd n3sd m5b left xb; sd n3sd m5b right ob; gate n3g m5b oa
-sd n3sd m4b left oa; sd n3sd m4b right xa; gate n3g m4b ob
+sd midn m4a left xa; sd midn m4a right oa; gate n3g m4a ob
+sd midn m5a left xb; sd midn m5a right ob; gate n3g m5a oa
+sd midn m5b left ob; sd midn m5b right xb; gate n3g m5b oa
+sd midn m4b left oa; sd midn m4b right xa; gate n3g m4b ob
 
 # dummies, every terminal on the rail
-foreach {chan gchan names} {n2sd n2g {d1 d2} n3sd n3g {d3 d4}} {
+foreach {chan gchan names} {n2sd n2g {d1 d2} midn n3g {d3 d4}} {
     foreach name $names {
         sd $chan $name left vss; sd $chan $name right vss; gate $gchan $name vss
     }
 }
-foreach name {d5 d6} { sd psd $name left vdd; sd psd $name right vdd; gate pg $name vdd }
-
 foreach name {d1 m2a m3a m3b m2b d2} { tap n2sd $name vss }
-foreach name {d3 m4a m5a m5b m4b d4 m13 m15 m17 m19 m21 m23} { tap n3sd $name vss }
-foreach name {m10 m8 d5 m6a m7a m7b m6b d6 m9 m11 m12 m14 m16 m18 m20 m22} { tap psd $name vdd }
+foreach name {d3 m4a m5a m5b m4b d4 m13 m19 m21 m23 m17 m15} { tap midn $name vss }
+foreach name {m10 m8 m6 m7 m9 m11 m12 m18 m20 m22 m16 m14} { tap midp $name vdd }
 
 # pmos row: reset switches outside, cross pair inside
-sd psd m10 left vdd; sd psd m10 right xa; gate pg m10 clk
-sd psd m8 left vdd; sd psd m8 right oa; gate pg m8 clk
-sd psd m6a left oa; sd psd m6a right vdd; gate pg m6a ob
-sd psd m7a left vdd; sd psd m7a right ob; gate pg m7a oa
-sd psd m7b left ob; sd psd m7b right vdd; gate pg m7b oa
-sd psd m6b left vdd; sd psd m6b right oa; gate pg m6b ob
-sd psd m9 left ob; sd psd m9 right vdd; gate pg m9 clk
-sd psd m11 left xb; sd psd m11 right vdd; gate pg m11 clk
+sd midp m10 left vdd; sd midp m10 right xa; gate pg m10 clk
+sd midp m8 left vdd; sd midp m8 right oa; gate pg m8 clk
+sd midp m6 left vdd; sd midp m6 right oa; gate pg m6 ob
+sd midp m7 left ob; sd midp m7 right vdd; gate pg m7 oa
+sd midp m9 left ob; sd midp m9 right vdd; gate pg m9 clk
+sd midp m11 left xb; sd midp m11 right vdd; gate pg m11 clk
 
 # sr latch
-foreach {name out in} {m13 sa oa m15 sb ob m17 q sb m19 qb sa m21 qb q m23 q qb} {
-    sd n3sd $name left vss; sd n3sd $name right $out; gate n3g $name $in
-}
-foreach {name out in} {m12 sa oa m14 sb ob m16 q oa m18 qb ob m20 qb q m22 q qb} {
-    sd psd $name left vdd; sd psd $name right $out
-    gate pg $name $in
+foreach {n p out ngate pgate} {m13 m12 sa oa oa m19 m18 qb sa ob m21 m20 qb q q
+                                m23 m22 q qb qb m17 m16 q sb oa m15 m14 sb ob ob} {
+    # sources on the ring side, as in the strongarm
+    if {$latchx($n) > $centre} { lassign {right left} source drain } else { lassign {left right} source drain }
+    sd midn $n $source vss
+    sd midp $p $source vdd
+    if {$out in {sa sb}} { drains midn $n $p $drain $out } else { drains midp $n $p $drain $out }
+    gate n3g $n $ngate
+    gate pg $p $pgate
 }
 
 # risers, a and b at mirrored x
-set edge [expr {-$half - 1.0}]
-riser vss $edge {n1sd n2sd n2g n3sd n3g}
-riser vdd $edge {psd pg}
+set edge [expr {-$half - 2.5}]
+riser vss $edge {n1sd n2sd n2g n3g midn}
+riser vdd $edge {midp} [expr {$track(midp,vdd) + 1.0}]
 riser tail 0 {n1sd n2sd}
-riser xa -1.2 {n2sd n3sd psd}
-riser xb 1.2 {n2sd n3sd psd}
-riser oa -3.6 {n3sd n3g psd pg}
-riser ob 3.6 {n3sd n3g psd pg}
-riser sa $latchx(m13) {n3sd n3g psd}
-riser sb $latchx(m15) {n3sd n3g psd}
-riser q $latchx(m17) {n3sd n3g psd pg}
-riser qb $latchx(m19) {n3sd n3g psd pg}
+riser xa -1.2 {n2sd midn midp}
+riser xb 1.2 {n2sd midn midp}
+riser oa -3.6 {n3g midn midp pg}
+riser ob 3.6 {n3g midn midp pg}
+riser sa [expr {$latchx(m13) + 1.0}] {midn n3g}
+riser sb [expr {$latchx(m15) - 1.0}] {midn n3g}
+riser qb [expr {$centre - 0.5}] {n3g midp pg}
+riser q [expr {$centre + 0.5}] {n3g midp pg}
 
 # feedthrough caps over the pmos row, mirrored; the bottom plate (met3) takes in or vref
 # straight from its riser, the top plate (met4) reaches clk through a via3 beside the cap;
@@ -313,16 +327,16 @@ foreach {name side net} {ck1 -1 in ck2 1 vref} {
     rect via3 [expr {$pad - 0.16}] [expr {$capy - 0.16}] [expr {$pad + 0.16}] [expr {$capy + 0.16}]
 }
 
-tracks
+lanes
 
 # ports on their risers, in the order of the schematic
-pin vdd psd $edge
+pin vdd midp $edge
 pin vss n1sd $edge
 pin in n2g -4.8
 pin vref n2g 4.8
 pin clk n1g -9.0
-pin q n3sd $latchx(m17)
-pin qb n3sd $latchx(m19)
+pin q n3g [expr {$centre + 0.5}]
+pin qb n3g [expr {$centre - 0.5}]
 
 select top cell
 gds write $gds
