@@ -591,6 +591,23 @@ Rows without the corner's vdd
 Kit resistor overflow in gmin stepping
    In one rx mismatch sample at typical, dynamic gmin stepping overflowed the body expression of a kit poly resistor in zq_ref. ngspice reported an error and then converged by true gmin stepping, but the error voids the run, so rx_offset has no figure. Source stepping alone (gminsteps=0) failed in 6 of 7 operating points and gave wrong figures, a raised iteration limit left the fast corner without an offset, true gmin stepping alone fell back to source stepping, and nodesets on zq_ref's outputs or KLU did not help. A starting guess on zq_ref's mirror sources cleared the typical nominal run only, and dly and dq_rx alone also need gmin stepping at ff_n40C_1v89. None of these was built. With the resistor-loaded dq_rx every sample reached its operating point (90 of 90, 12 at ff by source stepping), but that receiver was taken out, and the row is listed as open.
 
+Drawn blocks
+------------
+
+Sampler feedthrough strap across the bottom-plate contact
+   In the first drawing the met4 strap from clk to each feedthrough capacitor's top plate ran on across the plate into the generator's bottom-plate contact, so extraction found in, vref and clk shorted. The strap now ends 1 um inside the top plate.
+
+Sampler rail risers on the clock risers
+   When the pmos row was narrowed, the vss and vdd risers at the left edge moved onto the met3 riser of clk, and LVS found vdd, vss and clk on one net. The rail risers stand 2.5 um outside the widest row.
+
+Estimated wire loads in the drawn sampler's schematic
+   LVS of the drawn sampler stops at the schematic's four estimated wire capacitors (C1 to C4, 1 fF on each of oa, ob, q and qb), because they are ideal elements, and the contact fault can then catch nothing. They stay in the schematic until the drawn sampler replaces it in the models configuration. On a copy of commit 44637b6 with them taken out of the schematic, signoff run signoff/sampler.toml passed DRC in both decks, matched 25 devices and 7 ports, and caught the contact fault by LVS.
+
+Sampler resolution after extraction
+   The schematic resolves the 25 mV steps in 220.7 ps at ss_125C_1v71, with 2.2 mV of offset and 2.1 mV of hysteresis (signoff sim signoff/ginzq.toml sampler --corner ss_125C_1v71 --samples 0 on commit fe2aa76). The drawn sampler, extracted (capacitance only), needs 398.4 ps with 14.2 mV of offset and 20.1 mV of hysteresis (signoff sim signoff/sampler.toml sampler --corner ss_125C_1v71 on commit 44637b6), against 300 ps. The drawing carries 20.7 and 22.4 fF on oa and ob, 14.9 and 15.0 fF on xa and xb, 11.1 fF on q and qb and 4.1 fF on sa and sb, where the schematic's sizes were set with 1 fF. Every device is one finger in its own guard ring, so the rows are wide and the lanes from the cross pairs to the latch run about 28 um in two channels.
+
+   Attempts, all on the same bench and corner: lanes of one net each with the a and b twins side by side and the pmos pair split between dummies did not resolve the steps within the strobe's high phase (36.2 mV offset, 52.1 mV hysteresis, commit 74c4336); a rail between every pair of twins, 0.3 um lanes and the pmos pair whole gave 444.5 ps; the nmos cross pair drawn upside down so that its drains and those of the pmos row share one channel, with the latch in mirrored columns whose drains join straight across, gave 408.2 ps (neither drawing committed); guard rings contacted away from the axis and mirrored twins with their sources on the ring side gave 398.4 ps (commit 9b51db1, the same drawing as 44637b6); lane pitches of 0.6 and 1.0 um instead of 0.7 gave 398.8 and 404.9 ps. On the extracted deck of 44637b6 run by ngspice with wiring capacitors deleted, oa and ob alone give 291.9 ps, q and qb 354.8 ps, sa and sb 355.6 ps, xa and xb 367.7 ps and all wiring 208.5 ps, and halving every wiring capacitor gives 298.6 ps. The hysteresis comes from oa and ob as well (-3.9 mV without their wiring). The row is open. It needs either sizes set against the drawn loads, chiefly on oa and ob, or a denser drawing with shared diffusion and no ring around every device.
+
 Logic
 -----
 
