@@ -1,7 +1,8 @@
 # read sampler: strongarm latch, its sr latch and the two feedthrough caps, drawn with the kit's generators
-# every mos is one finger in its own guard ring with its gate contact on one end only, so the source
-# and drain strips run straight out of the other end into a channel of horizontal met2 lanes;
-# met3 risers join the channels
+# every mos is one finger with its gate contact on one end only, so the source and drain strips run
+# straight out of the other end into a channel of horizontal met2 lanes; met3 risers join the
+# channels. the devices carry no guard ring and stand close, with substrate and well taps at the
+# ends of each row, to keep the wires short
 
 set gds [lindex $argv end]
 drc off
@@ -9,12 +10,10 @@ cellname create sampler
 load sampler
 
 # generator geometry with the gate contact on one end: the diffusion moves away from the contact
-# (nfet 0.155, pfet 0.18), the pad sits 0.16 or 0.205 past the diffusion, the ring 0.715 or 0.74
-# past the gate width
+# (nfet 0.155, pfet 0.18) and the pad sits 0.16 or 0.205 past the diffusion
 array set shift {n 0.155 p 0.18}
 array set padgap {n 0.16 p 0.205}
-array set ringgap {n 0.715 p 0.74}
-set gap 0.5
+set gap 0.35
 set pitch 0.7
 
 proc um {value} { return "[format %.3f $value]um" }
@@ -24,42 +23,34 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# one-finger device with its ring from base upward; flip puts the gate contact at the bottom.
-# the ring is contacted on the side away from the axis, so mirrored twins see the same ring
-proc device {name model kind w l x base flip {axis 0}} {
-    global dev shift padgap ringgap
-    if {$flip} { set ends {topc 0 botc 1} } else { set ends {topc 1 botc 0} }
-    set side [expr {$x > $axis ? 1 : -1}]
-    if {$side > 0} { set sides {viagl 0 viagr 100} } else { set sides {viagl 100 viagr 0} }
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 \
-        {*}$ends {*}$sides viagt 0 viagb 0 guard 1]
+# one-finger device whose source and drain end lies on edge; dir is the way they leave the row
+# (-1 down, gate contact on top; 1 up, gate contact at the bottom)
+proc device {name model kind w l x edge dir} {
+    global dev shift padgap
+    if {$dir < 0} { set ends {topc 1 botc 0} } else { set ends {topc 0 botc 1} }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 {*}$ends guard 0]
     load sampler
-    set ring [expr {$w / 2.0 + $ringgap($kind)}]
-    set y [expr {$base + $ring}]
+    set y [expr {$edge - $dir * ($w / 2.0 + $shift($kind))}]
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
-    set s [expr {$flip ? -1 : 1}]
     set strip [expr {$l / 2.0 + 0.145}]
     set dev($name,left) [expr {$x - $strip}]
     set dev($name,right) [expr {$x + $strip}]
     set dev($name,gate) $x
-    set dev($name,ring) [expr {$x + $side * ($l / 2.0 + 0.715)}]
-    set dev($name,dir) [expr {-$s}]
-    set dev($name,end) [expr {$y - $s * ($w / 2.0 + $shift($kind) - 0.1)}]
-    set dev($name,pad) [expr {$y + $s * ($w / 2.0 - $shift($kind) + $padgap($kind) + 0.115)}]
-    set dev($name,ringend) [expr {$y - $s * ($ring - 0.3)}]
+    set dev($name,end) [expr {$edge - $dir * 0.1}]
+    set dev($name,pad) [expr {$edge - $dir * ($w + $padgap($kind) + 0.115)}]
 }
 
-proc half {l} { return [expr {$l / 2.0 + 0.98}] }
+proc half {l} { return [expr {$l / 2.0 + 0.415}] }
 
 # a row left to right from x, gap apart; returns the right edge
-proc row {base x flip list} {
+proc row {edge dir x list} {
     global gap
     foreach item $list {
         lassign $item name model kind w l
         set x [expr {$x + [half $l]}]
-        device $name $model $kind $w $l $x $base $flip
+        device $name $model $kind $w $l $x $edge $dir
         set x [expr {$x + [half $l] + $gap}]
     }
     return [expr {$x - $gap}]
@@ -119,9 +110,16 @@ proc sd {chan name side net} {
     stub $chan $net $dev($name,$side) $dev($name,end) 0.115
 }
 
-proc tap {chan name net} {
-    global dev
-    stub $chan $net $dev($name,ring) $dev($name,ringend) 0.115
+# substrate or well tap beside a row, joined to its rail lane
+proc welltap {chan net x edge dir kind} {
+    set y [expr {$edge - $dir * 0.45}]
+    if {$kind eq "n"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect locali [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    stub $chan $net $x [expr {$y + $dir * 0.145}] 0.145
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
 proc gate {chan name net} {
@@ -198,25 +196,30 @@ set prow {{m10 pfet_01v8 p 1 0.15} {m8 pfet_01v8 p 1.5 0.15} {m6 pfet_01v8 p 2 0
 set latch {{m13 m12 1 1.5 0.15} {m19 m18 2 4 0.15} {m21 m20 0.42 0.42 0.3}
            {m23 m22 0.42 0.42 0.3} {m17 m16 2 4 0.15} {m15 m14 1 1.5 0.15}}
 
-set half [expr {max([width $prow], [width $nrow3]) / 2.0}]
+set half [expr {max([width $prow], [width $nrow3], [width $nrow2]) / 2.0}]
+set edge [expr {-$half - 2.0}]
 
 # tail
 set y [channel n1sd -0.6 -1 {tail vss}]
-row 0.0 [expr {-[width $nrow1] / 2.0}] 0 $nrow1
-set top [expr {2 * (8 / 2.0 + 0.715)}]
-set y [channel n1g [expr {$top + 0.6}] 1 {clk}]
+set left [expr {-[width $nrow1] / 2.0}]
+set right [row 0.0 -1 $left $nrow1]
+foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n1sd vss $x 0.0 -1 n }
+set y [channel n1g [expr {8 + 0.39 + 0.6}] 1 {clk}]
 
 # input pair
 set base [expr {$y + 1.0 + 3 * $pitch + 0.6}]
 channel n2sd [expr {$base - 0.6}] -1 {xa tail xb vss}
-row $base [expr {-[width $nrow2] / 2.0}] 0 $nrow2
-set top [expr {$base + 2 * (6 / 2.0 + 0.715)}]
-set y [channel n2g [expr {$top + 0.6}] 1 {in vss vref}]
+set left [expr {-[width $nrow2] / 2.0}]
+set right [row $base -1 $left $nrow2]
+foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n2sd vss $x $base -1 n }
+set y [channel n2g [expr {$base + 6 + 0.39 + 0.6}] 1 {in vss vref}]
 
 # nmos cross pair and the latch's nmos, gates down
-set base [expr {$y + 1.0 + 4 * $pitch + 0.6}]
-channel n3g [expr {$base - 0.6}] -1 {oa {vss sa sb} ob q qb}
-row $base [expr {-[width $nrow3] / 2.0}] 1 $nrow3
+set y [expr {$y + 1.0 + 4 * $pitch}]
+channel n3g $y -1 {oa {vss sa sb} ob q qb}
+set base [expr {$y + 0.6 + 2.5 + 0.39}]
+set left [expr {-[width $nrow3] / 2.0}]
+set right [row $base 1 $left $nrow3]
 set x [expr {$half + 1.5}]
 foreach column $latch {
     lassign $column n p wn wp l
@@ -224,31 +227,35 @@ foreach column $latch {
     set latchx($n) $x
     set x [expr {$x + [half $l] + $gap}]
 }
-set right [expr {$x - $gap}]
+set last [expr {$x - $gap}]
 set centre [expr {($latchx(m21) + $latchx(m23)) / 2.0}]
 foreach column $latch {
     lassign $column n p wn wp l
-    device $n nfet_01v8 n $wn $l $latchx($n) $base 1 $centre
+    device $n nfet_01v8 n $wn $l $latchx($n) $base 1
 }
-set top [expr {$base + 2 * (2.5 / 2.0 + 0.715)}]
 
 # drain channel: nmos lanes below, pmos lanes above, so no two stubs meet
-set y [channel midn [expr {$top + 0.6}] 1 {{xa sa sb} oa vss ob xb}]
-set base [expr {$y + 1.0 + 4 * $pitch + 0.6}]
-channel midp [expr {$base - 0.6}] -1 {xa oa vdd ob {xb q qb}}
+set y [channel midn [expr {$base + 0.6}] 1 {{xa sa sb} oa vss ob xb}]
+foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}] [expr {$last + 0.8}]] { welltap midn vss $x $base 1 n }
+set pbase [expr {$y + 1.0 + 4 * $pitch + 0.6}]
+channel midp [expr {$pbase - 0.6}] -1 {xa oa vdd ob {xb q qb}}
 
-# pmos row and the latch's pmos, gates up
-row $base [expr {-[width $prow] / 2.0}] 0 $prow
+# pmos row and the latch's pmos, gates up, in one nwell with its taps
+set left [expr {-[width $prow] / 2.0}]
+set right [row $pbase -1 $left $prow]
 foreach column $latch {
     lassign $column n p wn wp l
-    device $p pfet_01v8 p $wp $l $latchx($n) $base 0 $centre
+    device $p pfet_01v8 p $wp $l $latchx($n) $pbase -1
 }
-set top [expr {$base + 2 * (4 / 2.0 + 0.74)}]
-rect nwell [expr {-$half - 0.2}] [expr {$base - 0.18}] [expr {$right + 0.2}] [expr {$top + 0.18}]
-channel pg [expr {$top + 0.6}] 1 {oa clk ob q qb}
+set ptop [expr {$pbase + 4 + 0.205 + 0.23}]
+rect nwell [expr {$left - 1.3}] [expr {$pbase - 0.31}] [expr {$last + 1.3}] [expr {$ptop + 0.2}]
+foreach x [list [expr {$left - 0.8}] [expr {($right + $latchx(m13) - [half 0.15]) / 2.0}] [expr {$last + 0.8}]] {
+    welltap midp vdd $x $pbase -1 p
+}
+channel pg [expr {$ptop + 0.6}] 1 {oa clk ob q qb}
 
 # tail
-foreach name {m1a m1b} { gate n1g $name clk; tap n1sd $name vss }
+foreach name {m1a m1b} { gate n1g $name clk }
 sd n1sd m1a left vss; sd n1sd m1a right tail
 sd n1sd m1b left tail; sd n1sd m1b right vss
 
@@ -270,9 +277,6 @@ foreach {chan gchan names} {n2sd n2g {d1 d2} midn n3g {d3 d4}} {
         sd $chan $name left vss; sd $chan $name right vss; gate $gchan $name vss
     }
 }
-foreach name {d1 m2a m3a m3b m2b d2} { tap n2sd $name vss }
-foreach name {d3 m4a m5a m5b m4b d4 m13 m19 m21 m23 m17 m15} { tap midn $name vss }
-foreach name {m10 m8 m6 m7 m9 m11 m12 m18 m20 m22 m16 m14} { tap midp $name vdd }
 
 # pmos row: reset switches outside, cross pair inside
 sd midp m10 left vdd; sd midp m10 right xa; gate pg m10 clk
@@ -282,10 +286,9 @@ sd midp m7 left ob; sd midp m7 right vdd; gate pg m7 oa
 sd midp m9 left ob; sd midp m9 right vdd; gate pg m9 clk
 sd midp m11 left xb; sd midp m11 right vdd; gate pg m11 clk
 
-# sr latch
+# sr latch, sources outward from its centre as in the strongarm
 foreach {n p out ngate pgate} {m13 m12 sa oa oa m19 m18 qb sa ob m21 m20 qb q q
                                 m23 m22 q qb qb m17 m16 q sb oa m15 m14 sb ob ob} {
-    # sources on the ring side, as in the strongarm
     if {$latchx($n) > $centre} { lassign {right left} source drain } else { lassign {left right} source drain }
     sd midn $n $source vss
     sd midp $p $source vdd
@@ -295,16 +298,16 @@ foreach {n p out ngate pgate} {m13 m12 sa oa oa m19 m18 qb sa ob m21 m20 qb q q
 }
 
 # risers, a and b at mirrored x
-set edge [expr {-$half - 2.5}]
 riser vss $edge {n1sd n2sd n2g n3g midn}
 riser vdd $edge {midp} [expr {$track(midp,vdd) + 1.0}]
 riser tail 0 {n1sd n2sd}
 riser xa -1.2 {n2sd midn midp}
 riser xb 1.2 {n2sd midn midp}
-riser oa -3.6 {n3g midn midp pg}
-riser ob 3.6 {n3g midn midp pg}
-riser sa [expr {$latchx(m13) + 1.0}] {midn n3g}
-riser sb [expr {$latchx(m15) - 1.0}] {midn n3g}
+riser oa -2.4 {n3g midn midp pg}
+riser ob 2.4 {n3g midn midp pg}
+set step [expr {($latchx(m19) - $latchx(m13)) / 2.0}]
+riser sa [expr {$latchx(m13) + $step}] {midn n3g}
+riser sb [expr {$latchx(m15) - $step}] {midn n3g}
 riser qb [expr {$centre - 0.5}] {n3g midp pg}
 riser q [expr {$centre + 0.5}] {n3g midp pg}
 
@@ -315,13 +318,13 @@ set capy [expr {$track(pg,qb) + 3.5}]
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
 load sampler
 foreach {name side net} {ck1 -1 in ck2 1 vref} {
-    set x [expr {$side * 5.0}]
+    set x [expr {$side * 4.0}]
     box [um $x] [um $capy] [um $x] [um $capy]
     getcell $cap child 0 0 parent [um $x] [um $capy]
     identify $name
     if {$side > 0} { sideways }
-    riser $net [expr {$side * 4.8}] {n2g} [expr {$capy - 1.5}]
-    set pad [expr {$side * 9.0}]
+    riser $net [expr {$side * 3.6}] {n2g} [expr {$capy - 1.5}]
+    set pad [expr {$side * 8.0}]
     riser clk $pad {n1g pg} $capy
     rect metal4 [expr {min($pad, $x + $side * 1.0) - 0.2}] [expr {$capy - 0.2}] [expr {max($pad, $x + $side * 1.0) + 0.2}] [expr {$capy + 0.2}]
     rect via3 [expr {$pad - 0.16}] [expr {$capy - 0.16}] [expr {$pad + 0.16}] [expr {$capy + 0.16}]
@@ -332,9 +335,9 @@ lanes
 # ports on their risers, in the order of the schematic
 pin vdd midp $edge
 pin vss n1sd $edge
-pin in n2g -4.8
-pin vref n2g 4.8
-pin clk n1g -9.0
+pin in n2g -3.6
+pin vref n2g 3.6
+pin clk n1g -8.0
 pin q n3g [expr {$centre + 0.5}]
 pin qb n3g [expr {$centre - 0.5}]
 
