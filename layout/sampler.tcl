@@ -67,7 +67,8 @@ proc width {list} {
 
 # a channel: lanes listed from the row outward; nets whose wires never overlap share a lane
 # an a net and its b twin never run side by side: a rail or a shared net lies between them,
-# so they couple to the same neighbours and not to each other
+# so they couple to the same neighbours and not to each other. oa is nearer the row in one gate
+# channel and ob in the other, so their gate stubs are equal in sum
 proc channel {name first direction lanes} {
     global track pitch
     set y $first
@@ -252,7 +253,7 @@ rect nwell [expr {$left - 1.3}] [expr {$pbase - 0.31}] [expr {$last + 1.3}] [exp
 foreach x [list [expr {$left - 0.8}] [expr {($right + $latchx(m13) - [half 0.15]) / 2.0}] [expr {$last + 0.8}]] {
     welltap midp vdd $x $pbase -1 p
 }
-channel pg [expr {$ptop + 0.6}] 1 {oa clk ob q qb}
+channel pg [expr {$ptop + 0.6}] 1 {ob clk oa q qb}
 
 # tail
 foreach name {m1a m1b} { gate n1g $name clk }
@@ -325,7 +326,7 @@ foreach {name side net} {ck1 -1 in ck2 1 vref} {
     if {$side > 0} { sideways }
     riser $net [expr {$side * 3.6}] {n2g} [expr {$capy - 1.5}]
     set pad [expr {$side * 8.0}]
-    riser clk $pad {n1g pg} $capy
+    if {$side < 0} { riser clk $pad {n1g pg} $capy } else { riser clk $pad {pg} $capy }
     rect metal4 [expr {min($pad, $x + $side * 1.0) - 0.2}] [expr {$capy - 0.2}] [expr {max($pad, $x + $side * 1.0) + 0.2}] [expr {$capy + 0.2}]
     rect via3 [expr {$pad - 0.16}] [expr {$capy - 0.16}] [expr {$pad + 0.16}] [expr {$capy + 0.16}]
 }
