@@ -217,7 +217,7 @@ set y [channel n2g [expr {$base + 6 + 0.39 + 0.6}] 1 {in vss vref}]
 
 # nmos cross pair and the latch's nmos, gates down
 set y [expr {$y + 1.0 + 4 * $pitch}]
-channel n3g $y -1 {oa {vss sa sb} ob q qb}
+channel n3g $y -1 {oa vss ob q qb}
 set base [expr {$y + 0.6 + 2.5 + 0.39}]
 set left [expr {-[width $nrow3] / 2.0}]
 set right [row $base 1 $left $nrow3]
@@ -230,9 +230,14 @@ foreach column $latch {
 }
 set last [expr {$x - $gap}]
 set centre [expr {($latchx(m21) + $latchx(m23)) / 2.0}]
+# the drivers' nmos stand upright, so sa and sb reach their gates inside the drain channel
 foreach column $latch {
     lassign $column n p wn wp l
-    device $n nfet_01v8 n $wn $l $latchx($n) $base 1
+    if {$n in {m17 m19}} {
+        device $n nfet_01v8 n $wn $l $latchx($n) [expr {$base - 2.5 - 0.39}] -1
+    } else {
+        device $n nfet_01v8 n $wn $l $latchx($n) $base 1
+    }
 }
 
 # drain channel: nmos lanes below, pmos lanes above, so no two stubs meet
@@ -291,11 +296,16 @@ sd midp m11 left xb; sd midp m11 right vdd; gate pg m11 clk
 foreach {n p out ngate pgate} {m13 m12 sa oa oa m19 m18 qb sa ob m21 m20 qb q q
                                 m23 m22 q qb qb m17 m16 q sb oa m15 m14 sb ob ob} {
     if {$latchx($n) > $centre} { lassign {right left} source drain } else { lassign {left right} source drain }
-    sd midn $n $source vss
     sd midp $p $source vdd
+    gate pg $p $pgate
+    if {$n in {m17 m19}} {
+        sd n3g $n $source vss; sd n3g $n $drain $out; gate midn $n $ngate
+        sd midp $p $drain $out
+        continue
+    }
+    sd midn $n $source vss
     if {$out in {sa sb}} { drains midn $n $p $drain $out } else { drains midp $n $p $drain $out }
     gate n3g $n $ngate
-    gate pg $p $pgate
 }
 
 # risers, a and b at mirrored x
@@ -306,15 +316,12 @@ riser xa -1.2 {n2sd midn midp}
 riser xb 1.2 {n2sd midn midp}
 riser oa -2.4 {n3g midn midp pg}
 riser ob 2.4 {n3g midn midp pg}
-set step [expr {($latchx(m19) - $latchx(m13)) / 2.0}]
-riser sa [expr {$latchx(m13) + $step}] {midn n3g}
-riser sb [expr {$latchx(m15) - $step}] {midn n3g}
-riser qb [expr {$centre - 0.5}] {n3g midp pg}
-riser q [expr {$centre + 0.5}] {n3g midp pg}
+riser qb [expr {($latchx(m19) + $latchx(m21)) / 2.0}] {n3g midp pg}
+riser q [expr {($latchx(m23) + $latchx(m17)) / 2.0}] {n3g midp pg}
 
 # feedthrough caps over the pmos row, mirrored; the bottom plate (met3) takes in or vref
-# straight from its riser, the top plate (met4) reaches clk through a via3 beside the cap;
-# unrelated met3 keeps 1.34 from the cap
+# straight from its riser, the top plate (met4) takes clk by a met4 strap up from the clock lane,
+# so unrelated met3 keeps its 1.34 from the cap
 set capy [expr {$track(pg,qb) + 3.5}]
 set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
 load sampler
@@ -325,10 +332,11 @@ foreach {name side net} {ck1 -1 in ck2 1 vref} {
     identify $name
     if {$side > 0} { sideways }
     riser $net [expr {$side * 3.6}] {n2g} [expr {$capy - 1.5}]
-    set pad [expr {$side * 8.0}]
-    if {$side < 0} { riser clk $pad {n1g pg} $capy } else { riser clk $pad {pg} $capy }
-    rect metal4 [expr {min($pad, $x + $side * 1.0) - 0.2}] [expr {$capy - 0.2}] [expr {max($pad, $x + $side * 1.0) + 0.2}] [expr {$capy + 0.2}]
-    rect via3 [expr {$pad - 0.16}] [expr {$capy - 0.16}] [expr {$pad + 0.16}] [expr {$capy + 0.16}]
+    set pad [expr {$side * 5.0}]
+    set y $track(pg,clk)
+    riser clk $pad {n1g pg}
+    rect metal4 [expr {$pad - 0.2}] [expr {$y - 0.2}] [expr {$pad + 0.2}] $capy
+    rect via3 [expr {$pad - 0.16}] [expr {$y - 0.16}] [expr {$pad + 0.16}] [expr {$y + 0.16}]
 }
 
 lanes
@@ -338,9 +346,9 @@ pin vdd midp $edge
 pin vss n1sd $edge
 pin in n2g -3.6
 pin vref n2g 3.6
-pin clk n1g -8.0
-pin q n3g [expr {$centre + 0.5}]
-pin qb n3g [expr {$centre - 0.5}]
+pin clk n1g -5.0
+pin q n3g [expr {($latchx(m23) + $latchx(m17)) / 2.0}]
+pin qb n3g [expr {($latchx(m19) + $latchx(m21)) / 2.0}]
 
 select top cell
 gds write $gds
