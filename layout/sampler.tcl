@@ -207,13 +207,14 @@ set right [row 0.0 -1 $left $nrow1]
 foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n1sd vss $x 0.0 -1 n }
 set y [channel n1g [expr {8 + 0.39 + 0.6}] 1 {clk}]
 
-# input pair
-set base [expr {$y + 1.0 + 3 * $pitch + 0.6}]
-channel n2sd [expr {$base - 0.6}] -1 {xa tail xb vss}
+# input pair upside down: its drains rise next to the cross pair's gates, which keeps xa and xb short
+set y [expr {$y + 1.0 + 2 * $pitch}]
+channel n2g $y -1 {in vss vref}
+set base [expr {$y + 0.6 + 6 + 0.39}]
 set left [expr {-[width $nrow2] / 2.0}]
-set right [row $base -1 $left $nrow2]
-foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n2sd vss $x $base -1 n }
-set y [channel n2g [expr {$base + 6 + 0.39 + 0.6}] 1 {in vss vref}]
+set right [row $base 1 $left $nrow2]
+set y [channel n2sd [expr {$base + 0.6}] 1 {xa tail xb vss}]
+foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n2sd vss $x $base 1 n }
 
 # nmos cross pair and the latch's nmos, gates down
 set y [expr {$y + 1.0 + 4 * $pitch}]
