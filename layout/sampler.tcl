@@ -13,8 +13,10 @@ load sampler
 # (nfet 0.155, pfet 0.18) and the pad sits 0.16 or 0.205 past the diffusion
 array set shift {n 0.155 p 0.18}
 array set padgap {n 0.16 p 0.205}
-set gap 0.35
+set gap 0.27
 set pitch 0.7
+set clear 0.4
+set split 0.7
 
 proc um {value} { return "[format %.3f $value]um" }
 
@@ -201,25 +203,25 @@ set half [expr {max([width $prow], [width $nrow3], [width $nrow2]) / 2.0}]
 set edge [expr {-$half - 2.0}]
 
 # tail
-set y [channel n1sd -0.6 -1 {tail vss}]
+set y [channel n1sd [expr {-$clear}] -1 {tail vss}]
 set left [expr {-[width $nrow1] / 2.0}]
 set right [row 0.0 -1 $left $nrow1]
 foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n1sd vss $x 0.0 -1 n }
-set y [channel n1g [expr {8 + 0.39 + 0.6}] 1 {clk}]
+set y [channel n1g [expr {8 + 0.39 + $clear}] 1 {clk}]
 
 # input pair upside down: its drains rise next to the cross pair's gates, which keeps xa and xb short
-set y [expr {$y + 1.0 + 2 * $pitch}]
+set y [expr {$y + $split + 2 * $pitch}]
 channel n2g $y -1 {in vss vref}
-set base [expr {$y + 0.6 + 6 + 0.39}]
+set base [expr {$y + $clear + 6 + 0.39}]
 set left [expr {-[width $nrow2] / 2.0}]
 set right [row $base 1 $left $nrow2]
-set y [channel n2sd [expr {$base + 0.6}] 1 {xa tail xb vss}]
+set y [channel n2sd [expr {$base + $clear}] 1 {xa tail xb vss}]
 foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n2sd vss $x $base 1 n }
 
 # nmos cross pair and the latch's nmos, gates down
-set y [expr {$y + 1.0 + 4 * $pitch}]
+set y [expr {$y + $split + 4 * $pitch}]
 channel n3g $y -1 {oa vss ob q qb}
-set base [expr {$y + 0.6 + 2.5 + 0.39}]
+set base [expr {$y + $clear + 2.5 + 0.39}]
 set left [expr {-[width $nrow3] / 2.0}]
 set right [row $base 1 $left $nrow3]
 set x [expr {$half + 1.5}]
@@ -242,10 +244,10 @@ foreach column $latch {
 }
 
 # drain channel: nmos lanes below, pmos lanes above, so no two stubs meet
-set y [channel midn [expr {$base + 0.6}] 1 {{xa sa sb} oa vss ob xb}]
+set y [channel midn [expr {$base + $clear}] 1 {{xa sa sb} oa vss ob xb}]
 foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}] [expr {$last + 0.8}]] { welltap midn vss $x $base 1 n }
-set pbase [expr {$y + 1.0 + 4 * $pitch + 0.6}]
-channel midp [expr {$pbase - 0.6}] -1 {xa oa vdd ob {xb q qb}}
+set pbase [expr {$y + $split + 4 * $pitch + $clear}]
+channel midp [expr {$pbase - $clear}] -1 {xa oa vdd ob {xb q qb}}
 
 # pmos row and the latch's pmos, gates up, in one nwell with its taps
 set left [expr {-[width $prow] / 2.0}]
@@ -259,7 +261,7 @@ rect nwell [expr {$left - 1.3}] [expr {$pbase - 0.31}] [expr {$last + 1.3}] [exp
 foreach x [list [expr {$left - 0.8}] [expr {($right + $latchx(m13) - [half 0.15]) / 2.0}] [expr {$last + 0.8}]] {
     welltap midp vdd $x $pbase -1 p
 }
-channel pg [expr {$ptop + 0.6}] 1 {ob clk oa q qb}
+channel pg [expr {$ptop + $clear}] 1 {ob clk oa q qb}
 
 # tail
 foreach name {m1a m1b} { gate n1g $name clk }
