@@ -14,7 +14,7 @@ load sampler
 array set shift {n 0.155 p 0.18}
 array set padgap {n 0.16 p 0.205}
 set gap 0.27
-set pitch 0.7
+set pitch 0.6
 set clear 0.4
 set split 0.7
 
@@ -224,7 +224,7 @@ channel n3g $y -1 {oa vss ob q qb}
 set base [expr {$y + $clear + 2.5 + 0.39}]
 set left [expr {-[width $nrow3] / 2.0}]
 set right [row $base 1 $left $nrow3]
-set x [expr {$half + 1.5}]
+set x [expr {$half + 1.1}]
 foreach column $latch {
     lassign $column n p wn wp l
     set x [expr {$x + [half $l]}]
