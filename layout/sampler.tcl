@@ -46,6 +46,12 @@ proc device {name model kind w l x edge dir} {
 
 proc half {l} { return [expr {$l / 2.0 + 0.415}] }
 
+# extent of a device from its source and drain end to the far side of its gate pad
+proc tall {kind w} {
+    global padgap
+    return [expr {$w + $padgap($kind) + 0.23}]
+}
+
 # a row left to right from x, gap apart; returns the right edge
 proc row {edge dir x list} {
     global gap
@@ -207,12 +213,12 @@ set y [channel n1sd [expr {-$clear}] -1 {tail vss}]
 set left [expr {-[width $nrow1] / 2.0}]
 set right [row 0.0 -1 $left $nrow1]
 foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n1sd vss $x 0.0 -1 n }
-set y [channel n1g [expr {8 + 0.39 + $clear}] 1 {clk}]
+set y [channel n1g [expr {[tall n 8] + $clear}] 1 {clk}]
 
 # input pair upside down: its drains rise next to the cross pair's gates, which keeps xa and xb short
 set y [expr {$y + $split + 2 * $pitch}]
 channel n2g $y -1 {in vss vref}
-set base [expr {$y + $clear + 6 + 0.39}]
+set base [expr {$y + $clear + [tall n 6]}]
 set left [expr {-[width $nrow2] / 2.0}]
 set right [row $base 1 $left $nrow2]
 set y [channel n2sd [expr {$base + $clear}] 1 {xa tail xb vss}]
@@ -221,7 +227,7 @@ foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n2sd vss $
 # nmos cross pair and the latch's nmos, gates down
 set y [expr {$y + $split + 4 * $pitch}]
 channel n3g $y -1 {oa vss ob q qb}
-set base [expr {$y + $clear + 2.5 + 0.39}]
+set base [expr {$y + $clear + [tall n 2.5]}]
 set left [expr {-[width $nrow3] / 2.0}]
 set right [row $base 1 $left $nrow3]
 set x [expr {$half + 1.1}]
@@ -237,7 +243,7 @@ set centre [expr {($latchx(m21) + $latchx(m23)) / 2.0}]
 foreach column $latch {
     lassign $column n p wn wp l
     if {$n in {m17 m19}} {
-        device $n nfet_01v8 n $wn $l $latchx($n) [expr {$base - 2.5 - 0.39}] -1
+        device $n nfet_01v8 n $wn $l $latchx($n) [expr {$base - [tall n 2.5]}] -1
     } else {
         device $n nfet_01v8 n $wn $l $latchx($n) $base 1
     }
@@ -256,12 +262,14 @@ foreach column $latch {
     lassign $column n p wn wp l
     device $p pfet_01v8 p $wp $l $latchx($n) $pbase -1
 }
-set ptop [expr {$pbase + 4 + 0.205 + 0.23}]
+set ptop [expr {$pbase + [tall p 4]}]
 rect nwell [expr {$left - 1.3}] [expr {$pbase - 0.31}] [expr {$last + 1.3}] [expr {$ptop + 0.2}]
 foreach x [list [expr {$left - 0.8}] [expr {($right + $latchx(m13) - [half 0.15]) / 2.0}] [expr {$last + 0.8}]] {
     welltap midp vdd $x $pbase -1 p
 }
 channel pg [expr {$ptop + $clear}] 1 {ob clk oa q qb}
+
+# wiring
 
 # tail
 foreach name {m1a m1b} { gate n1g $name clk }
