@@ -76,7 +76,8 @@ proc width {list} {
 # a channel: lanes listed from the row outward; nets whose wires never overlap share a lane
 # an a net and its b twin never run side by side: a rail or a shared net lies between them,
 # so they couple to the same neighbours and not to each other. oa is nearer the row in one gate
-# channel and ob in the other, so their gate stubs are equal in sum
+# channel and ob in the other, so their gate stubs are equal in sum; q and qb take the outer lanes of
+# the gate channels, apart from each other
 proc channel {name first direction lanes} {
     global track pitch
     set y $first
@@ -226,7 +227,7 @@ foreach x [list [expr {$left - 0.8}] [expr {$right + 0.8}]] { welltap n2sd vss $
 
 # nmos cross pair and the latch's nmos, gates down
 set y [expr {$y + $split + 4 * $pitch}]
-channel n3g $y -1 {oa vss ob q qb}
+channel n3g $y -1 {qb oa vss ob q}
 set base [expr {$y + $clear + [tall n 2.5]}]
 set left [expr {-[width $nrow3] / 2.0}]
 set right [row $base 1 $left $nrow3]
@@ -267,7 +268,7 @@ rect nwell [expr {$left - 1.3}] [expr {$pbase - 0.31}] [expr {$last + 1.3}] [exp
 foreach x [list [expr {$left - 0.8}] [expr {($right + $latchx(m13) - [half 0.15]) / 2.0}] [expr {$last + 0.8}]] {
     welltap midp vdd $x $pbase -1 p
 }
-channel pg [expr {$ptop + $clear}] 1 {ob clk oa q qb}
+channel pg [expr {$ptop + $clear}] 1 {q ob clk oa qb}
 
 # wiring
 
