@@ -606,7 +606,7 @@ Estimated wire loads in the drawn sampler's schematic
 Sampler resolution after extraction
    The schematic resolves the 25 mV steps in 220.7 ps at ss_125C_1v71, with 2.2 mV of offset and 2.1 mV of hysteresis (signoff sim signoff/ginzq.toml sampler --corner ss_125C_1v71 --samples 0 on commit fe2aa76). The drawn sampler, extracted with capacitance only, needs 326.6 ps, with 14.2 mV of offset on the rising ramp, 2.2 mV on the falling one and 12.1 mV of hysteresis (signoff run signoff/sampler.toml and signoff sim signoff/sampler.toml sampler --corner ss_125C_1v71 on commit 10db094), against 300 ps. The drawing carries 104 fF of wiring, 17 fF of it on each of oa and ob, 10 to 11 fF on xa and xb, 8 fF on q and qb and 2.2 fF on sa and sb, where the schematic's sizes were set with 1 fF. On the extracted deck of commit 80513c7 (328.4 ps) run by ngspice with some wiring capacitors deleted, oa and ob alone give 257.5 ps, q and qb 297.1 ps, xa and xb 309.6 ps, and oa and ob at 80 % of their wiring 310.1 ps, so the row needs about a third less wire on oa and ob and less on q and qb. The hysteresis also comes from oa and ob (0.1 mV without their wiring): 60 ps before a strobe rise, the output that fell in the previous decision still sits 69 mV below its twin, so the reset no longer restores them within the strobe's low phase.
 
-   Attempts, each on the extracted layout with the same bench and corner. The first drawing (one guard ring a device, lanes of one net each with the a and b twins side by side, the pmos pair split between dummies) did not resolve the steps within the strobe's high phase and showed 36.2 mV of offset and 52.1 mV of hysteresis (commit 74c4336). A rail between every pair of twins, 0.3 um lanes and the pmos pair whole gave 444.5 ps. The nmos cross pair upside down, so that its drains and the pmos row's share one channel, with the latch in mirrored columns whose drains join straight across, gave 408.2 ps (neither committed). Guard rings contacted away from the axis, with the mirrored twins' sources on the ring side, gave 398.4 ps (commit 9b51db1), and lanes at 0.6 or 1.0 um pitch instead of 0.7 gave 398.8 and 404.9 ps there. Devices without guard rings at 0.35 um gaps with taps at the row ends gave 361.1 ps (commit 6ad24b1). Swapping oa and ob between the two gate channels so that their gate wires are equal in sum gave 350.4 ps (commit b41e13c). The latch drivers' nmos stood upright, so that sa and sb reach their gates inside the drain channel, gave 341.7 ps (commit 39793d0), and the input pair upside down, so that xa and xb leave it beside the cross pair, 336.1 ps (commit c45a57c). Gaps of 0.27 um and channel clearances of 0.4 and 0.7 um gave 330.9 ps (commit aab71a9), lanes at 0.6 um with the latch 1.1 um from the strongarm 328.4 ps (commit 466fa84), and q and qb on the outer lanes of the gate channels 326.6 ps (commit 10db094). Two other arrangements of the input pair's strips brought the offset to 8.2 and 10.2 mV but cost 7 ps, so they were not kept. The row is open. It needs either sizes set against the drawn loads, chiefly stronger reset and regeneration on oa and ob and a stronger output stage, or a drawing with shared diffusion and multi-finger devices, which the kit's generator does not give with the gate contact on one end only.
+   Each attempt below was measured on the extracted layout with the same bench and corner. The first drawing (one guard ring a device, lanes of one net each with the a and b twins side by side, the pmos pair split between dummies) did not resolve the steps within the strobe's high phase and showed 36.2 mV of offset and 52.1 mV of hysteresis (commit 74c4336). A rail between every pair of twins, 0.3 um lanes and the pmos pair whole gave 444.5 ps. The nmos cross pair upside down, so that its drains and the pmos row's share one channel, with the latch in mirrored columns whose drains join straight across, gave 408.2 ps (neither committed). Guard rings contacted away from the axis, with the mirrored twins' sources on the ring side, gave 398.4 ps (commit 9b51db1), and lanes at 0.6 or 1.0 um pitch instead of 0.7 gave 398.8 and 404.9 ps there. Devices without guard rings at 0.35 um gaps with taps at the row ends gave 361.1 ps (commit 6ad24b1). Swapping oa and ob between the two gate channels so that their gate wires are equal in sum gave 350.4 ps (commit b41e13c). Standing the latch drivers' nmos upright, so that sa and sb reach their gates inside the drain channel, gave 341.7 ps (commit 39793d0, which also takes clk to the caps' top plates by met4 straps), and the input pair upside down, so that xa and xb leave it beside the cross pair, 336.1 ps (commit c45a57c). Gaps of 0.27 um and channel clearances of 0.4 and 0.7 um gave 330.9 ps (commit aab71a9), lanes at 0.6 um with the latch 1.1 um from the strongarm 328.4 ps (commit 466fa84), and q and qb on the outer lanes of the gate channels 326.6 ps (commit 10db094). Two other arrangements of the input pair's strips brought the offset to 8.2 and 10.2 mV but cost 7 ps, so they were not kept. The row is open. It needs either sizes set against the drawn loads, chiefly stronger reset and regeneration on oa and ob and a stronger output stage, or a drawing with shared diffusion and multi-finger devices, which the kit's generator does not give with the gate contact on one end only.
 
 Logic
 -----
