@@ -72,14 +72,6 @@ C {lab_pin.sym} 640 400 0 0 {name=l41 lab=clk}
 C {lab_pin.sym} 680 370 0 1 {name=l42 lab=vdd}
 C {lab_pin.sym} 680 430 0 1 {name=l43 lab=xb}
 C {lab_pin.sym} 680 400 0 1 {name=l44 lab=vdd}
-C {devices/capa.sym} 880 400 0 0 {name=C1 m=1 value=1f}
-C {lab_pin.sym} 880 370 0 0 {name=l45 lab=oa}
-C {lab_pin.sym} 880 430 0 0 {name=l46 lab=vss}
-T {wire} 900 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 400 0 0 {name=C2 m=1 value=1f}
-C {lab_pin.sym} 1100 370 0 0 {name=l47 lab=ob}
-C {lab_pin.sym} 1100 430 0 0 {name=l48 lab=vss}
-T {wire} 1120 390 0 0 0.2 0.2 {}
 T {output latch, set and reset by oa and ob} -60 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M12 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=oa}
@@ -144,14 +136,6 @@ C {lab_pin.sym} 640 800 0 0 {name=l93 lab=qb}
 C {lab_pin.sym} 680 770 0 1 {name=l94 lab=q}
 C {lab_pin.sym} 680 830 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 680 800 0 1 {name=l96 lab=vss}
-C {devices/capa.sym} 880 800 0 0 {name=C3 m=1 value=1f}
-C {lab_pin.sym} 880 770 0 0 {name=l97 lab=q}
-C {lab_pin.sym} 880 830 0 0 {name=l98 lab=vss}
-T {wire} 900 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 800 0 0 {name=C4 m=1 value=1f}
-C {lab_pin.sym} 1100 770 0 0 {name=l99 lab=qb}
-C {lab_pin.sym} 1100 830 0 0 {name=l100 lab=vss}
-T {wire} 1120 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CK1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 0 {name=l101 lab=clk}
 C {lab_pin.sym} 1400 230 0 0 {name=l102 lab=in}
