@@ -608,24 +608,24 @@ Sampler resolution after extraction
 
    Each attempt below was measured on the extracted layout with the same bench and corner. The first drawing (one guard ring a device, lanes of one net each with the a and b twins side by side, the pmos pair split between dummies) did not resolve the steps within the strobe's high phase and showed 36.2 mV of offset and 52.1 mV of hysteresis (commit 74c4336). A rail between every pair of twins, 0.3 um lanes and the pmos pair whole gave 444.5 ps. The nmos cross pair upside down, so that its drains and the pmos row's share one channel, with the latch in mirrored columns whose drains join straight across, gave 408.2 ps (neither committed). Guard rings contacted away from the axis, with the mirrored twins' sources on the ring side, gave 398.4 ps (commit 9b51db1), and lanes at 0.6 or 1.0 um pitch instead of 0.7 gave 398.8 and 404.9 ps there. Devices without guard rings at 0.35 um gaps with taps at the row ends gave 361.1 ps (commit 6ad24b1). Swapping oa and ob between the two gate channels so that their gate wires are equal in sum gave 350.4 ps (commit b41e13c). Standing the latch drivers' nmos upright, so that sa and sb reach their gates inside the drain channel, gave 341.7 ps (commit 39793d0, which also takes clk to the caps' top plates by met4 straps), and the input pair upside down, so that xa and xb leave it beside the cross pair, 336.1 ps (commit c45a57c). Gaps of 0.27 um and channel clearances of 0.4 and 0.7 um gave 330.9 ps (commit aab71a9), lanes at 0.6 um with the latch 1.1 um from the strongarm 328.4 ps (commit 466fa84), and q and qb on the outer lanes of the gate channels 326.6 ps (commit 10db094). Two other arrangements of the input pair's strips brought the offset to 8.2 and 10.2 mV but cost 7 ps, so they were not kept. The row is open. It needs either sizes set against the drawn loads, chiefly stronger reset and regeneration on oa and ob and a stronger output stage, or a drawing with shared diffusion and multi-finger devices, which the kit's generator does not give with the gate contact on one end only.
 
-   With the wire loads out of the schematic and the drawn sampler in the models configuration (commit b35b109), every bench that holds the sampler simulates its extraction. The table gives the figures of signoff sim signoff/ginzq.toml BENCH --corner CORNER on that commit beside the schematic's of commit fe2aa76. The sampler rows ran with their 30 mismatch samples, rx with none.
+   With the wire loads out of the schematic and the drawn sampler in the models configuration (commit b35b109), every bench that holds the sampler simulates its extraction. The table gives the figures of signoff sim signoff/ginzq.toml BENCH --corner CORNER on that commit beside the schematic's of commit fe2aa76. The sampler rows ran with their 30 mismatch samples, and the offset is given from the mean less three sigma to the mean plus three sigma. The rx bench ran with no samples.
 
-   ======================  ============  ==========================  ==========================
-   Figure                  Corner        Schematic                   Extracted
-   ======================  ============  ==========================  ==========================
-   sampler_resolve         tt_025C_1v80  not judged                  236.2 ps
-   sampler_resolve         ss_125C_1v71  220.7 ps                    326.6 ps, missed
-   sampler_resolve         ff_n40C_1v89  not judged                  172.0 ps
-   sampler_offset, 3 sigma tt_025C_1v80  -14.1 to 11.7 mV            -5.6 to 22.6 mV
-   sampler_offset, 3 sigma ss_125C_1v71  -9.3 to 13.6 mV             0.2 to 25.1 mV
-   sampler_offset, 3 sigma ff_n40C_1v89  -22.9 to 10.9 mV            -13.1 to 23.7 mV
-   capture_errors          ss_125C_1v71  0 bits                      0 bits
-   capture_ck4_low         ss_125C_1v71  2400.7 ps                   2401.8 ps
-   capture_ck4_high        ss_125C_1v71  2437.1 ps                   2436.9 ps
-   capture_skew            ss_125C_1v71  5.0 ps                      5.1 ps
-   rx_overdrive            ss_125C_1v71  0 errors                    0 errors
-   rx_supply_current       ss_125C_1v71  1081.9 uA                   1082.0 uA
-   ======================  ============  ==========================  ==========================
+   =================  ============  ================  ================
+   Row                Corner        Schematic         Extracted
+   =================  ============  ================  ================
+   sampler_resolve    tt_025C_1v80  not recorded      236.2 ps
+   sampler_resolve    ss_125C_1v71  220.7 ps          326.6 ps, missed
+   sampler_resolve    ff_n40C_1v89  not recorded      172.0 ps
+   sampler_offset     tt_025C_1v80  -14.1 to 11.7 mV  -5.6 to 22.6 mV
+   sampler_offset     ss_125C_1v71  -9.3 to 13.6 mV   0.2 to 25.1 mV
+   sampler_offset     ff_n40C_1v89  -22.9 to 10.9 mV  -13.1 to 23.7 mV
+   capture_errors     ss_125C_1v71  0 bits            0 bits
+   capture_ck4_low    ss_125C_1v71  2400.7 ps         2401.8 ps
+   capture_ck4_high   ss_125C_1v71  2437.1 ps         2436.9 ps
+   capture_skew       ss_125C_1v71  5.0 ps            5.1 ps
+   rx_overdrive       ss_125C_1v71  0 errors          0 errors
+   rx_supply_current  ss_125C_1v71  1081.9 uA         1082.0 uA
+   =================  ============  ================  ================
 
 Logic
 -----
