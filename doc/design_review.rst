@@ -116,7 +116,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - The sampler rows belong to the models configuration, so a systematic offset from the drawn sampler's wiring would never be measured.
      - Serious
      - The sampler bench must run on the netlist extracted in the same run, with mismatch at every corner, once the sampler is drawn.
-     - not built yet (pending sampler_layout)
+     - sampler_resolve and sampler_offset (30 samples at each locked corner) on the drawn sampler, which the models configuration extracts in the same run, as every bench that holds the sampler; sampler_resolve_drawn, DRC, LVS and the contact fault in the sampler's analog configuration
    * - R3-1
      - At the slow corner, code 31, a lone 625 ps strobe pulse came out 414 ps wide and a 450 ps pulse was lost, because each node carried twice the load that the range needs.
      - Serious
