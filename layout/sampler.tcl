@@ -194,12 +194,12 @@ proc pin {net chan x} {
 # one channel, which keeps oa and ob short.
 
 set nrow1 {{m1a nfet_01v8 n 8 0.15} {m1b nfet_01v8 n 8 0.15}}
-set nrow2 {{d1 nfet_01v8_lvt n 6 0.3} {m2a nfet_01v8_lvt n 6 0.3} {m3a nfet_01v8_lvt n 6 0.3}
-           {m3b nfet_01v8_lvt n 6 0.3} {m2b nfet_01v8_lvt n 6 0.3} {d2 nfet_01v8_lvt n 6 0.3}}
+set nrow2 {{d1 nfet_01v8_lvt n 9 0.3} {m2a nfet_01v8_lvt n 9 0.3} {m3a nfet_01v8_lvt n 9 0.3}
+           {m3b nfet_01v8_lvt n 9 0.3} {m2b nfet_01v8_lvt n 9 0.3} {d2 nfet_01v8_lvt n 9 0.3}}
 set nrow3 {{d3 nfet_01v8_lvt n 2.5 0.2} {m4a nfet_01v8_lvt n 2.5 0.2} {m5a nfet_01v8_lvt n 2.5 0.2}
            {m5b nfet_01v8_lvt n 2.5 0.2} {m4b nfet_01v8_lvt n 2.5 0.2} {d4 nfet_01v8_lvt n 2.5 0.2}}
-set prow {{m10 pfet_01v8 p 1 0.15} {m8 pfet_01v8 p 1.5 0.15} {m6 pfet_01v8 p 2 0.2}
-          {m7 pfet_01v8 p 2 0.2} {m9 pfet_01v8 p 1.5 0.15} {m11 pfet_01v8 p 1 0.15}}
+set prow {{m10 pfet_01v8 p 1 0.15} {m8 pfet_01v8 p 2.5 0.15} {m6 pfet_01v8 p 2 0.2}
+          {m7 pfet_01v8 p 2 0.2} {m9 pfet_01v8 p 2.5 0.15} {m11 pfet_01v8 p 1 0.15}}
 
 # sr latch in six columns, nmos under pmos, mirrored about its own centre:
 # sa inverter, qb driver, qb keeper | q keeper, q driver, sb inverter
@@ -219,7 +219,7 @@ set y [channel n1g [expr {[tall n 8] + $clear}] 1 {clk}]
 # input pair upside down: its drains rise next to the cross pair's gates, which keeps xa and xb short
 set y [expr {$y + $split + 2 * $pitch}]
 channel n2g $y -1 {in vss vref}
-set base [expr {$y + $clear + [tall n 6]}]
+set base [expr {$y + $clear + [tall n 9]}]
 set left [expr {-[width $nrow2] / 2.0}]
 set right [row $base 1 $left $nrow2]
 set y [channel n2sd [expr {$base + $clear}] 1 {xa tail xb vss}]

@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 170 0 1 {name=l2 lab=tail}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
 T {w: integration current for ss timing} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 200 0 0 {name=M2 W=12 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 200 0 0 {name=M2 W=18 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 200 200 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 240 170 0 1 {name=l6 lab=xa}
 C {lab_pin.sym} 240 230 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 240 200 0 1 {name=l8 lab=vss}
 T {lvt for ss timing, area for offset} 160 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 200 0 0 {name=M3 W=12 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 200 0 0 {name=M3 W=18 L=0.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 200 0 0 {name=l9 lab=vref}
 C {lab_pin.sym} 460 170 0 1 {name=l10 lab=xb}
 C {lab_pin.sym} 460 230 0 1 {name=l11 lab=tail}
@@ -51,13 +51,13 @@ C {lab_pin.sym} 1340 170 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 1340 230 0 1 {name=l27 lab=ob}
 C {lab_pin.sym} 1340 200 0 1 {name=l28 lab=vdd}
 T {reset to vdd while clk is low} -60 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M8 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M8 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l29 lab=clk}
 C {lab_pin.sym} 20 370 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 20 430 0 1 {name=l31 lab=oa}
 C {lab_pin.sym} 20 400 0 1 {name=l32 lab=vdd}
-T {w: full reset in half a period} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 400 0 0 {name=M9 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {w: full reset of the drawn oa, ob in half a period} -60 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 400 0 0 {name=M9 W=2.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 400 0 0 {name=l33 lab=clk}
 C {lab_pin.sym} 240 370 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 240 430 0 1 {name=l35 lab=ob}
