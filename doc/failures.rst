@@ -627,6 +627,34 @@ Sampler resolution after extraction
    rx_supply_current  ss_125C_1v71  1081.9 uA         1082.0 uA
    =================  ============  ================  ================
 
+Sampler sized against its drawn wiring
+   The drawn sampler of commit b35b109 resolved in 326.6 ps at ss_125C_1v71. Each attempt below scaled device widths in its extracted netlist, with their drain and source areas, kept the drawn wiring, and ran the sampler bench's deck in ngspice at ss_125C_1v71 without mismatch. The nmos cross pair 1.6 times as wide left the steps unresolved within the strobe's high phase with 28 mV of hysteresis, and so did the pmos and nmos cross pairs both 1.6 times as wide. The pmos cross pair 1.5 times as wide gave 344.9 ps, the output drivers twice as wide 345.5 ps, and the drivers with the inverters before them twice as wide left the steps unresolved. The oa and ob reset switches twice as wide gave 317.2 ps and moved the hysteresis from 12.1 to -3.9 mV. The tail 1.5 times as wide gave 321.7 ps, the input pair 1.5 times as wide 310.8 ps, both 291.8 ps and both twice as wide 295.5 ps. With the tail and the input pair 1.5 times as wide, reset switches 1.5, 1.67 and 2 times as wide gave 275.5, 274.7 and 275.0 ps, and doubling the xa and xb reset switches as well gave 283.3 ps. The wiring that larger devices add was allowed for by 20 % more capacitance on xa and xb, 30 % on tail and 10 % on oa and ob, which took 274.7 ps to 284.1 ps.
+
+   A drawing with a 24 um tail, an 18 um input pair and 2.5 um reset switches on oa and ob resolved in 275.8 ps (signoff run signoff/sampler.toml). Its offset at ff_n40C_1v89 rose from 8.2 to 16.2 mV without mismatch, and the mean plus three sigma of 30 samples to 31.7 mV, so that some samples no longer resolved a 25 mV step there. The larger input pair's kickback had outgrown the feedthrough capacitors: scaled in the netlist, capacitors of 0.5, 1.4, 1.5 and 2 times the area gave 32.2, 0.2, -3.8 and -17.8 mV at ff_n40C_1v89. Drawn 3.55 um square, they brought the offset to -1.8 mV at ff and 8.2 mV at ss, with 274.8 ps at ss. But the strobe then carried the larger tail gate and capacitors, and in the dqs_delay bench at ss_125C_1v71 the last fall of st at code 31 came after the transient's end at 170 ns, so that the bench gave no figure. The extracted sampler before sizing leaves that edge 11 ps before the end (169.989 ns). Keeping the 16 um tail with the 3.55 um capacitors (284.6 ps, offset 24.1 mV at three sigma at ss) lost the same edge. A 2.0 um reset instead of 2.5 um gave 279.6 ps and 6.2 mV at ss on the netlist of the 24 um drawing, which was not kept.
+
+   The sampler is now drawn with an 18 um input pair (two 9 um halves a side, with 9 um dummies) and 2.5 um reset switches on oa and ob, with the tail and the feedthrough capacitors as before. It passes DRC, LVS and the contact fault, covers 1000.9 square um against 939.7, carries 109.1 fF of wiring against 103.7 fF, and resolves in 287.6 ps at ss_125C_1v71 (signoff run signoff/sampler.toml on commit bbc4456). In the dqs_delay bench at ss_125C_1v71 its last strobe fall lies at 169.989 ns as before, and the code 0 delays move by 1 ps. The table compares both drawings, extracted, by signoff sim signoff/ginzq.toml BENCH --corner CORNER on commits b35b109 and bbc4456, with 30 mismatch samples for the sampler rows and none for rx. The offset is given from the mean less three sigma to the mean plus three sigma. At ff_n40C_1v89 one of the 30 samples takes 322 ps to resolve a 25 mV step, because its offset lies near 25 mV. The dqs_delay bench was run at ss_125C_1v71 only on these two commits. The earlier drawing with the 24 um tail gave 16.94 and 10.16 ps for dqs_rise_fall_code0 at tt_025C_1v80 and ff_n40C_1v89, against 12.53 and 13.39 ps on the schematic.
+
+   ====================  ============  ================  ========================
+   Row                   Corner        Drawn, b35b109    Drawn and sized, bbc4456
+   ====================  ============  ================  ========================
+   sampler_resolve       tt_025C_1v80  236.2 ps          211.4 ps
+   sampler_resolve       ss_125C_1v71  326.6 ps, missed  287.6 ps
+   sampler_resolve       ff_n40C_1v89  172.0 ps          155.2 ps
+   sampler_offset        tt_025C_1v80  -5.6 to 22.6 mV   3.7 to 26.8 mV
+   sampler_offset        ss_125C_1v71  0.2 to 25.1 mV    5.9 to 28.7 mV
+   sampler_offset        ff_n40C_1v89  -13.1 to 23.7 mV  5.6 to 28.7 mV
+   capture_errors        ss_125C_1v71  0 bits            0 bits
+   capture_ck4_low       ss_125C_1v71  2401.8 ps         2401.8 ps
+   capture_ck4_high      ss_125C_1v71  2436.9 ps         2437.1 ps
+   capture_skew          ss_125C_1v71  5.1 ps            5.2 ps
+   rx_overdrive          ss_125C_1v71  0 errors          0 errors
+   rx_supply_current     ss_125C_1v71  1082.0 uA         1081.8 uA
+   dqs_rise_fall_code0   ss_125C_1v71  12.53 ps          12.33 ps
+   dqs_rise_fall_code31  ss_125C_1v71  6.73 ps           6.94 ps
+   dqs_range             ss_125C_1v71  966.6 ps          966.6 ps
+   dqs_max_step          ss_125C_1v71  38.64 ps          38.47 ps
+   ====================  ============  ================  ========================
+
 Logic
 -----
 
