@@ -21,12 +21,14 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(CURDIR)/build/xschem' $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# magic goes on after a script error, so the output is checked
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && rm -f $*.gds $*.mag && magic -dnull -noconsole \
-	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../$< > $*.log 2>&1 < /dev/null
+	@rm -f $@ build/layout/$*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/$< $(CURDIR)/$@ > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # the drawn wires replace the schematic's estimated wire capacitors, so lvs reads the
@@ -50,7 +52,7 @@ lane: setup all
 zcal: all
 	signoff sim $(CONFIG) zcal --corner $(CORNER)
 
-DRAWN_CONFIGS := signoff/stbuf.toml
+DRAWN_CONFIGS := signoff/sampler.toml signoff/stbuf.toml
 
 test: setup all layout
 	$(PYTHON) -m pytest -q tests

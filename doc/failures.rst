@@ -591,6 +591,70 @@ Rows without the corner's vdd
 Kit resistor overflow in gmin stepping
    In one rx mismatch sample at typical, dynamic gmin stepping overflowed the body expression of a kit poly resistor in zq_ref. ngspice reported an error and then converged by true gmin stepping, but the error voids the run, so rx_offset has no figure. Source stepping alone (gminsteps=0) failed in 6 of 7 operating points and gave wrong figures, a raised iteration limit left the fast corner without an offset, true gmin stepping alone fell back to source stepping, and nodesets on zq_ref's outputs or KLU did not help. A starting guess on zq_ref's mirror sources cleared the typical nominal run only, and dly and dq_rx alone also need gmin stepping at ff_n40C_1v89. None of these was built. With the resistor-loaded dq_rx every sample reached its operating point (90 of 90, 12 at ff by source stepping), but that receiver was taken out, and the row is listed as open.
 
+Drawn blocks
+------------
+
+Sampler feedthrough strap across the bottom-plate contact
+   In the first drawing the met4 strap from clk to each feedthrough capacitor's top plate ran on across the plate into the generator's bottom-plate contact, so extraction found in, vref and clk shorted. The strap now ends inside the top plate.
+
+Sampler rail risers on the clock risers
+   When the pmos row was narrowed, the vss and vdd risers at the left edge moved onto the met3 riser of clk, and LVS found vdd, vss and clk on one net. The rail risers stand 2 um outside the widest row.
+
+Estimated wire loads in the drawn sampler's schematic
+   LVS of the drawn sampler stops at the schematic's four estimated wire capacitors (C1 to C4, 1 fF on each of oa, ob, q and qb), because they are ideal elements, and the contact fault then has nothing to catch. They stay in the schematic until the drawn sampler replaces it in the models configuration. On a copy of commit 10db094 with them taken out of the schematic, signoff run signoff/sampler.toml passed DRC in both decks, matched 25 devices and 7 ports, and caught the contact fault by LVS.
+
+Sampler resolution after extraction
+   The schematic resolves the 25 mV steps in 220.7 ps at ss_125C_1v71, with 2.2 mV of offset and 2.1 mV of hysteresis (signoff sim signoff/ginzq.toml sampler --corner ss_125C_1v71 --samples 0 on commit fe2aa76). The drawn sampler, extracted with capacitance only, needs 326.6 ps, with 14.2 mV of offset on the rising ramp, 2.2 mV on the falling one and 12.1 mV of hysteresis (signoff run signoff/sampler.toml and signoff sim signoff/sampler.toml sampler --corner ss_125C_1v71 on commit 10db094), against 300 ps. The drawing carries 104 fF of wiring, 17 fF of it on each of oa and ob, 10 to 11 fF on xa and xb, 8 fF on q and qb and 2.2 fF on sa and sb, where the schematic's sizes were set with 1 fF. On the extracted deck of commit 80513c7 (328.4 ps) run by ngspice with some wiring capacitors deleted, oa and ob alone give 257.5 ps, q and qb 297.1 ps, xa and xb 309.6 ps, and oa and ob at 80 % of their wiring 310.1 ps, so the row needs about a third less wire on oa and ob and less on q and qb. The hysteresis also comes from oa and ob (0.1 mV without their wiring): 60 ps before a strobe rise, the output that fell in the previous decision still sits 69 mV below its twin, so the reset no longer restores them within the strobe's low phase.
+
+   Each attempt below was measured on the extracted layout with the same bench and corner. The first drawing (one guard ring a device, lanes of one net each with the a and b twins side by side, the pmos pair split between dummies) did not resolve the steps within the strobe's high phase and showed 36.2 mV of offset and 52.1 mV of hysteresis (commit 74c4336). A rail between every pair of twins, 0.3 um lanes and the pmos pair whole gave 444.5 ps. The nmos cross pair upside down, so that its drains and the pmos row's share one channel, with the latch in mirrored columns whose drains join straight across, gave 408.2 ps (neither committed). Guard rings contacted away from the axis, with the mirrored twins' sources on the ring side, gave 398.4 ps (commit 9b51db1), and lanes at 0.6 or 1.0 um pitch instead of 0.7 gave 398.8 and 404.9 ps there. Devices without guard rings at 0.35 um gaps with taps at the row ends gave 361.1 ps (commit 6ad24b1). Swapping oa and ob between the two gate channels so that their gate wires are equal in sum gave 350.4 ps (commit b41e13c). Standing the latch drivers' nmos upright, so that sa and sb reach their gates inside the drain channel, gave 341.7 ps (commit 39793d0, which also takes clk to the caps' top plates by met4 straps), and the input pair upside down, so that xa and xb leave it beside the cross pair, 336.1 ps (commit c45a57c). Gaps of 0.27 um and channel clearances of 0.4 and 0.7 um gave 330.9 ps (commit aab71a9), lanes at 0.6 um with the latch 1.1 um from the strongarm 328.4 ps (commit 466fa84), and q and qb on the outer lanes of the gate channels 326.6 ps (commit 10db094). Two other arrangements of the input pair's strips brought the offset to 8.2 and 10.2 mV but cost 7 ps, so they were not kept. The row is open. It needs either sizes set against the drawn loads, chiefly stronger reset and regeneration on oa and ob and a stronger output stage, or a drawing with shared diffusion and multi-finger devices, which the kit's generator does not give with the gate contact on one end only.
+
+   With the wire loads out of the schematic and the drawn sampler in the models configuration (commit b35b109), every bench that holds the sampler simulates its extraction. The table gives the figures of signoff sim signoff/ginzq.toml BENCH --corner CORNER on that commit beside the schematic's of commit fe2aa76. The sampler rows ran with their 30 mismatch samples, and the offset is given from the mean less three sigma to the mean plus three sigma. The rx bench ran with no samples.
+
+   =================  ============  ================  ================
+   Row                Corner        Schematic         Extracted
+   =================  ============  ================  ================
+   sampler_resolve    tt_025C_1v80  not recorded      236.2 ps
+   sampler_resolve    ss_125C_1v71  220.7 ps          326.6 ps, missed
+   sampler_resolve    ff_n40C_1v89  not recorded      172.0 ps
+   sampler_offset     tt_025C_1v80  -14.1 to 11.7 mV  -5.6 to 22.6 mV
+   sampler_offset     ss_125C_1v71  -9.3 to 13.6 mV   0.2 to 25.1 mV
+   sampler_offset     ff_n40C_1v89  -22.9 to 10.9 mV  -13.1 to 23.7 mV
+   capture_errors     ss_125C_1v71  0 bits            0 bits
+   capture_ck4_low    ss_125C_1v71  2400.7 ps         2401.8 ps
+   capture_ck4_high   ss_125C_1v71  2437.1 ps         2436.9 ps
+   capture_skew       ss_125C_1v71  5.0 ps            5.1 ps
+   rx_overdrive       ss_125C_1v71  0 errors          0 errors
+   rx_supply_current  ss_125C_1v71  1081.9 uA         1082.0 uA
+   =================  ============  ================  ================
+
+Sampler sized against its drawn wiring
+   The drawn sampler of commit b35b109 resolved in 326.6 ps at ss_125C_1v71. Each attempt below scaled device widths in its extracted netlist, with their drain and source areas, kept the drawn wiring, and ran the sampler bench's deck in ngspice at ss_125C_1v71 without mismatch. The nmos cross pair 1.6 times as wide left the steps unresolved within the strobe's high phase with 28 mV of hysteresis, and so did the pmos and nmos cross pairs both 1.6 times as wide. The pmos cross pair 1.5 times as wide gave 344.9 ps, the output drivers twice as wide 345.5 ps, and the drivers with the inverters before them twice as wide left the steps unresolved. The oa and ob reset switches twice as wide gave 317.2 ps and moved the hysteresis from 12.1 to -3.9 mV. The tail 1.5 times as wide gave 321.7 ps, the input pair 1.5 times as wide 310.8 ps, both 291.8 ps and both twice as wide 295.5 ps. With the tail and the input pair 1.5 times as wide, reset switches 1.5, 1.67 and 2 times as wide gave 275.5, 274.7 and 275.0 ps, and doubling the xa and xb reset switches as well gave 283.3 ps. The wiring that larger devices add was allowed for by 20 % more capacitance on xa and xb, 30 % on tail and 10 % on oa and ob, which took 274.7 ps to 284.1 ps.
+
+   A drawing with a 24 um tail, an 18 um input pair and 2.5 um reset switches on oa and ob resolved in 275.8 ps (signoff run signoff/sampler.toml). Its offset at ff_n40C_1v89 rose from 8.2 to 16.2 mV without mismatch, and the mean plus three sigma of 30 samples to 31.7 mV, so that some samples no longer resolved a 25 mV step there. The larger input pair's kickback had outgrown the feedthrough capacitors: scaled in the netlist, capacitors of 0.5, 1.4, 1.5 and 2 times the area gave 32.2, 0.2, -3.8 and -17.8 mV at ff_n40C_1v89. Drawn 3.55 um square, they brought the offset to -1.8 mV at ff and 8.2 mV at ss, with 274.8 ps at ss. But the strobe then carried the larger tail gate and capacitors, and in the dqs_delay bench at ss_125C_1v71 the last fall of st at code 31 came after the transient's end at 170 ns, so that the bench gave no figure. The extracted sampler before sizing leaves that edge 11 ps before the end (169.989 ns). Keeping the 16 um tail with the 3.55 um capacitors (284.6 ps, offset 24.1 mV at three sigma at ss) lost the same edge. A 2.0 um reset instead of 2.5 um gave 279.6 ps and 6.2 mV at ss on the netlist of the 24 um drawing, which was not kept.
+
+   The sampler is now drawn with an 18 um input pair (two 9 um halves a side, with 9 um dummies) and 2.5 um reset switches on oa and ob, with the tail and the feedthrough capacitors as before. It passes DRC, LVS and the contact fault, covers 1000.9 square um against 939.7, carries 109.1 fF of wiring against 103.7 fF, and resolves in 287.6 ps at ss_125C_1v71 (signoff run signoff/sampler.toml on commit bbc4456). In the dqs_delay bench at ss_125C_1v71 its last strobe fall lies at 169.989 ns as before, and the code 0 delays move by 1 ps. The table compares both drawings, extracted, by signoff sim signoff/ginzq.toml BENCH --corner CORNER on commits b35b109 and bbc4456, with 30 mismatch samples for the sampler rows and none for rx. The offset is given from the mean less three sigma to the mean plus three sigma. At ff_n40C_1v89 one of the 30 samples takes 322 ps to resolve a 25 mV step, because its offset lies near 25 mV. The dqs_delay bench was run at ss_125C_1v71 only on these two commits. The earlier drawing with the 24 um tail gave 16.94 and 10.16 ps for dqs_rise_fall_code0 at tt_025C_1v80 and ff_n40C_1v89, against 12.53 and 13.39 ps on the schematic.
+
+   ====================  ============  ================  ========================
+   Row                   Corner        Drawn, b35b109    Drawn and sized, bbc4456
+   ====================  ============  ================  ========================
+   sampler_resolve       tt_025C_1v80  236.2 ps          211.4 ps
+   sampler_resolve       ss_125C_1v71  326.6 ps, missed  287.6 ps
+   sampler_resolve       ff_n40C_1v89  172.0 ps          155.2 ps
+   sampler_offset        tt_025C_1v80  -5.6 to 22.6 mV   3.7 to 26.8 mV
+   sampler_offset        ss_125C_1v71  0.2 to 25.1 mV    5.9 to 28.7 mV
+   sampler_offset        ff_n40C_1v89  -13.1 to 23.7 mV  5.6 to 28.7 mV
+   capture_errors        ss_125C_1v71  0 bits            0 bits
+   capture_ck4_low       ss_125C_1v71  2401.8 ps         2401.8 ps
+   capture_ck4_high      ss_125C_1v71  2436.9 ps         2437.1 ps
+   capture_skew          ss_125C_1v71  5.1 ps            5.2 ps
+   rx_overdrive          ss_125C_1v71  0 errors          0 errors
+   rx_supply_current     ss_125C_1v71  1082.0 uA         1081.8 uA
+   dqs_rise_fall_code0   ss_125C_1v71  12.53 ps          12.33 ps
+   dqs_rise_fall_code31  ss_125C_1v71  6.73 ps           6.94 ps
+   dqs_range             ss_125C_1v71  966.6 ps          966.6 ps
+   dqs_max_step          ss_125C_1v71  38.64 ps          38.47 ps
+   ====================  ============  ================  ========================
+
 Logic
 -----
 
