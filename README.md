@@ -18,16 +18,16 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. No layout is drawn yet. The table was made by one whole run of `.ci/run` (`make test`, then `signoff run -j 8 signoff/ginzq.toml`) on a fresh clone of commit d8b8aaf with an empty HOME. In that run the model and lane benches at tt_025C_1v80 were killed for lack of memory, because four crossed-corner dqs_delay decks of 1.8 GB each ran beside it, so the run ended with SIGNOFF ERROR. Those two benches were then run alone on the same clone (`signoff sim signoff/ginzq.toml lane --corner tt_025C_1v80` and the same for model), and their figures fill the tt column of the lane and model rows. The lane and model figures at ss and ff are taken from the benches' own output in that run, and every other figure from its values.csv. The whole run took 40 min 15 s of wall time and 2 h 52 min of CPU. Of the six faults, five were caught (replica_resistor through zpu_34, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures), and drv_pullup_length could not be judged, because its row, write_eye_height_model, had no unpatched figure at tt in that run. On patched copies outside CI it gives 228.4, 191.2 and 129.2 mV at ss, tt and ff against 350 mV (model bench, commit 22fd712 with the patch applied). Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. The read sampler is drawn, and every bench that holds it (lane, sampler, rx, capture, dqs_delay and the model's read decks) simulates its layout as extracted in the same run, capacitance only; the strobe buffer is drawn as well, but the models configuration still simulates its schematic (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml) on a fresh clone of commit d90819e with an empty HOME, and every figure is from its values.csv. The run took 38 min 51 s of wall time and ended green: signoff/ginzq.toml and signoff/stbuf.toml with SIGNOFF OPEN (every miss listed in signoff/pending) and signoff/sampler.toml with SIGNOFF PASS. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| prbs_tt_write_errors | <= 0 bits | schematic | 0 |  |  |
-| prbs_tt_read_errors | <= 0 bits | schematic | 0 |  |  |
-| prbs_write_errors | <= 0 bits | schematic | 0 | 0 | 0 |
-| prbs_read_errors | <= 0 bits | schematic | 0 | 0 | 0 |
-| prbs_write_bits | >= 127 bits | schematic | 127 | 127 | 127 |
-| prbs_read_bits | >= 127 bits | schematic | 127 | 127 | 127 |
+| prbs_tt_write_errors | <= 0 bits | schematic, extracted sampler | 0 |  |  |
+| prbs_tt_read_errors | <= 0 bits | schematic, extracted sampler | 0 |  |  |
+| prbs_write_errors | <= 0 bits | schematic, extracted sampler | 0 | 0 | 0 |
+| prbs_read_errors | <= 0 bits | schematic, extracted sampler | 0 | 0 | 0 |
+| prbs_write_bits | >= 127 bits | schematic, extracted sampler | 127 | 127 | 127 |
+| prbs_read_bits | >= 127 bits | schematic, extracted sampler | 127 | 127 | 127 |
 | zpu_34 | >= 30.6 and <= 37.4 ohm | schematic | 34.31 | 34.49 | 34.44 |
 | zpd_34 | >= 30.6 and <= 37.4 ohm | schematic | 33.62 | 33.72 | 33.36 |
 | zpu_48 | >= 43.2 and <= 52.8 ohm | schematic | 48.75 | 48.55 | 49.23 |
@@ -36,19 +36,19 @@ The figures come from the schematic (transistors with junction areas and estimat
 | zpd_34_mismatch | >= 30.6 and <= 37.4 ohm | schematic | 32.88 to 34.4 (10 samples) |  |  |
 | zpu_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.49 to 49.89 (10 samples) |  |  |
 | zpd_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.5 to 48.91 (10 samples) |  |  |
-| write_eye_height | >= 350 mV | schematic |  | 385.3 |  |
-| write_eye_width | >= 0.55 UI | schematic |  | 0.718 |  |
-| sampler_resolve | <= 300 ps | schematic |  | 220.7 |  |
-| sampler_offset | >= -40 and <= 40 mV | schematic | -14.09 to 11.69 (mean +-3 sigma, 30 samples) | -9.335 to 13.65 (mean +-3 sigma, 30 samples) | -22.94 to 10.89 (mean +-3 sigma, 30 samples) |
-| dqs_max_step | <= 50 ps | schematic | 31.91 | 39.43 | 28.96 |
-| dqs_monotonic | >= 0 ps | schematic | 18.71 | 18.06 | 12.79 |
-| dqs_range | >= 560 ps | schematic | 760.6 | 967.3 | 612.4 |
-| write_energy | <= 45 pJ/bit | schematic | 13.43 |  |  |
+| write_eye_height | >= 350 mV | schematic, extracted sampler |  | 385.3 |  |
+| write_eye_width | >= 0.55 UI | schematic, extracted sampler |  | 0.718 |  |
+| sampler_resolve | <= 300 ps | schematic, extracted sampler |  | 287.6 |  |
+| sampler_offset | >= -40 and <= 40 mV | schematic, extracted sampler | 3.749 to 26.84 (mean +-3 sigma, 30 samples) | 5.857 to 28.73 (mean +-3 sigma, 30 samples) | 5.623 to 28.72 (mean +-3 sigma, 30 samples) |
+| dqs_max_step | <= 50 ps | schematic, extracted sampler | 31.27 | 38.47 | 25.04 |
+| dqs_monotonic | >= 0 ps | schematic, extracted sampler | 18.56 | 17.67 | 13.69 |
+| dqs_range | >= 560 ps | schematic, extracted sampler | 759.5 | 966.6 | 611 |
+| write_energy | <= 45 pJ/bit | schematic, extracted sampler | 13.43 |  |  |
 | write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | 440 |
 | write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | 0.712 |
 | wake | <= 64 word clocks | model | not built | not built | not built |
-| write_eye_agreement | <= 20 % | model against schematic | 2.1 | 2.5 | 1.8 |
-| read_eye_agreement | <= 20 % | model against schematic | 6.5 | 6.8 | 6.3 |
+| write_eye_agreement | <= 20 % | model against schematic, extracted sampler | 2.1 | 2.5 | 1.8 |
+| read_eye_agreement | <= 20 % | model against schematic, extracted sampler | 6.6 | 6.8 | 6.5 |
 | eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | 0.587 |
 | logic_failures | <= 0 checks | Icarus | 0 |  |  |
 | logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
@@ -67,31 +67,42 @@ The figures come from the schematic (transistors with junction areas and estimat
 | ser8_duty_error | <= 20 ps | schematic | 3.006 | 8.186 | 2.526 |
 | ser8_pattern_errors | <= 0 edges | schematic | 0 | 0 | 0 |
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
-| read_window | >= 0.25 UI | model | 0.438 | 0.507 | 0.451 |
-| read_window_stretch | >= 0.4 UI (stretch) | model | 0.438 | 0.507 | 0.451 |
-| plant_drift | <= 25 ps | model | 0 | 0 | 0 |
-| capture_errors | <= 0 bits | schematic | 0 | 0 | 0 |
-| capture_ck4_low | >= 564 ps | schematic | 2297 | 2407 | 2225 |
-| capture_ck4_high | >= 564 ps | schematic | 2480 | 2437 | 2489 |
-| capture_skew | <= 10 ps | schematic | 3.3 | 5 | 3.4 |
-| dqs_pulse_width | >= -10 and <= 10 % | schematic | -0.7747 | 0.3307 | -1.083 |
-| dqs_rise_fall_code0 | <= 20 ps | schematic | 6.702 | 6.695 | 5.887 |
-| dqs_rise_fall_code31 | <= 20 ps | schematic | 3.581 | 12.26 | 1.387 |
-| dqs_short_pulse | >= 90 % | schematic | 0 | 0 | 87.29 |
+| read_window | >= 0.25 UI | model | 0.478 | 0.507 | 0.451 |
+| read_window_stretch | >= 0.4 UI (stretch) | model | 0.478 | 0.507 | 0.451 |
+| plant_drift | <= 25 ps | model | 14.1 | 18 | 16.1 |
+| capture_errors | <= 0 bits | schematic, extracted sampler | 0 | 0 | 0 |
+| capture_ck4_low | >= 564 ps | schematic, extracted sampler | 2289 | 2402 | 2220 |
+| capture_ck4_high | >= 564 ps | schematic, extracted sampler | 2480 | 2437 | 2489 |
+| capture_skew | <= 10 ps | schematic, extracted sampler | 3.6 | 5.2 | 3.5 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler | 0.001517 | 1.055 | -0.805 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler | 12.93 | 12.33 | 9.209 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler | 8.535 | 6.937 | 1.684 |
+| dqs_short_pulse | >= 90 % | schematic, extracted sampler | 0 | 0 | 63.06 |
 | zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
-| rx_offset | >= -40 and <= 40 mV | schematic | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.13 to 18.06 (mean +-3 sigma, 30 samples) | -13.6 to 18 (mean +-3 sigma, 30 samples) |
-| rx_overdrive | <= 0 errors | schematic |  | 0 |  |
-| rx_supply_current | <= 1500 uA | schematic | 1216 | 1082 | 1322 |
+| rx_offset | >= -40 and <= 40 mV | schematic, extracted sampler | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.21 to 18.01 (mean +-3 sigma, 30 samples) | -13.21 to 17.74 (mean +-3 sigma, 30 samples) |
+| rx_overdrive | <= 0 errors | schematic, extracted sampler |  | 0 |  |
+| rx_supply_current | <= 1500 uA | schematic, extracted sampler | 1216 | 1082 | 1322 |
 
-The lane's read figures at ss and ff in this table came from read decks that started with VREF near 0.28 V instead of VDDQ/2, because their operating point fell back to ngspice's short transient (R5-12 in doc/design_review.rst). The read decks now take the board's VREF as a source. With them the lane at ff_n40C_1v89 reads 0 errors in 127 bits with every lane row met (whole run on commit aae75e8), and in that run the lane's read decks at tt and ss were still running after 36 CPU minutes each (lane_read_runtime in signoff/pending). dqs_short_pulse is open: the row takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31. Both are lost at code 31 at tt and ss, and at code 5 the low pulse keeps 85.5 % at ss (signoff/pending, doc/failures.rst). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.44 to 0.51 UI.
+The lane reads 0 errors in 127 bits at every locked corner with the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). dqs_short_pulse is open: the row takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31, and both are lost at code 31 at tt and ss (signoff/pending, doc/failures.rst). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.45 to 0.51 UI. The plant drift, 14.1 to 18.0 ps against 25, grew from 0.6 to 10 ps in the run on commit fe2aa76, because the plant file was made on the schematic sampler and the earlier stbuf; `make plant` remakes it.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 11, 8 and 14 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. The lane's read decks cost 3.6 to 3.9, 2.8 and 4.5 to 4.6 CPU seconds a simulated nanosecond at tt, ss and ff and its write decks 0.7 to 1.3, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 206, 192 and 554 CPU seconds inside the lane. At ff_n40C_1v89 the read decks' stepped operating point falls back to ngspice's transient, so the model bench runs that deck again settled from zero (doc/failures.rst). No per-bench CPU table was taken in this run.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 11, 8 and 14 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. The lane's read decks cost 3.3, 2.9 and 5.0 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.7 to 1.3, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 217, 186 and 344 CPU seconds inside the lane.
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title) and doc/plots/channel_loss.png.
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks from build/layout, by benches/plot_layout.py).
+
+## Drawn blocks
+
+The read sampler and the strobe buffer are drawn by Magic scripts (layout/) that place the kit's device generators with explicit coordinates. The sampler's StrongARM is mirrored about its centre line, with the input pair and the cross-coupled pair split a b b a between dummies. stbuf's st and stb paths are mirror images, with the gate and enable latches on the centre line. Each block has an analog configuration with the locked row of its drawn layout.
+
+| Block | Configuration | DRC (KLayout and Magic) | LVS | Area | Wiring | Row on the extracted layout | Schematic |
+|---|---|---|---|---|---|---|---|
+| sampler | signoff/sampler.toml | 0 errors | match | 1000.9 um2 | 109.1 fF | sampler_resolve_drawn 287.6 ps at ss, met (at most 300) | 220.7 ps |
+| stbuf | signoff/stbuf.toml | 0 errors | match | 4694.5 um2 | 529.2 fF | stbuf_skew 8.7, 90.5 and 12.1 ps at tt, ss and ff (at most 10), missed at ss and ff | 3.4 to 4.9 ps, with the earlier sampler as load |
+
+The drawn sampler first resolved in 326.6 ps at ss, because its wiring put 17 fF on each of its regeneration nodes, where the schematic had assumed 1 fF. It was resized against the drawing (input pair 12 to 18 um, reset switches 1.5 to 2.5 um) and resolves in 287.6 ps. Against the schematic sampler of the run on commit fe2aa76, the extracted one moved the sampler offset from -22.9 to 13.7 mV to 3.7 to 28.7 mV (mean +-3 sigma over the three corners) and dqs_rise_fall_code0 from 12.5, 10.9 and 13.4 ps to 12.9, 12.3 and 9.2 ps at tt, ss and ff. The lane's read eye went from 347.3 and 389.5 mV to 347.4 and 391.7 mV at ss and ff (`signoff sim signoff/ginzq.toml lane` on commit fe2aa76). capture's clock margins moved by 2 ps at most, its skew by 0.2 ps and rx_offset by 0.4 mV. stbuf's skew on the drawing is open (signoff/pending): at ss its enable latch, set by the first st rise through a stacked NMOS, is slowed by the drawn wire, so the first stb rise after power-up comes about 90 ps late while the steady edges agree within 2 ps. The extracted stbuf is 150 to 190 ps slower from the strobe input than its schematic, so the models configuration keeps its schematic until the plant file is remade on it (stbuf_layout in signoff/pending). The steps that failed on the way are in doc/failures.rst (Drawn blocks).
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic except the model row. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b. The circuits of these blocks have not changed since, and the zq_ref and rx benches have only gained starting guesses for their operating points, with which their figures at these corners were unchanged (commit 5875518). stbuf's strobe drivers and the delay bench changed after that run, so capture and dqs_delay were run again at all four corners on commit 28ee97d with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`. The model bench was run the same way, and it ends with an error at these corners because the plant file holds only the locked corners, after printing every other figure. Rows with samples give the mean +-3 sigma bound that the row judges.
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic except the model row. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b. The circuits of these blocks have not changed since, and the zq_ref and rx benches have only gained starting guesses for their operating points, with which their figures at these corners were unchanged (commit 5875518). stbuf's strobe drivers and the delay bench changed after that run, so capture and dqs_delay were run again at all four corners on commit 28ee97d with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`. The model bench was run the same way, and it ends with an error at these corners because the plant file holds only the locked corners, after printing every other figure. Rows with samples give the mean +-3 sigma bound that the row judges. All these runs simulated the sampler's schematic, before it was drawn and resized, and they were not repeated with its extracted layout.
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
@@ -117,7 +128,7 @@ Set up and run the lane at the typical corner (model characterisation, training 
 
     make lane
 
-Set up and pass the tests (unit tests, then `signoff run` on signoff/ginzq.toml):
+Set up and pass the tests (unit tests, the drawn blocks' layouts, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml):
 
     make test
 
@@ -132,12 +143,14 @@ Other targets:
 | `make logic-synth` | a quick Yosys synthesis of the byte on sky130_fd_sc_hd (no placement) |
 | `make eye` | the write eye plot from the last slow-corner lane run |
 | `make crossed` | each block's shortest bench at the crossed corners of crossed/ginzq.toml, outside CI |
+| `make layout` | the drawn sampler and strobe buffer from their Magic scripts, into build/layout |
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf blocks, one schematic each, netlisted into build/xschem by `make netlist` |
+| layout/ | the drawn blocks, one Magic script each, which places the kit's device generators and wires them |
 | spice/ | hand-written parents (ser8, dq_tx, dq_rx_path, term_pad, dqs_path, the calibration loop), the channel netlists made by model/channel.py, and the DRAM end |
 | benches/ | ngspice testbenches, the lane, model, calibration and logic benches, and the bench measurements |
 | model/ | the channel, the driver, the link, the statistical eye, the calibration, the look-up table and the plant that the logic bench drives |
