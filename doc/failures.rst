@@ -601,7 +601,7 @@ Sampler rail risers on the clock risers
    When the pmos row was narrowed, the vss and vdd risers at the left edge moved onto the met3 riser of clk, and LVS found vdd, vss and clk on one net. The rail risers stand 2 um outside the widest row.
 
 Estimated wire loads in the drawn sampler's schematic
-   LVS of the drawn sampler stops at the schematic's four estimated wire capacitors (C1 to C4, 1 fF on each of oa, ob, q and qb), because they are ideal elements, and the contact fault then has nothing to catch. They stay in the schematic until the drawn sampler replaces it in the models configuration. On a copy of commit 10db094 with them taken out of the schematic, signoff run signoff/sampler.toml passed DRC in both decks, matched 25 devices and 7 ports, and caught the contact fault by LVS.
+   LVS of the drawn sampler stops at the schematic's four estimated wire capacitors (C1 to C4, 1 fF on each of oa, ob, q and qb), because they are ideal elements, and the contact fault then has nothing to catch. They were taken out of the schematic when the models configuration took the drawn sampler, whose extraction carries the real wiring. On a copy of commit 10db094 with them taken out of the schematic, signoff run signoff/sampler.toml passed DRC in both decks, matched 25 devices and 7 ports, and caught the contact fault by LVS.
 
 Sampler resolution after extraction
    The schematic resolves the 25 mV steps in 220.7 ps at ss_125C_1v71, with 2.2 mV of offset and 2.1 mV of hysteresis (signoff sim signoff/ginzq.toml sampler --corner ss_125C_1v71 --samples 0 on commit fe2aa76). The drawn sampler, extracted with capacitance only, needs 326.6 ps, with 14.2 mV of offset on the rising ramp, 2.2 mV on the falling one and 12.1 mV of hysteresis (signoff run signoff/sampler.toml and signoff sim signoff/sampler.toml sampler --corner ss_125C_1v71 on commit 10db094), against 300 ps. The drawing carries 104 fF of wiring, 17 fF of it on each of oa and ob, 10 to 11 fF on xa and xb, 8 fF on q and qb and 2.2 fF on sa and sb, where the schematic's sizes were set with 1 fF. On the extracted deck of commit 80513c7 (328.4 ps) run by ngspice with some wiring capacitors deleted, oa and ob alone give 257.5 ps, q and qb 297.1 ps, xa and xb 309.6 ps, and oa and ob at 80 % of their wiring 310.1 ps, so the row needs about a third less wire on oa and ob and less on q and qb. The hysteresis also comes from oa and ob (0.1 mV without their wiring): 60 ps before a strobe rise, the output that fell in the previous decision still sits 69 mV below its twin, so the reset no longer restores them within the strobe's low phase.
@@ -655,31 +655,6 @@ Sampler sized against its drawn wiring
    dqs_max_step          ss_125C_1v71  38.64 ps          38.47 ps
    ====================  ============  ================  ========================
 
-Logic
------
-
-Calibration codes loaded inside a burst
-   pu_sel and pd_sel took a new drive or ODT code on the clk_ser edge after cal_load, wherever the traffic stood, and read windows cover 12 of every 16 clk_ser cycles. A recalibration in traffic to counts one above the trained ones (75/77 to 76/78 on the typical plant, drive codes 84/86 to 85/87, ODT codes 24/24 to 24/25), with its load put on each of the eight word clocks of the traffic period in turn, moved the codes inside a window at 4 of the 8 loads, on the third or fifth word of a read window and on the second word of a write. The four codes now pass to the driver's select registers only in a clk_ser cycle that carries neither a write nor a read window, so the codes change while the driver is off.
-
-Swapped read lanes passed
-   With the read paths of bit lanes 0 and 1 swapped, the logic bench counted no failure, because each lane's PRBS7 checker seeds itself from the bits it receives and accepts any lane's sequence. The bench now keeps a scoreboard of the words written on each lane while the byte is trained and compares every word read on that lane with them. With the swap, lanes 0 and 1 read every word wrong in each case that reaches traffic (64 of 64 at typical).
-
-Comparator plant with no timing
-   The plant's comparator decided on any clock edge, so a start-up wait of 20 word clocks (200 ns against the reference's 1350 ns at typical) still calibrated to 75/77. On transistors the search deck of the zcal bench started 200 ns after the enables ends at 15/3, 7/3 and 31/7 at tt, ss and ff. The plant now returns a seeded random decision when the comparator is clocked sooner than the zcal bench's ready time after the enables, or sooner than 2.5 ns after a precharge ends. With the 20-clock wait all 14 decisions are unsettled, and the search ends at 126/31 and is flagged.
-
-   The node's settle was first taken as the 60 ns that the zcal bench leaves between precharge and clock, which would have made the register's shortest settle (one word clock) fail. The same search deck clocked 2.5 ns after the precharge gives the counts of the 59.5 ns clock at all three locked corners, and 1.5 ns moves the slow corner's pull-down count by two, so 2.5 ns is the plant's figure and no settle that the register can set is too short.
-
-Traffic phase of a code load in the bench
-   The recalibration case first read the traffic engine's phase in the time step where cal_load rose. Icarus had updated some registers of that clock edge and not others, so the loads seemed to fall on even phases only and the case's own guard failed it. The phase is read at the following falling edge, and each recalibration's start-up wait is one word clock longer than the last (800 to 807), which puts the eight loads on the eight phases.
-Two models of one read
-   The model bench counted read errors by DQS code analytically, shrinking the eye by the receive chain's 40 mV offset and failing on the boundary, while the plant that the logic trains on sampled bursts with no offset and passed on it. At ss_125C_1v71 the two passing runs differed, and nothing checked that the logic's code lay in the analytic run. The plant's read is now the only one. It shrinks the sampler's eye on both sides by the time that the rx_offset row's bound (40 mV) is worth at the pad core's read slew (1.37 to 1.50 V/ns, 0.043 to 0.047 UI), a sample on the boundary fails, and bit 0's late start and early end apply only where it follows the opposite level. The model bench counts its read errors with that read over 16 bursts of 8 PRBS7 bits, and it fails when the logic's chosen code lies outside the passing run.
-
-Typed-in plant parameters
-   The plant's typical and fast parameters were typed in from older model runs (the typical strobe delay 235 ps off the live one) and lacked bit 0's end, so the training trace and the good-calibration cases centred a read that no longer existed. The parameters of the three locked corners are generated by make plant from one run of the model bench into the plant file of the test cases, which names its generator and commit, and the model bench prints how far its live timing lies from that file. The case that cuts the eye at code 31 moved DQ 500 ps by hand; it now moves DQ until the middle of the file's typical passing run sits at code 31, and the fast case's second start waits for the middle of that corner's run instead of code 12.
-
-Drawn blocks
-------------
-
 Estimated wire capacitors in the strobe buffer's LVS
    LVS of the drawn stbuf stopped before matching, because the schematic holds two ideal capacitors (C1 and C2, the 2 fF estimated wires on st and stb). The drawn wires replace them, so LVS reads the schematic's netlist without its estimated wire capacitors, which make layout writes next to the GDS.
 
@@ -706,3 +681,27 @@ Input coupled into both first stages
 
 First stb rise after power-up at the slow corner
    At ss_125C_1v71 the first stb rise after power-up comes late on the extracted layout, so the row reads 57.9 to 115.6 ps there over the layouts tried, while on the schematic that edge is within 2 ps of the steady ones (4.9 ps). The enable latch powers up reset, so the first st rise must set it through the three stacked 1.2 um NMOS before the strobe input falls, and the layout's wire makes st 150 to 220 ps later than on the schematic (438 to 506 ps against 288 ps). Putting the gate latch and the enable latch on the centre line (90.7 ps), st's enable transistors beside the enable latch (66.8 ps), leaving out the grounded metal3 (57.9 ps, with 15.5 ps at tt_025C_1v80 from the third burst's first edge) and an empty track height on both sides of enb (103.3 ps) did not meet the row. The built layout, with the close beside its strobe inputs, reads 7.9 ps at tt_025C_1v80, 89.4 ps at ss_125C_1v71 (steady edges within 2 ps, the first stb rise 94 ps late) and 12.1 ps at ff_n40C_1v89, where stb falls 11 ps before st as described under Input coupled into both first stages. The row is listed as open.
+
+
+Logic
+-----
+
+Calibration codes loaded inside a burst
+   pu_sel and pd_sel took a new drive or ODT code on the clk_ser edge after cal_load, wherever the traffic stood, and read windows cover 12 of every 16 clk_ser cycles. A recalibration in traffic to counts one above the trained ones (75/77 to 76/78 on the typical plant, drive codes 84/86 to 85/87, ODT codes 24/24 to 24/25), with its load put on each of the eight word clocks of the traffic period in turn, moved the codes inside a window at 4 of the 8 loads, on the third or fifth word of a read window and on the second word of a write. The four codes now pass to the driver's select registers only in a clk_ser cycle that carries neither a write nor a read window, so the codes change while the driver is off.
+
+Swapped read lanes passed
+   With the read paths of bit lanes 0 and 1 swapped, the logic bench counted no failure, because each lane's PRBS7 checker seeds itself from the bits it receives and accepts any lane's sequence. The bench now keeps a scoreboard of the words written on each lane while the byte is trained and compares every word read on that lane with them. With the swap, lanes 0 and 1 read every word wrong in each case that reaches traffic (64 of 64 at typical).
+
+Comparator plant with no timing
+   The plant's comparator decided on any clock edge, so a start-up wait of 20 word clocks (200 ns against the reference's 1350 ns at typical) still calibrated to 75/77. On transistors the search deck of the zcal bench started 200 ns after the enables ends at 15/3, 7/3 and 31/7 at tt, ss and ff. The plant now returns a seeded random decision when the comparator is clocked sooner than the zcal bench's ready time after the enables, or sooner than 2.5 ns after a precharge ends. With the 20-clock wait all 14 decisions are unsettled, and the search ends at 126/31 and is flagged.
+
+   The node's settle was first taken as the 60 ns that the zcal bench leaves between precharge and clock, which would have made the register's shortest settle (one word clock) fail. The same search deck clocked 2.5 ns after the precharge gives the counts of the 59.5 ns clock at all three locked corners, and 1.5 ns moves the slow corner's pull-down count by two, so 2.5 ns is the plant's figure and no settle that the register can set is too short.
+
+Traffic phase of a code load in the bench
+   The recalibration case first read the traffic engine's phase in the time step where cal_load rose. Icarus had updated some registers of that clock edge and not others, so the loads seemed to fall on even phases only and the case's own guard failed it. The phase is read at the following falling edge, and each recalibration's start-up wait is one word clock longer than the last (800 to 807), which puts the eight loads on the eight phases.
+Two models of one read
+   The model bench counted read errors by DQS code analytically, shrinking the eye by the receive chain's 40 mV offset and failing on the boundary, while the plant that the logic trains on sampled bursts with no offset and passed on it. At ss_125C_1v71 the two passing runs differed, and nothing checked that the logic's code lay in the analytic run. The plant's read is now the only one. It shrinks the sampler's eye on both sides by the time that the rx_offset row's bound (40 mV) is worth at the pad core's read slew (1.37 to 1.50 V/ns, 0.043 to 0.047 UI), a sample on the boundary fails, and bit 0's late start and early end apply only where it follows the opposite level. The model bench counts its read errors with that read over 16 bursts of 8 PRBS7 bits, and it fails when the logic's chosen code lies outside the passing run.
+
+Typed-in plant parameters
+   The plant's typical and fast parameters were typed in from older model runs (the typical strobe delay 235 ps off the live one) and lacked bit 0's end, so the training trace and the good-calibration cases centred a read that no longer existed. The parameters of the three locked corners are generated by make plant from one run of the model bench into the plant file of the test cases, which names its generator and commit, and the model bench prints how far its live timing lies from that file. The case that cuts the eye at code 31 moved DQ 500 ps by hand; it now moves DQ until the middle of the file's typical passing run sits at code 31, and the fast case's second start waits for the middle of that corner's run instead of code 12.
+
