@@ -87,22 +87,22 @@ The lane reads 0 errors in 127 bits at every locked corner with the read decks s
 
 The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 11, 8 and 14 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. The lane's read decks cost 3.3, 2.9 and 5.0 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.7 to 1.3, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 217, 186 and 344 CPU seconds inside the lane.
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks from build/layout, by benches/plot_layout.py).
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them on commit d90819e, by benches/plot_layout.py).
 
 ## Drawn blocks
 
-The read sampler and the strobe buffer are drawn by Magic scripts (layout/) that place the kit's device generators with explicit coordinates. The sampler's StrongARM is mirrored about its centre line, with the input pair and the cross-coupled pair split a b b a between dummies. stbuf's st and stb paths are mirror images, with the gate and enable latches on the centre line. Each block has an analog configuration with the locked row of its drawn layout.
+The read sampler and the strobe buffer are drawn by Magic scripts (layout/) that place the kit's device generators with explicit coordinates. The sampler's StrongARM is mirrored about its centre line, with the input pair and the cross-coupled pair split a b b a between dummies. stbuf's st and stb paths are mirror images, with the gate and enable latches on the centre line. Each block has an analog configuration with the locked row of its drawn layout. The table's layout figures come from the whole run on commit d90819e.
 
 | Block | Configuration | DRC (KLayout and Magic) | LVS | Area | Wiring | Row on the extracted layout | Schematic |
 |---|---|---|---|---|---|---|---|
 | sampler | signoff/sampler.toml | 0 errors | match | 1000.9 um2 | 109.1 fF | sampler_resolve_drawn 287.6 ps at ss, met (at most 300) | 220.7 ps |
-| stbuf | signoff/stbuf.toml | 0 errors | match | 4694.5 um2 | 529.2 fF | stbuf_skew 8.7, 90.5 and 12.1 ps at tt, ss and ff (at most 10), missed at ss and ff | 3.4 to 4.9 ps, with the earlier sampler as load |
+| stbuf | signoff/stbuf.toml | 0 errors | match | 4694.5 um2 | 529.2 fF | stbuf_skew 8.7, 90.5 and 12.1 ps at tt, ss and ff (at most 10), missed at ss and ff | 3.4 to 4.9 ps, with the earlier sampler as load (plain ngspice on the schematic netlist with the bench's decks of commit 575ee92) |
 
 The drawn sampler first resolved in 326.6 ps at ss, because its wiring put 17 fF on each of its regeneration nodes, where the schematic had assumed 1 fF. It was resized against the drawing (input pair 12 to 18 um, reset switches 1.5 to 2.5 um) and resolves in 287.6 ps. Against the schematic sampler of the run on commit fe2aa76, the extracted one moved the sampler offset from -22.9 to 13.7 mV to 3.7 to 28.7 mV (mean +-3 sigma over the three corners) and dqs_rise_fall_code0 from 12.5, 10.9 and 13.4 ps to 12.9, 12.3 and 9.2 ps at tt, ss and ff. The lane's read eye went from 347.3 and 389.5 mV to 347.4 and 391.7 mV at ss and ff (`signoff sim signoff/ginzq.toml lane` on commit fe2aa76). capture's clock margins moved by 2 ps at most, its skew by 0.2 ps and rx_offset by 0.4 mV. stbuf's skew on the drawing is open (signoff/pending): at ss its enable latch, set by the first st rise through a stacked NMOS, is slowed by the drawn wire, so the first stb rise after power-up comes about 90 ps late while the steady edges agree within 2 ps. The extracted stbuf is 150 to 190 ps slower from the strobe input than its schematic, so the models configuration keeps its schematic until the plant file is remade on it (stbuf_layout in signoff/pending). The steps that failed on the way are in doc/failures.rst (Drawn blocks).
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic except the model row. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b. The circuits of these blocks have not changed since, and the zq_ref and rx benches have only gained starting guesses for their operating points, with which their figures at these corners were unchanged (commit 5875518). stbuf's strobe drivers and the delay bench changed after that run, so capture and dqs_delay were run again at all four corners on commit 28ee97d with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`. The model bench was run the same way, and it ends with an error at these corners because the plant file holds only the locked corners, after printing every other figure. Rows with samples give the mean +-3 sigma bound that the row judges. All these runs simulated the sampler's schematic, before it was drawn and resized, and they were not repeated with its extracted layout.
+Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic except the model row. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b. The circuits of these blocks have not changed since, and the zq_ref and rx benches have only gained starting guesses for their operating points, with which their figures at these corners were unchanged (commit 5875518). stbuf's strobe drivers and the delay bench changed after that run, so capture and dqs_delay were run again at all four corners on commit 28ee97d with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`. The model bench was run the same way, and it ends with an error at these corners because the plant file holds only the locked corners, after printing every other figure. Rows with samples give the mean +-3 sigma bound that the row judges. These runs simulated the sampler's schematic, before it was drawn and resized. With the extracted sampler, sampler and capture were run again at all four corners and the model at ss_n40C_1v71 and ff_125C_1v71 on commit c245d80 (same command; see the paragraph below the table). rx and dqs_delay, which also hold the sampler, were not run again at these corners.
 
 | Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
 |---|---|---|---|---|
@@ -119,6 +119,8 @@ Outside CI, each block's shortest bench was run at the crossings that the supply
 | model | write eye 354.3 mV, 0.669 UI; read window 0.474 UI (codes 4 to 13), trained code 8 | 406.6 mV, 0.745 UI; 0.469 UI, code 11 | 417.5 mV, 0.725 UI; 0.438 UI, code 11 | 420.1 mV, 0.728 UI; 0.477 UI, code 11 |
 
 Two limits are missed at the crossed corners: the shorted-ZQ current limit at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending) and the lone 250 ps pulse, which is lost at code 31 at every crossed corner as at tt and ss, and whose low pulse keeps 82.0 % at code 5 at ss_n40C_1v71 (ginzq:spec:dqs_short_pulse). The strobe path's rise-fall difference at code 31 at ss_n40C_1v71, 22.3 ps before, is 14.1 ps with the lighter strobe drivers. The model reads and trains at all four corners, and its write eye at ss_n40C_1v71 holds the 350 mV of the slow corner's row.
+
+With the extracted sampler (commit c245d80) every row of these benches is met at the crossed corners. The sampler resolves in 275.2, 210.3, 213.6 and 218.7 ps at ss_n40C_1v71, ff_125C_1v71 and tt with high and low R and C, with offset bounds up to 28.1, 29.5, 22.5 and 30.1 mV (mean +-3 sigma of 30 samples). capture reads 0 errors with st-stb skew 9.7, 2.9, 3.8 and 3.3 ps. The model's write eye is 354.3 mV and 0.669 UI at ss_n40C_1v71 and 406.6 mV and 0.745 UI at ff_125C_1v71, as before, and its read window is 0.522 and 0.430 UI there.
 
 ## Use
 
