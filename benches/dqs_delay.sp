@@ -109,7 +109,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 set num_threads=1
 set wr_singlescale
 save v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(short_in) v(short_out) v(short_low_in) v(short_low_out)
-tran 20p 170n
+* past the last slot by its lead, where code 31's last st edge can fall
+tran 20p 170.4n
 wrdata dqs_delay.txt v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(short_in) v(short_out) v(short_low_in) v(short_low_out)
 .endc
 .end

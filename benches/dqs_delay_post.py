@@ -97,7 +97,9 @@ def figures(waves, timing, vdd, vddq):
         start = tfirst + code * slot
         stop = start + slot
         pad_r, pad_f = slot_edges(t, dqs, 0.0, start, stop, 2)
-        st_r, st_f = slot_edges(t, waves["st"], half, start, stop, 2)
+        # st trails the line by the buffer's delay, so at code 31 at ss its last edge can fall past the
+        # slot's end; the next slot's first st edge comes after its own lead
+        st_r, st_f = slot_edges(t, waves["st"], half, start + timing["lead"], stop + timing["lead"], 2)
         rx_r, rx_f = slot_edges(t, waves["rxo"], half_q, start, stop, 2)
         line_r, line_f = slot_edges(t, waves["dqsd"], half, start, stop, 2)
         rise[code] = st_r[1] - pad_r[1]

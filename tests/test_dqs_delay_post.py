@@ -175,6 +175,15 @@ def test_a_swallowed_pulse_keeps_nothing():
     assert result["short_pulse_kept_pct"] == 0
 
 
+def test_st_edges_past_the_slot_end_belong_to_their_slot():
+    late_rise = RISE[:31] + [3000]
+    late_fall = FALL[:31] + [2990]
+    result = post.figures(bench(late_rise, late_fall), TIMING, VDD, VDDQ)
+    assert result["code31_fall_ps"] == pytest.approx(2990, abs=0.5)
+    assert result["code31_rise_ps"] == pytest.approx(3000, abs=0.5)
+    assert result["code30_rise_ps"] == pytest.approx(RISE[30], abs=0.5)
+
+
 def test_missing_edge_raises():
     waves = bench(RISE, FALL)
     t = waves["time"]
