@@ -23,19 +23,13 @@ build/xschem/%.spice: xschem/%.sch
 
 # magic goes on after a script error, so the output is checked
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
-layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
+layout: $(LAYOUTS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  $(CURDIR)/$< $(CURDIR)/$@ > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
-
-# the drawn wires replace the schematic's estimated wire capacitors, so lvs reads the
-# netlist without them
-build/layout/%.spice: build/xschem/%.spice
-	@mkdir -p build/layout
-	sed -E '/^C[A-Za-z0-9_]* [^ ]+ [^ ]+ [0-9.]+[a-z]* m=1$$/d' $< > $@
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt

@@ -656,7 +656,7 @@ Sampler sized against its drawn wiring
    ====================  ============  ================  ========================
 
 Estimated wire capacitors in the strobe buffer's LVS
-   LVS of the drawn stbuf stopped before matching, because the schematic holds two ideal capacitors (C1 and C2, the 2 fF estimated wires on st and stb). The drawn wires replace them, so LVS reads the schematic's netlist without its estimated wire capacitors, which make layout writes next to the GDS.
+   LVS of the drawn stbuf stopped before matching, because the schematic held two ideal capacitors (C1 and C2, the 2 fF estimated wires on st and stb). LVS first read a copy of the schematic's netlist with its estimated wire capacitors stripped. Since the models configuration simulates the drawn stbuf as extracted, the capacitors were taken out of the schematic, and LVS reads its netlist as written.
 
 Capacitor top plate left open
    DRC found metal4 spacing, area and via3 enclosure errors next to the idle timer's tb trunk, and LVS put the MIM capacitor's top plate on a net of its own. The metal4 strip from the trunk's via3 to the top plate was drawn with its ends swapped when the trunk lay to the right of the capacitor, so the strip stopped short of the via. The strip is now drawn from the smaller to the larger x.
