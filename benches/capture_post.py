@@ -59,6 +59,14 @@ def word_errors(t, waves, clock, outputs, level, firsts, words, offset):
     return errors
 
 
+def strobe_level(waves):
+    """Half the strobe's high level, the crossing level of every strobe-side measurement."""
+    level = float(np.median(waves["st"][waves["st"] > 0.5 * waves["st"].max()])) / 2
+    if level < 0.5:
+        raise ValueError(f"strobe swing of {2 * level:.3f} V is too small")
+    return level
+
+
 def strobe_skew(t, waves, level, firsts):
     """Largest difference between st and stb delays from the strobe input, in seconds.
 
@@ -118,9 +126,7 @@ def close_delay(t, waves, level, firsts):
 def main(folder):
     waves = read_wrdata(Path(folder) / "capture.txt", NAMES)
     t = waves["time"]
-    level = float(np.median(waves["st"][waves["st"] > 0.5 * waves["st"].max()])) / 2
-    if level < 0.5:
-        raise ValueError(f"strobe swing of {2 * level:.3f} V is too small")
+    level = strobe_level(waves)
     errors = 0
     lows, highs = [], []
     for clock, outputs, offset in (("ck4r", ("r0", "r1", "r2", "r3"), 0),
