@@ -1,24 +1,25 @@
 # strobe buffer, drawn with the kit's device generators
 #
-# Four device rows, each with its source/drain channel of metal2 tracks below it and its gate
-# channel above it. Every terminal drops a straight metal1 stub onto its net's track, and a net
-# that sits in more than one channel is joined by a vertical metal3 trunk. Nothing else routes.
+# Three rows of cmos pairs in the manner of a cell row. Each column holds an nmos and a pmos, one
+# above the other; where both take the same gate the poly runs straight through from one to the
+# other, so a stage's input needs one contact. The sources and drains of both devices face a
+# channel between them, where an output joins nmos to pmos on one metal1 strip and leaves on a
+# short metal2 track. Gate contacts face the channels above and below the row, which the next row
+# shares. Nets that change channel take a short metal3 trunk across one device row.
 #
-# Rows A (nmos) and B (pmos) hold the strobe paths, st on the left and stb on the right, drawn as
-# mirror images about the centre line. The gate latch and the enable latch sit in the middle, each
-# beside the gating devices that its output drives (opb on the st side, enb on the stb side), so
-# both gating nets are short. enb is the critical one: the enable latch must set within half a UI
-# of the first st rise, and wire on enb delays the first stb rise of a burst. The input inverter
-# and the pass gate sit beside the gates they drive, because wire on ind slows stb more than the
-# same wire on inb slows st; the input crosses the two latches to reach both.
-# Each strobe node's loads sit beside its driver, mirrored by the matching loads of the other
-# strobe (st0's dummy pair and stb0's close, st1's idle timer and stb1's counter). st's enable
-# transistors sit on the enable latch's side of the centre, and stb's dummy pair in the mirrored
-# place beside the gate latch, so both output nets cross the centre by the same length.
-# The close's stack and inverters sit beside its stb0 transistors, because its delay is the
-# charge on kd, kx1 and kx2 over a starved current; the rest of the idle timer sits in the
-# mirrored place on the st side, with a tap to even the two lengths. Rows C (nmos) and D (pmos)
-# hold the counter.
+# Row 1 holds the two strobe paths as mirror images about x = 0, st on the left and stb on the
+# right. The input's inverter and pass gate sit on either side of the centre line, so the input is
+# a few microns long and couples into both first stages alike. Every strobe node's loads sit in the
+# column beside its driver, mirrored by the other strobe's matching load (st0's dummy pair and
+# stb0's close, st1's idle timer and stb1's counter inverter).
+# Row 2 holds the latches, turned over so that its pmos share the well of row 1. st's enable
+# transistors stand just right of the centre and stb's dummy pair in the mirrored place, so both
+# output nets run the same length. The enable latch follows them to the right, above the stb
+# gating devices that enb drives, because enb must fall within half a ui of the first st rise
+# after power-up. The gate latch lies on the left above the st gating devices. The close sits at
+# the right end above stb0's close transistors, since its delay is the charge on kd, kx1 and kx2
+# over a starved current, and the idle timer in the mirrored place on the left with its capacitor
+# outside the rails. Row 3 holds the counter.
 
 set cell stbuf
 
@@ -56,68 +57,68 @@ set devices {
   M28   p 3    0.15 stb0   ind    px2
   M29   n 1    0.15 stb0   enb    vss
   M30   n 1    0.15 stb0   ind    vss
-  M31   p 2.7  0.15 st1    st0    vdd
+  M31   p 5.4  0.15 st1    st0    vdd
   M32   n 2.7  0.15 st1    st0    vss
-  M33   p 3.5  0.15 st     st1    vdd
+  M33   p 7    0.15 st     st1    vdd
   M34   n 2.5  0.15 st     st1    vss
-  M35   p 2.7  0.15 stb1   stb0   vdd
+  M35   p 5.4  0.15 stb1   stb0   vdd
   M36   n 2.7  0.15 stb1   stb0   vss
-  M37   p 3.5  0.15 stb    stb1   vdd
+  M37   p 7    0.15 stb    stb1   vdd
   M38   n 2.5  0.15 stb    stb1   vss
   M39   p 1    0.15 vdd    st0    vdd
   M40   n 1    0.15 vss    st0    vss
   M41   p 1    0.15 vdd    stb    vdd
   M42   n 1.2  0.15 vss    stb    vss
-  MC1P  p 0.84 0.15 cc     stb1   vdd
-  MC1N  n 0.42 0.15 cc     stb1   vss
-  MC2P  p 0.84 0.15 ccb    cc     vdd
-  MC2N  n 0.42 0.15 ccb    cc     vss
-  MA1   n 0.42 0.15 ma_m   cc     nbq
-  MA2   p 0.42 0.15 ma_m   ccb    nbq
-  MA3   p 0.42 0.15 ma_mb  ma_m   vdd
-  MA4   p 0.42 0.15 ma_mb  op     vdd
-  MA5   n 0.6  0.15 ma_mb  ma_m   ma_x
-  MA6   n 0.6  0.15 ma_x   op     vss
-  MA7   p 0.42 0.15 ma_mf  ma_mb  vdd
-  MA8   n 0.42 0.15 ma_mf  ma_mb  vss
-  MA9   n 0.42 0.15 ma_m   ccb    ma_mf
-  MA10  p 0.42 0.15 ma_m   cc     ma_mf
-  MA11  n 0.42 0.15 ma_s   ccb    ma_mb
-  MA12  p 0.42 0.15 ma_s   cc     ma_mb
-  MA13  p 0.84 0.15 ma_y   ma_s   vdd
-  MA14  p 0.84 0.15 qa     opb    ma_y
-  MA15  n 0.42 0.15 qa     ma_s   vss
-  MA16  n 0.42 0.15 qa     opb    vss
-  MA17  p 0.42 0.15 ma_sf  qa     vdd
-  MA18  n 0.42 0.15 ma_sf  qa     vss
-  MA19  n 0.42 0.15 ma_s   cc     ma_sf
-  MA20  p 0.42 0.15 ma_s   ccb    ma_sf
-  MB1   n 0.42 0.15 mb_m   cc     qa
-  MB2   p 0.42 0.15 mb_m   ccb    qa
-  MB3   p 0.42 0.15 mb_mb  mb_m   vdd
-  MB4   p 0.42 0.15 mb_mb  op     vdd
-  MB5   n 0.6  0.15 mb_mb  mb_m   mb_x
-  MB6   n 0.6  0.15 mb_x   op     vss
-  MB7   p 0.42 0.15 mb_mf  mb_mb  vdd
-  MB8   n 0.42 0.15 mb_mf  mb_mb  vss
-  MB9   n 0.42 0.15 mb_m   ccb    mb_mf
-  MB10  p 0.42 0.15 mb_m   cc     mb_mf
-  MB11  n 0.42 0.15 mb_s   ccb    mb_mb
-  MB12  p 0.42 0.15 mb_s   cc     mb_mb
-  MB13  p 0.84 0.15 mb_y   mb_s   vdd
-  MB14  p 0.84 0.15 qb     opb    mb_y
-  MB15  n 0.42 0.15 qb     mb_s   vss
-  MB16  n 0.42 0.15 qb     opb    vss
-  MB17  p 0.42 0.15 mb_sf  qb     vdd
-  MB18  n 0.42 0.15 mb_sf  qb     vss
-  MB19  n 0.42 0.15 mb_s   cc     mb_sf
-  MB20  p 0.42 0.15 mb_s   ccb    mb_sf
-  MD1P  p 0.84 0.15 nbq    qb     vdd
-  MD1N  n 0.42 0.15 nbq    qb     vss
-  MD3   p 0.84 0.15 au     qa     vdd
-  MD4   p 0.84 0.15 arm    nbq    au
-  MD5   n 0.42 0.15 arm    qa     vss
-  MD6   n 0.42 0.15 arm    nbq    vss
+  MC1P  p 2.5  0.15 cc     stb1   vdd
+  MC1N  n 1.26 0.15 cc     stb1   vss
+  MC2P  p 1.25 0.15 ccb    cc     vdd
+  MC2N  n 0.63 0.15 ccb    cc     vss
+  MA1   n 0.84 0.15 ma_m   cc     nbq
+  MA2   p 0.84 0.15 ma_m   ccb    nbq
+  MA3   p 0.84 0.15 ma_mb  ma_m   vdd
+  MA4   p 0.84 0.15 ma_mb  op     vdd
+  MA5   n 1.2  0.15 ma_mb  ma_m   ma_x
+  MA6   n 1.2  0.15 ma_x   op     vss
+  MA7   p 0.84 0.15 ma_mf  ma_mb  vdd
+  MA8   n 0.84 0.15 ma_mf  ma_mb  vss
+  MA9   n 0.84 0.15 ma_m   ccb    ma_mf
+  MA10  p 0.84 0.15 ma_m   cc     ma_mf
+  MA11  n 0.84 0.15 ma_s   ccb    ma_mb
+  MA12  p 0.84 0.15 ma_s   cc     ma_mb
+  MA13  p 1.68 0.15 ma_y   ma_s   vdd
+  MA14  p 1.68 0.15 qa     opb    ma_y
+  MA15  n 0.84 0.15 qa     ma_s   vss
+  MA16  n 0.84 0.15 qa     opb    vss
+  MA17  p 0.84 0.15 ma_sf  qa     vdd
+  MA18  n 0.84 0.15 ma_sf  qa     vss
+  MA19  n 0.84 0.15 ma_s   cc     ma_sf
+  MA20  p 0.84 0.15 ma_s   ccb    ma_sf
+  MB1   n 0.84 0.15 mb_m   cc     qa
+  MB2   p 0.84 0.15 mb_m   ccb    qa
+  MB3   p 0.84 0.15 mb_mb  mb_m   vdd
+  MB4   p 0.84 0.15 mb_mb  op     vdd
+  MB5   n 1.2  0.15 mb_mb  mb_m   mb_x
+  MB6   n 1.2  0.15 mb_x   op     vss
+  MB7   p 0.84 0.15 mb_mf  mb_mb  vdd
+  MB8   n 0.84 0.15 mb_mf  mb_mb  vss
+  MB9   n 0.84 0.15 mb_m   ccb    mb_mf
+  MB10  p 0.84 0.15 mb_m   cc     mb_mf
+  MB11  n 0.84 0.15 mb_s   ccb    mb_mb
+  MB12  p 0.84 0.15 mb_s   cc     mb_mb
+  MB13  p 1.68 0.15 mb_y   mb_s   vdd
+  MB14  p 1.68 0.15 qb     opb    mb_y
+  MB15  n 0.84 0.15 qb     mb_s   vss
+  MB16  n 0.84 0.15 qb     opb    vss
+  MB17  p 0.84 0.15 mb_sf  qb     vdd
+  MB18  n 0.84 0.15 mb_sf  qb     vss
+  MB19  n 0.84 0.15 mb_s   cc     mb_sf
+  MB20  p 0.84 0.15 mb_s   ccb    mb_sf
+  MD1P  p 1.68 0.15 nbq    qb     vdd
+  MD1N  n 0.84 0.15 nbq    qb     vss
+  MD3   p 1.68 0.15 au     qa     vdd
+  MD4   p 1.68 0.15 arm    nbq    au
+  MD5   n 0.84 0.15 arm    qa     vss
+  MD6   n 0.84 0.15 arm    nbq    vss
   MK1   p 1    0.15 kd     arm    vdd
   MK2   p 1    0.15 kd     stb0   vdd
   MK3   n 1    0.15 kd     arm    kx1
@@ -127,8 +128,8 @@ set devices {
   MK6N  n 0.42 0.15 k      kd     vss
   MK7P  p 2    0.15 kb     k      vdd
   MK7N  n 1    0.15 kb     k      vss
-  MI1   p 0.84 0.15 tb     st1    vdd
-  MI2   n 0.42 0.15 tb     st1    ix1
+  MI1   p 2.5  0.15 tb     st1    vdd
+  MI2   n 1.26 0.15 tb     st1    ix1
   MI3   n 0.42 1    ix1    dbias  vss
   MI4P  p 0.84 0.15 tbb    tb     vdd
   MI4N  n 0.42 0.15 tbb    tb     vss
@@ -136,47 +137,66 @@ set devices {
   MI5N  n 0.42 0.15 idb    tbb    vss
 }
 
-# the 28 um and 10 um output devices are eight and four copies, the 5.4 um second stage two
-# copies, so that no row is taller than 3.5 um; each copy has its own place below
+# rows from the bottom: lower and upper device type, then the columns from left to right, each
+# {lower upper flags} with - for no device; flag u puts a shared gate's contact on the upper
+# device, l and r swap source and drain of the lower or upper device. The output devices are
+# four copies in parallel, 7 um over 2.5 um, and the counter clock's and the close's inverters two.
 set rows {
-  A n {tap M34 M34 tap M34 M34 tap MI5N MI4N MI3 tap M32 MI2 M40 tap M25 M26 M2 tap M9 M10 M11 M12 M14 M42 tap M19 M20 M44 M18 M22 tap M3 M30 M29 tap MK4 MC1N M36 MK3 MK5 MK6N MK7N tap M38 M38 tap M38 M38 tap}
-  B p {tap M33 M33 M33 M33 tap M33 M33 M33 M33 tap MI5P MI4P tap M31 M31 MI1 M39 tap M23 M24 M1 tap M8 M7 M6 M5 M13 M41 tap M16 M17 M21 M15 M43 tap M4 M28 M27 tap MK2 MC1P M35 M35 MK1 MK6P MK7P tap M37 M37 M37 M37 tap M37 M37 M37 M37 tap}
-  C n {tap MA6 MA5 MA8 MA9 MA1 MA11 tap MA15 MA16 MA18 MA19 tap MB1 MB5 MB6 MB8 tap MB9 MB11 MB15 MB16 tap MB18 MB19 MD1N MD5 MD6 tap MC2N tap}
-  D p {tap MA4 MA3 MA7 MA10 MA2 MA12 tap MA20 MA13 MA14 MA17 tap MB2 MB3 MB4 MB7 tap MB10 MB12 MB20 MB13 MB14 MB17 tap MD1P MD3 MD4 tap MC2P tap}
+  1 n p {
+    {tap tap} {M34 M33} {M34 M33} {tap tap} {M34 M33} {M34 M33} {MI2 MI1} {M32 M31} {tap tap} {M40 M39}
+    {M25 M23 u} {M26 M24} {M2 M1} {M3 M4} {M30 M28} {M29 M27 u} {MK4 MK2} {tap tap} {M36 M35}
+    {MC1N MC1P} {M38 M37} {M38 M37} {tap tap} {M38 M37} {M38 M37} {tap tap}
+  }
+  2 p n {
+    {tap tap} {- MI3} {MI4P MI4N} {MI5P MI5N} {tap tap} {M8 M12} {M7 M11} {M6 M10 u} {M5 M9} {M13 M14}
+    {M41 M42} {M16 M19} {M17 M20} {M15 M18 u} {M43 M44} {M21 M22} {tap tap} {MK1 MK3 u} {- MK5}
+    {MK6P MK6N} {MK6P MK6N} {MK7P MK7N} {MK7P MK7N} {tap tap}
+  }
+  3 n p {
+    {tap tap} {MB1 MB2} {MB5 MB3} {MB6 MB4} {MB8 MB7} {MB9 MB10} {MB11 MB12} {MB15 MB13} {MB16 MB14}
+    {MB18 MB17} {MB19 MB20} {MC2N MC2P} {MC2N MC2P} {tap tap} {MD1N MD1P} {MA1 MA2} {MA5 MA3} {MA6 MA4}
+    {MA8 MA7} {MA9 MA10} {MA11 MA12} {MA15 MA13} {MA16 MA14} {MA18 MA17} {MA19 MA20} {MD5 MD3} {MD6 MD4}
+    {tap tap}
+  }
 }
 
 set ports {vdd vss in gate dbias st stb}
 set power {vdd vss}
-# strobe nets whose trunks are drawn to equal length, the pairs whose trunks mirror, and those
-# with empty or grounded slots beside their trunks
-set matched {{st stb} {st1 stb1} {st0 stb0}}
-set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind} {opb enb} {tb cc}}
-set spaced {st st1 st0 inb}
-set shielded {st st1 st0}
-set shields {}
+# strobe nets whose trunks mirror about the centre line
+set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind}}
+set centred {in}
+set direct {kd ix1}
 
 # rules in use, um
-set gap 0.6
+set gap 0.3
+set tapgap 0.6
 set tapw 0.41
-set track_space 0.3
+set pitch 0.6
 set signal_width 0.3
-set power_width 0.8
-set trunk_pitch 0.8
+set trunk_pitch 0.7
 set trunk_width 0.4
-set power_trunk_width 1.6
+set power_trunk_width 1.0
+set clear 0.4
 
 proc ongrid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
 proc boxum {x0 y0 x1 y1} {
     box [ongrid $x0]um [ongrid $y0]um [ongrid $x1]um [ongrid $y1]um
 }
 proc rect {layer x0 y0 x1 y1} {
-    boxum $x0 $y0 $x1 $y1
+    boxum [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
     paint $layer
 }
 proc square {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
+proc vstub {x y0 y1} {rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1}
 
 foreach {name type w l d g s} $devices {
     set dev($name) [list $type $w $l $d $g $s]
+}
+proc devwidth {item} {
+    global dev tapw
+    if {$item eq "tap"} {return $tapw}
+    if {$item eq "-"} {return 0}
+    return [expr {[lindex $dev($item) 2] + 0.58}]
 }
 
 drc off
@@ -185,344 +205,503 @@ file delete -force $cell.mag
 load $cell -silent
 box 0 0 0 0
 
-# row widths, every row centred on x = 0 so that the two strobe halves mirror
+# channels from the bottom: g0 below row 1, m1 inside it, g1 between rows 1 and 2, ...
+set nrows [expr {[llength $rows] / 4}]
+set channels {}
+for {set r 0} {$r <= $nrows} {incr r} {
+    if {$r > 0} {lappend channels m$r}
+    lappend channels g$r
+}
+foreach ch $channels {set term($ch) {}}
+
+# columns, each row centred on x = 0 so that the two strobe halves mirror
 set widest 0
-foreach {row type items} $rows {
+foreach {row lower upper columns} $rows {
     set width 0
-    foreach item $items {
-        if {$item eq "tap"} {set iw $tapw} else {set iw [expr {[lindex $dev($item) 2] + 0.58}]}
-        set width [expr {$width + $iw + $gap}]
+    set last ""
+    foreach column $columns {
+        lassign $column a b
+        set w [expr {max([devwidth $a], [devwidth $b])}]
+        if {$last ne ""} {
+            set width [expr {$width + (($a eq "tap" || $last eq "tap") ? $tapgap : $gap)}]
+        }
+        set width [expr {$width + $w}]
+        set last $a
     }
-    set rowwidth($row) [expr {$width - $gap}]
-    if {$rowwidth($row) > $widest} {set widest $rowwidth($row)}
+    set rowwidth($row) $width
+    set widest [expr {max($widest, $width)}]
 }
 
-# terminals: channel net x, per row
-set channels {}
-foreach {row type items} $rows {
+# terminals: {net x side}, side b for a stub from below the channel, a from above
+set placed {}
+foreach {row lower upper columns} $rows {
     set x [expr {-$rowwidth($row) / 2.0}]
-    set count($row) {}
-    set placed($row) {}
-    foreach item $items {
-        if {$item eq "tap"} {
-            set xc [expr {$x + $tapw / 2.0}]
-            lappend placed($row) [list tap $xc]
-            lappend term($row,sd) [list [expr {$type eq "n" ? "vss" : "vdd"}] $xc]
-            set x [expr {$x + $tapw + $gap}]
+    set last ""
+    set rowtypes($row) [list $lower $upper]
+    set hmax($row,lower) 0
+    set hmax($row,upper) 0
+    foreach column $columns {
+        lassign $column a b flags
+        if {$last ne ""} {set x [expr {$x + (($a eq "tap" || $last eq "tap") ? $tapgap : $gap)}]}
+        set last $a
+        set cw [expr {max([devwidth $a], [devwidth $b])}]
+        set xc [expr {$x + $cw / 2.0}]
+        if {$a eq "tap"} {
+            lappend term(m$row) [list [expr {$lower eq "n" ? "vss" : "vdd"}] $xc b] \
+                [list [expr {$upper eq "n" ? "vss" : "vdd"}] $xc a]
+            lappend placed [list tap $row $xc]
+            set x [expr {$x + $cw}]
             continue
         }
-        lassign $dev($item) t w l d g s
-        set dw [expr {$l + 0.58}]
-        set xl [expr {$x + 0.145}]
-        set xr [expr {$x + $dw - 0.145}]
-        set xc [expr {$x + $dw / 2.0}]
-        # right of the centre line the drain goes right, as the mirror image of the left half
-        if {$xc > 0} {lassign [list $s $d] d s}
-        set index [expr {[llength [lsearch -all $count($row) $item]] + 1}]
-        lappend count($row) $item
-        set inst [expr {$index == 1 ? $item : "${item}_$index"}]
-        lappend placed($row) [list $inst $item $x]
-        lappend term($row,sd) [list $d $xl] [list $s $xr]
-        lappend term($row,g) [list $g $xc]
-        set x [expr {$x + $dw + $gap}]
+        set shared [expr {$a ne "-" && $b ne "-" && [lindex $dev($a) 4] eq [lindex $dev($b) 4]}]
+        foreach item [list $a $b] side {lower upper} {
+            if {$item eq "-"} continue
+            lassign $dev($item) t w l d g s
+            if {$t ne [expr {$side eq "lower" ? $lower : $upper}]} {error "$item is not in a $t row"}
+            set hmax($row,$side) [expr {max($hmax($row,$side), $w)}]
+            set dw [expr {$l + 0.58}]
+            set dl [expr {$xc - $dw / 2.0}]
+            set xl [expr {$dl + 0.145}]
+            set xr [expr {$dl + $dw - 0.145}]
+            # right of the centre line the drain goes right, as the mirror image of the left half
+            if {$xc > 0} {lassign [list $s $d] d s}
+            if {[string first [expr {$side eq "lower" ? "l" : "r"}] $flags] >= 0} {lassign [list $s $d] d s}
+            set contact 1
+            if {$shared} {
+                set onupper [expr {[string first u $flags] >= 0}]
+                set contact [expr {($side eq "upper") == $onupper}]
+            }
+            set n [incr copies($item)]
+            set inst [expr {$n == 1 ? $item : "${item}_$n"}]
+            set sdside [expr {$side eq "lower" ? "b" : "a"}]
+            lappend term(m$row) [list $d $xl $sdside] [list $s $xr $sdside]
+            # a gate on a rail reaches the rail's track in this row's own channel
+            set gnet $g
+            if {[lsearch $power $g] >= 0} {
+                set gnet "$g@$inst"
+                set tie($gnet) [list $g m$row]
+            }
+            if {$contact} {
+                if {$side eq "lower"} {
+                    lappend term(g[expr {$row - 1}]) [list $gnet $xc a]
+                } else {
+                    lappend term(g$row) [list $gnet $xc b]
+                }
+            }
+            lappend placed [list dev $row $side $inst $item $dl $contact $xc]
+        }
+        if {$shared} {lappend placed [list bridge $row $xc [lindex $dev($a) 2]]}
+        set x [expr {$x + $cw}]
     }
-    lappend channels $row,sd $row,g
 }
 
-# tracks: one per net and channel, in order of the net's mean x
+# nets in each channel, with their terminal xs
 foreach ch $channels {
-    set nets {}
+    set nets($ch) {}
     foreach t $term($ch) {
         lassign $t net x
         lappend at($ch,$net) $x
-        if {[lsearch $nets $net] < 0} {lappend nets $net}
+        if {[lsearch -exact $nets($ch) $net] < 0} {lappend nets($ch) $net}
     }
-    set keyed {}
-    foreach net $nets {
-        set sum 0
-        foreach x $at($ch,$net) {set sum [expr {$sum + $x}]}
-        lappend keyed [list $net [expr {$sum / [llength $at($ch,$net)]}]]
-    }
-    set tracks($ch) {}
-    foreach k [lsort -real -index 1 $keyed] {lappend tracks($ch) [lindex $k 0]}
-    foreach net $tracks($ch) {lappend present($net) $ch}
+    foreach net $nets($ch) {lappend present($net) [lsearch $channels $ch]}
 }
+foreach net [array names tie] {lappend present($net) [lsearch $channels [lindex $tie($net) 1]]}
 
-# trunks: power at both sides, every other net with more than one channel (or a port) in
-# the free slot nearest its mean x
-set edge [expr {$widest / 2.0}]
-set trunks(vss) [list [expr {-$edge - 1.5}] [expr {$edge + 1.5}]]
-set trunks(vdd) [list [expr {-$edge - 3.7}] [expr {$edge + 3.7}]]
+# trunks: power at both sides, every other net that changes channel (or is a port) in a slot near
+# its mean x, those of row 1's channel first; two trunks share a slot where their channel ranges
+# do not meet
+set edge [expr {$widest / 2.0 + 0.8}]
+set sidex(vdd) [expr {$edge + 0.2 + $power_trunk_width / 2.0}]
+set sidex(vss) [expr {$sidex(vdd) + $power_trunk_width + 0.6}]
+set slots {}
+for {set x 0.0} {$x < $edge - 0.6} {set x [expr {$x + $trunk_pitch}]} {
+    lappend slots [ongrid $x]
+    if {$x > 0} {lappend slots [ongrid [expr {-$x}]]}
+}
 set wanted {}
 foreach net [array names present] {
     if {[lsearch $power $net] >= 0} continue
-    if {[llength $present($net)] < 2 && [lsearch $ports $net] < 0} continue
+    set chans [lsort -integer -unique $present($net)]
+    if {[llength $chans] < 2 && [lsearch $ports $net] < 0} continue
     set sum 0
-    set n 0
-    foreach ch $present($net) {
-        foreach x $at($ch,$net) {set sum [expr {$sum + $x}]; incr n}
+    set count 0
+    foreach c $chans {
+        if {![info exists at([lindex $channels $c],$net)]} continue
+        foreach x $at([lindex $channels $c],$net) {set sum [expr {$sum + $x}]; incr count}
     }
-    lappend wanted [list $net [expr {$sum / $n}]]
+    set lo($net) [lindex $chans 0]
+    set hi($net) [lindex $chans end]
+    set reach($net) {}
+    foreach c $chans {
+        if {![info exists at([lindex $channels $c],$net)]} continue
+        set xs $at([lindex $channels $c],$net)
+        lappend reach($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [expr {[lindex $channels $c] eq "m1" ? 10 : 1}]]
+    }
+    lappend wanted [list $net [expr {$sum / $count}]]
 }
 
-# the strobe pairs take mirrored slots first, with the slots beside them left empty (or grounded)
-# so that no other net's trunk couples into one side only
-set slots [list [ongrid 0]]
-for {set x $trunk_pitch} {$x < $edge - 0.3} {set x [expr {$x + $trunk_pitch}]} {
-    lappend slots [ongrid $x] [ongrid [expr {-$x}]]
+# the track length that a trunk at x adds, weighted to keep the strobe row's channel short
+proc cost {net x} {
+    global reach
+    set total 0.0
+    foreach r $reach($net) {
+        lassign $r x0 x1 weight
+        set total [expr {$total + $weight * max(0.0, $x0 - $x, $x - $x1)}]
+    }
+    return $total
 }
+proc better {net x best mean} {
+    if {$best eq ""} {return 1}
+    set a [cost $net $x]
+    set b [cost $net $best]
+    if {$a < $b - 1e-6} {return 1}
+    if {$a > $b + 1e-6} {return 0}
+    return [expr {abs($x - $mean) < abs($best - $mean)}]
+}
+proc slot_free {x net} {
+    global taken lo hi trunk_pitch
+    foreach entry $taken {
+        lassign $entry tx other
+        if {abs($tx - $x) > $trunk_pitch - 0.01} continue
+        if {$lo($net) <= $hi($other) + 1 && $lo($other) <= $hi($net) + 1} {return 0}
+    }
+    return 1
+}
+proc take {x net} {
+    global taken trunk
+    lappend taken [list $x $net]
+    set trunk($net) $x
+}
+set taken {}
 
-# the input sits on the centre line, between its two paths
-set trunks(in) [list [ongrid 0]]
-set slots [lreplace $slots 0 0]
+# a net that leaves row 1's channel from one strip of one device rises from that strip's contact
+# on stacked vias, so it needs no lane there
+foreach net $direct {
+    set ch m1
+    set xs [lsort -unique -real $at($ch,$net)]
+    if {[llength $xs] != 1} {error "$net leaves $ch from more than one strip"}
+    if {![slot_free [lindex $xs 0] $net]} {error "no room for $net's trunk at its strip"}
+    take [lindex $xs 0] $net
+    set isdirect($ch,$net) 1
+}
+foreach net $centred {
+    take [ongrid 0] $net
+}
 foreach pair $mirrored {
     lassign $pair left right
     set entry [lsearch -exact -inline -index 0 $wanted $left]
-    if {$entry eq ""} continue
+    if {$entry eq "" || [info exists trunk($left)]} continue
     set mean [lindex $entry 1]
     set best ""
     foreach x $slots {
         if {$x >= 0} continue
         set m [ongrid [expr {-$x}]]
-        set near [list [ongrid [expr {$x - $trunk_pitch}]] [ongrid [expr {$x + $trunk_pitch}]] \
-            [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]]
-        set free 1
-        if {[lsearch $spaced $left] < 0} {set near {}}
-        foreach n [concat $x $m $near] {if {[lsearch $slots $n] < 0} {set free 0}}
-        if {!$free} continue
-        if {$best eq "" || abs($x - $mean) < abs($best - $mean)} {set best $x}
+        if {![slot_free $x $left] || ![slot_free $m $right]} continue
+        if {[better $left $x $best $mean]} {set best $x}
     }
-    if {$best eq ""} {error "no mirrored trunk slots left for $left and $right"}
-    set m [ongrid [expr {-$best}]]
-    set trunks($left) [list $best]
-    set trunks($right) [list $m]
-    if {[lsearch $shielded $left] >= 0} {
-        lappend shields [list [ongrid [expr {$best - $trunk_pitch}]] $left] [list [ongrid [expr {$best + $trunk_pitch}]] $left]
-        lappend shields [list [ongrid [expr {$m - $trunk_pitch}]] $right] [list [ongrid [expr {$m + $trunk_pitch}]] $right]
-    }
-    set taken [list $best $m]
-    if {[lsearch $spaced $left] >= 0} {
-        lappend taken [ongrid [expr {$best - $trunk_pitch}]] [ongrid [expr {$best + $trunk_pitch}]] \
-            [ongrid [expr {$m - $trunk_pitch}]] [ongrid [expr {$m + $trunk_pitch}]]
-    }
-    foreach n $taken {
-        set i [lsearch $slots $n]
-        if {$i >= 0} {set slots [lreplace $slots $i $i]}
-    }
+    if {$best eq ""} {error "no mirrored trunk slots for $left and $right"}
+    take $best $left
+    take [ongrid [expr {-$best}]] $right
 }
-foreach w [lsort -real -index 1 $wanted] {
-    lassign $w net mean
-    if {[info exists trunks($net)]} continue
-    set best -1
-    set bestd 1e9
-    for {set i 0} {$i < [llength $slots]} {incr i} {
-        set d [expr {abs([lindex $slots $i] - $mean)}]
-        if {$d < $bestd} {set bestd $d; set best $i}
+set m1 [lsearch $channels m1]
+set first {}
+set rest {}
+foreach entry [lsort -real -index 1 $wanted] {
+    set net [lindex $entry 0]
+    if {$lo($net) <= $m1 && $m1 <= $hi($net)} {lappend first $entry} else {lappend rest $entry}
+}
+foreach entry [concat $first $rest] {
+    lassign $entry net mean
+    if {[info exists trunk($net)]} continue
+    set best ""
+    foreach x $slots {
+        if {![slot_free $x $net]} continue
+        if {[better $net $x $best $mean]} {set best $x}
     }
-    if {$best < 0} {error "no trunk slot left for $net"}
-    set trunks($net) [list [lindex $slots $best]]
-    set slots [lreplace $slots $best $best]
+    if {$best eq ""} {error "no trunk slot for $net"}
+    take $best $net
 }
 
-# tracks share a height where their spans leave 0.8 um between them
+# lanes: a stub from below must end under a stub from above at the same x, so the nets are laid
+# in that order, and nets share a lane where their spans leave room
 foreach ch $channels {
-    set spans {}
-    foreach net $tracks($ch) {
+    set ci [lsearch $channels $ch]
+    set below {}
+    foreach net $nets($ch) {
         set xs $at($ch,$net)
-        if {[info exists trunks($net)]} {set xs [concat $xs $trunks($net)]}
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        if {[info exists trunk($net)] && $lo($net) <= $ci && $ci <= $hi($net)} {lappend xs $trunk($net)}
+        if {[lsearch $power $net] >= 0} {lappend xs [expr {-$sidex($net) - 0.3}] [expr {$sidex($net) + 0.3}]}
+        set span($ch,$net) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {[tcl::mathfunc::max {*}$xs] + 0.19}]]
+        set preds($ch,$net) {}
     }
+    foreach t1 $term($ch) {
+        lassign $t1 n1 x1 s1
+        if {$s1 ne "b" || [info exists isdirect($ch,$n1)]} continue
+        foreach t2 $term($ch) {
+            lassign $t2 n2 x2 s2
+            if {$s2 ne "a" || $n1 eq $n2 || abs($x1 - $x2) >= $clear || [info exists isdirect($ch,$n2)]} continue
+            if {[lsearch -exact $preds($ch,$n2) $n1] < 0} {lappend preds($ch,$n2) $n1}
+        }
+    }
+    set left {}
+    foreach net $nets($ch) {if {![info exists isdirect($ch,$net)]} {lappend left $net}}
     set lanes {}
-    foreach segment [lsort -real -index 1 $spans] {
-        lassign $segment net x0 x1
-        set power_net [expr {[lsearch $power $net] >= 0}]
-        set found -1
-        for {set i 0} {$i < [llength $lanes]} {incr i} {
-            lassign [lindex $lanes $i] end kind
-            if {!$power_net && $kind eq "s" && $end + 0.8 < $x0} {set found $i; break}
+    while {[llength $left] > 0} {
+        set ready {}
+        foreach net $left {
+            set ok 1
+            foreach p $preds($ch,$net) {if {![info exists lane($ch,$p)]} {set ok 0}}
+            if {$ok} {lappend ready [list $net [lindex $span($ch,$net) 0]]}
         }
-        if {$found < 0} {
-            lappend lanes [list $x1 [expr {$power_net ? "p" : "s"}] $net]
-            set lane($ch,$net) [expr {[llength $lanes] - 1}]
-        } else {
-            lset lanes $found [list $x1 s]
-            set lane($ch,$net) $found
+        if {[llength $ready] == 0} {error "stubs cross in channel $ch among: $left"}
+        set net [lindex [lsort -real -index 1 $ready] 0 0]
+        set floor 0
+        foreach p $preds($ch,$net) {set floor [expr {max($floor, $lane($ch,$p) + 1)}]}
+        lassign $span($ch,$net) x0 x1
+        set i $floor
+        while {1} {
+            if {$i >= [llength $lanes]} {lappend lanes {}}
+            set fits 1
+            foreach seg [lindex $lanes $i] {
+                lassign $seg s0 s1
+                if {$x0 < $s1 + 0.16 && $s0 < $x1 + 0.16} {set fits 0}
+            }
+            if {$fits} break
+            incr i
         }
-        set nlanes($ch) [llength $lanes]
-        set lanekind($ch,$lane($ch,$net)) [expr {$power_net ? "p" : "s"}]
+        lset lanes $i [concat [lindex $lanes $i] [list [list $x0 $x1]]]
+        set lane($ch,$net) $i
+        set i [lsearch -exact $left $net]
+        set left [lreplace $left $i $i]
+    }
+    set nlanes($ch) [expr {max(1, [llength $lanes])}]
+}
+
+# heights: channel lanes, then each row's lower devices aligned at the top and its upper devices
+# at the bottom, so that both face the row's own channel
+set y 0.3
+set top_pads 0.0
+for {set r 0} {$r <= $nrows} {incr r} {
+    if {$r > 0} {
+        set ch m$r
+        set ylow($r) $y
+        for {set i 0} {$i < $nlanes($ch)} {incr i} {set laney($ch,$i) [expr {$y + 0.3 + $i * $pitch}]}
+        set yup($r) [expr {max($y + 0.3 + ($nlanes($ch) - 1) * $pitch + 0.3, $y + 1.2)}]
+        set y [expr {$yup($r) + $hmax($r,upper) + 0.32 + 0.45}]
+    }
+    set ch g$r
+    for {set i 0} {$i < $nlanes($ch)} {incr i} {set laney($ch,$i) [expr {$y + $i * $pitch}]}
+    set y [expr {$y + ($nlanes($ch) - 1) * $pitch}]
+    if {$r < $nrows} {
+        set next [expr {$r + 1}]
+        set y [expr {$y + 0.45 + 0.32 + $hmax($next,lower)}]
+    }
+}
+set ytop [expr {$y + 0.6}]
+foreach ch $channels {
+    foreach net $nets($ch) {
+        if {[info exists isdirect($ch,$net)]} continue
+        set ty($ch,$net) $laney($ch,$lane($ch,$net))
     }
 }
 
-# vertical stack: channel, row, channel, ... from the bottom
-set y 0.0
-foreach {row type items} $rows {
-    foreach part {sd g} {
-        set ch $row,$part
-        if {$part eq "g"} {
-            set wmax 0
-            foreach p $placed($row) {
-                if {[lindex $p 0] ne "tap"} {
-                    set w [lindex $dev([lindex $p 1]) 1]
-                    if {$w > $wmax} {set wmax $w}
+# devices, bridges and taps
+foreach p $placed {
+    switch [lindex $p 0] {
+        dev {
+            lassign $p kind row side inst item dl contact xc
+            lassign $dev($item) t w l d g s
+            if {$side eq "lower"} {
+                set db [expr {$ylow($row) - $w}]
+                set botc $contact
+                set topc 0
+            } else {
+                set db $yup($row)
+                set botc 0
+                set topc $contact
+            }
+            if {$t eq "n"} {
+                boxum $dl [expr {$db - ($botc ? 0.44 : 0.13)}] $dl [expr {$db - ($botc ? 0.44 : 0.13)}]
+                magic::gencell sky130::sky130_fd_pr__nfet_01v8 $inst w $w l $l nf 1 m 1 guard 0 \
+                    topc $topc botc $botc full_metal 1 viasrc 0 viadrn 0 viagate 0
+            } else {
+                set bx [expr {$dl - 0.18}]
+                boxum $bx [expr {$db - ($botc ? 0.50 : 0.31)}] $bx [expr {$db - ($botc ? 0.50 : 0.31)}]
+                magic::gencell sky130::sky130_fd_pr__pfet_01v8 $inst w $w l $l nf 1 m 1 guard 0 \
+                    topc $topc botc $botc full_metal 1 viasrc 0 viadrn 0 viagate 0
+            }
+            if {$contact} {
+                set off [expr {$t eq "n" ? 0.275 : 0.32}]
+                set pad($inst) [expr {$side eq "lower" ? $db - $off : $db + $w + $off}]
+            }
+        }
+        bridge {
+            lassign $p kind row xc l
+            rect poly [expr {$xc - $l / 2.0}] $ylow($row) [expr {$xc + $l / 2.0}] $yup($row)
+        }
+        tap {
+            lassign $p kind row xc
+            lassign $rowtypes($row) lower upper
+            foreach side {lower upper} t [list $lower $upper] {
+                set y0 [expr {$side eq "lower" ? $ylow($row) - 0.5 : $yup($row)}]
+                set yc [expr {$y0 + 0.25}]
+                rect [expr {$t eq "n" ? "psd" : "nsd"}] [expr {$xc - $tapw / 2.0}] $y0 [expr {$xc + $tapw / 2.0}] [expr {$y0 + 0.5}]
+                square [expr {$t eq "n" ? "psc" : "nsc"}] $xc $yc 0.085
+                rect locali [expr {$xc - 0.085}] [expr {$yc - 0.2}] [expr {$xc + 0.085}] [expr {$yc + 0.2}]
+                square mcon $xc $yc 0.085
+            }
+        }
+    }
+}
+
+# wells: one over the pmos of rows 1 and 2 and the channel they share, one over row 3's
+set rowlist {}
+foreach {row lower upper columns} $rows {lappend rowlist $row}
+set wells {}
+foreach row $rowlist {
+    lassign $rowtypes($row) lower upper
+    if {$lower eq "p"} {lappend wells [list [expr {$ylow($row) - $hmax($row,lower) - 0.6}] [expr {$ylow($row) + 0.4}] $row]}
+    if {$upper eq "p"} {lappend wells [list [expr {$yup($row) - 0.4}] [expr {$yup($row) + $hmax($row,upper) + 0.6}] $row]}
+}
+set wells [lsort -real -index 0 $wells]
+for {set i 1} {$i < [llength $wells]} {incr i} {
+    lassign [lindex $wells [expr {$i - 1}]] a0 a1 ra
+    lassign [lindex $wells $i] b0 b1 rb
+    if {$b0 - $a1 < 1.3} {lappend wells [list $a1 $b0 [expr {$rowwidth($ra) < $rowwidth($rb) ? $ra : $rb}]]}
+}
+foreach w $wells {
+    lassign $w y0 y1 row
+    rect nwell [expr {-$rowwidth($row) / 2.0 - 0.4}] $y0 [expr {$rowwidth($row) / 2.0 + 0.4}] $y1
+}
+
+# stubs from every terminal to its lane
+foreach p $placed {
+    switch [lindex $p 0] {
+        dev {
+            lassign $p kind row side inst item dl contact xc
+            lassign $dev($item) t w l d g s
+            set dw [expr {$l + 0.58}]
+            set xl [expr {$dl + 0.145}]
+            set xr [expr {$dl + $dw - 0.145}]
+            if {$xc > 0} {lassign [list $s $d] d s}
+            set flags ""
+            foreach {row2 lower upper columns} $rows {
+                if {$row2 != $row} continue
+                foreach column $columns {
+                    if {[lindex $column [expr {$side eq "lower" ? 0 : 1}]] eq $item} {set flags [lindex $column 2]}
                 }
             }
-            set yb($row) [expr {$y + 0.9}]
-            set y [expr {$yb($row) + $wmax + 0.32 + 0.085 + 0.6}]
-        }
-        set y [expr {$y + 0.3}]
-        for {set i 0} {$i < $nlanes($ch)} {incr i} {
-            set tw [expr {$lanekind($ch,$i) eq "p" ? $power_width : $signal_width}]
-            set laney($i) [expr {$y + $tw / 2.0}]
-            set y [expr {$y + $tw + $track_space}]
-        }
-        foreach net $tracks($ch) {
-            set ty($ch,$net) $laney($lane($ch,$net))
-            set twidth($ch,$net) [expr {[lsearch $power $net] >= 0 ? $power_width : $signal_width}]
-        }
-    }
-}
-set ytop $y
-
-# devices
-foreach {row type items} $rows {
-    foreach p $placed($row) {
-        if {[lindex $p 0] eq "tap"} continue
-        lassign $p inst item x
-        lassign $dev($item) t w l
-        if {$t eq "n"} {
-            boxum $x [expr {$yb($row) - 0.13}] $x [expr {$yb($row) - 0.13}]
-            magic::gencell sky130::sky130_fd_pr__nfet_01v8 $inst w $w l $l nf 1 m 1 guard 0 \
-                topc 1 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
-        } else {
-            boxum [expr {$x - 0.18}] [expr {$yb($row) - 0.31}] [expr {$x - 0.18}] [expr {$yb($row) - 0.31}]
-            magic::gencell sky130::sky130_fd_pr__pfet_01v8 $inst w $w l $l nf 1 m 1 guard 0 \
-                topc 1 botc 0 full_metal 1 viasrc 0 viadrn 0 viagate 0
-        }
-    }
-}
-
-# stubs and taps
-foreach {row type items} $rows {
-    set sd $row,sd
-    set gc $row,g
-    set ybr $yb($row)
-    foreach p $placed($row) {
-        if {[lindex $p 0] eq "tap"} {
-            set xc [lindex $p 1]
-            set net [expr {$type eq "n" ? "vss" : "vdd"}]
-            set tapdiff [expr {$type eq "n" ? "psd" : "nsd"}]
-            set tapcont [expr {$type eq "n" ? "psc" : "nsc"}]
-            rect $tapdiff [expr {$xc - $tapw / 2.0}] $ybr [expr {$xc + $tapw / 2.0}] [expr {$ybr + 0.5}]
-            rect $tapcont [expr {$xc - 0.085}] [expr {$ybr + 0.165}] [expr {$xc + 0.085}] [expr {$ybr + 0.335}]
-            rect locali [expr {$xc - 0.085}] [expr {$ybr - 0.285}] [expr {$xc + 0.085}] [expr {$ybr + 0.415}]
-            square mcon $xc [expr {$ybr - 0.2}] 0.085
-            rect metal1 [expr {$xc - 0.13}] [expr {$ty($sd,$net) - 0.16}] [expr {$xc + 0.13}] [expr {$ybr - 0.055}]
-            square via1 $xc $ty($sd,$net) 0.13
-            continue
-        }
-        lassign $p inst item x
-        lassign $dev($item) t w l d g s
-        set dw [expr {$l + 0.58}]
-        set xl [expr {$x + 0.145}]
-        set xr [expr {$x + $dw - 0.145}]
-        set xc [expr {$x + $dw / 2.0}]
-        if {$xc > 0} {lassign [list $s $d] d s}
-        foreach {net xs} [list $d $xl $s $xr] {
-            square mcon $xs [expr {$ybr + 0.2}] 0.085
-            rect metal1 [expr {$xs - 0.13}] [expr {$ty($sd,$net) - 0.16}] [expr {$xs + 0.13}] [expr {$ybr + 0.345}]
-            square via1 $xs $ty($sd,$net) 0.13
-        }
-        set yg [expr {$ybr + $w + ($t eq "n" ? 0.275 : 0.32)}]
-        square mcon $xc $yg 0.085
-        rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.145}] [expr {$xc + 0.13}] [expr {$ty($gc,$g) + 0.16}]
-        square via1 $xc $ty($gc,$g) 0.13
-    }
-    if {$type eq "p"} {
-        set wmax 0
-        foreach p $placed($row) {
-            if {[lindex $p 0] ne "tap"} {
-                set w [lindex $dev([lindex $p 1]) 1]
-                if {$w > $wmax} {set wmax $w}
+            if {[string first [expr {$side eq "lower" ? "l" : "r"}] $flags] >= 0} {lassign [list $s $d] d s}
+            set ch m$row
+            foreach net [list $d $s] xs [list $xl $xr] {
+                if {[info exists isdirect($ch,$net)]} {
+                    set ym [expr {$side eq "lower" ? $ylow($row) - 0.2 : $yup($row) + 0.2}]
+                    square mcon $xs $ym 0.085
+                    vstub $xs [expr {$ym - 0.16}] [expr {$ym + 0.16}]
+                    square via1 $xs $ym 0.13
+                    square via2 $xs $ym 0.14
+                    rect metal2 [expr {$xs - 0.23}] [expr {$ym - 0.15}] [expr {$xs + 0.23}] [expr {$ym + 0.15}]
+                    lappend tspan($net) $ym
+                    continue
+                }
+                if {$side eq "lower"} {
+                    set ym [expr {$ylow($row) - 0.2}]
+                    square mcon $xs $ym 0.085
+                    vstub $xs [expr {$ym - 0.145}] [expr {$ty($ch,$net) + 0.16}]
+                } else {
+                    set ym [expr {$yup($row) + 0.2}]
+                    square mcon $xs $ym 0.085
+                    vstub $xs [expr {$ty($ch,$net) - 0.16}] [expr {$ym + 0.145}]
+                }
+                square via1 $xs $ty($ch,$net) 0.13
+            }
+            if {[lsearch $power $g] >= 0} {set g "$g@$inst"}
+            if {$contact} {
+                set yp $pad($inst)
+                square mcon $xc $yp 0.085
+                if {$side eq "lower"} {
+                    set gc g[expr {$row - 1}]
+                    vstub $xc [expr {$ty($gc,$g) - 0.16}] [expr {$yp + 0.145}]
+                } else {
+                    set gc g$row
+                    vstub $xc [expr {$yp - 0.145}] [expr {$ty($gc,$g) + 0.16}]
+                }
+                square via1 $xc $ty($gc,$g) 0.13
             }
         }
-        rect nwell [expr {-$rowwidth($row) / 2.0 - 0.4}] [expr {$ybr - 0.4}] \
-            [expr {$rowwidth($row) / 2.0 + 0.4}] [expr {$ybr + $wmax + 0.65}]
+        tap {
+            lassign $p kind row xc
+            lassign $rowtypes($row) lower upper
+            set ch m$row
+            set nl [expr {$lower eq "n" ? "vss" : "vdd"}]
+            set nu [expr {$upper eq "n" ? "vss" : "vdd"}]
+            vstub $xc [expr {$ylow($row) - 0.395}] [expr {$ty($ch,$nl) + 0.16}]
+            square via1 $xc $ty($ch,$nl) 0.13
+            vstub $xc [expr {$ty($ch,$nu) - 0.16}] [expr {$yup($row) + 0.395}]
+            square via1 $xc $ty($ch,$nu) 0.13
+        }
     }
 }
 
 # tracks and their trunk vias
 foreach ch $channels {
-    foreach net $tracks($ch) {
-        set xs $at($ch,$net)
-        if {[info exists trunks($net)]} {set xs [concat $xs $trunks($net)]}
-        set x0 [tcl::mathfunc::min {*}$xs]
-        set x1 [tcl::mathfunc::max {*}$xs]
-        set h [expr {$twidth($ch,$net) / 2.0}]
-        set extra [expr {[lsearch $power $net] >= 0 ? 0.8 : 0.25}]
-        rect metal2 [expr {$x0 - $extra}] [expr {$ty($ch,$net) - $h}] [expr {$x1 + $extra}] [expr {$ty($ch,$net) + $h}]
-        if {[info exists trunks($net)]} {
-            foreach tx $trunks($net) {
-                if {[lsearch $power $net] >= 0} {
-                    rect via2 [expr {$tx - 0.6}] [expr {$ty($ch,$net) - 0.3}] [expr {$tx + 0.6}] [expr {$ty($ch,$net) + 0.3}]
-                } else {
-                    square via2 $tx $ty($ch,$net) 0.14
-                }
-                lappend span($net) $ty($ch,$net)
+    set ci [lsearch $channels $ch]
+    foreach net $nets($ch) {
+        if {[info exists isdirect($ch,$net)]} continue
+        lassign $span($ch,$net) x0 x1
+        set yt $ty($ch,$net)
+        rect metal2 $x0 [expr {$yt - $signal_width / 2.0}] $x1 [expr {$yt + $signal_width / 2.0}]
+        if {[lsearch $power $net] >= 0} {
+            foreach x [list [expr {-$sidex($net)}] $sidex($net)] {
+                square via2 [expr {$x - 0.2}] $yt 0.14
+                square via2 [expr {$x + 0.2}] $yt 0.14
             }
+            foreach t [array names tie] {
+                if {$tie($t) ne [list $net $ch]} continue
+                square via2 $trunk($t) $yt 0.14
+                lappend tspan($t) $yt
+            }
+        } elseif {[info exists trunk($net)] && $lo($net) <= $ci && $ci <= $hi($net)} {
+            square via2 $trunk($net) $yt 0.14
+            lappend tspan($net) $yt
         }
     }
 }
 
-# matched strobe trunks span the union of both
-foreach pair $matched {
-    lassign $pair a b
-    set both [concat $span($a) $span($b)]
-    set span($a) $both
-    set span($b) $both
-}
-
-# idle timer capacitor above the top channel on the st side, bottom plate on the left vss trunk
-set mimx [expr {[lindex $trunks(vss) 0] - $power_trunk_width / 2.0}]
-set mimy [expr {$ytop + 1.5}]
+# idle timer capacitor outside the left rails, its bottom plate on the vss rail and its top plate
+# reached over the rails on metal4 from tb's trunk
+set tbx $trunk(tb)
+set strap [expr {[tcl::mathfunc::max {*}$tspan(tb)]}]
+set mimx [expr {-$sidex(vss) + $power_trunk_width / 2.0 - 5.86}]
+set mimy [expr {$strap - 4.9}]
 boxum $mimx $mimy $mimx $mimy
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CI w 4 l 4
-lappend span(vss) [expr {$mimy + 2.2}]
-
-# its top plate reaches the tb trunk on metal4
-set tbx [lindex $trunks(tb) 0]
-set tbv [expr {[tcl::mathfunc::max {*}$span(tb)] + 0.6}]
-lappend span(tb) $tbv
-square via3 $tbx $tbv 0.16
-rect metal4 [expr {min($tbx, $mimx + 1.8) - 0.2}] [expr {$tbv - 0.2}] [expr {max($tbx, $mimx + 2.2) + 0.2}] [expr {$tbv + 0.2}]
-rect metal4 [expr {$mimx + 1.8}] [expr {$tbv - 0.2}] [expr {$mimx + 2.2}] [expr {$mimy + 2.2}]
+square via3 $tbx $strap 0.16
+rect metal4 [expr {$mimx + 2.0}] [expr {$strap - 0.2}] [expr {$tbx + 0.2}] [expr {$strap + 0.2}]
+rect metal4 [expr {$mimx + 2.0}] [expr {$mimy + 2.2}] [expr {$mimx + 2.4}] [expr {$strap + 0.2}]
+set mimbottom [expr {$mimy - 0.2}]
 
 # trunks
-foreach net [array names trunks] {
-    set ys $span($net)
-    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.4}]
-    set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
-    set hw [expr {([lsearch $power $net] >= 0 ? $power_trunk_width : $trunk_width) / 2.0}]
-    foreach tx $trunks($net) {
-        rect metal3 [expr {$tx - $hw}] $y0 [expr {$tx + $hw}] $y1
-    }
+foreach net [array names tspan] {
+    set y0 [expr {[tcl::mathfunc::min {*}$tspan($net)] - 0.3}]
+    set y1 [expr {[tcl::mathfunc::max {*}$tspan($net)] + 0.3}]
+    if {$y1 - $y0 < 1.4} {set y1 [expr {$y0 + 1.4}]}
     set mid($net) [expr {($y0 + $y1) / 2.0}]
+    rect metal3 [expr {$trunk($net) - $trunk_width / 2.0}] $y0 [expr {$trunk($net) + $trunk_width / 2.0}] $y1
 }
-
-# grounded metal3 beside each strobe trunk, tied to the vss track of row A's channel, keeps the
-# logic's trunks from coupling into one path only
-foreach shield $shields {
-    lassign $shield x net
-    set y0 [expr {min([tcl::mathfunc::min {*}$span($net)], $ty(A,sd,vss)) - 0.4}]
-    set y1 [expr {[tcl::mathfunc::max {*}$span($net)] + 0.4}]
-    rect metal3 [expr {$x - $trunk_width / 2.0}] $y0 [expr {$x + $trunk_width / 2.0}] $y1
-    square via2 $x $ty(A,sd,vss) 0.14
+foreach net $power {
+    foreach x [list [expr {-$sidex($net)}] $sidex($net)] {
+        rect metal3 [expr {$x - $power_trunk_width / 2.0}] [expr {min(0.0, $mimbottom)}] \
+            [expr {$x + $power_trunk_width / 2.0}] $ytop
+    }
+    set trunk($net) [expr {-$sidex($net)}]
+    set mid($net) [expr {$ytop / 2.0}]
 }
 
 # ports on the trunks
 set index 1
 foreach net $ports {
-    set tx [lindex $trunks($net) 0]
-    square metal3 $tx $mid($net) 0.15
+    square metal3 $trunk($net) $mid($net) 0.15
     label $net c metal3
     port make $index
     incr index
