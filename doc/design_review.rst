@@ -86,7 +86,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - The layout fault had no check to fail.
      - Minor
      - The drawn sampler and stbuf get a configuration of kind analog, and the sampler's has a fault that removes one contact of the drawing.
-     - signoff/sampler.toml (DRC, LVS, extraction, sampler_resolve_drawn, the sampler_contact fault caught by LVS) and signoff/stbuf.toml (DRC, LVS, extraction, stbuf_skew, which is missed and listed in signoff/pending)
+     - signoff/sampler.toml (DRC, LVS, extraction, sampler_resolve_drawn, the sampler_contact fault caught by LVS) and signoff/stbuf.toml (DRC, LVS, extraction, stbuf_skew)
    * - DR-16
      - The replica fault was ambiguous.
      - Minor
@@ -181,7 +181,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - The samplers' feedthrough capacitors slowed stbuf's output stages, so st rose about 20 ps later than it fell, and the first stb rise at the slow corner came 14 ps late from a slow enable latch.
      - Moderate
      - Output stages of 28/10 um behind 5.4/2.7 um, and the latch's set stack at 1.2 um.
-     - dqs_rise_fall_code0, dqs_rise_fall_code31, capture_skew at every corner. On the drawn stbuf the late first stb rise at ss_125C_1v71 returns (89 ps of skew, stbuf_skew in signoff/stbuf.toml, open in signoff/pending)
+     - dqs_rise_fall_code0, dqs_rise_fall_code31, capture_skew at every corner, and stbuf_skew in signoff/stbuf.toml on the drawn stbuf, whose compact drawing with the counter and the close sized for its wire brings the first stb rise at ss_125C_1v71 within 5 ps of the steady ones
    * - R4-3
      - The shorted-ZQ current limit never engages. The current is the full drive of the reference stack, 2.06 times the reference at ss_n40C_1v71.
      - Moderate

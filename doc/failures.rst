@@ -677,10 +677,49 @@ Wire on the pass gate's output
    With 13 fF of wire on each of inb and ind, stb rose 26 ps and fell 16 ps later than st at tt_025C_1v80 (skew 39.1 ps), although the two paths' capacitances matched within 1 fF. The pass gate, which drives ind from the source-fed input, slows more for each femtofarad than the inverter that drives inb. The inverter and the pass gate now sit beside the gates they drive, and the positions beside the inb and ind trunks are left empty instead of grounded (inb 6.6 and ind 6.8 fF, 8.5 ps at tt_025C_1v80).
 
 Input coupled into both first stages
-   At ff_n40C_1v89 stb fell 11 ps before st (12.7 ps). The input's tracks coupled into ind in the sense of its edge and into inb against it (2.1 and 1.5 fF), which speeds stb. An empty track height on both sides of the input's tracks met the row at ff_n40C_1v89 (9.9 ps), but the taller channels slowed both paths by about 20 ps at ss_125C_1v71 and the first stb pulse there was lost, so it was not kept. In the built layout the input crosses the two latches between the inverter and the pass gate, and stb still falls 11 ps before st at ff_n40C_1v89 (12.1 ps).
+   At ff_n40C_1v89 stb fell 11 ps before st (12.7 ps). The input's tracks coupled into ind in the sense of its edge and into inb against it (2.1 and 1.5 fF), which speeds stb. An empty track height on both sides of the input's tracks met the row at ff_n40C_1v89 (9.9 ps), but the taller channels slowed both paths by about 20 ps at ss_125C_1v71 and the first stb pulse there was lost, so it was not kept. In the built layout the input crosses the two latches between the inverter and the pass gate, and stb still falls 11 ps before st at ff_n40C_1v89 (12.1 ps). In the compact drawing the input's inverter and pass gate stand on either side of the centre line and the input is 3.4 fF, and the row reads 5.3 ps at ff_n40C_1v89.
 
 First stb rise after power-up at the slow corner
-   At ss_125C_1v71 the first stb rise after power-up comes late on the extracted layout, so the row reads 57.9 to 115.6 ps there over the layouts tried, while on the schematic that edge is within 2 ps of the steady ones (4.9 ps). The enable latch powers up reset, so the first st rise must set it through the three stacked 1.2 um NMOS before the strobe input falls, and the layout's wire makes st 150 to 220 ps later than on the schematic (438 to 506 ps against 288 ps). Putting the gate latch and the enable latch on the centre line (90.7 ps), st's enable transistors beside the enable latch (66.8 ps), leaving out the grounded metal3 (57.9 ps, with 15.5 ps at tt_025C_1v80 from the third burst's first edge) and an empty track height on both sides of enb (103.3 ps) did not meet the row. The built layout, with the close beside its strobe inputs, reads 7.9 ps at tt_025C_1v80, 89.4 ps at ss_125C_1v71 (steady edges within 2 ps, the first stb rise 94 ps late) and 12.1 ps at ff_n40C_1v89, where stb falls 11 ps before st as described under Input coupled into both first stages. The row is listed as open.
+   At ss_125C_1v71 the first stb rise after power-up comes late on the extracted layout, so the row reads 57.9 to 115.6 ps there over the layouts tried, while on the schematic that edge is within 2 ps of the steady ones (4.9 ps). The enable latch powers up reset, so the first st rise must set it through the three stacked 1.2 um NMOS before the strobe input falls, and the layout's wire makes st 150 to 220 ps later than on the schematic (438 to 506 ps against 288 ps). Putting the gate latch and the enable latch on the centre line (90.7 ps), st's enable transistors beside the enable latch (66.8 ps), leaving out the grounded metal3 (57.9 ps, with 15.5 ps at tt_025C_1v80 from the third burst's first edge) and an empty track height on both sides of enb (103.3 ps) did not meet the row. The sparse drawing, with the close beside its strobe inputs, read 8.7 ps at tt_025C_1v80, 90.5 ps at ss_125C_1v71 (steady edges within 2 ps, the first stb rise 94 ps late) and 12.1 ps at ff_n40C_1v89, where stb fell 11 ps before st as described under Input coupled into both first stages (signoff run signoff/stbuf.toml on commit f357e1b). The compact drawing (Strobe buffer drawn in cmos columns) brings st to the enable latch 100 to 160 ps sooner at ss_125C_1v71, and the first stb rise after power-up is 5 ps later than the steady ones there. With the counter and the close sized for the drawn wire (the three entries after it) the row reads 5.3 ps at tt_025C_1v80, 8.5 ps at ss_125C_1v71 and 5.3 ps at ff_n40C_1v89 (signoff run signoff/stbuf.toml -j 3 on commit 7d0486d), and it is met.
+
+
+Strobe buffer drawn in cmos columns
+   The sparse drawing routed every net in metal2 channels below each device row with metal3 trunks between the rows. It covered 4694.5 square um with 529.2 fF of wiring (st 35.7, st1 27.0, st0 15.9 fF), and st rose 350 ps after the strobe input at tt_025C_1v80 against 231 ps on the schematic. The block is now drawn in three rows of cmos columns, each nmos under its pmos. Where both take the same gate, the poly runs through from one to the other and one contact serves both. Sources and drains face a channel inside the row, where an output joins nmos to pmos on one metal1 strip, and the gate contacts face the channels that the rows share. The output stages are four copies of 7 um over 2.5 um instead of eight of 3.5 um over 1.25 um, which halves the poly and the gate track on st1. A gate tied to a rail reaches that rail's track in its own row, and a net that leaves the strobe row's channel from a single strip rises from its contact on stacked vias, so that channel holds four lanes.
+
+   The skew bench was run on the extracted netlist of the first compact drawing with the wiring of chosen nets deleted. Without the wire on st and stb the strobe delays at tt_025C_1v80 fell by 7 ps, and without the wire on st0, st1 and their twins by 54 ps, so the first stages were drawn tightest. The drawing of commit 7d0486d covers 1617.3 square um with 269.7 fF of wiring (st0 4.4, st1 6.7, st 12.2, inb 3.2, in 3.4 and enb 8.8 fF). The table gives the mean delays of the steady edges from the strobe input on the skew bench (signoff run signoff/stbuf.toml -j 3 on commit 7d0486d, and the same decks with the schematic's netlist). The drawn st and stb edges are 37 to 39 ps later than the schematic's at tt_025C_1v80 and 51 to 54 ps later at ss_125C_1v71, against 119 ps and 150 to 220 ps for the sparse drawing.
+
+   ============  ===========  =========  =========
+   Corner        Edge         Schematic  Extracted
+   ============  ===========  =========  =========
+   tt_025C_1v80  st rise      234.3 ps     271.9 ps
+   tt_025C_1v80  st fall      228.3 ps     267.0 ps
+   tt_025C_1v80  stb rise     237.5 ps     276.2 ps
+   tt_025C_1v80  stb fall     229.0 ps     266.0 ps
+   ss_125C_1v71  st rise      291.6 ps   342.5 ps
+   ss_125C_1v71  st fall      288.1 ps   342.0 ps
+   ss_125C_1v71  stb rise     293.3 ps   345.0 ps
+   ss_125C_1v71  stb fall     293.2 ps   347.0 ps
+   ============  ===========  =========  =========
+
+   Each drawing below and in the next entries was run with signoff run signoff/stbuf.toml -j 3, and the row's figures are given at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 in that order. The first compact drawing, with eight output copies (1844.4 square um, 286.8 fF), read 5.9 ps and 4.6 ps, and no value at ss_125C_1v71 (next entry). Four output copies and the rails' gate ties (1519.1 square um, 256.6 fF) read 4.2, 35.4 and 6.2 ps. The stacked vias and the counter's transmission gates grouped around its clock inverter (1643.2 square um, 262.6 fF) read 86.5, 7.8 and 5.8 ps. The sizes of the next entries followed.
+
+Counter clock overlap with the drawn wire
+   In the first compact drawings the counter lost or added a count at ss_125C_1v71. With 17 fF of wire on cc and 12 fF on ccb, ccb followed cc by 200 to 250 ps there against 64 ps on the schematic, so both latches of a counter stage passed together on a clock edge. In the first drawing the counter lost the first count of the first burst, and the state that it carried over armed the close an edge early in the second burst, whose fourth st rise never came, so the bench gave no value. In others it never armed the close, so the gate stayed open from one burst to the next, or it counted on a rising edge of cc. Grouping the transmission gates around the clock inverter took cc to 14 fF and ccb to 7 fF, but it lengthened the counter's other nets. At tt_025C_1v80 two st rises late in a burst then came 90 ps late (86.5 ps), which was not traced further. The inverter that makes ccb (MC2) is now 2.5/1.26 um instead of 0.84/0.42 um (18.9, 33.4 and 5.8 ps, 1677.6 square um, 268.1 fF). The inverter that makes cc from stb1 (MC1) has the same sizes, and the idle timer's input pair on st1 (MI1, MI2) matches it so that st1 and stb1 carry equal loads. With the gates still grouped this read 5.0 ps at tt_025C_1v80 and 5.3 ps at ff_n40C_1v89, and at ss_125C_1v71 the counter took 510 to 610 ps from a falling cc to its outputs and lost the third count of the first burst, so the bench gave no value (268.6 fF).
+
+Counter too slow to arm the close
+   With the counter in its own stage order again and the clock inverters sized (1576.4 square um, 259.4 fF), the counter took 550 to 710 ps from a falling cc to its outputs at ss_125C_1v71 against 250 ps on the schematic. arm rose 700 ps after the schematic's, after the fourth stb0 pulse had ended, and the close fired on the ringing after the postamble (op fell at 18.67 ns against 16.90 ns). The second burst of the seamless pair then had its first stb rise late, and the row read 5.4, 36.8 and 5.3 ps. The counter's devices are now twice as wide (0.84 um for the 0.42 um ones). The counter then takes 420 ps from a falling cc to qa and arms the close 270 ps after the schematic's, inside the fourth stb0 pulse, and the row read 6.0, 19.9 and 5.3 ps (1617.3 square um, 264.6 fF).
+
+Close pulse inside a seamless burst
+   Between the two bursts of the seamless pair the close fires while the gate input is still high, and its kb pulse resets the enable latch, which the next st rise sets again. With the drawn wire the pulse ended 300 ps after the schematic's and after that st rise, so enb fell only 190 ps before the burst's first stb0 rise and that stb rise came 16.6 ps late at ss_125C_1v71 (19.9 ps on the row). The close's inverters (MK6, MK7) are now twice as wide, 4/0.84 and 4/2 um, and the row reads 8.5 ps there.
+
+Generated pmos wells outside the row's well
+   DRC found seven nwell spacing errors along the pmos rows. The row's well started 0.3 um below the pmos diffusion, and the generator's own well for each pmos 0.31 um below it, so the two edges left slivers between devices. The row's well now starts 0.4 um from the diffusion, and each row's well is as wide as its own row.
+
+Track ends short of their vias
+   DRC found metal2 enclosure errors at the ends of tracks (met2.5 and via2.4a) once the tracks were cut to 0.15 um beyond their last via, because via1 and via2 need 0.085 um of metal2 beyond the cut in one direction. Tracks now end 0.19 um beyond the centre of their last via.
+
+Stacked via pads beside a lane
+   DRC found metal2 spacing errors (0.12 um) where a net rises from a strip on stacked vias next to the first or last lane of the channel. The pad of metal2 around the stacked vias is now drawn wide and low (0.46 by 0.3 um).
 
 
 Logic

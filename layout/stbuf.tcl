@@ -13,13 +13,13 @@
 # column beside its driver, mirrored by the other strobe's matching load (st0's dummy pair and
 # stb0's close, st1's idle timer and stb1's counter inverter).
 # Row 2 holds the latches, turned over so that its pmos share the well of row 1. st's enable
-# transistors stand just right of the centre and stb's dummy pair in the mirrored place, so both
-# output nets run the same length. The enable latch follows them to the right, above the stb
-# gating devices that enb drives, because enb must fall within half a ui of the first st rise
-# after power-up. The gate latch lies on the left above the st gating devices. The close sits at
-# the right end above stb0's close transistors, since its delay is the charge on kd, kx1 and kx2
-# over a starved current, and the idle timer in the mirrored place on the left with its capacitor
-# outside the rails. Row 3 holds the counter.
+# transistors and stb's dummy pair stand side by side at the centre line, so both output nets run
+# about the same length. The enable latch follows them to the right, above the stb gating devices
+# that enb drives, because enb must fall within half a ui of the first st rise after power-up.
+# The gate latch lies on the left above the st gating devices. The close sits at the right end
+# near stb0's close transistors, since its delay is the charge on kd, kx1 and kx2 over a starved
+# current, and the idle timer in the mirrored place on the left with its capacitor outside the
+# rails. Row 3 holds the counter, a stage to each side of its clock inverter.
 
 set cell stbuf
 
