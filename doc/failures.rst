@@ -706,7 +706,7 @@ Strobe buffer drawn in cmos columns
    With the sparse drawing in the models configuration, capture at tt_025C_1v80 read 7 of 40 bits wrong on the stb side and 1063.7 ps of ck4 low time (signoff sim signoff/ginzq.toml capture on commit f357e1b). In the models configuration the compact drawing gives capture no bit errors, a skew of 5.4 ps, 2503.0 ps of ck4 low time and a close of 671.2 ps at tt_025C_1v80, and no bit errors, a skew of 8.9 ps, 2555.1 ps and 825.6 ps at ss_125C_1v71 (signoff sim signoff/ginzq.toml capture, at ss_125C_1v71 on commit 7d0486d and at tt_025C_1v80 on commit c5a8e7c, which changes only comments in the drawing). At the crossed corners the row reads 14.7 ps at ss_n40C_1v71, 3.3 ps at ff_125C_1v71, 5.4 ps at tt_025C_1v80_rchigh and 5.3 ps at tt_025C_1v80_rclow (signoff sim on a copy of signoff/stbuf.toml whose limits add the crossed corners of crossed/ginzq.toml, commit c5a8e7c). At ss_n40C_1v71 the steady stb rises come 12 ps after the st rises, against 7.4 ps on the schematic (10.4 ps), from the pass gate that is slow when cold (Capture errors at the slow cold corner).
 
 Counter clock overlap with the drawn wire
-   In the first compact drawings the counter lost or added a count at ss_125C_1v71. With 17 fF of wire on cc and 12 fF on ccb, ccb followed cc by 200 to 250 ps there against 64 ps on the schematic, so both latches of a counter stage passed together on a clock edge. In the first drawing the counter lost the first count of the first burst, and the state that it carried over armed the close an edge early in the second burst, whose fourth st rise never came, so the bench gave no value. In others it never armed the close, so the gate stayed open from one burst to the next, or it counted on a rising edge of cc. Grouping the transmission gates around the clock inverter took cc to 14 fF and ccb to 7 fF, but it lengthened the counter's other nets. At tt_025C_1v80 two st rises late in a burst then came 90 ps late (86.5 ps), which was not traced further. The inverter that makes ccb (MC2) is now 2.5/1.26 um instead of 0.84/0.42 um (18.9, 33.4 and 5.8 ps, 1677.6 square um, 268.1 fF). The inverter that makes cc from stb1 (MC1) has the same sizes, and the idle timer's input pair on st1 (MI1, MI2) matches it so that st1 and stb1 carry equal loads. With the gates still grouped this read 5.0 ps at tt_025C_1v80 and 5.3 ps at ff_n40C_1v89, and at ss_125C_1v71 the counter took 510 to 610 ps from a falling cc to its outputs and lost the third count of the first burst, so the bench gave no value (268.6 fF).
+   In the first compact drawings the counter lost or added a count at ss_125C_1v71. With 17 fF of wire on cc and 12 fF on ccb, ccb followed cc by 200 to 250 ps there against 64 ps on the schematic, so both latches of a counter stage passed together on a clock edge. In the first drawing the counter lost the first count of the first burst, and the state that it carried over armed the close an edge early in the second burst, whose fourth st rise never came, so the bench gave no value. In others it never armed the close, so the gate stayed open from one burst to the next, or it counted on a rising edge of cc. The skew row does not see a gate that stays open: the drawing with the grouped gates read 7.8 ps at ss_125C_1v71 while its gate never closed after the first burst. Grouping the transmission gates around the clock inverter took cc to 14 fF and ccb to 7 fF, but it lengthened the counter's other nets. At tt_025C_1v80 two st rises late in a burst then came 90 ps late (86.5 ps), which was not traced further. The inverter that makes ccb (MC2) is now 2.5/1.26 um instead of 0.84/0.42 um (18.9, 33.4 and 5.8 ps, 1677.6 square um, 268.1 fF). The inverter that makes cc from stb1 (MC1) has the same sizes, and the idle timer's input pair on st1 (MI1, MI2) matches it so that st1 and stb1 carry equal loads. With the gates still grouped this read 5.0 ps at tt_025C_1v80 and 5.3 ps at ff_n40C_1v89, and at ss_125C_1v71 the counter took 510 to 610 ps from a falling cc to its outputs and lost the third count of the first burst, so the bench gave no value (268.6 fF).
 
 Counter too slow to arm the close
    With the counter in its own stage order again and the clock inverters sized (1576.4 square um, 259.4 fF), the counter took 550 to 710 ps from a falling cc to its outputs at ss_125C_1v71 against 250 ps on the schematic. arm rose 700 ps after the schematic's, after the fourth stb0 pulse had ended, and the close fired on the ringing after the postamble (op fell at 18.67 ns against 16.90 ns). The second burst of the seamless pair then had its first stb rise late, and the row read 5.4, 36.8 and 5.3 ps. The counter's devices are now twice as wide (0.84 um for the 0.42 um ones). The counter then takes 420 ps from a falling cc to qa and arms the close 270 ps after the schematic's, inside the fourth stb0 pulse, and the row read 6.0, 19.9 and 5.3 ps (1617.3 square um, 264.6 fF).
