@@ -686,7 +686,7 @@ First stb rise after power-up at the slow corner
 Strobe buffer drawn in cmos columns
    The sparse drawing routed every net in metal2 channels below each device row with metal3 trunks between the rows. It covered 4694.5 square um with 529.2 fF of wiring (st 35.7, st1 27.0, st0 15.9 fF), and st rose 350 ps after the strobe input at tt_025C_1v80 against 231 ps on the schematic. The block is now drawn in three rows of cmos columns, each nmos under its pmos. Where both take the same gate, the poly runs through from one to the other and one contact serves both. Sources and drains face a channel inside the row, where an output joins nmos to pmos on one metal1 strip, and the gate contacts face the channels that the rows share. The output stages are four copies of 7 um over 2.5 um instead of eight of 3.5 um over 1.25 um, which halves the poly and the gate track on st1. A gate tied to a rail reaches that rail's track in its own row, and a net that leaves the strobe row's channel from a single strip rises from its contact on stacked vias, so that channel holds four lanes.
 
-   The skew bench was run on the extracted netlist of the first compact drawing with the wiring of chosen nets deleted. Without the wire on st and stb the strobe delays at tt_025C_1v80 fell by 7 ps, and without the wire on st0, st1 and their twins by 54 ps, so the first stages were drawn tightest. The drawing of commit 7d0486d covers 1617.3 square um with 269.7 fF of wiring (st0 4.4, st1 6.7, st 12.2, inb 3.2, in 3.4 and enb 8.8 fF). The table gives the mean delays of the steady edges from the strobe input on the skew bench (signoff run signoff/stbuf.toml -j 3 on commit 7d0486d, and the same decks with the schematic's netlist). The drawn st and stb edges are 37 to 39 ps later than the schematic's at tt_025C_1v80 and 51 to 54 ps later at ss_125C_1v71, against 119 ps and 150 to 220 ps for the sparse drawing.
+   The skew bench was run on the extracted netlist of the first compact drawing with the wiring of chosen nets deleted. Without the wire on st and stb the strobe delays at tt_025C_1v80 fell by 7 ps, and without the wire on st0, st1 and their twins by 54 ps, so the first stages were drawn tightest. The drawing of commit 7d0486d covers 1617.3 square um with 269.7 fF of wiring (st0 4.4, st1 6.7, st 12.2, inb 3.2, in 3.4 and enb 8.8 fF). The table gives the mean delays of the steady edges from the strobe input on the skew bench (signoff run signoff/stbuf.toml -j 3 on commit 7d0486d, and the same decks with the schematic's netlist). The drawn st and stb edges are 37 to 39 ps later than the schematic's at tt_025C_1v80 and 51 to 54 ps later at ss_125C_1v71, against 119 ps and 150 to 220 ps for the sparse drawing. At ss_125C_1v71 the gap comes from the first stages: on the extracted netlist of commit c5a8e7c with the wiring of st0, stb0, inb and ind deleted (16 fF) st rises 289.6 ps after the input, within 2 ps of the schematic, while deleting that of st1 and stb1 (13.5 fF) gains 17 ps. The nor's stacked pmos that drive st0 are weakest there.
 
    ============  ===========  =========  =========
    Corner        Edge         Schematic  Extracted
