@@ -691,10 +691,10 @@ Strobe buffer drawn in cmos columns
    ============  ===========  =========  =========
    Corner        Edge         Schematic  Extracted
    ============  ===========  =========  =========
-   tt_025C_1v80  st rise      234.3 ps     271.9 ps
-   tt_025C_1v80  st fall      228.3 ps     267.0 ps
-   tt_025C_1v80  stb rise     237.5 ps     276.2 ps
-   tt_025C_1v80  stb fall     229.0 ps     266.0 ps
+   tt_025C_1v80  st rise      234.3 ps   271.9 ps
+   tt_025C_1v80  st fall      228.3 ps   267.0 ps
+   tt_025C_1v80  stb rise     237.5 ps   276.2 ps
+   tt_025C_1v80  stb fall     229.0 ps   266.0 ps
    ss_125C_1v71  st rise      291.6 ps   342.5 ps
    ss_125C_1v71  st fall      288.1 ps   342.0 ps
    ss_125C_1v71  stb rise     293.3 ps   345.0 ps
@@ -715,7 +715,7 @@ Close pulse inside a seamless burst
    Between the two bursts of the seamless pair the close fires while the gate input is still high, and its kb pulse resets the enable latch, which the next st rise sets again. With the drawn wire the pulse ended 300 ps after the schematic's and after that st rise, so enb fell only 190 ps before the burst's first stb0 rise and that stb rise came 16.6 ps late at ss_125C_1v71 (19.9 ps on the row). The close's inverters (MK6, MK7) are now twice as wide, 4/0.84 and 4/2 um, and the row reads 8.5 ps there.
 
 Strobe edges past the delay bench's slots
-   In the dqs_delay bench at ss_125C_1v71 with the compact stbuf extracted, st's second fall in the slot of code 30 comes at 165.024 ns, 24 ps after the slot's end, so the post stops and the bench gives no figure (signoff sim signoff/ginzq.toml dqs_delay --corner ss_125C_1v71 on commit 7d0486d). The drawn strobe path is about 52 ps slower than the schematic at that corner, and the post takes each slot's edges from a fixed 5 ns window from the slot's start. Either the strobe path needs about 25 ps more from the drawing at ss, or the post's windows must follow the strobe path's delay. Neither was done, and the rows of that bench are listed as open. At tt_025C_1v80 the bench gives 15.82 ps of rise-fall difference at code 0 and 9.06 ps at code 31, 759.8 ps of range and steps of at most 33.45 ps (signoff sim signoff/ginzq.toml dqs_delay --corner tt_025C_1v80 on commit c5a8e7c), against 6.7 ps, 3.6 ps and 761 ps with the schematic of commit d684da2. At ff_n40C_1v89 it gives 13.7 ps and 10.75 ps, 613.3 ps of range and steps of at most 27.7 ps (the same command at that corner, with the drawing of commit c5a8e7c).
+   In the dqs_delay bench at ss_125C_1v71 with the compact stbuf extracted, st's second fall in the slot of code 30 came at 165.024 ns, 24 ps after the slot's end, so the post stopped and the bench gave no figure (signoff sim signoff/ginzq.toml dqs_delay --corner ss_125C_1v71 on commit 7d0486d). The drawn strobe path is about 52 ps slower than the schematic at that corner, and the post took each slot's edges from a fixed 5 ns window from the slot's start. The st edges are now taken from a window that trails the slot by its 200 ps lead, since the next slot's first st edge cannot come before its own lead, and the transient runs one lead past the last slot. With the plant file remade on the drawn stbuf, the bench gives 13.81 ps of rise-fall difference at code 0 and 2.82 ps at code 31, 969.4 ps of range and steps of at most 39.94 ps at ss_125C_1v71, 15.82 ps, 9.06 ps, 759.8 ps and 33.45 ps at tt_025C_1v80, and 13.7 ps, 10.75 ps, 613.3 ps and 27.7 ps at ff_n40C_1v89 (signoff sim signoff/ginzq.toml dqs_delay at each corner on commit 4f038fe). With the schematic of commit d684da2 the bench gave 6.7 ps, 3.6 ps and 761 ps at tt_025C_1v80.
 
 Generated pmos wells outside the row's well
    DRC found seven nwell spacing errors along the pmos rows. The row's well started 0.3 um below the pmos diffusion, and the generator's own well for each pmos 0.31 um below it, so the two edges left slivers between devices. The row's well now starts 0.4 um from the diffusion, and each row's well is as wide as its own row.
