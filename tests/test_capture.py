@@ -138,3 +138,24 @@ def test_close_delay_raises_without_a_close():
     _, waves["stb"] = wave([FIRST + k * UI + 90e-12 for k in range(1, 7)])
     with pytest.raises(ValueError):
         close_delay(t, waves, VDD / 2, [FIRST])
+
+
+def two_bursts(first_close, second_close):
+    """Two bursts of the strobes() shape whose stb stays high first_close and second_close after its last rise."""
+    starts = (FIRST, FIRST + 4.5e-9)
+    ins, stb = [], []
+    for start, close in zip(starts, (first_close, second_close)):
+        edges = [start + k * UI for k in range(8)]
+        ins += edges
+        stb += [edge + 90e-12 for edge in edges[1:]]
+        stb.append(stb[-1] + close)
+    waves = {}
+    t, waves["dqs"] = wave(ins)
+    _, waves["stb"] = wave(stb)
+    return t, waves, starts
+
+
+@pytest.mark.parametrize("closes", [(300e-12, 700e-12), (700e-12, 300e-12)])
+def test_close_delay_takes_the_later_close_in_either_order(closes):
+    t, waves, starts = two_bursts(*closes)
+    assert close_delay(t, waves, VDD / 2, list(starts)) == pytest.approx(700e-12, abs=1e-12)
