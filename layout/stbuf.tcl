@@ -27,7 +27,7 @@ set cell stbuf
 set devices {
   M1    p 2    0.15 inb    in     vdd
   M2    n 1    0.15 inb    in     vss
-  M3    n 0.84 0.15 ind    vdd    in
+  M3    n 0.7  0.15 ind    vdd    in
   M4    p 1.2  0.15 ind    vss    in
   M5    p 2    0.15 ou     gate   vdd
   M6    p 2    0.15 opb    op     ou
