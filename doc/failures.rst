@@ -726,6 +726,22 @@ Track ends short of their vias
 Stacked via pads beside a lane
    DRC found metal2 spacing errors (0.12 um) where a net rises from a strip on stacked vias next to the first or last lane of the channel. The pad of metal2 around the stacked vias is now drawn wide and low (0.46 by 0.3 um).
 
+Strobe buffer pass gate at the slow cold corner
+   At ss_n40C_1v71 the row read 14.7 ps on the extracted layout of commit 67c3dde (10.4 ps on the schematic), because the steady stb rises came 11.1 to 14.7 ps after the st rises. The stb rise starts with ind falling through the pass gate, whose 0.6 um NMOS (M3) carries that edge, while inb falls through the inverter's 1 um NMOS (M2), and the pass gate's NMOS is the weaker of the two when cold. The falling edges agreed within 1.1 ps. M3 is now 0.7 um wide. Widening it speeds the stb rise at both slow corners and the stb fall at the fast cold corner, so its width is set between the two slow corners. The table gives the row on the extracted layout for each width tried (signoff sim on a copy of signoff/stbuf.toml whose limits add the crossed corners of crossed/ginzq.toml at ss_n40C_1v71, and signoff run signoff/stbuf.toml -j 3 at the locked corners). The figures for 0.6 um at the locked corners are those of commit 7d0486d (Strobe buffer drawn in cmos columns), and the widths of 0.76, 1.0 and 1.2 um were run on copies of the drawing with only M3 changed.
+
+   ========  ============  ============  ============  ============
+   M3 width  tt_025C_1v80  ss_125C_1v71  ff_n40C_1v89  ss_n40C_1v71
+   ========  ============  ============  ============  ============
+   0.6 um    5.3 ps        8.5 ps        5.3 ps        14.7 ps
+   0.7 um    2.8 ps        4.8 ps        7.0 ps        7.8 ps
+   0.76 um                 7.8 ps
+   0.84 um   5.3 ps        11.0 ps       8.7 ps        5.1 ps
+   1.0 um                                              6.7 ps
+   1.2 um                                              10.7 ps
+   ========  ============  ============  ============  ============
+
+   With 0.84 um the stb rises at ss_125C_1v71 came 4.0 to 11.0 ps before the st rises (commit f32ba36), and with 1.2 um those at ss_n40C_1v71 came 6.5 to 10.7 ps before them. With 0.7 um (commit 6d66192) the stb rises at ss_n40C_1v71 come 3.9 to 7.8 ps after the st rises, and at ff_n40C_1v89 the stb falls come 6.8 to 7.0 ps before the st falls (the row read 5.3 ps there with 0.6 um). At the other crossed corners the row reads 6.8 ps at ff_125C_1v71 (3.3 ps with 0.6 um), 2.7 ps at tt_025C_1v80_rchigh and 2.8 ps at tt_025C_1v80_rclow (the same copy of signoff/stbuf.toml, commit 6d66192). In the models configuration capture then reads no bit errors and a skew of 2.7, 4.9 and 7.0 ps at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 (signoff sim signoff/ginzq.toml capture on commit 6d66192), and no bit errors and 7.9 ps at ss_n40C_1v71 (signoff sim crossed/ginzq.toml capture on the same commit), with at least 2435.8 ps of ck4 low and high time at all four corners.
+
 
 Logic
 -----
