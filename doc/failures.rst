@@ -726,6 +726,30 @@ Track ends short of their vias
 Stacked via pads beside a lane
    DRC found metal2 spacing errors (0.12 um) where a net rises from a strip on stacked vias next to the first or last lane of the channel. The pad of metal2 around the stacked vias is now drawn wide and low (0.46 by 0.3 um).
 
+Close past the postamble with the drawn strobe buffer
+   The close must end stb's last pulse after about 0.26 ns (sampler resolve and des4 setup) and before 0.625 ns, because the DRAM drives the postamble for one UI and then releases DQS. With the compact drawing of commit 1076a1a the capture bench gave 671.2 ps of close at tt_025C_1v80, 825.6 ps at ss_125C_1v71, 595.3 ps at ff_n40C_1v89, 963.9 ps at ss_n40C_1v71, 621.0 ps at ff_125C_1v71 and 671.2 and 671.3 ps at tt_025C_1v80_rchigh and rclow (signoff sim signoff/ginzq.toml capture and signoff sim crossed/ginzq.toml capture on that commit). At ss_n40C_1v71 the ringing after the released edge raised st again 1091 ps after the last input fall, before the gate had closed. On that extraction at ss_n40C_1v71, measured from the input's fourth fall, cc fell 250 ps before it and ccb 124 ps after cc, the counter's qa fell 243 ps after it and arm rose at 429 ps, 250 ps after stb0. kd then fell at 647 ps, k rose at 833 ps, kb fell at 907 ps, enb rose at 1107 ps, and stb fell at 1327 ps after rising at 367 ps. So arm, not stb0, started the starved delay at every corner but the fast one, and the slow kd edge through the 1 um stack, the 1 um enb pull-up (M43) and the 1 um stb0 pull-down (M29) added the rest.
+
+   The sizes were first tried by scaling widths in the extracted netlist of commit 1076a1a, with the drawn wiring kept, on the capture bench's deck cut at 18 ns (first burst only), in ngspice at ss_n40C_1v71. MK5 at 3 um gave 860.5 ps, M43, M29 and M25 at 2 um 864.5 ps, and the arm gate's pmos (MD3, MD4) at 3.36 um with qa's pull-down (MA15) at 1.68 um 885.5 ps. All of them with the ccb inverter (MC2) at 3.8/1.9 um gave 618.1 ps, with 407.4 ps at tt_025C_1v80 and 351.0 ps at ff_n40C_1v89. MK6P at 2.4 um on top gave 641.5 ps, MK5 at 4.5 um instead of 3 um 580.1 ps, and MK3 and MK4 at 1.5 um as well 554.2 ps, with 518.9 ps at ss_125C_1v71 and 296.5 ps at ff_n40C_1v89 on the whole deck, too near the lower bound there, so the stack stayed at 1 um.
+
+   Drawn with MK5 as three copies of 1.5/1 um, the first drawing passed DRC and LVS, but stbuf_skew read 6.3, 29.7 and 5.1 ps (signoff run signoff/stbuf.toml -j 3), and its extraction gave 632.5 ps of close at ss_n40C_1v71 on the cut deck against 580.1 ps from the scaled netlist. Between the two bursts of the seamless pair the earlier close now fires inside the first UI of the second burst. Its kb pulse raises enb, which pulls stb0 low, and the enable latch flips fully (en falls). At ss_125C_1v71 kb rose again 106 ps after the second burst's first st rise, and enb fell through its three stacked 1.2 um nmos 164 ps after that, 7 ps before the input's first fall, so that stb rise came 29 ps late. On the skew deck of that drawing at ss_125C_1v71 the seamless pair's first stb rise came, after its st rise, 28 ps late with M29 and M25 back at 1 um, 41 ps with M43 back at 1 um, 35 ps with both, 16 ps with MK6N at 1.68 um, 14 ps with MK2 and its dummy M39 at 2 um, and 15 and 12 ps with M29 back and MK6N or MK2 changed. MK6N and MK2 changed together closed the gate early in the later bursts, so the deck gave no figure. The enable latch's pull-down stack (M18, M44, M19, M20) at 1.8 um, with stb's dummy M42 at 1.8 um to match st's load, gave 11 ps alone with M29 back, 6 ps with MK6N or MK2 as well (but 692.1 and 680.8 ps of close at ss_n40C_1v71, 674.5 ps with M29 back alone), 7 ps with M29 kept at 2 um and MK6N at 1.68 um, and 7 ps with MK5 at 6 um as well, with 635.9 ps of close at ss_n40C_1v71 and 607.9 ps at ss_125C_1v71 on the cut deck. Without MK6N's change the first stb rise came 12 ps late.
+
+   The drawing now has MK5 as four copies of 1.5/1 um, the arm gate's pmos as two copies of 1.68 um, MA15 as two copies of 0.84 um, MC2 as three copies of 1.25/0.63 um, M43, M29 and M25 at 2 um, MK6N as two copies of 0.84 um, and M18, M44, M19, M20 and M42 at 1.8 um (1820.9 square um against 1617.3 before and 1753.4 for the first drawing of these sizes). It passes DRC and LVS, and stbuf_skew reads 6.5, 7.5 and 5.1 ps (signoff run signoff/stbuf.toml -j 3 on commit e0bda9d). The table gives the capture bench on that commit (signoff sim signoff/ginzq.toml capture --corner CORNER -j 1, crossed/ginzq.toml for the crossed corners), extracted, beside the figures of commit 1076a1a. The close still misses 625 ps at ss_125C_1v71 and ss_n40C_1v71, while ff_n40C_1v89 leaves only 52 ps above the lower bound, so more speed on the slow corners must come from the counter and the arm, whose delay follows the process, and not from the starved current, which shortens the fast corners as much. From a falling cc to arm the counter and the arm gate still take 600 ps at ss_n40C_1v71.
+
+   ====================  ========  ========  =======  =======  =========  =========
+   Corner                Close     Close     Skew     Skew     ck4        ck4
+                         1076a1a   e0bda9d   1076a1a  e0bda9d  1076a1a    e0bda9d
+   ====================  ========  ========  =======  =======  =========  =========
+   tt_025C_1v80          671.2 ps  385.7 ps  5.4 ps   6.4 ps   2480.1 ps  2286.8 ps
+   ss_125C_1v71          825.6 ps  629.3 ps  8.9 ps   7.4 ps   2435.9 ps  2435.7 ps
+   ff_n40C_1v89          595.3 ps  311.8 ps  5.4 ps   5.1 ps   602.4 ps   603.4 ps
+   ss_n40C_1v71          963.9 ps  664.5 ps  14.9 ps  15.9 ps  2480.6 ps  2480.3 ps
+   ff_125C_1v71          621.0 ps  373.8 ps  3.4 ps   2.7 ps   2477.2 ps  2265.8 ps
+   tt_025C_1v80_rchigh   671.2 ps  386.2 ps  5.3 ps   6.6 ps   2480.2 ps  2285.8 ps
+   tt_025C_1v80_rclow    671.3 ps  385.2 ps  5.4 ps   6.3 ps   2480.1 ps  2287.6 ps
+   ====================  ========  ========  =======  =======  =========  =========
+
+   Every run read 0 of 40 bits wrong. The ck4 figure is the shorter of the word clocks' low and high times, and the skew at ss_n40C_1v71 is the input stage's miss at the cold corner (Capture errors at the slow cold corner).
+
 
 Logic
 -----
