@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, and R5-12 from the runs that closed them.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, and R6-1 to R6-4 from the drawn blocks in the models configuration.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,23 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - The lane's read decks take the board's VREF as a source at VDDQ/2 behind its 50 Ohm, which the transient fallback cannot leave short, and a read deck, like a dqs_delay run, fails when it starts with VREF more than 1 mV off VDDQ/2. Since the source left the decks' own source stepping failing at tt and ss too, where the transient fallback stalls, each read deck first runs its DC operating point and starts from it as nodesets (doc/failures.rst, Lane read decks slowed by the board reference source).
      - prbs_read_errors and every lane row at ff_n40C_1v89, tests/test_lane.py, tests/test_dqs_delay_post.py
+   * - R6-1
+     - With the first drawing of stbuf in the models configuration, capture read 7 of 40 bits wrong at tt_025C_1v80 and 31 at ss_125C_1v71. Its strobe edges came 150 to 190 ps later than the schematic's, its counter's two clock phases overlapped by 200 to 250 ps at ss, and the close fired on the ringing after the postamble.
+     - Serious
+     - stbuf is drawn compact in rows of CMOS columns (1617.3 square um and 269.7 fF of wiring against 4694.5 and 529.2), and its counter, the counter's clock inverters and the close's inverters are sized for the drawn wire.
+     - capture_errors, capture_skew and every lane read row at each corner on the extracted stbuf, and stbuf_skew in signoff/stbuf.toml
+   * - R6-2
+     - No row saw when the gate closes. stbuf_skew read 7.8 ps at ss_125C_1v71 on a drawing whose gate never closed after the first burst, and the drawn stbuf closed 595.3 to 825.6 ps after the burst's fourth fall at the locked corners (963.9 ps at ss_n40C_1v71), past the UI of driven postamble after which the DRAM releases DQS (R3-4). On the schematic the close came after 323.9 to 476.5 ps.
+     - Serious
+     - The close's starved device is four copies of 1.5/1 um, and the arm gate, the counter's last stage, the inverter that makes the counter's second clock phase, the close's path into enb and stb0 and the enable stack are wider (doc/failures.rst, Close past the postamble with the drawn strobe buffer). The close then comes after 386.3, 634.1 and 311.3 ps at tt, ss and ff and 669.4 ps at ss_n40C_1v71, so the row is open at the slow corners (signoff/pending).
+     - capture_close at every corner
+   * - R6-3
+     - At ss_n40C_1v71 the drawn stbuf's stb rose 14.7 ps after st, because ind falls through the 0.6 um NMOS of the pass gate, which is slower when cold than the inverter's 1 um NMOS that pulls inb down.
+     - Moderate
+     - The pass gate's NMOS is 0.7 um, which sits between the two slow corners: 0.84 um made stb rise 11 ps before st at ss_125C_1v71.
+     - stbuf_skew and capture_skew at the locked corners; the crossed corners are run outside CI (README, Crossed corners)
+   * - R6-4
+     - With the drawn stbuf at ss_125C_1v71 the last st fall of code 30's slot came 24 ps after the slot's end, and the delay bench gave no figure.
+     - Minor
+     - The st edges of each slot are taken from a window that trails the slot by its 200 ps lead, and the transient runs one lead past the last slot.
+     - every dqs_delay row at ss_125C_1v71, tests/test_dqs_delay_post.py
