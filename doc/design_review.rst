@@ -285,13 +285,13 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R6-2
      - No row saw when the gate closes. stbuf_skew read 7.8 ps at ss_125C_1v71 on a drawing whose gate never closed after the first burst, and the drawn stbuf closed 595.3 to 825.6 ps after the burst's fourth fall at the locked corners (963.9 ps at ss_n40C_1v71), past the UI of driven postamble after which the DRAM releases DQS (R3-4). On the schematic the close came after 323.9 to 476.5 ps.
      - Serious
-     - The close's starved device is four copies of 1.5/1 um, and the arm gate, the counter's last stage, the inverter that makes the counter's second clock phase, the close's path into enb and stb0 and the enable stack are wider (doc/failures.rst, Close past the postamble with the drawn strobe buffer). The close then comes after 386.3, 634.1 and 311.3 ps at tt, ss and ff and 669.4 ps at ss_n40C_1v71, so the row is open at the slow corners (signoff/pending).
+     - capture_close makes the close a row. A faster arm, starved stack and close path brought it to 386.3, 634.1 and 311.3 ps, but the lane then read 32 of 127 bits wrong at ss_125C_1v71, so it was taken out, and the row is open (signoff/pending, doc/failures.rst, Resized close and the lane's read at the slow corner).
      - capture_close at every corner
    * - R6-3
      - At ss_n40C_1v71 the drawn stbuf's stb rose 14.7 ps after st, because ind falls through the 0.6 um NMOS of the pass gate, which is slower when cold than the inverter's 1 um NMOS that pulls inb down.
      - Moderate
-     - The pass gate's NMOS is 0.7 um, which sits between the two slow corners: 0.84 um made stb rise 11 ps before st at ss_125C_1v71.
-     - stbuf_skew and capture_skew at the locked corners; the crossed corners are run outside CI (README, Crossed corners)
+     - Not built. A 0.7 um NMOS met the skew at the four corners tried, but it was taken out with the resized close (R6-2); 0.84 um made stb rise 11 ps before st at ss_125C_1v71. The case is open (crossed_capture_skew_cold in signoff/pending).
+     - stbuf_skew and capture_skew at the locked corners only; the crossed corners are run outside CI (README, Crossed corners)
    * - R6-4
      - With the drawn stbuf at ss_125C_1v71 the last st fall of code 30's slot came 24 ps after the slot's end, and the delay bench gave no figure.
      - Minor

@@ -727,7 +727,7 @@ Stacked via pads beside a lane
    DRC found metal2 spacing errors (0.12 um) where a net rises from a strip on stacked vias next to the first or last lane of the channel. The pad of metal2 around the stacked vias is now drawn wide and low (0.46 by 0.3 um).
 
 Strobe buffer pass gate at the slow cold corner
-   At ss_n40C_1v71 the row read 14.7 ps on the extracted layout of commit 67c3dde (10.4 ps on the schematic), because the steady stb rises came 11.1 to 14.7 ps after the st rises. The stb rise starts with ind falling through the pass gate, whose 0.6 um NMOS (M3) carries that edge, while inb falls through the inverter's 1 um NMOS (M2), and the pass gate's NMOS is the weaker of the two when cold. The falling edges agreed within 1.1 ps. M3 is now 0.7 um wide. Widening it speeds the stb rise at both slow corners and the stb fall at the fast cold corner, so its width is set between the two slow corners. The table gives the row on the extracted layout for each width tried (signoff sim on a copy of signoff/stbuf.toml whose limits add the crossed corners of crossed/ginzq.toml at ss_n40C_1v71, and signoff run signoff/stbuf.toml -j 3 at the locked corners). The figures for 0.6 um at the locked corners are those of commit 7d0486d (Strobe buffer drawn in cmos columns), and the widths of 0.76, 1.0 and 1.2 um were run on copies of the drawing with only M3 changed.
+   At ss_n40C_1v71 the row read 14.7 ps on the extracted layout of commit 67c3dde (10.4 ps on the schematic), because the steady stb rises came 11.1 to 14.7 ps after the st rises. The stb rise starts with ind falling through the pass gate, whose 0.6 um NMOS (M3) carries that edge, while inb falls through the inverter's 1 um NMOS (M2), and the pass gate's NMOS is the weaker of the two when cold. The falling edges agreed within 1.1 ps. A 0.7 um M3 met the row at every corner tried, but it was taken out with the resized close (Resized close and the lane's read at the slow corner). Widening it speeds the stb rise at both slow corners and the stb fall at the fast cold corner, so its width is set between the two slow corners. The table gives the row on the extracted layout for each width tried (signoff sim on a copy of signoff/stbuf.toml whose limits add the crossed corners of crossed/ginzq.toml at ss_n40C_1v71, and signoff run signoff/stbuf.toml -j 3 at the locked corners). The figures for 0.6 um at the locked corners are those of commit 7d0486d (Strobe buffer drawn in cmos columns), and the widths of 0.76, 1.0 and 1.2 um were run on copies of the drawing with only M3 changed.
 
    ========  ============  ============  ============  ============
    M3 width  tt_025C_1v80  ss_125C_1v71  ff_n40C_1v89  ss_n40C_1v71
@@ -749,7 +749,7 @@ Close past the postamble with the drawn strobe buffer
 
    Drawn with MK5 as three copies of 1.5/1 um, the first drawing passed DRC and LVS, but stbuf_skew read 6.3, 29.7 and 5.1 ps (signoff run signoff/stbuf.toml -j 3), and its extraction gave 632.5 ps of close at ss_n40C_1v71 on the cut deck against 580.1 ps from the scaled netlist. Between the two bursts of the seamless pair the earlier close now fires inside the first UI of the second burst. Its kb pulse raises enb, which pulls stb0 low, and the enable latch flips fully (en falls). At ss_125C_1v71 kb rose again 106 ps after the second burst's first st rise, and enb fell through its three stacked 1.2 um nmos 164 ps after that, 7 ps before the input's first fall, so that stb rise came 29 ps late. On the skew deck of that drawing at ss_125C_1v71 the seamless pair's first stb rise came, after its st rise, 28 ps late with M29 and M25 back at 1 um, 41 ps with M43 back at 1 um, 35 ps with both, 16 ps with MK6N at 1.68 um, 14 ps with MK2 and its dummy M39 at 2 um, and 15 and 12 ps with M29 back and MK6N or MK2 changed. MK6N and MK2 changed together closed the gate early in the later bursts, so the deck gave no figure. The enable latch's pull-down stack (M18, M44, M19, M20) at 1.8 um, with stb's dummy M42 at 1.8 um to match st's load, gave 11 ps alone with M29 back, 6 ps with MK6N or MK2 as well (but 692.1 and 680.8 ps of close at ss_n40C_1v71, 674.5 ps with M29 back alone), 7 ps with M29 kept at 2 um and MK6N at 1.68 um, and 7 ps with MK5 at 6 um as well, with 635.9 ps of close at ss_n40C_1v71 and 607.9 ps at ss_125C_1v71 on the cut deck. Without MK6N's change the first stb rise came 12 ps late.
 
-   The drawing now has MK5 as four copies of 1.5/1 um, the arm gate's pmos as two copies of 1.68 um, MA15 as two copies of 0.84 um, MC2 as three copies of 1.25/0.63 um, M43, M29 and M25 at 2 um, MK6N as two copies of 0.84 um, and M18, M44, M19, M20 and M42 at 1.8 um (1820.9 square um against 1617.3 before and 1753.4 for the first drawing of these sizes). It passes DRC and LVS, and stbuf_skew reads 6.5, 7.5 and 5.1 ps (signoff run signoff/stbuf.toml -j 3 on commit e0bda9d). The table gives the capture bench on that commit (signoff sim signoff/ginzq.toml capture --corner CORNER -j 1, crossed/ginzq.toml for the crossed corners), extracted, beside the figures of commit 1076a1a. The close still misses 625 ps at ss_125C_1v71 and ss_n40C_1v71, while ff_n40C_1v89 leaves only 52 ps above the lower bound, so more speed on the slow corners must come from the counter and the arm, whose delay follows the process, and not from the starved current, which shortens the fast corners as much. From a falling cc to arm the counter and the arm gate still take 600 ps at ss_n40C_1v71.
+   The last drawing had MK5 as four copies of 1.5/1 um, the arm gate's pmos as two copies of 1.68 um, MA15 as two copies of 0.84 um, MC2 as three copies of 1.25/0.63 um, M43, M29 and M25 at 2 um, MK6N as two copies of 0.84 um, and M18, M44, M19, M20 and M42 at 1.8 um (1820.9 square um against 1617.3 before and 1753.4 for the first drawing of these sizes). It passes DRC and LVS, and stbuf_skew reads 6.5, 7.5 and 5.1 ps (signoff run signoff/stbuf.toml -j 3 on commit e0bda9d). The table gives the capture bench on that commit (signoff sim signoff/ginzq.toml capture --corner CORNER -j 1, crossed/ginzq.toml for the crossed corners), extracted, beside the figures of commit 1076a1a. The close still misses 625 ps at ss_125C_1v71 and ss_n40C_1v71, while ff_n40C_1v89 leaves only 52 ps above the lower bound, so more speed on the slow corners must come from the counter and the arm, whose delay follows the process, and not from the starved current, which shortens the fast corners as much. From a falling cc to arm the counter and the arm gate still take 600 ps at ss_n40C_1v71.
 
    ====================  ========  ========  =======  =======  =========  =========
    Corner                Close     Close     Skew     Skew     ck4        ck4
@@ -765,6 +765,9 @@ Close past the postamble with the drawn strobe buffer
    ====================  ========  ========  =======  =======  =========  =========
 
    Every run read 0 of 40 bits wrong. The ck4 figure is the shorter of the word clocks' low and high times, and the skew at ss_n40C_1v71 is the input stage's miss at the cold corner (Capture errors at the slow cold corner).
+
+Resized close and the lane's read at the slow corner
+   The resized close above and the pass gate's 0.7 um NMOS (Strobe buffer pass gate at the slow cold corner) were built together on commit 73a1167 with the plant file remade on them. In the whole run of .ci/run on that commit the lane read 32 of 127 bits wrong at ss_125C_1v71, with 18 words from the falling des4 instead of 16, so stb carried extra edges in the lane's read bursts, which capture's five bursts do not show. The same run found dqs_delay at ff_n40C_1v89 unfinished after its 30 minutes. The lane's read at ss had read 0 errors on the compact drawing before the two changes (signoff sim signoff/ginzq.toml lane on commit 4f038fe). Both changes were taken out, the plant file of commit 4f038fe was restored with them, and the extra edges were not traced in the time left. The close of the compact drawing, 671.2, 825.6 and 595.3 ps at tt, ss and ff, is listed as open, and so is the skew of 14.9 ps at ss_n40C_1v71. dqs_delay runs about 24 minutes of wall time a corner beside the rest of the sign-off on eight cores, so its limit is 45 minutes.
 
 
 Logic

@@ -27,7 +27,7 @@ set cell stbuf
 set devices {
   M1    p 2    0.15 inb    in     vdd
   M2    n 1    0.15 inb    in     vss
-  M3    n 0.7  0.15 ind    vdd    in
+  M3    n 0.6  0.15 ind    vdd    in
   M4    p 1.2  0.15 ind    vss    in
   M5    p 2    0.15 ou     gate   vdd
   M6    p 2    0.15 opb    op     ou
@@ -42,20 +42,20 @@ set devices {
   M15   p 1    0.15 enb    op     vdd
   M16   p 1    0.15 eu     st     vdd
   M17   p 1    0.15 enb    en     eu
-  M43   p 2    0.15 enb    kb     vdd
-  M18   n 1.8  0.15 enb    op     ee
-  M44   n 1.8  0.15 ee     kb     ed
-  M19   n 1.8  0.15 ed     st     vss
-  M20   n 1.8  0.15 ed     en     vss
+  M43   p 1    0.15 enb    kb     vdd
+  M18   n 1.2  0.15 enb    op     ee
+  M44   n 1.2  0.15 ee     kb     ed
+  M19   n 1.2  0.15 ed     st     vss
+  M20   n 1.2  0.15 ed     en     vss
   M21   p 0.84 0.15 en     enb    vdd
   M22   n 0.42 0.15 en     enb    vss
   M23   p 3    0.15 px1    opb    vdd
   M24   p 3    0.15 st0    inb    px1
-  M25   n 2    0.15 st0    opb    vss
+  M25   n 1    0.15 st0    opb    vss
   M26   n 1    0.15 st0    inb    vss
   M27   p 3    0.15 px2    enb    vdd
   M28   p 3    0.15 stb0   ind    px2
-  M29   n 2    0.15 stb0   enb    vss
+  M29   n 1    0.15 stb0   enb    vss
   M30   n 1    0.15 stb0   ind    vss
   M31   p 5.4  0.15 st1    st0    vdd
   M32   n 2.7  0.15 st1    st0    vss
@@ -68,7 +68,7 @@ set devices {
   M39   p 1    0.15 vdd    st0    vdd
   M40   n 1    0.15 vss    st0    vss
   M41   p 1    0.15 vdd    stb    vdd
-  M42   n 1.8  0.15 vss    stb    vss
+  M42   n 1.2  0.15 vss    stb    vss
   MC1P  p 2.5  0.15 cc     stb1   vdd
   MC1N  n 1.26 0.15 cc     stb1   vss
   MC2P  p 1.25 0.15 ccb    cc     vdd
@@ -125,7 +125,7 @@ set devices {
   MK4   n 1    0.15 kx1    stb0   kx2
   MK5   n 1.5  1    kx2    dbias  vss
   MK6P  p 2    0.15 k      kd     vdd
-  MK6N  n 0.84 0.15 k      kd     vss
+  MK6N  n 0.42 0.15 k      kd     vss
   MK7P  p 2    0.15 kb     k      vdd
   MK7N  n 1    0.15 kb     k      vss
   MI1   p 2.5  0.15 tb     st1    vdd
@@ -140,8 +140,7 @@ set devices {
 # rows from the bottom: lower and upper device type, then the columns from left to right, each
 # {lower upper flags} with - for no device; flag u puts a shared gate's contact on the upper
 # device, l and r swap source and drain of the lower or upper device. The output devices are
-# four copies in parallel, 7 um over 2.5 um, the counter clock's inverter three, the close's
-# inverters, the arm gate's pmos and the counter's qa pull-down two, and the starved device four.
+# four copies in parallel, 7 um over 2.5 um, and the counter clock's and the close's inverters two.
 set rows {
   1 n p {
     {tap tap} {M34 M33} {M34 M33} {tap tap} {M34 M33} {M34 M33} {MI2 MI1} {M32 M31} {tap tap} {M40 M39}
@@ -150,14 +149,13 @@ set rows {
   }
   2 p n {
     {tap tap} {- MI3} {MI4P MI4N} {MI5P MI5N} {tap tap} {M8 M12} {M7 M11} {M6 M10 u} {M5 M9} {M13 M14}
-    {M41 M42} {M16 M19} {M17 M20} {M15 M18 u} {M43 M44} {M21 M22} {tap tap} {MK1 MK3 u}
-    {- MK5} {- MK5} {- MK5} {- MK5} {MK6P MK6N} {MK6P MK6N} {MK7P MK7N} {MK7P MK7N} {tap tap}
+    {M41 M42} {M16 M19} {M17 M20} {M15 M18 u} {M43 M44} {M21 M22} {tap tap} {MK1 MK3 u} {- MK5}
+    {MK6P MK6N} {MK6P MK6N} {MK7P MK7N} {MK7P MK7N} {tap tap}
   }
   3 n p {
     {tap tap} {MB1 MB2} {MB5 MB3} {MB6 MB4} {MB8 MB7} {MB9 MB10} {MB11 MB12} {MB15 MB13} {MB16 MB14}
-    {MB18 MB17} {MB19 MB20} {MC2N MC2P} {MC2N MC2P} {MC2N MC2P} {tap tap} {MD1N MD1P} {MA1 MA2} {MA5 MA3}
-    {MA6 MA4} {MA8 MA7} {MA9 MA10} {MA11 MA12} {MA15 MA13} {MA15 -} {MA16 MA14} {MA18 MA17} {MA19 MA20}
-    {MD5 MD3} {MD6 MD4} {- MD4} {- MD3}
+    {MB18 MB17} {MB19 MB20} {MC2N MC2P} {MC2N MC2P} {tap tap} {MD1N MD1P} {MA1 MA2} {MA5 MA3} {MA6 MA4}
+    {MA8 MA7} {MA9 MA10} {MA11 MA12} {MA15 MA13} {MA16 MA14} {MA18 MA17} {MA19 MA20} {MD5 MD3} {MD6 MD4}
     {tap tap}
   }
 }
