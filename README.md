@@ -18,16 +18,16 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. The read sampler is drawn, and every bench that holds it (lane, sampler, rx, capture, dqs_delay and the model's read decks) simulates its layout as extracted in the same run, capacitance only; the strobe buffer is drawn as well, but the models configuration still simulates its schematic (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml) on a fresh clone of commit d90819e with an empty HOME, and every figure is from its values.csv. The run took 38 min 51 s of wall time and ended green: signoff/ginzq.toml and signoff/stbuf.toml with SIGNOFF OPEN (every miss listed in signoff/pending) and signoff/sampler.toml with SIGNOFF PASS. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml) on a fresh clone of commit 39c4285 with an empty HOME, and every figure is from its values.csv. The run took 62 min 54 s of wall time, more than the 60 minutes aimed at, because dqs_delay ran 30 to 37 minutes a corner beside the other benches with the drawn strobe buffer extracted (dqs_delay_cpu in signoff/pending). It ended green: signoff/ginzq.toml with SIGNOFF OPEN (every miss listed in signoff/pending) and signoff/sampler.toml and signoff/stbuf.toml with SIGNOFF PASS. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| prbs_tt_write_errors | <= 0 bits | schematic, extracted sampler | 0 |  |  |
-| prbs_tt_read_errors | <= 0 bits | schematic, extracted sampler | 0 |  |  |
-| prbs_write_errors | <= 0 bits | schematic, extracted sampler | 0 | 0 | 0 |
-| prbs_read_errors | <= 0 bits | schematic, extracted sampler | 0 | 0 | 0 |
-| prbs_write_bits | >= 127 bits | schematic, extracted sampler | 127 | 127 | 127 |
-| prbs_read_bits | >= 127 bits | schematic, extracted sampler | 127 | 127 | 127 |
+| prbs_tt_write_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 |  |  |
+| prbs_tt_read_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 |  |  |
+| prbs_write_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
+| prbs_read_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
+| prbs_write_bits | >= 127 bits | schematic, extracted sampler and stbuf | 127 | 127 | 127 |
+| prbs_read_bits | >= 127 bits | schematic, extracted sampler and stbuf | 127 | 127 | 127 |
 | zpu_34 | >= 30.6 and <= 37.4 ohm | schematic | 34.31 | 34.49 | 34.44 |
 | zpd_34 | >= 30.6 and <= 37.4 ohm | schematic | 33.62 | 33.72 | 33.36 |
 | zpu_48 | >= 43.2 and <= 52.8 ohm | schematic | 48.75 | 48.55 | 49.23 |
@@ -36,19 +36,19 @@ The figures come from the schematic (transistors with junction areas and estimat
 | zpd_34_mismatch | >= 30.6 and <= 37.4 ohm | schematic | 32.88 to 34.4 (10 samples) |  |  |
 | zpu_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.49 to 49.89 (10 samples) |  |  |
 | zpd_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.5 to 48.91 (10 samples) |  |  |
-| write_eye_height | >= 350 mV | schematic, extracted sampler |  | 385.3 |  |
-| write_eye_width | >= 0.55 UI | schematic, extracted sampler |  | 0.718 |  |
+| write_eye_height | >= 350 mV | schematic, extracted sampler and stbuf |  | 385.3 |  |
+| write_eye_width | >= 0.55 UI | schematic, extracted sampler and stbuf |  | 0.718 |  |
 | sampler_resolve | <= 300 ps | schematic, extracted sampler |  | 287.6 |  |
 | sampler_offset | >= -40 and <= 40 mV | schematic, extracted sampler | 3.749 to 26.84 (mean +-3 sigma, 30 samples) | 5.857 to 28.73 (mean +-3 sigma, 30 samples) | 5.623 to 28.72 (mean +-3 sigma, 30 samples) |
-| dqs_max_step | <= 50 ps | schematic, extracted sampler | 31.27 | 38.47 | 25.04 |
-| dqs_monotonic | >= 0 ps | schematic, extracted sampler | 18.56 | 17.67 | 13.69 |
-| dqs_range | >= 560 ps | schematic, extracted sampler | 759.5 | 966.6 | 611 |
-| write_energy | <= 45 pJ/bit | schematic, extracted sampler | 13.43 |  |  |
+| dqs_max_step | <= 50 ps | schematic, extracted sampler and stbuf | 33.45 | 39.94 | 27.7 |
+| dqs_monotonic | >= 0 ps | schematic, extracted sampler and stbuf | 17.82 | 16.54 | 12.75 |
+| dqs_range | >= 560 ps | schematic, extracted sampler and stbuf | 759.8 | 969.4 | 613.3 |
+| write_energy | <= 45 pJ/bit | schematic, extracted sampler and stbuf | 13.43 |  |  |
 | write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | 440 |
 | write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | 0.712 |
 | wake | <= 64 word clocks | model | not built | not built | not built |
-| write_eye_agreement | <= 20 % | model against schematic, extracted sampler | 2.1 | 2.5 | 1.8 |
-| read_eye_agreement | <= 20 % | model against schematic, extracted sampler | 6.6 | 6.8 | 6.5 |
+| write_eye_agreement | <= 20 % | model against schematic, extracted sampler and stbuf | 2.1 | 2.5 | 1.8 |
+| read_eye_agreement | <= 20 % | model against schematic, extracted sampler and stbuf | 6.6 | 6.8 | 6.4 |
 | eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | 0.587 |
 | logic_failures | <= 0 checks | Icarus | 0 |  |  |
 | logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
@@ -67,38 +67,59 @@ The figures come from the schematic (transistors with junction areas and estimat
 | ser8_duty_error | <= 20 ps | schematic | 3.006 | 8.186 | 2.526 |
 | ser8_pattern_errors | <= 0 edges | schematic | 0 | 0 | 0 |
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
-| read_window | >= 0.25 UI | model | 0.478 | 0.507 | 0.451 |
-| read_window_stretch | >= 0.4 UI (stretch) | model | 0.478 | 0.507 | 0.451 |
-| plant_drift | <= 25 ps | model | 14.1 | 18 | 16.1 |
-| capture_errors | <= 0 bits | schematic, extracted sampler | 0 | 0 | 0 |
-| capture_ck4_low | >= 564 ps | schematic, extracted sampler | 2289 | 2402 | 2220 |
-| capture_ck4_high | >= 564 ps | schematic, extracted sampler | 2480 | 2437 | 2489 |
-| capture_skew | <= 10 ps | schematic, extracted sampler | 3.6 | 5.2 | 3.5 |
-| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler | 0.001517 | 1.055 | -0.805 |
-| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler | 12.93 | 12.33 | 9.209 |
-| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler | 8.535 | 6.937 | 1.684 |
-| dqs_short_pulse | >= 90 % | schematic, extracted sampler | 0 | 0 | 63.06 |
+| read_window | >= 0.25 UI | model | 0.437 | 0.456 | 0.483 |
+| read_window_stretch | >= 0.4 UI (stretch) | model | 0.437 | 0.456 | 0.483 |
+| plant_drift | <= 25 ps | model | 0 | 0 | 0 |
+| capture_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
+| capture_ck4_low | >= 564 ps | schematic, extracted sampler and stbuf | 2503 | 2555 | 602.4 |
+| capture_ck4_high | >= 564 ps | schematic, extracted sampler and stbuf | 2480 | 2436 | 2489 |
+| capture_skew | <= 10 ps | schematic, extracted sampler and stbuf | 5.4 | 8.9 | 5.4 |
+| capture_close | <= 625 ps | schematic, extracted sampler and stbuf | 671.2 | 825.6 | 595.3 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler and stbuf | 0.1249 | 1.56 | 0.7066 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 15.82 | 13.81 | 13.7 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 9.062 | 2.821 | 10.75 |
+| dqs_short_pulse | >= 90 % | schematic, extracted sampler and stbuf | 0 | 0 | 62.74 |
 | zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
 | rx_offset | >= -40 and <= 40 mV | schematic, extracted sampler | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.21 to 18.01 (mean +-3 sigma, 30 samples) | -13.21 to 17.74 (mean +-3 sigma, 30 samples) |
 | rx_overdrive | <= 0 errors | schematic, extracted sampler |  | 0 |  |
 | rx_supply_current | <= 1500 uA | schematic, extracted sampler | 1216 | 1082 | 1322 |
 
-The lane reads 0 errors in 127 bits at every locked corner with the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). dqs_short_pulse is open: the row takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31, and both are lost at code 31 at tt and ss (signoff/pending, doc/failures.rst). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.45 to 0.51 UI. The plant drift, 14.1 to 18.0 ps against 25, grew from 0.6 to 10 ps in the run on commit fe2aa76, because the plant file was made on the schematic sampler and the earlier stbuf; `make plant` remakes it.
+The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampler and strobe buffer extracted and the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). Two rows are open on transistors. dqs_short_pulse takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31, and both are lost at code 31 at tt and ss. capture_close, the strobe gate's close after the burst's fourth fall, comes after 825.6 ps at ss against the 625 ps of driven postamble, because the drawn stbuf closes later than its schematic (Drawn blocks). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.437 to 0.483 UI. The plant file was remade on the drawn strobe buffer (`make plant` on commit fd00a55), and the plant drift is 0 ps at every corner.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 11, 8 and 14 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. The lane's read decks cost 3.3, 2.9 and 5.0 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.7 to 1.3, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 217, 186 and 344 CPU seconds inside the lane.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 10, 7 and 13 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once, the lane's read decks cost 4.87, 3.99 and 6.82 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 1.12 to 1.74, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 284, 278 and 500 CPU seconds inside the lane.
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them on commit d90819e, by benches/plot_layout.py).
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer's compact drawing on commit c5a8e7c, by benches/plot_layout.py).
 
 ## Drawn blocks
 
-The read sampler and the strobe buffer are drawn by Magic scripts (layout/) that place the kit's device generators with explicit coordinates. The sampler's StrongARM is mirrored about its centre line, with the input pair and the cross-coupled pair split a b b a between dummies. stbuf's st and stb paths are mirror images, with the gate and enable latches on the centre line. Each block has an analog configuration with the locked row of its drawn layout. The table's layout figures come from the whole run on commit d90819e.
+The read sampler and the strobe buffer are drawn by Magic scripts (layout/) that place the kit's device generators with explicit coordinates, and the models configuration simulates both as extracted. The sampler's StrongARM is mirrored about its centre line, with the input pair and the cross-coupled pair split a b b a between dummies. stbuf is drawn in three rows of CMOS columns, each NMOS under its PMOS on one poly gate, with the st and stb paths as mirror images about the centre line and each strobe node's loads beside its driver. Each block has an analog configuration with the locked row of its drawn layout. The table's figures come from the whole run on commit 39c4285, and the wiring is the extracted capacitance of the block's netlist in that run.
 
 | Block | Configuration | DRC (KLayout and Magic) | LVS | Area | Wiring | Row on the extracted layout | Schematic |
 |---|---|---|---|---|---|---|---|
 | sampler | signoff/sampler.toml | 0 errors | match | 1000.9 um2 | 109.1 fF | sampler_resolve_drawn 287.6 ps at ss, met (at most 300) | 220.7 ps |
-| stbuf | signoff/stbuf.toml | 0 errors | match | 4694.5 um2 | 529.2 fF | stbuf_skew 8.7, 90.5 and 12.1 ps at tt, ss and ff (at most 10), missed at ss and ff | 3.4 to 4.9 ps, with the earlier sampler as load (plain ngspice on the schematic netlist with the bench's decks of commit 575ee92) |
+| stbuf | signoff/stbuf.toml | 0 errors | match | 1617.3 um2 | 269.7 fF | stbuf_skew 5.3, 8.5 and 5.3 ps at tt, ss and ff, met (at most 10) | 3.4 to 4.9 ps before the drawing, with the earlier sampler as load (plain ngspice on the schematic netlist with the bench's decks of commit 575ee92) |
 
-The drawn sampler first resolved in 326.6 ps at ss, because its wiring put 17 fF on each of its regeneration nodes, where the schematic had assumed 1 fF. It was resized against the drawing (input pair 12 to 18 um, reset switches 1.5 to 2.5 um) and resolves in 287.6 ps. Against the schematic sampler of the run on commit fe2aa76, the extracted one moved the sampler offset from -22.9 to 13.7 mV to 3.7 to 28.7 mV (mean +-3 sigma over the three corners) and dqs_rise_fall_code0 from 12.5, 10.9 and 13.4 ps to 12.9, 12.3 and 9.2 ps at tt, ss and ff. The lane's read eye went from 347.3 and 389.5 mV to 347.4 and 391.7 mV at ss and ff (`signoff sim signoff/ginzq.toml lane` on commit fe2aa76). capture's clock margins moved by 2 ps at most, its skew by 0.2 ps and rx_offset by 0.4 mV. stbuf's skew on the drawing is open (signoff/pending): at ss its enable latch, set by the first st rise through a stacked NMOS, is slowed by the drawn wire, so the first stb rise after power-up comes about 90 ps late while the steady edges agree within 2 ps. The extracted stbuf is 150 to 190 ps slower from the strobe input than its schematic, so the models configuration keeps its schematic until the plant file is remade on it (stbuf_layout in signoff/pending). The steps that failed on the way are in doc/failures.rst (Drawn blocks).
+The drawn sampler first resolved in 326.6 ps at ss, because its wiring put 17 fF on each of its regeneration nodes, where the schematic had assumed 1 fF. It was resized against the drawing (input pair 12 to 18 um, reset switches 1.5 to 2.5 um) and resolves in 287.6 ps. Against the schematic sampler of the run on commit fe2aa76, the extracted one moved the sampler offset from -22.9 to 13.7 mV to 3.7 to 28.7 mV (mean +-3 sigma over the three corners), and capture's clock margins moved by 2 ps at most, its skew by 0.2 ps and rx_offset by 0.4 mV.
+
+The first drawing of stbuf routed every net in metal2 channels below its device rows, with 529.2 fF of wiring on 4694.5 um2. Its strobe edges came 150 to 190 ps later than the schematic's, and in the models configuration capture read 7 of 40 bits wrong at tt and 31 at ss. The compact drawing has its strobe edges 37 to 39 ps later than the schematic's at tt and 51 to 54 ps later at ss, and its counter, the counter's clock inverters and the close's inverters are sized for the drawn wire (R6-1 in doc/design_review.rst). The plant file was remade on it (`make plant` on commit fd00a55). The table below compares the whole run on commit d90819e, which simulated stbuf's schematic, with the run on commit 39c4285.
+
+| Row | Schematic stbuf (d90819e), tt / ss / ff | Extracted stbuf (39c4285), tt / ss / ff |
+|---|---|---|
+| capture_skew | 3.6 / 5.2 / 3.5 ps | 5.4 / 8.9 / 5.4 ps |
+| capture_ck4_low | 2289 / 2402 / 2220 ps | 2503 / 2555 / 602.4 ps |
+| capture_ck4_high | 2480 / 2437 / 2489 ps | 2480 / 2436 / 2489 ps |
+| dqs_rise_fall_code0 | 12.93 / 12.33 / 9.209 ps | 15.82 / 13.81 / 13.7 ps |
+| dqs_rise_fall_code31 | 8.535 / 6.937 / 1.684 ps | 9.062 / 2.821 / 10.75 ps |
+| dqs_max_step | 31.27 / 38.47 / 25.04 ps | 33.45 / 39.94 / 27.7 ps |
+| dqs_range | 759.5 / 966.6 / 611 ps | 759.8 / 969.4 / 613.3 ps |
+| dqs_pulse_width | 0.0015 / 1.055 / -0.805 % | 0.125 / 1.56 / 0.707 % |
+| read_window (model) | 0.478 / 0.507 / 0.451 UI | 0.437 / 0.456 / 0.483 UI |
+| read_eye_agreement | 6.6 / 6.8 / 6.5 % | 6.6 / 6.8 / 6.4 % |
+| trained DQS code | 11 / 8 / 14 | 10 / 7 / 13 |
+
+The shortest word clock low time at ff fell from 2220 to 602.4 ps. It is the falling des4's clock (ck4f), and it leaves 38 ps against the row's 564 ps.
+
+The drawn stbuf closes the strobe gate later than its schematic did, and the close is now a row of its own (capture_close, R6-2): 671.2, 825.6 and 595.3 ps after the burst's fourth fall at tt, ss and ff in the run on commit 39c4285, against 395.1, 476.5 and 323.9 ps on the schematic and the 625 ps after which the DRAM releases DQS. A faster arm, starved stack and close path brought it to 386.3, 634.1 and 311.3 ps, but the lane then read 32 of 127 bits wrong at ss, so that change was taken out and the row is open (signoff/pending). The steps that failed on the way are in doc/failures.rst (Drawn blocks).
 
 ## Crossed corners
 
@@ -118,9 +139,9 @@ Outside CI, each block's shortest bench was run at the crossings that the supply
 | short pulse, high / low at code 5 | 102 / 82.0 % | 99.8 / 92.4 % | 101.2 / 93.8 % | 101.4 / 93.6 % |
 | model | write eye 354.3 mV, 0.669 UI; read window 0.474 UI (codes 4 to 13), trained code 8 | 406.6 mV, 0.745 UI; 0.469 UI, code 11 | 417.5 mV, 0.725 UI; 0.438 UI, code 11 | 420.1 mV, 0.728 UI; 0.477 UI, code 11 |
 
-Two limits are missed at the crossed corners: the shorted-ZQ current limit at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending) and the lone 250 ps pulse, which is lost at code 31 at every crossed corner as at tt and ss, and whose low pulse keeps 82.0 % at code 5 at ss_n40C_1v71 (ginzq:spec:dqs_short_pulse). The strobe path's rise-fall difference at code 31 at ss_n40C_1v71, 22.3 ps before, is 14.1 ps with the lighter strobe drivers. The model reads and trains at all four corners, and its write eye at ss_n40C_1v71 holds the 350 mV of the slow corner's row.
+Four limits are missed at the crossed corners. The shorted-ZQ current limit is missed at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending). The lone 250 ps pulse is lost at code 31 at every crossed corner as at tt and ss, and its low pulse keeps 82.0 % at code 5 at ss_n40C_1v71 (ginzq:spec:dqs_short_pulse). With the drawn strobe buffer the st-stb skew at ss_n40C_1v71 is 14.9 ps, and the gate closes later than 625 ps after the fourth fall at every crossed corner but ff_125C_1v71, as at tt and ss (capture_close). The strobe path's rise-fall difference at code 31 at ss_n40C_1v71, 22.3 ps before the strobe drivers were made lighter, is 13.2 ps on the drawn strobe buffer. The model reads and trains at all four corners, and its write eye at ss_n40C_1v71 holds the 350 mV of the slow corner's row.
 
-With the extracted sampler (commit c245d80) every row of these benches is met at the crossed corners. The sampler resolves in 275.2, 210.3, 213.6 and 218.7 ps at ss_n40C_1v71, ff_125C_1v71 and tt with high and low R and C, with offset bounds up to 28.1, 29.5, 22.5 and 30.1 mV (mean +-3 sigma of 30 samples). capture reads 0 errors with st-stb skew 9.7, 2.9, 3.8 and 3.3 ps. The model's write eye is 354.3 mV and 0.669 UI at ss_n40C_1v71 and 406.6 mV and 0.745 UI at ff_125C_1v71, as before, and its read window is 0.522 and 0.430 UI there.
+With the extracted sampler (commit c245d80) the sampler resolves in 275.2, 210.3, 213.6 and 218.7 ps at ss_n40C_1v71, ff_125C_1v71 and tt with high and low R and C, with offset bounds up to 28.1, 29.5, 22.5 and 30.1 mV (mean +-3 sigma of 30 samples), and the model's write eye is 354.3 mV and 0.669 UI at ss_n40C_1v71 and 406.6 mV and 0.745 UI at ff_125C_1v71, with read windows of 0.522 and 0.430 UI. rx was run again at all four corners with the extracted sampler on commit bb5ee8b, and it meets every row: offset bounds up to 17.9, 21.9, 16.8 and 19.5 mV, 0 overdrive errors and 1028, 1208, 1192 and 1229 uA. capture and dqs_delay were run again with the extracted sampler and the built strobe buffer on commit 4f038fe. capture reads 0 errors and at least 2477 ps of word clock low and high time, with st-stb skew 14.9, 3.4, 5.3 and 5.4 ps, and the close comes after 963.9, 621.0, 671.2 and 671.3 ps. The skew at ss_n40C_1v71 misses the 10 ps of the locked corners (crossed_capture_skew_cold in signoff/pending). dqs_delay meets every row but the short pulse: rise-fall differences of 1.1 and 13.2 ps at codes 0 and 31 with 904.1 ps of range at ss_n40C_1v71, 11.7 and 14.9 ps with 748.8 ps at ff_125C_1v71, and 15.2 and 8.9 ps with 759.7 ps and 12.3 and 9.2 ps with 761.0 ps at tt with high and low R and C, and the lone low pulse keeps 82.0, 92.4, 93.8 and 93.6 % at code 5. The model bench was not run again at these corners with the drawn strobe buffer, and the lane is not run at the crossed corners.
 
 ## Use
 
