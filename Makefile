@@ -8,9 +8,12 @@ JOBS ?= $(shell nproc)
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlist layout channel plots eye lane zcal test crossed clean plant read-scan
+.PHONY: all models setup netlist layout channel plots eye lane zcal test crossed clean plant read-scan
 
 all: netlist channel
+
+# what the models configuration simulates: netlists, channel and the drawn blocks' layouts
+models: netlist channel layout
 
 netlist: $(NETLISTS)
 
@@ -34,21 +37,21 @@ build/layout/%.gds: layout/%.tcl
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q --disable-pip-version-check -r requirements.txt
 
-channel:
+channel: setup
 	$(PYTHON) -m model.channel --write spice
 
 plots:
 	$(PYTHON) -m model.channel --plot
 
-lane: setup all
+lane: models
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-zcal: all
+zcal: models
 	signoff sim $(CONFIG) zcal --corner $(CORNER)
 
 DRAWN_CONFIGS := signoff/sampler.toml signoff/stbuf.toml
 
-test: setup all layout
+test: models
 	$(PYTHON) -m pytest -q tests
 	signoff run -j $(JOBS) $(CONFIG)
 	for config in $(DRAWN_CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
@@ -69,7 +72,7 @@ eye:
 # and the model's read take from tests/cases; the read scan plot comes from the same records
 PLANT_JOBS ?= 3
 PLANT_RUN ?= build/plant
-plant: all
+plant: models
 	$(PYTHON) benches/plant_corners.py --jobs $(PLANT_JOBS) --run $(PLANT_RUN) --out tests/cases/plant_corners.json
 	$(MAKE) read-scan
 
@@ -80,7 +83,7 @@ read-scan:
 # a bench that fails is listed and the others go on
 CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
 CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx capture dqs_delay
-crossed: all
+crossed: models
 	@mkdir -p build/crossed
 	@rm -f build/crossed/failed
 	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
