@@ -2,10 +2,9 @@ dqs_delay: strobe path delay over the 32 codes of dly, on the read path as built
 
 * One transient steps the strobe code through 0 to 31, one code a slot of 5 ns from tfirst. Each
 * slot holds a 2 ui preamble or more, then two single-ui strobe pulses, edge aligned with a data
-* burst on dq, and a lone short pulse, high into one spare dly and low into another, at the same
-* code. The code changes at the slot start, after the last strobe edge of the slot before has left
-* the delay line at ss.
-.param ui=625p slot=5n tfirst=10n lead=200p tedge=333p swing=0.15 short=250p
+* burst on dq. The code changes at the slot start, after the last strobe edge of the slot before
+* has left the delay line at ss. Lone short pulses through dly run in their own deck (dly_pulse).
+.param ui=625p slot=5n tfirst=10n lead=200p tedge=333p swing=0.15
 
 * supplies, reference and bias
 vddq vddq 0 {vddq}
@@ -81,22 +80,6 @@ xdqs vdd vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low se
 + gate_word gate_word gate_word gate_word gate_word gate_word gate_word gate_word
 + ck200 ck400 ck800 st stb padp padn dqs_path
 
-* spare lines for the lone pulses, high and low, after two inverters that give them real edges
-vshort short_src 0 pulse(0 {vdd} {tfirst+lead-25p} 50p 50p {short-50p} {slot})
-xshort_a vdd 0 short_src short_b edge_inverter
-xshort_b vdd 0 short_b short_in edge_inverter
-xshort vdd 0 short_in dbias k4 k3 k2 k1 k0 short_out dly
-cw_short short_out 0 20f
-vshort_low short_low_src 0 pulse({vdd} 0 {tfirst+lead-25p} 50p 50p {short-50p} {slot})
-xshort_low_a vdd 0 short_low_src short_low_b edge_inverter
-xshort_low_b vdd 0 short_low_b short_low_in edge_inverter
-xshort_low vdd 0 short_low_in dbias k4 k3 k2 k1 k0 short_low_out dly
-cw_short_low short_low_out 0 20f
-.subckt edge_inverter vdd vss a y
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-.ends edge_inverter
-
 .include spice/ser8.spice
 .include spice/term_pad.spice
 .include spice/dq_rx_path.spice
@@ -108,9 +91,10 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .control
 set num_threads=1
 set wr_singlescale
-save v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(short_in) v(short_out) v(short_low_in) v(short_low_out)
+save v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd)
 * past the last slot by its lead, where code 31's last st edge can fall
 tran 20p 170.4n
-wrdata dqs_delay.txt v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(short_in) v(short_out) v(short_low_in) v(short_low_out)
+wrdata dqs_delay.txt v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd)
+rusage trantime
 .endc
 .end

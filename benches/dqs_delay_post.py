@@ -1,4 +1,4 @@
-"""Strobe path delays, steps, pulse widths and the lone short pulse from the dqs_delay deck's waveforms."""
+"""Strobe path delays, steps and pulse widths from the dqs_delay deck's waveforms."""
 import os
 import re
 import sys
@@ -13,19 +13,17 @@ from measure import crossings, delay_steps  # noqa: E402
 from waves import read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "dqs_delay.sp"
-NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd", "short_in", "short_out",
-         "short_low_in", "short_low_out")
+NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd")
+TIMING = ("ui", "slot", "tfirst", "lead")
 CODES = 32
-DQ_CODE = 5
-SHORT_CODES = (DQ_CODE, 31)
 PULSE_CODE = 31
 # VREF is a divider of VDDQ on a board capacitor, so a run that starts further off than this
 # did not find its operating point
 VREF_TOLERANCE = 1e-3
 
 
-def deck_timing(path=DECK):
-    """ui, slot, tfirst, lead and short from the deck's .param line, in seconds."""
+def deck_timing(path=DECK, names=TIMING):
+    """The named times from the deck's .param line, in seconds."""
     text = Path(path).read_text()
     found = re.search(r"^\.param\s+(.*)$", text, re.M)
     if not found:
@@ -34,7 +32,7 @@ def deck_timing(path=DECK):
     values = {}
     for name, number, unit in re.findall(r"(\w+)=([\d.]+)([pn]?)", found.group(1)):
         values[name] = float(number) * scale.get(unit, 1.0)
-    missing = [name for name in ("ui", "slot", "tfirst", "lead", "short") if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"the deck's .param line lacks {', '.join(missing)}")
     return values
@@ -51,29 +49,6 @@ def slot_edges(t, v, level, start, stop, count):
                              f"not {count}")
         edges[direction] = times
     return edges["rise"], edges["fall"]
-
-
-def kept_width(t, v_in, v_out, level, start, stop):
-    """Widths of a lone high pulse at a line's input and output, and the output's share in percent.
-
-    The output pulse must start and end inside [start, stop). A pulse that the line swallows
-    leaves no output crossing and keeps 0 %; an output that rises and never falls again is a fault.
-    """
-    rise_in, fall_in = slot_edges(t, v_in, level, start, stop, 1)
-    width_in = fall_in[0] - rise_in[0]
-    if width_in <= 0:
-        raise ValueError("the input pulse falls before it rises")
-    rises = crossings(t, v_out, level, "rise")
-    rises = rises[(rises > rise_in[0]) & (rises < stop)]
-    falls = crossings(t, v_out, level, "fall")
-    falls = falls[(falls > rise_in[0]) & (falls < stop)]
-    if rises.size == 0 and falls.size == 0:
-        return width_in, 0.0, 0.0
-    if rises.size != 1 or falls.size != 1 or falls[0] <= rises[0]:
-        raise ValueError(f"the output has {rises.size} rises and {falls.size} falls after the pulse, "
-                         "not one whole pulse")
-    width_out = falls[0] - rises[0]
-    return width_in, width_out, 100.0 * width_out / width_in
 
 
 def figures(waves, timing, vdd, vddq):
@@ -153,26 +128,33 @@ def figures(waves, timing, vdd, vddq):
     result["pulse_out_ps"] = width_out * 1e12
     result["pulse_error_pct"] = (width_out - width_in) / width_in * 100
 
-    # lone short pulses through the spare lines, a low one measured as its complement
-    kept = []
-    for prefix, v_in, v_out in (("short", waves["short_in"], waves["short_out"]),
-                                ("short_low", vdd - waves["short_low_in"], vdd - waves["short_low_out"])):
-        for code in SHORT_CODES:
-            start = tfirst + code * slot
-            width_in, width_out, share = kept_width(t, v_in, v_out, half, start, start + slot)
-            result[f"{prefix}_in_code{code}_ps"] = width_in * 1e12
-            result[f"{prefix}_out_code{code}_ps"] = width_out * 1e12
-            result[f"{prefix}_kept_code{code}_pct"] = share
-            kept.append(share)
-    result["short_pulse_kept_pct"] = min(kept)
     return result
+
+
+def transient_cpu(log):
+    """CPU seconds of the transient, from the line that ngspice's `rusage trantime` writes to the log."""
+    found = re.findall(r"^Transient analysis time = (\S+)$", Path(log).read_text(), re.M)
+    if len(found) != 1:
+        raise ValueError(f"{log} holds {len(found)} transient times, not one")
+    seconds = float(found[0])
+    if not seconds > 0:
+        raise ValueError(f"{log} gives {found[0]} s for the transient")
+    return seconds
+
+
+def cost(log, t):
+    """CPU seconds of the transient and per simulated ns."""
+    seconds = transient_cpu(log)
+    return {"tran_cpu_s": seconds, "cpu_s_per_ns": seconds / (t[-1] * 1e9)}
 
 
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddq = float(os.environ.get("SIGNOFF_VDDQ", vdd))
     waves = read_wrdata(Path(folder) / "dqs_delay.txt", NAMES)
-    for name, value in figures(waves, deck_timing(), vdd, vddq).items():
+    result = figures(waves, deck_timing(), vdd, vddq)
+    result.update(cost(Path(folder) / "run.log", waves["time"]))
+    for name, value in result.items():
         print(f"{name} = {value:.4g}")
 
 

@@ -9,7 +9,7 @@ UI = 625e-12
 SLOT = 5e-9
 TFIRST = 6e-9
 LEAD = 200e-12
-TIMING = dict(ui=UI, slot=SLOT, tfirst=TFIRST, lead=LEAD, short=250e-12)
+TIMING = dict(ui=UI, slot=SLOT, tfirst=TFIRST, lead=LEAD)
 RAMP = 20e-12
 STOP = TFIRST + 32 * SLOT
 # a 1 ps grid puts two samples on every ramp, so each crossing is exact
@@ -28,17 +28,13 @@ def square(t, rises, falls, low, high, start_high=False):
     return GRID, np.interp(GRID, times, levels)
 
 
-def bench(rise_ps, fall_ps, short_out_ps=None, dq_delay=1.5e-9, rx=(300e-12, 290e-12), stbuf=(150e-12, 140e-12),
-          first_pulse_out=None, short_low_out_ps=None):
+def bench(rise_ps, fall_ps, dq_delay=1.5e-9, rx=(300e-12, 290e-12), stbuf=(150e-12, 140e-12), first_pulse_out=None):
     """Waveforms of a strobe path whose delays at code k are rise_ps[k] and fall_ps[k] from the pads to st.
 
     rx and stbuf give the receiver's and the strobe buffer's rise and fall delays; the line takes the rest.
     """
-    short_out_ps = short_out_ps or {}
-    short_low_out_ps = short_low_out_ps or {}
     pad_r, pad_f, st_r, st_f, rx_r, rx_f, line_r, line_f = ([] for _ in range(8))
-    dq_r, dq_f, dqd_r, dqd_f, short_r, short_f, out_r, out_f = ([] for _ in range(8))
-    low_r, low_f = [], []
+    dq_r, dq_f, dqd_r, dqd_f = ([] for _ in range(4))
     for code in range(32):
         start = TFIRST + code * SLOT + LEAD
         rises = [start, start + 2 * UI]
@@ -57,27 +53,12 @@ def bench(rise_ps, fall_ps, short_out_ps=None, dq_delay=1.5e-9, rx=(300e-12, 290
         dq_f += [start + UI, start + 4 * UI]
         dqd_r += [start + dq_delay, start + 3 * UI + dq_delay]
         dqd_f += [start + UI + dq_delay, start + 4 * UI + dq_delay]
-        short_r.append(start)
-        short_f.append(start + 250e-12)
-        if code in short_out_ps and short_out_ps[code] is not None:
-            out_r.append(start + 1.5e-9)
-            out_f.append(start + 1.5e-9 + short_out_ps[code] * 1e-12)
-        elif code not in short_out_ps:
-            out_r.append(start + 1.5e-9)
-            out_f.append(start + 1.5e-9 + 250e-12)
-        low = short_low_out_ps.get(code, 250)
-        if low is not None:
-            low_f.append(start + 1.4e-9)
-            low_r.append(start + 1.4e-9 + low * 1e-12)
 
     t, padp = square(None, pad_r, pad_f, VDDQ / 2 - 0.15, VDDQ / 2 + 0.15)
     waves = {"time": t, "padp": padp, "padn": VDDQ - padp}
     for name, rises, falls, high in (("st", st_r, st_f, VDD), ("rxo", rx_r, rx_f, VDDQ), ("dqsd", line_r, line_f, VDD),
-                                     ("dqd", dqd_r, dqd_f, VDD), ("short_in", short_r, short_f, VDD),
-                                     ("short_out", out_r, out_f, VDD)):
+                                     ("dqd", dqd_r, dqd_f, VDD)):
         waves[name] = square(None, rises, falls, 0.0, high)[1]
-    waves["short_low_in"] = square(None, short_f, short_r, 0.0, VDD, start_high=True)[1]
-    waves["short_low_out"] = square(None, low_r, low_f, 0.0, VDD, start_high=True)[1]
     waves["pad_dq"] = square(None, dq_r, dq_f, VDDQ / 2 - 0.3, VDDQ / 2 + 0.3)[1]
     waves["vref"] = np.full_like(t, VDDQ / 2)
     waves["gate"] = np.full_like(t, VDD)
@@ -143,38 +124,6 @@ def test_first_pulse_width_at_code_31():
     assert result["pulse_error_pct"] == pytest.approx((600 - 41 - 625) / 625 * 100, abs=0.01)
 
 
-@pytest.mark.parametrize("widths", [{5: 240, 31: 200}, {5: 200, 31: 240}])
-def test_short_pulse_takes_the_worse_code(widths):
-    result = post.figures(bench(RISE, FALL, short_out_ps=widths), TIMING, VDD, VDDQ)
-    assert result["short_in_code5_ps"] == pytest.approx(250, abs=0.05)
-    assert result["short_kept_code5_pct"] == pytest.approx(widths[5] / 2.5, abs=0.02)
-    assert result["short_kept_code31_pct"] == pytest.approx(widths[31] / 2.5, abs=0.02)
-    assert result["short_pulse_kept_pct"] == pytest.approx(80, abs=0.02)
-
-
-@pytest.mark.parametrize("high, low", [(240, 215), (215, 240)])
-def test_short_pulse_takes_the_worse_polarity(high, low):
-    result = post.figures(bench(RISE, FALL, short_out_ps={31: high}, short_low_out_ps={31: low}), TIMING, VDD, VDDQ)
-    assert result["short_low_in_code31_ps"] == pytest.approx(250, abs=0.05)
-    assert result["short_kept_code31_pct"] == pytest.approx(high / 2.5, abs=0.02)
-    assert result["short_low_kept_code31_pct"] == pytest.approx(low / 2.5, abs=0.02)
-    assert result["short_low_kept_code5_pct"] == pytest.approx(100, abs=0.02)
-    assert result["short_pulse_kept_pct"] == pytest.approx(86, abs=0.02)
-
-
-def test_a_swallowed_low_pulse_keeps_nothing():
-    result = post.figures(bench(RISE, FALL, short_low_out_ps={5: None}), TIMING, VDD, VDDQ)
-    assert result["short_low_kept_code5_pct"] == 0
-    assert result["short_kept_code5_pct"] == pytest.approx(100, abs=0.02)
-    assert result["short_pulse_kept_pct"] == 0
-
-
-def test_a_swallowed_pulse_keeps_nothing():
-    result = post.figures(bench(RISE, FALL, short_out_ps={31: None}), TIMING, VDD, VDDQ)
-    assert result["short_kept_code31_pct"] == 0
-    assert result["short_pulse_kept_pct"] == 0
-
-
 def test_st_edges_past_the_slot_end_belong_to_their_slot():
     late_rise = RISE[:31] + [3000]
     late_fall = FALL[:31] + [2990]
@@ -194,15 +143,6 @@ def test_missing_edge_raises():
         post.figures(waves, TIMING, VDD, VDDQ)
 
 
-def test_stuck_output_after_short_pulse_raises():
-    waves = bench(RISE, FALL)
-    t = waves["time"]
-    start = TFIRST + 5 * SLOT + LEAD + 1.6e-9
-    waves["short_out"] = np.where((t > start) & (t < TFIRST + 6 * SLOT), VDD, waves["short_out"])
-    with pytest.raises(ValueError, match="one whole pulse"):
-        post.figures(waves, TIMING, VDD, VDDQ)
-
-
 def test_closed_gate_raises():
     waves = bench(RISE, FALL)
     waves["gate"] = np.where(waves["time"] > 50e-9, 0.0, VDD)
@@ -212,9 +152,8 @@ def test_closed_gate_raises():
 
 def test_deck_timing(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.param ui=625p slot=5n tfirst=6n lead=200p tedge=333p short=250p\n.end\n")
-    assert post.deck_timing(deck) == pytest.approx(
-        dict(ui=625e-12, slot=5e-9, tfirst=6e-9, lead=200e-12, tedge=333e-12, short=250e-12))
+    deck.write_text("title\n.param ui=625p slot=5n tfirst=6n lead=200p tedge=333p\n.end\n")
+    assert post.deck_timing(deck) == pytest.approx(dict(ui=625e-12, slot=5e-9, tfirst=6e-9, lead=200e-12, tedge=333e-12))
     deck.write_text("title\n.param ui=625p slot=5n\n.end\n")
     with pytest.raises(ValueError, match="lacks"):
         post.deck_timing(deck)
@@ -223,7 +162,7 @@ def test_deck_timing(tmp_path):
 def test_the_bench_deck_has_its_timing():
     timing = post.deck_timing()
     assert timing["ui"] == pytest.approx(625e-12)
-    assert timing["short"] == pytest.approx(250e-12)
+    assert timing["slot"] == pytest.approx(5e-9)
 
 
 def test_main_refuses_a_garbled_file(tmp_path, monkeypatch):
@@ -245,4 +184,29 @@ def test_vref_off_at_the_start_raises(start):
 def test_vref_within_a_millivolt_passes():
     waves = bench(RISE, FALL)
     waves["vref"] = waves["vref"] + 0.8e-3
-    assert post.figures(waves, TIMING, VDD, VDDQ)["short_pulse_kept_pct"] == pytest.approx(100, abs=0.02)
+    assert post.figures(waves, TIMING, VDD, VDDQ)["max_step_ps"] == pytest.approx(25, abs=0.05)
+
+
+def test_transient_cost(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 9000\nTransient analysis time = 340.5\n")
+    assert post.transient_cpu(log) == pytest.approx(340.5)
+    result = post.cost(log, np.array([0.0, 1e-9, 170.4e-9]))
+    assert result["tran_cpu_s"] == pytest.approx(340.5)
+    assert result["cpu_s_per_ns"] == pytest.approx(340.5 / 170.4)
+
+
+@pytest.mark.parametrize("text", ["No. of Data Rows : 9000\n",
+                                  "Transient analysis time = 1\nTransient analysis time = 2\n",
+                                  "Transient analysis time = 0\n",
+                                  "Transient analysis time = nan\n"])
+def test_transient_cost_refuses_a_log_without_one_time(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(ValueError):
+        post.transient_cpu(log)
+
+
+def test_transient_cost_refuses_a_missing_log(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        post.transient_cpu(tmp_path / "run.log")
