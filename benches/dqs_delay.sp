@@ -63,11 +63,13 @@ vgate_word gate_word_src 0 pwl(0 0 475p 0 525p {vdd})
 rgate_word gate_word_src gate_word 100
 
 * serialiser clocks through 100 ohm, as the write path
-vck800 ck800_src 0 pulse(0 {vdd} 958.3p 83.3p 83.3p 541.7p 1250p)
+* The clocks stop low at 5.4 ns, once a whole ck200 cycle has loaded the constant word into every
+* latch of the tree. An idle ser8 takes about a third off the transient, and gate keeps its level.
+vck800 ck800_src 0 pulse(0 {vdd} 958.3p 83.3p 83.3p 541.7p 1250p 4)
 rck800 ck800_src ck800 100
-vck400 ck400_src 0 pulse(0 {vdd} 1583.3p 83.3p 83.3p 1166.7p 2500p)
+vck400 ck400_src 0 pulse(0 {vdd} 1583.3p 83.3p 83.3p 1166.7p 2500p 2)
 rck400 ck400_src ck400 100
-vck200 ck200_src 0 pulse(0 {vdd} 2833.3p 83.3p 83.3p 2416.7p 5000p)
+vck200 ck200_src 0 pulse(0 {vdd} 2833.3p 83.3p 83.3p 2416.7p 5000p 1)
 rck200 ck200_src ck200 100
 
 * read path
