@@ -79,7 +79,7 @@ read-scan:
 # each block's shortest bench once at the crossed corners, outside CI;
 # a bench that fails is listed and the others go on
 CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
-CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx capture dqs_delay
+CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx capture dqs_delay dly_pulse
 crossed: all
 	@mkdir -p build/crossed
 	@rm -f build/crossed/failed
