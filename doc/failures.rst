@@ -510,7 +510,7 @@ Strobe rise-fall at code 31 at the slow cold corner
 Delay bench on a longer time step
    With the gate word's clocks stopped and the spare lines gone, the delay bench was tried at tt_025C_1v80 on its first 30 ns (codes 0 to 3) with a largest time step of 50 ps instead of 20 ps (the deck of commit 5ff9a87 with its transient cut, signoff sim, schematic with the extracted sampler and strobe buffer). It saved 8 % of the CPU time (92.7 against 101.4 s), but the width on st of the first pulse after the preamble moved by up to 10 ps against a reference run with reltol 1e-4 and steps of 5 ps, where the 20 ps run stays within 1.2 ps. Every edge of the 50 ps run came 20 to 33 ps later than the reference's, against 11 to 16 ps at 20 ps, and the steps between codes and the rise-fall differences stayed within about 3.5 ps of the reference in both. ngspice's device bypass saved nothing (102.1 s). The bench keeps its step of 20 ps and the default tolerances, with which the locked figures were taken.
 
-   Note that at 20 ps the figures carry a few ps of the solver's own scatter. Stopping the clocks moved st edges on the cut by up to 3.5 ps, and dqd, which ser8 does not reach, by up to 4.1 ps, so such moves come from the time points and not from the circuit.
+   Note that at 20 ps the figures carry a few ps of the solver's own scatter. Stopping the clocks and removing the spare lines moved st edges on the cut by up to 3.5 ps, and dqd, which neither reaches, by up to 4.1 ps, so such moves come from the time points and not from the circuit.
 
 Channel, model and benches
 --------------------------
