@@ -73,6 +73,9 @@ vck200 ck200_src 0 pulse(0 {vdd} 2833.3p 83.3p 83.3p 2416.7p 5000p 1)
 rck200 ck200_src ck200 100
 
 * read path
+* dq keeps its pad, rx and dly copy as built. Its data edges meet the strobe at the samplers at
+* code 0 and kick st and stb through their feedthrough capacitors, and the samplers and both des4
+* are the strobe's own load.
 xterm_dq vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low
 + sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low pad_dq core_dq term_pad
 xdq vdd vddq 0 core_dq vref dbias en dq_low dq_low dq_high dq_low dq_high st stb 0
