@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, and R6-1 to R6-4 from the drawn blocks in the models configuration.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-3 from the time that the whole run on commit 39c4285 took.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Minor
      - The st edges of each slot are taken from a window that trails the slot by its 200 ps lead, and the transient runs one lead past the last slot.
      - every dqs_delay row at ss_125C_1v71, tests/test_dqs_delay_post.py
+   * - R7-3
+     - The delay bench carried about 2460 MOSFETs at a 20 ps step and ran 30 to 37 minutes of wall time a corner in the whole run on commit 39c4285, which took 62 min 54 s. The gate word's ser8 ran its clocks at 800, 400 and 200 MHz for all 170 ns though its word is constant, and two spare dly copies served the short-pulse row alone.
+     - Serious
+     - ser8's clocks stop low after one ck200 cycle, once the gate word is loaded, and the lone short pulses run through dly alone in a bench of their own (dly_pulse), which dqs_short_pulse reads. The dq pad, receiver, dly copy, samplers and des4 stay as built, because they load the strobe and their data edges reach it at code 0. The step stays at 20 ps (Design failures, Delay bench on a longer time step). At tt_025C_1v80 the bench takes 640 CPU s against 932 (signoff sim signoff/ginzq.toml dqs_delay on commits 5ff9a87 and 39c4285), and every dqs row moves by 5.3 ps at most at the locked corners.
+     - every dqs row at every corner, dqs_short_pulse on dly_pulse, tests/test_dqs_delay_post.py, tests/test_dly_pulse_post.py
