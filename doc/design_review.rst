@@ -300,5 +300,5 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R7-3
      - The delay bench carried about 2460 MOSFETs at a 20 ps step and ran 30 to 37 minutes of wall time a corner in the whole run on commit 39c4285, which took 62 min 54 s. The gate word's ser8 ran its clocks at 800, 400 and 200 MHz for all 170 ns though its word is constant, and two spare dly copies served the short-pulse row alone.
      - Serious
-     - ser8's clocks stop low after one ck200 cycle, once the gate word is loaded, and the lone short pulses run through dly alone in a bench of their own (dly_pulse), which dqs_short_pulse reads. The dq pad, receiver, dly copy, samplers and des4 stay as built, because they load the strobe and their data edges reach it at code 0. The step stays at 20 ps (Design failures, Delay bench on a longer time step). At tt_025C_1v80 the bench takes 640 CPU s against 932 (signoff sim signoff/ginzq.toml dqs_delay on commit 5ff9a87 and on commit d3b88e9, whose benches are those of 39c4285). At the locked corners the dqs rows move by under 2 ps and 0.2 % but for the rise-fall difference at code 0 at ff_n40C_1v89, 8.39 ps against 13.7.
+     - ser8's clocks stop low after one ck200 cycle, once the gate word is loaded, and the lone short pulses run through dly alone in a bench of their own (dly_pulse), which dqs_short_pulse reads. The dq pad, receiver, dly copy, samplers and des4 stay as built, because they load the strobe and their data edges reach it at code 0. The step stays at 20 ps (Design failures, Delay bench on a longer time step). At tt_025C_1v80 the bench takes 640 CPU s against 932 (signoff sim signoff/ginzq.toml dqs_delay on commit 5ff9a87 and on commit d3b88e9, whose benches are those of 39c4285). At the locked corners the dqs rows move by 2.5 ps and 0.2 % at most, but for the rise-fall difference at code 0 at ff_n40C_1v89, 8.39 ps against 13.7.
      - every dqs row at every corner, dqs_short_pulse on dly_pulse, tests/test_dqs_delay_post.py, tests/test_dly_pulse_post.py
