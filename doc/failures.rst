@@ -512,6 +512,9 @@ Delay bench on a longer time step
 
    Note that at 20 ps the figures carry a few ps of the solver's own scatter. Stopping the clocks and removing the spare lines moved st edges on the cut by up to 3.5 ps, and dqd, which neither reaches, by up to 4.1 ps, so such moves come from the time points and not from the circuit.
 
+Stand-in for the dq pad's termination
+   On the same 30 ns cut the dq pad's term_pad, which is static in ODT, was replaced by 120 Ohm to VDDQ and to ground behind its pad_esd. The run took as many time points and no less CPU time (116.0 against 101.4 s beside other runs), and the data edges at the samplers came 24 to 27 ps early, because the driver's pad capacitance was gone, while st moved by up to 1.9 ps. The bench keeps the dq pad, rx and dly copy as built, since their data edges meet the strobe at the samplers at code 0.
+
 Channel, model and benches
 --------------------------
 
