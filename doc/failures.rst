@@ -510,7 +510,7 @@ Strobe rise-fall at code 31 at the slow cold corner
 Delay bench on a longer time step
    With the gate word's clocks stopped and the spare lines gone, the delay bench was tried at tt_025C_1v80 on its first 30 ns (codes 0 to 3) with a largest time step of 50 ps instead of 20 ps (the deck of commit 5ff9a87 with its transient cut, signoff sim, schematic with the extracted sampler and strobe buffer). It saved 8 % of the CPU time (92.7 against 101.4 s), but the width on st of the first pulse after the preamble moved by up to 10 ps against a reference run with reltol 1e-4 and steps of 5 ps, where the 20 ps run stays within 1.2 ps. Every edge of the 50 ps run came 20 to 33 ps later than the reference's, against 11 to 16 ps at 20 ps, and the steps between codes and the rise-fall differences stayed within about 3.5 ps of the reference in both. ngspice's device bypass saved nothing (102.1 s). The bench keeps its step of 20 ps and the default tolerances, with which the locked figures were taken.
 
-   Note that at 20 ps the figures carry a few ps of the solver's own scatter. Stopping the clocks and removing the spare lines moved st edges on the cut by up to 3.5 ps, and dqd, which neither reaches, by up to 4.1 ps, so such moves come from the time points and not from the circuit.
+   Note that at 20 ps the figures carry a few ps of the solver's own scatter. Stopping the clocks and removing the spare lines moved st edges on the cut by up to 3.5 ps, and dqd, which neither reaches, by up to 4.1 ps, so such moves come from the time points and not from the circuit. Over the whole sweep the faster deck takes about 20 % fewer time points, and against the deck before it the delay of single codes moved by -4.4 to +8.4 ps and their rise-fall difference by up to 9.1 ps (code 19 at ff_n40C_1v89), in both directions and with no pattern over the codes. dqs_rise_fall_code0 at ff_n40C_1v89 went from 13.7 to 8.39 ps that way (signoff sim at the locked and crossed corners on the decks of commits d3b88e9 and 5ff9a87).
 
 Stand-in for the dq pad's termination
    On the same 30 ns cut the dq pad's term_pad, which is static in ODT, was replaced by 120 Ohm to VDDQ and to ground behind its pad_esd. The run took as many time points and no less CPU time (116.0 against 101.4 s beside other runs), and the data edges at the samplers came 24 to 27 ps early, because the driver's pad capacitance was gone, while st moved by up to 1.9 ps. The bench keeps the dq pad, rx and dly copy as built, since their data edges meet the strobe at the samplers at code 0.
