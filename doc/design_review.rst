@@ -302,3 +302,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - ser8's clocks stop low after one ck200 cycle, once the gate word is loaded, and the lone short pulses run through dly alone in a bench of their own (dly_pulse), which dqs_short_pulse reads. The dq pad, receiver, dly copy, samplers and des4 stay as built, because they load the strobe and their data edges reach it at code 0. The step stays at 20 ps (Design failures, Delay bench on a longer time step). At tt_025C_1v80 the bench takes 640 CPU s against 932 (signoff sim signoff/ginzq.toml dqs_delay on commit 5ff9a87 and on commit d3b88e9, whose benches are those of 39c4285). At the locked corners the dqs rows move by 2.5 ps and 0.2 % at most, but for the rise-fall difference at code 0 at ff_n40C_1v89, 8.39 ps against 13.7.
      - every dqs row at every corner, dqs_short_pulse on dly_pulse, tests/test_dqs_delay_post.py, tests/test_dly_pulse_post.py
+   * - R7-5
+     - On a fresh clone with an empty HOME, ``make lane``, the README's first command, stopped at once with "layout of stbuf: there is no file build/layout/stbuf.gds" and exit 2, because it built the netlists but not the drawn layouts that the models configuration simulates. ``make plant``, ``make crossed`` and ``make zcal`` had the same gap, and CI passed only because its test target built the layouts itself.
+     - Serious
+     - One prerequisite, ``models``, builds what the models configuration simulates (the netlists, the channel and the drawn layouts), and lane, zcal, plant, crossed and test all take it. The channel's generator takes the Python setup first. A fresh clone's ``make lane`` with an empty HOME ended 0 after 8 min 15 s of wall time at tt_025C_1v80 (commit a143bc1, beside other runs on eight cores).
+     - ``make test`` in .ci/run, which takes the same ``models`` prerequisite as ``make lane``
