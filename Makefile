@@ -49,12 +49,18 @@ lane: models
 zcal: models
 	signoff sim $(CONFIG) zcal --corner $(CORNER)
 
-DRAWN_CONFIGS := signoff/sampler.toml signoff/stbuf.toml
+# the drawn blocks' configurations run beside the slice's, each printed whole when it ends
+SIGNOFF_CONFIGS := $(basename $(notdir $(wildcard signoff/*.toml)))
+SIGNOFF_CONFIGS := $(filter-out %.limits,$(SIGNOFF_CONFIGS))
 
 test: models
 	$(PYTHON) -m pytest -q tests
-	signoff run -j $(JOBS) $(CONFIG)
-	for config in $(DRAWN_CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+	$(MAKE) --no-print-directory -O -j $(words $(SIGNOFF_TARGETS)) $(SIGNOFF_TARGETS)
+
+SIGNOFF_TARGETS := $(SIGNOFF_CONFIGS:%=signoff-%)
+.PHONY: $(SIGNOFF_TARGETS)
+$(SIGNOFF_TARGETS): signoff-%:
+	signoff run -j $(JOBS) signoff/$*.toml
 
 clean:
 	rm -rf build
