@@ -63,6 +63,9 @@ module apb_regs #(
 
   logic [15:0] lut [ENTRIES];
   logic        write, in_trace, in_table, table_hit, known;
+  logic        write_held;
+  logic [11:0] addr_held;
+  logic [31:0] data_held;
   logic [6:0]  table_count;
   logic [6:0]  pu_index, pd_index;
   logic [4:0]  gate_now, dqs_now;
@@ -105,6 +108,19 @@ module apb_regs #(
 
   assign pslverr = psel && penable && !known;
 
+  // Register and table writes land one clock after the access phase, which no APB read can
+  // see, so that the table's decode starts at a register rather than at the bus.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      write_held <= 1'b0;
+      addr_held <= '0;
+      data_held <= '0;
+    end else begin
+      write_held <= write;
+      addr_held <= paddr;
+      data_held <= pwdata;
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start <= 1'b0;
@@ -126,16 +142,18 @@ module apb_regs #(
     end else begin
       start <= write && paddr == CTRL && pwdata[0];
       recal <= write && paddr == CTRL && pwdata[1];
-      if (write && table_hit) lut[table_count - 7'(COUNT_LOW)] <= pwdata[15:0];
-      if (write)
-        case (paddr)
-          DQ_CODE:        dq_code <= pwdata[4:0];
-          STARTUP:        startup_wait <= pwdata[15:0];
-          ZCAL_TIMING:    {compare_cycles, settle_cycles, precharge_cycles} <= {pwdata[19:16], pwdata[11:8], pwdata[3:0]};
-          TIMEOUT_ZCAL:   timeout_zcal <= pwdata[15:0];
-          TIMEOUT_GATE:   timeout_gate <= pwdata[15:0];
-          TIMEOUT_CENTRE: timeout_centre <= pwdata[15:0];
-          TIMEOUT_FINAL:  timeout_final <= pwdata[15:0];
+      for (int i = 0; i < ENTRIES; i++)
+        if (write_held && addr_held[11:9] == TABLE[11:9] && addr_held[8:2] == 7'(COUNT_LOW + i))
+          lut[i] <= data_held[15:0];
+      if (write_held)
+        case (addr_held)
+          DQ_CODE:        dq_code <= data_held[4:0];
+          STARTUP:        startup_wait <= data_held[15:0];
+          ZCAL_TIMING:    {compare_cycles, settle_cycles, precharge_cycles} <= {data_held[19:16], data_held[11:8], data_held[3:0]};
+          TIMEOUT_ZCAL:   timeout_zcal <= data_held[15:0];
+          TIMEOUT_GATE:   timeout_gate <= data_held[15:0];
+          TIMEOUT_CENTRE: timeout_centre <= data_held[15:0];
+          TIMEOUT_FINAL:  timeout_final <= data_held[15:0];
           default: ;
         endcase
       // a flagged calibration never loads, so the previous codes are held

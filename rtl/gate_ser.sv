@@ -13,37 +13,30 @@ module gate_ser (
   localparam int WORDS = 6;
 
   logic [2:0] next_word;
-  logic [4:0] first;
   logic       launch, live;
   logic [2:0] word;
-  logic [4:0] gate_first;
+  logic [8*WORDS-1:0] opened;
+  logic [8*WORDS-9:0] rest;
 
   assign launch = request && first_half && next_word == '0;
   assign live = launch || next_word != '0;
   assign word = launch ? 3'd0 : next_word;
-  assign gate_first = launch ? gate_ui : first;
 
-  // bit i of word w is UI 8 w + i after the read command
-  function automatic logic [7:0] gate_word(input logic [2:0] index, input logic [4:0] from);
-    logic [6:0] ui;
-    for (int i = 0; i < 8; i++) begin
-      ui = {1'b0, index, 3'(i)};
-      gate_word[i] = ui >= 7'(from) && ui < 7'(from) + 7'(GATE_UI);
-    end
-  endfunction
+  // bit u of the window is UI u after the read command, sent one word a clock
+  assign opened = (8*WORDS)'({GATE_UI{1'b1}}) << gate_ui;
 
   always_ff @(posedge clk_ser or negedge rst_ser_n)
     if (!rst_ser_n) begin
       command <= 1'b0;
       window <= 1'b0;
       gate_d <= '0;
-      first <= '0;
+      rest <= '0;
       next_word <= '0;
     end else begin
       command <= launch;
       window <= live;
-      if (launch) first <= gate_ui;
       next_word <= live && word != 3'(WORDS - 1) ? word + 3'd1 : 3'd0;
-      gate_d <= live ? gate_word(word, gate_first) : 8'h00;
+      gate_d <= launch ? opened[7:0] : live ? rest[7:0] : 8'h00;
+      rest <= launch ? opened[8*WORDS-1:8] : rest >> 8;
     end
 endmodule

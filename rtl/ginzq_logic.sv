@@ -84,11 +84,16 @@ module ginzq_logic #(
     if (!rst_clk_n) tick <= 1'b0;
     else tick <= ~tick;
 
+  // The flag is registered one clk_ser cycle ahead (it alternates), so that clk to clk_ser
+  // paths start at a register rather than at the comparison of tick with tick_ser.
   always_ff @(posedge clk_ser or negedge rst_ser_n)
-    if (!rst_ser_n) tick_ser <= 1'b0;
-    else tick_ser <= tick;
-
-  assign first_half = tick != tick_ser;
+    if (!rst_ser_n) begin
+      tick_ser <= 1'b0;
+      first_half <= 1'b0;
+    end else begin
+      tick_ser <= tick;
+      first_half <= tick == tick_ser;
+    end
 
   apb_regs #(
     .DRIVE_RESET(DRIVE_RESET), .ODT_RESET(ODT_RESET), .DQ_CODE_RESET(DQ_CODE_RESET),

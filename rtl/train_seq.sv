@@ -45,12 +45,13 @@ module train_seq #(
   output logic [31:0]          traffic_errors
 );
   typedef enum logic [2:0] {IDLE, ZCAL, GATE, CENTRE, FINAL, TRAFFIC, FAIL} state_t;
-  typedef enum logic [1:0] {P_FLUSH, P_RUN, P_EVAL, P_DONE} phase_t;
+  typedef enum logic [2:0] {P_FLUSH, P_RUN, P_SUM, P_EVAL, P_DONE, P_PICK} phase_t;
 
   localparam int FLUSH_CYCLES = 4;
   localparam int DRAIN_CYCLES = 16;
   localparam logic [3:0] GATE_PROBE = 4'd1;
   localparam logic [3:0] CODE_PROBE = 4'd10;
+  localparam int TURN_BITS = $clog2(LANES);
 
   state_t     state;
   phase_t     phase;
@@ -62,7 +63,11 @@ module train_seq #(
   logic       whole, all_pass;
   logic [19:0] error_sum;
   logic [15:0] code_errors;
-  logic [31:0] bits_add, errors_add;
+  logic [TURN_BITS-1:0] sum_lane, turn;
+  logic [7:0] pending_bits [LANES];
+  logic [7:0] pending_errors [LANES];
+  logic [7:0] picked_bits, picked_errors;
+  logic [4:0] centre_gate;
 
   // transaction engine: one 16-bit word written, then read back as two bursts, every 8 word clocks
   logic       engine_go, engine_run, engine_forever, engine_done;
@@ -91,23 +96,6 @@ module train_seq #(
   assign rx_on = (state == GATE || state == CENTRE || state == FINAL || state == TRAFFIC);
   assign centre_valid = state == CENTRE && phase == P_EVAL && (measuring || (!whole && gate_try == gate_low));
 
-  function automatic logic [83:0] sums(input logic [LANES*16-1:0] errors,
-                                        input logic [LANES*5-1:0] word_bits,
-                                        input logic [LANES*5-1:0] word_errors);
-    logic [19:0] error_total;
-    logic [31:0] bit_total, word_error_total;
-    error_total = '0;
-    bit_total = '0;
-    word_error_total = '0;
-    for (int i = 0; i < LANES; i++) begin
-      error_total = error_total + 20'(errors[16*i +: 16]);
-      bit_total = bit_total + 32'(word_bits[5*i +: 5]);
-      word_error_total = word_error_total + 32'(word_errors[5*i +: 5]);
-    end
-    return {error_total, bit_total, word_error_total};
-  endfunction
-
-  assign {error_sum, bits_add, errors_add} = sums(lane_errors, lane_word_bits, lane_word_errors);
   assign code_errors = error_sum > 20'hffff ? 16'hffff : error_sum[15:0];
 
   always_comb
@@ -119,6 +107,32 @@ module train_seq #(
       TRAFFIC: step_limit = timeout_zcal;
       default: step_limit = 16'hffff;
     endcase
+
+  // Each lane's word counts wait in its own counter until its turn, one lane a clock, so
+  // that no path adds the eight lanes at once. A counter is emptied every LANES clocks and
+  // takes at most 16 bits a clock, so 8 bits hold it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      turn <= '0;
+      picked_bits <= '0;
+      picked_errors <= '0;
+      for (int i = 0; i < LANES; i++) begin
+        pending_bits[i] <= '0;
+        pending_errors[i] <= '0;
+      end
+    end else begin
+      turn <= turn == TURN_BITS'(LANES - 1) ? '0 : turn + 1'b1;
+      picked_bits <= state == TRAFFIC ? pending_bits[turn] : 8'd0;
+      picked_errors <= state == TRAFFIC ? pending_errors[turn] : 8'd0;
+      for (int i = 0; i < LANES; i++)
+        if (state != TRAFFIC) begin
+          pending_bits[i] <= '0;
+          pending_errors[i] <= '0;
+        end else begin
+          pending_bits[i] <= (turn == TURN_BITS'(i) ? 8'd0 : pending_bits[i]) + 8'(lane_word_bits[5*i +: 5]);
+          pending_errors[i] <= (turn == TURN_BITS'(i) ? 8'd0 : pending_errors[i]) + 8'(lane_word_errors[5*i +: 5]);
+        end
+    end
 
   // engine
   always_ff @(posedge clk or negedge rst_n)
@@ -166,10 +180,13 @@ module train_seq #(
       phase <= P_FLUSH;
       phase_timer <= '0;
       step_timer <= '0;
+      sum_lane <= '0;
+      error_sum <= '0;
       measuring <= 1'b0;
       gate_try <= '0;
       gate_low <= '0;
       gate_last <= GATE_RESET;
+      centre_gate <= '0;
       gate_good <= GATE_RESET;
       dqs_good <= DQS_RESET;
       gate_ui <= GATE_RESET;
@@ -221,7 +238,18 @@ module train_seq #(
           engine_count <= measuring ? CODE_PROBE : GATE_PROBE;
         end
       end
-      if (phase == P_RUN && engine_done) phase <= P_EVAL;
+      if (phase == P_RUN && engine_done) begin
+        phase <= P_SUM;
+        sum_lane <= '0;
+        error_sum <= '0;
+      end
+
+      // the lanes' error counts are summed one lane a clock
+      if (phase == P_SUM) begin
+        error_sum <= error_sum + 20'(lane_errors[16*sum_lane +: 16]);
+        sum_lane <= sum_lane + 1'b1;
+        if (sum_lane == TURN_BITS'(LANES - 1)) phase <= P_EVAL;
+      end
 
       if (start && (state == IDLE || state == TRAFFIC || state == FAIL)) begin
         state <= ZCAL;
@@ -316,6 +344,9 @@ module train_seq #(
                 end
               end
             end else if (phase == P_DONE) begin
+              phase <= P_PICK;
+              centre_gate <= trace_gate_mem[centre_code];
+            end else if (phase == P_PICK) begin
               phase <= P_FLUSH;
               phase_timer <= '0;
               measuring <= 1'b0;
@@ -323,9 +354,9 @@ module train_seq #(
                 state <= FINAL;
                 step_timer <= '0;
                 dqs_code <= centre_code;
-                gate_try <= trace_gate_mem[centre_code] == 5'd31 ? 5'd31 : trace_gate_mem[centre_code] + 5'd1;
-                gate_ui <= trace_gate_mem[centre_code] == 5'd31 ? 5'd31 : trace_gate_mem[centre_code] + 5'd1;
-                gate_low <= trace_gate_mem[centre_code] < 5'd2 ? 5'd0 : trace_gate_mem[centre_code] - 5'd2;
+                gate_try <= centre_gate == 5'd31 ? 5'd31 : centre_gate + 5'd1;
+                gate_ui <= centre_gate == 5'd31 ? 5'd31 : centre_gate + 5'd1;
+                gate_low <= centre_gate < 5'd2 ? 5'd0 : centre_gate - 5'd2;
               end else begin
                 state <= FAIL;
                 centre_flag <= 1'b1;
@@ -375,8 +406,8 @@ module train_seq #(
 
           // traffic goes on through a recalibration, whose failure holds the codes
           TRAFFIC: begin
-            traffic_bits <= traffic_bits + bits_add;
-            traffic_errors <= traffic_errors + errors_add;
+            traffic_bits <= traffic_bits + 32'(picked_bits);
+            traffic_errors <= traffic_errors + 32'(picked_errors);
             if (recal && !zcal_busy) begin
               zcal_start <= 1'b1;
               step_timer <= '0;
