@@ -109,3 +109,11 @@ SYNTH_SCRIPT = read_slang rtl/*.sv --top ginzq_logic; synth -top ginzq_logic -fl
 logic-synth:
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
+
+# stock OpenROAD flow on the logic, at the kit's slow and fast corners
+FLOW_RUN ?= build/flow
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) benches/flow.py --workdir $(FLOW_RUN)

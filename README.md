@@ -164,6 +164,7 @@ Other targets:
 | `make logic`, `make logic-trace` | the logic bench in Icarus around the model, and its training plot |
 | `make plant` | the model bench at the three locked corners at once (PLANT_JOBS=3, about 10 min), writing the plant parameters of tests/cases/plant_corners.json and doc/plots/read_scan.png |
 | `make logic-synth` | a quick Yosys synthesis of the byte on sky130_fd_sc_hd (no placement) |
+| `make flow` | the stock OpenROAD flow on the byte's logic at the kit's slow and fast corners, into build/flow (the flow bench) |
 | `make eye` | the write eye plot from the last slow-corner lane run |
 | `make crossed` | each block's shortest bench at the crossed corners of crossed/ginzq.toml, outside CI |
 | `make layout` | the drawn sampler and strobe buffer from their Magic scripts, into build/layout |
@@ -178,6 +179,7 @@ Other targets:
 | benches/ | ngspice testbenches, the lane, model, calibration and logic benches, and the bench measurements |
 | model/ | the channel, the driver, the link, the statistical eye, the calibration, the look-up table and the plant that the logic bench drives |
 | rtl/ | the byte's logic in SystemVerilog, one module a file |
+| flow/ | the OpenROAD flow's design configuration, constraints and corner report for the logic |
 | tests/ | unit tests, the cocotb cases of the logic bench (tests/logic) and the fault patches (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossed/ | the crossed corners, run outside CI |
