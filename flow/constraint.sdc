@@ -49,9 +49,13 @@ set clk_outputs [get_ports {prdata[*] pready pslverr dq_code[*] dqs_code[*] en_r
   cnt_pu[*] cnt_pd[*] trained fault}]
 set ser_outputs [get_ports {ser_d[*] cmd_write oe cmd_read gate_d[*] odt en_rx pu_sel[*] pd_sel[*]}]
 
-set_input_delay [expr {$io_share * $clk_period}] -clock clk $clk_inputs
-set_output_delay [expr {$io_share * $clk_period}] -clock clk $clk_outputs
-set_output_delay [expr {$io_share * $ser_period}] -clock clk_ser $ser_outputs
+# The SoC balances its clock trees with the byte's at their leaves, so port delays count from a
+# leaf register of each tree rather than from the clock port.
+set clk_leaf [get_pins {u_seq.trained*/CLK}]
+set ser_leaf [get_pins {u_gate.command*/CLK}]
+set_input_delay [expr {$io_share * $clk_period}] -clock clk -reference_pin $clk_leaf $clk_inputs
+set_output_delay [expr {$io_share * $clk_period}] -clock clk -reference_pin $clk_leaf $clk_outputs
+set_output_delay [expr {$io_share * $ser_period}] -clock clk_ser -reference_pin $ser_leaf $ser_outputs
 foreach word_clock $word_clocks {
   regexp {ck4(r|f)(\d)} $word_clock - side lane
   set bits [lmap bit {0 1 2 3} {string cat q$side "\[" [expr {4 * $lane + $bit}] "\]"}]
