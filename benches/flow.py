@@ -15,7 +15,7 @@ NICKNAME = "ginzq"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-NUM_CORES = 3
+NUM_CORES = 4
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNER_LINE = re.compile(rf"^(\S+) (\S+) (\S+) ({NUMBER})$")
@@ -128,21 +128,39 @@ def step_times(logs):
 
 
 def metrics(report):
+    """Area, cell counts and utilisation from the finish step's metrics."""
     data = json.loads(report)
     names = {
-        "area_um2": "finish__design__instance__area",
-        "stdcell_area_um2": "finish__design__instance__area__stdcell",
-        "instances": "finish__design__instance__count",
-        "stdcells": "finish__design__instance__count__stdcell",
+        "die_area_um2": "finish__design__die__area",
+        "cell_area_um2": "finish__design__instance__area",
+        "cells": "finish__design__instance__count",
+        "tap_cells": "finish__design__instance__count__class:tap_cell",
+        "flip_flops": "finish__design__instance__count__class:sequential_cell",
         "utilisation_pct": "finish__design__instance__utilization",
-        "power_w": "finish__power__total",
     }
     found = {}
     for name, key in names.items():
         if key not in data:
             raise FlowError(f"the finish metrics lack {key}")
         found[name] = float(data[key])
-    found["utilisation_pct"] *= 100
+    found["utilisation_pct"] = round(100 * found["utilisation_pct"], 2)
+    return found
+
+
+def power(report):
+    """Total power of each corner from the finish report, in watts."""
+    found = {}
+    corner = None
+    for line in report.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "Corner:":
+            corner = words[1]
+        elif corner and words and words[0] == "Total":
+            found[corner] = float(words[4])
+            corner = None
+    for corner in CORNERS:
+        if corner not in found:
+            raise FlowError(f"the finish report gives no power at the {corner} corner")
     return found
 
 
@@ -158,6 +176,8 @@ def figures(work):
         for check in CHECKS:
             locked[f"{check}_slack_{corner}_ns"] = worst[corner, check]
     informative = metrics(read(logs / "6_report.json"))
+    for corner, watts in power(read(reports / "6_finish.rpt")).items():
+        informative[f"power_{corner}_mw"] = round(1000 * watts, 2)
     for (corner, check), value in sorted(totals.items()):
         informative[f"{check}_tns_{corner}_ns"] = value
     for step, seconds in step_times(logs).items():

@@ -76,6 +76,7 @@ def lay_out_run(work, corners="corners_known.rpt"):
     shutil.copy(CASES / "final_known.sdc", paths["results"] / "6_final.sdc")
     shutil.copy(CASES / corners, paths["reports"] / "6_corners.rpt")
     shutil.copy(CASES / "finish_metrics.json", paths["logs"] / "6_report.json")
+    shutil.copy(CASES / "finish_power.rpt", paths["reports"] / "6_finish.rpt")
     shutil.copy(CASES / "synth.log", paths["logs"] / "1_2_yosys.log")
     return paths
 
@@ -89,20 +90,28 @@ def test_figures_of_a_whole_run(tmp_path):
         "setup_slack_slow_ns": -0.215, "hold_slack_slow_ns": 0.244,
         "setup_slack_fast_ns": 2.983, "hold_slack_fast_ns": 0.081,
     }
-    assert informative["instances"] == 21034
-    assert informative["utilisation_pct"] == pytest.approx(52.13)
+    assert informative["cells"] == 24928
+    assert informative["utilisation_pct"] == 57.2
+    assert informative["power_slow_mw"] == 63.7
+    assert informative["power_fast_mw"] == 93.0
     assert informative["time_1_2_yosys_s"] == 41.4
     assert informative["time_5_2_route_s"] == 3725.5
 
 
-@pytest.mark.parametrize("missing", ["reports/5_route_drc.rpt", "results/6_final.sdc",
-                                     "reports/6_corners.rpt", "logs/6_report.json"])
+@pytest.mark.parametrize("missing", ["reports/5_route_drc.rpt", "logs/5_2_route.log", "results/6_final.sdc",
+                                     "reports/6_corners.rpt", "logs/6_report.json", "reports/6_finish.rpt"])
 def test_missing_report_fails(tmp_path, missing):
     paths = lay_out_run(tmp_path)
     folder, name = missing.split("/")
     (paths[folder] / name).unlink()
     with pytest.raises(flow.FlowError, match="missing"):
         flow.figures(tmp_path)
+
+
+def test_power_of_a_missing_corner_fails():
+    slow_only = text("finish_power.rpt").split("Corner: fast")[0]
+    with pytest.raises(flow.FlowError, match="fast"):
+        flow.power(slow_only)
 
 
 def test_bench_exits_non_zero_without_reports(tmp_path, capsys):
