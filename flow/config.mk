@@ -18,9 +18,14 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION ?= 50
-export PLACE_DENSITY ?= 0.62
-export HOLD_SLACK_MARGIN ?= 0.05
+# a site of padding each side for pin access, and an even spread over the core
+export CORE_UTILIZATION ?= 45
+export PLACE_DENSITY_LB_ADDON ?= 0.1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT ?= 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT ?= 1
+
+export HOLD_SLACK_MARGIN ?= 0.15
 export SETUP_SLACK_MARGIN ?= 0.05
 
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
