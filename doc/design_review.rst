@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, and R6-1 to R6-4 from the drawn blocks in the models configuration.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-6 from the stock OpenROAD flow on the logic.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +297,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Minor
      - The st edges of each slot are taken from a window that trails the slot by its 200 ps lead, and the transient runs one lead past the last slot.
      - every dqs_delay row at ss_125C_1v71, tests/test_dqs_delay_post.py
+   * - R7-6
+     - A trial of the stock OpenROAD flow on commit d3b88e9's logic (sky130hd, ss_100C_1v60 and ff_n40C_1v95, 35 % utilisation, no derate) routed with no violation but ended at -14.8 ns of setup slack at the slow corner (total -5647 ns). The worst path took 26.1 ns from a lane checker's history through the adder over the eight lanes' error counts into the 32-bit u_seq.traffic_errors in one 10 ns cycle, and a path from tick (clk) to u_gate.gate_d (clk_ser) missed by 1.44 ns. The run took 37 minutes on 3 cores.
+     - Serious
+     - Each lane's checker counts a word with an adder tree and registers the count, and the lanes are summed one lane a clock, through a counter for each lane in traffic and in an eight-clock phase for a probe's error total. first_half is a register, the gate window is shifted out a word a clock, table writes land a clock after the bus, and the centre's gate is looked up a clock early. The flow times clk_ser as phase-locked at twice clk, bounds the des4 FIFO crossings, leaves adders to abc and derates every delay by 5 % early and late. On commit 0b082ee it routes with no violation and leaves +0.041 and +0.521 ns of setup and hold slack at the slow corner and +2.089 and +0.101 ns at the fast one, in 26.8 minutes on 4 cores.
+     - flow_route_violations, flow_derate, flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast, flow_hold_slack_fast, logic_failures (every case of the logic bench)
