@@ -3,6 +3,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -44,7 +45,7 @@ def run_flow(work, cores):
         raise FlowError("FLOW_HOME is not set")
     work.mkdir(parents=True, exist_ok=True)
     for name in ("logs", "objects", "reports", "results"):
-        subprocess.run(["rm", "-rf", str(work / name)], check=True)
+        shutil.rmtree(work / name, ignore_errors=True)
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={cores}", "TMPDIR=/tmp"]
     env = dict(os.environ, TMPDIR="/tmp")

@@ -12,7 +12,7 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # adders are left to abc, which builds faster carry logic.
 export ADDER_MAP_FILE =
 
-# kit corners: the flow repairs setup at the slow one and hold at both
+# kit corners
 HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -3,7 +3,7 @@ set ser_period 5.0
 set word_period 5.0
 set io_share 0.3
 
-# clk_ser is phase-locked to clk at twice its rate: no clock group, so paths between the two are timed
+# clk_ser is phase-locked to clk at twice its rate, so paths between the two are timed
 create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name clk_ser -period $ser_period [get_ports clk_ser]
 
@@ -21,9 +21,9 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The word clocks reach clk_ser only through the read FIFOs: a word is bounded to one clk_ser
-# period and the Gray pointers to half of one, so that at most one pointer bit is in flight at
-# the synchroniser. The overflow flags reach clk through two-register synchronisers.
+# The word clocks reach clk_ser only through the read FIFOs. A FIFO word is bounded to one
+# clk_ser period and the Gray pointers to half of one, so that at most one pointer bit is in
+# flight at the synchroniser. The overflow flags reach clk through two-register synchronisers.
 foreach word_clock $word_clocks {
   set_max_delay -ignore_clock_latency $ser_period -from [get_clocks $word_clock] -to [get_clocks clk_ser]
   set_max_delay -ignore_clock_latency $ser_period -from [get_clocks clk_ser] -to [get_clocks $word_clock]
