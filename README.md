@@ -145,7 +145,7 @@ With the extracted sampler (commit c245d80) the sampler resolves in 275.2, 210.3
 
 ## Use
 
-The sign-off command `signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp) and signoff must be on PATH, with the PDK in $PDK_ROOT. The Python packages, cocotb and cocotbext-apb among them, are listed in requirements.txt, and `make setup` installs them.
+The sign-off command `signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD and signoff must be on PATH, with the PDK in $PDK_ROOT and the OpenROAD flow scripts in $FLOW_HOME. The Python packages, cocotb and cocotbext-apb among them, are listed in requirements.txt, and `make setup` installs them.
 
 Set up and run the lane at the typical corner (model characterisation, training in Icarus, then the transistor decks):
 
