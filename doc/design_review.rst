@@ -300,5 +300,5 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R7-6
      - A trial of the stock OpenROAD flow on commit d3b88e9's logic (sky130hd, ss_100C_1v60 and ff_n40C_1v95, 35 % utilisation, no derate) routed with no violation but ended at -14.8 ns of setup slack at the slow corner (total -5647 ns). The worst path took 26.1 ns from a lane checker's history through the adder over the eight lanes' error counts into the 32-bit u_seq.traffic_errors in one 10 ns cycle, and a path from tick (clk) to u_gate.gate_d (clk_ser) missed by 1.44 ns. The run took 37 minutes on 3 cores.
      - Serious
-     - Each lane's checker counts a word with an adder tree and registers the count, and the lanes are summed one lane a clock, through a counter for each lane in traffic and in an eight-clock phase for a probe's error total. first_half is a register, the gate window is shifted out a word a clock, table writes land a clock after the bus, and the centre's gate is looked up a clock early. The flow times clk_ser as phase-locked at twice clk, bounds the des4 FIFO crossings, leaves adders to abc and derates every delay by 5 % early and late. On commit 0b082ee it routes with no violation and leaves +0.041 and +0.521 ns of setup and hold slack at the slow corner and +2.089 and +0.101 ns at the fast one, in 26.8 minutes on 4 cores.
+     - Each lane's checker counts a word with an adder tree and registers the count, and the lanes are summed one lane a clock, through a counter for each lane in traffic and in an eight-clock phase for a probe's error total. first_half is a register, the gate window is shifted out a word a clock, table writes land a clock after the bus, and the centre's gate is looked up a clock early. The flow times clk_ser as phase-locked at twice clk, bounds the des4 FIFO crossings, leaves adders to abc and derates every delay by 5 % early and late. On commit 0b082ee it routes with no violation and leaves +0.041 and +0.521 ns of setup and hold slack at the slow corner and +2.089 and +0.101 ns at the fast one, in 22.7 to 26.8 minutes on 4 cores.
      - flow_route_violations, flow_derate, flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast, flow_hold_slack_fast, logic_failures (every case of the logic bench)
