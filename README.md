@@ -179,7 +179,7 @@ Other targets:
 | benches/ | ngspice testbenches, the lane, model, calibration and logic benches, and the bench measurements |
 | model/ | the channel, the driver, the link, the statistical eye, the calibration, the look-up table and the plant that the logic bench drives |
 | rtl/ | the byte's logic in SystemVerilog, one module a file |
-| flow/ | the OpenROAD flow's design configuration, constraints and corner report for the logic |
+| flow/ | the OpenROAD flow's design configuration and constraints for the logic, and the two Tcl steps that it adds (diodes after global routing, the slack report of each corner) |
 | tests/ | unit tests, the cocotb cases of the logic bench (tests/logic) and the fault patches (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossed/ | the crossed corners, run outside CI |
