@@ -145,7 +145,7 @@ With the extracted sampler (commit c245d80) the sampler resolves in 275.2, 210.3
 
 ## Use
 
-The sign-off command `signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp) and signoff must be on PATH, with the PDK in $PDK_ROOT. The Python packages, cocotb and cocotbext-apb among them, are listed in requirements.txt, and `make setup` installs them.
+The sign-off command `signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD and signoff must be on PATH, with the PDK in $PDK_ROOT and the OpenROAD flow scripts in $FLOW_HOME. The Python packages, cocotb and cocotbext-apb among them, are listed in requirements.txt, and `make setup` installs them.
 
 Set up and run the lane at the typical corner (model characterisation, training in Icarus, then the transistor decks):
 
@@ -164,6 +164,7 @@ Other targets:
 | `make logic`, `make logic-trace` | the logic bench in Icarus around the model, and its training plot |
 | `make plant` | the model bench at the three locked corners at once (PLANT_JOBS=3, about 10 min), writing the plant parameters of tests/cases/plant_corners.json and doc/plots/read_scan.png |
 | `make logic-synth` | a quick Yosys synthesis of the byte on sky130_fd_sc_hd (no placement) |
+| `make flow` | the stock OpenROAD flow on the byte's logic at the kit's slow and fast corners, into build/flow (the flow bench) |
 | `make eye` | the write eye plot from the last slow-corner lane run |
 | `make crossed` | each block's shortest bench at the crossed corners of crossed/ginzq.toml, outside CI |
 | `make layout` | the drawn sampler and strobe buffer from their Magic scripts, into build/layout |
@@ -178,6 +179,7 @@ Other targets:
 | benches/ | ngspice testbenches, the lane, model, calibration and logic benches, and the bench measurements |
 | model/ | the channel, the driver, the link, the statistical eye, the calibration, the look-up table and the plant that the logic bench drives |
 | rtl/ | the byte's logic in SystemVerilog, one module a file |
+| flow/ | the OpenROAD flow's design configuration and constraints for the logic, and the two Tcl steps that it adds (diodes after global routing, the slack report of each corner) |
 | tests/ | unit tests, the cocotb cases of the logic bench (tests/logic) and the fault patches (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | crossed/ | the crossed corners, run outside CI |
