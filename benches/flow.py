@@ -38,6 +38,18 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def flow_environment(environ):
+    """The caller's environment less its make's flags, with Yosys's temporary files in /tmp.
+
+    The flow's own make must run serially: a job server or -j passed down from a calling make
+    starts steps before the files that they read are written.
+    """
+    env = {name: value for name, value in environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env["TMPDIR"] = "/tmp"
+    return env
+
+
 def run_flow(work, cores):
     """The stock flow from synthesis to the finish step, in work; its wall time in seconds."""
     flow_home = os.environ.get("FLOW_HOME")
@@ -48,7 +60,7 @@ def run_flow(work, cores):
         shutil.rmtree(work / name, ignore_errors=True)
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"NUM_CORES={cores}", "TMPDIR=/tmp"]
-    env = dict(os.environ, TMPDIR="/tmp")
+    env = flow_environment(os.environ)
     start = time.monotonic()
     with open(work / "flow.log", "w") as log:
         done = subprocess.run(command, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)

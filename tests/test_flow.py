@@ -117,3 +117,11 @@ def test_power_of_a_missing_corner_fails():
 def test_bench_exits_non_zero_without_reports(tmp_path, capsys):
     assert flow.main(["--workdir", str(tmp_path), "--reports-only"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_flow_make_runs_without_the_callers_job_server():
+    caller = {"MAKEFLAGS": "-j3 -O --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j3", "MAKELEVEL": "1",
+              "PATH": "/usr/bin", "TMPDIR": "/var/tmp"}
+    env = flow.flow_environment(caller)
+    assert env == {"PATH": "/usr/bin", "TMPDIR": "/tmp"}
+    assert caller["MAKEFLAGS"].startswith("-j3")
