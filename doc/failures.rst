@@ -827,3 +827,6 @@ Hold at the fast corner after routing, and routing passes for antennas
 
 Antenna repair after detailed routing, and the flow's run time
    Detailed routing still leaves about 20 nets over the antenna ratio, and their repair costs a second pass of 2.7 min, its pin access included. Diodes put in after global routing with a 20 % ratio margin (27 more nets repaired there, 8 diodes) still left 21 nets after routing on commit 0b082ee, so the second pass stays. The first pass alone takes 11.9 min on 4 cores (it keeps 3.7 of the 4 cores busy in each iteration, so 3 cores would add about a third), and with global routing (3.0 min) and placement (3.8 min) the flow took 26.8 min against the 20 min aimed at. A second run of the same commit by signoff sim gave the same figures in 22.7 min, with 12.8 min in detailed routing, so the machine's other work accounts for part of the spread. Half of met1's capacity held back in global routing (layer adjustment 0.5 on met1, 0.2 above) cut the first pass's violations to 8,065 and its time to 7.6 min, but the antenna repair then took two more passes, and the run took 22.6 min with the same rows met (+0.024 ns of setup slack at the slow corner), so it was not kept. The run time stays open (flow_time in signoff/pending).
+
+Flow started under a calling make's job server
+   In the first whole run with the flow, on commit 55cbcda, the flow bench stopped within seconds with "No rule to make target 2_1_floorplan.sdc". ``make test`` runs the three sign-off configurations through ``make -j 3``, so MAKEFLAGS carried -j and the job server down through signoff to the flow's own make, which then started the floorplan before synthesis had written its files. The bench now runs the flow's make with the caller's MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES removed (tests/test_flow.py).
