@@ -18,7 +18,7 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, or from the logic in Icarus, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml) on a fresh clone of commit 39c4285 with an empty HOME, and every figure is from its values.csv. The run took 62 min 54 s of wall time, more than the 60 minutes aimed at, because dqs_delay ran 30 to 37 minutes a corner beside the other benches with the drawn strobe buffer extracted (dqs_delay_cpu in signoff/pending). It ended green: signoff/ginzq.toml with SIGNOFF OPEN (every miss listed in signoff/pending) and signoff/sampler.toml and signoff/stbuf.toml with SIGNOFF PASS. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are not built and are left out.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit b4600cd with an empty HOME, and every figure is from its values.csv. The commits after it change only the README and doc/. The run took 54 min 54 s of wall time on eight cores, against the 45 minutes of the budget (ci_time in signoff/pending, and Run time below). It ended green: signoff/ginzq.toml with SIGNOFF OPEN (62 of 65 rows met, and the three misses, wake, capture_close and dqs_short_pulse, listed in signoff/pending) and signoff/sampler.toml and signoff/stbuf.toml with SIGNOFF PASS. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -40,9 +40,9 @@ The figures come from the schematic (transistors with junction areas and estimat
 | write_eye_width | >= 0.55 UI | schematic, extracted sampler and stbuf |  | 0.718 |  |
 | sampler_resolve | <= 300 ps | schematic, extracted sampler |  | 287.6 |  |
 | sampler_offset | >= -40 and <= 40 mV | schematic, extracted sampler | 3.749 to 26.84 (mean +-3 sigma, 30 samples) | 5.857 to 28.73 (mean +-3 sigma, 30 samples) | 5.623 to 28.72 (mean +-3 sigma, 30 samples) |
-| dqs_max_step | <= 50 ps | schematic, extracted sampler and stbuf | 33.45 | 39.94 | 27.7 |
-| dqs_monotonic | >= 0 ps | schematic, extracted sampler and stbuf | 17.82 | 16.54 | 12.75 |
-| dqs_range | >= 560 ps | schematic, extracted sampler and stbuf | 759.8 | 969.4 | 613.3 |
+| dqs_max_step | <= 50 ps | schematic, extracted sampler and stbuf | 32.63 | 39.66 | 27.89 |
+| dqs_monotonic | >= 0 ps | schematic, extracted sampler and stbuf | 18.51 | 16.19 | 12.84 |
+| dqs_range | >= 560 ps | schematic, extracted sampler and stbuf | 760.7 | 969.8 | 610.8 |
 | write_energy | <= 45 pJ/bit | schematic, extracted sampler and stbuf | 13.43 |  |  |
 | write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | 440 |
 | write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | 0.712 |
@@ -53,6 +53,12 @@ The figures come from the schematic (transistors with junction areas and estimat
 | logic_failures | <= 0 checks | Icarus | 0 |  |  |
 | logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
 | logic_reset_unknowns | <= 0 outputs | Icarus | 0 |  |  |
+| flow_route_violations | <= 0 | OpenROAD, sky130hd at its slow and fast corners | 0 |  |  |
+| flow_derate | >= 5 % | OpenROAD, sky130hd at its slow and fast corners | 5 |  |  |
+| flow_setup_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.0406 |  |  |
+| flow_hold_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.5205 |  |  |
+| flow_setup_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 2.089 |  |  |
+| flow_hold_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.1006 |  |  |
 | zcal_midpoint | >= -10 and <= 10 mV | schematic | -1.03 | -2.44 | -0.97 |
 | zcal_flag_nominal | <= 0 | schematic | 0 | 0 | 0 |
 | zcal_flag_short | >= 1 | schematic | 1 | 1 | 1 |
@@ -67,28 +73,69 @@ The figures come from the schematic (transistors with junction areas and estimat
 | ser8_duty_error | <= 20 ps | schematic | 3.006 | 8.186 | 2.526 |
 | ser8_pattern_errors | <= 0 edges | schematic | 0 | 0 | 0 |
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
-| read_window | >= 0.25 UI | model | 0.437 | 0.456 | 0.483 |
-| read_window_stretch | >= 0.4 UI (stretch) | model | 0.437 | 0.456 | 0.483 |
-| plant_drift | <= 25 ps | model | 0 | 0 | 0 |
+| read_window | >= 0.25 UI | model | 0.437 | 0.456 | 0.451 |
+| read_window_stretch | >= 0.4 UI (stretch) | model | 0.437 | 0.456 | 0.451 |
+| plant_drift | <= 25 ps | model | 0 | 0.8 | 8.6 |
 | capture_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | capture_ck4_low | >= 564 ps | schematic, extracted sampler and stbuf | 2503 | 2555 | 602.4 |
 | capture_ck4_high | >= 564 ps | schematic, extracted sampler and stbuf | 2480 | 2436 | 2489 |
 | capture_skew | <= 10 ps | schematic, extracted sampler and stbuf | 5.4 | 8.9 | 5.4 |
 | capture_close | <= 625 ps | schematic, extracted sampler and stbuf | 671.2 | 825.6 | 595.3 |
-| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler and stbuf | 0.1249 | 1.56 | 0.7066 |
-| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 15.82 | 13.81 | 13.7 |
-| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 9.062 | 2.821 | 10.75 |
-| dqs_short_pulse | >= 90 % | schematic, extracted sampler and stbuf | 0 | 0 | 62.74 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler and stbuf | 0.3004 | 1.533 | 0.745 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 14.53 | 12.09 | 8.39 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 8.734 | 3.284 | 10.65 |
+| dqs_short_pulse | >= 90 % | schematic (dly alone) | 0 | 0 | 62.41 |
 | zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
 | rx_offset | >= -40 and <= 40 mV | schematic, extracted sampler | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.21 to 18.01 (mean +-3 sigma, 30 samples) | -13.21 to 17.74 (mean +-3 sigma, 30 samples) |
 | rx_overdrive | <= 0 errors | schematic, extracted sampler |  | 0 |  |
 | rx_supply_current | <= 1500 uA | schematic, extracted sampler | 1216 | 1082 | 1322 |
 
-The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampler and strobe buffer extracted and the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). Two rows are open on transistors. dqs_short_pulse takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31, and both are lost at code 31 at tt and ss. capture_close, the strobe gate's close after the burst's fourth fall, comes after 825.6 ps at ss against the 625 ps of driven postamble, because the drawn stbuf closes later than its schematic (Drawn blocks). The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.437 to 0.483 UI. The plant file was remade on the drawn strobe buffer (`make plant` on commit fd00a55), and the plant drift is 0 ps at every corner.
+The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampler and strobe buffer extracted and the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). Two rows are open on transistors. dqs_short_pulse takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31 through dly alone (the dly_pulse bench), and both are lost at code 31 at tt and ss. capture_close, the strobe gate's close after the burst's fourth fall, comes after 825.6 ps at ss against the 625 ps of driven postamble, because the drawn stbuf closes later than its schematic (Drawn blocks). capture_ck4_low's 602.4 ps at ff is the word clock's pulse at start-up, before the first burst, since the capture deck does not yet start from a reset state. The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.437 to 0.456 UI. The plant file was made on the drawn strobe buffer (`make plant` on commit fd00a55), and the live parameters lie 0, 0.8 and 8.6 ps from it at tt, ss and ff.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 10, 7 and 13 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once, the lane's read decks cost 4.87, 3.99 and 6.82 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 1.12 to 1.74, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 284, 278 and 500 CPU seconds inside the lane.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 10, 7 and 13 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 4.04, 3.30 and 6.27 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.82, 0.71 and 1.34, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 240, 249 and 369 CPU seconds inside the lane.
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer's compact drawing on commit c5a8e7c, by benches/plot_layout.py).
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title; the pipelined logic trains to the same codes), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer's compact drawing on commit c5a8e7c, by benches/plot_layout.py).
+
+## Logic flow
+
+The byte's logic (rtl/) goes through the stock OpenROAD flow scripts ($FLOW_HOME, platform sky130hd) by flow/config.mk, its constraints flow/constraint.sdc and two Tcl steps, with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty of sky130_fd_sc_hd and a 5 % early and late derate on every delay. clk runs at 100 MHz, clk_ser at 200 MHz phase-locked to it, and each of the sixteen des4 word clocks at 200 MHz as a clock of its own, which reaches clk_ser only through the read FIFOs. A FIFO word is bounded to one clk_ser period and the Gray pointers to half of one. The lanes' error counts are registered in each lane and summed one lane a clock, so no path of the word clock carries the eight-lane sum (R7-6 in doc/design_review.rst). The flow bench (benches/flow.py, `make flow`) reads its figures from the flow's own reports: the detailed router's DRC report checked against its log, the final SDC's derates, and a report of the worst setup and hold slack of each corner written after the final report.
+
+| Figure | Value |
+|---|---|
+| die area | 0.492 mm2 |
+| standard cell area | 252,796 um2 |
+| instances, fill excluded | 25,628 (6,450 tap cells, 4,423 flip-flops) |
+| utilisation | 52.0 % |
+| power at the flow's default activity | 65.0 mW slow, 94.9 mW fast |
+| worst setup slack | +0.041 ns slow, +2.089 ns fast |
+| worst hold slack | +0.521 ns slow, +0.101 ns fast |
+| total negative slack | 0 at both corners |
+| routing violations | 0 |
+
+The figures are from the flow bench in the whole run on commit b4600cd, with 4 cores for the flow beside the other benches. It took 30.8 min of wall time there: synthesis 1.3 min, floorplan 1.0 min, placement 5.9 min, clock tree 1.1 min, global routing 3.4 min, detailed routing 16.2 min (with a second pass after diodes on 21 nets over the antenna ratio), fill and merge 0.2 min and the final report 1.4 min. On an otherwise idle machine the same flow took 22.7 min (flow_time in signoff/pending).
+
+## Run time
+
+The whole run on commit b4600cd took 54 min 54 s. signoff/ginzq.toml's benches took 40.4 min with eight at once, and its six faults then 14.3 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it (7 s and 4.4 min). The flow is the longest single run, and the sign-off command started it 9.5 min into the benches, after the lanes, the delay bench, the model and the mismatch runs had taken the eight places. The longest run of each bench, in wall time with the others beside it:
+
+| Bench | Runs | Longest run |
+|---|---|---|
+| flow | 1 | 30.8 min |
+| dqs_delay | 3 | 21.9 min |
+| lane | 3 | 19.1 min |
+| model | 3 | 8.3 min |
+| capture | 3 | 4.1 min |
+| logic | 1 | 2.0 min |
+| predrv | 3 | 1.3 min |
+| ser8 | 3 | 1.2 min |
+| zcal | 13 | 1.0 min |
+| rx | 93 | 1.0 min |
+| zcal_cmp | 30 | 0.3 min |
+| sampler | 91 | 0.1 min |
+| zq_ref | 3 | 0.1 min |
+| dly_pulse | 3 | 0.1 min |
+
+dqs_delay took 30 to 37 minutes a corner in the whole run on commit 39c4285. Its gate word's clocks now stop once the word is loaded and the lone pulses run on dly alone (R7-3), and at tt_025C_1v80 on its own it costs 640 CPU seconds against 932.
 
 ## Drawn blocks
 
@@ -142,6 +189,8 @@ Outside CI, each block's shortest bench was run at the crossings that the supply
 Four limits are missed at the crossed corners. The shorted-ZQ current limit is missed at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending). The lone 250 ps pulse is lost at code 31 at every crossed corner as at tt and ss, and its low pulse keeps 82.0 % at code 5 at ss_n40C_1v71 (ginzq:spec:dqs_short_pulse). With the drawn strobe buffer the st-stb skew at ss_n40C_1v71 is 14.9 ps, and the gate closes later than 625 ps after the fourth fall at every crossed corner but ff_125C_1v71, as at tt and ss (capture_close). The strobe path's rise-fall difference at code 31 at ss_n40C_1v71, 22.3 ps before the strobe drivers were made lighter, is 13.2 ps on the drawn strobe buffer. The model reads and trains at all four corners, and its write eye at ss_n40C_1v71 holds the 350 mV of the slow corner's row.
 
 With the extracted sampler (commit c245d80) the sampler resolves in 275.2, 210.3, 213.6 and 218.7 ps at ss_n40C_1v71, ff_125C_1v71 and tt with high and low R and C, with offset bounds up to 28.1, 29.5, 22.5 and 30.1 mV (mean +-3 sigma of 30 samples), and the model's write eye is 354.3 mV and 0.669 UI at ss_n40C_1v71 and 406.6 mV and 0.745 UI at ff_125C_1v71, with read windows of 0.522 and 0.430 UI. rx was run again at all four corners with the extracted sampler on commit bb5ee8b, and it meets every row: offset bounds up to 17.9, 21.9, 16.8 and 19.5 mV, 0 overdrive errors and 1028, 1208, 1192 and 1229 uA. capture and dqs_delay were run again with the extracted sampler and the built strobe buffer on commit 4f038fe. capture reads 0 errors and at least 2477 ps of word clock low and high time, with st-stb skew 14.9, 3.4, 5.3 and 5.4 ps, and the close comes after 963.9, 621.0, 671.2 and 671.3 ps. The skew at ss_n40C_1v71 misses the 10 ps of the locked corners (crossed_capture_skew_cold in signoff/pending). dqs_delay meets every row but the short pulse: rise-fall differences of 1.1 and 13.2 ps at codes 0 and 31 with 904.1 ps of range at ss_n40C_1v71, 11.7 and 14.9 ps with 748.8 ps at ff_125C_1v71, and 15.2 and 8.9 ps with 759.7 ps and 12.3 and 9.2 ps with 761.0 ps at tt with high and low R and C, and the lone low pulse keeps 82.0, 92.4, 93.8 and 93.6 % at code 5. The model bench was not run again at these corners with the drawn strobe buffer, and the lane is not run at the crossed corners.
+
+The delay bench's lighter deck (gate word clocks stopped, lone pulses moved to dly_pulse) was run at the four crossed corners with `signoff sim crossed/ginzq.toml dqs_delay --corner NAME` on commit 5ff9a87, and dly_pulse the same way on commit a11318d. dqs_delay meets every row there: maximum steps of 38.6, 29.8, 31.2 and 30.8 ps, ranges of 901.7, 750, 761 and 760.7 ps, rise-fall differences of 0.42 and 15.4 ps at codes 0 and 31 at ss_n40C_1v71, 11.7 and 13.9 ps at ff_125C_1v71, 13.6 and 10.5 ps and 12.5 and 7.0 ps at tt with high and low R and C, and pulse width errors within 1.5 %, each within 2.4 ps or 0.6 % of the earlier deck's figures at the same corner. The lone 250 ps pulse is still lost at code 31 at every crossed corner, and the low pulse keeps 82.7, 92.1, 93.2 and 93.2 % at code 5 on dly alone.
 
 ## Use
 
