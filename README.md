@@ -196,11 +196,13 @@ The delay bench's lighter deck (gate word clocks stopped, lone pulses moved to d
 
 The sign-off command `signoff` is a tool that the project needs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog (iverilog, vvp), Yosys, OpenROAD and signoff must be on PATH, with the PDK in $PDK_ROOT and the OpenROAD flow scripts in $FLOW_HOME. The Python packages, cocotb and cocotbext-apb among them, are listed in requirements.txt, and `make setup` installs them.
 
-Set up and run the lane at the typical corner (model characterisation, training in Icarus, then the transistor decks):
+Set up and run the lane at the typical corner (the Python packages, the netlists, the channel and the drawn layouts, then model characterisation, training in Icarus and the transistor decks):
 
     make lane
 
-Set up and pass the tests (unit tests, the drawn blocks' layouts, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml):
+On a fresh clone of commit a143bc1 with an empty HOME it ended 0 after 8 min 15 s of wall time on eight cores, with other runs beside it.
+
+Set up and pass the tests (the same prerequisite, the unit tests, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side; about 55 minutes on eight cores):
 
     make test
 
