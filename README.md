@@ -200,7 +200,7 @@ Set up and run the lane at the typical corner (the Python packages, the netlists
 
     make lane
 
-On a fresh clone of commit a143bc1 with an empty HOME it ended 0 after 8 min 15 s of wall time on eight cores, with other runs beside it.
+On a fresh clone of commit 73d592f (the code of commit b4600cd) with an empty HOME it ended 0 after 8 min 45 s of wall time on an otherwise idle eight-core machine, with 0 errors in 127 bits each way.
 
 Set up and pass the tests (the same prerequisite, the unit tests, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side; about 55 minutes on eight cores):
 
