@@ -135,7 +135,7 @@ The whole run on commit b4600cd took 54 min 54 s. signoff/ginzq.toml's benches t
 | zq_ref | 3 | 0.1 min |
 | dly_pulse | 3 | 0.1 min |
 
-dqs_delay took 30 to 37 minutes a corner in the whole run on commit 39c4285. Its gate word's clocks now stop once the word is loaded and the lone pulses run on dly alone (R7-3), and at tt_025C_1v80 on its own it costs 640 CPU seconds against 932.
+dqs_delay took 30 to 37 minutes a corner in the whole run on commit 39c4285. Its gate word's clocks now stop once the word is loaded and the lone pulses run on dly alone (R7-3), and at tt_025C_1v80 on its own it costs 640 CPU seconds against 932 (`signoff sim signoff/ginzq.toml dqs_delay --corner tt_025C_1v80` on commits 5ff9a87 and d3b88e9).
 
 ## Drawn blocks
 
@@ -190,7 +190,7 @@ Four limits are missed at the crossed corners. The shorted-ZQ current limit is m
 
 With the extracted sampler (commit c245d80) the sampler resolves in 275.2, 210.3, 213.6 and 218.7 ps at ss_n40C_1v71, ff_125C_1v71 and tt with high and low R and C, with offset bounds up to 28.1, 29.5, 22.5 and 30.1 mV (mean +-3 sigma of 30 samples), and the model's write eye is 354.3 mV and 0.669 UI at ss_n40C_1v71 and 406.6 mV and 0.745 UI at ff_125C_1v71, with read windows of 0.522 and 0.430 UI. rx was run again at all four corners with the extracted sampler on commit bb5ee8b, and it meets every row: offset bounds up to 17.9, 21.9, 16.8 and 19.5 mV, 0 overdrive errors and 1028, 1208, 1192 and 1229 uA. capture and dqs_delay were run again with the extracted sampler and the built strobe buffer on commit 4f038fe. capture reads 0 errors and at least 2477 ps of word clock low and high time, with st-stb skew 14.9, 3.4, 5.3 and 5.4 ps, and the close comes after 963.9, 621.0, 671.2 and 671.3 ps. The skew at ss_n40C_1v71 misses the 10 ps of the locked corners (crossed_capture_skew_cold in signoff/pending). dqs_delay meets every row but the short pulse: rise-fall differences of 1.1 and 13.2 ps at codes 0 and 31 with 904.1 ps of range at ss_n40C_1v71, 11.7 and 14.9 ps with 748.8 ps at ff_125C_1v71, and 15.2 and 8.9 ps with 759.7 ps and 12.3 and 9.2 ps with 761.0 ps at tt with high and low R and C, and the lone low pulse keeps 82.0, 92.4, 93.8 and 93.6 % at code 5. The model bench was not run again at these corners with the drawn strobe buffer, and the lane is not run at the crossed corners.
 
-The delay bench's lighter deck (gate word clocks stopped, lone pulses moved to dly_pulse) was run at the four crossed corners with `signoff sim crossed/ginzq.toml dqs_delay --corner NAME` on commit 5ff9a87, and dly_pulse the same way on commit a11318d. dqs_delay meets every row there: maximum steps of 38.6, 29.8, 31.2 and 30.8 ps, ranges of 901.7, 750, 761 and 760.7 ps, rise-fall differences of 0.42 and 15.4 ps at codes 0 and 31 at ss_n40C_1v71, 11.7 and 13.9 ps at ff_125C_1v71, 13.6 and 10.5 ps and 12.5 and 7.0 ps at tt with high and low R and C, and pulse width errors within 1.5 %, each within 2.4 ps or 0.6 % of the earlier deck's figures at the same corner. The lone 250 ps pulse is still lost at code 31 at every crossed corner, and the low pulse keeps 82.7, 92.1, 93.2 and 93.2 % at code 5 on dly alone.
+The delay bench's lighter deck (gate word clocks stopped, lone pulses moved to dly_pulse) was run at the four crossed corners with `signoff sim crossed/ginzq.toml dqs_delay --corner NAME` on commit 5ff9a87 (schematic with the extracted sampler and strobe buffer), and dly_pulse, which holds dly's schematic alone, the same way on commit a11318d. dqs_delay meets every row there: maximum steps of 38.6, 29.8, 31.2 and 30.8 ps, ranges of 901.7, 750, 761 and 760.7 ps, rise-fall differences of 0.42 and 15.4 ps at codes 0 and 31 at ss_n40C_1v71, 11.7 and 13.9 ps at ff_125C_1v71, 13.6 and 10.5 ps and 12.5 and 7.0 ps at tt with high and low R and C, and pulse width errors within 1.5 %, each within 2.4 ps or 0.6 % of the earlier deck's figures at the same corner. The lone 250 ps pulse is still lost at code 31 at every crossed corner, and the low pulse keeps 82.7, 92.1, 93.2 and 93.2 % at code 5 on dly alone.
 
 ## Use
 
