@@ -3,6 +3,7 @@ import argparse
 import json
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,6 +21,13 @@ CASES = [
     "dqs_missing", "dq_stuck_0", "dq_stuck_1", "eye_cut_at_code_31",
     "timeout_zcal", "timeout_gate", "timeout_centre", "timeout_final", "reset_in_every_state",
     "recal_shifted_in_traffic", "recal_timeout_in_traffic", "zcal_startup_short", "zcal_settle_one_clock",
+]
+# four simulators side by side, each with about a quarter of the cases' 58 s on an idle machine
+GROUPS = [
+    ["reset_in_every_state", "good_tt", "zq_open", "zq_short", "timeout_zcal", "zcal_startup_short"],
+    ["recal_shifted_in_traffic", "good_ff", "eye_cut_at_code_31", "dqs_missing", "timeout_gate"],
+    ["recal_fails_while_trained", "recal_timeout_in_traffic", "dq_stuck_0", "timeout_centre"],
+    ["good_ss", "zcal_settle_one_clock", "timeout_final", "dq_stuck_1"],
 ]
 TRAIN_KEYS = ("count_pu", "count_pd", "flagged", "pu34", "pd34", "pu_odt", "pd_odt",
               "dqs_code", "gate_ui", "dq_code", "trace")
@@ -73,6 +81,25 @@ def run_cocotb(workdir, toplevel, module, sources, testcases, parameters=None, e
     return results
 
 
+def merge(parts):
+    """One record from the records of several simulations, each holding other cases."""
+    merged = {"failures": [], "cases": {}, "reset_checks": 0, "reset_unknowns": 0, "errored_cases": 0}
+    for part in parts:
+        for name in ("failures", "cases", "reset_checks", "reset_unknowns", "errored_cases"):
+            if name not in part:
+                raise BenchError(f"a simulation's record has no {name}")
+        shared = set(merged["cases"]) & set(part["cases"])
+        if shared:
+            raise BenchError(f"cases in two simulations: {', '.join(sorted(shared))}")
+        merged["failures"] += part["failures"]
+        merged["cases"].update(part["cases"])
+        for name in ("reset_checks", "reset_unknowns", "errored_cases"):
+            merged[name] += part[name]
+        for name, value in part.items():
+            merged.setdefault(name, value)
+    return merged
+
+
 def simulate(workdir, testcases, params=None):
     """The byte's cases, and with all of them the centring rule's own cases; their results."""
     workdir = Path(workdir).resolve()
@@ -85,11 +112,22 @@ def simulate(workdir, testcases, params=None):
         params_path = workdir / "plant_params.json"
         params_path.write_text(json.dumps(params))
         env["LOGIC_PARAMS"] = str(params_path)
-    results = run_cocotb(workdir, TOPLEVEL, MODULE, sources() + [BENCH / "ginzq_tb.sv"], testcases,
-                         parameters, env)
-    if testcases == CASES:
-        centre = run_cocotb(workdir, "centre_tb", "centre_cases",
-                            [ROOT / "rtl" / "dqs_centre.sv", BENCH / "centre_tb.sv"], ["centre_choice"])
+    byte_sources = sources() + [BENCH / "ginzq_tb.sv"]
+    if testcases != CASES:
+        results = run_cocotb(workdir, TOPLEVEL, MODULE, byte_sources, testcases, parameters, env)
+    else:
+        if sorted(sum(GROUPS, [])) != sorted(CASES):
+            raise BenchError("the simulation groups do not hold every case exactly once")
+        folders = [workdir / f"group{index}" for index in range(len(GROUPS))]
+        for folder in folders:
+            folder.mkdir(exist_ok=True)
+        with ProcessPoolExecutor(max_workers=len(GROUPS) + 1) as pool:
+            runs = [pool.submit(run_cocotb, folder, TOPLEVEL, MODULE, byte_sources, group, parameters, env)
+                    for folder, group in zip(folders, GROUPS)]
+            centre = pool.submit(run_cocotb, workdir, "centre_tb", "centre_cases",
+                                 [ROOT / "rtl" / "dqs_centre.sv", BENCH / "centre_tb.sv"], ["centre_choice"])
+            results = merge([run.result() for run in runs])
+            centre = centre.result()
         results["failures"] += centre["failures"]
         results["errored_cases"] += centre["errored_cases"]
     (workdir / "logic_results.json").write_text(json.dumps(results, indent=1))

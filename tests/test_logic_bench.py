@@ -64,3 +64,33 @@ def test_garbled_results_raise():
     del broken["reset_unknowns"]
     with pytest.raises(KeyError):
         logic.figures(broken)
+
+
+def record(cases, failures=(), checks=1, unknowns=0, errored=0):
+    return {"failures": list(failures), "cases": {name: {} for name in cases},
+            "reset_checks": checks, "reset_unknowns": unknowns, "errored_cases": errored}
+
+
+def test_merge_adds_counts_and_joins_failures_in_order():
+    merged = logic.merge([record(["a"], ["a: x"], 2, 1, 0), record(["b", "c"], ["b: y"], 3, 0, 2)])
+    assert merged["failures"] == ["a: x", "b: y"]
+    assert set(merged["cases"]) == {"a", "b", "c"}
+    assert (merged["reset_checks"], merged["reset_unknowns"], merged["errored_cases"]) == (5, 1, 2)
+    swapped = logic.merge([record(["b", "c"], ["b: y"], 3, 0, 2), record(["a"], ["a: x"], 2, 1, 0)])
+    assert swapped["failures"] == ["b: y", "a: x"]
+    assert (swapped["reset_checks"], swapped["reset_unknowns"], swapped["errored_cases"]) == (5, 1, 2)
+
+
+def test_merge_refuses_a_case_run_twice_or_a_short_record():
+    with pytest.raises(logic.BenchError):
+        logic.merge([record(["a"]), record(["a"])])
+    short = record(["b"])
+    del short["reset_unknowns"]
+    with pytest.raises(logic.BenchError):
+        logic.merge([record(["a"]), short])
+
+
+def test_groups_hold_every_case_once():
+    cases = sum(logic.GROUPS, [])
+    assert sorted(cases) == sorted(logic.CASES)
+    assert len(cases) == len(set(cases))
