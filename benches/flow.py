@@ -16,7 +16,8 @@ NICKNAME = "ginzq"
 VARIANT = "base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
-NUM_CORES = 4
+# the router's threads take a larger share of a loaded machine; 4 and 8 threads route the same
+NUM_CORES = min(8, os.cpu_count() or 1)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CORNER_LINE = re.compile(rf"^(\S+) (\S+) (\S+) ({NUMBER})$")
