@@ -826,7 +826,7 @@ Hold at the fast corner after routing, and routing passes for antennas
    The run on commit f265e40 (50 % utilisation, place density 0.62, hold margin 0.05 ns, 3 cores) ended with no routing violation, a 5 % derate, +0.082 ns of setup slack and +0.159 ns of hold slack at the slow corner and +2.095 ns of setup slack at the fast one, but -0.016 ns of hold slack at the fast corner on 15 endpoints (total -0.156 ns), since the routed parasitics took more than the 0.05 ns margin. It took 53 min, 41 of them in detailed routing: the first pass began with 11,488 violations and took 23 min, and two antenna repairs after it (20 and 2 nets) each cost another pass with its pin access (3.4 min each). The hold margin is now 0.15 ns, and every cell gets a site of padding on each side at 45 % utilisation with the placement spread evenly (PLACE_DENSITY_LB_ADDON 0.1). Pin access then took 36 s, and the first pass began with 9,589 violations and took 11 min. On commit 0b082ee every flow row is met (+0.041 ns of setup slack at the slow corner, +0.101 ns of hold slack at the fast one), in 26.8 min on 4 cores (22.7 min in a second run).
 
 Antenna repair after detailed routing, and the flow's run time
-   Detailed routing still leaves about 20 nets over the antenna ratio, and their repair costs a second pass of 2.7 min, its pin access included. Diodes put in after global routing with a 20 % ratio margin (27 more nets repaired there, 8 diodes) still left 21 nets after routing on commit 0b082ee, so the second pass stays. The first pass alone takes 11.9 min on 4 cores (it keeps 3.7 of the 4 cores busy in each iteration, so 3 cores would add about a third), and with global routing (3.0 min) and placement (3.8 min) the flow took 26.8 min against the 20 min aimed at. A second run of the same commit by signoff sim gave the same figures in 22.7 min, with 12.8 min in detailed routing, so the machine's other work accounts for part of the spread. Half of met1's capacity held back in global routing (layer adjustment 0.5 on met1, 0.2 above) cut the first pass's violations to 8,065 and its time to 7.6 min, but the antenna repair then took two more passes, and the run took 22.6 min with the same rows met (+0.024 ns of setup slack at the slow corner), so it was not kept. The run time stays open (flow_time in signoff/pending).
+   Detailed routing still leaves about 20 nets over the antenna ratio, and their repair costs a second pass of 2.7 min, its pin access included. Diodes put in after global routing with a 20 % ratio margin (27 more nets repaired there, 8 diodes) still left 21 nets after routing on commit 0b082ee, so the second pass stays. The first pass alone takes 11.9 min on 4 cores (it keeps 3.7 of the 4 cores busy in each iteration, so 3 cores would add about a third), and with global routing (3.0 min) and placement (3.8 min) the flow took 26.8 min against the 20 min aimed at. A second run of the same commit by signoff sim gave the same figures in 22.7 min, with 12.8 min in detailed routing, so the machine's other work accounts for part of the spread. Half of met1's capacity held back in global routing (layer adjustment 0.5 on met1, 0.2 above) cut the first pass's violations to 8,065 and its time to 7.6 min, but the antenna repair then took two more passes, and the run took 22.6 min with the same rows met (+0.024 ns of setup slack at the slow corner), so it was not kept. The flow now runs on 8 threads, and on commit 640dc4b it routed the same design with the same rows (+0.0406 ns of setup slack at the slow corner, +0.1006 ns of hold slack at the fast one, 25,628 instances) in 16.6 min alone on the machine, 7.0 min of it in detailed routing (benches/flow.py --cores 8). Beside the other benches the extra threads also take a larger share of the machine for the flow, which is the longest single run.
 
 Flow started under a calling make's job server
    In the first whole run with the flow, on commit 55cbcda, the flow bench stopped within seconds with "No rule to make target 2_1_floorplan.sdc". ``make test`` runs the three sign-off configurations through ``make -j 3``, so MAKEFLAGS carried -j and the job server down through signoff to the flow's own make, which then started the floorplan before synthesis had written its files. The bench now runs the flow's make with the caller's MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES removed (tests/test_flow.py).
