@@ -58,18 +58,26 @@ rk4 k4x k4 100
 vlogic_high logic_high_src 0 {vdd}
 rdq_high logic_high_src dq_high 100
 vdq_low dq_low 0 0
-* gate word all ones from 0.5 ns, so stbuf opens before the first slot and stays open
-vgate_word gate_word_src 0 pwl(0 0 475p 0 525p {vdd})
+* gate word: bit 7 of the first word and every bit after it high, so the gate input rises near
+* 9.5 ns, inside the first preamble, and stbuf stays open from there
+vgate_last gate_last_src 0 {vdd}
+rgate_last gate_last_src gate_last 100
+vgate_word gate_word_src 0 pwl(0 0 5350p 0 5400p {vdd})
 rgate_word gate_word_src gate_word 100
 
+* rst from the logic, released before the first preamble
+vrst rst_src 0 pwl(0 {vdd} 2975p {vdd} 3025p 0)
+rrst rst_src rst 100
+
 * serialiser clocks through 100 ohm, as the write path
-* The clocks stop low at 5.4 ns, once a whole ck200 cycle has loaded the constant word into every
-* latch of the tree. An idle ser8 takes about a third off the transient, and gate keeps its level.
-vck800 ck800_src 0 pulse(0 {vdd} 958.3p 83.3p 83.3p 541.7p 1250p 4)
+* The clocks stop low at 10.4 ns, once a whole ck200 cycle has loaded the second word, all ones,
+* into every latch of the tree. An idle ser8 takes about a third off the transient, and gate keeps
+* its level.
+vck800 ck800_src 0 pulse(0 {vdd} 958.3p 83.3p 83.3p 541.7p 1250p 8)
 rck800 ck800_src ck800 100
-vck400 ck400_src 0 pulse(0 {vdd} 1583.3p 83.3p 83.3p 1166.7p 2500p 2)
+vck400 ck400_src 0 pulse(0 {vdd} 1583.3p 83.3p 83.3p 1166.7p 2500p 4)
 rck400 ck400_src ck400 100
-vck200 ck200_src 0 pulse(0 {vdd} 2833.3p 83.3p 83.3p 2416.7p 5000p 1)
+vck200 ck200_src 0 pulse(0 {vdd} 2833.3p 83.3p 83.3p 2416.7p 5000p 2)
 rck200 ck200_src ck200 100
 
 * read path
@@ -78,11 +86,11 @@ rck200 ck200_src ck200 100
 * are the strobe's own load.
 xterm_dq vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low
 + sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low pad_dq core_dq term_pad
-xdq vdd vddq 0 core_dq vref dbias en dq_low dq_low dq_high dq_low dq_high st stb 0
+xdq vdd vddq 0 core_dq vref dbias en dq_low dq_low dq_high dq_low dq_high st stb rst
 + qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path
 xdqs vdd vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low
 + sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low en dbias k4 k3 k2 k1 k0
-+ gate_word gate_word gate_word gate_word gate_word gate_word gate_word gate_word
++ gate_last gate_word gate_word gate_word gate_word gate_word gate_word gate_word
 + ck200 ck400 ck800 st stb padp padn dqs_path
 
 .include spice/ser8.spice
@@ -96,10 +104,10 @@ xdqs vdd vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low se
 .control
 set num_threads=1
 set wr_singlescale
-save v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd)
+save v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(stb) v(xdqs.xst.op) v(xdqs.xst.en) v(xdqs.xst.qa) v(xdqs.xst.qb) v(ck4r) v(ck4f) v(xdq.xdr.a) v(xdq.xdr.b) v(xdq.xdf.a) v(xdq.xdf.b)
 * past the last slot by its lead, where code 31's last st edge can fall
 tran 20p 170.4n
-wrdata dqs_delay.txt v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd)
+wrdata dqs_delay.txt v(padp) v(padn) v(pad_dq) v(vref) v(xdqs.gate) v(xdqs.rxo) v(xdqs.dqsd) v(st) v(xdq.rxd) v(xdq.dqd) v(stb) v(xdqs.xst.op) v(xdqs.xst.en) v(xdqs.xst.qa) v(xdqs.xst.qb) v(ck4r) v(ck4f) v(xdq.xdr.a) v(xdq.xdr.b) v(xdq.xdf.a) v(xdq.xdf.b)
 rusage trantime
 .endc
 .end

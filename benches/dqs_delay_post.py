@@ -10,10 +10,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import crossings, delay_steps  # noqa: E402
+from reset_state import check_reset  # noqa: E402
 from waves import read_wrdata  # noqa: E402
 
 DECK = ROOT / "benches" / "dqs_delay.sp"
-NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd")
+NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd",
+         "stb", "op", "en", "qa", "qb", "ck4r", "ck4f", "dr_a", "dr_b", "df_a", "df_b")
+# the strobe gate, its counter and des4 in reset over the ns that ends a quarter UI before the
+# first preamble, 2 ui before the first rise at the pads
+RESET_LEVELS = {"gate": 0, "op": 0, "en": 0, "qa": 0, "qb": 0, "st": 0, "stb": 0,
+                "ck4r": 1, "ck4f": 1, "dr_a": 0, "dr_b": 0, "df_a": 0, "df_b": 0}
+RESET_CHECK = 1e-9
 TIMING = ("ui", "slot", "tfirst", "lead")
 CODES = 32
 PULSE_CODE = 31
@@ -61,7 +68,10 @@ def figures(waves, timing, vdd, vddq):
     if abs(waves["vref"][0] - vddq / 2) > VREF_TOLERANCE:
         raise ValueError(f"VREF starts at {waves['vref'][0]:.4f} V, not {vddq / 2:.4f} V")
 
-    gate = waves["gate"][t >= tfirst - ui]
+    stop = tfirst + timing["lead"] - 2.25 * ui
+    check_reset(t, waves, RESET_LEVELS, stop - RESET_CHECK, stop, vdd)
+    # the first rise reaches the strobe buffer at least a ns after the pads
+    gate = waves["gate"][t >= tfirst + timing["lead"]]
     if gate.size == 0 or gate.min() < half:
         raise ValueError("the gate is not open through every slot")
 

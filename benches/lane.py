@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import logic, measure, model_bench, sources, waves  # noqa: E402
+import logic, measure, model_bench, reset_state, sources, waves  # noqa: E402
 from model import channel  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
@@ -45,13 +45,22 @@ PREAMBLE_UI = 6
 FIRST_RISE_UI = 8
 RELEASE_UI = FIRST_RISE_UI + BURST + 1
 DQ_RELEASE_UI = FIRST_RISE_UI + BURST + 0.5
-# one undriven UI separates a burst from the next one's preamble
-BURST_SLOT_UI = RELEASE_UI + 1 - PREAMBLE_UI
+# the dram releases every pin between bursts for at least GAP_UI, where the receivers see VTT
+GAP_UI = 10
+BURST_SLOT_UI = RELEASE_UI + GAP_UI - PREAMBLE_UI
 BURST_SLOT = BURST_SLOT_UI * UI
 READ_DECKS = 2
 # VREF sits at VDDQ/2 with no load, so a read deck that starts further off than this did
 # not find its operating point
 VREF_TOLERANCE = 1e-3
+
+# rst from the logic, held from power-up and released before the first preamble, where the
+# strobe gate, its counter and des4 must still be in reset over RESET_CHECK
+RESET_RELEASE = 3e-9
+RESET_CHECK = 1e-9
+RESET_MARGIN = UI / 4
+RESET_LEVELS = {"gate": 0, "op": 0, "en": 0, "qa": 0, "qb": 0, "st": 0, "stb": 0,
+                "ck4r": 1, "ck4f": 1, "dr_a": 0, "dr_b": 0, "df_a": 0, "df_b": 0}
 
 # the gate word opens stbuf for four UI, and stbuf closes itself after the burst's fourth fall
 GATE_BITS = 4
@@ -410,18 +419,21 @@ def read_stop(commands, params, dqs_code):
 
 
 # the sampler clocks and data are kept for the timing at the samplers
+# and the nodes that show the reset state, with the dram's enables for the gaps
 READ_VECTORS = ["v(qr0)", "v(qr1)", "v(qr2)", "v(qr3)", "v(ck4r)", "v(qf0)", "v(qf1)", "v(qf2)", "v(qf3)", "v(ck4f)",
-                "v(core_dq)", "v(st)", "v(stb)", "v(xrx.dqd)", "v(vref)"]
-READ_NAMES = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq", "st", "stb", "dqd", "vref"]
+                "v(core_dq)", "v(st)", "v(stb)", "v(xrx.dqd)", "v(vref)",
+                "v(xdqs.gate)", "v(xdqs.xst.op)", "v(xdqs.xst.en)", "v(xdqs.xst.qa)", "v(xdqs.xst.qb)",
+                "v(xrx.xdr.a)", "v(xrx.xdr.b)", "v(xrx.xdf.a)", "v(xrx.xdf.b)", "v(rst)", "v(dqs_en)", "v(dq_en)"]
+READ_NAMES = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "ck4f", "core_dq", "st", "stb", "dqd", "vref",
+              "gate", "op", "en", "qa", "qb", "dr_a", "dr_b", "df_a", "df_b", "rst", "dqs_en", "dq_en"]
 
 
 def read_deck(env, codes, prbs, part):
     deck = Deck(env, f"lane read, part {part}: dram pin to the captured words")
     common(deck, read=True)
-    # des4 resets itself once its strobe has stayed low, so rst is held at vss
     deck.add(
         f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
-        f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st stb 0 qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
+        f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
         f"xch_dq pad_dq dram_dq {CHANNEL}",
         "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
         f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {DQS_CODE_PINS} {GATE_PINS} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path",
@@ -430,6 +442,7 @@ def read_deck(env, codes, prbs, part):
         "xdram_dqs dram_dqs dram_dqsb dqs_drive dqsb_drive dqs_en dram_odt vtt vddq_dram dram_dqs",
     )
     read_controls(deck, codes, codes["dqs_code"], codes["dq_code"])
+    deck.steps("rst", [0], [RESET_RELEASE], 1, deck.vdd)
 
     commands = burst_commands(len(prbs) // BURST, codes["gate_ui"])
     times = [command + (FIRST_RISE_UI + bit) * UI for command in commands for bit in range(BURST)]
@@ -450,6 +463,30 @@ def read_deck(env, codes, prbs, part):
 
 
 # measurements
+
+def reset_window(commands):
+    """The span before the first preamble reaches the pads, where the read path must be in reset."""
+    stop = commands[0] + PREAMBLE_UI * UI + CHANNEL_DELAY - RESET_MARGIN
+    start = stop - RESET_CHECK
+    if start < RESET_RELEASE:
+        raise BenchError(f"rst is released at {RESET_RELEASE * 1e9:.3f} ns, after the reset check starts at "
+                         f"{start * 1e9:.3f} ns")
+    return start, stop
+
+
+def undriven_gaps(t, enables, level):
+    """Each span between two driven spans where no enable of the dram is above `level`."""
+    if not enables:
+        raise BenchError("no dram enable to read the gaps from")
+    driven = np.max(np.vstack([waves.check_waveform(t, enable)[1] for enable in enables]), axis=0)
+    if driven[0] > level or driven[-1] > level:
+        raise BenchError("the dram drives the pins at the start or the end of the record")
+    starts = measure.crossings(t, driven, level, "rise")
+    ends = measure.crossings(t, driven, level, "fall")
+    if starts.size == 0 or starts.size != ends.size or np.any(ends <= starts):
+        raise BenchError(f"the dram's enables give {starts.size} starts and {ends.size} ends of driven spans")
+    return starts[1:] - ends[:-1]
+
 
 def check_vref(vref, vddq, name):
     """VREF at a read deck's start, which a wrong operating point leaves off VDDQ/2."""
@@ -586,10 +623,16 @@ def run(env, started):
 
     # read: every bit against the data sent, a missing word counts as all wrong
     bits, rise_words, fall_words = [], 0, 0
-    cores = []
+    cores, gaps = [], []
     for simulation, commands, part_bits in reading:
         data = simulation.finish()
         check_vref(data["vref"], vddq, simulation.name)
+        start, stop = reset_window(commands)
+        try:
+            reset_state.check_reset(data["time"], data, RESET_LEVELS, start, stop, vdd, f"{simulation.name}.sp")
+        except ValueError as error:
+            raise BenchError(str(error)) from None
+        gaps += list(undriven_gaps(data["time"], [data["dqs_en"], data["dq_en"]], vddq / 2))
         part_captured, rise, fall = captured(data["time"], data, vdd, len(commands))
         bits += part_captured
         rise_words += rise
@@ -597,6 +640,8 @@ def run(env, started):
         bursts = [part_bits[index * BURST:(index + 1) * BURST] for index in range(len(commands))]
         starts = burst_starts(data["time"], data["core_dq"], commands, bursts, vddq / 2)
         cores.append((data["time"], data["core_dq"], starts, bursts))
+    if not gaps:
+        raise BenchError("no read deck holds two bursts")
     received = [bit if bit is not None else 1 - expected for bit, expected in zip(bits, prbs)]
     read_errors, read_bits = measure.compare_bits(sent, received[:PRBS_BITS])
     t, core, starts, bursts = joined_bursts(cores)
@@ -609,6 +654,7 @@ def run(env, started):
     print(f"read_bits = {read_bits}")
     print(f"read_words_rise = {rise_words}")
     print(f"read_words_fall = {fall_words}")
+    print(f"read_gap_ui = {min(gaps) / UI:.2f}")
     print(f"write_eye_height_mv = {write_eye.height * 1e3:.1f}")
     print(f"write_eye_width_ui = {write_eye.width:.3f}")
     print(f"write_eye_midpoint_mv = {write_eye.midpoint * 1e3:.1f}")

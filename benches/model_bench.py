@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
 import measure  # noqa: E402
+import reset_state  # noqa: E402
 import sources  # noqa: E402
 from model import calibration, channel, driver, eye, line, link, table  # noqa: E402
 from model.plant import CORNER_NAMES, RX_OFFSET_MV, TIMING_KEYS, Plant, PlantError, corner_parameters  # noqa: E402
@@ -78,6 +79,20 @@ LEAD = 2.5e-9
 # the read timing runs load the gate word through the serialiser first, since with its clocks
 # held every ser2 output comes from a latch, which the operating point may leave at either level
 GATE_LOAD = 6e-9
+# The gate word's first ones are bits 6 and 7 of word 0, which reach the gate input about 8.8 ns
+# in, inside the preamble at the strobe buffer, and ones follow, so the clocks stop a word later.
+READ_GATE_WORDS = ([0, 0, 0, 0, 0, 0, 1, 1], [1] * 8)
+GATE_CLOCK_STOP = DATA_CHANGE + WORD
+
+# rst from the logic, held from the start and released before the first preamble, where the
+# strobe gate, its counter and des4 must be in reset over RESET_CHECK
+RESET_RELEASE = 3e-9
+RESET_CHECK = 1e-9
+RESET_MARGIN = UI / 4
+RESET_NODES = {"gate": ("v(xdqs.gate)", 0), "op": ("v(xdqs.xst.op)", 0), "en": ("v(xdqs.xst.en)", 0),
+               "qa": ("v(xdqs.xst.qa)", 0), "qb": ("v(xdqs.xst.qb)", 0), "st": ("v(st)", 0), "stb": ("v(stb)", 0),
+               "ck4r": ("v(ck4r)", 1), "ck4f": ("v(ck4f)", 1), "dr_a": ("v(xrx.xdr.a)", 0),
+               "dr_b": ("v(xrx.xdr.b)", 0), "df_a": ("v(xrx.xdf.a)", 0), "df_b": ("v(xrx.xdf.b)", 0)}
 PATH_ALLOWANCE = 2e-9
 
 PULSE_BITS = 64
@@ -374,8 +389,11 @@ def common_lines(env, title, codes, code):
     def level(node, value):
         lines.append(sources.source(node, node, f"dc {value:g}", SOURCE_OHM))
 
-    for node, value in (("en_ref", vddq), ("en_cal", 0), ("odt", vddq), ("en_rx", vddq), ("rst", 0)):
+    for node, value in (("en_ref", vddq), ("en_cal", 0), ("odt", vddq), ("en_rx", vddq)):
         level(node, value)
+    vdd = float(env["SIGNOFF_VDD"])
+    reset = sources.transitions([0.0], [RESET_RELEASE], LOGIC_EDGE, vdd)
+    lines.append(sources.source("rst", "rst", sources.pwl(reset), SOURCE_OHM))
     for prefix, value, width in (("pu_sel", codes["pu_odt"], 8), ("pd_sel", codes["pd_odt"], 8),
                                  ("code", code, 5), ("dq_code", DQ_CODE, 5)):
         for bit, on in zip(range(width - 1, -1, -1), bits_of(value, width)):
@@ -397,9 +415,11 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, dq_name):
     vdd = float(env["SIGNOFF_VDD"])
     lines, level = common_lines(env, f"model: read timing at dqs code {code}", codes, code)
 
-    # gate word of ones, clocked in, then the clocks stop low
+    # gate word clocked in, then the clocks stop low
+    first, then = READ_GATE_WORDS
     for bit in range(8):
-        level(f"g{bit}", vdd)
+        points = sources.transitions([vdd * then[bit]], [DATA_CHANGE], LOGIC_EDGE, vdd * first[bit])
+        lines.append(sources.source(f"g{bit}", f"g{bit}", sources.pwl(points), SOURCE_OHM))
     for frequency, rise in CLOCK_RISE.items():
         name = f"ck{int(frequency / 1e6)}"
         lines.append(sources.source(name, name, sources.pwl(gate_load_clock(frequency, rise, vdd)), SOURCE_OHM))
@@ -420,7 +440,9 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, dq_name):
     probes = "v(st) v(xdqs.gate) v(xrx.dqd)"
     steps = [f"tran {TIMING_STEP:g} {t_stop + GATE_LOAD:g} 0 {TIMING_MAX_STEP:g}", "set wr_singlescale",
              f"wrdata model_timing{code}.txt {probes}",
-             f"wrdata model_probe{code}.txt {PROBES}", "rusage trantime tranpoints"]
+             f"wrdata model_probe{code}.txt {PROBES}",
+             f"wrdata model_reset{code}.txt {' '.join(node for node, _ in RESET_NODES.values())}",
+             "rusage trantime tranpoints"]
     return "\n".join(lines + control(*steps))
 
 
@@ -429,11 +451,33 @@ PROBES = "v(pad_dq) v(core_dq) v(xrx.rxd) v(pad_dqs) v(pad_dqsb) v(xdqs.core) v(
 
 
 def gate_load_clock(frequency, rise, vdd):
-    """The clock's edges until every rank of the serialiser has taken the word, then held low."""
-    points = sources.clock_points(frequency, rise, DATA_CHANGE, CLOCK_EDGE, 0, vdd)
-    if points[-1][1] != 0 or points[-1][0] > GATE_LOAD - GATE_HOLD:
-        raise BenchError(f"the {frequency / 1e6:g} MHz clock does not end low before the pads start")
+    """The clock's edges until every rank of the serialiser holds the second word's ones, then held low."""
+    points = sources.clock_points(frequency, rise, GATE_CLOCK_STOP, CLOCK_EDGE, 0, vdd)
+    if points[-1][1] != 0 or points[-1][0] > GATE_CLOCK_STOP + GATE_HOLD:
+        raise BenchError(f"the {frequency / 1e6:g} MHz clock does not end low after the gate word")
     return points
+
+
+def reset_window(lead):
+    """Deck times before the first preamble reaches the pads, where the read path must be in reset."""
+    stop = GATE_LOAD + lead - PREAMBLE_BITS * UI - RESET_MARGIN
+    start = stop - RESET_CHECK
+    if start < RESET_RELEASE:
+        raise BenchError(f"the reset check starts at {start * 1e9:.3f} ns, before rst is released")
+    return start, stop
+
+
+def check_reset(env, code, vdd):
+    """Raises unless the read timing run at `code` held the read path in reset before its preamble."""
+    data = table_of(env, f"reset{code}", len(RESET_NODES) + 1)
+    t = data[:, 0]
+    signals = {name: data[:, index + 1] for index, name in enumerate(RESET_NODES)}
+    expected = {name: level for name, (_, level) in RESET_NODES.items()}
+    start, stop = reset_window(LEAD)
+    try:
+        reset_state.check_reset(t, signals, expected, start, stop, vdd, f"model_timing{code}.sp")
+    except ValueError as error:
+        raise BenchError(str(error)) from None
 
 
 def after_load(data):
@@ -549,7 +593,9 @@ def read_timing(env, started):
     finish(env, f"timing{last}", run31)
     results[last] = after_load(table_of(env, f"timing{last}", 4))
     for code, data in results.items():
-        if data[:, 2].min() < vdd / 2:
+        check_reset(env, code, vdd)
+        # open from just after the first rise at the pads, at least a ns before it reaches the buffer
+        if data[data[:, 0] >= LEAD + UI / 2, 2].min() < vdd / 2:
             raise BenchError(f"the strobe gate is not held open in the run at DQS code {code}")
     probes = {code: after_load(table_of(env, f"probe{code}", len(PROBES.split()) + 1)) for code in results}
 

@@ -61,8 +61,13 @@ def bench(rise_ps, fall_ps, dq_delay=1.5e-9, rx=(300e-12, 290e-12), stbuf=(150e-
         waves[name] = square(None, rises, falls, 0.0, high)[1]
     waves["pad_dq"] = square(None, dq_r, dq_f, VDDQ / 2 - 0.3, VDDQ / 2 + 0.3)[1]
     waves["vref"] = np.full_like(t, VDDQ / 2)
-    waves["gate"] = np.full_like(t, VDD)
+    # gate input high from a ns before the first rise, the rest in reset until then
+    opens = t >= TFIRST + LEAD - 1e-9
+    waves["gate"] = np.where(opens, VDD, 0.0)
     waves["rxd"] = waves["dqd"]
+    for name, level in post.RESET_LEVELS.items():
+        if name not in waves:
+            waves[name] = np.where(opens, VDD * (1 - level), VDD * level)
     return waves
 
 
@@ -210,3 +215,21 @@ def test_transient_cost_refuses_a_log_without_one_time(tmp_path, text):
 def test_transient_cost_refuses_a_missing_log(tmp_path):
     with pytest.raises(FileNotFoundError):
         post.transient_cpu(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("name", ["gate", "qa", "ck4f", "df_b"])
+def test_a_node_out_of_reset_before_the_preamble_fails(name):
+    waves = bench(RISE, FALL)
+    level = post.RESET_LEVELS[name]
+    t = waves["time"]
+    # out of reset from 2 ns before the first rise at the pads, inside the check
+    waves[name] = np.where(t >= TFIRST + LEAD - 2e-9, VDD * (1 - level), VDD * level)
+    with pytest.raises(ValueError, match=name):
+        post.figures(waves, TIMING, VDD, VDDQ)
+
+
+def test_reset_nodes_missing_fail():
+    waves = bench(RISE, FALL)
+    del waves["qb"]
+    with pytest.raises(ValueError, match="qb"):
+        post.figures(waves, TIMING, VDD, VDDQ)

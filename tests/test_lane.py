@@ -131,8 +131,14 @@ def test_read_deck_carries_the_gate_word():
     assert dqs[-16:] == ["g7", "g6", "g5", "g4", "g3", "g2", "g1", "g0", "ck200", "ck400", "ck800",
                          "st", "stb", "pad_dqs", "pad_dqsb", "dqs_path"]
     rx = next(line for line in lines if line.startswith("xrx ")).split()
-    assert rx[rx.index("stb") + 1] == "0"
-    assert not any(line.startswith(("vrst", "vgate")) for line in lines)
+    assert rx[rx.index("stb") + 1] == "rst"
+    assert not any(line.startswith("vgate") for line in lines)
+    # rst held high from the start and released once, before the reset check
+    start = text.index("pwl(", text.index("\nvrst "))
+    points = sources.parse_pwl(text[start:text.index(")", start) + 1])
+    assert points[0] == (0.0, pytest.approx(float(ENV["SIGNOFF_VDD"])))
+    assert points[-1][1] == 0.0 and len(points) == 3
+    assert points[1][0] < lane.RESET_RELEASE < points[2][0] < lane.reset_window(commands)[0]
     # g7 carries bit 15, in word 1, and g0 bit 16, in word 2
     for name, word in (("vg7 ", 1), ("vg0 ", 2)):
         start = text.index("pwl(", text.index("\n" + name))
@@ -354,3 +360,47 @@ def test_operating_point_without_its_file_raises(tmp_path):
     point = lane.OperatingPoint(env, "none_op", "\n".join(["no file", "v1 a 0 1", "r1 a 0 1k", ".control", "op", ".endc", ".end", ""]))
     with pytest.raises(lane.BenchError, match="no operating point"):
         point.result()
+
+
+def test_reset_window_ends_before_the_first_preamble_reaches_the_pads():
+    commands = lane.burst_commands(2, 14)
+    start, stop = lane.reset_window(commands)
+    arrival = commands[0] + lane.PREAMBLE_UI * lane.UI + lane.CHANNEL_DELAY
+    assert stop == pytest.approx(arrival - lane.RESET_MARGIN)
+    assert stop - start == pytest.approx(lane.RESET_CHECK)
+    with pytest.raises(lane.BenchError):
+        lane.reset_window([lane.RESET_RELEASE - lane.PREAMBLE_UI * lane.UI - lane.CHANNEL_DELAY])
+
+
+def enable_record(windows, stop=60e-9):
+    t = np.arange(0.0, stop, 5e-12)
+    wave = np.zeros_like(t)
+    for begin, end in windows:
+        wave[(t >= begin) & (t < end)] = 1.8
+    return t, wave
+
+
+def test_gaps_between_driven_spans():
+    t, dqs = enable_record([(10e-9, 20e-9), (26.25e-9, 36e-9), (43e-9, 50e-9)])
+    # dq is released half a UI before dqs, so dqs sets the end of each span
+    _, dq = enable_record([(10e-9, 19.7e-9), (26.25e-9, 35.7e-9), (43e-9, 49.7e-9)])
+    gaps = lane.undriven_gaps(t, [dqs, dq], 0.9)
+    assert gaps == pytest.approx([6.25e-9, 7e-9], abs=10e-12)
+    # a later dq start does not shorten the gap, an earlier one does
+    _, late = enable_record([(10e-9, 19.7e-9), (27e-9, 35.7e-9), (43e-9, 49.7e-9)])
+    assert lane.undriven_gaps(t, [dqs, late], 0.9)[0] == pytest.approx(6.25e-9, abs=10e-12)
+    _, early = enable_record([(10e-9, 19.7e-9), (25e-9, 35.7e-9), (43e-9, 49.7e-9)])
+    assert lane.undriven_gaps(t, [dqs, early], 0.9)[0] == pytest.approx(5e-9, abs=10e-12)
+
+
+def test_gaps_raise_on_a_record_that_starts_driven_or_has_no_enable():
+    t, driven = enable_record([(0.0, 20e-9), (30e-9, 40e-9)])
+    with pytest.raises(lane.BenchError):
+        lane.undriven_gaps(t, [driven], 0.9)
+    with pytest.raises(lane.BenchError):
+        lane.undriven_gaps(t, [], 0.9)
+    t, quiet = enable_record([])
+    with pytest.raises(lane.BenchError):
+        lane.undriven_gaps(t, [quiet], 0.9)
+    t, once = enable_record([(10e-9, 20e-9)])
+    assert lane.undriven_gaps(t, [once], 0.9).size == 0

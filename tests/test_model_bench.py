@@ -328,10 +328,10 @@ def test_gate_edge_is_the_last_rise_and_must_settle():
 
 def test_gate_load_clocks_end_low_on_the_last_word_edge():
     ramp = bench.sources.ramp_time(bench.CLOCK_EDGE)
-    rises = {800e6: 4, 400e6: 2, 200e6: 1}
+    rises = {800e6: 8, 400e6: 4, 200e6: 2}
     for frequency, rise in bench.CLOCK_RISE.items():
         points = bench.gate_load_clock(frequency, rise, 1.8)
-        assert points[-1] == pytest.approx((bench.DATA_CHANGE + ramp / 2, 0.0))
+        assert points[-1] == pytest.approx((bench.GATE_CLOCK_STOP + ramp / 2, 0.0))
         ups = [t for (t, v), (_, before) in zip(points[1:], points[:-1]) if v == 1.8 and before == 0.0]
         assert len(ups) == rises[frequency]
 
@@ -348,3 +348,61 @@ def test_after_load_keeps_the_run_and_moves_its_time():
 def test_after_load_without_the_run_raises():
     with pytest.raises(bench.BenchError):
         bench.after_load(np.array([[0.0, 1.0], [bench.GATE_LOAD / 2, 1.0], [bench.GATE_LOAD, 1.0]]))
+
+
+def reset_table(path, changes=None, stop=10e-9):
+    """A read timing run's reset nodes, every node at its reset level unless changed."""
+    t = np.arange(0.0, stop, 10e-12)
+    columns = [t]
+    for name, (_, level) in bench.RESET_NODES.items():
+        wave = np.full_like(t, 1.8 * level)
+        if changes and name in changes:
+            wave = changes[name](t)
+        columns.append(wave)
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_reset_window_ends_before_the_preamble_reaches_the_pads():
+    start, stop = bench.reset_window(bench.LEAD)
+    assert stop == pytest.approx(bench.GATE_LOAD + bench.LEAD - 2 * bench.UI - bench.UI / 4)
+    assert stop - start == pytest.approx(bench.RESET_CHECK)
+    assert start > bench.RESET_RELEASE
+    with pytest.raises(bench.BenchError):
+        bench.reset_window(-3e-9)
+
+
+def test_reset_check_of_a_timing_run(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+    start, stop = bench.reset_window(bench.LEAD)
+    # the gate opening after the window is the run as meant
+    reset_table(tmp_path / "model_reset0.txt", {"gate": lambda t: np.where(t > stop + 1e-9, 1.8, 0.0)})
+    bench.check_reset(env, 0, 1.8)
+    for name, wave in (("gate", lambda t: np.where(t > start, 1.8, 0.0)),
+                       ("qa", lambda t: np.full_like(t, 1.8)),
+                       ("ck4f", lambda t: np.zeros_like(t))):
+        reset_table(tmp_path / "model_reset31.txt", {name: wave})
+        with pytest.raises(bench.BenchError, match=name):
+            bench.check_reset(env, 31, 1.8)
+    with pytest.raises(bench.BenchError):
+        bench.check_reset(env, 5, 1.8)
+    reset_table(tmp_path / "model_reset31.txt", stop=start)
+    with pytest.raises(bench.BenchError):
+        bench.check_reset(env, 31, 1.8)
+
+
+def test_timing_deck_starts_in_reset_and_opens_the_gate_later(tmp_path):
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDDQ": "1.8", "SIGNOFF_VDD": "1.8"}
+    codes = {"pu_odt": 40, "pd_odt": 41}
+    t = np.linspace(0.0, 40e-9, 401)
+    opened = {name: np.full_like(t, 0.9) for name in ("dq", "dqb", "dqs", "dqsb")}
+    text = bench.timing_deck(env, codes, 0, t, opened, 1e-9, 20e-9, "dq")
+    start = text.index("pwl(", text.index("\nvrst "))
+    points = bench.sources.parse_pwl(text[start:text.index(")", start) + 1])
+    assert points[0] == (0.0, pytest.approx(1.8)) and points[-1][1] == 0.0
+    assert points[-1][0] < bench.reset_window(bench.LEAD)[0]
+    # g7 is high from the start, g0 from the second word
+    for name, initial in (("vg7 ", 1.8), ("vg0 ", 0.0)):
+        start = text.index("pwl(", text.index("\n" + name))
+        points = bench.sources.parse_pwl(text[start:text.index(")", start) + 1])
+        assert points[0][1] == pytest.approx(initial) and points[-1][1] == pytest.approx(1.8)
+    assert "wrdata model_reset0.txt v(xdqs.gate)" in text
