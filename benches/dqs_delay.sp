@@ -83,7 +83,8 @@ xdq vdd vddq 0 core_dq vref dbias en dq_low dq_low dq_high dq_low dq_high st stb
 xdqs vdd vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low
 + sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low en dbias k4 k3 k2 k1 k0
 + gate_word gate_word gate_word gate_word gate_word gate_word gate_word gate_word
-+ ck200 ck400 ck800 st stb padp padn dqs_path
++ ck200 ck400 ck800 st stb padp padn rst dqs_path
+vrst rst 0 0
 
 .include spice/ser8.spice
 .include spice/term_pad.spice

@@ -412,7 +412,7 @@ def timing_deck(env, codes, code, t, opened, shift, t_stop, dq_name):
         points = sources.thinned(points, LINE_TOLERANCE)
         lines.append(sources.source(f"line_{name}", f"pad_{name}", sources.pwl(points), PAD_SOURCE_OHM))
     dq_codes = " ".join(f"dq_code{bit}" for bit in range(4, -1, -1))
-    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path")
+    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb rst dqs_path")
     lines += [
         f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
         f"xrx vdd vddq 0 core_dq vref dbias en_rx {dq_codes} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
@@ -451,7 +451,7 @@ def gate_deck(env, codes):
     lines, level = common_lines(env, "model: gate word to the strobe buffer", codes, 0)
     for name in ("dqs", "dqsb"):
         lines.append(sources.source(f"line_{name}", f"pad_{name}", f"dc {vddq / 2:g}", PAD_SOURCE_OHM))
-    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path")
+    lines.append(f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {STROBE_CODES} {GATE_WORD} ck200 ck400 ck800 st stb pad_dqs pad_dqsb rst dqs_path")
     # The first word is set up from the start and taken at the first 200 MHz edge, as if
     # it had changed a word before DATA_CHANGE, so its bits count from there.
     first = GATE_FIRST_WORD

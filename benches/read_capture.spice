@@ -72,9 +72,10 @@ rdq dqx dq 300
 vref vrefx 0 {vddq/2}
 rref vrefx vref 50
 cref vref 0 10p
-vrst rst 0 0
+* rst from the logic, held from power-up to before the first preamble
+vrst rst 0 pwl(0 {vdd} 9000p {vdd} 9050p 0)
 
-xstbuf vdd 0 dqs gate dbias st stb stbuf
+xstbuf vdd 0 dqs gate rst dbias st stb stbuf
 xrise vdd 0 dq vref st qr qbr sampler
 xfall vdd 0 dq vref stb qf qbf sampler
 xdesr vdd 0 qr st rst r3 r2 r1 r0 ck4r des4

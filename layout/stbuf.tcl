@@ -126,8 +126,10 @@ set devices {
   MK5   n 1.5  1    kx2    dbias  vss
   MK6P  p 2    0.15 k      kd     vdd
   MK6N  n 0.42 0.15 k      kd     vss
-  MK7P  p 2    0.15 kb     k      vdd
+  MK7P  p 2    0.15 kb     k      kp
   MK7N  n 1    0.15 kb     k      vss
+  MK8P  p 2    0.15 kp     rst    vdd
+  MK8N  n 1    0.15 kb     rst    vss
   MI1   p 2.5  0.15 tb     st1    vdd
   MI2   n 1.26 0.15 tb     st1    ix1
   MI3   n 0.42 1    ix1    dbias  vss
@@ -150,7 +152,7 @@ set rows {
   2 p n {
     {tap tap} {- MI3} {MI4P MI4N} {MI5P MI5N} {tap tap} {M8 M12} {M7 M11} {M6 M10 u} {M5 M9} {M13 M14}
     {M41 M42} {M16 M19} {M17 M20} {M15 M18 u} {M43 M44} {M21 M22} {tap tap} {MK1 MK3 u} {- MK5}
-    {MK6P MK6N} {MK6P MK6N} {MK7P MK7N} {MK7P MK7N} {tap tap}
+    {MK6P MK6N} {MK6P MK6N} {MK7P MK7N} {MK7P MK7N} {MK8P MK8N} {MK8P -} {tap tap}
   }
   3 n p {
     {tap tap} {MB1 MB2} {MB5 MB3} {MB6 MB4} {MB8 MB7} {MB9 MB10} {MB11 MB12} {MB15 MB13} {MB16 MB14}
@@ -160,7 +162,7 @@ set rows {
   }
 }
 
-set ports {vdd vss in gate dbias st stb}
+set ports {vdd vss in gate rst dbias st stb}
 set power {vdd vss}
 # strobe nets whose trunks mirror about the centre line
 set mirrored {{st stb} {st1 stb1} {st0 stb0} {inb ind}}

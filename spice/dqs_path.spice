@@ -2,7 +2,7 @@
 + pu_sel7 pu_sel6 pu_sel5 pu_sel4 pu_sel3 pu_sel2 pu_sel1 pu_sel0
 + pd_sel7 pd_sel6 pd_sel5 pd_sel4 pd_sel3 pd_sel2 pd_sel1 pd_sel0
 + en_rx dbias code4 code3 code2 code1 code0
-+ g7 g6 g5 g4 g3 g2 g1 g0 ck200 ck400 ck800 st stb pad padb
++ g7 g6 g5 g4 g3 g2 g1 g0 ck200 ck400 ck800 st stb pad padb rst
 xtrue vddq vss odt
 + pu_sel7 pu_sel6 pu_sel5 pu_sel4 pu_sel3 pu_sel2 pu_sel1 pu_sel0
 + pd_sel7 pd_sel6 pd_sel5 pd_sel4 pd_sel3 pd_sel2 pd_sel1 pd_sel0 pad core term_pad
@@ -14,7 +14,7 @@ xdly vdd vss rxo dbias code4 code3 code2 code1 code0 dqsd dly
 
 * gate word, one bit a ui, on the clock phases of the dq write serialiser
 xgser vdd vss g0 g1 g2 g3 g4 g5 g6 g7 ck200 gck200b ck400 gck400b ck800 gck800b gate ser8
-xst vdd vss dqsd gate dbias st stb stbuf
+xst vdd vss dqsd gate rst dbias st stb stbuf
 
 * wire
 cw_rxo rxo vss 10f

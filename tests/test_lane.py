@@ -128,11 +128,12 @@ def test_read_deck_carries_the_gate_word():
     assert includes.index(next(line for line in includes if line.endswith("ser8.spice"))) < \
         includes.index(next(line for line in includes if line.endswith("dqs_path.spice")))
     dqs = next(line for line in lines if line.startswith("xdqs ")).split()
-    assert dqs[-16:] == ["g7", "g6", "g5", "g4", "g3", "g2", "g1", "g0", "ck200", "ck400", "ck800",
-                         "st", "stb", "pad_dqs", "pad_dqsb", "dqs_path"]
+    assert dqs[-17:] == ["g7", "g6", "g5", "g4", "g3", "g2", "g1", "g0", "ck200", "ck400", "ck800",
+                         "st", "stb", "pad_dqs", "pad_dqsb", "rst", "dqs_path"]
+    assert "vrst rst 0 0" in lines
     rx = next(line for line in lines if line.startswith("xrx ")).split()
     assert rx[rx.index("stb") + 1] == "0"
-    assert not any(line.startswith(("vrst", "vgate")) for line in lines)
+    assert not any(line.startswith("vgate") for line in lines)
     # g7 carries bit 15, in word 1, and g0 bit 16, in word 2
     for name, word in (("vg7 ", 1), ("vg0 ", 2)):
         start = text.index("pwl(", text.index("\n" + name))
