@@ -436,7 +436,7 @@ def read_deck(env, codes, prbs, part):
         f"xrx vdd vddq 0 core_dq vref dbias en_rx {DQ_CODE_PINS} st stb rst qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path",
         f"xch_dq pad_dq dram_dq {CHANNEL}",
         "xdram_dq dram_dq dq_drive dq_en dram_odt vtt vddq_dram dram_dq",
-        f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {DQS_CODE_PINS} {GATE_PINS} ck200 ck400 ck800 st stb pad_dqs pad_dqsb dqs_path",
+        f"xdqs vdd vddq 0 odt {SELECTS} en_rx dbias {DQS_CODE_PINS} {GATE_PINS} ck200 ck400 ck800 st stb pad_dqs pad_dqsb rst dqs_path",
         f"xch_dqs pad_dqs dram_dqs {CHANNEL}",
         f"xch_dqsb pad_dqsb dram_dqsb {CHANNEL}",
         "xdram_dqs dram_dqs dram_dqsb dqs_drive dqsb_drive dqs_en dram_odt vtt vddq_dram dram_dqs",
