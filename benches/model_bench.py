@@ -594,8 +594,8 @@ def read_timing(env, started):
     results[last] = after_load(table_of(env, f"timing{last}", 4))
     for code, data in results.items():
         check_reset(env, code, vdd)
-        # open from just after the first rise at the pads, at least a ns before it reaches the buffer
-        if data[data[:, 0] >= LEAD + UI / 2, 2].min() < vdd / 2:
+        # open from a UI after the first rise at the pads, which reaches the buffer a ns or more later
+        if data[data[:, 0] >= LEAD + UI, 2].min() < vdd / 2:
             raise BenchError(f"the strobe gate is not held open in the run at DQS code {code}")
     probes = {code: after_load(table_of(env, f"probe{code}", len(PROBES.split()) + 1)) for code in results}
 

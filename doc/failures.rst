@@ -830,3 +830,15 @@ Antenna repair after detailed routing, and the flow's run time
 
 Flow started under a calling make's job server
    In the first whole run with the flow, on commit 55cbcda, the flow bench stopped within seconds with "No rule to make target 2_1_floorplan.sdc". ``make test`` runs the three sign-off configurations through ``make -j 3``, so MAKEFLAGS carried -j and the job server down through signoff to the flow's own make, which then started the floorplan before synthesis had written its files. The bench now runs the flow's make with the caller's MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES removed (tests/test_flow.py).
+
+Read benches from reset
+-----------------------
+
+Read decks that started out of reset
+   The lane's read decks tied des4's rst to vss, and their operating point at ss_125C_1v71 had the strobe gate and op high and the strobe buffer's counter at 1/0. The first burst read right only because the gate word's clocks flushed the gate input low before the preamble, and nothing checked it. The model's read timing runs and the delay bench held their gate word high from the start, so the gate was open before the first preamble by design. Every read deck now holds rst high from its operating point to 3 ns and opens the gate with the gate word inside the first preamble, and each fails unless the gate input, op, en, st, stb, the counter (qa, qb), both des4 dividers (a, b) and ck4 hold their reset levels over the ns that ends a quarter UI before the first preamble reaches the pads (benches/reset_state.py).
+
+Gate input high holds the gate open under rst
+   With rst held, the model's read timing run at DQS code 0 at tt_025C_1v80 (extracted strobe buffer of commit f37fc19) starts with the gate input at 1.8 V from ser8's latches and op at 1.8 V, because a high gate input keeps the gate open whatever the close does. The gate word's clocks take the input low within 3 ns, and the gate, counter and des4 are in reset from there to the preamble. A deck whose serialiser is not clocked before the preamble would start with the gate open.
+
+One undriven UI between the lane's read bursts
+   The lane left the pins undriven for 1 UI between bursts, shorter than the time that the DQS receiver needs to settle on its own offset after the postamble, so it could not show a receiver or a gate close that fails on an undriven pair. The bursts are now 21 UI apart, 10 UI undriven between the release of DQS and the next preamble, and the lane prints the shortest gap from the DRAM's enables (lane.read_gap_ui).
