@@ -830,3 +830,9 @@ Antenna repair after detailed routing, and the flow's run time
 
 Flow started under a calling make's job server
    In the first whole run with the flow, on commit 55cbcda, the flow bench stopped within seconds with "No rule to make target 2_1_floorplan.sdc". ``make test`` runs the three sign-off configurations through ``make -j 3``, so MAKEFLAGS carried -j and the job server down through signoff to the flow's own make, which then started the floorplan before synthesis had written its files. The bench now runs the flow's make with the caller's MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES removed (tests/test_flow.py).
+
+Strobe receiver idle
+--------------------
+
+Undriven strobe pair read as 1
+   Between read bursts the DRAM lets go of DQS and DQS#, both pads settle at VTT through the ODT, and the strobe receiver reads its own offset. On the dqs_idle deck at tt_025C_1v80 (schematic, 30 mismatch samples) 19 of the 30 receivers read 1 there. The gate word's ``gate`` could not switch a pull for the idle time, because it is high for 4 UI from inside the preamble and falls in the middle of the burst, before the pad's last strobe edges at short codes. A weak pull switched with the ODT now holds DQS below VTT and DQS# above it, about 30 mV apart on an undriven pair, and all 30 samples read 0. While the DRAM drives, its 34 ohm output shunts the pull to about a third of that, and the shift of the driven crossings at the pad that remains has not been measured.

@@ -12,6 +12,18 @@ xcomp vddq vss odt
 xrx vddq vss core coreb dbias en_rx rxo rx
 xdly vdd vss rxo dbias code4 code3 code2 code1 code0 dqsd dly
 
+* idle pull, switched with the odt
+* The dram lets go of both pins between read bursts, and the odt alone would leave the pair at vtt,
+* where the receiver reads its own offset. A weak pull holds dqs about 15 mV below vtt and dqs#
+* about 15 mV above it, so an undriven pair reads 0. The gate word's gate falls in mid-burst, so it
+* can't switch the pull. While the dram drives, its 34 ohm shunts the pull to about a third.
+xpull_r pad pull_n vss sky130_fd_pr__res_high_po w=1.41 l=12 mult=1
+xpull_n pull_n odt vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
+xpull_rb padb pull_p vss sky130_fd_pr__res_high_po w=1.41 l=12 mult=1
+xpull_p pull_p odtb vddq vddq sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
+xodt_p odtb odt vddq vddq sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 nf=1
+xodt_n odtb odt vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1
+
 * gate word, one bit a ui, on the clock phases of the dq write serialiser
 xgser vdd vss g0 g1 g2 g3 g4 g5 g6 g7 ck200 gck200b ck400 gck400b ck800 gck800b gate ser8
 xst vdd vss dqsd gate dbias st stb stbuf
