@@ -842,3 +842,9 @@ Gate input high holds the gate open under rst
 
 One undriven UI between the lane's read bursts
    The lane left the pins undriven for 1 UI between bursts, shorter than the time that the DQS receiver needs to settle on its own offset after the postamble, so it could not show a receiver or a gate close that fails on an undriven pair. The bursts are now 21 UI apart, 10 UI undriven between the release of DQS and the next preamble, and the lane prints the shortest gap from the DRAM's enables (lane.read_gap_ui).
+
+Strobe receiver idle
+--------------------
+
+Undriven strobe pair read as 1
+   Between read bursts the DRAM lets go of DQS and DQS#, both pads settle at VTT through the ODT, and the strobe receiver reads its own offset. On the dqs_idle deck at tt_025C_1v80 (schematic, 30 mismatch samples) 19 of the 30 receivers read 1 there. The gate word's ``gate`` could not switch a pull for the idle time, because it is high for 4 UI from inside the preamble and falls in the middle of the burst, before the pad's last strobe edges at short codes. A weak pull switched with the ODT now holds DQS below VTT and DQS# above it, about 30 mV apart on an undriven pair, and all 30 samples read 0. While the DRAM drives, its 34 ohm output shunts the pull to about a third of that, and the shift of the driven crossings at the pad that remains has not been measured.
