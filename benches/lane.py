@@ -372,8 +372,10 @@ def write_deck(env, codes, prbs):
     for node, high in (("oe", 1), ("odt", 0), ("en_rx", 0), ("dram_odt", 1), ("dq_en", 0), ("dq_drive", 0)):
         deck.level(node, high)
 
-    vectors = ["v(dram_dq)", "v(pad_dq)", "i(vvddq)", "i(vvdd)", "i(vvtt)"]
-    names = ["dram_dq", "pad_dq", "i_vddq", "i_vdd", "i_vtt"]
+    # the simulator's own temperature and supply, so a bench can show what it ran at
+    deck.add("btemper temper 0 v=temper")
+    vectors = ["v(dram_dq)", "v(pad_dq)", "i(vvddq)", "i(vvdd)", "i(vvtt)", "v(temper)", "v(vddq)"]
+    names = ["dram_dq", "pad_dq", "i_vddq", "i_vdd", "i_vtt", "temper", "vddq"]
     return deck.text("write", stop, vectors), stop, names
 
 
@@ -450,6 +452,26 @@ def read_deck(env, codes, prbs, part):
 
 
 # measurements
+
+def write_results(data, sent, vddq, vdd):
+    """Errors, eye about VREF, energy and delay of the write deck's record."""
+    t = data["time"]
+    pin0 = prbs_start(t, data["dram_dq"], vddq)
+    pad0 = prbs_start(t, data["pad_dq"], vddq)
+    centres = pin0 + (np.arange(len(sent)) + 0.5) * UI
+    errors, bits = measure.compare_bits(sent, measure.sample_bits(t, data["dram_dq"], centres, vddq / 2))
+    supplies = [(vddq, measure.drawn_current(data["i_vddq"]), "signed"),
+                (vdd, measure.drawn_current(data["i_vdd"]), "signed"),
+                (vddq / 2, measure.drawn_current(data["i_vtt"]), "absolute")]
+    return {
+        "errors": errors,
+        "bits": bits,
+        "eye": measure.eye(t, data["dram_dq"], UI, pin0, sent, vddq / 2),
+        "energy": measure.energy_per_bit(t, supplies, len(sent), start=pad0, stop=pad0 + len(sent) * UI),
+        "delay": pin0 - DATA_CHANGE - IDLE_WORDS * WORD - len(MARKER) * UI,
+        "pad0": pad0,
+    }
+
 
 def check_vref(vref, vddq, name):
     """VREF at a read deck's start, which a wrong operating point leaves off VDDQ/2."""
@@ -571,18 +593,8 @@ def run(env, started):
         started.append(simulation)
         reading.append((simulation, commands, prbs[part * share:(part + 1) * share]))
 
-    data = writing.finish()
-    t = data["time"]
-    begin = DATA_CHANGE + IDLE_WORDS * WORD
-    pin0 = prbs_start(t, data["dram_dq"], vddq)
-    pad0 = prbs_start(t, data["pad_dq"], vddq)
-    centres = pin0 + (np.arange(PRBS_BITS) + 0.5) * UI
-    write_errors, write_bits = measure.compare_bits(sent, measure.sample_bits(t, data["dram_dq"], centres, vddq / 2))
-    write_eye = measure.eye(t, data["dram_dq"], UI, pin0, sent, vddq / 2)
-    supplies = [(vddq, measure.drawn_current(data["i_vddq"]), "signed"),
-                (vdd, measure.drawn_current(data["i_vdd"]), "signed"),
-                (vddq / 2, measure.drawn_current(data["i_vtt"]), "absolute")]
-    energy = measure.energy_per_bit(t, supplies, PRBS_BITS, start=pad0, stop=pad0 + PRBS_BITS * UI)
+    written = write_results(writing.finish(), sent, vddq, vdd)
+    write_eye = written["eye"]
 
     # read: every bit against the data sent, a missing word counts as all wrong
     bits, rise_words, fall_words = [], 0, 0
@@ -603,8 +615,8 @@ def run(env, started):
     read_eye = measure.burst_eye(t, core, UI, starts, bursts, vddq / 2)
     agreement = model_agreement(params, write_eye.height * 1e3, read_eye.height * 1e3)
 
-    print(f"write_errors = {write_errors}")
-    print(f"write_bits = {write_bits}")
+    print(f"write_errors = {written['errors']}")
+    print(f"write_bits = {written['bits']}")
     print(f"read_errors = {read_errors}")
     print(f"read_bits = {read_bits}")
     print(f"read_words_rise = {rise_words}")
@@ -619,8 +631,8 @@ def run(env, started):
     print(f"write_eye_error_pct = {agreement['write_eye_error_pct']:.1f}")
     print(f"model_read_eye_mv = {params['read_eye_mv']:.1f}")
     print(f"read_eye_error_pct = {agreement['read_eye_error_pct']:.1f}")
-    print(f"write_energy_pj = {energy * 1e12:.2f}")
-    print(f"write_delay_ns = {(pin0 - begin - len(MARKER) * UI) * 1e9:.3f}")
+    print(f"write_energy_pj = {written['energy'] * 1e12:.2f}")
+    print(f"write_delay_ns = {written['delay'] * 1e9:.3f}")
     simulations = [run for run in started if isinstance(run, Simulation)]
     for simulation in simulations:
         if simulation.before:

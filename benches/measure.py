@@ -41,6 +41,24 @@ def next_crossing(t, v, level, direction, after=None):
     return float(times[0])
 
 
+def shortest_pulses(t, v, level, start, stop):
+    """Shortest high and shortest low pulse (s) of v about `level`.
+
+    A pulse runs from one crossing to the next, and both must lie between
+    start and stop. Raises unless the window holds at least one of each.
+    """
+    times = crossings(t, v, level, "either")
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < 3:
+        raise ValueError(f"{times.size} crossings of {level} V between {start:.6e} and {stop:.6e} s, "
+                         "a high and a low pulse need 3")
+    t, v = check_waveform(t, v)
+    widths = np.diff(times)
+    middles = times[:-1] + widths / 2
+    high = interpolate(t, v, middles) > level
+    return float(widths[high].min()), float(widths[~high].min())
+
+
 def check_bits(bits):
     """Return bits as an int array of 0 and 1, or raise."""
     array = np.asarray(bits)

@@ -1,4 +1,4 @@
-predrv testbench: group skew, break before make and pad edges
+predrv testbench: group skew, break before make, pad edges and delays
 
 * supplies
 vvddq vddq 0 {vddq}
@@ -141,8 +141,11 @@ let rise_weak = 0
 let fall_weak = 0
 let delay_rise = 0
 let delay_fall = 0
+let delay_skew = 0
 let copy_index = 0
 foreach copy a b c
+  let copy_rise = 0
+  let copy_fall = 0
   let edge = 0
   while edge < 4
     let t_edge = edge_time[edge]
@@ -186,9 +189,11 @@ foreach copy a b c
       if rising > 0.5
         let rise_max = max(rise_max, width)
         let delay_rise = max(delay_rise, delay)
+        let copy_rise = copy_rise + delay / 2
       else
         let fall_max = max(fall_max, width)
         let delay_fall = max(delay_fall, delay)
+        let copy_fall = copy_fall + delay / 2
       end
       if copy_index < 0.5
         if rising > 0.5
@@ -199,6 +204,12 @@ foreach copy a b c
       end
     end
     let edge = edge + 1
+  end
+  * rising against falling delay to vref, two edges of each
+  if copy_index < 1.5
+    let copy_skew = copy_fall - copy_rise
+    echo "copy $copy, falling less rising delay $&copy_skew ps"
+    let delay_skew = max(delay_skew, abs(copy_skew))
   end
   let copy_index = copy_index + 1
 end
@@ -220,6 +231,7 @@ else
   echo "pad_weak_fall_2080_ps = $&fall_weak"
   echo "pad_delay_rise_ps = $&delay_rise"
   echo "pad_delay_fall_ps = $&delay_fall"
+  echo "pad_delay_skew_ps = $&delay_skew"
   echo "pad_low_v = $&low_v"
   echo "pad_high_v = $&high_v"
 end

@@ -830,3 +830,9 @@ Antenna repair after detailed routing, and the flow's run time
 
 Flow started under a calling make's job server
    In the first whole run with the flow, on commit 55cbcda, the flow bench stopped within seconds with "No rule to make target 2_1_floorplan.sdc". ``make test`` runs the three sign-off configurations through ``make -j 3``, so MAKEFLAGS carried -j and the job server down through signoff to the flow's own make, which then started the floorplan before synthesis had written its files. The bench now runs the flow's make with the caller's MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES removed (tests/test_flow.py).
+
+Write eye over temperature
+--------------------------
+
+Rising and falling edges part at the cold end of the slow corner
+   The lane's write deck alone at ss, -40 C, 1.71 V gives 335.9 mV and 0.650 UI about VREF with the midpoint 22.2 mV high, and at the pad the shortest high pulse lasts 658.7 ps and the shortest low 545.5 ps. Probed inside the same deck, ser8's output is nearly symmetric (shortest high 618.5 ps, low 600.1 ps, against 594.1 and 610.3 ps at 125 C), and the pre-driver and driver take 553.4 ps from a falling txd to the pad's VREF crossing and 502.7 ps from a rising one (544.9 and 515.5 ps at 125 C). Most of the difference is in the first stage. The pull-down's turn-on waits for pd0 to rise through the weak 3 um PMOS stack that sets break before make, 169 ps at -40 C and 146 ps at 125 C, while the pull-up's turn-on waits for hb0 to fall through the NMOS stack, 70 and 88 ps. The two deliberate delays move in opposite directions with temperature. The pre-driver bench now prints this difference (pad_delay_skew_ps), which no row measured before. A 6 um stack on pd0 brings it to -6 to -22 ps over the corners but breaks break before make by about 30 ps, and speeding the pull-up's turn-off to win that back (20 um on hb0's PMOS stack, wider NOR NMOS or wider ub PMOS) slowed the rising edge more than the falling one. The design is not changed yet (predrv_pad_delay_skew and write_eye_height_cold in signoff/pending).

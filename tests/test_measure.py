@@ -395,3 +395,32 @@ def test_unsettled_or_garbled_records_raise():
         measure.settling_time(t, garbled, 10e-9)
     with pytest.raises(ValueError):
         measure.settling_time(t[:-1], _step(t, 10e-9, 100e-9), 10e-9)
+
+
+def pulse_train(high_ps, low_ps, count=4):
+    """Square wave about 0.9 V with 10 ps edges, high pulses of high_ps and low pulses of low_ps."""
+    points, now = [(0.0, 0.0)], 100e-12
+    for _ in range(count):
+        points += [(now, 0.0), (now + 10e-12, 1.8)]
+        now += high_ps * 1e-12
+        points += [(now, 1.8), (now + 10e-12, 0.0)]
+        now += low_ps * 1e-12
+    points.append((now + 100e-12, 0.0))
+    t, v = np.array(points).T
+    grid = np.arange(0, t[-1], 1e-12)
+    return grid, np.interp(grid, t, v)
+
+
+@pytest.mark.parametrize("high, low", [(660, 545), (545, 660)])
+def test_shortest_pulses_keep_high_and_low_apart(high, low):
+    t, v = pulse_train(high, low)
+    found = measure.shortest_pulses(t, v, 0.9, 0, t[-1])
+    assert found == pytest.approx((high * 1e-12, low * 1e-12), abs=0.5e-12)
+
+
+def test_shortest_pulses_need_both_kinds():
+    t, v = pulse_train(600, 600, count=1)
+    with pytest.raises(ValueError):
+        measure.shortest_pulses(t, v, 0.9, 0, 300e-12)
+    with pytest.raises(ValueError):
+        measure.shortest_pulses(t, v[:-1], 0.9, 0, t[-1])
