@@ -848,3 +848,9 @@ Strobe receiver idle
 
 Undriven strobe pair read as 1
    Between read bursts the DRAM lets go of DQS and DQS#, both pads settle at VTT through the ODT, and the strobe receiver reads its own offset. On the dqs_idle deck at tt_025C_1v80 (schematic, 30 mismatch samples) 19 of the 30 receivers read 1 there. The gate word's ``gate`` could not switch a pull for the idle time, because it is high for 4 UI from inside the preamble and falls in the middle of the burst, before the pad's last strobe edges at short codes. A weak pull switched with the ODT now holds DQS below VTT and DQS# above it, about 30 mV apart on an undriven pair, and all 30 samples read 0. While the DRAM drives, its 34 ohm output shunts the pull to about a third of that, and the shift of the driven crossings at the pad that remains has not been measured.
+
+Write eye over temperature
+--------------------------
+
+Rising and falling edges part at the cold end of the slow corner
+   The lane's write deck alone at ss, -40 C, 1.71 V gives 335.9 mV and 0.650 UI about VREF with the midpoint 22.2 mV high, and at the pad the shortest high pulse lasts 658.7 ps and the shortest low 545.5 ps. Probed inside the same deck, ser8's output is nearly symmetric (shortest high 618.5 ps, low 600.1 ps, against 594.1 and 610.3 ps at 125 C), and the pre-driver and driver take 553.4 ps from a falling txd to the pad's VREF crossing and 502.7 ps from a rising one (544.9 and 515.5 ps at 125 C). Most of the difference is in the first stage. The pull-down's turn-on waits for pd0 to rise through the weak 3 um PMOS stack that sets break before make, 169 ps at -40 C and 146 ps at 125 C, while the pull-up's turn-on waits for hb0 to fall through the NMOS stack, 70 and 88 ps. The two deliberate delays move in opposite directions with temperature. The pre-driver bench now prints this difference (pad_delay_skew_ps), which no row measured before. A 6 um stack on pd0 brings it to -6 to -22 ps over the corners but breaks break before make by about 30 ps, and speeding the pull-up's turn-off to win that back (20 um on hb0's PMOS stack, wider NOR NMOS or wider ub PMOS) slowed the rising edge more than the falling one. The design is not changed yet (predrv_pad_delay_skew and write_eye_height_cold in signoff/pending).
