@@ -8,6 +8,7 @@ Read capture, gate word through the strobe buffer to the word clocks
 set num_threads=1
 run
 wrdata capture.txt v(dqs) v(gate) v(st) v(stb) v(ck4r) v(r3) v(r2) v(r1) v(r0) v(ck4f) v(f3) v(f2) v(f1) v(f0)
++ v(xstbuf.op) v(xstbuf.qa) v(xstbuf.qb) v(xstbuf.kd)
 .endc
 
 .end

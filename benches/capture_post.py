@@ -15,24 +15,59 @@ UI = 625e-12
 FIRSTS = (11.9e-9, 21.9e-9, 31.9e-9, 41.9e-9, 46.9e-9)
 WORDS = (0x2D, 0xB4, 0x96, 0x3C, 0xA5)
 CLOSING = (True, True, True, False, True)
-SETTLED = 6e-9
-NAMES = ("dqs", "gate", "st", "stb", "ck4r", "r3", "r2", "r1", "r0", "ck4f", "f3", "f2", "f1", "f0")
+RESET_CHECK = 8.9e-9
+NAMES = ("dqs", "gate", "st", "stb", "ck4r", "r3", "r2", "r1", "r0", "ck4f", "f3", "f2", "f1", "f0",
+         "op", "qa", "qb", "kd")
+# level of each node while rst is held: the gate closed, the counter cleared, the close idle
+# and both des4 dividers in reset (rst itself holds kb low, so the close is checked on kd)
+RESET_LEVELS = {"gate": 0, "st": 0, "stb": 0, "op": 0, "qa": 0, "qb": 0, "kd": 1, "ck4r": 1, "ck4f": 1}
 
 
-def pulse_widths(t, v, level, start):
-    """Shortest complete low and high pulse after `start`, in seconds.
+def burst_windows(firsts):
+    """Spans from 2 UI before each burst's first strobe rise to 14 UI after it, overlaps merged."""
+    windows = []
+    for first in sorted(firsts):
+        start, end = first - 2 * UI, first + 14 * UI
+        if windows and start <= windows[-1][1]:
+            windows[-1] = (windows[-1][0], max(windows[-1][1], end))
+        else:
+            windows.append((start, end))
+    return windows
 
-    A pulse is complete when both of its edges lie after start; raises if
-    either polarity has none.
+
+def burst_pulse_widths(t, v, level, windows):
+    """Shortest low and high pulse of a word clock with both edges inside one burst window.
+
+    Every window must hold a complete low pulse, and some window a complete
+    high one; edges outside the windows (start-up, reset) are not counted.
     """
-    edges = sorted([(time, "rise") for time in crossings(t, v, level, "rise") if time > start]
-                   + [(time, "fall") for time in crossings(t, v, level, "fall") if time > start])
+    edges = sorted([(time, "rise") for time in crossings(t, v, level, "rise")]
+                   + [(time, "fall") for time in crossings(t, v, level, "fall")])
     low, high = [], []
-    for (first, kind), (second, _) in zip(edges, edges[1:]):
-        (low if kind == "fall" else high).append(second - first)
-    if not low or not high:
-        raise ValueError(f"no complete {'low' if not low else 'high'} pulse after {start:.3e} s")
+    for start, end in windows:
+        if end > t[-1]:
+            raise ValueError(f"waveform ends before the burst window to {end:.4e} s")
+        inside = [edge for edge in edges if start < edge[0] < end]
+        lows = [second - first for (first, kind), (second, _) in zip(inside, inside[1:]) if kind == "fall"]
+        highs = [second - first for (first, kind), (second, _) in zip(inside, inside[1:]) if kind == "rise"]
+        if not lows:
+            raise ValueError(f"no complete low pulse from {start:.4e} to {end:.4e} s")
+        low += lows
+        high += highs
+    if not high:
+        raise ValueError("no complete high pulse inside a burst window")
     return min(low), min(high)
+
+
+def reset_faults(t, waves, level, at):
+    """Nodes not at their reset level at time at, as a list of names."""
+    faults = []
+    for name, expected in RESET_LEVELS.items():
+        if name not in waves:
+            raise ValueError(f"no waveform of {name}")
+        if int(np.interp(at, t, waves[name]) > level) != expected:
+            faults.append(name)
+    return faults
 
 
 def word_errors(t, waves, clock, outputs, level, firsts, words, offset):
@@ -127,11 +162,15 @@ def main(folder):
     waves = read_wrdata(Path(folder) / "capture.txt", NAMES)
     t = waves["time"]
     level = strobe_level(waves)
+    faults = reset_faults(t, waves, level, RESET_CHECK)
+    if faults:
+        raise ValueError(f"not in reset before the first preamble: {', '.join(faults)}")
+    windows = burst_windows(FIRSTS)
     errors = 0
     lows, highs = [], []
     for clock, outputs, offset in (("ck4r", ("r0", "r1", "r2", "r3"), 0),
                                    ("ck4f", ("f0", "f1", "f2", "f3"), 1)):
-        low, high = pulse_widths(t, waves[clock], level, SETTLED)
+        low, high = burst_pulse_widths(t, waves[clock], level, windows)
         print(f"{clock}_low_ps = {low * 1e12:.1f}")
         print(f"{clock}_high_ps = {high * 1e12:.1f}")
         lows.append(low)

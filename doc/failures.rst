@@ -778,6 +778,16 @@ Resized close and the lane's read at the slow corner
    The resized close above and the pass gate's 0.7 um NMOS (Strobe buffer pass gate at the slow cold corner) were built together on commit 73a1167 with the plant file remade on them. In the whole run of .ci/run on that commit the lane read 32 of 127 bits wrong at ss_125C_1v71, with 18 words from the falling des4 instead of 16, so stb carried extra edges in the lane's read bursts, which capture's five bursts do not show. The same run found dqs_delay at ff_n40C_1v89 unfinished after its 30 minutes. The lane's read at ss had read 0 errors on the compact drawing before the two changes (signoff sim signoff/ginzq.toml lane on commit 4f038fe). Both changes were taken out, the plant file of commit 4f038fe was restored with them, and the extra edges were not traced in the time left. The close of the compact drawing, 671.2, 825.6 and 595.3 ps at tt, ss and ff, is listed as open, and so is the skew of 14.9 ps at ss_n40C_1v71. dqs_delay runs about 24 minutes of wall time a corner beside the rest of the sign-off on eight cores, so its limit is 45 minutes.
 
 
+Strobe buffer between bursts
+----------------------------
+
+Start-up pulse counted as a word clock
+   The capture deck started from a DC point with the gate latch, the enable and stb high while the gate word was 0, and at ff_n40C_1v89 ck4f fell at 6.63 ns and rose at 7.23 ns as the gate closed, so capture_ck4_low read 602.4 ps from that pulse. stbuf now has an rst input, which holds kb low through a nor in place of the close's last inverter, so the gate latch opens no path while the gate input is low, the counter is cleared and the close is idle. The decks that share the read capture stimulus hold rst until 9 ns, before the first preamble, and the capture post fails unless gate, st, stb, op, qa and qb are low and kd, ck4r and ck4f are high at 8.9 ns. The word clocks are measured only on pulses with both edges inside a burst window, from 2 UI before a burst's first strobe rise to 14 UI after it.
+
+Gate left open behind a strobe input held high
+   With the strobe buffer's input held high from 625 ps after each closing burst's fourth fall to the next preamble (capture_stuck_high), the input's rise ends stb's last pulse before the close fires, so kd is pulled back up through the stb0 pmos and the close never completes. op stays high, st rises with the input 340 ps after its release and stays high until the next preamble, and the next bursts read 20 of 40 bits wrong at ss_125C_1v71 (extracted strobe buffer of commit f37fc19). Held low, the close completes, but it lands after the release in every closing burst, so stb's fall counts as a stray edge (4 at tt_025C_1v80 and ss_125C_1v71). The fix is a latched close: a latch set by arm and stb0 starts the starved delay and holds it whatever the input does, and the gate stays closed until the gate input opens it again, with the idle timer made to run on time without an edge. It is not built yet, and the close must also come earlier (Close past the postamble with the drawn strobe buffer).
+
+
 Logic
 -----
 

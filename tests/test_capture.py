@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from capture_post import close_delay, main, pulse_widths, strobe_skew, word_errors
+from capture_post import (RESET_LEVELS, burst_pulse_widths, burst_windows, close_delay, main, reset_faults,
+                          strobe_skew, word_errors)
 
 UI = 625e-12
 EDGE = 20e-12
@@ -22,29 +23,78 @@ def wave(edges, start=0.0):
     return t, v
 
 
-def test_pulse_widths_low_and_high():
-    t, v = wave([3e-9, 3.3e-9, 4e-9, 4.3e-9, 5e-9], start=1)
-    low, high = pulse_widths(t, v, VDD / 2, 1e-9)
-    assert low == pytest.approx(300e-12, abs=1e-12)
-    assert high == pytest.approx(700e-12, abs=1e-12)
+WINDOWS = [(2e-9, 5e-9), (6e-9, 11e-9)]
 
 
-def test_pulse_widths_inverted_swaps():
-    t, v = wave([3e-9, 3.3e-9, 4e-9, 4.3e-9, 5e-9], start=0)
-    low, high = pulse_widths(t, v, VDD / 2, 1e-9)
-    assert low == pytest.approx(700e-12, abs=1e-12)
+def test_burst_windows_merge_seamless_bursts():
+    windows = burst_windows([11.9e-9, 46.9e-9, 41.9e-9])
+    assert len(windows) == 2
+    assert windows[0] == pytest.approx((11.9e-9 - 2 * UI, 11.9e-9 + 14 * UI))
+    assert windows[1] == pytest.approx((41.9e-9 - 2 * UI, 46.9e-9 + 14 * UI))
+
+
+def test_burst_pulse_widths_low_and_high():
+    t, v = wave([3e-9, 4e-9, 7e-9, 8e-9, 8.3e-9, 9.5e-9], start=1)
+    low, high = burst_pulse_widths(t, v, VDD / 2, WINDOWS)
+    assert low == pytest.approx(1000e-12, abs=1e-12)
     assert high == pytest.approx(300e-12, abs=1e-12)
 
 
-def test_pulse_widths_ignores_edges_before_start():
-    t, v = wave([1e-9, 1.1e-9, 3e-9, 3.5e-9, 4e-9], start=1)
-    assert pulse_widths(t, v, VDD / 2, 2e-9) == pytest.approx((500e-12, 500e-12), abs=1e-12)
+def test_burst_pulse_widths_inverted_swaps():
+    t, v = wave([3e-9, 4e-9, 7e-9, 8e-9, 8.3e-9, 9.5e-9], start=0)
+    low, high = burst_pulse_widths(t, v, VDD / 2, [(2.5e-9, 10e-9)])
+    assert low == pytest.approx(300e-12, abs=1e-12)
+    assert high == pytest.approx(1000e-12, abs=1e-12)
 
 
-def test_pulse_widths_raises_without_a_complete_pulse():
-    t, v = wave([3e-9], start=1)
+def test_burst_pulse_widths_ignore_a_start_up_pulse():
+    t, v = wave([0.5e-9, 1.1e-9, 3e-9, 4e-9, 7e-9, 8e-9, 8.3e-9, 9.5e-9], start=1)
+    assert burst_pulse_widths(t, v, VDD / 2, WINDOWS) == pytest.approx((1000e-12, 300e-12), abs=1e-12)
+
+
+def test_burst_pulse_widths_raise_on_a_missing_window():
+    t, v = wave([7e-9, 8e-9, 8.3e-9, 9.5e-9], start=1)
     with pytest.raises(ValueError):
-        pulse_widths(t, v, VDD / 2, 1e-9)
+        burst_pulse_widths(t, v, VDD / 2, WINDOWS)
+
+
+def test_burst_pulse_widths_raise_without_a_high_pulse():
+    t, v = wave([3e-9, 4e-9, 7e-9, 8e-9], start=1)
+    with pytest.raises(ValueError):
+        burst_pulse_widths(t, v, VDD / 2, WINDOWS)
+
+
+def test_burst_pulse_widths_count_a_glitch():
+    t, v = wave([3e-9, 3.1e-9, 3.2e-9, 4e-9, 7e-9, 8e-9, 8.3e-9, 9.5e-9], start=1)
+    low, high = burst_pulse_widths(t, v, VDD / 2, WINDOWS)
+    assert low == pytest.approx(100e-12, abs=1e-12)
+    assert high == pytest.approx(100e-12, abs=1e-12)
+
+
+def reset_waves(overrides=None):
+    t = np.arange(0.0, 10e-9, 10e-12)
+    waves = {name: np.full(t.size, level * VDD) for name, level in RESET_LEVELS.items()}
+    for name, level in (overrides or {}).items():
+        waves[name] = np.full(t.size, level * VDD)
+    return t, waves
+
+
+def test_reset_faults_none_in_reset():
+    t, waves = reset_waves()
+    assert reset_faults(t, waves, VDD / 2, 8.9e-9) == []
+
+
+@pytest.mark.parametrize("name", ["op", "qa", "qb", "kd", "ck4r", "ck4f", "gate"])
+def test_reset_faults_names_a_node_out_of_reset(name):
+    t, waves = reset_waves({name: 1 - RESET_LEVELS[name]})
+    assert reset_faults(t, waves, VDD / 2, 8.9e-9) == [name]
+
+
+def test_reset_faults_raise_on_a_missing_node():
+    t, waves = reset_waves()
+    del waves["qb"]
+    with pytest.raises(ValueError):
+        reset_faults(t, waves, VDD / 2, 8.9e-9)
 
 
 def des4_waves(word, offset, clock_rises, flip=None):
