@@ -27,13 +27,16 @@ rck400 ck400_src ck400 100
 vck200 ck200_src 0 pulse(0 {vdd} 2833.3p 83.3p 83.3p 2416.7p 5000p 1)
 rck200 ck200_src ck200 100
 
+* rst from the logic until 3 ns
+vrst rst 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+
 * The dram has let go of both pins, so each pad sees only its own odt. A differential current
 * ramps from 11.5 ns to find the receiver's flip point, down, up and down, so that its delay cancels.
 iflip padn padp pwl(0 0 11.5n 0 14n -0.6m 30n 0.6m 46n -0.6m)
 
 xdqs vdd vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low
 + sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low en dbias low low low low low
-+ low low low low low low low low ck200 ck400 ck800 st stb padp padn dqs_path
++ low low low low low low low low ck200 ck400 ck800 st stb padp padn rst dqs_path
 
 .include spice/ser8.spice
 .include spice/term_pad.spice
