@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-3, R7-5 and R7-6 from the review of the drawn read path, of which R7-1, R7-2, R7-4 and R7-7 are not built yet.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-1 to R7-7 from the review of the drawn read path. Of these, R7-4 is not built yet, R7-1's latched close and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - DR-3
      - Between reads the ODT parks DQS and DQS# at VDDQ/2, so stray edges fire the samplers and shift the capture.
      - Serious
-     - stbuf gates the strobes. The gate is opened by the gate word inside the driven preamble and closes itself after the burst's fourth falling edge, so an undriven pair never reaches the samplers. des4 resets itself while its strobe idles.
-     - capture_errors with a parked and ringing strobe between bursts, logic_failures (DQS missing)
+     - stbuf gates the strobes. The gate is opened by the gate word inside the driven preamble and closes itself after the burst's fourth falling edge. des4 resets itself while its strobe idles. This holds only while the close finishes before the DRAM releases DQS and the receiver reads the released pair as 0, which R7-1 found untrue.
+     - capture_errors with a parked and ringing strobe between bursts, logic_failures (DQS missing), and R7-1's rows
    * - DR-4
      - Array mirrors left on after the search draw several mA and add 10 to 21 pJ/bit.
      - Serious
@@ -297,6 +297,21 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Minor
      - The st edges of each slot are taken from a window that trails the slot by its 200 ps lead, and the transient runs one lead past the last slot.
      - every dqs_delay row at ss_125C_1v71, tests/test_dqs_delay_post.py
+   * - R7-1
+     - Capture at ss with the strobe buffer's input held high from 625 ps after the fourth fall, as the DQS receiver holds it on an undriven pair for about half of its mismatch samples (offset -13.3 to +18.1 mV), cut the close short, left the gate open for the rest of the run and read 4 of 16 bits of the next burst wrong. No bench drove a receiver output that sticks.
+     - Serious
+     - The strobe pair gets a weak pull switched with the ODT (a 12 um high-resistance poly leg from DQS to VSS and one from DQS# to VDDQ), which holds an undriven pair about 30 mV apart, so the receiver reads it as 0. stbuf gains rst. The latched close, the input blocked after it and the idle timer on time are not built, and the stuck-input rows miss at ss_125C_1v71 (stuck high: 20 of 40 bits wrong and 4 stray edges; stuck low: 4 late closes, extracted strobe buffer, capture_stuck_high and capture_stuck_low on commit 3a08e6b). capture_close is 670.2, 826.4 and 595.8 ps at tt, ss and ff against 625.
+     - dqs_idle_low and dqs_idle_margin (30 mismatch samples at each locked corner), capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_errors, capture_stuck_low_edges, capture_close, read_gap (at least 10 undriven UI between the lane's read bursts)
+   * - R7-2
+     - The capture deck's operating point had gate, op, en and stb high while the gate word was 0, and capture_ck4_low's 602.4 ps at ff was the start-up pulse that followed. The lane's read decks held des4's rst low and their gate was flushed before the first burst only because it fell early.
+     - Serious
+     - rst from the logic puts the strobe buffer's gate, counter and close and des4 in their reset state. capture, the lane's read decks, the model's read timing decks and the delay bench hold it before the first preamble and fail when the gate, the counter or des4 is not in reset there, and the word clocks are measured only inside the burst windows (2469.8 ps low at ff, capture on commit 3a08e6b). rst does not win over a high gate input, so the logic holds the gate word at 0 while it is in reset.
+     - capture_ck4_low, capture_ck4_high, the reset check of capture, lane and model (tests/test_capture.py, tests/test_reset_state.py)
+   * - R7-7
+     - At ss, -40 C, 1.71 V the write eye was 335.9 mV against 350, its midpoint 22.2 mV above VREF, because about 110 ps of duty-cycle distortion enters at or before the pad at cold. No block row measured the delay from a data edge to the pad's VREF crossing, rising against falling.
+     - Serious
+     - Not fixed yet. The pre-driver bench measures the falling less the rising data-to-pad delay (33.9, 34.0 and 43.8 ps at ss, tt and ff and 63.2 ps at ss_n40C_1v71 against 20, schematic, predrv on commit b02d598). ser8's output stays within 18 ps of symmetric at cold, and the skew moves with temperature in the pre-driver's first stage, where break-before-make is set: the pull-down waits for its gate to rise through a weak PMOS stack, 169 ps at -40 C against 146 ps at 125 C, while the pull-up's turn-on moves the other way. Three resizings of that stage were tried on the pre-driver bench and none kept break-before-make and the pad edge (Design failures, Write eye over temperature).
+     - predrv_pad_delay_skew, write_eye_height_cold and write_eye_width_cold (the write bench at ss_125C_1v71's models, -40 C and 1.71 V)
    * - R7-3
      - The delay bench carried about 2460 MOSFETs at a 20 ps step and ran 30 to 37 minutes of wall time a corner in the whole run on commit 39c4285, which took 62 min 54 s. The gate word's ser8 ran its clocks at 800, 400 and 200 MHz for all 170 ns though its word is constant, and two spare dly copies served the short-pulse row alone.
      - Serious
