@@ -1,5 +1,4 @@
 """Words, word clock pulse widths and strobe skew from the capture deck's waveforms."""
-import os
 import sys
 from pathlib import Path
 
@@ -9,13 +8,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import crossings  # noqa: E402
-from waves import read_wrdata
+from waves import read_wrdata, signoff_folder
 
 UI = 625e-12
 FIRSTS = (11.9e-9, 21.9e-9, 31.9e-9, 41.9e-9, 46.9e-9)
 WORDS = (0x2D, 0xB4, 0x96, 0x3C, 0xA5)
 CLOSING = (True, True, True, False, True)
 RESET_CHECK = 8.9e-9
+# word clock, outputs q0 to q3 and first bit of each des4
+DES4 = (("ck4r", ("r0", "r1", "r2", "r3"), 0), ("ck4f", ("f0", "f1", "f2", "f3"), 1))
 NAMES = ("dqs", "gate", "st", "stb", "ck4r", "r3", "r2", "r1", "r0", "ck4f", "f3", "f2", "f1", "f0",
          "op", "qa", "qb", "kd")
 # level of each node while rst is held: the gate closed, the counter cleared, the close idle
@@ -140,10 +141,21 @@ def close_delay(t, waves, level, firsts):
     closes, so this is the time the gate stays open after that fall,
     as the input sees it.
     """
-    falls = crossings(t, waves["dqs"], level, "fall")
-    rises = crossings(t, waves["stb"], level, "rise")
     closes = crossings(t, waves["stb"], level, "fall")
     worst = 0.0
+    for _, opened in last_openings(t, waves, level, firsts):
+        after = closes[closes > opened]
+        if after.size == 0:
+            raise ValueError(f"stb does not close after {opened:.4e} s")
+        worst = max(worst, after[0] - opened)
+    return worst
+
+
+def last_openings(t, waves, level, firsts):
+    """(fourth fall of the strobe input, stb rise it gives) for each burst."""
+    falls = crossings(t, waves["dqs"], level, "fall")
+    rises = crossings(t, waves["stb"], level, "rise")
+    pairs = []
     for first in firsts:
         last = falls[(falls > first + 6.5 * UI) & (falls < first + 7.5 * UI)]
         if last.size != 1:
@@ -151,25 +163,27 @@ def close_delay(t, waves, level, firsts):
         opened = rises[(rises > last[0]) & (rises < last[0] + UI)]
         if opened.size == 0:
             raise ValueError(f"stb does not rise after {last[0]:.4e} s")
-        after = closes[closes > opened[0]]
-        if after.size == 0:
-            raise ValueError(f"stb does not close after {opened[0]:.4e} s")
-        worst = max(worst, after[0] - opened[0])
-    return worst
+        pairs.append((last[0], opened[0]))
+    return pairs
 
 
-def main(folder):
+def read_from_reset(folder):
+    """Time, waveforms and strobe level of a capture run, which must be in reset before its first preamble."""
     waves = read_wrdata(Path(folder) / "capture.txt", NAMES)
     t = waves["time"]
     level = strobe_level(waves)
     faults = reset_faults(t, waves, level, RESET_CHECK)
     if faults:
         raise ValueError(f"not in reset before the first preamble: {', '.join(faults)}")
+    return t, waves, level
+
+
+def main(folder):
+    t, waves, level = read_from_reset(folder)
     windows = burst_windows(FIRSTS)
     errors = 0
     lows, highs = [], []
-    for clock, outputs, offset in (("ck4r", ("r0", "r1", "r2", "r3"), 0),
-                                   ("ck4f", ("f0", "f1", "f2", "f3"), 1)):
+    for clock, outputs, offset in DES4:
         low, high = burst_pulse_widths(t, waves[clock], level, windows)
         print(f"{clock}_low_ps = {low * 1e12:.1f}")
         print(f"{clock}_high_ps = {high * 1e12:.1f}")
@@ -188,7 +202,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set")
-    main(folder)
+    main(signoff_folder())

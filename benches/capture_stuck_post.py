@@ -1,5 +1,4 @@
 """Words and stray strobe edges from a capture deck whose strobe input sticks between bursts."""
-import os
 import sys
 from pathlib import Path
 
@@ -7,10 +6,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from capture_post import (CLOSING, FIRSTS, NAMES, RESET_CHECK, UI, WORDS, reset_faults,  # noqa: E402
-                          strobe_level, word_errors)
+from capture_post import (CLOSING, DES4, FIRSTS, UI, WORDS, last_openings,  # noqa: E402
+                          read_from_reset, word_errors)
 from measure import crossings  # noqa: E402
-from waves import read_wrdata  # noqa: E402
+from waves import signoff_folder  # noqa: E402
 
 
 def quiet_starts(t, waves, level, firsts):
@@ -21,18 +20,7 @@ def quiet_starts(t, waves, level, firsts):
     rise that the fourth fall gives it, the latest close that capture_close
     allows.
     """
-    falls = crossings(t, waves["dqs"], level, "fall")
-    rises = crossings(t, waves["stb"], level, "rise")
-    starts = []
-    for first in firsts:
-        last = falls[(falls > first + 6.5 * UI) & (falls < first + 7.5 * UI)]
-        if last.size != 1:
-            raise ValueError(f"no single fourth fall of the strobe input after {first:.4e} s")
-        opened = rises[(rises > last[0]) & (rises < last[0] + UI)]
-        if opened.size == 0:
-            raise ValueError(f"stb does not rise after {last[0]:.4e} s")
-        starts.append((last[0] + UI, opened[0] + UI))
-    return starts
+    return [(last + UI, opened + UI) for last, opened in last_openings(t, waves, level, firsts)]
 
 
 def quiet_spans(starts, firsts, closing, stop):
@@ -58,16 +46,9 @@ def stray_edges(t, waves, level, spans):
 
 
 def main(folder):
-    waves = read_wrdata(Path(folder) / "capture.txt", NAMES)
-    t = waves["time"]
-    level = strobe_level(waves)
-    faults = reset_faults(t, waves, level, RESET_CHECK)
-    if faults:
-        raise ValueError(f"not in reset before the first preamble: {', '.join(faults)}")
-    errors = 0
-    for clock, outputs, offset in (("ck4r", ("r0", "r1", "r2", "r3"), 0),
-                                   ("ck4f", ("f0", "f1", "f2", "f3"), 1)):
-        errors += word_errors(t, waves, clock, outputs, level, FIRSTS, WORDS, offset)
+    t, waves, level = read_from_reset(folder)
+    errors = sum(word_errors(t, waves, clock, outputs, level, FIRSTS, WORDS, offset)
+                 for clock, outputs, offset in DES4)
     closing = [first for first, closes in zip(FIRSTS, CLOSING) if closes]
     spans = quiet_spans(quiet_starts(t, waves, level, closing), FIRSTS, CLOSING, t[-1])
     print(f"errors = {errors}")
@@ -75,7 +56,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set")
-    main(folder)
+    main(signoff_folder())

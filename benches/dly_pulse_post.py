@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 
 from dqs_delay_post import cost, deck_timing, slot_edges  # noqa: E402
 from measure import crossings  # noqa: E402
-from waves import read_wrdata  # noqa: E402
+from waves import read_wrdata, signoff_folder  # noqa: E402
 
 DECK = ROOT / "benches" / "dly_pulse.sp"
 NAMES = ("short_in", "short_out", "short_low_in", "short_low_out")
@@ -73,7 +73,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set")
-    main(folder)
+    main(signoff_folder())

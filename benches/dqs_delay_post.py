@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import crossings, delay_steps  # noqa: E402
 from reset_state import check_reset  # noqa: E402
-from waves import read_wrdata  # noqa: E402
+from waves import read_wrdata, signoff_folder  # noqa: E402
 
 DECK = ROOT / "benches" / "dqs_delay.sp"
 NAMES = ("padp", "padn", "pad_dq", "vref", "gate", "rxo", "dqsd", "st", "rxd", "dqd",
@@ -169,7 +169,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set")
-    main(folder)
+    main(signoff_folder())

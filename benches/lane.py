@@ -688,18 +688,23 @@ def run(env, started):
     print(f"deck_cpu_s_per_ns = {max(simulation.cpu_per_ns() for simulation in simulations):.2f}")
 
 
-def main():
+def run_bench(name, run, environment):
+    """Run a bench's run(env, started) and return its exit status; every failure is printed and gives 1."""
     started = []
     try:
         run(environment(), started)
-    except (BenchError, logic.BenchError, OSError, ValueError, RuntimeError) as error:
-        print(f"lane: {error}", file=sys.stderr)
+    except (BenchError, logic.BenchError, OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     finally:
         # a failed deck must not leave the others running
         for simulation in started:
             simulation.kill()
     return 0
+
+
+def main():
+    return run_bench("lane", run, environment)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Strobe skew from the strobe buffer deck's waveforms."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from capture_post import FIRSTS, strobe_level, strobe_skew  # noqa: E402
-from waves import read_wrdata  # noqa: E402
+from waves import read_wrdata, signoff_folder  # noqa: E402
 
 NAMES = ("dqs", "gate", "st", "stb")
 
@@ -18,7 +17,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("SIGNOFF_DIR is not set")
-    main(folder)
+    main(signoff_folder())

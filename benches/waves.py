@@ -1,4 +1,6 @@
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -139,3 +141,11 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         waves[name] = data[:, index].copy()
     return waves
+
+
+def signoff_folder():
+    """The run folder that signoff hands a post in SIGNOFF_DIR; exits when it is not set."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    return folder

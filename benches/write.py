@@ -59,16 +59,8 @@ def run(env, started):
 
 
 def main():
-    started = []
-    try:
-        run(dict(model_bench.environment(), SIGNOFF_TEMP=os.environ.get("SIGNOFF_TEMP", "")), started)
-    except (lane.BenchError, OSError, ValueError, RuntimeError, KeyError) as error:
-        print(f"write: {error}", file=sys.stderr)
-        return 1
-    finally:
-        for simulation in started:
-            simulation.kill()
-    return 0
+    return lane.run_bench(
+        "write", run, lambda: dict(model_bench.environment(), SIGNOFF_TEMP=os.environ.get("SIGNOFF_TEMP", "")))
 
 
 if __name__ == "__main__":

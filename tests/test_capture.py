@@ -3,6 +3,7 @@ import pytest
 
 from capture_post import (RESET_LEVELS, burst_pulse_widths, burst_windows, close_delay, main, reset_faults,
                           strobe_skew, word_errors)
+from capture_stuck_post import main as stuck_main
 
 UI = 625e-12
 EDGE = 20e-12
@@ -167,15 +168,17 @@ def test_strobe_skew_raises_on_a_missing_strobe():
         strobe_skew(t, waves, VDD / 2, [FIRST])
 
 
-def test_main_raises_without_waveforms(tmp_path):
+@pytest.mark.parametrize("post", [main, stuck_main])
+def test_main_raises_without_waveforms(tmp_path, post):
     with pytest.raises(FileNotFoundError):
-        main(tmp_path)
+        post(tmp_path)
 
 
-def test_main_raises_on_garbled_waveforms(tmp_path):
+@pytest.mark.parametrize("post", [main, stuck_main])
+def test_main_raises_on_garbled_waveforms(tmp_path, post):
     (tmp_path / "capture.txt").write_text("0 0.1 x\n1e-12 0.2 0.3\n")
     with pytest.raises(ValueError):
-        main(tmp_path)
+        post(tmp_path)
 
 
 def test_close_delay_known_answer():

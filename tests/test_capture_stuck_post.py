@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from capture_stuck_post import main, quiet_spans, quiet_starts, stray_edges
+from capture_stuck_post import quiet_spans, quiet_starts, stray_edges
 
 UI = 625e-12
 VDD = 1.8
@@ -79,14 +79,3 @@ def test_quiet_spans_end_before_the_next_preamble_or_at_the_stop():
 def test_quiet_spans_skip_a_burst_that_does_not_close():
     spans = quiet_spans([(15e-9, 15.1e-9)], [1e-9, 11e-9], [False, True], 20e-9)
     assert spans == [(15e-9, 15.1e-9, 20e-9)]
-
-
-def test_main_raises_without_waveforms(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        main(tmp_path)
-
-
-def test_main_raises_on_garbled_waveforms(tmp_path):
-    (tmp_path / "capture.txt").write_text("0 0.1 x\n1e-12 0.2 0.3\n")
-    with pytest.raises(ValueError):
-        main(tmp_path)
