@@ -85,20 +85,22 @@ plant: models
 read-scan:
 	$(PYTHON) benches/plot_read_scan.py $(PLANT_RUN) --out doc/plots/read_scan.png
 
-# each block's shortest bench once at the crossed corners, outside CI;
+# each block's shortest bench once at the crossed corners, outside CI, CROSSED_JOBS at a time;
 # a bench that fails is listed and the others go on
 CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
-CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx capture dqs_delay dly_pulse
+CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx dqs_idle capture capture_stuck_high \
+  capture_stuck_low dqs_delay dly_pulse write
+CROSSED_JOBS ?= 4
 crossed: models
 	@mkdir -p build/crossed
-	@rm -f build/crossed/failed
-	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
-	  echo "crossed: $$bench at $$corner"; \
-	  signoff sim crossed/ginzq.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 \
-	    || echo "$$bench $$corner" >> build/crossed/failed; \
-	done; done
-	@grep -h ": " build/crossed/*.log | grep -E "^[a-z_0-9]+ [a-z0-9_]+: " > build/crossed/figures.txt || true
-	@if [ -s build/crossed/failed ]; then echo "benches that did not run:"; cat build/crossed/failed; exit 1; fi
+	@rm -f build/crossed/failed build/crossed/*.log
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo "$$bench $$corner"; done; done \
+	  | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'echo "crossed: $$0 at $$1"; \
+	    signoff sim crossed/ginzq.toml $$0 --corner $$1 --out build/signoff/crossed.$$0.$$1 \
+	      > build/crossed/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossed/failed'
+	@grep -h ": " build/crossed/*.log | grep -E "^[a-z_0-9]+ [A-Za-z0-9_]+: " > build/crossed/figures.txt || true
+	@grep -h "^row " build/crossed/*.log > build/crossed/rows.txt || true
+	@if [ -s build/crossed/failed ]; then echo "benches that did not run:"; sort build/crossed/failed; exit 1; fi
 
 # logic: cocotb bench on Icarus around the model, its training trace, a quick synthesis
 LOGIC_DIR ?= build/logic
