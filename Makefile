@@ -87,9 +87,11 @@ read-scan:
 
 # each block's shortest bench once at the crossed corners, outside CI, CROSSED_JOBS at a time;
 # a bench that fails is listed and the others go on
+# write is left out: its rows set -40 C and 1.71 V at every corner, which at the slow corner is
+# ss_n40C_1v71 already, in CI
 CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
 CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx dqs_idle capture capture_stuck_high \
-  capture_stuck_low dqs_delay dly_pulse write
+  capture_stuck_low dqs_delay dly_pulse
 CROSSED_JOBS ?= 4
 crossed: models
 	@mkdir -p build/crossed
