@@ -85,21 +85,23 @@ plant: models
 read-scan:
 	$(PYTHON) benches/plot_read_scan.py $(PLANT_RUN) --out doc/plots/read_scan.png
 
-# each block's shortest bench once at the crossed corners, outside CI, CROSSED_JOBS at a time;
-# a bench that fails is listed and the others go on
-# write is left out: its rows set -40 C and 1.71 V at every corner, which at the slow corner is
-# ss_n40C_1v71 already, in CI
+# each block's shortest bench at the crossed corners, outside CI
+# Runs go CROSSED_JOBS at a time on one thread each, the longest first. The drawn stbuf's own
+# bench runs from crossed/stbuf.toml. A bench that fails is listed and the others go on.
+# write is left out, because its rows set -40 C and 1.71 V at every corner, which is
+# ss_n40C_1v71 at the slow corner and runs in CI.
 CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
-CROSSED_BENCHES := ser8 predrv zq_ref zcal_cmp zcal sampler rx dqs_idle capture capture_stuck_high \
-  capture_stuck_low dqs_delay dly_pulse
+CROSSED_BENCHES := dqs_delay capture capture_stuck_high capture_stuck_low zcal rx dqs_idle sampler \
+  ser8 predrv zq_ref zcal_cmp dly_pulse
 CROSSED_JOBS ?= 4
 crossed: models
 	@mkdir -p build/crossed
 	@rm -f build/crossed/failed build/crossed/*.log
-	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo "$$bench $$corner"; done; done \
-	  | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'echo "crossed: $$0 at $$1"; \
-	    signoff sim crossed/ginzq.toml $$0 --corner $$1 --out build/signoff/crossed.$$0.$$1 \
-	      > build/crossed/$$0.$$1.log 2>&1 || echo "$$0 $$1" >> build/crossed/failed'
+	@{ for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo "ginzq $$bench $$corner"; done; done; \
+	   for corner in $(CROSSED_CORNERS); do echo "stbuf stbuf $$corner"; done; } \
+	  | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'echo "crossed: $$1 at $$2"; \
+	    signoff sim crossed/$$0.toml $$1 --corner $$2 -j 1 --out build/signoff/crossed.$$1.$$2 \
+	      > build/crossed/$$1.$$2.log 2>&1 || echo "$$1 $$2" >> build/crossed/failed'
 	@grep -h ": " build/crossed/*.log | grep -E "^[a-z_0-9]+ [A-Za-z0-9_]+: " > build/crossed/figures.txt || true
 	@grep -h "^row " build/crossed/*.log > build/crossed/rows.txt || true
 	@if [ -s build/crossed/failed ]; then echo "benches that did not run:"; sort build/crossed/failed; exit 1; fi
