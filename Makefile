@@ -104,6 +104,7 @@ crossed: models
 	      > build/crossed/$$1.$$2.log 2>&1 || echo "$$1 $$2" >> build/crossed/failed'
 	@grep -h ": " build/crossed/*.log | grep -E "^[a-z_0-9]+ [A-Za-z0-9_]+: " > build/crossed/figures.txt || true
 	@grep -h "^row " build/crossed/*.log > build/crossed/rows.txt || true
+	$(PYTHON) benches/crossed_table.py build/crossed/rows.txt > build/crossed/table.md
 	@if [ -s build/crossed/failed ]; then echo "benches that did not run:"; sort build/crossed/failed; exit 1; fi
 
 # logic: cocotb bench on Icarus around the model, its training trace, a quick synthesis
