@@ -39,6 +39,7 @@ def table(rows):
                 cells.append("not run")
                 continue
             value, met = row[corner]
+            value = f"{float(value):.4g}"
             cells.append(value if met else f"**{value}** missed")
         lines.append(f"| {name} | {row['bound']} {row['unit']} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
