@@ -167,9 +167,9 @@ def last_openings(t, waves, level, firsts):
     return pairs
 
 
-def read_from_reset(folder):
-    """Time, waveforms and strobe level of a capture run, which must be in reset before its first preamble."""
-    waves = read_wrdata(Path(folder) / "capture.txt", NAMES)
+def read_from_reset(folder, name="capture.txt"):
+    """Time, waveforms and strobe level of a run of the read capture stimulus, which must be in reset before its first preamble."""
+    waves = read_wrdata(Path(folder) / name, NAMES)
     t = waves["time"]
     level = strobe_level(waves)
     faults = reset_faults(t, waves, level, RESET_CHECK)

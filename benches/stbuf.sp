@@ -12,7 +12,8 @@ Strobe buffer skew, st against stb with the lane's drive, gate word and loads
 .control
 set num_threads=1
 run
-wrdata stbuf.txt v(dqs) v(gate) v(st) v(stb)
+wrdata stbuf.txt v(dqs) v(gate) v(st) v(stb) v(ck4r) v(r3) v(r2) v(r1) v(r0) v(ck4f) v(f3) v(f2) v(f1) v(f0)
++ v(xstbuf.op) v(xstbuf.qa) v(xstbuf.qb) v(xstbuf.kd)
 .endc
 
 .end

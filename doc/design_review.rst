@@ -305,8 +305,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R7-2
      - The capture deck's operating point had gate, op, en and stb high while the gate word was 0, and capture_ck4_low's 602.4 ps at ff was the start-up pulse that followed. The lane's read decks held des4's rst low and their gate was flushed before the first burst only because it fell early.
      - Serious
-     - rst from the logic puts the strobe buffer's gate, counter and close and des4 in their reset state. capture, the lane's read decks, the model's read timing decks and the delay bench hold it before the first preamble and fail when the gate, the counter or des4 is not in reset there, and the word clocks are measured only inside the burst windows (2469.8 ps low at ff, capture on commit 3a08e6b). rst does not win over a high gate input, so the logic holds the gate word at 0 while it is in reset.
-     - capture_ck4_low, capture_ck4_high, the reset check of capture, lane and model (tests/test_capture.py, tests/test_reset_state.py)
+     - rst from the logic puts the strobe buffer's gate, counter and close and des4 in their reset state. capture, the strobe buffer's own bench, the lane's read decks, the model's read timing decks and the delay bench hold it before the first preamble and fail when the gate, the counter or des4 is not in reset there, and the word clocks are measured only inside the burst windows (2469.8 ps low at ff, capture on commit 3a08e6b). rst does not win over a high gate input, so the logic holds the gate word at 0 while it is in reset.
+     - capture_ck4_low, capture_ck4_high, the reset check of capture, stbuf_skew's bench, lane and model (tests/test_capture.py, tests/test_stbuf_post.py, tests/test_reset_state.py)
    * - R7-7
      - At ss, -40 C, 1.71 V the write eye was 335.9 mV against 350, its midpoint 22.2 mV above VREF, because about 110 ps of duty-cycle distortion enters at or before the pad at cold. No block row measured the delay from a data edge to the pad's VREF crossing, rising against falling.
      - Serious

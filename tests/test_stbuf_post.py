@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from capture_post import FIRSTS
+from capture_post import FIRSTS, NAMES, RESET_LEVELS
 from stbuf_post import main
 
 UI = 625e-12
@@ -23,7 +23,8 @@ def wave(t, edges):
     return v
 
 
-def write(folder, rise_st, fall_st, rise_stb, fall_stb, swing=1.0):
+def write(folder, rise_st, fall_st, rise_stb, fall_stb, swing=1.0, reset=None):
+    """The deck's waveforms; the nodes that the reset check reads hold reset (or the levels given) throughout."""
     t = np.arange(0.0, STOP, STEP)
     dqs, st, stb = [], [], []
     for first, count in RUNS:
@@ -33,6 +34,8 @@ def write(folder, rise_st, fall_st, rise_stb, fall_stb, swing=1.0):
         stb += [edge + (rise_stb if k % 2 else fall_stb) for k, edge in enumerate(edges) if k > 0]
         stb.append(edges[-1] + rise_stb + 400e-12)
     columns = [wave(t, dqs), np.zeros(t.size), swing * wave(t, st), swing * wave(t, stb)]
+    levels = dict(RESET_LEVELS, **(reset or {}))
+    columns += [np.full(t.size, levels.get(name, 0) * VDD) for name in NAMES[4:]]
     data = np.column_stack([item for column in columns for item in (t, column)])
     np.savetxt(folder / "stbuf.txt", data, fmt="%.6e")
 
@@ -73,4 +76,13 @@ def test_garbled_waveforms_fail(tmp_path):
 def test_small_swing_fails(tmp_path):
     write(tmp_path, 100e-12, 90e-12, 100e-12, 90e-12, swing=0.4)
     with pytest.raises(ValueError):
+        main(tmp_path)
+
+
+def test_a_deck_not_in_reset_fails(tmp_path):
+    write(tmp_path, 100e-12, 90e-12, 100e-12, 90e-12, reset={"kd": 0})
+    with pytest.raises(ValueError, match="kd"):
+        main(tmp_path)
+    write(tmp_path, 100e-12, 90e-12, 100e-12, 90e-12, reset={"qa": 1})
+    with pytest.raises(ValueError, match="qa"):
         main(tmp_path)
