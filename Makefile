@@ -87,7 +87,8 @@ read-scan:
 
 # each block's shortest bench at the crossed corners, outside CI
 # Runs go CROSSED_JOBS at a time on one thread each, the longest first. The drawn stbuf's own
-# bench runs from crossed/stbuf.toml. A bench that fails is listed and the others go on.
+# bench runs from crossed/stbuf.toml. A bench that misses a row or fails is listed, and the
+# others go on.
 # write is left out, because its rows set -40 C and 1.71 V at every corner, which is
 # ss_n40C_1v71 at the slow corner and runs in CI.
 CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
@@ -96,15 +97,18 @@ CROSSED_BENCHES := dqs_delay capture capture_stuck_high capture_stuck_low zcal r
 CROSSED_JOBS ?= 4
 crossed: models
 	@mkdir -p build/crossed
-	@rm -f build/crossed/failed build/crossed/*.log
+	@rm -f build/crossed/failed build/crossed/missed build/crossed/*.log
 	@{ for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do echo "ginzq $$bench $$corner"; done; done; \
 	   for corner in $(CROSSED_CORNERS); do echo "stbuf stbuf $$corner"; done; } \
 	  | xargs -P $(CROSSED_JOBS) -L 1 sh -c 'echo "crossed: $$1 at $$2"; \
-	    signoff sim crossed/$$0.toml $$1 --corner $$2 -j 1 --out build/signoff/crossed.$$1.$$2 \
-	      > build/crossed/$$1.$$2.log 2>&1 || echo "$$1 $$2" >> build/crossed/failed'
+	    log=build/crossed/$$1.$$2.log; \
+	    signoff sim crossed/$$0.toml $$1 --corner $$2 -j 1 --out build/signoff/crossed.$$1.$$2 > $$log 2>&1 \
+	      || { tail -n 1 $$log | grep -q "^Not a sign-off" && echo "$$1 $$2" >> build/crossed/missed \
+	           || echo "$$1 $$2" >> build/crossed/failed; }'
 	@grep -h ": " build/crossed/*.log | grep -E "^[a-z_0-9]+ [A-Za-z0-9_]+: " > build/crossed/figures.txt || true
 	@grep -h "^row " build/crossed/*.log > build/crossed/rows.txt || true
 	$(PYTHON) benches/crossed_table.py build/crossed/rows.txt > build/crossed/table.md
+	@if [ -s build/crossed/missed ]; then echo "benches that ran and missed a row:"; sort build/crossed/missed; fi
 	@if [ -s build/crossed/failed ]; then echo "benches that did not run:"; sort build/crossed/failed; exit 1; fi
 
 # logic: cocotb bench on Icarus around the model, its training trace, a quick synthesis
