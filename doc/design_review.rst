@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-1 to R7-7 from the review of the drawn read path. Of these, R7-4 is not built yet and R7-1's latched close is open, and their rows stand in signoff/pending.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-1 to R7-7 from the review of the drawn read path. Of these, R7-4 is not built yet, R7-1's latched close and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R7-7
      - At ss, -40 C, 1.71 V the write eye was 335.9 mV against 350, its midpoint 22.2 mV above VREF, because about 110 ps of duty-cycle distortion enters at or before the pad at cold. No block row measured the delay from a data edge to the pad's VREF crossing, rising against falling.
      - Serious
-     - The pull-down's deliberate delay moved from pd0's weak PMOS stack to pd1's 1.2 um NMOS and a gate load on pd1, and weaker hb1 and pd1 PMOS make the pull-up's turn-on and the pull-down's turn-off slow down when cold as pd0's stack does. The pre-driver bench's pad delay skew is 3.5, 8.8 and 14.4 ps at tt, ss and ff and 7.7 ps at ss_n40C_1v71, and the write deck gives 397.3 mV at -40 C and 354.5 mV at ss_125C_1v71's own 125 C (schematic, commit 75f4f51). The rest of the write path drifts too, ser8 included, and the eye is centred at about 8 ps of the pre-driver's falling less rising delay at -40 C and 30 ps at 125 C, so the margin at 125 C fell from 35.3 to 4.5 mV (Design failures, Write eye over temperature).
+     - Not fixed yet. The pre-driver bench measures the falling less the rising data-to-pad delay (33.9, 34.0 and 43.8 ps at ss, tt and ff and 63.2 ps at ss_n40C_1v71 against 20, schematic, predrv on commit b02d598). ser8's output stays within 18 ps of symmetric at cold, and the skew moves with temperature in the pre-driver's first stage, where break-before-make is set: the pull-down waits for its gate to rise through a weak PMOS stack, 169 ps at -40 C against 146 ps at 125 C, while the pull-up's turn-on moves the other way. Three resizings of that stage were tried on the pre-driver bench and none kept break-before-make and the pad edge. A first stage whose pull-down delay sits on a weak NMOS at pd1 (commit 21b9b10) met every pre-driver row at the locked corners and ss_n40C_1v71 (pad delay skew at most 11.2 ps) and gave 391.4 mV at -40 C, but the write deck at ss_125C_1v71's own 125 C fell from 385.3 to 338.2 mV, so it was taken out. A first stage with a loaded pd1 and weaker hb1 and pd1 PMOS (commit 75f4f51) met the pre-driver rows and gave 397.3 mV at -40 C and 354.5 mV at 125 C, but the lane and model benches at ss_125C_1v71 then stopped in the model's edge record, so it was taken out too. The rest of the write path drifts too, ser8 included, and the eye is centred at about 8 ps of the pre-driver's falling less rising delay at -40 C and 30 ps at 125 C (Design failures, Write eye over temperature).
      - predrv_pad_delay_skew, write_eye_height_cold and write_eye_width_cold (the write bench at ss_125C_1v71's models, -40 C and 1.71 V), and write_eye_height in the lane at 125 C, which the write bench repeats with --at temp=125 --at vdd=1.71 --at vddq=1.71
    * - R7-3
      - The delay bench carried about 2460 MOSFETs at a 20 ps step and ran 30 to 37 minutes of wall time a corner in the whole run on commit 39c4285, which took 62 min 54 s. The gate word's ser8 ran its clocks at 800, 400 and 200 MHz for all 170 ns though its word is constant, and two spare dly copies served the short-pulse row alone.

@@ -863,7 +863,7 @@ Write eye over temperature
 --------------------------
 
 Rising and falling edges part at the cold end of the slow corner
-   The lane's write deck alone at ss, -40 C, 1.71 V gives 335.9 mV and 0.650 UI about VREF with the midpoint 22.2 mV high, and at the pad the shortest high pulse lasts 658.7 ps and the shortest low 545.5 ps. Probed inside the same deck, ser8's output is nearly symmetric (shortest high 618.5 ps, low 600.1 ps, against 594.1 and 610.3 ps at 125 C), and the pre-driver and driver take 553.4 ps from a falling txd to the pad's VREF crossing and 502.7 ps from a rising one (544.9 and 515.5 ps at 125 C). Most of the difference is in the first stage. The pull-down's turn-on waits for pd0 to rise through the weak 3 um PMOS stack that sets break before make, 169 ps at -40 C and 146 ps at 125 C, while the pull-up's turn-on waits for hb0 to fall through the NMOS stack, 70 and 88 ps. The two deliberate delays move in opposite directions with temperature. The pre-driver bench now prints this difference (pad_delay_skew_ps), which no row measured before. A 6 um stack on pd0 brings it to -6 to -22 ps over the corners but breaks break before make by about 30 ps, and speeding the pull-up's turn-off to win that back (20 um on hb0's PMOS stack, wider NOR NMOS or wider ub PMOS) slowed the rising edge more than the falling one. The entries below give the designs tried after that and the one built.
+   The lane's write deck alone at ss, -40 C, 1.71 V gives 335.9 mV and 0.650 UI about VREF with the midpoint 22.2 mV high, and at the pad the shortest high pulse lasts 658.7 ps and the shortest low 545.5 ps. Probed inside the same deck, ser8's output is nearly symmetric (shortest high 618.5 ps, low 600.1 ps, against 594.1 and 610.3 ps at 125 C), and the pre-driver and driver take 553.4 ps from a falling txd to the pad's VREF crossing and 502.7 ps from a rising one (544.9 and 515.5 ps at 125 C). Most of the difference is in the first stage. The pull-down's turn-on waits for pd0 to rise through the weak 3 um PMOS stack that sets break before make, 169 ps at -40 C and 146 ps at 125 C, while the pull-up's turn-on waits for hb0 to fall through the NMOS stack, 70 and 88 ps. The two deliberate delays move in opposite directions with temperature. The pre-driver bench now prints this difference (pad_delay_skew_ps), which no row measured before. A 6 um stack on pd0 brings it to -6 to -22 ps over the corners but breaks break before make by about 30 ps, and speeding the pull-up's turn-off to win that back (20 um on hb0's PMOS stack, wider NOR NMOS or wider ub PMOS) slowed the rising edge more than the falling one. The entries below give the designs tried after that. The design of commit 2201912 is kept.
 
 Pull-down gate mirrored from the pull-up's
    The first redesign gave the pull-down its own copy of hb0's gate, fed from an inverted data input, so that both turn-ons wait for an NMOS stack to fall and a PMOS to rise. The falling less rising delay then moved by only 7 ps between -40 C and 125 C at ss (-45.4 and -38.5 ps with the first sizes), but the pull-down's turn-off now rose through the gate's PMOS stack into the 26 um pds inverter. Break before make on a rising data edge then spanned 14 to 58 ps over the corners, and the pad's rising edge took 98.1 ps at ss_125C_1v71 with a 12 um stack and 103.4 ps at ss_n40C_1v71 with a 20 um stack, against 80 (predrv, schematic, signoff sim on the tree of commit 2201912 with the mirrored gate). It was not carried to the write deck.
@@ -872,10 +872,10 @@ Rise and fall delays matched, eye low at 125 C
    Moving the pull-down's deliberate delay from pd0's PMOS stack to a weak NMOS on pd1 (1.2 um), with a 10 um stack on pd0, 14 um on hb0's PMOS stack and 3.8 um on its NMOS stack, met every pre-driver row: pad delay skew 8.9, 11.2, 7.0 and 8.2 ps at ss_n40C_1v71, ss_125C_1v71, tt_025C_1v80 and ff_n40C_1v89 (15.1, 7.1 and 6.8 ps at the other crossed corners), break before make at least 7.6 ps and pad edge at most 73.3 ps (predrv, schematic, signoff sim on commit 21b9b10). The write deck at -40 C then gave 391.4 mV and 0.755 UI with the midpoint 2.6 mV low, but at ss_125C_1v71's own 125 C it gave 338.2 mV with the midpoint 24.5 mV low, against 385.3 mV and 0.2 mV high with the kept design (write, schematic, signoff sim on commits 21b9b10 and 2201912). The rest of the write path drifts with temperature on its own. On both designs the eye is centred when the pre-driver bench's falling less rising delay is about 8 ps at -40 C and about 30 ps at 125 C, and the midpoint moves by 0.46 and 0.59 mV a ps there. ser8 accounts for much of that drift, its shortest high pulse being 18 ps longer than its shortest low at -40 C and 16 ps shorter at 125 C. A pre-driver that stays within the 20 ps of predrv_pad_delay_skew at both ends therefore leaves the midpoint at 125 C about 9 mV low at best. A third design raised the delay difference at 125 C (10 um and 4.4 um on hb0's stacks, 8 um on pd0's, 4 um on hb1's PMOS, 4.5 um on pd1's PMOS and 1.05 um on pd1's NMOS). It met the pre-driver rows (11.0, 12.6, 5.3 and 15.2 ps, break before make at least 8.9 ps, pad edge at most 75.1 ps) and gave 357.0 mV at 125 C with the midpoint 15.3 mV low, but the write deck at -40 C did not reach its operating point (next entry).
 
 Write deck's operating point stalls with a weaker pd1 pull-down
-   At ss, -40 C, 1.71 V the write deck's source stepping fails on every design tried, and ngspice falls back to its transient operating point, which finishes on the kept design and on commit 21b9b10 (about 70 s a deck). With pd1's NMOS at 1.1 or 1.05 um it had not finished after the bench's 15 minutes (write, signoff sim on the tree of commit 21b9b10 with the third design's sizes, and with 1.1 um and 4.2 um on hb0's NMOS stack). Plain ngspice on the same deck with the bench's .spiceinit gave the same stall at 1.0, 1.05 and 1.1 um, also with hb0's PMOS stack at 14 um or hb1's and pd1's PMOS at 6 um, and finished in both combinations tried with 1.2 um. The built design therefore keeps 1.2 um and loads pd1 instead (next entry).
+   At ss, -40 C, 1.71 V the write deck's source stepping fails on every design tried, and ngspice falls back to its transient operating point, which finishes on the kept design and on commit 21b9b10 (about 70 s a deck). With pd1's NMOS at 1.1 or 1.05 um it had not finished after the bench's 15 minutes (write, signoff sim on the tree of commit 21b9b10 with the third design's sizes, and with 1.1 um and 4.2 um on hb0's NMOS stack). Plain ngspice on the same deck with the bench's .spiceinit gave the same stall at 1.0, 1.05 and 1.1 um, also with hb0's PMOS stack at 14 um or hb1's and pd1's PMOS at 6 um, and finished in both combinations tried with 1.2 um. The last design therefore kept 1.2 um and loaded pd1 instead (next entry).
 
 Pull-down delay on a loaded pd1
-   The built first stage keeps pd1's 1.2 um NMOS and adds a 1.2/0.5 um NMOS gate as a load on pd1, with 4.4 um on hb0's NMOS stack, 8 um on pd0's PMOS stack, 4 um on hb1's PMOS and 4.5 um on pd1's PMOS. The weaker hb1 PMOS slows the pull-up's turn-on when cold as pd0's stack slows the pull-down's, and the weaker pd1 PMOS keeps break before make on a rising edge from growing when cold. The pre-driver's delay difference is then nearly flat over temperature and sits a few ps positive, the most that the row's 20 ps leaves at ff_n40C_1v89. The figures are in the table (schematic, commit 75f4f51, signoff sim predrv at each corner and write with the at= shown).
+   The fourth design kept pd1's 1.2 um NMOS and added a 1.2/0.5 um NMOS gate as a load on pd1, with 4.4 um on hb0's NMOS stack, 8 um on pd0's PMOS stack, 4 um on hb1's PMOS and 4.5 um on pd1's PMOS. The weaker hb1 PMOS slows the pull-up's turn-on when cold as pd0's stack slows the pull-down's, and the weaker pd1 PMOS keeps break before make on a rising edge from growing when cold. The pre-driver's delay difference is then nearly flat over temperature and sits a few ps positive, the most that the row's 20 ps leaves at ff_n40C_1v89. Its figures are in the table (schematic, commit 75f4f51, signoff sim predrv at each corner and write with the at= shown).
 
    .. list-table::
       :header-rows: 1
@@ -911,5 +911,5 @@ Pull-down delay on a loaded pd1
         - 58.6 ps
         - not run
 
-   At 125 C the write eye keeps 4.5 mV over 350, against 35.3 mV before, because the rest of the write path is centred there at a larger delay difference than the pre-driver row allows. Every write deck read 0 errors in 127 bits. The margin at 125 C depends on that drift, which lies outside the pre-driver.
+   At 125 C the write eye keeps 4.5 mV over 350, against 35.3 mV before, because the rest of the write path is centred there at a larger delay difference than the pre-driver row allows. Every write deck read 0 errors in 127 bits. The margin at 125 C depends on that drift, which lies outside the pre-driver. The lane and the model bench at ss_125C_1v71 then stopped after 11 s in the model's characterisation of the pre-driver's edges (the fall runs from 1.034, not settled at 1 and 0), which the kept design passes, so this design was taken out as well. The cause was not traced. The pad's settled levels in that edge record are the same as with the kept design (1.366 V and 0.340 V).
 
