@@ -10,16 +10,18 @@
 # Row 1 holds the two strobe paths as mirror images about x = 0, st on the left and stb on the
 # right. The input's inverter and pass gate sit on either side of the centre line, so the input is
 # a few microns long and couples into both first stages alike. Every strobe node's loads sit in the
-# column beside its driver, mirrored by the other strobe's matching load (st0's dummy pair and
-# stb0's close, st1's idle timer and stb1's counter inverter).
+# column beside its driver, mirrored by the other strobe's matching load (st0's dummy pairs and
+# stb0's close and latch inputs, the hold-down pairs of both, st1's idle timer and stb1's counter
+# inverter).
 # Row 2 holds the latches, turned over so that its pmos share the well of row 1. st's enable
 # transistors and stb's dummy pair stand side by side at the centre line, so both output nets run
 # about the same length. The enable latch follows them to the right, above the stb gating devices
 # that enb drives, because enb must fall within half a ui of the first st rise after power-up.
-# The gate latch lies on the left above the st gating devices. The close sits at the right end
-# near stb0's close transistors, since its delay is the charge on kd, kx1 and kx2 over a starved
-# current, and the idle timer in the mirrored place on the left with its capacitor outside the
-# rails. Row 3 holds the counter, a stage to each side of its clock inverter.
+# The gate latch lies on the left above the st gating devices. The close's delay stack sits at the
+# right end near its stb0 transistors, since its delay is the charge on kd over a starved current,
+# and the idle timer in the mirrored place on the left with its capacitor outside the rails. Row 3
+# holds the counter, a stage to each side of its clock inverter, then the early arm, which reads
+# the counter's master latches, and the close latch.
 
 set cell stbuf
 
@@ -65,10 +67,14 @@ set devices {
   M36   n 2.7  0.15 stb1   stb0   vss
   M37   p 7    0.15 stb    stb1   vdd
   M38   n 2.5  0.15 stb    stb1   vss
-  M39   p 1    0.15 vdd    st0    vdd
-  M40   n 1    0.15 vss    st0    vss
+  M39   p 0.6  0.15 vdd    st0    vdd
+  M40   n 0.6  0.15 vss    st0    vss
   M41   p 1    0.15 vdd    stb    vdd
   M42   n 1.2  0.15 vss    stb    vss
+  M45   n 1.75 0.15 st0    k      xs
+  M47   n 1.75 0.15 xs     gb     vss
+  M46   n 1.75 0.15 stb0   k      xsb
+  M48   n 1.75 0.15 xsb    gb     vss
   MC1P  p 2.5  0.15 cc     stb1   vdd
   MC1N  n 1.26 0.15 cc     stb1   vss
   MC2P  p 1.25 0.15 ccb    cc     vdd
@@ -119,11 +125,35 @@ set devices {
   MD4   p 1.68 0.15 arm    nbq    au
   MD5   n 0.84 0.15 arm    qa     vss
   MD6   n 0.84 0.15 arm    nbq    vss
-  MK1   p 1    0.15 kd     arm    vdd
-  MK2   p 1    0.15 kd     stb0   vdd
-  MK3   n 1    0.15 kd     arm    kx1
-  MK4   n 1    0.15 kx1    stb0   kx2
+  MD7N  n 0.84 0.15 early  cc     vss
+  MD8N  n 0.84 0.15 early  ma_m   vss
+  MD9N  n 0.84 0.15 early  mb_mb  vss
+  MD7P  p 1.68 0.15 ea1    mb_mb  vdd
+  MD8P  p 1.68 0.15 ea2    ma_m   ea1
+  MD9P  p 1.68 0.15 early  cc     ea2
+  ML1   n 0.5  0.15 clb    stb0   ls
+  ML2   n 1    0.15 ls     early  vss
+  ML3   n 1    0.15 ls     arm    vss
+  ML4   n 0.84 0.15 clb    cl     vss
+  ML5   p 1    0.15 lp     cl     vdd
+  ML6   p 0.5  0.15 clb    stb0   lp
+  ML9   n 0.84 0.15 cl     clb    vss
+  ML10  n 0.84 0.15 cl     gate   vss
+  ML11  n 0.84 0.15 cl     rst    vss
+  ML12  p 2    0.15 cl1    rst    vdd
+  ML13  p 2    0.15 cl2    gate   cl1
+  ML14  p 2    0.15 cl     clb    cl2
+  MK4   n 0.5  0.15 kd     stb0   kx1
+  MK3   n 1    0.15 kx1    early  kx3
+  MK13  n 1    0.15 kx1    arm    kx3
+  MK9   n 1    0.15 kx3    gb     kx2
+  MK10  n 1    0.15 kd     cl     kx2
+  MK1   p 1    0.15 kq     cl     vdd
+  MK2   p 0.5  0.15 kd     stb0   kq
+  MK12  p 1    0.15 kd     gb     vdd
   MK5   n 1.5  1    kx2    dbias  vss
+  MG1N  n 1    0.15 gb     gate   vss
+  MG1P  p 2    0.15 gb     gate   vdd
   MK6P  p 2    0.15 k      kd     vdd
   MK6N  n 0.42 0.15 k      kd     vss
   MK7P  p 2    0.15 kb     k      kp
@@ -142,23 +172,26 @@ set devices {
 # rows from the bottom: lower and upper device type, then the columns from left to right, each
 # {lower upper flags} with - for no device; flag u puts a shared gate's contact on the upper
 # device, l and r swap source and drain of the lower or upper device. The output devices are
-# four copies in parallel, 7 um over 2.5 um, and the counter clock's and the close's inverters two.
+# four copies in parallel, 7 um over 2.5 um, the counter clock's and the close's inverters two or
+# three, and the starved device three.
 set rows {
   1 n p {
     {tap tap} {M34 M33} {M34 M33} {tap tap} {M34 M33} {M34 M33} {MI2 MI1} {M32 M31} {tap tap} {M40 M39}
-    {M25 M23 u} {M26 M24} {M2 M1} {M3 M4} {M30 M28} {M29 M27 u} {MK4 MK2} {tap tap} {M36 M35}
-    {MC1N MC1P} {M38 M37} {M38 M37} {tap tap} {M38 M37} {M38 M37} {tap tap}
+    {M40 M39} {M47 -} {M47 -} {M45 -} {M45 -} {M25 M23 u} {M26 M24} {M2 M1} {M3 M4} {M30 M28}
+    {M29 M27 u} {M46 -} {M46 -} {M48 -} {M48 -} {MK4 MK2} {ML1 ML6} {tap tap} {M36 M35} {MC1N MC1P} {M38 M37} {M38 M37} {tap tap} {M38 M37} {M38 M37} {tap tap}
   }
   2 p n {
     {tap tap} {- MI3} {MI4P MI4N} {MI5P MI5N} {tap tap} {M8 M12} {M7 M11} {M6 M10 u} {M5 M9} {M13 M14}
-    {M41 M42} {M16 M19} {M17 M20} {M15 M18 u} {M43 M44} {M21 M22} {tap tap} {MK1 MK3 u} {- MK5}
-    {MK6P MK6N} {MK6P MK6N} {MK7P MK7N} {MK7P MK7N} {MK8P MK8N} {MK8P -} {tap tap}
+    {M41 M42} {M16 M19} {M17 M20} {M15 M18 u} {M43 M44} {M21 M22} {tap tap} {- MK3} {- MK13}
+    {MK12 MK9} {MK1 MK10} {- MK5} {- MK5} {- MK5} {MK6P MK6N} {MK6P MK6N} {MK6P -} {MK7P MK7N} {MK7P MK7N} {MK8P MK8N} {MK8P -}
+    {tap tap}
   }
   3 n p {
     {tap tap} {MB1 MB2} {MB5 MB3} {MB6 MB4} {MB8 MB7} {MB9 MB10} {MB11 MB12} {MB15 MB13} {MB16 MB14}
     {MB18 MB17} {MB19 MB20} {MC2N MC2P} {MC2N MC2P} {tap tap} {MD1N MD1P} {MA1 MA2} {MA5 MA3} {MA6 MA4}
     {MA8 MA7} {MA9 MA10} {MA11 MA12} {MA15 MA13} {MA16 MA14} {MA18 MA17} {MA19 MA20} {MD5 MD3} {MD6 MD4}
-    {tap tap}
+    {MD9N MD7P} {MD8N MD8P} {MD7N MD9P} {tap tap} {ML4 ML5} {ML2 -} {ML3 -} {ML9 ML14} {ML10 ML13}
+    {ML11 ML12} {MG1N MG1P} {MG1N MG1P} {tap tap}
   }
 }
 
@@ -364,7 +397,7 @@ proc slot_free {x net} {
     global taken lo hi trunk_pitch
     foreach entry $taken {
         lassign $entry tx other
-        if {abs($tx - $x) > $trunk_pitch - 0.01} continue
+        if {abs($tx - $x) > $trunk_pitch - 0.001} continue
         if {$lo($net) <= $hi($other) + 1 && $lo($other) <= $hi($net) + 1} {return 0}
     }
     return 1
