@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-1 to R7-7 from the review of the drawn read path. Of these, R7-4 is not built yet, R7-1's latched close and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-1 to R7-7 from the review of the drawn read path. Of these, R7-4 is not built yet, R7-1's idle timer on time and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +300,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R7-1
      - Capture at ss with the strobe buffer's input held high from 625 ps after the fourth fall, as the DQS receiver holds it on an undriven pair for about half of its mismatch samples (offset -13.3 to +18.1 mV), cut the close short, left the gate open for the rest of the run and read 4 of 16 bits of the next burst wrong. No bench drove a receiver output that sticks.
      - Serious
-     - The strobe pair gets a weak pull switched with the ODT (a 12 um high-resistance poly leg from DQS to VSS and one from DQS# to VDDQ), which holds an undriven pair about 30 mV apart, so the receiver reads it as 0. stbuf gains rst. The latched close, the input blocked after it and the idle timer on time are not built, and the stuck-input rows miss at ss_125C_1v71 (stuck high: 20 of 40 bits wrong and 4 stray edges; stuck low: 4 late closes, extracted strobe buffer, capture_stuck_high and capture_stuck_low on commit 3a08e6b). capture_close is 670.2, 826.4 and 595.8 ps at tt, ss and ff against 625.
-     - dqs_idle_low and dqs_idle_margin (30 mismatch samples at each locked corner), capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_errors, capture_stuck_low_edges, capture_close, read_gap (at least 10 undriven UI between the lane's read bursts)
+     - The strobe pair gets a weak pull switched with the ODT (a 12 um high-resistance poly leg from DQS to VSS and one from DQS# to VDDQ), which holds an undriven pair about 30 mV apart, so the receiver reads it as 0. stbuf gains rst. The close is a latch set on stb0's fourth rise once the counter's master latches hold the third count, and it starts a starved delay that the latch holds whatever the input does. At its end st0 and stb0 are held low until the gate input rises again, and a gate input still high at the fourth fall (seamless bursts) blocks the close. With the extracted strobe buffer capture_close reads 411.4, 561.2 and 300.4 ps at tt, ss and ff (605.5 ps at ss with the input held low after the postamble), and every stuck-input row reads 0 at the three locked corners (capture, capture_stuck_high and capture_stuck_low on commit ee89aff; Design failures, Latched close armed from the counter's masters). The idle timer still runs only while st is low, so a gate that opens without a whole burst behind an input held high is closed only by the next gate word (idle_timer_edges in signoff/pending).
+     - dqs_idle_low and dqs_idle_margin (30 mismatch samples at each locked corner), capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_errors, capture_stuck_low_edges and capture_close (capture with the input held high and held low after the postamble, extracted strobe buffer, at each locked corner), stbuf_skew (the strobe buffer's own configuration, extracted), read_gap (at least 10 undriven UI between the lane's read bursts); no bench opens the gate without a whole burst behind a stuck input, and the crossed corners were not run on the latched close
    * - R7-2
      - The capture deck's operating point had gate, op, en and stb high while the gate word was 0, and capture_ck4_low's 602.4 ps at ff was the start-up pulse that followed. The lane's read decks held des4's rst low and their gate was flushed before the first burst only because it fell early.
      - Serious

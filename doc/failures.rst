@@ -785,7 +785,36 @@ Start-up pulse counted as a word clock
    The capture deck started from a DC point with the gate latch, the enable and stb high while the gate word was 0, and at ff_n40C_1v89 ck4f fell at 6.63 ns and rose at 7.23 ns as the gate closed, so capture_ck4_low read 602.4 ps from that pulse. stbuf now has an rst input, which holds kb low through a nor in place of the close's last inverter, so the gate latch opens no path while the gate input is low, the counter is cleared and the close is idle. The decks that share the read capture stimulus hold rst until 9 ns, before the first preamble, and the capture post fails unless gate, st, stb, op, qa and qb are low and kd, ck4r and ck4f are high at 8.9 ns. The word clocks are measured only on pulses with both edges inside a burst window, from 2 UI before a burst's first strobe rise to 14 UI after it.
 
 Gate left open behind a strobe input held high
-   With the strobe buffer's input held high from 625 ps after each closing burst's fourth fall to the next preamble (capture_stuck_high), the input's rise ends stb's last pulse before the close fires, so kd is pulled back up through the stb0 pmos and the close never completes. op stays high, st rises with the input 340 ps after its release and stays high until the next preamble, and the next bursts read 20 of 40 bits wrong at ss_125C_1v71 (extracted strobe buffer of commit f37fc19). Held low, the close completes, but it lands after the release in every closing burst, so stb's fall counts as a stray edge (4 at tt_025C_1v80 and ss_125C_1v71). The fix is a latched close: a latch set by arm and stb0 starts the starved delay and holds it whatever the input does, and the gate stays closed until the gate input opens it again, with the idle timer made to run on time without an edge. It is not built yet, and the close must also come earlier (Close past the postamble with the drawn strobe buffer).
+   With the strobe buffer's input held high from 625 ps after each closing burst's fourth fall to the next preamble (capture_stuck_high), the input's rise ends stb's last pulse before the close fires, so kd is pulled back up through the stb0 pmos and the close never completes. op stays high, st rises with the input 340 ps after its release and stays high until the next preamble, and the next bursts read 20 of 40 bits wrong at ss_125C_1v71 (extracted strobe buffer of commit f37fc19). Held low, the close completes, but it lands after the release in every closing burst, so stb's fall counts as a stray edge (4 at tt_025C_1v80 and ss_125C_1v71). The fix is a latched close: a latch set by arm and stb0 starts the starved delay and holds it whatever the input does, and the gate stays closed until the gate input opens it again, with the idle timer made to run on time without an edge. It is built as described under Latched close armed from the counter's masters.
+
+
+Latched close armed from the counter's masters
+   The close must start on stb0's fourth rise, but the drawn counter and arm gate set arm 600 ps after a falling counter clock at ss_n40C_1v71, so arm, not stb0, started the starved delay at the slow corners. The counter's master latches hold the third count (ma_m low, mb_m high) from the middle of stb0's third pulse, and they change only after cc rises, so a nor of cc, ma_m and mb_mb (early) is high from shortly after the third stb fall to shortly after the fourth stb0 rise, and never inside the third pulse. The close is now a latch (clb, cl) set by stb0 with early or arm and cleared by the gate input or rst, and a starved stack on kd that stb0, early and a gate input already low start and cl holds. k, the inverse of kd, pulls st0 and stb0 low through a pair of 3.5 um nmos each, in series with an nmos on the inverted gate input, and kb closes the gate latch and the enable latch as before. After the close both strobes stay low whatever the input does until the gate input rises, which releases the hold-down pairs at once. A gate input still high at the fourth fall (the first burst of a seamless pair) blocks both the latch and the stack, so that burst gets no close pulse at all.
+
+   The first attempts edited the extracted netlist of commit 2201912 by hand, with 1 to 4 fF on each new net, and ran the capture bench's deck in ngspice. A latch that started the starved delay and closed the gate through kb, enb and stb0 as before gave 752.4, 843.3 and 673.3 ps of close at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89: the latch's two stages came before the delay, and kb took 160 to 190 ps to pull stb0 down through enb. Starting the starved stack on stb0 in parallel with the latch, with k holding st0 and stb0 low, gave 495.8, 625.9 and 396.0 ps, but in the first burst of the seamless pair kd fell below half the supply for about 100 ps while the gate input was high. k as a nor of kd and the gate input stopped that but rose slowly through its series pmos (544.0, 672.8 and 444.2 ps). An inverted gate input in the stack with k an inverter again gave 503.2, 643.2 and 391.5 ps with a 1.5 um starved device, and 438.3, 578.1 and 327.5 ps with 2.25 um, but the stuck-low deck at ss_125C_1v71 then showed stb high for 624 ps: in the capture deck the ringing input ends stb's last pulse at ss, so there the figure reads short. A feedback nmos from k onto kd made a latch that rst could not clear, and the strobes never started.
+
+   The first drawing passed DRC and LVS, but stbuf_skew read 4.2, 46.6 and 7.7 ps: after each close st's first rise came 58 ps late at ss_125C_1v71, because k was still high when the gate reopened. In capture_stuck_low at ss_125C_1v71 early fell before the latch was set, so the static pull-ups on kd and clb pulled them back up, and the close came 859 ps after stb rose (4 stray edges). kd and clb are now precharged only while stb0 is low and float while it is high, so an early arm that ends first only pauses them, and the hold-down pairs take the inverted gate input in series. That drawing met the skew row (5.9, 8.1 and 6.9 ps) but gave 475.3 ps of close at tt_025C_1v80 and 351.3 ps at ff_n40C_1v89, and the stuck-low deck at ss_125C_1v71 showed stb high for 717 ps. On its extracted netlist at ss_125C_1v71, arm beside early in the starved stack gave 676 ps, a further 2 um on k's pmos 668 ps, 1 um more on each hold-down device 639 ps, and a 4.5 um starved device on top 591 ps, with 295.0 ps of close at ff_n40C_1v89 (6 um: 568 and 282.4 ps). Drawn with these, stbuf_skew read 7.2, 10.2 and 6.0 ps. The first stb rise of the run came 10 ps after st's at ss_125C_1v71, and stb's rises moved by up to 18 ps from pulse to pulse with the state of the stacks under stb0's gates. A gate inverter twice as wide gave 7.6, 11.1 and 5.9 ps, and the stb0 devices moved to the foot of their stacks 7.7, 13.0 and 6.1 ps. st0's dummy pairs at 0.6 um a copy instead of 0.5 um met the row at 5.9, 8.5 and 7.2 ps (signoff run -j 3 signoff/stbuf.toml on commit ee89aff). The same drawing found a metal3 spacing error where a trunk that rises straight from its strip stood 0.695 um from a slot trunk, which the slot check had allowed, so the check now needs the full pitch.
+
+   The table gives the benches on commit ee89aff, extracted strobe buffer in the models configuration (signoff sim signoff/ginzq.toml BENCH --corner CORNER).
+
+   ==========================  ============  ============  ============
+   Figure                      tt_025C_1v80  ss_125C_1v71  ff_n40C_1v89
+   ==========================  ============  ============  ============
+   capture_close               411.4 ps      561.2 ps      300.4 ps
+   stb high, input held low    412.9 ps      605.5 ps      300.4 ps
+   capture_errors              0 bits        0 bits        0 bits
+   capture_skew                5.9 ps        9.5 ps        7.2 ps
+   shorter word clock time     2330.7 ps     2437.2 ps     2204.4 ps
+   capture_stuck_high_errors   0 bits        0 bits        0 bits
+   capture_stuck_high_edges    0 edges       0 edges       0 edges
+   capture_stuck_low_errors    0 bits        0 bits        0 bits
+   capture_stuck_low_edges     0 edges       0 edges       0 edges
+   stbuf_skew                  5.9 ps        8.5 ps        7.2 ps
+   ==========================  ============  ============  ============
+
+   The second row is capture's close measured on the capture_stuck_low deck. At ss_125C_1v71 the capture deck's ringing input ends stb's last pulse before the close does, so capture_close reads 44 ps short there. In the lane at ss_125C_1v71 the read decks gave 0 errors in 127 bits with 16 words from each des4, and every lane row was met (signoff sim signoff/ginzq.toml lane --corner ss_125C_1v71 on commit ee89aff).
+
+   The close follows the process, not the starved current alone: from ff_n40C_1v89 to ss_125C_1v71 it grows 1.9 times, against the 2.4 that the 260 to 625 ps window allows, so the margins are about 40 ps at ff and 20 ps at ss. The idle timer still runs only while st is low. After a close it is not needed, since the latch holds the gate closed, but a gate that opens without a whole burst behind an input held high is still closed only by the next gate word. The crossed corners were not run on this drawing.
 
 
 Logic

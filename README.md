@@ -178,7 +178,7 @@ The first drawing of stbuf routed every net in metal2 channels below its device 
 
 The shortest word clock low time at ff fell from 2220 to 602.4 ps. It is the falling des4's clock (ck4f), and it leaves 38 ps against the row's 564 ps.
 
-The drawn stbuf closes the strobe gate later than its schematic did, and the close is now a row of its own (capture_close, R6-2): 671.2, 825.6 and 595.3 ps after the burst's fourth fall at tt, ss and ff in the run on commit 39c4285, against 395.1, 476.5 and 323.9 ps on the schematic and the 625 ps after which the DRAM releases DQS. A faster arm, starved stack and close path brought it to 386.3, 634.1 and 311.3 ps, but the lane then read 32 of 127 bits wrong at ss, so that change was taken out and the row is open (signoff/pending). The steps that failed on the way are in doc/failures.rst (Drawn blocks).
+The drawn stbuf closes the strobe gate later than its schematic did, and the close is now a row of its own (capture_close, R6-2): 671.2, 825.6 and 595.3 ps after the burst's fourth fall at tt, ss and ff in the run on commit 39c4285, against 395.1, 476.5 and 323.9 ps on the schematic and the 625 ps after which the DRAM releases DQS. A faster arm, starved stack and close path brought it to 386.3, 634.1 and 311.3 ps, but the lane then read 32 of 127 bits wrong at ss, so that change was taken out. The close is now a latch armed from the counter's master latches, with st0 and stb0 held low after it until the gate input rises again: 411.4, 561.2 and 300.4 ps at tt, ss and ff (capture on commit ee89aff, extracted), and 605.5 ps at ss with the input held low after the postamble. The steps that failed on the way are in doc/failures.rst (Drawn blocks, and Latched close armed from the counter's masters).
 
 ## Crossed corners
 
