@@ -285,7 +285,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R6-2
      - No row saw when the gate closes. stbuf_skew read 7.8 ps at ss_125C_1v71 on a drawing whose gate never closed after the first burst, and the drawn stbuf closed 595.3 to 825.6 ps after the burst's fourth fall at the locked corners (963.9 ps at ss_n40C_1v71), past the UI of driven postamble after which the DRAM releases DQS (R3-4). On the schematic the close came after 323.9 to 476.5 ps.
      - Serious
-     - capture_close makes the close a row. A faster arm, starved stack and close path brought it to 386.3, 634.1 and 311.3 ps, but the lane then read 32 of 127 bits wrong at ss_125C_1v71, so it was taken out, and the row is open (signoff/pending, doc/failures.rst, Resized close and the lane's read at the slow corner).
+     - capture_close makes the close a row. A faster arm, starved stack and close path brought it to 386.3, 634.1 and 311.3 ps, but the lane then read 32 of 127 bits wrong at ss_125C_1v71, so it was taken out (doc/failures.rst, Resized close and the lane's read at the slow corner). The latched close of R7-1, armed from the counter's master latches, meets the row at 411.4, 561.2 and 300.4 ps, with the lane reading 0 of 127 bits wrong at ss_125C_1v71 (extracted, commit ee89aff).
      - capture_close at every corner
    * - R6-3
      - At ss_n40C_1v71 the drawn stbuf's stb rose 14.7 ps after st, because ind falls through the 0.6 um NMOS of the pass gate, which is slower when cold than the inverter's 1 um NMOS that pulls inb down.
@@ -301,7 +301,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Capture at ss with the strobe buffer's input held high from 625 ps after the fourth fall, as the DQS receiver holds it on an undriven pair for about half of its mismatch samples (offset -13.3 to +18.1 mV), cut the close short, left the gate open for the rest of the run and read 4 of 16 bits of the next burst wrong. No bench drove a receiver output that sticks.
      - Serious
      - The strobe pair gets a weak pull switched with the ODT (a 12 um high-resistance poly leg from DQS to VSS and one from DQS# to VDDQ), which holds an undriven pair about 30 mV apart, so the receiver reads it as 0. stbuf gains rst. The close is a latch set on stb0's fourth rise once the counter's master latches hold the third count, and it starts a starved delay that the latch holds whatever the input does. At its end st0 and stb0 are held low until the gate input rises again, and a gate input still high at the fourth fall (seamless bursts) blocks the close. With the extracted strobe buffer capture_close reads 411.4, 561.2 and 300.4 ps at tt, ss and ff (605.5 ps at ss with the input held low after the postamble), and every stuck-input row reads 0 at the three locked corners (capture, capture_stuck_high and capture_stuck_low on commit ee89aff; Design failures, Latched close armed from the counter's masters). The idle timer still runs only while st is low, so a gate that opens without a whole burst behind an input held high is closed only by the next gate word (idle_timer_edges in signoff/pending).
-     - dqs_idle_low and dqs_idle_margin (30 mismatch samples at each locked corner), capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_errors, capture_stuck_low_edges and capture_close (capture with the input held high and held low after the postamble, extracted strobe buffer, at each locked corner), stbuf_skew (the strobe buffer's own configuration, extracted), read_gap (at least 10 undriven UI between the lane's read bursts); no bench opens the gate without a whole burst behind a stuck input, and the crossed corners were not run on the latched close
+     - dqs_idle_low and dqs_idle_margin (30 mismatch samples at each locked corner), capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_errors, capture_stuck_low_edges and capture_close (capture with the input held high and held low after the postamble, extracted strobe buffer, at each locked corner), stbuf_skew (the strobe buffer's own configuration, extracted), read_gap (at least 10 undriven UI between the lane's read bursts); no bench opens the gate without a whole burst behind a stuck input, and of the crossed corners only ss_n40C_1v71 was run on the latched close (capture and capture_stuck_low)
    * - R7-2
      - The capture deck's operating point had gate, op, en and stb high while the gate word was 0, and capture_ck4_low's 602.4 ps at ff was the start-up pulse that followed. The lane's read decks held des4's rst low and their gate was flushed before the first burst only because it fell early.
      - Serious

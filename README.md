@@ -104,7 +104,7 @@ The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampl
 
 The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 10, 7 and 13 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 4.04, 3.30 and 6.27 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.82, 0.71 and 1.34, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 240, 249 and 369 CPU seconds inside the lane.
 
-PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title; the pipelined logic trains to the same codes), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer's compact drawing on commit c5a8e7c, by benches/plot_layout.py).
+PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title; the pipelined logic trains to the same codes), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer with the latched close on commit ee89aff, by benches/plot_layout.py).
 
 ## Logic flow
 
