@@ -812,7 +812,7 @@ Latched close armed from the counter's masters
    stbuf_skew                  5.9 ps        8.5 ps        7.2 ps
    ==========================  ============  ============  ============
 
-   The second row is capture's close measured on the capture_stuck_low deck. At ss_125C_1v71 the capture deck's ringing input ends stb's last pulse before the close does, so capture_close reads 44 ps short there. In the lane at ss_125C_1v71 the read decks gave 0 errors in 127 bits with 16 words from each des4, and every lane row was met (signoff sim signoff/ginzq.toml lane --corner ss_125C_1v71 on commit ee89aff). At tt_025C_1v80 every dqs_delay row was met (765.9 ps of range, steps of at most 33.86 ps, 3.96 and 3.86 ps of rise-fall difference at codes 0 and 31) and no dqs_idle sample read high (4.49 mV of margin at three sigma over 30 samples); neither was run at the other corners on this drawing.
+   The second row is capture's close measured on the capture_stuck_low deck. At ss_125C_1v71 the capture deck's ringing input ends stb's last pulse before the close does, so capture_close reads 44 ps short there. In the lane at ss_125C_1v71 and at ff_n40C_1v89 the read decks gave 0 errors in 127 bits with 16 words from each des4, and every lane row was met (signoff sim signoff/ginzq.toml lane --corner CORNER on commit ee89aff). The lane was not run at tt_025C_1v80. At tt_025C_1v80 every dqs_delay row was met (765.9 ps of range, steps of at most 33.86 ps, 3.96 and 3.86 ps of rise-fall difference at codes 0 and 31) and no dqs_idle sample read high (4.49 mV of margin at three sigma over 30 samples); neither was run at the other corners on this drawing.
 
    The close follows the process, not the starved current alone: from ff_n40C_1v89 to ss_125C_1v71 it grows 1.9 times, against the 2.4 that the 260 to 625 ps window allows, so the margins are about 40 ps at ff and 20 ps at ss. The idle timer still runs only while st is low. After a close it is not needed, since the latch holds the gate closed, but a gate that opens without a whole burst behind an input held high is still closed only by the next gate word. At ss_n40C_1v71 (signoff sim crossed/ginzq.toml capture capture_stuck_low on commit ee89aff) capture reads no bit errors and 533.4 ps of close, stb stays high for 560.4 ps with the input held low and gives no stray edge, and the skew is 16.5 ps against 14.9 ps before (Strobe buffer pass gate at the slow cold corner). The other crossed corners were not run on this drawing.
 
