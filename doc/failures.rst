@@ -817,6 +817,9 @@ Latched close armed from the counter's masters
    The close follows the process, not the starved current alone: from ff_n40C_1v89 to ss_125C_1v71 it grows 1.9 times, against the 2.4 that the 260 to 625 ps window allows, so the margins are about 40 ps at ff and 20 ps at ss. The idle timer still runs only while st is low. After a close it is not needed, since the latch holds the gate closed, but a gate that opens without a whole burst behind an input held high is still closed only by the next gate word. At ss_n40C_1v71 (signoff sim crossed/ginzq.toml capture capture_stuck_low on commit ee89aff) capture reads no bit errors and 533.4 ps of close, stb stays high for 560.4 ps with the input held low and gives no stray edge, and the skew is 16.5 ps against 14.9 ps before (Strobe buffer pass gate at the slow cold corner). The other crossed corners were not run on this drawing.
 
 
+Plant file after the latched close
+   The latched close puts the close latch and the delay's inputs on stb0 and holds st0 and stb0 through the new k pull-downs, which slows the strobe path. The model bench on the merged close (commit d0b4a0f) found the live strobe delay at code 0 47.0 ps and 55.8 ps later than the plant file at tt_025C_1v80 and ss_125C_1v71, so plant_drift missed its 25 ps (signoff sim signoff/ginzq.toml model at each corner). The plant file and the read scan were made again by make plant on that commit, which moved strobe_code0_ps by 47.0, 55.8 and 40.1 ps at tt, ss and ff and the gate delay by 27.4, 33.6 and 22.3 ps, and the logic trains on the new file.
+
 Logic
 -----
 
