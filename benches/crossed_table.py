@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ("ss_n40C_1v71", "ff_125C_1v71", "tt_025C_1v80_rchigh", "tt_025C_1v80_rclow")
-ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed)[^:]*: (?P<value>-?[\d.]+(?:e[-+]?\d+)?) "
-                 r"(?P<unit>\S+) \((?P<bound>[^)]*)\) at (?P<corner>\w+)")
+ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed)[^:]*: (?P<value>-?[\d.]+(?:e[-+]?\d+)?)"
+                 r"(?: (?P<unit>[^\s(]+))? \((?P<bound>[^)]*)\) at (?P<corner>\w+)")
 
 
 def parse(lines):
@@ -20,7 +20,7 @@ def parse(lines):
         corner = match["corner"]
         if corner not in CORNERS:
             raise ValueError(f"line {number} is at {corner}, not a crossed corner")
-        row = rows.setdefault(match["name"], {"unit": match["unit"], "bound": match["bound"]})
+        row = rows.setdefault(match["name"], {"unit": match["unit"] or "", "bound": match["bound"]})
         if corner in row:
             raise ValueError(f"line {number} repeats {match['name']} at {corner}")
         row[corner] = (match["value"], match["verdict"] == "met")
@@ -41,7 +41,7 @@ def table(rows):
             value, met = row[corner]
             value = f"{float(value):.4g}"
             cells.append(value if met else f"**{value}** missed")
-        lines.append(f"| {name} | {row['bound']} {row['unit']} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {(row['bound'] + ' ' + row['unit']).strip()} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -9,6 +9,7 @@ LINES = [
     "row dqs_idle_margin, met on the schematic: 4.364489 mV (at least 0) at ss_n40C_1v71, 3sigma of 30 samples; "
     "2 values from 4.3645 to 49.828",
     "row dqs_idle_low, met on the schematic: 0 reads (at most 0) at tt_025C_1v80_rclow sample 1; 30 values from 0 to 0",
+    "row zcal_flag_short, met on the schematic: 1 (at least 1) at ff_125C_1v71",
 ]
 
 
@@ -19,6 +20,8 @@ def test_parse_keeps_value_verdict_and_corner():
     assert rows["dqs_idle_margin"]["ss_n40C_1v71"] == ("4.364489", True)
     assert rows["dqs_idle_low"]["tt_025C_1v80_rclow"] == ("0", True)
     assert rows["ser8_duty_error"]["bound"] == "at most 20"
+    assert rows["zcal_flag_short"]["ff_125C_1v71"] == ("1", True)
+    assert rows["zcal_flag_short"]["unit"] == ""
 
 
 def test_table_marks_misses_and_corners_not_run():
