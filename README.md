@@ -182,27 +182,62 @@ The drawn stbuf closes the strobe gate later than its schematic did, and the clo
 
 ## Crossed corners
 
-Outside CI, each block's shortest bench was run at the crossings that the supply and temperature ranges allow (crossed/ginzq.toml). All figures are from the schematic except the model row. `make crossed` ran ser8, predrv, zq_ref, zcal_cmp, zcal, sampler and rx at all four corners one after the other on commit e7d530b. The circuits of these blocks have not changed since, and the zq_ref and rx benches have only gained starting guesses for their operating points, with which their figures at these corners were unchanged (commit 5875518). stbuf's strobe drivers and the delay bench changed after that run, so capture and dqs_delay were run again at all four corners on commit 28ee97d with the same command, `signoff sim crossed/ginzq.toml BENCH --corner NAME`. The model bench was run the same way, and it ends with an error at these corners because the plant file holds only the locked corners, after printing every other figure. Rows with samples give the mean +-3 sigma bound that the row judges. These runs simulated the sampler's schematic, before it was drawn and resized. With the extracted sampler, sampler and capture were run again at all four corners and the model at ss_n40C_1v71 and ff_125C_1v71 on commit c245d80 (same command; see the paragraph below the table). rx and dqs_delay, which also hold the sampler, were not run again at these corners.
+Outside CI, `make crossed` runs each block's shortest bench at the four crossings that the supply and temperature ranges allow (crossed/corners.toml), one thread a run, with the drawn sampler and strobe buffer extracted as in the slice's configuration. The table below was made by benches/crossed_table.py from two such runs: rx, sampler, zq_ref, zcal_cmp and dly_pulse on commit b7661b4, whose blocks have not changed since, and dqs_delay, capture, capture_stuck_high, capture_stuck_low, zcal, dqs_idle, ser8, predrv and the strobe buffer's own bench on commit d0b4a0f, which carries the latched close. The write bench is not in it, because its rows run at -40 C and 1.71 V on the slow models, which is ss_n40C_1v71 and runs in CI. The lane and the model bench are not run at these corners. Rows with samples give the mean -3 sigma or +3 sigma bound that the row judges, or the worst sample.
 
-| Bench | ss_n40C_1v71 | ff_125C_1v71 | tt, high R and C | tt, low R and C |
-|---|---|---|---|---|
-| ser8 | met (duty error 2.6 ps, ckbuf skew 5.5 ps) | met (10.3 ps, 3.6 ps) | met (3.0 ps, 3.2 ps) | met (3.0 ps, 3.2 ps) |
-| predrv | met (pad edge 73.6 ps) | met (break before make 13.6 ps) | met (pad edge 63.8 ps) | met (pad edge 58.4 ps) |
-| zq_ref | phase margin 66.4 deg | 57.6 deg | 68.8 deg | 57.1 deg |
-| zcal | current limit missed, 123.7 uA (2.06 times); zpu/zpd 34.4/34.1 and 48.8/48.1 ohm | met (current limit 198.1 uA, off current 3.65 uA) | met (current limit 174.5 uA) | met (current limit 201.8 uA) |
-| zcal_cmp | met (offset 0.87 mV, 1 sigma of 30) | met (0.97 mV) | met (0.84 mV) | met (0.87 mV) |
-| sampler | met (resolves in 212.6 ps, offset 11.6 mV) | met (165.0 ps, 19.1 mV) | met (165.5 ps, -19.5 mV) | met (161.1 ps, 17.1 mV) |
-| rx | met (offset 17.9 mV, 0 overdrive errors, 1028 uA) | met (21.9 mV, 0 errors, 1208 uA) | met (17.1 mV, 0 errors, 1192 uA) | met (19.5 mV, 0 errors, 1229 uA) |
-| capture | met (st-stb skew 9.3 ps) | met (2.9 ps) | met (3.5 ps) | met (3.2 ps) |
-| dqs_delay | met but short pulse (rise-fall 3.9 and 14.1 ps at codes 0 and 31, range 900.8 ps) | met but short pulse (9.5 and 10.7 ps, 750.6 ps) | met but short pulse (14.7 and 8.4 ps, 759.1 ps) | met but short pulse (10.4 and 7.3 ps, 760.1 ps) |
-| short pulse, high / low at code 5 | 102 / 82.0 % | 99.8 / 92.4 % | 101.2 / 93.8 % | 101.4 / 93.6 % |
-| model | write eye 354.3 mV, 0.669 UI; read window 0.474 UI (codes 4 to 13), trained code 8 | 406.6 mV, 0.745 UI; 0.469 UI, code 11 | 417.5 mV, 0.725 UI; 0.438 UI, code 11 | 420.1 mV, 0.728 UI; 0.477 UI, code 11 |
+| Row | Limit | ss_n40C_1v71 | ff_125C_1v71 | tt_025C_1v80_rchigh | tt_025C_1v80_rclow |
+|---|---|---|---|---|---|
+| capture_ck4_high | at least 564 ps | 2482 | 2477 | 2479 | 2479 |
+| capture_ck4_low | at least 564 ps | 2481 | 2300 | 2330 | 2331 |
+| capture_close | at most 625 ps | 533.4 | 391.2 | 411.7 | 411.1 |
+| capture_errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| capture_skew | at most 10 ps | **16.5** missed | **11.5** missed | 6 | 5.9 |
+| capture_stuck_high_edges | at most 0 edges | 0 | 0 | 0 | 0 |
+| capture_stuck_high_errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| capture_stuck_low_edges | at most 0 edges | 0 | 0 | 0 | 0 |
+| capture_stuck_low_errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| ckbuf_skew | at most 10 ps | 5.54 | 3.57 | 3.19 | 3.19 |
+| dqs_idle_low | at most 0 reads | 0 | 0 | **1** missed | 0 |
+| dqs_idle_margin | at least 0 mV | 4.33 | 3.022 | 3.547 | 5.748 |
+| dqs_max_step | at most 50 ps | 41.03 | 32.54 | 35.4 | 33.5 |
+| dqs_monotonic | at least 0 ps | 12.67 | 15.67 | 12.56 | 16.13 |
+| dqs_pulse_width | at least -10, at most 10 % | -6.034 | -1.843 | -1.926 | -2.021 |
+| dqs_range | at least 560 ps | 906.8 | 751.3 | 765.6 | 765.5 |
+| dqs_rise_fall_code0 | at most 20 ps | **30.18** missed | 0.5305 | 1.499 | 1.054 |
+| dqs_rise_fall_code31 | at most 20 ps | **43.53** missed | 6.022 | 3.994 | 2.268 |
+| dqs_short_pulse | at least 90 % | **0** missed | **0** missed | **0** missed | **0** missed |
+| predrv_break_before_make | at least 0 ps | 36.87 | 13.65 | 20.31 | 20.34 |
+| predrv_group_skew | at most 10 ps | 1.318 | 0.629 | 0.83 | 0.851 |
+| predrv_pad_delay_skew | at most 20 ps | **63.19** missed | **21.47** missed | **33.99** missed | **34.08** missed |
+| predrv_pad_edge | at most 80 ps | 73.61 | 60.75 | 63.84 | 58.42 |
+| rx_offset | at least -40, at most 40 mV | 17.95 | 21.86 | 16.8 | 19.45 |
+| rx_overdrive | at most 0 errors | 0 | 0 | 0 | 0 |
+| rx_supply_current | at most 1500 uA | 1028 | 1208 | 1192 | 1229 |
+| sampler_offset | at least -40, at most 40 mV | 28.07 | 29.54 | 22.54 | 30.14 |
+| sampler_resolve | at most 300 ps | 275.2 | 210.3 | 213.6 | 218.7 |
+| ser8_duty_error | at most 20 ps | 2.643 | 10.3 | 3.006 | 3.006 |
+| ser8_pattern_errors | at most 0 edges | 0 | 0 | 0 | 0 |
+| stbuf_skew | at most 10 ps | **16.6** missed | **11.5** missed | 5.9 | 5.8 |
+| zcal_cmp_offset | at most 2 mV | 0.8737 | 0.9667 | 0.8448 | 0.87 |
+| zcal_flag_nominal | at most 0 | 0 | 0 | 0 | 0 |
+| zcal_flag_open | at least 1 | 1 | 1 | 1 | 1 |
+| zcal_flag_short | at least 1 | 1 | 1 | 1 | 1 |
+| zcal_midpoint | at least -10, at most 10 mV | 1.41 | -1.12 | -0.16 | -1.05 |
+| zcal_off_current | at most 5 uA | 0.174 | 3.652 | 0.214 | 0.214 |
+| zpd_34 | at least 30.6, at most 37.4 ohm | 34.12 | 33.87 | 33.77 | 33.76 |
+| zpd_34_mismatch | at least 30.6, at most 37.4 ohm | 33.03 | 32.89 | 32.78 | 32.65 |
+| zpd_48 | at least 43.2, at most 52.8 ohm | 48.12 | 47.9 | 47.99 | 47.19 |
+| zpd_48_mismatch | at least 43.2, at most 52.8 ohm | 46.67 | 46.31 | 46.39 | 46.29 |
+| zpu_34 | at least 30.6, at most 37.4 ohm | 34.35 | 34.75 | 34.08 | 34.5 |
+| zpu_34_mismatch | at least 30.6, at most 37.4 ohm | 35.39 | 32.72 | 35.14 | 34.89 |
+| zpu_48 | at least 43.2, at most 52.8 ohm | 48.85 | 49.16 | 48.13 | 48.48 |
+| zpu_48_mismatch | at least 43.2, at most 52.8 ohm | 50.78 | 49.39 | 49.82 | 49.64 |
+| zq_ref_current_limit | at least 168, at most 228 uA | **123.7** missed | 198.1 | 174.5 | 201.8 |
+| zq_ref_phase_margin | at least 45 deg | 66.37 | 57.62 | 68.84 | 57.14 |
+| zq_ref_ready | at most 2400 ns | 1799 | 1376 | 1536 | 1252 |
 
-Four limits are missed at the crossed corners. The shorted-ZQ current limit is missed at ss_n40C_1v71 (crossed_zq_limit_cold in signoff/pending). The lone 250 ps pulse is lost at code 31 at every crossed corner as at tt and ss, and its low pulse keeps 82.0 % at code 5 at ss_n40C_1v71 (ginzq:spec:dqs_short_pulse). With the drawn strobe buffer the st-stb skew at ss_n40C_1v71 is 14.9 ps, and the gate closes later than 625 ps after the fourth fall at every crossed corner but ff_125C_1v71, as at tt and ss (capture_close). The strobe path's rise-fall difference at code 31 at ss_n40C_1v71, 22.3 ps before the strobe drivers were made lighter, is 13.2 ps on the drawn strobe buffer. The model reads and trains at all four corners, and its write eye at ss_n40C_1v71 holds the 350 mV of the slow corner's row.
+Seven rows miss, each listed in signoff/pending. predrv_pad_delay_skew and dqs_short_pulse miss at the locked corners too. zq_ref_current_limit misses at ss_n40C_1v71 (crossed_zq_limit_cold). The st-stb skew misses at ss_n40C_1v71 and, since the latched close, at ff_125C_1v71 (crossed_capture_skew), and the strobe path's rise-fall difference at ss_n40C_1v71 rose from 15.4 to 43.5 ps with it (crossed_dqs_rise_fall_cold). One of 30 mismatch samples reads the undriven strobe pair as 1 at tt_025C_1v80_rchigh (crossed_dqs_idle_rchigh).
 
-With the extracted sampler (commit c245d80) the sampler resolves in 275.2, 210.3, 213.6 and 218.7 ps at ss_n40C_1v71, ff_125C_1v71 and tt with high and low R and C, with offset bounds up to 28.1, 29.5, 22.5 and 30.1 mV (mean +-3 sigma of 30 samples), and the model's write eye is 354.3 mV and 0.669 UI at ss_n40C_1v71 and 406.6 mV and 0.745 UI at ff_125C_1v71, with read windows of 0.522 and 0.430 UI. rx was run again at all four corners with the extracted sampler on commit bb5ee8b, and it meets every row: offset bounds up to 17.9, 21.9, 16.8 and 19.5 mV, 0 overdrive errors and 1028, 1208, 1192 and 1229 uA. capture and dqs_delay were run again with the extracted sampler and the built strobe buffer on commit 4f038fe. capture reads 0 errors and at least 2477 ps of word clock low and high time, with st-stb skew 14.9, 3.4, 5.3 and 5.4 ps, and the close comes after 963.9, 621.0, 671.2 and 671.3 ps. The skew at ss_n40C_1v71 misses the 10 ps of the locked corners (crossed_capture_skew_cold in signoff/pending). dqs_delay meets every row but the short pulse: rise-fall differences of 1.1 and 13.2 ps at codes 0 and 31 with 904.1 ps of range at ss_n40C_1v71, 11.7 and 14.9 ps with 748.8 ps at ff_125C_1v71, and 15.2 and 8.9 ps with 759.7 ps and 12.3 and 9.2 ps with 761.0 ps at tt with high and low R and C, and the lone low pulse keeps 82.0, 92.4, 93.8 and 93.6 % at code 5. The model bench was not run again at these corners with the drawn strobe buffer, and the lane is not run at the crossed corners.
-
-The delay bench's lighter deck (gate word clocks stopped, lone pulses moved to dly_pulse) was run at the four crossed corners with `signoff sim crossed/ginzq.toml dqs_delay --corner NAME` on commit 5ff9a87 (schematic with the extracted sampler and strobe buffer), and dly_pulse, which holds dly's schematic alone, the same way on commit a11318d. dqs_delay meets every row there: maximum steps of 38.6, 29.8, 31.2 and 30.8 ps, ranges of 901.7, 750, 761 and 760.7 ps, rise-fall differences of 0.42 and 15.4 ps at codes 0 and 31 at ss_n40C_1v71, 11.7 and 13.9 ps at ff_125C_1v71, 13.6 and 10.5 ps and 12.5 and 7.0 ps at tt with high and low R and C, and pulse width errors within 1.5 %, each within 2.4 ps or 0.6 % of the earlier deck's figures at the same corner. The lone 250 ps pulse is still lost at code 31 at every crossed corner, and the low pulse keeps 82.7, 92.1, 93.2 and 93.2 % at code 5 on dly alone.
+With the DRAM driving the pair, what is left of the idle pull's offset is 5.0 to 13.8 mV at the pads over the mismatch samples at tt_025C_1v80 and the four crossed corners, which moves the strobe's crossings by 0.28 to 0.81 ps at the pads' own slope (dqs_idle, driven_offset_mv and pull_shift_ps, on the runs above and signoff sim signoff/ginzq.toml dqs_idle at tt_025C_1v80 on commit f252b18).
 
 ## Use
 
