@@ -301,7 +301,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Capture at ss with the strobe buffer's input held high from 625 ps after the fourth fall, as the DQS receiver holds it on an undriven pair for about half of its mismatch samples (offset -13.3 to +18.1 mV), cut the close short, left the gate open for the rest of the run and read 4 of 16 bits of the next burst wrong. No bench drove a receiver output that sticks.
      - Serious
      - The strobe pair gets a weak pull switched with the ODT (a 12 um high-resistance poly leg from DQS to VSS and one from DQS# to VDDQ), which holds an undriven pair about 30 mV apart, so the receiver reads it as 0. stbuf gains rst. The close is a latch set on stb0's fourth rise once the counter's master latches hold the third count, and it starts a starved delay that the latch holds whatever the input does. At its end st0 and stb0 are held low until the gate input rises again, and a gate input still high at the fourth fall (seamless bursts) blocks the close. With the extracted strobe buffer capture_close reads 411.4, 561.2 and 300.4 ps at tt, ss and ff (605.5 ps at ss with the input held low after the postamble), and every stuck-input row reads 0 at the three locked corners (capture, capture_stuck_high and capture_stuck_low on commit ee89aff; Design failures, Latched close armed from the counter's masters). The idle timer still runs only while st is low, so a gate that opens without a whole burst behind an input held high is closed only by the next gate word (idle_timer_edges in signoff/pending).
-     - dqs_idle_low and dqs_idle_margin (30 mismatch samples at each locked corner), capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_errors, capture_stuck_low_edges and capture_close (capture with the input held high and held low after the postamble, extracted strobe buffer, at each locked corner), stbuf_skew (the strobe buffer's own configuration, extracted), read_gap (at least 10 undriven UI between the lane's read bursts); no bench opens the gate without a whole burst behind a stuck input, and of the crossed corners only ss_n40C_1v71 was run on the latched close (capture and capture_stuck_low)
+     - dqs_idle_low and dqs_idle_margin (30 mismatch samples at each locked corner), capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_errors, capture_stuck_low_edges and capture_close (capture with the input held high and held low after the postamble, extracted strobe buffer, at each locked corner), stbuf_skew (the strobe buffer's own configuration, extracted), read_gap (at least 10 undriven UI between the lane's read bursts); no bench opens the gate without a whole burst behind a stuck input; make crossed on the latched close (commit d0b4a0f) meets every stuck-input row and capture_close at the four crossed corners, but the st-stb skew misses at ss_n40C_1v71 and ff_125C_1v71, the strobe path's rise-fall difference at ss_n40C_1v71, and one of 30 samples reads the undriven pair as 1 at tt_025C_1v80_rchigh (signoff/pending)
    * - R7-2
      - The capture deck's operating point had gate, op, en and stb high while the gate word was 0, and capture_ck4_low's 602.4 ps at ff was the start-up pulse that followed. The lane's read decks held des4's rst low and their gate was flushed before the first burst only because it fell early.
      - Serious
