@@ -18,7 +18,7 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit 1b4b144 with an empty HOME, and every figure is from its values.csv. The run took 45 min 44 s of wall time on eight cores, against the 45 minutes of the budget (ci_time in signoff/pending, and Run time below). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF FAIL only because three rows listed in signoff/pending (read_gap, dqs_idle_low and dqs_idle_margin) were met at every corner, and the commit after it removes them; its other misses (wake, predrv_pad_delay_skew, write_eye_height_cold, capture_close, capture_stuck_high_errors, capture_stuck_high_edges, capture_stuck_low_edges and dqs_short_pulse) are listed in signoff/pending. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit 7fab75c with an empty HOME, and every figure is from its values.csv. The run took 47 min 17 s of wall time on eight cores, against the 45 minutes of the budget (ci_time in signoff/pending, and Run time below). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF OPEN: 71 of its 75 rows were met, and the four missed (wake, predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse) are listed in signoff/pending. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -40,15 +40,15 @@ The figures come from the schematic (transistors with junction areas and estimat
 | write_eye_width | >= 0.55 UI | schematic, extracted sampler and stbuf |  | 0.718 |  |
 | sampler_resolve | <= 300 ps | schematic, extracted sampler |  | 287.6 |  |
 | sampler_offset | >= -40 and <= 40 mV | schematic, extracted sampler | 3.749 to 26.84 (mean +-3 sigma, 30 samples) | 5.857 to 28.73 (mean +-3 sigma, 30 samples) | 5.623 to 28.72 (mean +-3 sigma, 30 samples) |
-| dqs_max_step | <= 50 ps | schematic, extracted sampler and stbuf | 31.53 | 38.81 | 26.72 |
-| dqs_monotonic | >= 0 ps | schematic, extracted sampler and stbuf | 17.77 | 18.93 | 15.83 |
-| dqs_range | >= 560 ps | schematic, extracted sampler and stbuf | 762.8 | 970.6 | 606.2 |
+| dqs_max_step | <= 50 ps | schematic, extracted sampler and stbuf | 33.86 | 41.19 | 26.74 |
+| dqs_monotonic | >= 0 ps | schematic, extracted sampler and stbuf | 14.13 | 15.72 | 13.32 |
+| dqs_range | >= 560 ps | schematic, extracted sampler and stbuf | 765.9 | 973.3 | 609.2 |
 | write_energy | <= 45 pJ/bit | schematic, extracted sampler and stbuf | 13.43 |  |  |
 | write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | 440 |
 | write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | 0.712 |
 | wake | <= 64 word clocks | model | not built | not built | not built |
 | write_eye_agreement | <= 20 % | model against schematic, extracted sampler and stbuf | 2.1 | 2.5 | 1.8 |
-| read_eye_agreement | <= 20 % | 6.6 / 6.8 / 6.4 % | 6.5 | 6.9 | 6.4 |
+| read_eye_agreement | <= 20 % | model against schematic, extracted sampler and stbuf | 6.7 | 6.9 | 6.4 |
 | eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | 0.587 |
 | logic_failures | <= 0 checks | Icarus | 0 |  |  |
 | logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
@@ -77,32 +77,32 @@ The figures come from the schematic (transistors with junction areas and estimat
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
 | write_eye_height_cold | >= 350 mV | schematic, -40 C and 1.71 V on the slow models |  | 335.9 |  |
 | write_eye_width_cold | >= 0.55 UI | schematic, -40 C and 1.71 V on the slow models |  | 0.65 |  |
-| read_window | >= 0.25 UI | model | 0.477 | 0.456 | 0.45 |
-| read_window_stretch | >= 0.4 UI (stretch) | model | 0.477 | 0.456 | 0.45 |
-| plant_drift | <= 25 ps | model | 11.9 | 15.7 | 10.4 |
+| read_window | >= 0.25 UI | model | 0.436 | 0.456 | 0.417 |
+| read_window_stretch | >= 0.4 UI (stretch) | model | 0.436 | 0.456 | 0.417 |
+| plant_drift | <= 25 ps | model | 0 | 0 | 0 |
 | capture_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
-| capture_ck4_low | >= 564 ps | schematic, extracted sampler and stbuf | 2504 | 2555 | 2470 |
-| capture_ck4_high | >= 564 ps | schematic, extracted sampler and stbuf | 2480 | 2436 | 2489 |
-| capture_skew | <= 10 ps | schematic, extracted sampler and stbuf | 5.9 | 6.7 | 5.3 |
-| capture_close | <= 625 ps | schematic, extracted sampler and stbuf | 670.2 | 826.4 | 595.8 |
-| capture_stuck_high_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 20 | 0 |
-| capture_stuck_high_edges | <= 0 edges | schematic, extracted sampler and stbuf | 0 | 4 | 0 |
+| capture_ck4_low | >= 564 ps | schematic, extracted sampler and stbuf | 2331 | 2508 | 2204 |
+| capture_ck4_high | >= 564 ps | schematic, extracted sampler and stbuf | 2479 | 2437 | 2488 |
+| capture_skew | <= 10 ps | schematic, extracted sampler and stbuf | 5.9 | 9.5 | 7.2 |
+| capture_close | <= 625 ps | schematic, extracted sampler and stbuf | 411.4 | 561.2 | 300.4 |
+| capture_stuck_high_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
+| capture_stuck_high_edges | <= 0 edges | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | capture_stuck_low_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
-| capture_stuck_low_edges | <= 0 edges | schematic, extracted sampler and stbuf | 4 | 4 | 0 |
-| dqs_pulse_width | >= -10 and <= 10 % | 0.125 / 1.56 / 0.707 % | 0.1163 | 1.211 | 0.8953 |
-| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 13.41 | 11.55 | 15.94 |
-| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 11.56 | 3.8 | 3.833 |
+| capture_stuck_low_edges | <= 0 edges | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler and stbuf | -2.095 | -0.8738 | -1.03 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 3.956 | 3.332 | 2.345 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 3.858 | 15.45 | 6.953 |
 | dqs_short_pulse | >= 90 % | schematic (dly alone) | 0 | 0 | 62.41 |
 | zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
 | rx_offset | >= -40 and <= 40 mV | schematic, extracted sampler | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.21 to 18.01 (mean +-3 sigma, 30 samples) | -13.21 to 17.74 (mean +-3 sigma, 30 samples) |
 | rx_overdrive | <= 0 errors | schematic, extracted sampler |  | 0 |  |
 | rx_supply_current | <= 1500 uA | schematic, extracted sampler | 1216 | 1082 | 1322 |
 | dqs_idle_low | <= 0 reads | schematic, extracted sampler and stbuf | 0 to 0 (30 samples) | 0 to 0 (30 samples) | 0 to 0 (30 samples) |
-| dqs_idle_margin | >= 0 mV | schematic, extracted sampler and stbuf | 4.494 to 51.32 (mean +-3 sigma, 30 samples) | 3.695 to 48.82 (mean +-3 sigma, 30 samples) | 5.476 to 54.39 (mean +-3 sigma, 30 samples) |
+| dqs_idle_margin | >= 0 mV | schematic, extracted sampler and stbuf | 4.508 to 51.31 (mean +-3 sigma, 30 samples) | 3.691 to 48.82 (mean +-3 sigma, 30 samples) | 5.513 to 54.37 (mean +-3 sigma, 30 samples) |
 
-The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampler and strobe buffer extracted and the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). Two rows are open on transistors. dqs_short_pulse takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31 through dly alone (the dly_pulse bench), and both are lost at code 31 at tt and ss. capture_close, the strobe gate's close after the burst's fourth fall, comes after 825.6 ps at ss against the 625 ps of driven postamble, because the drawn stbuf closes later than its schematic (Drawn blocks). Every read deck now starts with rst held before the first preamble and fails when the gate, its counter or des4 is not in reset there, and the word clocks are measured inside the burst windows, so capture_ck4_low at ff is 2470 ps against the 602.4 ps start-up pulse counted before. With the strobe buffer's input stuck high after the postamble, the gate stays open at ss and the next burst reads 20 of 40 bits wrong, because the latched close is not built yet. The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.437 to 0.456 UI. The plant file was made on the drawn strobe buffer (`make plant` on commit fd00a55), and the live parameters lie 0, 0.8 and 8.6 ps from it at tt, ss and ff.
+The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampler and strobe buffer extracted and the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). Two rows are open on transistors. dqs_short_pulse takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31 through dly alone (the dly_pulse bench), and both are lost at code 31 at tt and ss. The write eye at ss, -40 C and 1.71 V is 335.9 mV against 350, because the pre-driver's falling edge reaches the pad 34 to 63 ps later than its rising one (predrv_pad_delay_skew, Design failures, Write eye over temperature). The strobe gate's close is a latch armed from the counter's master latches, and it comes 411.4, 561.2 and 300.4 ps after the burst's fourth fall at tt, ss and ff, inside the 625 ps of driven postamble. With the strobe buffer's input stuck high or low after the postamble the next bursts read 0 errors and the strobes carry no edge between the close and the next preamble. Every read deck starts with rst held before the first preamble and fails when the gate, its counter or des4 is not in reset there, and the word clocks are measured inside the burst windows. The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.417 to 0.456 UI. The plant file was made on the latched close (`make plant` on commit d0b4a0f), and the live parameters lie 0 ps from it at every corner.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 10, 7 and 13 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 4.04, 3.30 and 6.27 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.82, 0.71 and 1.34, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 240, 249 and 369 CPU seconds inside the lane.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 8, 5 and 11 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 2.89, 2.49 and 4.39 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.59, 0.47 and 0.94, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 209, 206 and 295 CPU seconds inside the lane.
 
 PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title; the pipelined logic trains to the same codes), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer with the latched close on commit ee89aff, by benches/plot_layout.py).
 
@@ -126,28 +126,28 @@ The figures are from the flow bench in the whole run on commit 1b4b144, with 8 t
 
 ## Run time
 
-The whole run on commit 1b4b144 took 45 min 44 s. signoff/ginzq.toml's benches took 35.7 min with eight at once, and its six faults then 9.8 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 8.0 min into the benches. The logic bench runs its cases in four simulators side by side, which cut its four faults from about 2 min each to under half a minute. The longest run of each bench, in wall time with the others beside it:
+The whole run on commit 7fab75c took 47 min 17 s. signoff/ginzq.toml's benches took 37.6 min with eight at once, and its six faults then 9.4 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 6.9 min into the benches and it ended at 33.4 min. The rx and dqs_idle benches, whose rows came last, were queued last and ran from 21.1 and 27.3 min, so dqs_idle's 90 short runs ended 4.2 min after the flow. Their rows now come first in signoff/ginzq.toml (commit d973912), which has not been run whole yet. The logic bench runs its cases in four simulators side by side. The longest run of each bench, in wall time with the others beside it:
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| flow | 1 | 26.2 min |
-| lane | 3 | 20.1 min |
-| dqs_delay | 3 | 18.9 min |
-| model | 3 | 7.3 min |
-| capture_stuck_low | 3 | 3.4 min |
-| capture_stuck_high | 3 | 2.9 min |
-| capture | 3 | 2.7 min |
-| write | 1 | 1.5 min |
-| rx | 93 | 1.2 min |
-| dqs_idle | 90 | 1.1 min |
-| zcal | 13 | 0.9 min |
+| flow | 1 | 26.5 min |
+| lane | 3 | 20.4 min |
+| dqs_delay | 3 | 20.0 min |
+| model | 3 | 8.8 min |
+| capture_stuck_low | 3 | 3.7 min |
+| capture_stuck_high | 3 | 3.5 min |
+| capture | 3 | 2.8 min |
+| write | 1 | 1.6 min |
+| dqs_idle | 90 | 1.5 min |
+| rx | 93 | 1.0 min |
 | ser8 | 3 | 0.8 min |
+| zcal | 13 | 0.7 min |
 | logic | 1 | 0.6 min |
 | predrv | 3 | 0.6 min |
 | zcal_cmp | 30 | 0.3 min |
 | dly_pulse | 3 | 0.1 min |
-| sampler | 91 | 0.1 min |
 | zq_ref | 3 | 0.1 min |
+| sampler | 91 | 0.1 min |
 
 ## Drawn blocks
 
@@ -167,10 +167,10 @@ The first drawing of stbuf routed every net in metal2 channels below its device 
 | capture_skew | 3.6 / 5.2 / 3.5 ps | 5.4 / 8.9 / 5.4 ps |
 | capture_ck4_low | 2289 / 2402 / 2220 ps | 2503 / 2555 / 602.4 ps |
 | capture_ck4_high | 2480 / 2437 / 2489 ps | 2480 / 2436 / 2489 ps |
-| dqs_rise_fall_code0 | 12.93 / 12.33 / 9.209 ps | schematic, extracted sampler and stbuf |
-| dqs_rise_fall_code31 | 8.535 / 6.937 / 1.684 ps | schematic, extracted sampler and stbuf |
-| dqs_max_step | 31.27 / 38.47 / 25.04 ps | schematic, extracted sampler and stbuf |
-| dqs_range | 759.5 / 966.6 / 611 ps | schematic, extracted sampler and stbuf |
+| dqs_rise_fall_code0 | 12.93 / 12.33 / 9.209 ps | not recorded |
+| dqs_rise_fall_code31 | 8.535 / 6.937 / 1.684 ps | not recorded |
+| dqs_max_step | 31.27 / 38.47 / 25.04 ps | not recorded |
+| dqs_range | 759.5 / 966.6 / 611 ps | not recorded |
 | dqs_pulse_width | 0.0015 / 1.055 / -0.805 % | 0.125 / 1.56 / 0.707 % |
 | read_window (model) | 0.478 / 0.507 / 0.451 UI | 0.437 / 0.456 / 0.483 UI |
 | read_eye_agreement | 6.6 / 6.8 / 6.5 % | 6.6 / 6.8 / 6.4 % |
