@@ -126,7 +126,7 @@ The figures are from the flow bench in the whole run on commit 1b4b144, with 8 t
 
 ## Run time
 
-The whole run on commit 7fab75c took 47 min 17 s. signoff/ginzq.toml's benches took 37.6 min with eight at once, and its six faults then 9.4 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 6.9 min into the benches and it ended at 33.4 min. The rx and dqs_idle benches, whose rows came last, were queued last and ran from 21.1 and 27.3 min, so dqs_idle's 90 short runs ended 4.2 min after the flow. Their rows now come first in signoff/ginzq.toml (commit d973912). In the whole run on commit 7a67e67 (47 min 6 s, green) they ran from 13.6 and 19.9 min, but the benches still ended at 37.4 min, because the short benches queued after them ran on after the flow instead, so the order does not shorten the run. The logic bench runs its cases in four simulators side by side. The longest run of each bench, in wall time with the others beside it:
+The whole run on commit 7fab75c took 47 min 17 s. signoff/ginzq.toml's benches took 37.6 min with eight at once, and its six faults then 9.4 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 6.9 min into the benches and it ended at 33.4 min. The rx and dqs_idle benches, whose rows came last, were queued last and ran from 21.1 and 27.3 min, so dqs_idle's 90 short runs ended 4.2 min after the flow. With their rows first (commit d973912, whole run on commit 7a67e67, 47 min 6 s, green) they ran from 13.6 and 19.9 min, but the benches still ended at 37.4 min, because the short benches queued after them ran on after the flow instead, so that order was reverted. The logic bench runs its cases in four simulators side by side. The longest run of each bench, in wall time with the others beside it:
 
 | Bench | Runs | Longest run |
 |---|---|---|
