@@ -430,8 +430,8 @@ READ_NAMES = ["qr0", "qr1", "qr2", "qr3", "ck4r", "qf0", "qf1", "qf2", "qf3", "c
               "gate", "op", "en", "qa", "qb", "dr_a", "dr_b", "df_a", "df_b", "rst", "dqs_en", "dq_en"]
 
 
-def read_deck(env, codes, prbs, part):
-    deck = Deck(env, f"lane read, part {part}: dram pin to the captured words")
+def read_path(deck):
+    """The read side from the dram's three pins through the channels to both des4, as the lane wires it."""
     common(deck, read=True)
     deck.add(
         f"xterm vddq 0 odt {SELECTS} pad_dq core_dq term_pad",
@@ -443,10 +443,11 @@ def read_deck(env, codes, prbs, part):
         f"xch_dqsb pad_dqsb dram_dqsb {CHANNEL}",
         "xdram_dqs dram_dqs dram_dqsb dqs_drive dqsb_drive dqs_en dram_odt vtt vddq_dram dram_dqs",
     )
-    read_controls(deck, codes, codes["dqs_code"], codes["dq_code"])
     deck.steps("rst", [0], [RESET_RELEASE], 1, deck.vdd)
 
-    commands = burst_commands(len(prbs) // BURST, codes["gate_ui"])
+
+def dram_bursts(deck, commands, prbs):
+    """The dram's read bursts from each command, PRBS on dq, edge-aligned strobes, released between bursts."""
     times = [command + (FIRST_RISE_UI + bit) * UI for command in commands for bit in range(BURST)]
     strobe_levels = [1 - bit % 2 for _ in commands for bit in range(BURST)]
     preambles = [command + PREAMBLE_UI * UI for command in commands]
@@ -457,6 +458,14 @@ def read_deck(env, codes, prbs, part):
         f"vdqs_en dqs_en 0 {dram_windows(preambles, [c + RELEASE_UI * UI for c in commands], deck.vddq)}",
         f"vdq_en dq_en 0 {dram_windows(preambles, [c + DQ_RELEASE_UI * UI for c in commands], deck.vddq)}",
     )
+
+
+def read_deck(env, codes, prbs, part):
+    deck = Deck(env, f"lane read, part {part}: dram pin to the captured words")
+    read_path(deck)
+    read_controls(deck, codes, codes["dqs_code"], codes["dq_code"])
+    commands = burst_commands(len(prbs) // BURST, codes["gate_ui"])
+    dram_bursts(deck, commands, prbs)
     stop = read_stop(commands, codes["params"], codes["dqs_code"])
     deck.words("g", gate_words(commands, codes["gate_ui"], stop), deck.vdd)
     deck.clocks(stop)

@@ -182,6 +182,23 @@ def train(params, workdir):
     return {key: outcome[key] for key in TRAIN_KEYS}
 
 
+TRAFFIC_KEYS = ("state", "trained", "centre_flag", "cut_run", "dqs_code", "gate_ui", "passes", "traffic_bits",
+                "traffic_errors", "word_mismatches")
+
+
+def train_traffic(params, workdir):
+    """Training and traffic in Icarus around Plant(params), their outcome and the checks that failed."""
+    results = simulate(workdir, ["train_traffic"], params=dict(params))
+    if results["errored_cases"]:
+        raise BenchError("the training and traffic case stopped on an exception")
+    outcome = results.get("train_traffic")
+    if not outcome or any(key not in outcome for key in TRAFFIC_KEYS):
+        raise BenchError("the training and traffic case returned no outcome")
+    if len(outcome["passes"]) != 32:
+        raise BenchError("the trace does not hold 32 codes")
+    return {**{key: outcome[key] for key in TRAFFIC_KEYS}, "failures": results["failures"]}
+
+
 def print_trace(results):
     for corner in ("tt", "ss", "ff"):
         outcome = results["cases"].get(f"good_{corner}", {}).get("outcome")

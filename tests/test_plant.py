@@ -289,6 +289,18 @@ def test_offset_shrinks_the_eye_on_both_sides():
     assert [code for code in range(32) if reads[code]] == list(range(10, 21))
 
 
+def test_parameters_may_set_their_own_offset():
+    # 20 mV at 1 V/ns is half the default's 40 ps; none leaves codes 10 to 20
+    assert typical(read_slew_v_per_ns=1.0, rx_offset_mv=20.0).offset_ui() == pytest.approx(0.032)
+    plant = typical(read_slew_v_per_ns=1.0, rx_offset_mv=0.0)
+    assert plant.offset_ui() == 0.0
+    reads = [plant.read_bits(BURST, code, before=1 - BURST[0], after=BURST[-1]) == BURST for code in range(32)]
+    assert [code for code in range(32) if reads[code]] == list(range(10, 21))
+    for bad in (-1.0, float("nan"), "40"):
+        with pytest.raises(PlantError):
+            typical(rx_offset_mv=bad)
+
+
 def test_read_bits_take_the_level_around_the_burst():
     # code 5 samples each bit 82 ps before it starts, in its edge with the bit before
     plant = typical()

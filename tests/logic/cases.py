@@ -501,6 +501,29 @@ async def train(dut):
     h.end()
 
 
+@cocotb.test()
+async def train_traffic(dut):
+    """Training and traffic around the parameters given to the bench, recorded whatever the outcome."""
+    h = Harness(dut, "train_traffic", plant_params("tt"))
+    await h.begin()
+    await h.load_table()
+    await h.start()
+    status = await h.wait_done()
+    dqs_code, gate_ui = await h.position()
+    trace = await h.trace()
+    bits = errors = 0
+    if status["state"] == STATES["traffic"]:
+        bits, errors = await h.traffic()
+    h.end()
+    results["train_traffic"] = {
+        "state": status["state"], "trained": status["trained"], "centre_flag": status["centre_flag"],
+        "cut_run": status["cut_run"], "dqs_code": dqs_code, "gate_ui": gate_ui,
+        "passes": [entry["pass"] for entry in trace], "traffic_bits": bits, "traffic_errors": errors,
+        "word_mismatches": sum(h.mismatches),
+    }
+    save()
+
+
 async def good_case(dut, corner):
     h = Harness(dut, f"good_{corner}", NOMINAL[corner])
     await h.begin()
