@@ -92,7 +92,7 @@ read-scan:
 # write is left out, because its rows set -40 C and 1.71 V at every corner, which is
 # ss_n40C_1v71 at the slow corner and runs in CI.
 CROSSED_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
-CROSSED_BENCHES := dqs_delay capture capture_stuck_high capture_stuck_low zcal rx dqs_idle sampler \
+CROSSED_BENCHES := read_ends dqs_delay capture capture_stuck_high capture_stuck_low zcal rx dqs_idle sampler \
   ser8 predrv zq_ref zcal_cmp dly_pulse
 CROSSED_JOBS ?= 4
 crossed: models

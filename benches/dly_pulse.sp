@@ -1,6 +1,6 @@
 dly_pulse: a lone short pulse, high and low, through dly alone at the dq code and at code 31
 
-* One slot of 5 ns at each code from tfirst, the dq code (5, the register's reset value) and then
+* One slot of 5 ns at each code from tfirst, the dq code (12, the register's reset value) and then
 * 31. Each line gets one lone pulse a slot, lead after the slot start, through two inverters that
 * give it real edges, and drives the 20 fF of wire that dqsd carries in the strobe path.
 .param slot=5n tfirst=2n lead=200p short=250p
@@ -15,13 +15,13 @@ cpin zq 0 0.25p
 cboard zq 0 5p
 xzq vddq 0 zq en 0 pbias pcas nbias ncas dbias zq_ref
 
-* code 5 (00101) in the first slot, 31 from the second, through 100 ohm as from the logic
+* code 12 (01100) in the first slot, 31 from the second, through 100 ohm as from the logic
 vcode_high code_high_src 0 {vdd}
-rk0 code_high_src k0 100
 rk2 code_high_src k2 100
+rk3 code_high_src k3 100
 vcode_step code_step_src 0 pwl(0 0 {tfirst+slot-25p} 0 {tfirst+slot+25p} {vdd})
+rk0 code_step_src k0 100
 rk1 code_step_src k1 100
-rk3 code_step_src k3 100
 rk4 code_step_src k4 100
 
 * lone high pulse

@@ -14,7 +14,7 @@ DECK = ROOT / "benches" / "dly_pulse.sp"
 NAMES = ("short_in", "short_out", "short_low_in", "short_low_out")
 TIMING = ("slot", "tfirst", "lead", "short")
 # one slot each, in this order
-CODES = (5, 31)
+CODES = (12, 31)
 
 
 def kept_width(t, v_in, v_out, level, start, stop):

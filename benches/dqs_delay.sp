@@ -44,7 +44,7 @@ vdq1 dq1 dq0 pulse(0 {4*swing*110/60} {tfirst+lead-tedge/2} {tedge} {tedge} {ui-
 vdq2 dq dq1 pulse(0 {4*swing*110/60} {tfirst+lead+3*ui-tedge/2} {tedge} {tedge} {ui-tedge} {slot})
 rdq dq pad_dq 50
 
-* logic: strobe code from a binary count of slots, dq code at the register's reset value, 5
+* logic: strobe code from a binary count of slots, dq code at the register's reset value, 12
 vk0 k0x 0 pulse(0 {vdd} {tfirst+slot-25p} 50p 50p {slot-50p} {2*slot})
 vk1 k1x 0 pulse(0 {vdd} {tfirst+2*slot-25p} 50p 50p {2*slot-50p} {4*slot})
 vk2 k2x 0 pulse(0 {vdd} {tfirst+4*slot-25p} 50p 50p {4*slot-50p} {8*slot})
@@ -86,7 +86,7 @@ rck200 ck200_src ck200 100
 * are the strobe's own load.
 xterm_dq vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low
 + sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low pad_dq core_dq term_pad
-xdq vdd vddq 0 core_dq vref dbias en dq_low dq_low dq_high dq_low dq_high st stb rst
+xdq vdd vddq 0 core_dq vref dbias en dq_low dq_high dq_high dq_low dq_low st stb rst
 + qr3 qr2 qr1 qr0 ck4r qf3 qf2 qf1 qf0 ck4f dq_rx_path
 xdqs vdd vddq 0 odt sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low
 + sel_low sel_low sel_low sel_high sel_high sel_low sel_low sel_low en dbias k4 k3 k2 k1 k0

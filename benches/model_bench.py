@@ -29,7 +29,7 @@ BENCH_OHM = 15e3
 ZQ_F = 5.25e-12
 
 # the read side's fixed DQ delay code, the reset value of its register field
-DQ_CODE = 5
+DQ_CODE = 12
 DQS_CODES = 32
 BURST = 8
 READ_BURSTS = 16

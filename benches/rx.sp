@@ -1,6 +1,6 @@
 rx: receive chain from the pad, offset and overdrive
 
-.param cdq=5
+.param cdq=12
 
 vddq vddq 0 {vddq}
 vdd vdd 0 {vdd}

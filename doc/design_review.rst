@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, and R7-1 to R7-7 from the review of the drawn read path. Of these, R7-4 is not built yet, R7-1's idle timer on time and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, R7-1 to R7-7 from the review of the drawn read path, and R8-1 from a transistor read at both ends of the DQS code range. Of these, R7-4 is not built yet, R7-1's idle timer on time and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +165,7 @@ The plan of the slice was reviewed twice before and during the first lane, by re
    * - R3-10
      - The DQ code and the DQS code were typed into the lane at typical.
      - Moderate
-     - The DQ code is a register field reset to 5. The DQS code and the gate come from the logic's training on the model at the lane's corner.
+     - The DQ code is a register field reset to 12. The DQS code and the gate come from the logic's training on the model at the lane's corner.
      - lane read rows at every corner, logic_failures (DQ code register)
    * - R3-11
      - The delay bench used an ideal pad and no des4 loads.
@@ -327,3 +327,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Serious
      - Each lane's checker counts a word with an adder tree and registers the count, and the lanes are summed one lane a clock, through a counter for each lane in traffic and in an eight-clock phase for a probe's error total. first_half is a register, the gate window is shifted out a word a clock, table writes land a clock after the bus, and the centre's gate is looked up a clock early. The flow times clk_ser as phase-locked at twice clk, bounds the des4 FIFO crossings, leaves adders to abc and derates every delay by 5 % early and late. On commit 0b082ee it routes with no violation and leaves +0.041 and +0.521 ns of setup and hold slack at the slow corner and +2.089 and +0.101 ns at the fast one, in 22.7 to 26.8 minutes on 4 cores.
      - flow_route_violations, flow_derate, flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast, flow_hold_slack_fast, logic_failures (every case of the logic bench)
+   * - R8-1
+     - With the DQ code at 5, DQS code 0 read every bit on transistors, so training found no eye edge and failed.
+     - Serious
+     - DQ code reset to 12.
+     - read_code0_lead, read_code31_lag, read_ends_trained, read_ends_traffic_errors, read_ends_traffic_bits

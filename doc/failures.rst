@@ -945,3 +945,15 @@ Pull-down delay on a loaded pd1
 
    At 125 C the write eye keeps 4.5 mV over 350, against 35.3 mV before, because the rest of the write path is centred there at a larger delay difference than the pre-driver row allows. Every write deck read 0 errors in 127 bits. The margin at 125 C depends on that drift, which lies outside the pre-driver. The lane and the model bench at ss_125C_1v71 then stopped after 11 s in the model's characterisation of the pre-driver's edges (the fall runs from 1.034, not settled at 1 and 0), which the kept design passes, so this design was taken out as well. The cause was not traced. The pad's settled levels in that edge record are the same as with the kept design (1.366 V and 0.340 V).
 
+
+Read window at the ends of the DQS code range
+---------------------------------------------
+
+Strobe at DQS code 0 inside the data eye
+   With the DQ code at its reset value of 5, the read path as the lane wires it read all 48 bits right at DQS code 0 at every locked corner. Each bit's latest start at the DQ delay line's output came 85.5, 153.9 and 36.0 ps before the instant at which its sampler takes it at tt, ss and ff, so the passing codes ran on below code 0, and the logic's training, which takes only a run that touches neither end, ended in FAIL with the run cut at code 0 (read_ends at each corner on commit 4200800). The benches had passed because training ran only on the model's plant. Its sampler eye is the eye width at the delay line's output centred on the mean data edge and narrowed by 40 mV of receiver offset on each side, which put its first passing code at 3, 1 and 5 and scored the margin that the transistors show at code 0 as a failure. No bench read on transistors near either end of the code range.
+
+   The samplers take their input's level well after their clock crosses VDD/2: 57.5 and 52.5 ps for rising and falling data at tt, 87.5 and 77.5 ps at ss and 32.5 and 37.5 ps at ff (copies of the extracted sampler clocked by the read's own st rise, each taking dqd's own recorded edge, 5 ps apart). The bits of the reads themselves agree: over the reads at tt with the DQ code at 11 and at 12, the latest rising data edge that a sampler took as new came 46.5 ps after its clock's crossing and the earliest that it kept as old 61.5 ps after it, and 40.6 and 52.4 ps for falling data. A strobe some tens of ps before a data edge at its clock therefore still reads the new bit, and the lead and lag rows count from the sampling instant.
+
+   The DQ path carries a copy of the strobe's delay line, so raising the DQ code moves the data later by whole steps at every corner, and the window moves by the same number of codes wherever the step lies. It needs no new circuit, so the code was chosen by the runs below, and the strobe path's fixed delay and an added delay in the DQ path were not tried. At code 11 the lead at code 0 was 52.1, 36.3 and 75.6 ps and the lag at code 31 217.7, 452.1 and 74.5 ps at tt, ss and ff, so ss missed the 40 ps. At code 12 they are 82.2, 68.5 and 96.2 ps and 198.4, 420.4 and 57.7 ps, and training on each corner's transistor window ends trained at DQS codes 13, 10 and 16 with 0 errors in 6464 traffic bits (read_ends, signoff sim at each corner with the DQ code at 11 and at 12 on commit 4200800). The reset value is 12.
+
+   The DQ path's line at code 12 carries more loaded nodes than at code 5. A lone 250 ps pulse through dly alone keeps 97.9, 78.2 and 100.3 % high and 89.0, 56.6 and 95.2 % low at code 12 at tt, ss and ff, against 86.2 % low at ss at code 5 (dly_pulse). The receive chain's own lone bit, 25 mV about VREF after an opposite full-swing bit, still reads 0 errors through the line at code 12 at ss (rx_overdrive, rx at ss_125C_1v71 without mismatch samples).

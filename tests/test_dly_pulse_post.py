@@ -12,7 +12,7 @@ RAMP = 20e-12
 STOP = TFIRST + 2 * SLOT
 # a 1 ps grid puts two samples on every ramp, so each crossing is exact
 GRID = np.arange(0.0, STOP + 1e-12, 1e-12)
-DELAY = {5: 900e-12, 31: 2.4e-9}
+DELAY = {12: 900e-12, 31: 2.4e-9}
 
 
 def square(rises, falls, start_high=False):
@@ -29,8 +29,8 @@ def square(rises, falls, start_high=False):
 
 def bench(high_ps=None, low_ps=None, width_in_ps=250):
     """Waveforms of both lines; high_ps and low_ps give the output width at each code, None for a lost pulse."""
-    high_ps = {5: 250, 31: 250, **(high_ps or {})}
-    low_ps = {5: 250, 31: 250, **(low_ps or {})}
+    high_ps = {12: 250, 31: 250, **(high_ps or {})}
+    low_ps = {12: 250, 31: 250, **(low_ps or {})}
     starts = [TFIRST + index * SLOT + LEAD for index in range(2)]
     ends = [start + width_in_ps * 1e-12 for start in starts]
     out_starts = [start + DELAY[code] for start, code in zip(starts, post.CODES)]
@@ -48,26 +48,26 @@ def bench(high_ps=None, low_ps=None, width_in_ps=250):
 
 
 def test_known_widths():
-    result = post.figures(bench(high_ps={31: 200}, low_ps={5: 225}), TIMING, VDD)
+    result = post.figures(bench(high_ps={31: 200}, low_ps={12: 225}), TIMING, VDD)
     assert result["short_in_code31_ps"] == pytest.approx(250, abs=0.05)
     assert result["short_out_code31_ps"] == pytest.approx(200, abs=0.05)
     assert result["short_kept_code31_pct"] == pytest.approx(80, abs=0.02)
-    assert result["short_kept_code5_pct"] == pytest.approx(100, abs=0.02)
-    assert result["short_low_in_code5_ps"] == pytest.approx(250, abs=0.05)
-    assert result["short_low_kept_code5_pct"] == pytest.approx(90, abs=0.02)
+    assert result["short_kept_code12_pct"] == pytest.approx(100, abs=0.02)
+    assert result["short_low_in_code12_ps"] == pytest.approx(250, abs=0.05)
+    assert result["short_low_kept_code12_pct"] == pytest.approx(90, abs=0.02)
     assert result["short_pulse_kept_pct"] == pytest.approx(80, abs=0.02)
 
 
 def test_a_widened_pulse_keeps_more_than_all():
-    result = post.figures(bench(high_ps={5: 275}), TIMING, VDD)
-    assert result["short_kept_code5_pct"] == pytest.approx(110, abs=0.02)
+    result = post.figures(bench(high_ps={12: 275}), TIMING, VDD)
+    assert result["short_kept_code12_pct"] == pytest.approx(110, abs=0.02)
     assert result["short_pulse_kept_pct"] == pytest.approx(100, abs=0.02)
 
 
-@pytest.mark.parametrize("widths", [{5: 240, 31: 200}, {5: 200, 31: 240}])
+@pytest.mark.parametrize("widths", [{12: 240, 31: 200}, {12: 200, 31: 240}])
 def test_takes_the_worse_code(widths):
     result = post.figures(bench(high_ps=widths), TIMING, VDD)
-    assert result["short_kept_code5_pct"] == pytest.approx(widths[5] / 2.5, abs=0.02)
+    assert result["short_kept_code12_pct"] == pytest.approx(widths[12] / 2.5, abs=0.02)
     assert result["short_kept_code31_pct"] == pytest.approx(widths[31] / 2.5, abs=0.02)
     assert result["short_pulse_kept_pct"] == pytest.approx(80, abs=0.02)
 
@@ -77,20 +77,20 @@ def test_takes_the_worse_polarity(high, low):
     result = post.figures(bench(high_ps={31: high}, low_ps={31: low}), TIMING, VDD)
     assert result["short_kept_code31_pct"] == pytest.approx(high / 2.5, abs=0.02)
     assert result["short_low_kept_code31_pct"] == pytest.approx(low / 2.5, abs=0.02)
-    assert result["short_low_kept_code5_pct"] == pytest.approx(100, abs=0.02)
+    assert result["short_low_kept_code12_pct"] == pytest.approx(100, abs=0.02)
     assert result["short_pulse_kept_pct"] == pytest.approx(86, abs=0.02)
 
 
 def test_a_swallowed_pulse_keeps_nothing():
     result = post.figures(bench(high_ps={31: None}), TIMING, VDD)
     assert result["short_kept_code31_pct"] == 0
-    assert result["short_kept_code5_pct"] == pytest.approx(100, abs=0.02)
+    assert result["short_kept_code12_pct"] == pytest.approx(100, abs=0.02)
     assert result["short_pulse_kept_pct"] == 0
 
 
 def test_a_swallowed_low_pulse_keeps_nothing():
-    result = post.figures(bench(low_ps={5: None}), TIMING, VDD)
-    assert result["short_low_kept_code5_pct"] == 0
+    result = post.figures(bench(low_ps={12: None}), TIMING, VDD)
+    assert result["short_low_kept_code12_pct"] == 0
     assert result["short_pulse_kept_pct"] == 0
 
 
@@ -104,7 +104,7 @@ def test_an_inverted_output_raises():
 def test_an_output_stuck_high_raises():
     waves = bench()
     t = waves["time"]
-    start = TFIRST + LEAD + DELAY[5] + 100e-12
+    start = TFIRST + LEAD + DELAY[12] + 100e-12
     waves["short_out"] = np.where((t > start) & (t < TFIRST + SLOT + LEAD / 2), VDD, waves["short_out"])
     with pytest.raises(ValueError, match="one whole pulse"):
         post.figures(waves, TIMING, VDD)

@@ -28,7 +28,7 @@ TRAINING_CLOCKS = 20000
 RESET_OUTPUTS = {
     "prdata": None, "pready": 1, "pslverr": 0, "ser_d": 0, "cmd_write": 0, "oe": 0,
     "cmd_read": 0, "gate_d": 0, "odt": 0, "en_rx": 0, "pu_sel": 0, "pd_sel": 0,
-    "dq_code": 5, "dqs_code": 16, "en_ref": 0, "en_cal": 0, "zq_pre": 0, "cmp_clk": 0,
+    "dq_code": 12, "dqs_code": 16, "en_ref": 0, "en_cal": 0, "zq_pre": 0, "cmp_clk": 0,
     "cnt_pu": 0, "cnt_pd": 0, "trained": 0, "fault": 0,
 }
 
@@ -418,14 +418,16 @@ async def verify_good(h, status, fewest=5):
     burst = [1, 0, 1, 1, 0, 0, 1, 0]
     h.check(h.in_preamble(dqs_code, gate_ui), f"gate {gate_ui} opens outside the first UI of the preamble at code {dqs_code}")
     latest = h.latest_capturing(dqs_code, burst)
-    earlier = latest is not None and latest > 0 and h.plant.read_burst(burst, dqs_code, latest - 1) == burst
+    dq_code = known(h.dut.dq_code)
+    earlier = latest is not None and latest > 0 and h.plant.read_burst(burst, dqs_code, latest - 1, dq_code) == burst
     expected = latest - 1 if earlier else latest
     h.check(gate_ui == expected, f"gate {gate_ui}, expected {expected} from the latest capturing {latest}")
     h.check(h.low_by_fourth_fall(dqs_code, gate_ui), f"gate {gate_ui} still high at the fourth fall at code {dqs_code}")
-    h.check(h.plant.read_burst(burst, dqs_code, gate_ui, known(h.dut.dq_code)) == burst, "the chosen code does not read the model's burst")
+    h.check(h.plant.read_burst(burst, dqs_code, gate_ui, dq_code) == burst, "the chosen code does not read the model's burst")
     h.check(known(h.dut.trained) == 1 and known(h.dut.fault) == 0, "trained or fault pin wrong")
-    dq_code = await h.apb.read(DQ_CODE)
-    h.check(dq_code == known(h.dut.dq_code) == 5, f"DQ code register {dq_code} is not its reset value 5")
+    register = await h.apb.read(DQ_CODE)
+    reset = RESET_OUTPUTS["dq_code"]
+    h.check(register == dq_code == reset, f"DQ code register {register} is not its reset value {reset}")
     bits, _ = await h.traffic()
     h.check_scoreboard(40)
     return {"count_pu": count_pu, "count_pd": count_pd, "flagged": 0, **codes,
@@ -451,9 +453,9 @@ async def failed_training(h, flag, state="fail"):
 
 
 def passing_run(plant):
-    """First and last code at which every strobe edge samples the burst right."""
+    """First and last code at which every strobe edge samples the burst right, at the DQ code's reset value."""
     burst = [1, 0, 1, 1, 0, 0, 1, 0]
-    passing = [code for code in range(32) if plant.read_bits(burst, code) == burst]
+    passing = [code for code in range(32) if plant.read_bits(burst, code, dq_code=RESET_OUTPUTS["dq_code"]) == burst]
     if not passing:
         raise ValueError(f"no code reads the burst at {plant.params['corner']}")
     return passing[0], passing[-1]

@@ -3,7 +3,7 @@
 module ginzq_tb #(
   parameter logic [7:0] DRIVE_RESET = 8'd84,
   parameter logic [7:0] ODT_RESET = 8'd24,
-  parameter logic [4:0] DQ_CODE_RESET = 5'd5,
+  parameter logic [4:0] DQ_CODE_RESET = 5'd12,
   parameter int COUNT_LOW = 50,
   parameter int COUNT_HIGH = 115
 );
