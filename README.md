@@ -18,7 +18,7 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit 7fab75c with an empty HOME, and every figure is from its values.csv. The run took 47 min 17 s of wall time on eight cores, against the 45 minutes of the budget (ci_time in signoff/pending, and Run time below). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF OPEN: 71 of its 75 rows were met, and the four missed (wake, predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse) are listed in signoff/pending. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit 7fab75c with an empty HOME, and every figure is from its values.csv. The run took 47 min 17 s of wall time on eight cores, against the 45 minutes of the budget (ci_time in signoff/pending, and Run time below). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF OPEN: 71 of its 75 rows were met, and the four missed (wake, predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse) are listed in signoff/pending. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. The DQ code's reset value has moved from 5 to 12 since that run (R8-1 in doc/design_review.rst), so the rows that it moves come from later runs: the read_ends rows from `signoff sim signoff/ginzq.toml read_ends` at each corner on commit 10147dd, the model's rows (write eye, read window, plant_drift against the file remade in the same run) from `make plant` on commit 10147dd, and dqs_short_pulse and rx_overdrive from signoff sim dly_pulse and rx on the same code. The lane's read rows, read_eye_agreement and the delay bench's rows are those of the run on commit 7fab75c, with the DQ code at 5. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -77,9 +77,14 @@ The figures come from the schematic (transistors with junction areas and estimat
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
 | write_eye_height_cold | >= 350 mV | schematic, -40 C and 1.71 V on the slow models |  | 335.9 |  |
 | write_eye_width_cold | >= 0.55 UI | schematic, -40 C and 1.71 V on the slow models |  | 0.65 |  |
-| read_window | >= 0.25 UI | model | 0.436 | 0.456 | 0.417 |
-| read_window_stretch | >= 0.4 UI (stretch) | model | 0.436 | 0.456 | 0.417 |
+| read_window | >= 0.25 UI | model | 0.437 | 0.456 | 0.450 |
+| read_window_stretch | >= 0.4 UI (stretch) | model | 0.437 | 0.456 | 0.450 |
 | plant_drift | <= 25 ps | model | 0 | 0 | 0 |
+| read_code0_lead | >= 40 ps | schematic, extracted sampler and stbuf | 82.2 | 68.5 | 96.2 |
+| read_code31_lag | >= 40 ps | schematic, extracted sampler and stbuf | 198.4 | 420.4 | 57.7 |
+| read_ends_trained | >= 1 | Icarus on the window of the schematic's reads | 1 | 1 | 1 |
+| read_ends_traffic_errors | <= 0 bits | Icarus on the window of the schematic's reads | 0 | 0 | 0 |
+| read_ends_traffic_bits | >= 5760 bits | Icarus on the window of the schematic's reads | 6464 | 6464 | 6464 |
 | capture_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | capture_ck4_low | >= 564 ps | schematic, extracted sampler and stbuf | 2331 | 2508 | 2204 |
 | capture_ck4_high | >= 564 ps | schematic, extracted sampler and stbuf | 2479 | 2437 | 2488 |
@@ -92,7 +97,7 @@ The figures come from the schematic (transistors with junction areas and estimat
 | dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler and stbuf | -2.095 | -0.8738 | -1.03 |
 | dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 3.956 | 3.332 | 2.345 |
 | dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 3.858 | 15.45 | 6.953 |
-| dqs_short_pulse | >= 90 % | schematic (dly alone) | 0 | 0 | 62.41 |
+| dqs_short_pulse | >= 90 % | schematic (dly alone) | 0 | 0 | 61.72 |
 | zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
 | rx_offset | >= -40 and <= 40 mV | schematic, extracted sampler | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.21 to 18.01 (mean +-3 sigma, 30 samples) | -13.21 to 17.74 (mean +-3 sigma, 30 samples) |
 | rx_overdrive | <= 0 errors | schematic, extracted sampler |  | 0 |  |
@@ -100,9 +105,11 @@ The figures come from the schematic (transistors with junction areas and estimat
 | dqs_idle_low | <= 0 reads | schematic, extracted sampler and stbuf | 0 to 0 (30 samples) | 0 to 0 (30 samples) | 0 to 0 (30 samples) |
 | dqs_idle_margin | >= 0 mV | schematic, extracted sampler and stbuf | 4.508 to 51.31 (mean +-3 sigma, 30 samples) | 3.691 to 48.82 (mean +-3 sigma, 30 samples) | 5.513 to 54.37 (mean +-3 sigma, 30 samples) |
 
-The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampler and strobe buffer extracted and the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). Two rows are open on transistors. dqs_short_pulse takes the worst of a lone high and a lone low 250 ps pulse at codes 5 and 31 through dly alone (the dly_pulse bench), and both are lost at code 31 at tt and ss. The write eye at ss, -40 C and 1.71 V is 335.9 mV against 350, because the pre-driver's falling edge reaches the pad 34 to 63 ps later than its rising one (predrv_pad_delay_skew, Design failures, Write eye over temperature). The strobe gate's close is a latch armed from the counter's master latches, and it comes 411.4, 561.2 and 300.4 ps after the burst's fourth fall at tt, ss and ff, inside the 625 ps of driven postamble. With the strobe buffer's input stuck high or low after the postamble the next bursts read 0 errors and the strobes carry no edge between the close and the next preamble. Every read deck starts with rst held before the first preamble and fails when the gate, its counter or des4 is not in reset there, and the word clocks are measured inside the burst windows. The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.417 to 0.456 UI. The plant file was made on the latched close (`make plant` on commit d0b4a0f), and the live parameters lie 0 ps from it at every corner.
+The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampler and strobe buffer extracted and the read decks starting from their own DC operating point (R5-12 in doc/design_review.rst). Two rows are open on transistors. dqs_short_pulse takes the worst of a lone high and a lone low 250 ps pulse at the DQ code (12) and at code 31 through dly alone (the dly_pulse bench), and both are lost at code 31 at tt and ss. The write eye at ss, -40 C and 1.71 V is 335.9 mV against 350, because the pre-driver's falling edge reaches the pad 34 to 63 ps later than its rising one (predrv_pad_delay_skew, Design failures, Write eye over temperature). The strobe gate's close is a latch armed from the counter's master latches, and it comes 411.4, 561.2 and 300.4 ps after the burst's fourth fall at tt, ss and ff, inside the 625 ps of driven postamble. With the strobe buffer's input stuck high or low after the postamble the next bursts read 0 errors and the strobes carry no edge between the close and the next preamble. Every read deck starts with rst held before the first preamble and fails when the gate, its counter or des4 is not in reset there, and the word clocks are measured inside the burst windows. The write eye height at ss is 385.3 mV, and the model's read window, the span of DQS codes that read every bit of the burst, bit 0 included, is 0.437 to 0.456 UI. The plant file was made with the DQ code at 12 (`make plant` on commit 10147dd), and the live parameters lie 0 ps from it at every corner.
 
-The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 8, 5 and 11 at tt, ss and ff, with DQ code 5 and the gate word opening at UI 15, 15 and 14. Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 2.89, 2.49 and 4.39 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.59, 0.47 and 0.94, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 209, 206 and 295 CPU seconds inside the lane.
+The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 15, 12 and 18 at tt, ss and ff, with DQ code 12 and the gate word opening at UI 15, 16 and 15 (the training trace of `make logic-trace` on the plant file of commit 10147dd).
+
+The DQ path carries the receiver and a copy of the strobe's delay line at the DQ code, a register field that resets to 12, so that the 32 DQS codes hold the read eye with failing codes at both ends and centring sees both of the eye's edges. read_ends reads six PRBS7 bursts through the lane's read path at DQS code 0 and at code 31 and counts each bit's edges at the delay line's output from the instant at which its sampler takes it. The samplers take their input 57.5 and 52.5 ps (rising and falling data) after their clock crosses VDD/2 at tt, 87.5 and 72.5 ps at ss and 32.5 and 37.5 ps at ff, found by a sweep of sampler copies on the read's own recorded strobe and data edges. At code 0 the strobe comes 82.2, 68.5 and 96.2 ps before the eye opens, and at code 31 198.4, 420.4 and 57.7 ps after it closes, at tt, ss and ff. Code 0 reads 12, 9 and 13 of 48 bits wrong and code 31 20, 20 and 6, and the passing window in timing runs over codes 4 to 22, 3 to 17 and 5 to 28. The logic's training around a plant with that window and no receiver offset ends trained at DQS codes 13, 10 and 16 with 0 errors in 6464 traffic bits (signoff sim read_ends at each corner on commit 10147dd, schematic with the extracted sampler and strobe buffer, one deck at a time, 9 to 15 CPU minutes a corner). With the DQ code at 5 code 0 read all 48 bits right at every corner and the training failed (Design failures, Read window at the ends of the DQS code range). Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 2.89, 2.49 and 4.39 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.59, 0.47 and 0.94, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 209, 206 and 295 CPU seconds inside the lane.
 
 PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title; the pipelined logic trains to the same codes), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer with the latched close on commit ee89aff, by benches/plot_layout.py).
 
@@ -182,7 +189,7 @@ The drawn stbuf closes the strobe gate later than its schematic did, and the clo
 
 ## Crossed corners
 
-Outside CI, `make crossed` runs each block's shortest bench at the four crossings that the supply and temperature ranges allow (crossed/corners.toml), one thread a run, with the drawn sampler and strobe buffer extracted as in the slice's configuration. The table below was made by benches/crossed_table.py from two such runs: rx, sampler, zq_ref, zcal_cmp and dly_pulse on commit b7661b4, whose blocks have not changed since, and dqs_delay, capture, capture_stuck_high, capture_stuck_low, zcal, dqs_idle, ser8, predrv and the strobe buffer's own bench on commit d0b4a0f, which carries the latched close. The write bench is not in it, because its rows run at -40 C and 1.71 V on the slow models, which is ss_n40C_1v71 and runs in CI. The lane and the model bench are not run at these corners. Rows with samples give the mean -3 sigma or +3 sigma bound that the row judges, or the worst sample.
+Outside CI, `make crossed` runs each block's shortest bench, and read_ends, at the four crossings that the supply and temperature ranges allow (crossed/corners.toml), one thread a run, with the drawn sampler and strobe buffer extracted as in the slice's configuration. The table below was made by benches/crossed_table.py from two such runs: rx, sampler, zq_ref, zcal_cmp and dly_pulse on commit b7661b4, whose blocks have not changed since (rx and dly_pulse then set the DQ code to 5), and dqs_delay, capture, capture_stuck_high, capture_stuck_low, zcal, dqs_idle, ser8, predrv and the strobe buffer's own bench on commit d0b4a0f, which carries the latched close. The write bench is not in it, because its rows run at -40 C and 1.71 V on the slow models, which is ss_n40C_1v71 and runs in CI. The lane and the model bench are not run at these corners. Rows with samples give the mean -3 sigma or +3 sigma bound that the row judges, or the worst sample.
 
 | Row | Limit | ss_n40C_1v71 | ff_125C_1v71 | tt_025C_1v80_rchigh | tt_025C_1v80_rclow |
 |---|---|---|---|---|---|
@@ -235,7 +242,7 @@ Outside CI, `make crossed` runs each block's shortest bench at the four crossing
 | zq_ref_phase_margin | at least 45 deg | 66.37 | 57.62 | 68.84 | 57.14 |
 | zq_ref_ready | at most 2400 ns | 1799 | 1376 | 1536 | 1252 |
 
-Seven rows miss, each listed in signoff/pending. predrv_pad_delay_skew and dqs_short_pulse miss at the locked corners too. zq_ref_current_limit misses at ss_n40C_1v71 (crossed_zq_limit_cold). The st-stb skew misses at ss_n40C_1v71 and, since the latched close, at ff_125C_1v71 (crossed_capture_skew), and the strobe path's rise-fall difference at ss_n40C_1v71 rose from 15.4 to 43.5 ps with it (crossed_dqs_rise_fall_cold). One of 30 mismatch samples reads the undriven strobe pair as 1 at tt_025C_1v80_rchigh (crossed_dqs_idle_rchigh).
+read_ends, with the DQ code at 12 (signoff sim crossed/ginzq.toml on commit 10147dd), gives a lead at code 0 of 91.5, 75.1 and 88.3 ps and a lag at code 31 of 180.3, 195.4 and 206.0 ps at ff_125C_1v71 and the two resistor corners, and the training ends trained there with 0 traffic errors. At ss_n40C_1v71 its code 0 deck did not find its DC operating point within the bench's 40 minutes (crossed_read_ends_cold in signoff/pending), so it is not in the table. Seven rows miss, each listed in signoff/pending. predrv_pad_delay_skew and dqs_short_pulse miss at the locked corners too. zq_ref_current_limit misses at ss_n40C_1v71 (crossed_zq_limit_cold). The st-stb skew misses at ss_n40C_1v71 and, since the latched close, at ff_125C_1v71 (crossed_capture_skew), and the strobe path's rise-fall difference at ss_n40C_1v71 rose from 15.4 to 43.5 ps with it (crossed_dqs_rise_fall_cold). One of 30 mismatch samples reads the undriven strobe pair as 1 at tt_025C_1v80_rchigh (crossed_dqs_idle_rchigh).
 
 With the DRAM driving the pair, what is left of the idle pull's offset is 5.0 to 13.8 mV at the pads over the mismatch samples at tt_025C_1v80 and the four crossed corners, which moves the strobe's crossings by 0.28 to 0.81 ps at the pads' own slope (dqs_idle, driven_offset_mv and pull_shift_ps, on the runs above and signoff sim signoff/ginzq.toml dqs_idle at tt_025C_1v80 on commit f252b18).
 
