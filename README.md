@@ -18,12 +18,12 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit 7fab75c with an empty HOME, and every figure is from its values.csv. The run took 47 min 17 s of wall time on eight cores, against the 45 minutes of the budget (ci_time in signoff/pending, and Run time below). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF OPEN: 71 of its 75 rows were met, and the four missed (wake, predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse) are listed in signoff/pending. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. The DQ code's reset value has moved from 5 to 12 since that run (R8-1 in doc/design_review.rst), so the rows that it moves come from later runs: the read_ends rows from `signoff sim signoff/ginzq.toml read_ends` at each corner on commit 10147dd, the model's rows (write eye, read window, plant_drift against the file remade in the same run) from `make plant` on commit 10147dd, and dqs_short_pulse and rx_overdrive from signoff sim dly_pulse and rx on the same code. The lane's read rows, read_eye_agreement and the delay bench's rows are those of the run on commit 7fab75c, with the DQ code at 5. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit b45ed90 with an empty HOME, and every figure is from its values.csv, except the rows with samples, which are those of the whole run on commit 7fab75c, and the read_ends rows, which equal the signoff sim runs on commit 10147dd. The run took 41 min 8 s of wall time on eight cores, against the 45 minutes of the budget and the 30 aimed at (ci_time in signoff/pending). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF FAIL: 77 of its 82 rows were met, wake was not measured and predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse were missed, each listed in signoff/pending, and flow_setup_slack_slow, met before, read -0.067 ns, because the DQ code's new reset value moved the flow's placement (Design failures, Setup slack at the flow's slow corner after the new reset value). That row is now listed in signoff/pending too. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
-| prbs_tt_write_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 |  |  |
-| prbs_tt_read_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 |  |  |
+| prbs_tt_write_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | | |
+| prbs_tt_read_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | | |
 | prbs_write_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | prbs_read_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | prbs_write_bits | >= 127 bits | schematic, extracted sampler and stbuf | 127 | 127 | 127 |
@@ -36,29 +36,29 @@ The figures come from the schematic (transistors with junction areas and estimat
 | zpd_34_mismatch | >= 30.6 and <= 37.4 ohm | schematic | 32.88 to 34.4 (10 samples) |  |  |
 | zpu_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.49 to 49.89 (10 samples) |  |  |
 | zpd_48_mismatch | >= 43.2 and <= 52.8 ohm | schematic | 46.5 to 48.91 (10 samples) |  |  |
-| write_eye_height | >= 350 mV | schematic, extracted sampler and stbuf |  | 385.3 |  |
-| write_eye_width | >= 0.55 UI | schematic, extracted sampler and stbuf |  | 0.718 |  |
-| sampler_resolve | <= 300 ps | schematic, extracted sampler |  | 287.6 |  |
+| write_eye_height | >= 350 mV | schematic, extracted sampler and stbuf | | 385.3 | |
+| write_eye_width | >= 0.55 UI | schematic, extracted sampler and stbuf | | 0.718 | |
+| sampler_resolve | <= 300 ps | schematic, extracted sampler | | 287.6 | |
 | sampler_offset | >= -40 and <= 40 mV | schematic, extracted sampler | 3.749 to 26.84 (mean +-3 sigma, 30 samples) | 5.857 to 28.73 (mean +-3 sigma, 30 samples) | 5.623 to 28.72 (mean +-3 sigma, 30 samples) |
-| dqs_max_step | <= 50 ps | schematic, extracted sampler and stbuf | 33.86 | 41.19 | 26.74 |
-| dqs_monotonic | >= 0 ps | schematic, extracted sampler and stbuf | 14.13 | 15.72 | 13.32 |
-| dqs_range | >= 560 ps | schematic, extracted sampler and stbuf | 765.9 | 973.3 | 609.2 |
-| write_energy | <= 45 pJ/bit | schematic, extracted sampler and stbuf | 13.43 |  |  |
+| dqs_max_step | <= 50 ps | schematic, extracted sampler and stbuf | 33.03 | 39.06 | 25.4 |
+| dqs_monotonic | >= 0 ps | schematic, extracted sampler and stbuf | 15.72 | 17.03 | 14.23 |
+| dqs_range | >= 560 ps | schematic, extracted sampler and stbuf | 761 | 972 | 618.6 |
+| write_energy | <= 45 pJ/bit | schematic, extracted sampler and stbuf | 13.43 | | |
 | write_eye_height_model | >= 350 mV | model | 420.1 | 394.8 | 440 |
 | write_eye_width_model | >= 0.55 UI | model | 0.727 | 0.73 | 0.712 |
 | wake | <= 64 word clocks | model | not built | not built | not built |
 | write_eye_agreement | <= 20 % | model against schematic, extracted sampler and stbuf | 2.1 | 2.5 | 1.8 |
-| read_eye_agreement | <= 20 % | model against schematic, extracted sampler and stbuf | 6.7 | 6.9 | 6.4 |
+| read_eye_agreement | <= 20 % | model against schematic, extracted sampler and stbuf | 6.6 | 6.9 | 6.4 |
 | eye_width_10db | >= 0.5 UI (stretch) | model | 0.604 | 0.607 | 0.587 |
-| logic_failures | <= 0 checks | Icarus | 0 |  |  |
-| logic_calibration_fault | >= 1 | Icarus | 1 |  |  |
-| logic_reset_unknowns | <= 0 outputs | Icarus | 0 |  |  |
-| flow_route_violations | <= 0 | OpenROAD, sky130hd at its slow and fast corners | 0 |  |  |
-| flow_derate | >= 5 % | OpenROAD, sky130hd at its slow and fast corners | 5 |  |  |
-| flow_setup_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.0406 |  |  |
-| flow_hold_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.5205 |  |  |
-| flow_setup_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 2.089 |  |  |
-| flow_hold_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.1006 |  |  |
+| logic_failures | <= 0 checks | Icarus | 0 | | |
+| logic_calibration_fault | >= 1 | Icarus | 1 | | |
+| logic_reset_unknowns | <= 0 outputs | Icarus | 0 | | |
+| flow_route_violations | <= 0 | OpenROAD, sky130hd at its slow and fast corners | 0 | | |
+| flow_derate | >= 5 % | OpenROAD, sky130hd at its slow and fast corners | 5 | | |
+| flow_setup_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | -0.0671 | | |
+| flow_hold_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.6006 | | |
+| flow_setup_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 2.095 | | |
+| flow_hold_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.1454 | | |
 | read_gap | >= 10 UI | schematic, extracted sampler and stbuf | 10 | 10 | 10 |
 | zcal_midpoint | >= -10 and <= 10 mV | schematic | -1.03 | -2.44 | -0.97 |
 | zcal_flag_nominal | <= 0 | schematic | 0 | 0 | 0 |
@@ -75,10 +75,10 @@ The figures come from the schematic (transistors with junction areas and estimat
 | ser8_duty_error | <= 20 ps | schematic | 3.006 | 8.186 | 2.526 |
 | ser8_pattern_errors | <= 0 edges | schematic | 0 | 0 | 0 |
 | ckbuf_skew | <= 10 ps | schematic | 3.19 | 3.49 | 3.92 |
-| write_eye_height_cold | >= 350 mV | schematic, -40 C and 1.71 V on the slow models |  | 335.9 |  |
-| write_eye_width_cold | >= 0.55 UI | schematic, -40 C and 1.71 V on the slow models |  | 0.65 |  |
-| read_window | >= 0.25 UI | model | 0.437 | 0.456 | 0.450 |
-| read_window_stretch | >= 0.4 UI (stretch) | model | 0.437 | 0.456 | 0.450 |
+| write_eye_height_cold | >= 350 mV | schematic, -40 C and 1.71 V on the slow models | | 335.9 | |
+| write_eye_width_cold | >= 0.55 UI | schematic, -40 C and 1.71 V on the slow models | | 0.65 | |
+| read_window | >= 0.25 UI | model | 0.437 | 0.456 | 0.45 |
+| read_window_stretch | >= 0.4 UI (stretch) | model | 0.437 | 0.456 | 0.45 |
 | plant_drift | <= 25 ps | model | 0 | 0 | 0 |
 | read_code0_lead | >= 40 ps | schematic, extracted sampler and stbuf | 82.2 | 68.5 | 96.2 |
 | read_code31_lag | >= 40 ps | schematic, extracted sampler and stbuf | 198.4 | 420.4 | 57.7 |
@@ -94,13 +94,13 @@ The figures come from the schematic (transistors with junction areas and estimat
 | capture_stuck_high_edges | <= 0 edges | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | capture_stuck_low_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | capture_stuck_low_edges | <= 0 edges | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
-| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler and stbuf | -2.095 | -0.8738 | -1.03 |
-| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 3.956 | 3.332 | 2.345 |
-| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 3.858 | 15.45 | 6.953 |
+| dqs_pulse_width | >= -10 and <= 10 % | schematic, extracted sampler and stbuf | -2.563 | -0.995 | -1.442 |
+| dqs_rise_fall_code0 | <= 20 ps | schematic, extracted sampler and stbuf | 4.984 | 3.513 | 2.803 |
+| dqs_rise_fall_code31 | <= 20 ps | schematic, extracted sampler and stbuf | 7.566 | 16.42 | 4.327 |
 | dqs_short_pulse | >= 90 % | schematic (dly alone) | 0 | 0 | 61.72 |
 | zq_ref_phase_margin | >= 45 deg | schematic | 63.31 | 68.93 | 58.94 |
 | rx_offset | >= -40 and <= 40 mV | schematic, extracted sampler | -13.29 to 18.09 (mean +-3 sigma, 30 samples) | -13.21 to 18.01 (mean +-3 sigma, 30 samples) | -13.21 to 17.74 (mean +-3 sigma, 30 samples) |
-| rx_overdrive | <= 0 errors | schematic, extracted sampler |  | 0 |  |
+| rx_overdrive | <= 0 errors | schematic, extracted sampler | | 0 | |
 | rx_supply_current | <= 1500 uA | schematic, extracted sampler | 1216 | 1082 | 1322 |
 | dqs_idle_low | <= 0 reads | schematic, extracted sampler and stbuf | 0 to 0 (30 samples) | 0 to 0 (30 samples) | 0 to 0 (30 samples) |
 | dqs_idle_margin | >= 0 mV | schematic, extracted sampler and stbuf | 4.508 to 51.31 (mean +-3 sigma, 30 samples) | 3.691 to 48.82 (mean +-3 sigma, 30 samples) | 5.513 to 54.37 (mean +-3 sigma, 30 samples) |
@@ -129,11 +129,11 @@ The byte's logic (rtl/) goes through the stock OpenROAD flow scripts ($FLOW_HOME
 | total negative slack | 0 at both corners |
 | routing violations | 0 |
 
-The figures are from the flow bench in the whole run on commit 1b4b144, with 8 threads for the flow beside the other benches. It took 26.2 min of wall time there: synthesis 1.2 min, floorplan 0.7 min, placement 7.7 min, clock tree 0.9 min, global routing 2.0 min, detailed routing 12.0 min, fill and merge 0.1 min and the final report 1.1 min. On an otherwise idle machine the same flow took 16.6 min on 8 threads and 22.7 min on 4, with the same figures (commits 640dc4b and 0b082ee).
+The figures are from the flow bench in the whole run on commit 1b4b144, with 8 threads for the flow beside the other benches. It took 26.2 min of wall time there: synthesis 1.2 min, floorplan 0.7 min, placement 7.7 min, clock tree 0.9 min, global routing 2.0 min, detailed routing 12.0 min, fill and merge 0.1 min and the final report 1.1 min. On an otherwise idle machine the same flow took 16.6 min on 8 threads and 22.7 min on 4, with the same figures (commits 640dc4b and 0b082ee). In the whole run on commit b45ed90, after the DQ code's reset value moved from 5 to 12, the flow routed with no violation, but the worst setup slack at the slow corner was -0.067 ns, on a path from a table entry through the APB read multiplexer to prdata, and hold slack was +0.601 ns slow and +0.145 ns fast, setup +2.095 ns fast (flow_setup_slack_slow in signoff/pending).
 
 ## Run time
 
-The whole run on commit 7fab75c took 47 min 17 s. signoff/ginzq.toml's benches took 37.6 min with eight at once, and its six faults then 9.4 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 6.9 min into the benches and it ended at 33.4 min. The rx and dqs_idle benches, whose rows came last, were queued last and ran from 21.1 and 27.3 min, so dqs_idle's 90 short runs ended 4.2 min after the flow. With their rows first (commit d973912, whole run on commit 7a67e67, 47 min 6 s, green) they ran from 13.6 and 19.9 min, but the benches still ended at 37.4 min, because the short benches queued after them ran on after the flow instead, so that order was reverted. The logic bench runs its cases in four simulators side by side. The longest run of each bench, in wall time with the others beside it:
+The whole run on commit b45ed90 took 41 min 8 s on an otherwise idle machine, its six faults 7.9 min of it, with read_ends at every locked corner among its benches (9 to 15 CPU minutes a corner, one deck at a time). The paragraph and table below are from the whole run on commit 7fab75c. The whole run on commit 7fab75c took 47 min 17 s. signoff/ginzq.toml's benches took 37.6 min with eight at once, and its six faults then 9.4 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 6.9 min into the benches and it ended at 33.4 min. The rx and dqs_idle benches, whose rows came last, were queued last and ran from 21.1 and 27.3 min, so dqs_idle's 90 short runs ended 4.2 min after the flow. With their rows first (commit d973912, whole run on commit 7a67e67, 47 min 6 s, green) they ran from 13.6 and 19.9 min, but the benches still ended at 37.4 min, because the short benches queued after them ran on after the flow instead, so that order was reverted. The logic bench runs its cases in four simulators side by side. The longest run of each bench, in wall time with the others beside it:
 
 | Bench | Runs | Longest run |
 |---|---|---|
@@ -256,7 +256,7 @@ Set up and run the lane at the typical corner (the Python packages, the netlists
 
 On a fresh clone of commit 73d592f (the code of commit b4600cd) with an empty HOME it ended 0 after 8 min 45 s of wall time on an otherwise idle eight-core machine, with 0 errors in 127 bits each way.
 
-Set up and pass the tests (the same prerequisite, the unit tests, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side; about 55 minutes on eight cores):
+Set up and pass the tests (the same prerequisite, the unit tests, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side; about 41 to 47 minutes on eight cores):
 
     make test
 
