@@ -956,7 +956,13 @@ Strobe at DQS code 0 inside the data eye
 
    The DQ path carries a copy of the strobe's delay line, so raising the DQ code moves the data later by whole steps at every corner, and the window moves by the same number of codes wherever the step lies. It needs no new circuit, so the code was chosen by the runs below, and the strobe path's fixed delay and an added delay in the DQ path were not tried. At code 11 the lead at code 0 was 52.1, 36.3 and 75.6 ps and the lag at code 31 217.7, 452.1 and 74.5 ps at tt, ss and ff, so ss missed the 40 ps. At code 12 they are 82.2, 68.5 and 96.2 ps and 198.4, 420.4 and 57.7 ps, and training on each corner's transistor window ends trained at DQS codes 13, 10 and 16 with 0 errors in 6464 traffic bits (read_ends, signoff sim at each corner with the DQ code at 11 and at 12 on commit 4200800). The reset value is 12.
 
-   The DQ path's line at code 12 carries more loaded nodes than at code 5. A lone 250 ps pulse through dly alone keeps 97.9, 78.2 and 100.3 % high and 89.0, 56.6 and 95.2 % low at code 12 at tt, ss and ff, against 86.2 % low at ss at code 5 (dly_pulse). The receive chain's own lone bit, 25 mV about VREF after an opposite full-swing bit, still reads 0 errors through the line at code 12 at ss (rx_overdrive, rx at ss_125C_1v71 without mismatch samples).
+   The DQ path's line at code 12 carries more loaded nodes than at code 5. A lone 250 ps pulse through dly alone keeps 97.9, 78.2 and 100.3 % high and 89.0, 56.6 and 95.2 % low at code 12 at tt, ss and ff, against 86.2 % low at ss at code 5 (dly_pulse). The receive chain's own lone bit, 25 mV about VREF after an opposite full-swing bit, still reads 0 errors through the line at code 12 at ss (rx_overdrive, rx at ss_125C_1v71 without mismatch samples). At the four crossed corners the low pulse keeps 53.4 % at ss_n40C_1v71, 88.8 % at ff_125C_1v71 and 89.0 % at both resistor corners at code 12, and rx_overdrive reads 0 errors at each (signoff sim crossed/ginzq.toml dly_pulse and rx without mismatch samples on commit 3f63f35).
+
+Sampling delay on clean edges
+   The first sweep of sampler copies drove them with 50 ps ramps through 100 ohm, as the sampler bench does. At ss it gave 94.5 ps for rising data and 53.9 ps for falling data, while the bits of the read itself placed the flips at 76.0 to 85.5 ps and 63.2 to 78.7 ps, because dqd's own edges are slower and unequal. The copies are now clocked by the read's recorded st rise and take dqd's recorded edges, which give 87.5 and 72.5 ps there, each within the 5 ps step of the read's own bracket.
+
+Both ends of the code range at once
+   read_ends first ran its code 0 and code 31 decks side by side. Each holds about 1.8 GB, and with the runs of three corners and two DQ codes at once the kernel killed a deck's operating point run at ff. The bench now runs its two decks one after the other, so a corner holds one deck at a time.
 
 Setup slack at the flow's slow corner after the new reset value
    With the DQ code's reset value at 12 the whole run on commit b45ed90 routed the logic with no violation, but with -0.067 ns of setup slack at the slow kit corner, against +0.041 ns before. Two of dq_code's five flops change between set and reset, and the placement moves. The worst path runs from a table entry through the APB read multiplexer to prdata, 9.77 ns against 9.71 ns required with the 3 ns output delay, so the margin of +0.041 ns had been the placement's. A table read that leaves prdata from a register would remove that path from the bus output. It is not built yet, and the row is listed in signoff/pending.
