@@ -1,6 +1,6 @@
 # ginzq
 
-ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the style of DDR2/DDR3 SSTL at 1.6 Gb/s per pin, on SKY130 (sky130A) at 1.8 V ± 5 % from −40 to 125 °C. One DQ bit and its read strobe are transistors in ngspice, driven through pads and an 8 dB lossy channel into a bench DRAM. The whole byte exists in SystemVerilog (rtl/) and in a NumPy statistical-eye model (model/). The slice has no equaliser. Its write eye depends on replica calibration of the driver impedance and the termination: a 15 kΩ resistor on the ZQ pin sets a 60 µA reference, mirrored 400 times into arrays of driver half-slice replicas, and a binary search and a look-up table turn the balancing count into drive and termination codes.
+ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the style of DDR2/DDR3 SSTL at 1.6 Gb/s per pin, on SKY130 (sky130A) at 1.8 V ± 5 % from −40 to 125 °C. One DQ bit and its read strobe are transistors in ngspice, driven through pads and an 8 dB lossy channel into a bench DRAM. The whole byte exists in SystemVerilog (rtl/) and in a NumPy statistical-eye model (model/). The slice has no equaliser. Its write eye depends on replica calibration of the driver impedance and the termination: a 15 kΩ resistor on the ZQ pin sets a 60 µA reference, mirrored 400 times into arrays of driver half-slice replicas, and a binary search and a look-up table turn the balancing count into drive and termination codes. The codes meet the impedance rows (zpu_34 to zpd_48) at the temperature at which calibration ran. Held from there across the temperature range, the pull-down's codes do not: calibrated at 125 °C at the slow corner and driven at −40 °C, or calibrated at −40 °C at the fast corner and driven at 125 °C, the pull-down leaves the ±10 % of both the 34 and the 48 Ω codes. No bench in CI runs codes held across temperature, so no figure of it stands in the tables. Software must request a recalibration (CTRL bit 1) when the temperature has moved. The new codes reach the pads only in a clk_ser cycle that carries no read or write window.
 
 ## Block diagram
 
@@ -15,6 +15,8 @@ ginzq is the DQ/DQS write-and-read slice of an SoC's DRAM interface, in the styl
              └───── stbuf ◄─ dly (32 codes) ◄─ rx ◄─ DQS/DQS# pads (drv in ODT)
  gate word ─► ser8 ──────┘ (opens in the preamble, closes itself after the fourth falling edge)
 ```
+
+The write path's ser8 is three ranks of ser2 on ck200, ck400 and ck800. Each ser2 takes both inputs on its clock's rising edge and sends d0 while that clock is high, so each faster clock must rise in the middle of the slower rank's bit: ck400 rises half an 800 MHz period after ck800, ck200 half a 400 MHz period after ck400, and d0 to d7 change at ck200's falling edge, as the lane's bench and the ser8 bench drive them. With the three rising edges together, as a plain divider chain gives them, each rank takes its inputs while the slower rank's outputs change, and the serialiser sends wrong bits; no bench runs that case.
 
 ## Results
 
