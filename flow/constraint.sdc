@@ -62,9 +62,10 @@ foreach word_clock $word_clocks {
   set_input_delay [expr {$io_share * $word_period}] -clock $word_clock [get_ports $bits]
 }
 
-# APB holds paddr through the setup and access phases, and prdata is taken at the end of access
-set_multicycle_path -setup 2 -from [get_ports {paddr[*]}] -to [get_ports {prdata[*] pslverr}]
-set_multicycle_path -hold 1 -from [get_ports {paddr[*]}] -to [get_ports {prdata[*] pslverr}]
+# APB holds paddr through the setup and access phases, and a write's pslverr, decoded from
+# paddr, is taken at the end of access; prdata and a read's pslverr leave from registers
+set_multicycle_path -setup 2 -from [get_ports {paddr[*]}] -to [get_ports {pslverr}]
+set_multicycle_path -hold 1 -from [get_ports {paddr[*]}] -to [get_ports {pslverr}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.02 [all_outputs]

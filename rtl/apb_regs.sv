@@ -62,7 +62,10 @@ module apb_regs #(
   localparam logic [11:0] TABLE = 12'h200;
 
   logic [15:0] lut [ENTRIES];
-  logic        write, in_trace, in_table, table_hit, known;
+  logic        write, read, in_trace, in_table, table_hit;
+  logic [31:0] read_data, selected;
+  logic [11:0] read_addr;
+  logic        read_done, read_error;
   logic        write_held;
   logic [11:0] addr_held;
   logic [31:0] data_held;
@@ -70,43 +73,74 @@ module apb_regs #(
   logic [6:0]  pu_index, pd_index;
   logic [4:0]  gate_now, dqs_now;
 
+  // A read takes one wait state. paddr is registered at the end of the setup phase, the
+  // selected register or table entry at the end of the first access cycle, and prdata and
+  // pslverr leave from those registers in the second, so no path runs from a table entry or
+  // the bus to prdata through the read multiplexer. Writes take no wait state.
   assign write = psel && penable && pwrite;
-  assign pready = 1'b1;
-  assign in_trace = paddr[11:7] == TRACE[11:7];
-  assign in_table = paddr[11:9] == TABLE[11:9];
-  assign table_count = paddr[8:2];
+  assign read = psel && penable && !pwrite;
+  assign pready = !read || read_done;
+  assign prdata = read_data;
+  assign in_trace = read_addr[11:7] == TRACE[11:7];
+  assign in_table = read_addr[11:9] == TABLE[11:9];
+  assign table_count = read_addr[8:2];
   assign table_hit = in_table && table_count >= 7'(COUNT_LOW) && table_count <= 7'(COUNT_HIGH);
-  assign trace_index = paddr[6:2];
+  assign trace_index = read_addr[6:2];
   assign {gate_now, dqs_now} = dqs;
   assign pu_index = count_pu - 7'(COUNT_LOW);
   assign pd_index = count_pd - 7'(COUNT_LOW);
 
   always_comb begin
-    known = 1'b1;
-    prdata = '0;
-    if (in_trace) prdata = {3'd0, trace_gate, 7'd0, trace_pass, trace_errors};
-    else if (table_hit) prdata = {16'd0, lut[table_count - 7'(COUNT_LOW)]};
+    selected = '0;
+    if (in_trace) selected = {3'd0, trace_gate, 7'd0, trace_pass, trace_errors};
+    else if (table_hit) selected = {16'd0, lut[table_count - 7'(COUNT_LOW)]};
     else
-      case (paddr)
-        CTRL:           prdata = '0;
-        STATUS:         prdata = status;
-        COUNTS:         prdata = {17'd0, count_pd, 1'b0, count_pu};
-        CODES:          prdata = {pd_odt, pu_odt, pd_drive, pu_drive};
-        DQ_CODE:        prdata = {27'd0, dq_code};
-        DQS:            prdata = {19'd0, gate_now, 3'd0, dqs_now};
-        STARTUP:        prdata = {16'd0, startup_wait};
-        ZCAL_TIMING:    prdata = {12'd0, compare_cycles, 4'd0, settle_cycles, 4'd0, precharge_cycles};
-        TIMEOUT_ZCAL:   prdata = {16'd0, timeout_zcal};
-        TIMEOUT_GATE:   prdata = {16'd0, timeout_gate};
-        TIMEOUT_CENTRE: prdata = {16'd0, timeout_centre};
-        TIMEOUT_FINAL:  prdata = {16'd0, timeout_final};
-        TRAFFIC_BITS:   prdata = traffic_bits;
-        TRAFFIC_ERRORS: prdata = traffic_errors;
-        default:        known = 1'b0;
+      case (read_addr)
+        CTRL:           selected = '0;
+        STATUS:         selected = status;
+        COUNTS:         selected = {17'd0, count_pd, 1'b0, count_pu};
+        CODES:          selected = {pd_odt, pu_odt, pd_drive, pu_drive};
+        DQ_CODE:        selected = {27'd0, dq_code};
+        DQS:            selected = {19'd0, gate_now, 3'd0, dqs_now};
+        STARTUP:        selected = {16'd0, startup_wait};
+        ZCAL_TIMING:    selected = {12'd0, compare_cycles, 4'd0, settle_cycles, 4'd0, precharge_cycles};
+        TIMEOUT_ZCAL:   selected = {16'd0, timeout_zcal};
+        TIMEOUT_GATE:   selected = {16'd0, timeout_gate};
+        TIMEOUT_CENTRE: selected = {16'd0, timeout_centre};
+        TIMEOUT_FINAL:  selected = {16'd0, timeout_final};
+        TRAFFIC_BITS:   selected = traffic_bits;
+        TRAFFIC_ERRORS: selected = traffic_errors;
+        default:        selected = '0;
       endcase
   end
 
-  assign pslverr = psel && penable && !known;
+  // the addresses that exist, for reads and writes alike
+  function automatic logic known_address(input logic [11:0] addr);
+    if (addr[11:7] == TRACE[11:7]) return 1'b1;
+    if (addr[11:9] == TABLE[11:9]) return addr[8:2] >= 7'(COUNT_LOW) && addr[8:2] <= 7'(COUNT_HIGH);
+    case (addr)
+      CTRL, STATUS, COUNTS, CODES, DQ_CODE, DQS, STARTUP, ZCAL_TIMING, TIMEOUT_ZCAL,
+      TIMEOUT_GATE, TIMEOUT_CENTRE, TIMEOUT_FINAL, TRAFFIC_BITS, TRAFFIC_ERRORS: return 1'b1;
+      default: return 1'b0;
+    endcase
+  endfunction
+
+  assign pslverr = write ? !known_address(paddr) : read && read_done && read_error;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      read_addr <= '0;
+      read_data <= '0;
+      read_error <= 1'b0;
+      read_done <= 1'b0;
+    end else begin
+      if (psel && !penable) read_addr <= paddr;
+      if (read && !read_done) begin
+        read_data <= selected;
+        read_error <= !known_address(read_addr);
+      end
+      read_done <= read && !read_done;
+    end
 
   // Register and table writes land one clock after the access phase, which no APB read can
   // see, so that the table's decode starts at a register rather than at the bus.

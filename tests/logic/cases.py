@@ -532,6 +532,7 @@ async def good_case(dut, corner):
     outcome = await good_training(h, "centre" if corner == "ff" else "none")
     results["cases"][h.name]["outcome"] = outcome
     await h.apb.write(0xFF0, 0, error_expected=True)
+    await h.apb.read(0xFF0, error_expected=True)
     h.end()
 
 
@@ -771,6 +772,11 @@ async def recal_shifted_in_traffic(dut):
         h.check(after != before, f"counts {counts} give the codes of {base}, so the case tests nothing")
         # one word clock more start-up wait each time moves the load by one phase
         await h.apb.write(STARTUP, 800 + attempt)
+        # each request starts at the same traffic phase, so the start-up wait alone moves the load
+        while True:
+            await FallingEdge(dut.clk)
+            if known(dut.u_logic.u_seq.engine_phase) == 0:
+                break
         started = get_sim_time("ns")
         await h.apb.write(CTRL, 2)
         await ClockCycles(dut.clk, 40)
