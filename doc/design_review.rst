@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, R7-1 to R7-7 from the review of the drawn read path, R8-1 from a transistor read at both ends of the DQS code range, and R8-2 from the README. Of these, R7-4 is not built yet, R7-1's idle timer on time and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
+The plan of the slice was reviewed twice before and during the first lane, by reading the requirements and the plan and by hand calculation. Each finding below was shown with a failing case. The fix is the one built unless the entry says otherwise, and the last column names the bench, row or test that covers it. Findings DR-1 to DR-16 come from the review of the plan, R2-1 to R2-5 from the second review, which was checked against the first transistor lane, R3-1 to R3-11 from the review of that lane's netlists, decks and waveforms, R4-1 to R4-9 from the lane on trained codes at every corner and the crossed corners, R5-1 to R5-11 from the review of the lane at every corner, R5-12 from the runs that closed them, R6-1 to R6-4 from the drawn blocks in the models configuration, R7-1 to R7-7 from the review of the drawn read path, R8-1 from a transistor read at both ends of the DQS code range, R8-2 from the README, and R8-3 from the flow after the DQ code's new reset value. Of these, R7-4 is not built yet, R7-1's idle timer on time and R7-7's centring over temperature are open, and their rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,8 @@ The plan of the slice was reviewed twice before and during the first lane, by re
      - Minor
      - The README gives both.
      - ser8_pattern_errors (the given phases); no bench holds codes across temperature.
+   * - R8-3
+     - A table read ran combinationally to prdata, and a placement change left -0.067 ns setup slack at the slow corner.
+     - Minor
+     - APB reads take one wait state and leave from registers.
+     - flow_setup_slack_slow, logic_failures

@@ -965,4 +965,6 @@ Both ends of the code range at once
    read_ends first ran its code 0 and code 31 decks side by side. Each holds about 1.8 GB, and with the runs of three corners and two DQ codes at once the kernel killed a deck's operating point run at ff. The bench now runs its two decks one after the other, so a corner holds one deck at a time.
 
 Setup slack at the flow's slow corner after the new reset value
-   With the DQ code's reset value at 12 the whole run on commit b45ed90 routed the logic with no violation, but with -0.067 ns of setup slack at the slow kit corner, against +0.041 ns before. Two of dq_code's five flops change between set and reset, and the placement moves. The worst path runs from a table entry through the APB read multiplexer to prdata, 9.77 ns against 9.71 ns required with the 3 ns output delay, so the margin of +0.041 ns had been the placement's. A table read that leaves prdata from a register would remove that path from the bus output. It is not built yet, and the row is listed in signoff/pending.
+   With the DQ code's reset value at 12 the whole run on commit b45ed90 routed the logic with no violation, but with -0.067 ns of setup slack at the slow kit corner, against +0.041 ns before. Two of dq_code's five flops change between set and reset, and the placement moves. The worst path runs from a table entry through the APB read multiplexer to prdata, 9.77 ns against 9.71 ns required with the 3 ns output delay, so the margin of +0.041 ns had been the placement's. A table read was combinational from the table's flops to the port, about 6 ns of logic against the 7 ns that the output delay leaves. APB reads now take one wait state, with the address registered at the end of the setup phase and the selected data at the end of the first access cycle, so prdata leaves from registers. The flow bench on commit 90d8aa5 gives +0.247 ns of setup slack at the slow corner, with 5.01 ns at the prdata ports and 2.92 ns from the table to the prdata registers.
+
+   The wait state moved the logic bench's recalibration case off its own coverage: its eight loads fell at traffic phases 0 and 4 only, because each request's time followed from the bus cycles spent polling. Each request now starts at traffic phase 0, and the start-up wait alone walks the load over the eight phases.

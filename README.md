@@ -20,7 +20,7 @@ The write path's ser8 is three ranks of ser2 on ck200, ck400 and ck800. Each ser
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit b45ed90 with an empty HOME, and every figure is from its values.csv, except the rows with samples, which are those of the whole run on commit 7fab75c, and the read_ends rows, which equal the signoff sim runs on commit 10147dd. The run took 41 min 8 s of wall time on eight cores, against the 45 minutes of the budget and the 30 aimed at (ci_time in signoff/pending). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF FAIL: 77 of its 82 rows were met, wake was not measured and predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse were missed, each listed in signoff/pending, and flow_setup_slack_slow, met before, read -0.067 ns, because the DQ code's new reset value moved the flow's placement (Design failures, Setup slack at the flow's slow corner after the new reset value). That row is now listed in signoff/pending too. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit b45ed90 with an empty HOME, and every figure is from its values.csv, except the rows with samples, which are those of the whole run on commit 7fab75c, the read_ends rows, which equal the signoff sim runs on commit 10147dd, and the flow rows, which are from the flow bench on commit 90d8aa5, whose APB reads leave from registers. The run took 41 min 8 s of wall time on eight cores, against the 45 minutes of the budget and the 30 aimed at (ci_time in signoff/pending). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF FAIL: 77 of its 82 rows were met, wake was not measured and predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse were missed, each listed in signoff/pending, and flow_setup_slack_slow, met before, read -0.067 ns there, because a table read ran combinationally to prdata and the DQ code's new reset value moved the flow's placement (Design failures, Setup slack at the flow's slow corner after the new reset value). On commit 90d8aa5 it reads +0.247 ns. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -57,10 +57,10 @@ The figures come from the schematic (transistors with junction areas and estimat
 | logic_reset_unknowns | <= 0 outputs | Icarus | 0 | | |
 | flow_route_violations | <= 0 | OpenROAD, sky130hd at its slow and fast corners | 0 | | |
 | flow_derate | >= 5 % | OpenROAD, sky130hd at its slow and fast corners | 5 | | |
-| flow_setup_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | -0.0671 | | |
-| flow_hold_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.6006 | | |
-| flow_setup_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 2.095 | | |
-| flow_hold_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.1454 | | |
+| flow_setup_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.2472 | | |
+| flow_hold_slack_slow | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.4504 | | |
+| flow_setup_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 2.1 | | |
+| flow_hold_slack_fast | >= 0 ns | OpenROAD, sky130hd at its slow and fast corners | 0.1401 | | |
 | read_gap | >= 10 UI | schematic, extracted sampler and stbuf | 10 | 10 | 10 |
 | zcal_midpoint | >= -10 and <= 10 mV | schematic | -1.03 | -2.44 | -0.97 |
 | zcal_flag_nominal | <= 0 | schematic | 0 | 0 | 0 |
@@ -121,17 +121,19 @@ The byte's logic (rtl/) goes through the stock OpenROAD flow scripts ($FLOW_HOME
 
 | Figure | Value |
 |---|---|
-| die area | 0.492 mm2 |
-| standard cell area | 252,796 um2 |
-| instances, fill excluded | 25,628 (6,450 tap cells, 4,423 flip-flops) |
+| die area | 0.500 mm2 |
+| standard cell area | 257,123 um2 |
+| instances, fill excluded | 25,706 (6,630 tap cells, 4,473 flip-flops) |
 | utilisation | 52.0 % |
-| power at the flow's default activity | 65.0 mW slow, 94.9 mW fast |
-| worst setup slack | +0.041 ns slow, +2.089 ns fast |
-| worst hold slack | +0.521 ns slow, +0.101 ns fast |
+| power at the flow's default activity | 52.5 mW slow, 77.1 mW fast |
+| worst setup slack | +0.247 ns slow, +2.100 ns fast |
+| worst hold slack | +0.450 ns slow, +0.140 ns fast |
 | total negative slack | 0 at both corners |
 | routing violations | 0 |
 
-The figures are from the flow bench in the whole run on commit 1b4b144, with 8 threads for the flow beside the other benches. It took 26.2 min of wall time there: synthesis 1.2 min, floorplan 0.7 min, placement 7.7 min, clock tree 0.9 min, global routing 2.0 min, detailed routing 12.0 min, fill and merge 0.1 min and the final report 1.1 min. On an otherwise idle machine the same flow took 16.6 min on 8 threads and 22.7 min on 4, with the same figures (commits 640dc4b and 0b082ee). In the whole run on commit b45ed90, after the DQ code's reset value moved from 5 to 12, the flow routed with no violation, but the worst setup slack at the slow corner was -0.067 ns, on a path from a table entry through the APB read multiplexer to prdata, and hold slack was +0.601 ns slow and +0.145 ns fast, setup +2.095 ns fast (flow_setup_slack_slow in signoff/pending).
+An APB read takes one wait state: paddr is registered at the end of the setup phase, the selected register or table entry at the end of the first access cycle, and prdata and pslverr leave from those registers in the second, with pready low in the first. Writes take none. No path of the read multiplexer therefore reaches a port, and at the slow corner the prdata ports keep 5.01 ns of setup slack and the table's flops reach the prdata registers with 2.92 ns. The slow corner's worst setup path now ends in a read lane's clk_ser registers (g_lane[5].u_read.low_half).
+
+The figures are from the flow bench (`python3 benches/flow.py`, 8 threads) on commit 90d8aa5, nearly alone on the machine, and the path figures from OpenSTA on its routed design and parasitics. It took 16.7 min of wall time: synthesis 0.9 min, floorplan 0.6 min, placement 3.4 min, clock tree 0.8 min, global routing 1.7 min, detailed routing 7.8 min, fill and merge 0.1 min and the final report 1.0 min. In the whole run on commit 1b4b144, beside the other benches, the flow took 26.2 min.
 
 ## Run time
 
