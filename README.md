@@ -20,7 +20,7 @@ The write path's ser8 is three ranks of ser2 on ck200, ck400 and ck800. Each ser
 
 ## Results
 
-The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit b45ed90 with an empty HOME, and every figure is from its values.csv, except the rows with samples, which are those of the whole run on commit 7fab75c, the read_ends rows, which equal the signoff sim runs on commit 10147dd, and the flow rows, which are from the flow bench on commit 90d8aa5, whose APB reads leave from registers. The run took 41 min 8 s of wall time on eight cores, against the 45 minutes of the budget and the 30 aimed at (ci_time in signoff/pending). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF FAIL: 77 of its 82 rows were met, wake was not measured and predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse were missed, each listed in signoff/pending, and flow_setup_slack_slow, met before, read -0.067 ns there, because a table read ran combinationally to prdata and the DQ code's new reset value moved the flow's placement (Design failures, Setup slack at the flow's slow corner after the new reset value). On commit 90d8aa5 it reads +0.247 ns. All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
+The figures come from the schematic (transistors with junction areas and estimated wire loads), from the model, from the logic in Icarus or from the stock OpenROAD flow, as the Source column says. The read sampler and the strobe buffer are drawn, and every bench that holds them simulates their layouts as extracted in the same run, capacitance only: the lane, capture, dqs_delay and the model's read decks hold both, and sampler and rx hold the sampler (see Drawn blocks). The table was made by one whole run of `.ci/run` (`make test`: the unit tests, the netlists, channel and layouts, then `signoff run -j 8` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side) on a fresh clone of commit 0e422eb with an empty HOME, and every figure is from its values.csv, except the rows with samples, which are those of the whole run on commit 7fab75c. The run took 56 min 48 s of wall time on eight cores, against the 45 minutes of the budget and the 30 aimed at (ci_time in signoff/pending). signoff/sampler.toml and signoff/stbuf.toml ended with SIGNOFF PASS. signoff/ginzq.toml ended with SIGNOFF OPEN: 76 of its 80 spec items passed, wake was not measured and predrv_pad_delay_skew, write_eye_height_cold and dqs_short_pulse were missed, each listed in signoff/pending. flow_setup_slack_slow reads +0.247 ns; in the whole run on commit b45ed90 it read -0.067 ns, when a table read ran combinationally to prdata (Design failures, Setup slack at the flow's slow corner after the new reset value). All seven faults were caught: replica_resistor through zpu_34, drv_pullup_length through write_eye_height_model, comparator_sense, code_load_in_window, read_lanes_swapped and recal_timeout_no_abort through logic_failures, and sampler_contact through the sampler's LVS. Rows with one corner are judged there alone, and a row with samples gives the range of its samples or the mean +-3 sigma bounds that it judges. The flow rows are judged once, on the flow's own kit corners (ss_100C_1v60 and ff_n40C_1v95 Liberty), and are listed under the typical column.
 
 | Row | Limit | Source | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The figures come from the schematic (transistors with junction areas and estimat
 | read_code31_lag | >= 40 ps | schematic, extracted sampler and stbuf | 198.4 | 420.4 | 57.7 |
 | read_ends_trained | >= 1 | Icarus on the window of the schematic's reads | 1 | 1 | 1 |
 | read_ends_traffic_errors | <= 0 bits | Icarus on the window of the schematic's reads | 0 | 0 | 0 |
-| read_ends_traffic_bits | >= 5760 bits | Icarus on the window of the schematic's reads | 6464 | 6464 | 6464 |
+| read_ends_traffic_bits | >= 5760 bits | Icarus on the window of the schematic's reads | 6496 | 6496 | 6496 |
 | capture_errors | <= 0 bits | schematic, extracted sampler and stbuf | 0 | 0 | 0 |
 | capture_ck4_low | >= 564 ps | schematic, extracted sampler and stbuf | 2331 | 2508 | 2204 |
 | capture_ck4_high | >= 564 ps | schematic, extracted sampler and stbuf | 2479 | 2437 | 2488 |
@@ -111,7 +111,7 @@ The lane reads 0 errors in 127 bits at every locked corner, with the drawn sampl
 
 The lane's codes come from the logic's training on the model of the same corner: counts 75/77, 86/95 and 65/64 and DQS codes 15, 12 and 18 at tt, ss and ff, with DQ code 12 and the gate word opening at UI 15, 16 and 15 (the training trace of `make logic-trace` on the plant file of commit 10147dd).
 
-The DQ path carries the receiver and a copy of the strobe's delay line at the DQ code, a register field that resets to 12, so that the 32 DQS codes hold the read eye with failing codes at both ends and centring sees both of the eye's edges. read_ends reads six PRBS7 bursts through the lane's read path at DQS code 0 and at code 31 and counts each bit's edges at the delay line's output from the instant at which its sampler takes it. The samplers take their input 57.5 and 52.5 ps (rising and falling data) after their clock crosses VDD/2 at tt, 87.5 and 72.5 ps at ss and 32.5 and 37.5 ps at ff, found by a sweep of sampler copies on the read's own recorded strobe and data edges. At code 0 the strobe comes 82.2, 68.5 and 96.2 ps before the eye opens, and at code 31 198.4, 420.4 and 57.7 ps after it closes, at tt, ss and ff. Code 0 reads 12, 9 and 13 of 48 bits wrong and code 31 20, 20 and 6, and the passing window in timing runs over codes 4 to 22, 3 to 17 and 5 to 28. The logic's training around a plant with that window and no receiver offset ends trained at DQS codes 13, 10 and 16 with 0 errors in 6464 traffic bits (signoff sim read_ends at each corner on commit 10147dd, schematic with the extracted sampler and strobe buffer, one deck at a time, 9 to 15 CPU minutes a corner). With the DQ code at 5 code 0 read all 48 bits right at every corner and the training failed (Design failures, Read window at the ends of the DQS code range). Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 2.89, 2.49 and 4.39 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.59, 0.47 and 0.94, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 209, 206 and 295 CPU seconds inside the lane.
+The DQ path carries the receiver and a copy of the strobe's delay line at the DQ code, a register field that resets to 12, so that the 32 DQS codes hold the read eye with failing codes at both ends and centring sees both of the eye's edges. read_ends reads six PRBS7 bursts through the lane's read path at DQS code 0 and at code 31 and counts each bit's edges at the delay line's output from the instant at which its sampler takes it. The samplers take their input 57.5 and 52.5 ps (rising and falling data) after their clock crosses VDD/2 at tt, 87.5 and 72.5 ps at ss and 32.5 and 37.5 ps at ff, found by a sweep of sampler copies on the read's own recorded strobe and data edges. At code 0 the strobe comes 82.2, 68.5 and 96.2 ps before the eye opens, and at code 31 198.4, 420.4 and 57.7 ps after it closes, at tt, ss and ff. Code 0 reads 12, 9 and 13 of 48 bits wrong and code 31 20, 20 and 6, and the passing window in timing runs over codes 4 to 22, 3 to 17 and 5 to 28. The logic's training around a plant with that window and no receiver offset ends trained at DQS codes 13, 10 and 16 with 0 errors in 6496 traffic bits (read_ends in the whole run on commit 0e422eb, schematic with the extracted sampler and strobe buffer, one deck at a time; 9 to 15 CPU minutes a corner in signoff sim on commit 10147dd). With the DQ code at 5 code 0 read all 48 bits right at every corner and the training failed (Design failures, Read window at the ends of the DQS code range). Write energy is 13.43 pJ/bit at typical. The two receivers (one rx cell each for DQ and DQS) draw 1216, 1082 and 1322 uA each at tt, ss and ff (rx_supply_current), which is 2.7, 2.3 and 3.1 pJ per read bit for the pair at 1.6 Gb/s. In this run, with eight benches at once and the flow beside them, the lane's read decks cost 2.79, 2.54 and 4.48 CPU seconds a simulated nanosecond at tt, ss and ff, their DC operating point runs included, and its write deck 0.60, 0.53 and 0.92, against the 3 aimed at (lane_cpu in signoff/pending). The model's characterisation took 212, 210 and 289 CPU seconds inside the lane.
 
 PRBS7 counts come from short runs: 127 bits each way prove no low error rate, and ngspice's devices are noiseless in transient. The model's statistical eye gives a BER estimate with 10 mV rms of Gaussian noise at the DRAM pin and 10 ps rms of Gaussian jitter, and no crosstalk. The plots are doc/plots/write_eye_ss.png, doc/plots/write_eye_ss_model.png and doc/plots/bathtub.png (from the ss_125C_1v71 records of the whole run on commit ba9084d; the write path has not changed since, and the lane's write eye at ss is 385.3 mV now against 385.2 mV then), doc/plots/training_trace.png (the logic bench on the generated plant parameters, `make logic-trace`, with the commit of the parameters in its title; the pipelined logic trains to the same codes), doc/plots/read_scan.png (the model's read errors by DQS code at the three locked corners, from the `make plant` run named in its title), doc/plots/channel_loss.png, and doc/plots/sampler_layout.png and doc/plots/stbuf_layout.png (the drawn blocks as `make layout` built them, the sampler on commit d90819e and the strobe buffer with the latched close on commit ee89aff, by benches/plot_layout.py).
 
@@ -137,7 +137,7 @@ The figures are from the flow bench (`python3 benches/flow.py`, 8 threads) on co
 
 ## Run time
 
-The whole run on commit b45ed90 took 41 min 8 s on an otherwise idle machine, its six faults 7.9 min of it, with read_ends at every locked corner among its benches (9 to 15 CPU minutes a corner, one deck at a time). The paragraph and table below are from the whole run on commit 7fab75c. The whole run on commit 7fab75c took 47 min 17 s. signoff/ginzq.toml's benches took 37.6 min with eight at once, and its six faults then 9.4 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 6.9 min into the benches and it ended at 33.4 min. The rx and dqs_idle benches, whose rows came last, were queued last and ran from 21.1 and 27.3 min, so dqs_idle's 90 short runs ended 4.2 min after the flow. With their rows first (commit d973912, whole run on commit 7a67e67, 47 min 6 s, green) they ran from 13.6 and 19.9 min, but the benches still ended at 37.4 min, because the short benches queued after them ran on after the flow instead, so that order was reverted. The logic bench runs its cases in four simulators side by side. The longest run of each bench, in wall time with the others beside it:
+The whole run on commit 0e422eb took 56 min 48 s on an otherwise idle machine. signoff/ginzq.toml's benches took 44.6 min and its six faults 11.8 min, nearly all of it the model bench of drv_pullup_length at three corners, the logic faults having ended within 50 s. By the times of the run folders, to the minute, the flow ran from 7 to 36 min, read_ends at ff_n40C_1v89 from 15 to 39 min and dqs_idle's 90 runs from 36 to 44 min. The whole run on commit b45ed90, whose benches differ only in the logic's register block and the logic bench's recalibration case, took 41 min 8 s, its six faults 7.9 min of it. What made the later run slower was not found. The paragraph and table below are from the whole run on commit 7fab75c. The whole run on commit 7fab75c took 47 min 17 s. signoff/ginzq.toml's benches took 37.6 min with eight at once, and its six faults then 9.4 min, while signoff/sampler.toml and signoff/stbuf.toml ran beside it. The flow, on 8 threads, is the longest single run, and the sign-off command started it 6.9 min into the benches and it ended at 33.4 min. The rx and dqs_idle benches, whose rows came last, were queued last and ran from 21.1 and 27.3 min, so dqs_idle's 90 short runs ended 4.2 min after the flow. With their rows first (commit d973912, whole run on commit 7a67e67, 47 min 6 s, green) they ran from 13.6 and 19.9 min, but the benches still ended at 37.4 min, because the short benches queued after them ran on after the flow instead, so that order was reverted. The logic bench runs its cases in four simulators side by side. The longest run of each bench, in wall time with the others beside it:
 
 | Bench | Runs | Longest run |
 |---|---|---|
@@ -258,9 +258,9 @@ Set up and run the lane at the typical corner (the Python packages, the netlists
 
     make lane
 
-On a fresh clone of commit 73d592f (the code of commit b4600cd) with an empty HOME it ended 0 after 8 min 45 s of wall time on an otherwise idle eight-core machine, with 0 errors in 127 bits each way.
+On a fresh clone of commit 0e422eb with an empty HOME it ended 0 after 9 min 39 s of wall time on an otherwise idle eight-core machine, with 0 errors in 127 bits each way (DQS code 15, gate UI 15, DQ code 12).
 
-Set up and pass the tests (the same prerequisite, the unit tests, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side; about 41 to 47 minutes on eight cores):
+Set up and pass the tests (the same prerequisite, the unit tests, then `signoff run` on signoff/ginzq.toml, signoff/sampler.toml and signoff/stbuf.toml side by side; about 41 to 57 minutes on eight cores):
 
     make test
 
