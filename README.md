@@ -246,7 +246,7 @@ Outside CI, `make crossed` runs each block's shortest bench, and read_ends, at t
 | zq_ref_phase_margin | at least 45 deg | 66.37 | 57.62 | 68.84 | 57.14 |
 | zq_ref_ready | at most 2400 ns | 1799 | 1376 | 1536 | 1252 |
 
-read_ends, with the DQ code at 12 (signoff sim crossed/ginzq.toml on commit 10147dd), gives a lead at code 0 of 91.5, 75.1 and 88.3 ps and a lag at code 31 of 180.3, 195.4 and 206.0 ps at ff_125C_1v71 and the two resistor corners, and the training ends trained there with 0 traffic errors. At ss_n40C_1v71 its code 0 deck did not find its DC operating point within the bench's 40 minutes (crossed_read_ends_cold in signoff/pending), so it is not in the table. Seven rows miss, each listed in signoff/pending. predrv_pad_delay_skew and dqs_short_pulse miss at the locked corners too. zq_ref_current_limit misses at ss_n40C_1v71 (crossed_zq_limit_cold). The st-stb skew misses at ss_n40C_1v71 and, since the latched close, at ff_125C_1v71 (crossed_capture_skew), and the strobe path's rise-fall difference at ss_n40C_1v71 rose from 15.4 to 43.5 ps with it (crossed_dqs_rise_fall_cold). One of 30 mismatch samples reads the undriven strobe pair as 1 at tt_025C_1v80_rchigh (crossed_dqs_idle_rchigh).
+read_ends, with the DQ code at 12 (signoff sim crossed/ginzq.toml on commit 10147dd), gives a lead at code 0 of 91.5, 75.1 and 88.3 ps and a lag at code 31 of 180.3, 195.4 and 206.0 ps at ff_125C_1v71 and the two resistor corners, and the training ends trained there with 0 traffic errors (6496 traffic bits at each, in the same bench on commit 0e422eb, whose APB reads take a wait state, with the same lead and lag). At ss_n40C_1v71 its code 0 deck did not find its DC operating point within the bench's 40 minutes (crossed_read_ends_cold in signoff/pending), so it is not in the table. Seven rows miss, each listed in signoff/pending. predrv_pad_delay_skew and dqs_short_pulse miss at the locked corners too. zq_ref_current_limit misses at ss_n40C_1v71 (crossed_zq_limit_cold). The st-stb skew misses at ss_n40C_1v71 and, since the latched close, at ff_125C_1v71 (crossed_capture_skew), and the strobe path's rise-fall difference at ss_n40C_1v71 rose from 15.4 to 43.5 ps with it (crossed_dqs_rise_fall_cold). One of 30 mismatch samples reads the undriven strobe pair as 1 at tt_025C_1v80_rchigh (crossed_dqs_idle_rchigh).
 
 With the DRAM driving the pair, what is left of the idle pull's offset is 5.0 to 13.8 mV at the pads over the mismatch samples at tt_025C_1v80 and the four crossed corners, which moves the strobe's crossings by 0.28 to 0.81 ps at the pads' own slope (dqs_idle, driven_offset_mv and pull_shift_ps, on the runs above and signoff sim signoff/ginzq.toml dqs_idle at tt_025C_1v80 on commit f252b18).
 
